@@ -1,0 +1,14 @@
+* ============================================================================
+* ckrx.sp   Behavioural clock receiver, fixed delay
+* ============================================================================
+
+* The delay unit's OSDI model with every code at zero. It needs
+* build/model/dly_unit.osdi loaded before the netlist is read.
+
+.subckt ckrx in out VDD VSS
+Nreceiver in out tap
++         VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++         VSS VSS VSS VSS VSS
++         VDD VSS ckrx_rc
+.model ckrx_rc dly_unit (d0=40p s=0 L=0)
+.ends
