@@ -79,6 +79,56 @@ check::fails out_of_range {loopfig::pick_code $table 5e-9} {*no code*}
 check::fails flat_fine {loopfig::pick_code [dict create 0 {1e-10 1e-10}] 1e-10} {*not positive*}
 
 # -----------------------------------------------------------------------------
+# Unit delays and the largest difference
+# -----------------------------------------------------------------------------
+
+set in  {1.0e-9 2.0e-9 3.0e-9 4.0e-9}
+set out {0.5e-9 1.4e-9 2.45e-9 3.4e-9 4.45e-9}
+check::that unit_pairs {[llength [loopfig::unit_delays $in $out 1.5e-9 3.5e-9]] == 2}
+check::near unit_first [lindex [loopfig::unit_delays $in $out 0 1] 0] 0.4e-9 1e-18
+check::near unit_mean [loopfig::mean [loopfig::unit_delays $in $out 0 1]] 0.425e-9 1e-18
+check::fails unit_empty {loopfig::unit_delays $in $out 5e-9 6e-9} {*no edge pairs*}
+check::that largest_negative {[loopfig::largest {1 -3 2}] == -3}
+check::that largest_positive {[loopfig::largest {-1 3 -2}] == 3}
+check::that largest_order {[loopfig::largest {2 -1}] == 2 && [loopfig::largest {-1 2}] == 2}
+check::fails largest_empty {loopfig::largest {}} {*no values*}
+
+# -----------------------------------------------------------------------------
+# Samples
+# -----------------------------------------------------------------------------
+
+check::that sample_mid {[loopfig::samples {0 1 2} {0 2 0} {0.5 1.5}] eq {1.0 1.0}}
+check::that sample_order {[loopfig::samples {0 1 2} {0 2 4} {1.5 0.25}] eq {0.5 3.0}}
+check::fails sample_outside {loopfig::samples {0 1} {0 1} {2}} {*outside*}
+check::fails sample_ragged {loopfig::samples {0 1} {0} {0.5}} {*length*}
+
+# -----------------------------------------------------------------------------
+# Linear fit of the unit at one coarse code
+# -----------------------------------------------------------------------------
+
+lassign [loopfig::fit_local $table 3] d0 step lsb
+check::near local_d0 $d0 180e-12 1e-16
+check::near local_step $step 75e-12 1e-16
+set bent [dict create 0 {300e-12 400e-12} 1 {400e-12 500e-12} 2 {460e-12 584e-12}]
+lassign [loopfig::fit_local $bent 1] d0 step lsb
+check::near bent_step $step 80e-12 1e-16
+check::near bent_exact [expr {$d0 + $step}] 400e-12 1e-16
+check::near bent_lsb $lsb [expr {100e-12 / 31}] 1e-16
+lassign [loopfig::fit_local $bent 2] d0 step lsb
+check::near bent_end_step $step 60e-12 1e-16
+check::near bent_end_lsb $lsb 4e-12 1e-16
+check::fails local_missing {loopfig::fit_local $bent 5} {*not in the unit table*}
+check::fails local_alone {loopfig::fit_local [dict create 0 {1 2}] 0} {*neighbour*}
+
+# -----------------------------------------------------------------------------
+# CPU seconds
+# -----------------------------------------------------------------------------
+
+set log "Netlist loading time = 0.5\nSubckt and Param expansion time = 10\nNetlist parsing time = 0.25\nTotal analysis time (seconds) = 100\n"
+check::near cpu_sum [loopfig::cpu_seconds $log] 110.75 1e-9
+check::fails cpu_missing {loopfig::cpu_seconds "Netlist loading time = 0.5"} {*no analysis time*}
+
+# -----------------------------------------------------------------------------
 # Waveform table
 # -----------------------------------------------------------------------------
 

@@ -163,3 +163,106 @@ proc loopfig::pick_code {table target {margin 3}} {
     }
     return [lrange $best 0 1]
 }
+
+# -----------------------------------------------------------------------------
+# Values at given times, linearly interpolated
+# -----------------------------------------------------------------------------
+
+proc loopfig::samples {times values instants} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "times and values differ in length or hold under two points"
+    }
+    set found {}
+    set index 1
+    foreach instant [lsort -real $instants] {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "sample time $instant lies outside the waveform"
+        }
+        while {[lindex $times $index] < $instant} {
+            incr index
+        }
+        set before [expr {$index - 1}]
+        set span [expr {[lindex $times $index] - [lindex $times $before]}]
+        set share [expr {$span > 0 ? ($instant - [lindex $times $before]) / $span : 0}]
+        lappend found [expr {[lindex $values $before] + $share * ([lindex $values $index] - [lindex $values $before])}]
+    }
+    return $found
+}
+
+# -----------------------------------------------------------------------------
+# Unit delays: each input edge in the window to the next output edge
+# -----------------------------------------------------------------------------
+# A unit is shorter than half a period, so its output edge is the first one
+# after the input edge.
+
+proc loopfig::unit_delays {inputEdges outputEdges from to} {
+    set delays {}
+    foreach edge $inputEdges {
+        if {$edge < $from || $edge > $to} {
+            continue
+        }
+        foreach output $outputEdges {
+            if {$output > $edge} {
+                lappend delays [expr {$output - $edge}]
+                break
+            }
+        }
+    }
+    if {![llength $delays]} {
+        error "no edge pairs between $from and $to"
+    }
+    return $delays
+}
+
+# The value farthest from zero, with its sign
+proc loopfig::largest {values} {
+    if {![llength $values]} {
+        error "no values to pick from"
+    }
+    set found [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($found)} {
+            set found $value
+        }
+    }
+    return $found
+}
+
+# -----------------------------------------------------------------------------
+# Linear unit fitted at one coarse code: exact there, local slopes
+# -----------------------------------------------------------------------------
+
+proc loopfig::fit_local {table coarse} {
+    if {![dict exists $table $coarse]} {
+        error "coarse code $coarse is not in the unit table"
+    }
+    lassign [dict get $table $coarse] low high
+    set below [expr {$coarse - 1}]
+    set above [expr {$coarse + 1}]
+    if {[dict exists $table $below] && [dict exists $table $above]} {
+        set step [expr {([lindex [dict get $table $above] 0] - [lindex [dict get $table $below] 0]) / 2.0}]
+    } elseif {[dict exists $table $above]} {
+        set step [expr {[lindex [dict get $table $above] 0] - $low}]
+    } elseif {[dict exists $table $below]} {
+        set step [expr {$low - [lindex [dict get $table $below] 0]}]
+    } else {
+        error "the unit table needs a neighbour of coarse code $coarse"
+    }
+    return [list [expr {$low - $coarse * $step}] $step [expr {($high - $low) / 31.0}]]
+}
+
+# -----------------------------------------------------------------------------
+# CPU seconds of an ngspice run, from its rusage lines
+# -----------------------------------------------------------------------------
+
+proc loopfig::cpu_seconds {text} {
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> total]} {
+        error "the ngspice log holds no analysis time"
+    }
+    foreach label {{Netlist loading time} {Subckt and Param expansion time} {Netlist parsing time}} {
+        if {[regexp "$label\\s*=\\s*(\[0-9.eE+-\]+)" $text -> part]} {
+            set total [expr {$total + $part}]
+        }
+    }
+    return $total
+}

@@ -1,0 +1,89 @@
+* ============================================================================
+* dll_core.sp     Analog top: receivers, lines, retiming, detector
+* ============================================================================
+.subckt dll_core ck dqs dqs90 rst_n upd_ok ctl_clk pd_q
++ mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply
++ st0 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 sf0 sf1 sf2 sf3 sf4 s_apply
++ VDD VSS
+
+* ----------------------------------------------------------------------------
+* Receivers
+* ----------------------------------------------------------------------------
+* The first receiver on ck fans out. Each second receiver drives one unit or
+* one obuf input, so unit 1, unit 5 and the reference obuf see equal drive.
+Xrx_ck    ck      ck_r    VDD VSS ckrx
+Xrx_line  ck_r    u1_in   VDD VSS ckrx
+Xrx_ref   ck_r    ref_in  VDD VSS ckrx
+Xrx_dqs   dqs     dqs_r   VDD VSS ckrx
+Xrx_slave dqs_r   u5_in   VDD VSS ckrx
+
+* ----------------------------------------------------------------------------
+* Master line
+* ----------------------------------------------------------------------------
+Xu1 u1_in u2_in   tap1 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15 VDD VSS dly_unit
+Xu2 u2_in u3_in   tap2 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8 q2_9 q2_10 q2_11 q2_12 q2_13 q2_14 q2_15 VDD VSS dly_unit
+Xu3 u3_in u4_in   tap3 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 q3_6 q3_7 q3_8 q3_9 q3_10 q3_11 q3_12 q3_13 q3_14 q3_15 VDD VSS dly_unit
+Xu4 u4_in line_out tap4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 q4_8 q4_9 q4_10 q4_11 q4_12 q4_13 q4_14 q4_15 VDD VSS dly_unit
+
+* ----------------------------------------------------------------------------
+* Slave unit
+* ----------------------------------------------------------------------------
+Xu5 u5_in s_out   tap5 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14 q5_15 VDD VSS dly_unit
+
+* ----------------------------------------------------------------------------
+* Retiming, one block a unit
+* ----------------------------------------------------------------------------
+* Master retimes run on their own unit's tap. The slave's runs on the
+* first receiver's clock and loads only while upd_ok is high.
+Xrt1 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply VDD tap1 rst_n
++ q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15 VDD VSS retime
+Xrt2 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply VDD tap2 rst_n
++ q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8 q2_9 q2_10 q2_11 q2_12 q2_13 q2_14 q2_15 VDD VSS retime
+Xrt3 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply VDD tap3 rst_n
++ q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 q3_6 q3_7 q3_8 q3_9 q3_10 q3_11 q3_12 q3_13 q3_14 q3_15 VDD VSS retime
+Xrt4 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply VDD tap4 rst_n
++ q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 q4_8 q4_9 q4_10 q4_11 q4_12 q4_13 q4_14 q4_15 VDD VSS retime
+Xrt5 st0 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 sf0 sf1 sf2 sf3 sf4 s_apply upd_ok ck_r rst_n
++ q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14 q5_15 VDD VSS retime
+
+* ----------------------------------------------------------------------------
+* Output buffers and phase detector
+* ----------------------------------------------------------------------------
+* The reference and the line reach the detector through identical obufs with
+* identical loads, so the obuf delays cancel at the decision.
+Xob_ref   ref_in   pd_clk pd_clk_b VDD VSS obuf
+Xob_line  line_out pd_d   pd_db    VDD VSS obuf
+Xob_slave s_out    dqs90  dqs90_b  VDD VSS obuf
+Xpd pd_clk pd_d pd_db pd_q VDD VSS pd
+
+* ----------------------------------------------------------------------------
+* Divider
+* ----------------------------------------------------------------------------
+Xdiv ck_r rst_n ctl_clk VDD VSS div8
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* About 0.15 fF/um on minimum metal 1 or 2.
+Cw_ck_r   ck_r     VSS 8f     ; 50 um: fan-out of the first receiver
+Cw_u1     u1_in    VSS 3f     ; 20 um: receiver to unit 1
+Cw_ref    ref_in   VSS 3f     ; 20 um: receiver to reference obuf, as unit 1
+Cw_u5     u5_in    VSS 3f     ; 20 um: receiver to unit 5, as unit 1
+Cw_u2     u2_in    VSS 3f     ; 20 um: unit to unit
+Cw_u3     u3_in    VSS 3f     ; 20 um: unit to unit
+Cw_u4     u4_in    VSS 3f     ; 20 um: unit to unit
+Cw_line   line_out VSS 3f     ; 20 um: unit 4 to its obuf, as unit to unit
+Cw_s      s_out    VSS 3f     ; 20 um: unit 5 to its obuf, as unit to unit
+Cw_tap1   tap1     VSS 3f     ; 20 um: tap to the unit's retime
+Cw_tap2   tap2     VSS 3f     ; 20 um: tap to the unit's retime
+Cw_tap3   tap3     VSS 3f     ; 20 um: tap to the unit's retime
+Cw_tap4   tap4     VSS 3f     ; 20 um: tap to the unit's retime
+Cw_tap5   tap5     VSS 3f     ; 20 um: tap to its dummy load
+Cw_pdclk  pd_clk   VSS 8f     ; 50 um: obuf to detector, both paths alike
+Cw_pdd    pd_d     VSS 8f     ; 50 um: obuf to detector, both paths alike
+Cw_pddb   pd_db    VSS 8f     ; 50 um: obuf to detector, both paths alike
+Cw_pdclkb pd_clk_b VSS 8f     ; 50 um: dummy, matches pd_db
+Cw_ctl    ctl_clk  VSS 10f    ; 60 um: divider to controller
+Cw_pdq    pd_q     VSS 5f     ; 30 um: detector to controller
+
+.ends
