@@ -139,7 +139,7 @@ puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; fitte
 # stopped, and the loop resumes from them at standby exit.
 
 set start       1e-9
-set resetEnd    [expr {$start + 10 * $period}]
+set resetEnd    [expr {$start + 10.75 * $period}]
 set standbyOn   [expr {$start + 64 * $period}]
 set clockStop   [expr {$standbyOn + 36 * $period}]
 set overrideOff [expr {$clockStop + 10 * $period}]

@@ -1,0 +1,102 @@
+# =============================================================================
+# results.tcl   README results table from a sign-off run
+# =============================================================================
+# Usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME
+# Reads the rows of the locked limits and the configuration, and the values
+# that signoff wrote in spec/values.csv, and prints the table in Markdown.
+
+proc rows {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set found {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        set next [string first "\n\[" $rest]
+        set body [expr {$next < 0 ? $rest : [string range $rest 0 $next]}]
+        set row [dict create min {} max {} corners {tt ss ff} stretch 0]
+        foreach key {name figure unit} {
+            if {![regexp -line "^$key\\s*=\\s*\"(\[^\"\]*)\"" $body -> value]} {
+                error "$path: a row has no $key"
+            }
+            dict set row $key $value
+        }
+        foreach key {min max} {
+            if {[regexp -line "^$key\\s*=\\s*(\\S+)" $body -> value]} {
+                dict set row $key $value
+            }
+        }
+        if {[regexp -line {^corners\s*=\s*\[(.*)\]} $body -> list]} {
+            dict set row corners [regexp -all -inline {[a-z]+} $list]
+        }
+        if {[regexp -line {^stretch\s*=\s*true} $body]} {
+            dict set row stretch 1
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+proc limit {row} {
+    set min [dict get $row min]
+    set max [dict get $row max]
+    if {$min ne {} && $max ne {}} {
+        return "$min to $max"
+    }
+    if {$min ne {}} {
+        return "at least $min"
+    }
+    if {$max ne {}} {
+        return "at most $max"
+    }
+    error "row [dict get $row name] has no bound"
+}
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME"
+    exit 2
+}
+lassign $argv csv run
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set values [dict create]
+set file [open $csv]
+gets $file header
+if {$header ne "row,where,value,unit,netlist"} {
+    error "$csv: unexpected header '$header'"
+}
+while {[gets $file line] >= 0} {
+    lassign [split $line ,] name where value unit netlist
+    dict set values $name $where [list $value $netlist]
+}
+close $file
+
+set all [concat [rows [file join $root signoff carryoverdll.limits.toml]] [rows [file join $root signoff carryoverdll.toml]]]
+puts "| Row | Limit | Unit | tt | ss | ff | Source | Run |"
+puts "|---|---|---|---|---|---|---|---|"
+foreach row $all {
+    set name [dict get $row name]
+    set cells {}
+    set sources {}
+    foreach corner {tt ss ff} {
+        if {$corner ni [dict get $row corners]} {
+            lappend cells "-"
+        } elseif {[dict exists $values $name $corner]} {
+            lassign [dict get $values $name $corner] value netlist
+            lappend cells [format %g $value]
+            lappend sources $netlist
+        } else {
+            lappend cells "pending"
+        }
+    }
+    set source [join [lsort -unique $sources] ", "]
+    if {$source eq ""} {
+        set source "-"
+    }
+    set label $name
+    if {[dict get $row stretch]} {
+        append label " (stretch)"
+    }
+    puts "| $label | [limit $row] | [dict get $row unit] | [join $cells { | }] | $source | [expr {$source eq {-} ? {-} : $run}] |"
+}
