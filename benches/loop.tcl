@@ -83,7 +83,7 @@ foreach fine {0 31} {
         foreach node [deck::code_nodes {}] bit [deck::code_bits $coarse $fine] {
             puts $file "alter v$node dc = [expr {$bit ? $vdd : 0}]"
         }
-        puts $file "tran 50p [format %.6g $tableStop]"
+        puts $file "tran 10p [format %.6g $tableStop]"
         foreach direction {rise fall} {
             puts $file "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=$tableEdge targ v(dut_out) val=$half $direction=$tableEdge"
         }

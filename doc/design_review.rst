@@ -46,8 +46,9 @@ The table lists every finding with its severity, its fix and its cover.
      - A fixed ``dly_drv`` ends every unit, equal receivers drive unit 1 and
        unit 5, and every unit carries one equal tap load (the slave's tap a
        dummy).
-     - Not built yet: the positions run of the mismatch deck (``mismatch``
-       in ``signoff/pending``).
+     - Bench ``positions``: the whole core on transistors with mismatch
+       off, slave less each master at coarse 2 and fine 0, 16 and 31, every
+       corner (stretch row ``slave_position``, aim 3 ps).
    * - R3
      - The slow-end margin used d0 + s as the minimum and read 0.56 steps as
        one.
@@ -77,8 +78,9 @@ The table lists every finding with its severity, its fix and its cover.
      - medium to high
      - Capacitor gate on the signal node, nfet switch from its channel to
        VSS.
-     - The fine stage is built so. The burst case is not built yet
-       (``burst`` in ``signoff/pending``).
+     - Row ``burst_first_edge`` (bench ``burst``: 1 us idle, preamble,
+       BL8, first dqs90 edge against the last). The fine stage also holds
+       each off capacitor's channel at VDD, so no node floats in idle.
    * - R7
      - upd_ok through the controller's synchroniser let a slave load land
        18 to 34 cycles after it fell, inside a burst.
@@ -123,7 +125,9 @@ The table lists every finding with its severity, its fix and its cover.
        quiet time.
      - medium
      - ``rt_ff`` settles within 250 ps at ss.
-     - Row ``retime_settle`` (bench ``retime``, every corner).
+     - Rows ``retime_settle`` (flop clock pin to code, 250 ps) and
+       ``retime_quiet`` (retime clock port to code, inside T/4 at 533 MHz),
+       bench ``retime``, every corner.
    * - R13
      - The first draft put ss hot and ff cold.
      - medium

@@ -36,6 +36,62 @@ library called `.so`. rtl/Makefile renames it.
 **ngspice control language.** `<` and `>` inside `let` are file redirects
 and silently created an empty file. Comparisons use `lt` and `gt`.
 
+## Delay unit
+
+**Fine stage as planned misses the slow-end margin.** With the switch off,
+the MOS capacitor's channel floated and the capacitor still loaded the signal
+node about as much as switching it on added. At fine code 0 this cost about
+one fine range of delay, so the minimum at ss was 365 ps and the end margin
+0.83 coarse steps. The floating node also made the first edge after a long
+idle 24 ps slower than steady state at ss. A minimum pfet, gated by the same
+fine bit as the switch, now holds the off channel at VDD. The ss minimum is
+328 ps, the margin 1.29 steps, and the first-edge shift of the unit 0.2 ps.
+This departs from the planned fine stage, which had the nfet switch alone.
+
+**Fine range against coarse step over the corners.** With regular-Vt
+floating capacitors the fine range stayed near 142 ps at every corner while
+the coarse step moved by 1.63 times, so the ratio ran from 1.27 at ss to 2.10
+at ff and a carry with K = 16 lowered the delay at ff. The fine stage was
+resized so that the ratio is 1.32 to 1.45 and s/L is 21 to 23.
+
+**Kit devices with nf above 1.** ngspice picked the model bin by the total
+width and stopped on parameter checks. Devices are single-finger, scaled in
+width.
+
+**Device comments.** A `*` comment on a device line is read as a parameter.
+Comments stand on the line above.
+
+**Step limit of the unit table.** A 20 ps largest step moved the delay at
+coarse 11 by about 20 ps. The unit benches limit the step to 10 ps.
+
+**Coarse select hazard seen.** With a fast, symmetric select inverter, an
+up-step of an odd cell with the input idle moved the coarse output by 0.44 V
+at tt. The slow-falling select inverter holds it to 5 mV (bench
+`coarse_step`).
+
+## Detector, receivers and divider
+
+**Late detector sampling.** With rail-to-rail d and db straight on the
+pair, the pair acted as a switch and the latch had not decided before the
+data flipped (+47 ps at tt, +58 ps at ss). A wider tail and pair and no
+precharge of the pair's drains fixed it.
+
+**Detector hysteresis.** The NAND latch's state coupled back onto the sense
+nodes (5.4 ps at ss). Two inverters a side now separate them (1.95 ps).
+
+**Kickback on db.** The pair's kickback pulled the weakly driven complement
+across mid-rail at the clock edge. The detector's input inverters fixed it.
+
+**Divider glitches.** A long-channel clocked keeper coupled charge into the
+latch node and the divider divided by 2. Half-latch keepers gated by a local
+inverter fixed it. A dynamic-node keeper gated by the state raced the state
+pull-down at tt and ff, and is now gated from a local inverter of the dynamic
+node. With the states reset low, the inner clocks sat high and toggled on
+release, so the states now reset high and rst_n must rise with clk low.
+
+**Measures read as figures.** signoff reads every `name = number` line, so
+decks print their inner measures where they are not taken for figures.
+
 ## Controller
 
 **Restart during standby entry.** A reg_restart rising on the same controller
