@@ -54,63 +54,74 @@ proc fail {message} {
 # Unit table at this corner, on transistors
 # -----------------------------------------------------------------------------
 # The unit under test is driven by a unit and loaded by a unit, its tap by a
-# retime clock input and its wire, as in the core. The clock runs for four
-# cycles a code and the fourth edges are taken, because the first edge after
-# a long idle is slower.
+# retime clock input and its wire, as in the core. One pulse a code: its
+# rising and falling edges are timed. The ends of the coarse range come
+# first, then the codes around the target.
 
-set tableEdge 4
-set tableStop [expr {0.2e-9 + ($tableEdge + 0.5) * $period + 2.5e-9}]
-set deck [file join $folder unit_table.sp]
-set file [open $deck w]
-puts $file [deck::head "loop bench: unit table" {dly_coarse dly_unit} {}]
-puts $file "Vdd vdd 0 {vdd}"
-puts $file "Vsrc src 0 pulse(0 {vdd} 0.2n $edge $edge [expr {$period / 2 - $edge}] $period [expr {$tableEdge + 1}])"
-puts $file "Rsrc src ck 50"
-puts $file "Xrx1 ck ck_r vdd 0 ckrx"
-puts $file "Xrx2 ck_r drive_in vdd 0 ckrx"
-puts $file "Xdrive drive_in dut_in drive_tap [lrepeat 16 0] vdd 0 dly_unit"
-puts $file "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 dly_unit"
-puts $file "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
-foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
-    puts $file "Cw_$node $node 0 [expr {[string match *tap $node] ? {6f} : {3f}}]"
-}
-foreach node [deck::code_nodes {}] {
-    puts $file "V$node $node 0 0"
-}
-puts $file ".control\nset num_threads=1"
-foreach fine {0 31} {
-    for {set coarse 0} {$coarse < 12} {incr coarse} {
+set tableWidth 1.7e-9
+set tableStop  [expr {0.2e-9 + $tableWidth + 2.6e-9}]
+
+proc unit_table {name codes} {
+    global folder edge vdd half tableWidth tableStop
+    set deck [file join $folder $name.sp]
+    set file [open $deck w]
+    puts $file [deck::head "loop bench: unit table" {dly_coarse dly_unit} {}]
+    puts $file "Vdd vdd 0 {vdd}"
+    puts $file "Vsrc src 0 pulse(0 {vdd} 0.2n $edge $edge $tableWidth 20n 1)"
+    puts $file "Rsrc src ck 50"
+    puts $file "Xrx1 ck ck_r vdd 0 ckrx"
+    puts $file "Xrx2 ck_r drive_in vdd 0 ckrx"
+    puts $file "Xdrive drive_in dut_in drive_tap [lrepeat 16 0] vdd 0 dly_unit"
+    puts $file "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 dly_unit"
+    puts $file "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
+    foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
+        puts $file "Cw_$node $node 0 [expr {[string match *tap $node] ? {6f} : {3f}}]"
+    }
+    foreach node [deck::code_nodes {}] {
+        puts $file "V$node $node 0 0"
+    }
+    puts $file ".control\nset num_threads=1"
+    foreach {coarse fine} $codes {
         foreach node [deck::code_nodes {}] bit [deck::code_bits $coarse $fine] {
             puts $file "alter v$node dc = [expr {$bit ? $vdd : 0}]"
         }
         puts $file "tran 10p [format %.6g $tableStop]"
         foreach direction {rise fall} {
-            puts $file "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=$tableEdge targ v(dut_out) val=$half $direction=$tableEdge"
+            puts $file "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=1 targ v(dut_out) val=$half $direction=1"
         }
         puts $file "destroy all"
     }
-}
-puts $file ".endc\n.end"
-close $file
+    puts $file ".endc\n.end"
+    close $file
 
-if {[catch {deck::run $deck [file join $folder unit_table.log]} text]} {
-    fail $text
-}
-set table [dict create]
-for {set coarse 0} {$coarse < 12} {incr coarse} {
-    set ends {}
-    foreach fine {0 31} {
+    if {[catch {deck::run $deck [file join $folder $name.log]} text]} {
+        fail $text
+    }
+    set delays [dict create]
+    foreach {coarse fine} $codes {
         set pair {}
         foreach direction {rise fall} {
             if {![regexp -line "^${direction}_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no $direction delay at coarse $coarse, fine $fine (see unit_table.log)"
+                fail "no $direction delay at coarse $coarse, fine $fine (see $name.log)"
             }
             lappend pair $value
         }
-        lappend ends [loopfig::mean $pair]
+        dict set delays $coarse,$fine [loopfig::mean $pair]
     }
-    dict set table $coarse $ends
+    return $delays
 }
+
+set target [expr {($period + $offset) / 4}]
+set ends [unit_table unit_ends {0 0 11 0}]
+set slope [expr {([dict get $ends 11,0] - [dict get $ends 0,0]) / 11}]
+set guess [expr {int(floor(($target - [dict get $ends 0,0]) / $slope))}]
+set guess [expr {min(max($guess, 1), 9)}]
+set codes {}
+foreach coarse [list [expr {$guess - 1}] $guess [expr {$guess + 1}] [expr {$guess + 2}]] {
+    lappend codes $coarse 0
+}
+lappend codes [expr {$guess - 1}] 31 $guess 31 [expr {$guess + 1}] 31
+set delays [dict merge $ends [unit_table unit_table $codes]]
 
 # -----------------------------------------------------------------------------
 # Held codes and the fitted unit
@@ -120,9 +131,15 @@ for {set coarse 0} {$coarse < 12} {incr coarse} {
 # exact at the held coarse code, with the local coarse step and that code's
 # fine step.
 
+set table [dict create]
 set line [dict create]
-dict for {coarse ends} $table {
-    dict set line $coarse [list [expr {4 * [lindex $ends 0]}] [expr {4 * [lindex $ends 1]}]]
+for {set coarse [expr {$guess - 1}]} {$coarse <= $guess + 2} {incr coarse} {
+    set low [dict get $delays $coarse,0]
+    set high [expr {[dict exists $delays $coarse,31] ? [dict get $delays $coarse,31] : $low}]
+    dict set table $coarse [list $low $high]
+    if {$high > $low} {
+        dict set line $coarse [list [expr {4 * $low}] [expr {4 * $high}]]
+    }
 }
 if {[catch {loopfig::pick_code $line [expr {$period + $offset}]} held]} {
     fail $held
@@ -169,13 +186,8 @@ puts $file ".model ctl_cosim d_cosim simulation=\"$cosim\" delay=10p"
 puts $file ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
 puts $file ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"
 puts $file ".model timer_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12"
-puts $file "
-Vdd vdd 0 {vdd}
-Rck ck_source ck 50
-Rdqs dqs_source dqs 50
-Vdqs dqs_source 0 0
-Cdqs90 dqs90 0 200f
-Vupd upd_ok 0 {vdd}"
+puts $file [deck::core_sources]
+puts $file "Vdqs dqs_source 0 0"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $clockStop $clockStart $stopTime] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $resetEnd [expr {$resetEnd + $edge}]] {0 0 {{vdd}}}]
 puts $file [deck::pwl Vstandby standby [list 0 $standbyOn [expr {$standbyOn + $edge}] $standbyOff [expr {$standbyOff + $edge}]] {0 0 {{vdd}} {{vdd}} 0}]
@@ -272,15 +284,8 @@ set stepBits  [deck::code_bits $heldCoarse [expr {$heldFine - 1}]]
 set deck [file join $folder transistor.sp]
 set file [open $deck w]
 puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {dly_coarse dly_unit retime dll_core} {}]
-puts $file "
-Vdd vdd 0 {vdd}
-Rck ck_source ck 50
-Rdqs dqs_source dqs 50
-Vdqs dqs_source 0 0
-Cdqs90 dqs90 0 200f
-Vupd upd_ok 0 {vdd}
-Cpd_q pd_q 0 5f
-Cctl ctl_clk 0 10f"
+puts $file [deck::core_sources]
+puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $trStart $trEnd $trEnd $trEnd] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $trReset [expr {$trReset + $edge}]] {0 0 {{vdd}}}]
 foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] held [concat $heldBits $heldBits] stepped [concat $stepBits $heldBits] {

@@ -39,14 +39,8 @@ set end    [expr {$start + $cycles * $period}]
 set deck [file join $folder positions.sp]
 set file [open $deck w]
 puts $file [deck::head "positions bench: five units in the core at 533 MHz" {dly_coarse dly_unit retime dll_core} {}]
-puts $file "
-Vdd vdd 0 {vdd}
-Rck ck_source ck 50
-Rdqs dqs_source dqs 50
-Cdqs90 dqs90 0 200f
-Vupd upd_ok 0 {vdd}
-Cpd_q pd_q 0 5f
-Cctl ctl_clk 0 10f"
+puts $file [deck::core_sources]
+puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 set clock [join [deck::clock $period $edge $start $end $end $end] { }]
 puts $file "Vck ck_source 0 pwl($clock)"
 puts $file "Vdqs dqs_source 0 pwl($clock)"

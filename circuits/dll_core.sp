@@ -30,6 +30,13 @@ Xu4 u4_in line_out tap4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 q4_8 q4_9 q4_10 
 * ----------------------------------------------------------------------------
 Xu5 u5_in s_out   tap5 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14 q5_15 VDD VSS dly_unit
 
+* Slave tap dummy, a copy of the retime's clock input stage
+* 1.68 lvt nfet, 0.84 pfet: as the retime's first clock inverter
+XMtap5n tap5_b tap5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMtap5p tap5_b tap5 VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gate load of the retime's second clock stage, 4 um and 16 um wide
+Ctap5_b tap5_b VSS 28f
+
 * ----------------------------------------------------------------------------
 * Retiming, one block a unit
 * ----------------------------------------------------------------------------
@@ -78,7 +85,7 @@ Cw_tap1   tap1     VSS 3f     ; 20 um: tap to the unit's retime
 Cw_tap2   tap2     VSS 3f     ; 20 um: tap to the unit's retime
 Cw_tap3   tap3     VSS 3f     ; 20 um: tap to the unit's retime
 Cw_tap4   tap4     VSS 3f     ; 20 um: tap to the unit's retime
-Cw_tap5   tap5     VSS 3f     ; 20 um: tap to its dummy load
+Cw_tap5   tap5     VSS 3f     ; 20 um: tap to its dummy load, as a master tap
 Cw_pdclk  pd_clk   VSS 8f     ; 50 um: obuf to detector, both paths alike
 Cw_pdd    pd_d     VSS 8f     ; 50 um: obuf to detector, both paths alike
 Cw_pddb   pd_db    VSS 8f     ; 50 um: obuf to detector, both paths alike

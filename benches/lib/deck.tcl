@@ -53,6 +53,17 @@ proc deck::run {deck log {progress {}}} {
     return $text
 }
 
+# Supply, source resistances of ck and dqs, the dqs90 load and upd_ok high
+proc deck::core_sources {} {
+    return [join {
+        "Vdd vdd 0 {vdd}"
+        "Rck ck_source ck 50"
+        "Rdqs dqs_source dqs 50"
+        "Cdqs90 dqs90 0 200f"
+        "Vupd upd_ok 0 {vdd}"
+    } "\n"]
+}
+
 proc deck::level {bit} {
     return [expr {$bit ? {{vdd}} : 0}]
 }
