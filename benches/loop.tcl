@@ -54,9 +54,10 @@ proc fail {message} {
 # Unit table at this corner, on transistors
 # -----------------------------------------------------------------------------
 # The unit under test is driven by a unit and loaded by a unit, its tap by a
-# retime clock input and its wire, as in the core. One pulse a code: its
-# rising and falling edges are timed. The ends of the coarse range come
-# first, then the codes around the target.
+# retime clock input and its wire, as in the core. One pulse a code: both
+# edges are timed, and the rising edge, which the detector compares, makes
+# the table. The ends of the coarse range come first, then the codes around
+# the target.
 
 set tableWidth 1.7e-9
 set tableStop  [expr {0.2e-9 + $tableWidth + 2.6e-9}]
@@ -99,14 +100,13 @@ proc unit_table {name codes} {
     }
     set delays [dict create]
     foreach {coarse fine} $codes {
-        set pair {}
         foreach direction {rise fall} {
             if {![regexp -line "^${direction}_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
                 fail "no $direction delay at coarse $coarse, fine $fine (see $name.log)"
             }
-            lappend pair $value
         }
-        dict set delays $coarse,$fine [loopfig::mean $pair]
+        regexp -line "^rise_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value
+        dict set delays $coarse,$fine $value
     }
     return $delays
 }
@@ -230,21 +230,23 @@ puts $file "Itimer 0 timer 1u"
 puts $file "Stimer timer 0 lock_b 0 timer_switch"
 puts $file "Ctimer timer 0 [format %.6g [expr {1e-6 * 8.6 * $update}]]"
 
-set maximum 5e-12
 puts $file ".control"
 puts $file "pre_osdi $osdi"
 puts $file "set num_threads=1"
 puts $file "save v(xcore.u1_in) v(xcore.line_out) v(lock) v(timer)"
 puts $file "stop when v(timer) > 1"
-puts $file "tran [format %.6g $maximum] [format %.6g $stopTime] 0 [format %.6g $maximum]"
+puts $file "tran @MAXSTEP@ [format %.6g $stopTime] 0 @MAXSTEP@"
 puts $file "set wr_singlescale\nset wr_vecnames"
 puts $file "wrdata [file join $folder settle.txt] v(xcore.u1_in) v(xcore.line_out) v(lock)"
 puts $file "rusage all"
 puts $file ".endc\n.end"
 close $file
 
+set file [open $deck]
+set settleText [read $file]
+close $file
 set progress [expr {[info exists env(LOOP_PROGRESS)] ? $env(LOOP_PROGRESS) : ""}]
-if {[catch {deck::run $deck [file join $folder settle.log] $progress} text]} {
+if {[catch {deck::run_steps $deck $settleText [file join $folder settle.log] $progress {5e-12 4.1e-12 3.3e-12}} text]} {
     fail $text
 }
 if {[catch {
@@ -298,18 +300,21 @@ puts $file [deck::pwl Vm_apply m_apply [list 0 $loadAt [expr {$loadAt + $edge}] 
     $stepAt [expr {$stepAt + $edge}] $applyAgain [expr {$applyAgain + $edge}]] {0 0 {{vdd}} {{vdd}} 0 0 {{vdd}} {{vdd}} 0}]
 puts $file [deck::pwl Vs_apply s_apply [list 0 $loadAt [expr {$loadAt + $edge}]] {0 0 {{vdd}}}]
 puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q [deck::code_nodes m] m_apply [deck::code_nodes s] s_apply vdd 0 dll_core"
-set maximum [expr {$period / 50}]
 puts $file ".control"
 puts $file "set num_threads=1"
 puts $file "save v(xcore.u1_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)"
-puts $file "tran [format %.6g $maximum] [format %.6g $trEnd] 0 [format %.6g $maximum]"
+puts $file "tran @MAXSTEP@ [format %.6g $trEnd] 0 @MAXSTEP@"
 puts $file "set wr_singlescale\nset wr_vecnames"
 puts $file "wrdata [file join $folder transistor.txt] v(xcore.u1_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)"
 puts $file "rusage all"
 puts $file ".endc\n.end"
 close $file
 
-if {[catch {deck::run $deck [file join $folder transistor.log]} text]} {
+set file [open $deck]
+set transistorText [read $file]
+close $file
+set maxima [list [expr {$period / 50}] [expr {$period / 60}] [expr {$period / 75}]]
+if {[catch {deck::run_steps $deck $transistorText [file join $folder transistor.log] {} $maxima} text]} {
     fail $text
 }
 if {[catch {
@@ -344,8 +349,8 @@ set transistorCpu [loopfig::cpu_seconds $text]
 # Figures
 # -----------------------------------------------------------------------------
 
-set heldError [loopfig::mean $held]
-set stepError [loopfig::mean $stepped]
+set heldError [lindex $held 0]
+set stepError [lindex $stepped 0]
 set lessDelay 1
 foreach sample $decisions {
     if {$sample > $half} {
@@ -358,15 +363,16 @@ puts "held_fine = $heldFine"
 puts "unit_d0_ps = [format %.2f [expr {$unitD0 * 1e12}]]"
 puts "unit_step_ps = [format %.2f [expr {$unitS * 1e12}]]"
 puts "unit_lsb_ps = [format %.3f [expr {$unitL * 1e12}]]"
-puts "start_error_ps = [format %.2f [expr {[loopfig::mean $before] * 1e12}]]"
+puts "start_error_ps = [format %.2f [expr {[lindex $before 0] * 1e12}]]"
 puts "updates = [llength $updates]"
 puts "locked_updates = [loopfig::locked_updates $updates]"
-puts "phase_error_ps = [format %.2f [expr {[loopfig::mean $errors] * 1e12}]]"
+puts "phase_error_ps = [format %.2f [expr {[lindex $errors 0] * 1e12}]]"
 puts "phase_error_rise_ps = [format %.2f [expr {[lindex $errors 0] * 1e12}]]"
 puts "phase_error_fall_ps = [format %.2f [expr {[lindex $errors 1] * 1e12}]]"
 puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
 puts "settle_cpu_s = [format %.1f $settleCpu]"
 puts "transistor_held_error_ps = [format %.2f [expr {$heldError * 1e12}]]"
+puts "transistor_held_error_fall_ps = [format %.2f [expr {[lindex $held 1] * 1e12}]]"
 puts "transistor_step_ps = [format %.2f [expr {($stepError - $heldError) * 1e12}]]"
 puts "transistor_less_delay = $lessDelay"
 puts "transistor_pd_samples = [llength $decisions]"

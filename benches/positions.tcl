@@ -81,16 +81,19 @@ set vectors {}
 foreach node $nodes {
     lappend vectors v($node)
 }
-set maximum [expr {$period / 50}]
 puts $file ".control\nset num_threads=1"
 puts $file "save [join $vectors { }]"
-puts $file "tran [format %.6g $maximum] [format %.6g $end] 0 [format %.6g $maximum]"
+puts $file "tran @MAXSTEP@ [format %.6g $end] 0 @MAXSTEP@"
 puts $file "set wr_singlescale\nset wr_vecnames"
 puts $file "wrdata [file join $folder positions.txt] [join $vectors { }]"
 puts $file ".endc\n.end"
 close $file
 
-if {[catch {deck::run $deck [file join $folder positions.log]} message]} {
+set file [open $deck]
+set text [read $file]
+close $file
+set maxima [list [expr {$period / 50}] [expr {$period / 60}] [expr {$period / 75}]]
+if {[catch {deck::run_steps $deck $text [file join $folder positions.log] {} $maxima} message]} {
     fail $message
 }
 

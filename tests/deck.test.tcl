@@ -51,6 +51,11 @@ puts $file "broken\nV1 a 0 2\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end"
 close $file
 check::fails run_error {deck::run $bad [file join $folder bad.log]} {*}
 check::fails run_missing {deck::run [file join $folder none.sp] [file join $folder none.log]} {*}
+# A tran that fails on its first step limit passes on the next
+set stepped [file join $folder stepped.sp]
+set text "step retry\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran @MAXSTEP@ 4n 0 @MAXSTEP@\nmeas tran top max v(b)\n.endc\n.end\n"
+check::that run_steps {[regexp {top\s*=} [deck::run_steps $stepped $text [file join $folder stepped.log] {} {1e-11}]]}
+check::fails run_steps_other {deck::run_steps $bad "broken\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end\n" [file join $folder bad2.log] {} {1e-11 2e-11}} {*fault*}
 file delete -force $folder
 
 check::done

@@ -44,21 +44,43 @@ proc deck::run {deck log {progress {}}} {
     if {$report ne {}} {
         close $report
     }
-    if {[catch {close $pipe}]} {
-        error "ngspice failed on $deck: see $log"
-    }
+    set crashed [catch {close $pipe}]
     if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $text found]} {
         error "ngspice reported a fault in $deck: [string trim $found] (see $log)"
+    }
+    if {$crashed} {
+        error "ngspice failed on $deck: see $log"
     }
     return $text
 }
 
-# Supply, source resistances of ck and dqs, the dqs90 load and upd_ok high
+# Writes and runs a deck whose tran line holds @MAXSTEP@, with each largest
+# step in turn. Only a time step that ngspice finds too small moves on to the
+# next one, because that failure depends on where the steps fall.
+proc deck::run_steps {deck text log progress maxima} {
+    foreach maximum $maxima {
+        set file [open $deck w]
+        puts -nonewline $file [string map [list @MAXSTEP@ [format %.6g $maximum]] $text]
+        close $file
+        if {![catch {deck::run $deck $log $progress} result]} {
+            return $result
+        }
+        if {![string match "*Timestep too small*" $result]} {
+            error $result
+        }
+    }
+    error $result
+}
+
+# Supply, source resistance and pad load of ck and dqs, the dqs90 load and
+# upd_ok high
 proc deck::core_sources {} {
     return [join {
         "Vdd vdd 0 {vdd}"
         "Rck ck_source ck 50"
         "Rdqs dqs_source dqs 50"
+        "Cpad_ck ck 0 200f"
+        "Cpad_dqs dqs 0 200f"
         "Cdqs90 dqs90 0 200f"
         "Vupd upd_ok 0 {vdd}"
     } "\n"]
