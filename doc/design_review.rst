@@ -177,7 +177,13 @@ The table lists every finding with its severity, its fix and its cover.
 3 CPU time of the transistor loop
 =================================
 
-The review did not estimate the CPU time of the transistor loop. It was
-measured: the whole transistor core costs about 20 s of CPU an input cycle,
-so a resume of about 1,000 cycles does not fit in 30 minutes a corner. The
-loop bench therefore runs in the split form (see the README).
+The review did not estimate the CPU time of the transistor loop, so it was
+measured. A 20 ns run of the whole transistor core (about 3,900 kit
+transistors) took 234 s of transient analysis and 379 s of subcircuit
+expansion, about 20 s of CPU an input cycle. A resume from held codes to
+eight locked updates takes about 1,100 input cycles, five to six hours a
+corner, against 30 minutes. The loop bench therefore runs in the split form:
+a settling run with the delay units and retimes as stand-ins fitted at the
+corner (about 1,100 s of CPU), and 20 input cycles of the whole core on
+transistors (about 850 s). Both are described in the README, and each figure
+names its run.

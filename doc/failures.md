@@ -25,6 +25,27 @@ stand-in came out 21 ps long over four units with 50 steps a cycle, and within
 so the stand-in's error is a fixed part of its fit and the phase error is
 measured on the waveforms themselves.
 
+**Held code picked on the mean of both edges.** The first unit table took
+the mean of the rising and falling delays, but the detector compares rising
+edges, and at odd coarse codes a unit's falling edge is about 17 ps slower
+than its rising edge at tt. The line at the held code came out about 1 ps
+long instead of 50 ps, and the detector's samples were mixed. The table and
+the phase error now use the rising edge, and the falling-edge figures are
+printed beside them.
+
+**Unit table faster than the units in the core.** At the held code the
+whole transistor core's line is 94 ps long at tt (111 ps at ff) where four
+units of the table give 50 ps, about 12 ps a unit. The table's unit sees a
+plain 6 fF tap load and a unit or receiver of the same kind on each side,
+while the core's taps drive a retime clock stage and its codes come from the
+retime flops. The settling run's stand-ins are fitted to the table, so its
+lock code is a few fine codes from the one the transistor core would take.
+
+**Timestep too small at ss in the settling run.** ngspice stopped on the
+clock source's branch about 1 us into the run at ss. The receiver inputs now
+carry a 200 fF pad load behind the 50 ohm source, and the bench retries a run
+that stops on its time step with a smaller largest step.
+
 **Controller output aliasing in d_cosim.** The glue that vlnggen compiles
 computes each bit mask as `1 << i` on a 32-bit int, so output bits above 31
 aliased onto lower ones. The 49 outputs are split into two vectors of at
@@ -53,6 +74,15 @@ floating capacitors the fine range stayed near 142 ps at every corner while
 the coarse step moved by 1.63 times, so the ratio ran from 1.27 at ss to 2.10
 at ff and a carry with K = 16 lowered the delay at ff. The fine stage was
 resized so that the ratio is 1.32 to 1.45 and s/L is 21 to 23.
+
+**Falling edge slower at odd coarse codes.** At tt a unit's falling delay
+is 6 ps shorter than its rising delay at even coarse codes and 17 ps longer at
+odd ones. In the whole transistor core at the held code the line's falling
+edge lagged its rising edge by 94 ps at tt (coarse 3) and 211 ps at ss
+(coarse 1). The cause is not isolated yet. The parity points at the turnaround
+and return NANDs, whose series stacks see opposite edges at even and odd turn
+cells. This is not mended yet, and it will show in the quarter-cycle row,
+which takes the worse edge.
 
 **Kit devices with nf above 1.** ngspice picked the model bin by the total
 width and stopped on parameter checks. Devices are single-finger, scaled in
