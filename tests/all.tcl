@@ -11,6 +11,8 @@ set failed 0
 foreach test [lsort [glob -directory $here *.test.tcl]] {
     set name [file tail $test]
     set status [catch {exec tclsh $test 2>@1} output]
+    # exec adds this line of its own when the test exits non-zero
+    regsub {\nchild process exited abnormally$} $output {} output
     set last [lindex [split [string trimright $output] "\n"] end]
     if {![regexp {^(\d+) passed, (\d+) failed$} $last -> good bad]} {
         puts "$name: no closing count\n$output"
