@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi loop unit logic tests test clean
+.PHONY: build cosim osdi loop unit logic positions tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -37,6 +37,11 @@ unit:
 
 logic:
 	tclsh benches/logic/run.tcl
+
+# The whole core for 29 cycles at each corner, too long for CI. Its row is a
+# stretch row, so its own configuration sits beside the bench.
+positions:
+	signoff sim benches/positions.toml positions --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
