@@ -20,12 +20,14 @@ $(COSIM)/dll_cosim.so: $(SOURCES)
 	cd $(COSIM) && rm -rf _obj_dir .so
 	cd $(COSIM) && ngspice vlnggen -- --top-module dll_cosim --build-jobs 2 $(SOURCES)
 	cd $(COSIM) && test -f .so
-	grep -q 'VL_DATA([0-9]*,d_in,19,0)' $(COSIM)/_obj_dir/inputs.h
+	grep -q 'VL_DATA([0-9]*,d_in,29,0)' $(COSIM)/_obj_dir/inputs.h
 	tr -d '\n' < $(COSIM)/_obj_dir/outputs.h | grep -q 'VL_DATA([0-9]*,d_master,19,0)VL_DATA([0-9]*,d_slave,28,0)'
 	mv $(COSIM)/.so $@
 
+# The cosimulation top forces controller registers for its preset, and
+# Verilator reports every forced flop as SYNCASYNCNET.
 lint:
-	verilator --lint-only -Wall --top-module dll_cosim $(SOURCES)
+	verilator --lint-only -Wall -Wno-SYNCASYNCNET --top-module dll_cosim $(SOURCES)
 	verilator --lint-only -Wall --top-module dll_ctrl $(RTL)/dll_ctrl.sv
 
 clean:

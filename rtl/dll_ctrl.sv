@@ -33,13 +33,17 @@ module dll_ctrl (
     TRACK    = 3'd3,
     STANDBY  = 3'd4,
     RESUME   = 3'd5,
-    OVERRIDE = 3'd6
+    OVERRIDE = 3'd6,
+    FAILED   = 3'd7
   } state_t;
 
   localparam logic [3:0]  COARSE_MAX = 4'd11;
   localparam logic [4:0]  FINE_MAX   = 5'd31;
   localparam logic [4:0]  FINE_MSB   = 5'b10000;
   localparam logic [4:0]  K_RESET    = 5'd16;
+  // run counts the updates after the first in one direction, so lock
+  // clears on the third and lost rises on the sixteenth
+  localparam logic [3:0]  RUN_UNLOCK = 4'd2;
   localparam logic [3:0]  RUN_LOST   = 4'd15;
   localparam logic [17:0] SYNC_RESET = {13'd0, K_RESET};
 
@@ -52,6 +56,7 @@ module dll_ctrl (
   logic [17:0] sync_meta;
   logic [17:0] sync_out;
   logic        restart_last;
+  logic        ovr_last;
 
   logic       pd_s;
   logic       standby_s;
@@ -61,21 +66,25 @@ module dll_ctrl (
   logic [4:0] fine_s;
   logic [4:0] k_s;
   logic       restart_rise;
+  logic       ovr_fall;
 
   always_ff @(posedge ctl_clk or negedge rst_n) begin
     if (!rst_n) begin
       sync_meta    <= SYNC_RESET;
       sync_out     <= SYNC_RESET;
       restart_last <= 1'b0;
+      ovr_last     <= 1'b0;
     end else begin
       sync_meta    <= {pd_q, standby, reg_ovr, reg_restart, reg_coarse, reg_fine, reg_k};
       sync_out     <= sync_meta;
       restart_last <= restart_s;
+      ovr_last     <= ovr_s;
     end
   end
 
   assign {pd_s, standby_s, ovr_s, restart_s, coarse_s, fine_s, k_s} = sync_out;
   assign restart_rise = restart_s && !restart_last;
+  assign ovr_fall     = ovr_last && !ovr_s;
 
   // ==========================================================================
   // Loop state
@@ -96,6 +105,7 @@ module dll_ctrl (
   logic       lock_next;
   logic       lost_next;
   logic       oor_next;
+  logic       failed,       failed_next;
   logic       hold,         hold_next;
   logic       hold_armed,   hold_armed_next;
 
@@ -143,32 +153,26 @@ module dll_ctrl (
     lock_next         = lock;
     lost_next         = lost;
     oor_next          = oor;
+    failed_next       = failed;
     hold_next         = hold;
     hold_armed_next   = hold_armed;
     carry             = 1'b0;
     settle            = 1'b0;
 
-    // Standby wins over a restart, which then only clears done, so the codes
-    // stay frozen and the exit searches again.
+    // Standby wins over a restart or an override release, which then only
+    // clear done, so the codes stay frozen and the exit searches again.
     if (standby_s) begin
       state_next = STANDBY;
       phase_next = 3'd0;
       ones_next  = 3'd0;
       lock_next  = 1'b0;
-      if (restart_rise) done_next = 1'b0;
+      if (restart_rise || ovr_fall) begin
+        done_next   = 1'b0;
+        failed_next = 1'b0;
+      end
 
     end else if (restart_rise) begin
       settle = 1'b1;
-
-    // An interrupted search starts again, since its partial code is no guide
-    end else if (state == STANDBY) begin
-      if (done) begin
-        state_next = RESUME;
-        phase_next = 3'd0;
-        ones_next  = 3'd0;
-      end else begin
-        settle = 1'b1;
-      end
 
     end else if (ovr_s) begin
       state_next  = OVERRIDE;
@@ -176,11 +180,28 @@ module dll_ctrl (
       ones_next   = 3'd0;
       coarse_next = ovr_coarse;
       fine_next   = fine_s;
-      done_next   = 1'b1;
+      done_next   = 1'b0;
       lock_next   = 1'b0;
       lost_next   = 1'b0;
-      oor_next    = 1'b0;
+      oor_next    = failed;
       hold_next   = 1'b0;
+
+    // An override code far from lock can make TRACK settle at 2T, or at an
+    // end with oor set, so every release searches again.
+    end else if (ovr_fall) begin
+      settle = 1'b1;
+
+    // An interrupted search starts again, since its partial code is no guide
+    end else if (state == STANDBY) begin
+      if (failed) begin
+        state_next = FAILED;
+      end else if (done) begin
+        state_next = RESUME;
+        phase_next = 3'd0;
+        ones_next  = 3'd0;
+      end else begin
+        settle = 1'b1;
+      end
 
     end else begin
       case (state)
@@ -189,7 +210,10 @@ module dll_ctrl (
         end
 
         // A zero before the first one is a line shorter than T/2, so the
-        // ramp ignores it.
+        // ramp ignores it. The line at c = 11, f = 0 is far longer than the
+        // longest period at every corner, so a ramp that gets there without
+        // a one followed by a zero has a stuck detector (or a broken line).
+        // The search then stops at c = 11 with oor held.
         COARSE: begin
           if (window_end && !tie) begin
             if (seen && !up) begin
@@ -198,9 +222,9 @@ module dll_ctrl (
               fine_next   = FINE_MSB;
               probe_next  = 3'd4;
             end else if (coarse == COARSE_MAX) begin
-              state_next = FINE;
-              fine_next  = FINE_MSB;
-              probe_next = 3'd4;
+              state_next  = FAILED;
+              failed_next = 1'b1;
+              oor_next    = 1'b1;
             end else begin
               coarse_next = coarse + 4'd1;
               seen_next   = seen || up;
@@ -234,7 +258,11 @@ module dll_ctrl (
               lock_next         = (alternations != 2'd0);
             end else if (dir_valid && run != RUN_LOST) begin
               run_next = run + 4'd1;
-              if (run == RUN_LOST - 4'd1) begin
+              if (run_next == RUN_UNLOCK) begin
+                lock_next         = 1'b0;
+                alternations_next = 2'd0;
+              end
+              if (run_next == RUN_LOST) begin
                 lost_next         = 1'b1;
                 lock_next         = 1'b0;
                 alternations_next = 2'd0;
@@ -275,6 +303,9 @@ module dll_ctrl (
               hold_next       = 1'b1;
               hold_armed_next = 1'b0;
             end
+
+            // A walk long enough to set lost is no carry overshoot
+            if (lost_next) hold_next = 1'b0;
           end
         end
 
@@ -282,12 +313,11 @@ module dll_ctrl (
           if (window_end) state_next = TRACK;
         end
 
-        OVERRIDE: begin
-          state_next = TRACK;
-          phase_next = 3'd0;
-          ones_next  = 3'd0;
+        FAILED: begin
+          oor_next = 1'b1;
         end
 
+        // OVERRIDE leaves through the release above
         default: settle = 1'b1;
       endcase
     end
@@ -305,6 +335,7 @@ module dll_ctrl (
       lock_next       = 1'b0;
       lost_next       = 1'b0;
       oor_next        = 1'b0;
+      failed_next     = 1'b0;
       hold_next       = 1'b0;
       hold_armed_next = 1'b0;
     end
@@ -333,6 +364,7 @@ module dll_ctrl (
       lock         <= 1'b0;
       lost         <= 1'b0;
       oor          <= 1'b0;
+      failed       <= 1'b0;
       hold         <= 1'b0;
       hold_armed   <= 1'b0;
       m_apply      <= 1'b0;
@@ -352,6 +384,7 @@ module dll_ctrl (
       lock         <= lock_next;
       lost         <= lost_next;
       oor          <= oor_next;
+      failed       <= failed_next;
       hold         <= hold_next;
       hold_armed   <= hold_armed_next;
       m_apply      <= (coarse_next != coarse) || (fine_next != fine);

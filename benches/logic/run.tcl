@@ -15,23 +15,38 @@ file mkdir $work
 set cases {
     cold_lock_533
     cold_lock_400
-    oor_short_line
+    stuck_low
+    stuck_high
+    short_line
     standby_settle
     standby_coarse
     standby_fine
     standby_locked
+    standby_resume
+    standby_override
+    standby_failed
     standby_restart
     carry_upd_ok
+    upd_ok_phases
     override_reads
     override_clamp
-    override_standby
+    release_above
+    release_below
+    release_above_standby
+    release_below_standby
     stale_samples
+    lock_walk
+    carry_locked
+    carry_k_limits
     resume_drift_up
     resume_drift_down
     resume_drift_carry
     lost_walk
+    lost_hold
     restart_search
+    preset_resume
     reset_known
+    reset_states
 }
 
 proc abort {message} {
@@ -46,6 +61,7 @@ proc abort {message} {
 set image [file join $work tb_dll_ctrl.vvp]
 set sources [list \
     [file join $root benches logic tb_dll_ctrl.sv] \
+    [file join $root rtl dll_cosim.sv] \
     [file join $root rtl dll_ctrl.sv]]
 
 if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
