@@ -15,7 +15,6 @@ strobe burst after a long idle through the slave path
 .param idle     = 1u
 .param burst    = {idle + period}
 .param cycles   = 6
-.param stop     = {burst + cycles*period + 3n}
 
 * ----------------------------------------------------------------------------
 * Supply and strobe
@@ -61,13 +60,21 @@ Vf4  f4  0 {vdd}
 * ----------------------------------------------------------------------------
 * Each dqs90 edge against the dqs edge that made it, first and last of the
 * burst, rising and falling.
-.tran 50p {stop}
-.meas tran first_rise trig v(dqs) val={vdd/2} rise=1 targ v(dqs90) val={vdd/2} rise=1
-.meas tran last_rise  trig v(dqs) val={vdd/2} rise=6 targ v(dqs90) val={vdd/2} rise=6
-.meas tran first_fall trig v(dqs) val={vdd/2} fall=1 targ v(dqs90) val={vdd/2} fall=1
-.meas tran last_fall  trig v(dqs) val={vdd/2} fall=6 targ v(dqs90) val={vdd/2} fall=6
-.meas tran idle_high  max v(dqs90) from=10n to={idle}
-.meas tran first_edge_shift_ps param='(first_rise - last_rise) * 1e12'
-.meas tran first_fall_shift_ps param='(first_fall - last_fall) * 1e12'
-.meas tran idle_dqs90_max_v param='idle_high'
+.control
+set num_threads=1
+* 1 us + 1.876 ns of idle and preamble, six cycles, 3 ns to settle. A 50 ps
+* first step stopped on a too small time step at the first strobe edge.
+tran 10p 1016.2n 0 10p
+let half = v(vdd)[0] / 2
+meas tran first_rise trig v(dqs) val=$&half rise=1 targ v(dqs90) val=$&half rise=1
+meas tran last_rise  trig v(dqs) val=$&half rise=6 targ v(dqs90) val=$&half rise=6
+meas tran first_fall trig v(dqs) val=$&half fall=1 targ v(dqs90) val=$&half fall=1
+meas tran last_fall  trig v(dqs) val=$&half fall=6 targ v(dqs90) val=$&half fall=6
+meas tran idle_high  max v(dqs90) from=10n to=1u
+let first_edge_shift_ps = (first_rise - last_rise) * 1e12
+let first_fall_shift_ps = (first_fall - last_fall) * 1e12
+echo "first_edge_shift_ps = $&first_edge_shift_ps"
+echo "first_fall_shift_ps = $&first_fall_shift_ps"
+echo "idle_dqs90_max_v = $&idle_high"
+.endc
 .end

@@ -18,8 +18,11 @@ XNS     selb  sel   VSS   VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=1    nf=1 
 * ----------------------------------------------------------------------------
 * Forward NAND, fout = !(fin & sel)
 * ----------------------------------------------------------------------------
-* fin devices set half the coarse step, fin nfet on the output side
-XPF1    fout  fin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=2.4   L=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* The three NANDs are sized so that the forward and return gates, and the
+* turnaround and return-turn gates, have equal fall less rise delays in their
+* own loads. Each edge then sees the same step at even and odd codes.
+* fin pull-up: drives the next cell's forward and turnaround inputs
+XPF1    fout  fin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=2.8   L=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XNF1    fout  fin   nf    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.44  L=0.15 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 * sel is static: minimum pull-up, stack partner sized as the fin nfet
 XPF2    fout  sel   VDD   VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,8 +31,8 @@ XNF2    nf    sel   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.44  L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * Turnaround NAND, turn = !(fin & selb)
 * ----------------------------------------------------------------------------
-* in the path of the turning cell only: smaller than the forward NAND to load fin less
-XPT1    turn  fin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=1.05  L=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* fin pull-up: fall less rise matches the mean of the forward and return NANDs
+XPT1    turn  fin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=1.76  L=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
 XNT1    turn  fin   nt    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.05  L=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * selb is static during an edge. The minimum pull-up also slows turn on a step up,
 * which adds to the make-before-break margin.
@@ -39,11 +42,15 @@ XNT2    nt    selb  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.05  L=0.15 nf=1 
 * ----------------------------------------------------------------------------
 * Return NAND, rout = !(rin & turn)
 * ----------------------------------------------------------------------------
-* rin devices set the other half of the coarse step
-XPR1    rout  rin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR1    rout  rin   nr    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.2   L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* turn pull-up: carries the turnaround edge of cell 0 into the fine stage
-XPR2    rout  turn  VDD   VDD  sky130_fd_pr__pfet_01v8      W=1.26  L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNR2    nr    turn  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.2   L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Both inputs carry edges, so the gate is symmetric: equal pull-ups and two
+* stacks in opposite order. Cell 0 then delays its turned edge (code 0) and
+* its returned edge (every other code) alike into the fine stage.
+XPR1    rout  rin   VDD   VDD  sky130_fd_pr__pfet_01v8      W=1.9   L=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XPR2    rout  turn  VDD   VDD  sky130_fd_pr__pfet_01v8      W=1.9   L=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* two 0.6 um stacks: the pull-down of one 1.2 um stack
+XNR1    rout  rin   nr1   VSS  sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNR2    nr1   turn  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNR3    rout  turn  nr2   VSS  sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNR4    nr2   rin   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 .ends

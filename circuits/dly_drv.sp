@@ -6,16 +6,20 @@
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-* wide: switches early on the slow edge of the fine-stage output
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8      W=5.2   L=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
-XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=2.6   L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* Input sized as about one fine inverter. The low switching point answers the
+* slow top of a rising fine-stage edge early, which takes part of the fine
+* stage's fall less rise out at the long fine codes.
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8      W=4.4   L=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3     L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* drives cell 0 of the next unit (about 5 um of gate) or an obuf input, and the link
-XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8      W=6.2   L=0.15 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.1   L=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* Drives cell 0 of the next unit (about 7 um of gate) or an obuf input, and
+* the link. The strong pull-up against a weak pull-down trims the unit's
+* fixed fall less rise to zero.
+XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8      W=7.4   L=0.15 nf=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=2.4   L=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * ----------------------------------------------------------------------------
 * Tap stage

@@ -1,20 +1,21 @@
 # =============================================================================
 # unitfig.tcl   Delay table and figures of the unit bench
 # =============================================================================
-# Delays are kept in ps as a dict keyed "c,f" holding {rise fall}. The
-# figures use the mean of both edges.
+# Delays are kept in ps as a dict keyed "c,f" holding {rise fall}. Every
+# range figure is taken on each edge alone, and the bench prints the worse.
 
 namespace eval unitfig {
-    variable fine_max 31
+    variable fine_max   31
     variable coarse_max 11
+    variable edges      {rise fall}
 }
 
 # -----------------------------------------------------------------------------
 # Parsing
 # -----------------------------------------------------------------------------
 
-# Reads "delay C F RISE FALL" lines (seconds) and returns the table in ps.
-# Any line that starts with "delay" and does not hold two positive numbers
+# Reads "TAG C F RISE FALL" lines (seconds) and returns the table in ps.
+# Any line that starts with the tag and does not hold two positive numbers
 # is an error, as is a text with no such line.
 proc unitfig::parse_delays {text {tag delay}} {
     set table [dict create]
@@ -54,9 +55,13 @@ proc unitfig::edges {table coarse fine} {
     return [dict get $table "$coarse,$fine"]
 }
 
-proc unitfig::mean {table coarse fine} {
-    lassign [edges $table $coarse $fine] rise fall
-    return [expr {($rise + $fall) / 2.0}]
+proc unitfig::delay {table coarse fine edge} {
+    variable edges
+    set index [lsearch -exact $edges $edge]
+    if {$index < 0} {
+        error "unknown edge '$edge'"
+    }
+    return [lindex [edges $table $coarse $fine] $index]
 }
 
 # Codes the bench measures: both coarse sweeps, both fine sweeps and every
@@ -86,75 +91,83 @@ proc unitfig::order {a b} {
 }
 
 # -----------------------------------------------------------------------------
-# Figures
+# Figures of one edge
 # -----------------------------------------------------------------------------
 
-# Largest coarse step over both coarse sweeps.
-proc unitfig::coarse_step {table} {
+# Coarse steps of both coarse sweeps
+proc unitfig::coarse_steps {table edge} {
     variable fine_max
     variable coarse_max
-    set largest {}
+    set steps {}
     foreach fine [list 0 $fine_max] {
         for {set c 0} {$c < $coarse_max} {incr c} {
-            set step [expr {[mean $table [expr {$c + 1}] $fine] - [mean $table $c $fine]}]
-            if {$largest eq "" || $step > $largest} { set largest $step }
+            lappend steps [expr {[delay $table [expr {$c + 1}] $fine $edge]
+                                 - [delay $table $c $fine $edge]}]
         }
     }
-    return $largest
+    return $steps
 }
 
-# Smallest fine range over the coarse codes of the coarse sweeps.
-proc unitfig::fine_range {table} {
+# Smallest fine range over the coarse codes of the coarse sweeps
+proc unitfig::fine_range {table edge} {
     variable fine_max
     variable coarse_max
-    set smallest {}
+    set ranges {}
     for {set c 0} {$c <= $coarse_max} {incr c} {
-        set range [expr {[mean $table $c $fine_max] - [mean $table $c 0]}]
-        if {$smallest eq "" || $range < $smallest} { set smallest $range }
+        lappend ranges [expr {[delay $table $c $fine_max $edge] - [delay $table $c 0 $edge]}]
     }
-    return $smallest
+    return [tcl::mathfunc::min {*}$ranges]
 }
 
 # Smallest delay increase from one fine code to the next. A carry replaces
 # (c, 31) by (c+1, 31-K) going up and (c, 0) by (c-1, K) going down.
-proc unitfig::fine_min_step {table carry} {
+proc unitfig::fine_min_step {table carry edge} {
     variable fine_max
     variable coarse_max
     set steps {}
     foreach c [list 0 $coarse_max] {
         for {set f 0} {$f < $fine_max} {incr f} {
-            lappend steps [expr {[mean $table $c [expr {$f + 1}]] - [mean $table $c $f]}]
+            lappend steps [expr {[delay $table $c [expr {$f + 1}] $edge] - [delay $table $c $f $edge]}]
         }
     }
     for {set c 0} {$c < $coarse_max} {incr c} {
         set up [expr {$c + 1}]
-        lappend steps [expr {[mean $table $up [expr {$fine_max - $carry}]] - [mean $table $c $fine_max]}]
-        lappend steps [expr {[mean $table $up 0] - [mean $table $c $carry]}]
+        lappend steps [expr {[delay $table $up [expr {$fine_max - $carry}] $edge]
+                             - [delay $table $c $fine_max $edge]}]
+        lappend steps [expr {[delay $table $up 0 $edge] - [delay $table $c $carry $edge]}]
     }
     return [tcl::mathfunc::min {*}$steps]
 }
 
-# Mean fine LSB over the two fine sweeps.
-proc unitfig::fine_lsb {table} {
+# Mean fine LSB over the two fine sweeps
+proc unitfig::fine_lsb {table edge} {
     variable fine_max
     variable coarse_max
     set sum 0.0
     foreach c [list 0 $coarse_max] {
-        set sum [expr {$sum + [mean $table $c $fine_max] - [mean $table $c 0]}]
+        set sum [expr {$sum + [delay $table $c $fine_max $edge] - [delay $table $c 0 $edge]}]
     }
     return [expr {$sum / (2.0 * $fine_max)}]
 }
 
-# Every figure of the unit bench. low and high are the lock range ends in ps.
-proc unitfig::figures {table carry {low 440.0} {high 660.0}} {
+# Range figures of one edge. low and high are the lock range ends in ps.
+# steps_per_lsb uses the smallest coarse step, the one a carry must still
+# climb.
+proc unitfig::edge_figures {table carry edge {low 440.0} {high 660.0}} {
     variable fine_max
     variable coarse_max
-    set min_delay [mean $table 0 0]
-    set max_delay [mean $table $coarse_max $fine_max]
-    set step [coarse_step $table]
-    if {$step <= 0} {
-        error "largest coarse step is not positive ($step ps)"
+    set steps [coarse_steps $table $edge]
+    set step [tcl::mathfunc::max {*}$steps]
+    set smallest [tcl::mathfunc::min {*}$steps]
+    if {$smallest <= 0} {
+        error "$edge coarse step is not positive ($smallest ps)"
     }
+    set lsb [fine_lsb $table $edge]
+    if {$lsb <= 0} {
+        error "$edge fine LSB is not positive ($lsb ps)"
+    }
+    set min_delay [delay $table 0 0 $edge]
+    set max_delay [delay $table $coarse_max $fine_max $edge]
     set margin_low [expr {($low - $min_delay) / $step}]
     set margin_high [expr {($max_delay - $high) / $step}]
     return [dict create \
@@ -162,9 +175,94 @@ proc unitfig::figures {table carry {low 440.0} {high 660.0}} {
         max_delay_ps     $max_delay \
         coarse_step_ps   $step \
         end_margin_steps [expr {min($margin_low, $margin_high)}] \
-        fine_over_coarse [expr {[fine_range $table] / $step}] \
-        fine_min_step_ps [fine_min_step $table $carry] \
-        fine_lsb_ps      [fine_lsb $table]]
+        fine_over_coarse [expr {[fine_range $table $edge] / $step}] \
+        fine_min_step_ps [fine_min_step $table $carry $edge] \
+        fine_lsb_ps      $lsb \
+        steps_per_lsb    [expr {$smallest / $lsb}]]
+}
+
+# -----------------------------------------------------------------------------
+# Worse of both edges
+# -----------------------------------------------------------------------------
+
+# Which end of a figure is the bad one
+proc unitfig::worse {name a b} {
+    switch -- $name {
+        min_delay_ps { return [expr {max($a, $b)}] }
+        max_delay_ps - end_margin_steps - fine_over_coarse - fine_min_step_ps - steps_per_lsb {
+            return [expr {min($a, $b)}]
+        }
+        supply_sensitivity_ps_per_mv { return [expr {abs($a) >= abs($b) ? $a : $b}] }
+        default { error "no worse edge is defined for $name" }
+    }
+}
+
+# Largest |fall - rise| over every coarse code at fine 0 and fine 31
+proc unitfig::edge_balance {table} {
+    variable fine_max
+    variable coarse_max
+    set largest 0.0
+    foreach fine [list 0 $fine_max] {
+        for {set c 0} {$c <= $coarse_max} {incr c} {
+            lassign [edges $table $c $fine] rise fall
+            set largest [expr {max($largest, abs($fall - $rise))}]
+        }
+    }
+    return $largest
+}
+
+# K for the controller's reset: one below the smallest steps_per_lsb. The
+# small allowance keeps a whole ratio whole after the ps conversion.
+proc unitfig::carry_k {steps_per_lsb} {
+    set k [expr {int(floor($steps_per_lsb + 1e-9)) - 1}]
+    if {$k < 1} {
+        error "coarse step is under two fine LSB (s/L $steps_per_lsb)"
+    }
+    return $k
+}
+
+# Every figure of the unit bench: the worse edge under the row names, and
+# each edge's own under NAME_rise and NAME_fall.
+proc unitfig::figures {table carry {low 440.0} {high 660.0}} {
+    variable edges
+    set result [dict create]
+    foreach edge $edges {
+        set one($edge) [edge_figures $table $carry $edge $low $high]
+        dict for {name value} $one($edge) {
+            regsub {(_ps|_steps)?$} $name "_$edge&" label
+            dict set result $label $value
+        }
+    }
+    foreach name {min_delay_ps max_delay_ps end_margin_steps fine_over_coarse
+                  fine_min_step_ps steps_per_lsb} {
+        dict set result $name [worse $name [dict get $one(rise) $name] [dict get $one(fall) $name]]
+    }
+    dict set result edge_balance_ps [edge_balance $table]
+    dict set result carry_k [carry_k [dict get $result steps_per_lsb]]
+    return $result
+}
+
+# -----------------------------------------------------------------------------
+# Supply sensitivity
+# -----------------------------------------------------------------------------
+
+# The code whose rising delay is nearest the target: the lowest coarse code
+# whose fine range reaches it, with the fine code interpolated across that
+# range, as the controller's upward search would find it.
+proc unitfig::supply_code {table target} {
+    variable fine_max
+    variable coarse_max
+    for {set c 0} {$c <= $coarse_max} {incr c} {
+        set bottom [delay $table $c 0 rise]
+        set top [delay $table $c $fine_max rise]
+        if {$top < $target} continue
+        if {$top <= $bottom} {
+            error "fine range at coarse $c is not positive"
+        }
+        set fine [expr {round($fine_max * ($target - $bottom) / ($top - $bottom))}]
+        return [list $c [expr {max(0, min($fine_max, $fine))}]]
+    }
+    error "no code reaches [format %.1f $target] ps"
 }
 
 # Delay change per mV of supply, positive when the unit is slower at the
@@ -175,4 +273,14 @@ proc unitfig::sensitivity {delay_low delay_high vdd_low vdd_high} {
         error "supply span must be positive ($vdd_low to $vdd_high V)"
     }
     return [expr {($delay_low - $delay_high) / $span_mv}]
+}
+
+# Sensitivity of the worse edge at one code, from the tables at each supply
+proc unitfig::edge_sensitivity {low_table high_table coarse fine vdd_low vdd_high} {
+    set values {}
+    foreach edge {rise fall} {
+        lappend values [sensitivity [delay $low_table $coarse $fine $edge] \
+                                    [delay $high_table $coarse $fine $edge] $vdd_low $vdd_high]
+    }
+    return [worse supply_sensitivity_ps_per_mv {*}$values]
 }
