@@ -3,12 +3,13 @@
 * ============================================================================
 
 * The delay unit's OSDI model with every code at zero. It needs
-* build/model/dly_unit.osdi loaded before the netlist is read.
+* build/model/dly_unit.osdi loaded before the netlist is read. The model
+* bench passes the delay measured on the transistor receiver.
 
-.subckt ckrx in out VDD VSS
+.subckt ckrx in out VDD VSS delay=40p
 Nreceiver in out tap
 +         VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +         VSS VSS VSS VSS VSS
 +         VDD VSS ckrx_rc
-.model ckrx_rc dly_unit (d0=40p s=0 L=0)
+.model ckrx_rc dly_unit (d0={delay} s=0 L=0)
 .ends

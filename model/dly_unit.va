@@ -32,6 +32,26 @@ module dly_unit(in, out, tap, t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10,
     parameter real L    = 3.9e-12 from [0:inf);
     parameter real gain = 20      from [10:inf);
 
+    // Fitted tables: the step of each coarse cell and the weight of each
+    // fine bit. Left out, they follow s and L. They take any sign, because a
+    // measured table need not be monotonic.
+    parameter real s1   = s;
+    parameter real s2   = s;
+    parameter real s3   = s;
+    parameter real s4   = s;
+    parameter real s5   = s;
+    parameter real s6   = s;
+    parameter real s7   = s;
+    parameter real s8   = s;
+    parameter real s9   = s;
+    parameter real s10  = s;
+    parameter real s11  = s;
+    parameter real w0   = L;
+    parameter real w1   = 2 * L;
+    parameter real w2   = 4 * L;
+    parameter real w3   = 8 * L;
+    parameter real w4   = 16 * L;
+
     // Eight stages leave less than a part in 500 of one edge's tail at the
     // next edge when the delay is a quarter period. Three stages left the
     // units 10 ps fast at 533 MHz.
@@ -54,26 +74,25 @@ module dly_unit(in, out, tap, t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10,
         supply = max(V(VDD, VSS), 0.1);
 
         // Thermometer up to its first zero
-        run    = `sense(V(t0, VSS), code_gain);
-        coarse = run;
-        run    = run * `sense(V(t1, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t2, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t3, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t4, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t5, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t6, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t7, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t8, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t9, VSS), code_gain);   coarse = coarse + run;
-        run    = run * `sense(V(t10, VSS), code_gain);  coarse = coarse + run;
+        run    = `sense(V(t0, VSS), code_gain);            coarse = run * s1;
+        run    = run * `sense(V(t1, VSS), code_gain);      coarse = coarse + run * s2;
+        run    = run * `sense(V(t2, VSS), code_gain);      coarse = coarse + run * s3;
+        run    = run * `sense(V(t3, VSS), code_gain);      coarse = coarse + run * s4;
+        run    = run * `sense(V(t4, VSS), code_gain);      coarse = coarse + run * s5;
+        run    = run * `sense(V(t5, VSS), code_gain);      coarse = coarse + run * s6;
+        run    = run * `sense(V(t6, VSS), code_gain);      coarse = coarse + run * s7;
+        run    = run * `sense(V(t7, VSS), code_gain);      coarse = coarse + run * s8;
+        run    = run * `sense(V(t8, VSS), code_gain);      coarse = coarse + run * s9;
+        run    = run * `sense(V(t9, VSS), code_gain);      coarse = coarse + run * s10;
+        run    = run * `sense(V(t10, VSS), code_gain);     coarse = coarse + run * s11;
 
-        fine = `sense(V(f0, VSS), code_gain)
-             + `sense(V(f1, VSS), code_gain) * 2
-             + `sense(V(f2, VSS), code_gain) * 4
-             + `sense(V(f3, VSS), code_gain) * 8
-             + `sense(V(f4, VSS), code_gain) * 16;
+        fine = `sense(V(f0, VSS), code_gain) * w0
+             + `sense(V(f1, VSS), code_gain) * w1
+             + `sense(V(f2, VSS), code_gain) * w2
+             + `sense(V(f3, VSS), code_gain) * w3
+             + `sense(V(f4, VSS), code_gain) * w4;
 
-        delay = d0 + coarse * s + fine * L;
+        delay = max(d0 + coarse + fine, 1e-12);
 
         // An edge from a slicer is spread by the slicer and skewed by the RC
         // curve before it. Each effect delays the next stage by

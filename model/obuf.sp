@@ -3,13 +3,14 @@
 * ============================================================================
 
 * The delay unit's OSDI model with every code at zero. It needs
-* build/model/dly_unit.osdi loaded before the netlist is read.
+* build/model/dly_unit.osdi loaded before the netlist is read. The model
+* bench passes the delay measured on the transistor buffer.
 
-.subckt obuf in out outb VDD VSS
+.subckt obuf in out outb VDD VSS delay=120p
 Nbuffer     in out tap
 +           VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +           VSS VSS VSS VSS VSS
 +           VDD VSS obuf_rc
 Bcomplement outb VSS V = V(VDD, VSS) - V(out, VSS)
-.model obuf_rc dly_unit (d0=120p s=0 L=0)
+.model obuf_rc dly_unit (d0={delay} s=0 L=0)
 .ends

@@ -38,6 +38,11 @@ Xunit_fast  clock_fast  unit_fast  tap_fast  t0 t1 trest trest trest trest trest
 Xunit_slow  clock_slow  unit_slow  tap_slow  t0 t1 trest trest trest trest trest trest trest trest trest
 +           f0 fmid fmid fmid f4  VDD VSS  dly_unit
 
+* Fitted tables in place of s and L: cell 1 and the fine MSB
+Ntable  clock_fast  unit_table  tap_table  t0 t1 trest trest trest trest trest trest trest trest trest
++       f0 fmid fmid fmid f4  VDD VSS  table_rc
+.model table_rc dly_unit (d0=180p s=75p L=3.9p s1=50p w4=100p)
+
 * ----------------------------------------------------------------------------
 * Line of four units at 533 MHz, c3 f16
 * ----------------------------------------------------------------------------
@@ -53,6 +58,8 @@ Xline4  line3       line4  tap4  VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS  VS
 * ----------------------------------------------------------------------------
 Xreceiver  clock_fast  receiver  VDD VSS  ckrx
 Xbuffer    clock_fast  buffer  buffer_b  VDD VSS  obuf
+Xreceiver_set  clock_fast  receiver_set  VDD VSS  ckrx  delay=70p
+Xbuffer_set    clock_fast  buffer_set  buffer_set_b  VDD VSS  obuf  delay=150p
 
 * ----------------------------------------------------------------------------
 * Phase detector, data 20 ps before and after the clock
@@ -63,6 +70,9 @@ Vdata_late   data_late   0  pulse(0 {vdd} 1.995n 50p 50p 3n 8n)
 
 Xpd_early  pd_clock  data_early  VSS  pd_early  VDD VSS  pd
 Xpd_late   pd_clock  data_late   VSS  pd_late   VDD VSS  pd
+* A 30 ps midpoint turns both decisions over
+Xpd_late_favoured   pd_clock  data_late   VSS  pd_late_favoured   VDD VSS  pd  offset=30p
+Xpd_early_opposed   pd_clock  data_early  VSS  pd_early_opposed   VDD VSS  pd  offset=-30p
 
 * ----------------------------------------------------------------------------
 * Divider, held in reset for ten clocks
@@ -75,12 +85,13 @@ Xdivider  div_clock  div_reset  ctl_clk  VDD VSS  div8
 * ----------------------------------------------------------------------------
 * Retime
 * ----------------------------------------------------------------------------
-* Code 0xA5C3 on d until 10 ns, then zero. Apply covers the clock edge at
-* 2 ns only, so the code must appear after the edge at 4 ns. The second
+* Code 0xA5C3 on d until 10 ns, then zero. upd_ok is registered at the
+* clock edge at 2 ns, the first after reset. Apply covers the edge at 4 ns
+* only, so the code must appear after the edge at 6 ns. The second
 * instance has upd_ok low and must never load. Reset returns at 30 ns.
 Vrt_clock  rt_clock  0  pulse(0 {vdd} 1.975n 50p 50p 950p 2n)
 Vrt_reset  rt_reset  0  pwl(0 0  1n 0  1.05n {vdd}  30n {vdd}  30.05n 0)
-Vrt_apply  rt_apply  0  pwl(0 0  1.5n 0  1.55n {vdd}  2.5n {vdd}  2.55n 0)
+Vrt_apply  rt_apply  0  pwl(0 0  3.5n 0  3.55n {vdd}  4.5n {vdd}  4.55n 0)
 Vrt_one    rt_one    0  pwl(0 {vdd}  10n {vdd}  10.05n 0)
 
 Xretime  rt_one rt_one VSS VSS VSS VSS rt_one rt_one rt_one VSS rt_one VSS VSS rt_one VSS rt_one
@@ -137,6 +148,12 @@ let unit_slow_edge_c11f31_ps  = (slow_c11f31 - rise_c11f31) * 1e12
 let unit_output_edge_ps       = edge_c11f31 * 1e12
 let unit_tap_skew_ps          = tap_skew * 1e12
 
+meas tran table_c0f0   trig v(clock_fast) val=0.9 rise=1 targ v(unit_table) val=0.9 rise=1
+meas tran table_c1f0   trig v(clock_fast) val=0.9 rise=2 targ v(unit_table) val=0.9 rise=2
+meas tran table_c0f16  trig v(clock_fast) val=0.9 rise=4 targ v(unit_table) val=0.9 rise=4
+let unit_table_s1_ps = (table_c1f0 - table_c0f0) * 1e12
+let unit_table_w4_ps = (table_c0f16 - table_c0f0) * 1e12
+
 * Line at 533 MHz, after ten cycles
 meas tran line_rise trig v(clock_line) val=0.9 rise=10 targ v(line4) val=0.9 rise=10
 meas tran line_fall trig v(clock_line) val=0.9 fall=10 targ v(line4) val=0.9 fall=10
@@ -147,15 +164,23 @@ let line_delay_533_fall_ps = line_fall * 1e12
 meas tran receiver_rise    trig v(clock_fast) val=0.9 rise=1 targ v(receiver) val=0.9 rise=1
 meas tran buffer_rise      trig v(clock_fast) val=0.9 rise=1 targ v(buffer) val=0.9 rise=1
 meas tran buffer_crossing  trig v(buffer) val=0.9 rise=1 targ v(buffer_b) val=0.9 fall=1
+meas tran receiver_set_rise  trig v(clock_fast) val=0.9 rise=1 targ v(receiver_set) val=0.9 rise=1
+meas tran buffer_set_rise    trig v(clock_fast) val=0.9 rise=1 targ v(buffer_set) val=0.9 rise=1
 let ckrx_delay_ps            = receiver_rise * 1e12
+let ckrx_set_delay_ps        = receiver_set_rise * 1e12
+let obuf_set_delay_ps        = buffer_set_rise * 1e12
 let obuf_delay_ps            = buffer_rise * 1e12
 let obuf_complement_skew_ps  = buffer_crossing * 1e12
 
 * Phase detector
 meas tran early_level find v(pd_early) at=3n
 meas tran late_level  find v(pd_late) at=3n
+meas tran favoured_level  find v(pd_late_favoured) at=3n
+meas tran opposed_level   find v(pd_early_opposed) at=3n
 let pd_q_early = early_level gt 0.9
 let pd_q_late  = late_level gt 0.9
+let pd_q_late_offset  = favoured_level gt 0.9
+let pd_q_early_offset = opposed_level gt 0.9
 
 * Divider
 meas tran reset_peak  max v(ctl_clk) from=0 to=10.2n
@@ -164,8 +189,8 @@ let div8_reset_low = reset_peak lt 0.9
 let div8_ratio     = ctl_period / 1n
 
 * Retime
-meas tran value_first   find v(retime_value) at=3.9n
-meas tran value_second  find v(retime_value) at=4.5n
+meas tran value_first   find v(retime_value) at=5.9n
+meas tran value_second  find v(retime_value) at=6.5n
 meas tran value_held    find v(retime_value) at=29n
 meas tran value_reset   find v(retime_value) at=31n
 meas tran blocked_peak  max v(blocked_value) from=0 to=36n
@@ -186,13 +211,19 @@ echo "unit_slow_edge_c0f0_ps = $&unit_slow_edge_c0f0_ps"
 echo "unit_slow_edge_c11f31_ps = $&unit_slow_edge_c11f31_ps"
 echo "unit_output_edge_ps = $&unit_output_edge_ps"
 echo "unit_tap_skew_ps = $&unit_tap_skew_ps"
+echo "unit_table_s1_ps = $&unit_table_s1_ps"
+echo "unit_table_w4_ps = $&unit_table_w4_ps"
 echo "line_delay_533_rise_ps = $&line_delay_533_rise_ps"
 echo "line_delay_533_fall_ps = $&line_delay_533_fall_ps"
 echo "ckrx_delay_ps = $&ckrx_delay_ps"
 echo "obuf_delay_ps = $&obuf_delay_ps"
 echo "obuf_complement_skew_ps = $&obuf_complement_skew_ps"
+echo "ckrx_set_delay_ps = $&ckrx_set_delay_ps"
+echo "obuf_set_delay_ps = $&obuf_set_delay_ps"
 echo "pd_q_early = $&pd_q_early"
 echo "pd_q_late = $&pd_q_late"
+echo "pd_q_late_offset = $&pd_q_late_offset"
+echo "pd_q_early_offset = $&pd_q_early_offset"
 echo "div8_reset_low = $&div8_reset_low"
 echo "div8_ratio = $&div8_ratio"
 echo "retime_loaded = $&retime_loaded"

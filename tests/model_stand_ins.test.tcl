@@ -21,13 +21,19 @@ set expected {
     unit_slow_edge_c11f31_ps    -1.0       1.0
     unit_output_edge_ps          1.0      40.0
     unit_tap_skew_ps            -1.0       1.0
+    unit_table_s1_ps            49.0      51.0
+    unit_table_w4_ps            99.0     101.0
     line_delay_533_rise_ps    1867.6    1871.6
     line_delay_533_fall_ps    1867.6    1871.6
     ckrx_delay_ps               39.0      41.0
     obuf_delay_ps              119.0     121.0
     obuf_complement_skew_ps     -1.0       1.0
+    ckrx_set_delay_ps           69.0      71.0
+    obuf_set_delay_ps          149.0     151.0
     pd_q_early                   1         1
     pd_q_late                    0         0
+    pd_q_late_offset             1         1
+    pd_q_early_offset            0         0
     div8_reset_low               1         1
     div8_ratio                   7.99      8.01
     retime_loaded                1         1

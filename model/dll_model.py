@@ -1,0 +1,944 @@
+#!/usr/bin/env python3
+# =============================================================================
+# dll_model.py   Behavioural DLL loop fitted to transistor blocks
+# =============================================================================
+#
+# Runs under signoff as the model bench, or as
+#   python3 model/dll_model.py step --rate 533 --coarse C --fine F --error-ps 50
+# for the loop bench. The step run prints one line an update,
+#   step update N error_ps X
+# where N = 0 is the held code before the first update and X is the line
+# delay less T on the rising edge at the unit ports, the mean over the input
+# edges between that update's load and the next one. The lines run past the
+# first sign change to lock, and end with
+#   step lock_update N
+# the update at which lock rose. Every figure line ("name = number") goes to
+# stdout as well.
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OSDI = os.path.join(ROOT, "build", "model", "dly_unit.osdi")
+COSIM = os.path.join(ROOT, "build", "cosim", "dll_cosim.so")
+COSIM_TOP = os.path.join(ROOT, "rtl", "dll_cosim.sv")
+
+PERIODS = {400: 2.5e-9, 533: 1.876e-9}
+DRIFT_C = 20.0
+TEMP_MIDDLE = 42.5
+CYCLE_BOUND = 4096
+K_RESET = 16
+CARRY_BEYOND = 1.5
+WORKERS = 2
+
+# Transistor decks hold their largest step to 10 ps. The behavioural loop
+# uses the same bound.
+MEASURE_STEP = 10e-12
+LOOP_STEP = 10e-12
+EDGE = 60e-12
+
+
+class ModelError(Exception):
+    pass
+
+
+# =============================================================================
+# Figures from logs
+# =============================================================================
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+UPDATE = re.compile(r"^\s*update\s+(\d+)\s+state\s+(\d+)\s+coarse\s+(\d+)\s+fine\s+(\d+)\s+pd\s+([01-])\s+lock\s+([01])\s*$")
+FAULT = re.compile(r"(?i)(\berror\b|timestep too small|aborted|fatal|segmentation)")
+
+
+def parse_values(text, names):
+    """Named measure results of a log; each must be present once as a number."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ModelError("%s printed twice" % match.group(1))
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError("no value for %s" % ", ".join(missing[:4]))
+    return found
+
+
+def parse_updates(text):
+    """Controller decision lines, in order; a garbled one raises."""
+    updates = []
+    for line in text.splitlines():
+        if not re.match(r"^\s*update\s", line):
+            continue
+        match = UPDATE.match(line)
+        if not match:
+            raise ModelError("garbled controller line '%s'" % line.strip())
+        number, state, coarse, fine, pd, lock = match.groups()
+        updates.append({"number": int(number), "state": int(state), "coarse": int(coarse),
+                        "fine": int(fine), "pd": pd, "lock": int(lock)})
+    numbers = [update["number"] for update in updates]
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise ModelError("controller lines out of order")
+    return updates
+
+
+def check_log(text, path):
+    for line in text.splitlines():
+        if FAULT.search(line):
+            raise ModelError("ngspice reported a fault: %s (see %s)" % (line.strip(), path))
+
+
+# =============================================================================
+# Fit and counts
+# =============================================================================
+
+FINE_CODES = (1, 2, 4, 8, 16, 3, 7, 15, 31)
+
+
+def fit_unit(coarse_delays, fine_delays, coarse_code):
+    """Unit parameters from rising delays at coarse 0..11, fine 0, and at
+    coarse_code with the fine codes of FINE_CODES. The fine loads do not add
+    exactly (about 10 % less for all five than for each alone), so the bit
+    weights are a least-squares fit to single bits and to runs of bits."""
+    if len(coarse_delays) != 12:
+        raise ModelError("the coarse table needs 12 codes, not %d" % len(coarse_delays))
+    for fine in FINE_CODES:
+        if fine not in fine_delays:
+            raise ModelError("no delay at fine %d" % fine)
+    values = list(coarse_delays) + [fine_delays[fine] for fine in FINE_CODES]
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise ModelError("delays must be positive numbers")
+    base = coarse_delays[coarse_code]
+    steps = [coarse_delays[k] - coarse_delays[k - 1] for k in range(1, 12)]
+    bits = np.array([[(fine >> bit) & 1 for bit in range(5)] for fine in FINE_CODES], dtype=float)
+    added = np.array([fine_delays[fine] - base for fine in FINE_CODES])
+    weights, _, rank, _ = np.linalg.lstsq(bits, added, rcond=None)
+    if rank != 5:
+        raise ModelError("the fine codes do not fix all five weights")
+    residual = added - bits @ weights
+    return {
+        "d0": coarse_delays[0],
+        "steps": steps,
+        "weights": [float(weight) for weight in weights],
+        "lsb": (fine_delays[31] - base) / 31.0,
+        "step": float(np.mean(steps)),
+        "residual": float(np.max(np.abs(residual))),
+        "code": coarse_code,
+    }
+
+
+def unit_delay(fit, coarse, fine):
+    if not (0 <= coarse <= 11 and 0 <= fine <= 31):
+        raise ModelError("code (%s, %s) is outside coarse 0 to 11, fine 0 to 31" % (coarse, fine))
+    delay = fit["d0"] + sum(fit["steps"][:coarse])
+    for bit in range(5):
+        if (fine >> bit) & 1:
+            delay += fit["weights"][bit]
+    return delay
+
+
+def carry_code(fit, period):
+    """Largest coarse code whose fine range ends at least two line LSBs
+    short of the period, so that tracking from fine 28 must carry."""
+    margin = 2 * 4 * abs(fit["lsb"])
+    for coarse in range(10, -1, -1):
+        if 4 * unit_delay(fit, coarse, 31) <= period - margin:
+            return coarse
+    raise ModelError("no coarse code reaches within two LSBs of the period with a carry")
+
+
+def carry_run(fit):
+    """Rate, held coarse code and unit shift of the carry run. The held code
+    is (coarse, 28) as a lock code would be, and each unit is lengthened so
+    that lock lies CARRY_BEYOND LSBs past the end of the fine range, as after
+    a drift just large enough to need the carry. That leaves the longest
+    walk back after it. The rate that needs the smaller shift is taken."""
+    choices = []
+    for rate, period in sorted(PERIODS.items()):
+        try:
+            coarse = carry_code(fit, period)
+        except ModelError:
+            continue
+        shift = period / 4 - unit_delay(fit, coarse, 31) - CARRY_BEYOND * fit["lsb"]
+        choices.append((shift, rate, coarse))
+    if not choices:
+        raise ModelError("no rate needs a carry from fine 28")
+    shift, rate, coarse = min(choices)
+    return rate, coarse, shift
+
+
+def inner_temperature(temperature):
+    """The corner temperature moved 20 C towards the middle of the range."""
+    return temperature + DRIFT_C if temperature < TEMP_MIDDLE else temperature - DRIFT_C
+
+
+def cycles_between(start, end, period):
+    if not (math.isfinite(start) and math.isfinite(end)) or period <= 0:
+        raise ModelError("garbled times")
+    if end <= start:
+        raise ModelError("lock at %.4g s is not after the start at %.4g s" % (end, start))
+    return int(math.ceil((end - start) / period - 1e-9))
+
+
+def worst(counts):
+    """Largest count of named runs; every run must have one."""
+    if not counts:
+        raise ModelError("no runs to take the worst of")
+    for name, value in counts.items():
+        if not isinstance(value, int) or value <= 0:
+            raise ModelError("run %s has no count" % name)
+    name = max(counts, key=lambda key: counts[key])
+    return name, counts[name]
+
+
+def crossings(times, values, level, rising=True):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size < 2:
+        raise ModelError("times and values differ in length or are empty")
+    before, after = values[:-1], values[1:]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    share = (level - before[index]) / (after[index] - before[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def line_errors(inputs, outputs, period):
+    """(input edge, line delay less T) for each input edge whose output edge
+    lies between T/2 and 3T/2 after it."""
+    outputs = np.asarray(outputs, dtype=float)
+    pairs = []
+    for edge in inputs:
+        later = outputs[outputs > edge + period / 2]
+        if later.size and later[0] < edge + 1.5 * period:
+            pairs.append((edge, later[0] - edge - period))
+    return pairs
+
+
+def errors_after_updates(updates, held, apply_times, errors, end):
+    """Mean line error after the held code and after each update, each over
+    the input edges from its load to the next code change."""
+    changes = []
+    code = held
+    for update in updates:
+        new = (update["coarse"], update["fine"])
+        changes.append(new != code)
+        code = new
+    if sum(changes) > len(apply_times):
+        raise ModelError("%d code changes but %d apply pulses" % (sum(changes), len(apply_times)))
+    bounds = [None]
+    times = iter(apply_times)
+    for changed in changes:
+        bounds.append(next(times) if changed else bounds[-1])
+    results = []
+    for index in range(len(bounds)):
+        start = bounds[index]
+        stop = end
+        for later in bounds[index + 1:]:
+            if later is not None and later != start:
+                stop = later
+                break
+        window = [error for edge, error in errors
+                  if (start is None or edge > start) and edge < stop]
+        if not window:
+            raise ModelError("no line edge after update %d" % index)
+        # The first two edges may still see the old code
+        results.append(float(np.mean(window[2:] if len(window) > 2 else window)))
+    return results
+
+
+# =============================================================================
+# ngspice
+# =============================================================================
+
+class Runner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+        self.lock = threading.Lock()
+        with open(os.path.join(folder, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
+
+    def run(self, name, deck, part):
+        path = os.path.join(self.folder, name + ".sp")
+        log = os.path.join(self.folder, name + ".log")
+        with open(path, "w") as out:
+            out.write(deck)
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder,
+                                       stdout=out, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + usage.ru_utime + usage.ru_stime
+        with open(log) as inp:
+            text = inp.read()
+        if process.returncode != 0:
+            raise ModelError("ngspice exited with %d on %s (see %s)" % (process.returncode, name, log))
+        check_log(text, log)
+        return text
+
+
+# =============================================================================
+# Transistor decks
+# =============================================================================
+
+def corner_header(folder, header, temperature, nominal):
+    """Copy of signoff's header with its .temp line set to temperature."""
+    with open(header) as inp:
+        text = inp.read()
+    lines = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
+    if len(lines) != 1 or abs(float(lines[0]) - nominal) > 1e-9:
+        raise ModelError("the header must set .temp %g once" % nominal)
+    text = re.sub(r"(?im)^\.temp\s+\S+\s*$", ".temp %g" % temperature, text)
+    path = os.path.join(folder, "header_%s.spice" % temperature_tag(temperature))
+    with open(path, "w") as out:
+        out.write(text)
+    return path
+
+
+def temperature_tag(temperature):
+    return ("m%d" % -temperature) if temperature < 0 else ("%d" % temperature)
+
+
+def code_nodes(prefix=""):
+    return ["%st%d" % (prefix, k) for k in range(11)] + ["%sf%d" % (prefix, k) for k in range(5)]
+
+
+def code_bits(coarse, fine):
+    if not (0 <= coarse <= 11 and 0 <= fine <= 31):
+        raise ModelError("code (%s, %s) is outside coarse 0 to 11, fine 0 to 31" % (coarse, fine))
+    return [int(k < coarse) for k in range(11)] + [(fine >> k) & 1 for k in range(5)]
+
+
+def unit_deck(header, netlist, vdd, codes, title):
+    """One unit driven by the driver of a unit and loaded by the first cell
+    of the next, each tap by a retime clock inverter, one pulse a code."""
+    half = vdd / 2
+    lines = [title, ".include %s" % header, ".include %s" % netlist,
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_coarse.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_unit.sp"),
+             ".option method=trap noinit klu", "",
+             "Vdd vdd 0 {vdd}",
+             "Vsrc src 0 pulse(0 {vdd} 100p 80p 80p 0.5n 10n)",
+             "XRP srcb src vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "XRN srcb src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "Xprev srcb in tap_prev vdd 0 dly_drv",
+             "Xdut in out tap %s vdd 0 dly_unit" % " ".join(code_nodes()),
+             "Xnext out next_f vdd next_r 0 vdd 0 dly_cell",
+             "Cwin in 0 1.5f",
+             "Cwout out 0 1.5f"]
+    for tap in ("tap_prev", "tap"):
+        lines += ["XTP_%s %s_b %s vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+                  % (tap, tap, tap),
+                  "XTN_%s %s_b %s 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+                  % (tap, tap, tap),
+                  "Cw_%s %s 0 2f" % (tap, tap)]
+    for node in code_nodes():
+        lines.append("V%s %s 0 0" % (node, node))
+    lines += [".control", "set num_threads=1"]
+    for coarse, fine in codes:
+        for node, bit in zip(code_nodes(), code_bits(coarse, fine)):
+            lines.append("alter v%s dc = %g" % (node, vdd if bit else 0))
+        # The falling edge enters near 0.8 ns; the delay estimate is generous
+        # at the slow corner.
+        estimate = 0.45e-9 + coarse * 0.1e-9 + fine * 4e-12
+        lines.append("tran 2p %.4g 0 %.4g" % (0.9e-9 + 1.25 * estimate, MEASURE_STEP))
+        for direction in ("rise", "fall"):
+            lines.append("meas tran %s_%d_%d trig v(in) val=%g %s=1 targ v(out) val=%g %s=1"
+                         % (direction, coarse, fine, half, direction, half, direction))
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_table(runner, header, netlist, vdd, codes, name):
+    text = runner.run(name, unit_deck(header, netlist, vdd, codes, "model bench: " + name), "unit table")
+    names = ["%s_%d_%d" % (direction, coarse, fine) for coarse, fine in codes for direction in ("rise", "fall")]
+    values = parse_values(text, names)
+    return {(coarse, fine): (values["rise_%d_%d" % (coarse, fine)], values["fall_%d_%d" % (coarse, fine)])
+            for coarse, fine in codes}
+
+
+def block_deck(header, netlist, vdd):
+    """Receiver and obuf delays in their core loads."""
+    half = vdd / 2
+    lines = ["model bench: receiver and obuf delays", ".include %s" % header, ".include %s" % netlist,
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_coarse.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_unit.sp"),
+             ".option method=trap noinit", "",
+             "Vdd vdd 0 {vdd}",
+             "Vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 0.9n 1.876n)",
+             "Rsrc src ck 50",
+             "Cpad ck 0 200f",
+             "Xrx_ck ck ck_r vdd 0 ckrx",
+             "Xrx_line ck_r u1_in vdd 0 ckrx",
+             "Xrx_ref ck_r ref_in vdd 0 ckrx",
+             "Xu1 u1_in u1_out u1_tap %s vdd 0 dly_unit" % " ".join(["0"] * 16),
+             "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf",
+             "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd",
+             "Vd pd_d 0 0", "Vdb pd_db 0 {vdd}",
+             "Cw_ck_r ck_r 0 8f", "Cw_u1 u1_in 0 3f", "Cw_ref ref_in 0 3f",
+             "Cw_pdclk pd_clk 0 8f", "Cw_pdclkb pd_clk_b 0 8f", "Cw_tap u1_tap 0 3f",
+             ".control", "set num_threads=1",
+             "tran 2p 6n 0 %.4g" % MEASURE_STEP]
+    for direction in ("rise", "fall"):
+        lines.append("meas tran ckrx_%s trig v(ck_r) val=%g %s=2 targ v(u1_in) val=%g %s=2"
+                     % (direction, half, direction, half, direction))
+        lines.append("meas tran obuf_%s trig v(ref_in) val=%g %s=2 targ v(pd_clk) val=%g %s=2"
+                     % (direction, half, direction, half, direction))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Detector decks: data edges 0 and 1 lead by 300 ps and edges 4 and 5 lag,
+# so edge 2 is decided after a latched 1 and edge 6 after a latched 0.
+PD_PERIOD = 1.875e-9
+PD_FIRST = 0.6e-9
+PD_PRESET = 300e-12
+PD_SHIFTS = [-PD_PRESET, -PD_PRESET, 0, 0, PD_PRESET, PD_PRESET, 0]
+PD_SPAN = 40e-12
+PD_FINEST = 0.5e-12
+PD_RUNS = 16
+
+
+def pd_pwl(skew, shifts, vdd):
+    points = ["0 0"]
+    level = 0
+    edge = 100e-12
+    for k, shift in enumerate(shifts):
+        start = PD_FIRST + k * PD_PERIOD
+        for time_ in (start + skew + shift, start + skew + PD_PERIOD / 2):
+            points.append("%.6e %g" % (time_ - edge / 2, level * vdd))
+            level = 1 - level
+            points.append("%.6e %g" % (time_ + edge / 2, level * vdd))
+    return "pwl(%s)" % " ".join(points)
+
+
+def pd_deck(header, netlist, vdd, skew):
+    half = vdd / 2
+    stop = PD_FIRST + 7 * PD_PERIOD + 0.2e-9
+    lines = ["model bench: detector at skew %.3f ps" % (skew * 1e12),
+             ".include %s" % header, ".include %s" % netlist, ".option method=trap noinit", "",
+             "Vdd vdd 0 {vdd}",
+             "Vclock clock_source 0 %s" % pd_pwl(0, [0] * 7, vdd),
+             "Vdata data_source 0 %s" % pd_pwl(skew, PD_SHIFTS, vdd),
+             "Rclock clock_source clock_pad 50", "Rdata data_source data_pad 50",
+             "Xrx_clock clock_pad clock_in vdd 0 ckrx",
+             "Xrx_data data_pad data_in vdd 0 ckrx",
+             "Xob_clock clock_in clk clk_b vdd 0 obuf",
+             "Xob_data data_in d db vdd 0 obuf",
+             "Xpd clk d db q vdd 0 pd",
+             "Cq q 0 5f",
+             "Xdummy 0 0 clk_b dummy_q vdd 0 pd",
+             "Cw_clk clk 0 8f", "Cw_d d 0 8f", "Cw_db db 0 8f", "Cw_clkb clk_b 0 8f",
+             ".control", "set num_threads=1",
+             "tran 2p %.6e 0 %.4g" % (stop, MEASURE_STEP)]
+    for k in (1, 2, 5, 6):
+        lines.append("meas tran q_edge%d find v(q) at=%.6e" % (k, PD_FIRST + (k + 1) * PD_PERIOD - 0.05e-9))
+    for k in (2, 6):
+        window = PD_FIRST + k * PD_PERIOD - 0.4e-9
+        lines.append("meas tran skew_edge%d trig v(clock_in) val=%g td=%.6e rise=1 targ v(data_in) val=%g td=%.6e rise=1"
+                     % (k, half, window, half, window))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decision(level, vdd):
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    raise ModelError("detector output unresolved at %.3f V" % level)
+
+
+def midpoint(samples):
+    """Skew halfway between the last 1 and the first 0; the decisions must
+    fall from 1 to 0 exactly once as skew grows."""
+    if len(samples) < 2:
+        raise ModelError("a midpoint needs two samples")
+    ordered = sorted(samples)
+    last_one = first_zero = None
+    for skew, value in ordered:
+        if value not in (0, 1):
+            raise ModelError("garbled decision %r" % (value,))
+        if value == 1:
+            if first_zero is not None:
+                raise ModelError("decision 1 at %.4g above a 0 at %.4g" % (skew, first_zero))
+            last_one = skew
+        elif first_zero is None:
+            first_zero = skew
+    if last_one is None or first_zero is None:
+        raise ModelError("no change of decision across the samples")
+    return (last_one + first_zero) / 2, first_zero - last_one
+
+
+def pd_midpoint(runner, header, netlist, vdd):
+    results = []
+
+    def sample(skew):
+        name = "pd_%02d" % len(results)
+        text = runner.run(name, pd_deck(header, netlist, vdd, skew), "detector")
+        values = parse_values(text, ["q_edge1", "q_edge2", "q_edge5", "q_edge6", "skew_edge2", "skew_edge6"])
+        if decision(values["q_edge1"], vdd) != 1 or decision(values["q_edge5"], vdd) != 0:
+            raise ModelError("detector not preset by the shifted edges in %s" % name)
+        results.append({"skew": skew,
+                        "after_one": (values["skew_edge2"], decision(values["q_edge2"], vdd)),
+                        "after_zero": (values["skew_edge6"], decision(values["q_edge6"], vdd))})
+
+    sample(-PD_SPAN)
+    sample(PD_SPAN)
+    for _ in range(PD_RUNS):
+        widest = None
+        for state in ("after_one", "after_zero"):
+            low = max([r["skew"] for r in results if r[state][1] == 1], default=None)
+            high = min([r["skew"] for r in results if r[state][1] == 0], default=None)
+            if low is None or high is None:
+                raise ModelError("the detector gives one decision across +-%g ps" % (PD_SPAN * 1e12))
+            if widest is None or high - low > widest[1] - widest[0]:
+                widest = (low, high)
+        if widest[1] - widest[0] < PD_FINEST:
+            break
+        sample(sum(widest) / 2)
+    one, _ = midpoint([r["after_one"] for r in results])
+    zero, _ = midpoint([r["after_zero"] for r in results])
+    return one, zero
+
+
+# =============================================================================
+# Behavioural loop
+# =============================================================================
+
+def check_presets():
+    """The cosimulation top must have the bench preset inputs."""
+    with open(COSIM_TOP) as inp:
+        text = inp.read()
+    match = re.search(r"input\s+logic\s*\[(\d+):0\]\s*d_in", text)
+    if not match:
+        raise ModelError("no d_in vector in %s" % COSIM_TOP)
+    if int(match.group(1)) != 29:
+        raise ModelError("d_in has %d bits, not the 30 with the preset inputs" % (int(match.group(1)) + 1))
+
+
+def unit_model_line(fit, name):
+    fields = ["d0=%.6g" % fit["d0"]]
+    fields += ["s%d=%.6g" % (k + 1, step) for k, step in enumerate(fit["steps"])]
+    fields += ["w%d=%.6g" % (k, weight) for k, weight in enumerate(fit["weights"])]
+    return ".model %s dly_unit (%s)" % (name, " ".join(fields))
+
+
+def clock_pwl(period, start, stop):
+    points = ["0 0"]
+    cycles = int((stop - start) / period) + 1
+    for cycle in range(cycles):
+        rise = start + cycle * period
+        fall = rise + period / 2
+        points.append("%.6g 0 %.6g {vdd}" % (rise, rise + EDGE))
+        points.append("%.6g {vdd} %.6g 0" % (fall, fall + EDGE))
+    return "pwl(%s)" % " ".join(points)
+
+
+def step_pwl(times, levels):
+    points = []
+    for time_, level in zip(times, levels):
+        points.append("%.6g %s" % (time_, level))
+    return "pwl(%s)" % " ".join(points)
+
+
+def loop_deck(blocks, fit, period, vdd, sequence, held=None, presets=False, waves=False):
+    """The loop on behavioural blocks with the controller cosimulated.
+    sequence holds the reset release, the standby and preset edges and the
+    stop time."""
+    lines = ["model bench: behavioural loop",
+             ".param vdd=%g" % vdd,
+             ".option method=trap noinit"]
+    for block in ("ckrx", "obuf", "pd", "div8"):
+        lines.append(".include %s" % os.path.join(ROOT, "model", block + ".sp"))
+    lines += [".subckt dly_unit in out tap %s VDD VSS" % " ".join(code_nodes()),
+              "Nunit in out tap %s VDD VSS fitted_unit" % " ".join(code_nodes()),
+              unit_model_line(fit, "fitted_unit"),
+              ".ends", "",
+              "Vdd vdd 0 {vdd}",
+              "Vck ck_source 0 %s" % clock_pwl(period, sequence["clock"], sequence["stop"]),
+              "Rck ck_source ck 50",
+              "Cpad_ck ck 0 200f",
+              "Vrst rst_n 0 %s" % step_pwl([0, sequence["reset"], sequence["reset"] + EDGE], [0, 0, "{vdd}"])]
+    if "standby_off" in sequence:
+        off = sequence["standby_off"]
+        lines.append("Vstandby standby 0 %s" % step_pwl([0, off, off + EDGE], ["{vdd}", "{vdd}", 0]))
+    else:
+        lines.append("Vstandby standby 0 0")
+    # Static controller inputs are digital constants, so they need no bridge
+    constants = []
+    one = lambda name, bit: constants.append("A%s %s %s" % (name, name, "logic_one" if bit else "logic_zero"))
+    one("d_reg_ovr", 0)
+    one("d_reg_restart", 0)
+    registers = ["reg_c%d" % k for k in range(4)] + ["reg_f%d" % k for k in range(5)] + \
+        ["reg_k%d" % k for k in range(5)]
+    for k in range(4):
+        one("d_reg_c%d" % k, 0)
+    for k in range(5):
+        one("d_reg_f%d" % k, 0)
+    for k in range(5):
+        one("d_reg_k%d" % k, (K_RESET >> k) & 1)
+    # Bench presets, tied low in a cold run
+    dynamic = ["ctl_clk", "rst_n", "pd_q", "standby"]
+    registers.append("preset")
+    if presets:
+        off = sequence["preset_off"]
+        lines.append("Vpreset preset 0 %s" % step_pwl([0, off, off + EDGE], ["{vdd}", "{vdd}", 0]))
+        dynamic.append("preset")
+        coarse, fine = held
+    else:
+        one("d_preset", 0)
+        coarse, fine = 0, 0
+    for k in range(4):
+        one("d_preset_c%d" % k, (coarse >> k) & 1)
+        registers.append("preset_c%d" % k)
+    for k in range(5):
+        one("d_preset_f%d" % k, (fine >> k) & 1)
+        registers.append("preset_f%d" % k)
+    lines += constants
+    lines += [".model logic_one d_pullup", ".model logic_zero d_pulldown"]
+
+    # Receivers and line. The codes drive the units straight from the
+    # controller, without the retimes: a load lands up to two input cycles
+    # earlier than in the core, which no decision sees, and the retimes'
+    # bridges doubled the run time.
+    lines += ["Xrx_ck ck ck_r vdd 0 ckrx delay=%.6g" % blocks["ckrx"],
+              "Xrx_line ck_r u1_in vdd 0 ckrx delay=%.6g" % blocks["ckrx"],
+              "Xrx_ref ck_r ref_in vdd 0 ckrx delay=%.6g" % blocks["ckrx"]]
+    line = ["u1_in", "u2_in", "u3_in", "u4_in", "line_out"]
+    master = code_nodes("m") + ["m_apply"]
+    for unit in range(1, 5):
+        lines.append("Xu%d %s %s tap%d %s vdd 0 dly_unit" % (unit, line[unit - 1], line[unit], unit,
+                                                          " ".join(code_nodes("m"))))
+    lines += ["Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf delay=%.6g" % blocks["obuf"],
+              "Xob_line line_out pd_d pd_db vdd 0 obuf delay=%.6g" % blocks["obuf"],
+              "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd offset=%.6g" % blocks["midpoint"],
+              "Xdiv ck_r rst_n ctl_clk vdd 0 div8"]
+
+    # Controller
+    inputs = ["ctl_clk", "rst_n", "pd_q", "standby", "reg_ovr", "reg_restart"] + registers
+    outputs = master + ["lock", "lost", "oor"] + code_nodes("s") + ["s_apply"] + \
+        ["rbc%d" % k for k in range(4)] + ["rbf%d" % k for k in range(5)] + ["rbs%d" % k for k in range(3)]
+    bridged = master + ["lock", "lost", "oor"]
+    lines += [".model ctl_cosim d_cosim simulation=\"%s\" delay=10p" % COSIM,
+              ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+              ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p",
+              "Ain [%s] [%s] to_digital" % (" ".join(dynamic), " ".join("d_" + n for n in dynamic)),
+              "Actrl [%s] [%s] ctl_cosim" % (" ".join("d_" + n for n in inputs), " ".join("d_" + n for n in outputs)),
+              "Aout [%s] [%s] to_analog" % (" ".join("d_" + n for n in bridged), " ".join(bridged))]
+
+    saved = ["v(lock)", "v(lost)"]
+    if waves:
+        saved += ["v(u1_in)", "v(line_out)", "v(m_apply)"]
+        # Lock timer: reaches 1 V once lock has been high for two and a half
+        # updates, so the last update's line error is seen before the stop.
+        lines += ["Btimer 0 timer I = 1e-6 * (v(lock) > {vdd/2})",
+                  "Ctimer timer 0 %.6g" % (1e-6 * 2.5 * 64 * period),
+                  "Rtimer timer 0 1e12"]
+    lines += [".control",
+              "pre_osdi %s" % OSDI,
+              "set num_threads=1",
+              "save %s" % " ".join(saved + (["v(timer)"] if waves else []))]
+    if waves:
+        lines.append("stop when v(timer) > 1")
+    else:
+        lines.append("stop when v(lock) > %g" % (vdd / 2))
+    lines += ["tran 1p %.6g 0 %.4g" % (sequence["stop"], LOOP_STEP),
+              "let last = length(time) - 1",
+              "let run_end = time[last]",
+              "let lock_end = v(lock)[last]",
+              "let lost_peak = vecmax(v(lost))",
+              "print run_end lock_end lost_peak"]
+    if waves:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  "wrdata %s %s" % (sequence["waves"], " ".join(saved))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_loop(runner, name, blocks, fit, rate, vdd, kind, held=None, waves=None, stop_cycles=CYCLE_BOUND):
+    """One loop run. kind is cold (from reset) or resume (held codes through
+    standby exit). Returns the count from reset or standby exit to lock."""
+    period = PERIODS[rate]
+    start = 1e-9
+    reset = start + 10.75 * period
+    sequence = {"clock": start, "reset": reset}
+    presets = kind == "resume"
+    if presets:
+        # Preset passes two synchronising flops of the controller; ck runs
+        # 32 cycles before standby falls.
+        sequence["preset_off"] = reset + 32 * period
+        sequence["standby_off"] = sequence["preset_off"] + 33.25 * period
+        origin = sequence["standby_off"]
+    else:
+        origin = reset
+    sequence["stop"] = origin + stop_cycles * period
+    if waves:
+        sequence["waves"] = waves
+    deck = loop_deck(blocks, fit, period, vdd, sequence, held, presets, bool(waves))
+    text = runner.run(name, deck, "loop")
+    values = parse_values(text, ["run_end", "lock_end", "lost_peak"])
+    updates = parse_updates(text)
+    locked = values["lock_end"] > vdd / 2
+    result = {"name": name, "updates": updates, "lost": int(values["lost_peak"] > vdd / 2),
+              "locked": locked, "origin": origin, "sequence": sequence, "period": period}
+    if waves:
+        first = next((u for u in updates if u["lock"]), None)
+        result["locked"] = first is not None
+    if result["locked"] and not waves:
+        result["cycles"] = cycles_between(origin, values["run_end"], period)
+        lock_line = next((u for u in updates if u["lock"]), None)
+        if lock_line is None:
+            raise ModelError("%s: lock rose with no locking decision in the log" % name)
+        result["code"] = (lock_line["coarse"], lock_line["fine"])
+    elif not waves:
+        result["cycles"] = stop_cycles
+    return result
+
+
+# =============================================================================
+# Measure and fit
+# =============================================================================
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError("%s not set; run it through signoff" % ", ".join(missing))
+    for built in (OSDI, COSIM):
+        if not os.path.exists(built):
+            raise ModelError("%s is missing; run make model" % built)
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]), "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+def measure_unit(runner, header, netlist, vdd, tag):
+    """Coarse table, then the fine bits at the coarse code between the two
+    rates' lock codes."""
+    coarse_codes = [(coarse, 0) for coarse in range(12)]
+    table = unit_table(runner, header, netlist, vdd, coarse_codes, "unit_coarse_" + tag)
+    rising = [table[(coarse, 0)][0] for coarse in range(12)]
+    targets = [PERIODS[rate] / 4 for rate in PERIODS]
+    middle = float(np.mean(targets))
+    code = int(max(k for k in range(12) if rising[k] <= middle) if rising[0] <= middle else 0)
+    fine_codes = [(code, fine) for fine in FINE_CODES]
+    fine_table = unit_table(runner, header, netlist, vdd, fine_codes, "unit_fine_" + tag)
+    fit = fit_unit(rising, {fine: fine_table[(code, fine)][0] for _, fine in fine_codes}, code)
+    fit["falling"] = [table[(coarse, 0)][1] for coarse in range(12)]
+    return fit
+
+
+def measure(env, runner, temperatures):
+    headers = {t: corner_header(env["folder"], env["header"], t, env["temp"]) for t in temperatures}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {t: pool.submit(measure_unit, runner, headers[t], env["netlist"], env["vdd"],
+                                  temperature_tag(t)) for t in temperatures}
+        blocks_future = pool.submit(runner.run, "blocks", block_deck(headers[env["temp"]], env["netlist"], env["vdd"]),
+                                    "receiver and obuf")
+        fits = {t: futures[t].result() for t in temperatures}
+        text = blocks_future.result()
+    values = parse_values(text, ["ckrx_rise", "ckrx_fall", "obuf_rise", "obuf_fall"])
+    one, zero = pd_midpoint(runner, headers[env["temp"]], env["netlist"], env["vdd"])
+    blocks = {"ckrx": values["ckrx_rise"], "obuf": values["obuf_rise"],
+              "ckrx_fall": values["ckrx_fall"], "obuf_fall": values["obuf_fall"],
+              "midpoint": (one + zero) / 2, "midpoint_one": one, "midpoint_zero": zero}
+    for name in ("ckrx", "obuf"):
+        if not 0 < blocks[name] < 1e-9:
+            raise ModelError("%s delay %.4g s is out of range" % (name, blocks[name]))
+    return fits, blocks
+
+
+def print_fit(tag, fit):
+    print("fit_%s_d0_ps = %.2f" % (tag, fit["d0"] * 1e12))
+    print("fit_%s_d0_fall_ps = %.2f" % (tag, fit["falling"][0] * 1e12))
+    print("fit_%s_step_ps = %.2f" % (tag, fit["step"] * 1e12))
+    print("fit_%s_lsb_ps = %.3f" % (tag, fit["lsb"] * 1e12))
+    print("fit_%s_fine_code = %d" % (tag, fit["code"]))
+    for k, step in enumerate(fit["steps"]):
+        print("fit_%s_step%d_ps = %.2f" % (tag, k + 1, step * 1e12))
+    for k, weight in enumerate(fit["weights"]):
+        print("fit_%s_weight%d_ps = %.3f" % (tag, k, weight * 1e12))
+    print("fit_%s_fine_residual_ps = %.3f" % (tag, fit["residual"] * 1e12))
+
+
+def print_blocks(blocks):
+    print("ckrx_delay_ps = %.2f" % (blocks["ckrx"] * 1e12))
+    print("ckrx_fall_delay_ps = %.2f" % (blocks["ckrx_fall"] * 1e12))
+    print("obuf_delay_ps = %.2f" % (blocks["obuf"] * 1e12))
+    print("obuf_fall_delay_ps = %.2f" % (blocks["obuf_fall"] * 1e12))
+    print("pd_midpoint_ps = %.2f" % (blocks["midpoint"] * 1e12))
+    print("pd_midpoint_after_one_ps = %.2f" % (blocks["midpoint_one"] * 1e12))
+    print("pd_midpoint_after_zero_ps = %.2f" % (blocks["midpoint_zero"] * 1e12))
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+
+def bench():
+    started = time.time()
+    env = environment()
+    check_presets()
+    runner = Runner(env["folder"])
+    corner_temp = env["temp"]
+    inner_temp = inner_temperature(corner_temp)
+    fits, blocks = measure(env, runner, [corner_temp, inner_temp])
+    print_blocks(blocks)
+    print_fit("corner", fits[corner_temp])
+    print_fit("inner", fits[inner_temp])
+    print("fit_inner_temp_c = %g" % inner_temp)
+    sys.stdout.flush()
+
+    tags = {corner_temp: "corner", inner_temp: "inner"}
+
+    def chain(rate):
+        """Cold lock at the corner temperature, then relock into the other
+        table and back."""
+        runs = []
+        cold = run_loop(runner, "cold_%d" % rate, blocks, fits[corner_temp], rate, env["vdd"], "cold")
+        runs.append(("cold_lock_%d" % rate, cold))
+        if not cold["locked"]:
+            return runs
+        held = cold["code"]
+        for source, target in ((corner_temp, inner_temp), (inner_temp, corner_temp)):
+            name = "relock_%d_%s_to_%s" % (rate, tags[source], tags[target])
+            run = run_loop(runner, name, blocks, fits[target], rate, env["vdd"], "resume", held)
+            runs.append((name, run))
+            if not run["locked"]:
+                break
+            held = run["code"]
+        return runs
+
+    carry_rate, carry_coarse, carry_shift = carry_run(fits[corner_temp])
+    carry_name = "relock_%d_carry" % carry_rate
+    carry_fit = dict(fits[corner_temp])
+    carry_fit["d0"] += carry_shift
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        chains = [pool.submit(chain, rate) for rate in (400, 533)]
+        carry = pool.submit(run_loop, runner, carry_name, blocks, carry_fit, carry_rate, env["vdd"],
+                            "resume", (carry_coarse, 28))
+        runs = [run for future in chains for run in future.result()]
+        runs.append((carry_name, carry.result()))
+
+    cold = {}
+    relock = {}
+    failed = []
+    for name, run in runs:
+        print("%s = %d" % (name, run["cycles"]))
+        print("%s_updates = %d" % (name, len(run["updates"])))
+        if "code" in run:
+            print("%s_lock_coarse = %d" % (name, run["code"][0]))
+            print("%s_lock_fine = %d" % (name, run["code"][1]))
+        if not run["locked"]:
+            failed.append(name)
+        if name.startswith("cold"):
+            cold[name] = run["cycles"]
+        else:
+            relock[name] = run["cycles"]
+            print("%s_lost = %d" % (name, run["lost"]))
+    carried = [run for name, run in runs if name == carry_name][0]
+    coarse_codes = {update["coarse"] for update in carried["updates"]}
+    print("carry_from_coarse = %d" % carry_coarse)
+    print("carry_rate_mhz = %d" % carry_rate)
+    print("carry_unit_shift_ps = %.2f" % (carry_shift * 1e12))
+    print("carry_seen = %d" % int(len(coarse_codes) > 1))
+    if carried["locked"] and len(coarse_codes) < 2:
+        failed.append(carry_name + " (no carry)")
+
+    name, count = worst(cold)
+    print("cold_lock_cycles = %d" % count)
+    if relock:
+        name, count = worst(relock)
+        print("relock_cycles = %d" % count)
+        print("relock_lost = %d" % max(run["lost"] for n, run in runs if not n.startswith("cold")))
+    for part, seconds in sorted(runner.cpu.items()):
+        print("cpu_%s_s = %.1f" % (part.replace(" ", "_"), seconds))
+    print("cpu_total_s = %.1f" % sum(runner.cpu.values()))
+    print("wall_s = %.1f" % (time.time() - started))
+    if failed:
+        raise ModelError("no lock within %d cycles, or no carry, in %s" % (CYCLE_BOUND, ", ".join(failed)))
+
+
+def step(arguments):
+    env = environment()
+    runner = Runner(env["folder"])
+    check_presets()
+    fits, blocks = measure(env, runner, [env["temp"]])
+    fit = dict(fits[env["temp"]])
+    period = PERIODS[arguments.rate]
+    held = (arguments.coarse, arguments.fine)
+    error = arguments.error_ps * 1e-12
+    shift = (period + error - 4 * unit_delay(fit, *held)) / 4
+    fit["d0"] += shift
+    print_blocks(blocks)
+    print_fit("corner", fit)
+    print("step_unit_shift_ps = %.2f" % (shift * 1e12))
+
+    waves = os.path.join(env["folder"], "step_waves.txt")
+    updates_bound = 24
+    run = run_loop(runner, "step_%d" % arguments.rate, blocks, fit, arguments.rate, env["vdd"], "resume", held,
+                   waves=waves, stop_cycles=64 * updates_bound)
+    data = np.loadtxt(waves, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise ModelError("%s: expected 6 columns" % waves)
+    times, lock, _, u1_in, line_out, apply = data.T
+    half = env["vdd"] / 2
+    origin = run["origin"]
+    errors = line_errors(crossings(times, u1_in, half), crossings(times, line_out, half), period)
+    applies = [t for t in crossings(times, apply, half) if t > origin]
+    updates = run["updates"]
+    locks = crossings(times, lock, half)
+    if not locks.size:
+        raise ModelError("no lock within %d updates of the step" % updates_bound)
+    lock_index = next(index for index, update in enumerate(updates) if update["lock"])
+    values = errors_after_updates(updates[:lock_index + 1], held, applies, errors, times[-1])
+    for index, value in enumerate(values):
+        print("step update %d error_ps %.2f" % (index, value * 1e12))
+    print("step lock_update %d" % (lock_index + 1))
+    print("step_start_error_ps = %.2f" % (values[0] * 1e12))
+    print("step_lock_update = %d" % (lock_index + 1))
+    for part, seconds in sorted(runner.cpu.items()):
+        print("cpu_%s_s = %.1f" % (part.replace(" ", "_"), seconds))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="behavioural DLL loop fitted to transistor blocks")
+    commands = parser.add_subparsers(dest="command")
+    stepper = commands.add_parser("step", help="response to a phase step from held codes")
+    stepper.add_argument("--rate", type=int, choices=sorted(PERIODS), required=True)
+    stepper.add_argument("--coarse", type=int, required=True)
+    stepper.add_argument("--fine", type=int, required=True)
+    stepper.add_argument("--error-ps", type=float, default=50.0)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "step":
+            code_bits(arguments.coarse, arguments.fine)
+            step(arguments)
+        else:
+            bench()
+    except ModelError as problem:
+        sys.stdout.flush()
+        print("dll_model: %s" % problem, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,284 @@
+# =============================================================================
+# dll_model_test.py   Fit, count and log checks of the model bench
+# =============================================================================
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import dll_model as model  # noqa: E402
+
+PS = 1e-12
+
+
+def synthetic_unit(d0=200 * PS, step=70 * PS, lsb=3 * PS, code=3):
+    coarse = [d0 + k * step for k in range(12)]
+    fine = {f: d0 + code * step + f * lsb for f in model.FINE_CODES}
+    return coarse, fine, code
+
+
+# -----------------------------------------------------------------------------
+# Fit
+# -----------------------------------------------------------------------------
+
+class FitTest(unittest.TestCase):
+
+    def test_known_unit(self):
+        fit = model.fit_unit(*synthetic_unit())
+        self.assertAlmostEqual(fit["d0"] / PS, 200, places=6)
+        self.assertAlmostEqual(fit["step"] / PS, 70, places=6)
+        self.assertAlmostEqual(fit["lsb"] / PS, 3, places=6)
+        self.assertEqual([round(w / PS, 6) for w in fit["weights"]], [3, 6, 12, 24, 48])
+        self.assertAlmostEqual(fit["residual"] / PS, 0, places=6)
+        self.assertAlmostEqual(model.unit_delay(fit, 3, 5) / PS, 200 + 210 + 15, places=6)
+
+    def test_factor_of_two_in_the_fine_step(self):
+        fit = model.fit_unit(*synthetic_unit(lsb=6 * PS))
+        self.assertAlmostEqual(fit["lsb"] / PS, 6, places=6)
+        self.assertAlmostEqual(model.unit_delay(fit, 0, 1) / PS, 206, places=6)
+
+    def test_swapped_weights_stay_in_their_bits(self):
+        coarse, fine, code = synthetic_unit()
+        base = coarse[code]
+        weights = {1: 3, 2: 12, 4: 6, 8: 24, 16: 48}
+        for f in model.FINE_CODES:
+            fine[f] = base + sum(w for bit, w in weights.items() if f & bit) * PS
+        fit = model.fit_unit(coarse, fine, code)
+        self.assertAlmostEqual(fit["weights"][1] / PS, 12, places=6)
+        self.assertAlmostEqual(fit["weights"][2] / PS, 6, places=6)
+        self.assertAlmostEqual(model.unit_delay(fit, code, 2) - model.unit_delay(fit, code, 4), 6 * PS, places=15)
+
+    def test_loads_that_do_not_add(self):
+        coarse, fine, code = synthetic_unit()
+        fine[31] -= 10 * PS
+        fit = model.fit_unit(coarse, fine, code)
+        self.assertGreater(fit["residual"] / PS, 1)
+        self.assertLess(fit["residual"] / PS, 10)
+        self.assertLess(sum(fit["weights"]) / PS, 93)
+
+    def test_short_or_garbled_table_fails(self):
+        coarse, fine, code = synthetic_unit()
+        with self.assertRaises(model.ModelError):
+            model.fit_unit(coarse[:11], fine, code)
+        missing = dict(fine)
+        del missing[16]
+        with self.assertRaises(model.ModelError):
+            model.fit_unit(coarse, missing, code)
+        with self.assertRaises(model.ModelError):
+            model.fit_unit(coarse[:5] + [float("nan")] + coarse[6:], fine, code)
+        with self.assertRaises(model.ModelError):
+            model.fit_unit(coarse[:5] + [-1 * PS] + coarse[6:], fine, code)
+
+    def test_carry_code_ends_short_of_the_period(self):
+        fit = model.fit_unit(*synthetic_unit())
+        # coarse c at fine 31 is 293 + 70 c ps; two line LSBs are 24 ps
+        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 24.5 * PS)
+        self.assertEqual(coarse, 2)
+        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 23.5 * PS)
+        self.assertEqual(coarse, 1)
+        with self.assertRaises(model.ModelError):
+            model.carry_code(fit, 800 * PS)
+
+    def test_carry_run_takes_the_smaller_shift(self):
+        # Coarse c at fine 31 ends at d0 + 93 + 70 c ps, the carry needs a
+        # unit 6 ps short of T/4 (469 ps at 533 MHz, 625 ps at 400 MHz), and
+        # lock is moved to 4.5 ps past the end of the fine range.
+        # d0 = 200 ps: coarse 2 ends 36 ps short at 533, coarse 4 52 ps at 400.
+        fit = model.fit_unit(*synthetic_unit())
+        rate, coarse, shift = model.carry_run(fit)
+        self.assertEqual((rate, coarse), (533, 2))
+        self.assertAlmostEqual(shift / PS, 469 - 433 - 4.5, places=6)
+        # d0 = 240 ps: coarse 1 ends 66 ps short at 533, coarse 4 12 ps at 400.
+        fit = model.fit_unit(*synthetic_unit(d0=240 * PS))
+        rate, coarse, shift = model.carry_run(fit)
+        self.assertEqual((rate, coarse), (400, 4))
+        self.assertAlmostEqual(shift / PS, 625 - 613 - 4.5, places=6)
+        fit = model.fit_unit(*synthetic_unit(d0=700 * PS))
+        with self.assertRaises(model.ModelError):
+            model.carry_run(fit)
+
+    def test_inner_temperature(self):
+        self.assertEqual(model.inner_temperature(-40), -20)
+        self.assertEqual(model.inner_temperature(27), 47)
+        self.assertEqual(model.inner_temperature(125), 105)
+
+
+# -----------------------------------------------------------------------------
+# Counts and worst cases
+# -----------------------------------------------------------------------------
+
+class CountTest(unittest.TestCase):
+
+    def test_cycles_round_up(self):
+        period = model.PERIODS[533]
+        self.assertEqual(model.cycles_between(1e-9, 1e-9 + 100.2 * period, period), 101)
+        self.assertEqual(model.cycles_between(1e-9, 1e-9 + 100 * period, period), 100)
+        self.assertEqual(model.cycles_between(0, 2000 * model.PERIODS[400], model.PERIODS[400]), 2000)
+
+    def test_lock_before_start_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.cycles_between(2e-6, 1e-6, model.PERIODS[400])
+        with self.assertRaises(model.ModelError):
+            model.cycles_between(0, float("nan"), model.PERIODS[400])
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(model.worst({"relock_400": 500, "relock_533": 700}), ("relock_533", 700))
+        self.assertEqual(model.worst({"relock_533": 700, "relock_400": 500}), ("relock_533", 700))
+        self.assertEqual(model.worst({"up": 900, "down": 400}), ("up", 900))
+        self.assertEqual(model.worst({"down": 400, "up": 900}), ("up", 900))
+
+    def test_worst_needs_a_count_for_every_run(self):
+        with self.assertRaises(model.ModelError):
+            model.worst({})
+        with self.assertRaises(model.ModelError):
+            model.worst({"cold_lock_400": 0, "cold_lock_533": 900})
+        with self.assertRaises(model.ModelError):
+            model.worst({"cold_lock_400": None, "cold_lock_533": 900})
+
+
+# -----------------------------------------------------------------------------
+# Logs
+# -----------------------------------------------------------------------------
+
+class LogTest(unittest.TestCase):
+
+    def test_values(self):
+        text = "rise_3_0            =  4.251e-10 targ=  1e-09 trig=  5.7e-10\nrun_end = 1.5e-06\n"
+        values = model.parse_values(text, ["rise_3_0", "run_end"])
+        self.assertAlmostEqual(values["rise_3_0"], 4.251e-10)
+        self.assertAlmostEqual(values["run_end"], 1.5e-6)
+
+    def test_missing_or_repeated_value_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.parse_values("run_end = 1e-6\n", ["run_end", "lock_end"])
+        with self.assertRaises(model.ModelError):
+            model.parse_values("run_end = 1e-6\nrun_end = 2e-6\n", ["run_end"])
+        with self.assertRaises(model.ModelError):
+            model.parse_values("run_end = failed\n", ["run_end"])
+
+    def test_updates(self):
+        text = ("noise\nupdate 1 state 1 coarse 1 fine 0 pd 1 lock 0\n"
+                "update 2 state 3 coarse 1 fine 17 pd - lock 1\n")
+        updates = model.parse_updates(text)
+        self.assertEqual([(u["coarse"], u["fine"], u["pd"], u["lock"]) for u in updates],
+                         [(1, 0, "1", 0), (1, 17, "-", 1)])
+
+    def test_garbled_or_missing_update_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.parse_updates("update 1 state 1 coarse x fine 0 pd 1 lock 0\n")
+        with self.assertRaises(model.ModelError):
+            model.parse_updates("update 1 state 1 coarse 1 fine 0 pd 1 lock 0\n"
+                                "update 3 state 1 coarse 2 fine 0 pd 1 lock 0\n")
+
+    def test_simulator_faults(self):
+        model.check_log("Note: Starting dynamic gmin stepping\n", "x.log")
+        for line in ("Error: no such vector v(lock)", "doAnalyses: TRAN: Timestep too small",
+                     "tran simulation(s) aborted"):
+            with self.assertRaises(model.ModelError):
+                model.check_log("ok\n" + line + "\n", "x.log")
+
+    def test_header_temperature(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as out:
+                out.write("* ss\n.option seed=1\n.temp -40\n.param vdd=1.71\n")
+            path = model.corner_header(folder, header, -20, -40)
+            with open(path) as inp:
+                text = inp.read()
+            self.assertIn(".temp -20\n", text)
+            self.assertNotIn("-40", text)
+            with self.assertRaises(model.ModelError):
+                model.corner_header(folder, header, -20, 27)
+            with open(header, "w") as out:
+                out.write("* ss\n.param vdd=1.71\n")
+            with self.assertRaises(model.ModelError):
+                model.corner_header(folder, header, -20, -40)
+
+
+# -----------------------------------------------------------------------------
+# Detector midpoint
+# -----------------------------------------------------------------------------
+
+class MidpointTest(unittest.TestCase):
+
+    def test_known_midpoint_in_both_orders(self):
+        samples = [(-10 * PS, 1), (-2 * PS, 1), (1 * PS, 0), (20 * PS, 0)]
+        for ordered in (samples, samples[::-1]):
+            middle, width = model.midpoint(ordered)
+            self.assertAlmostEqual(middle / PS, -0.5, places=6)
+            self.assertAlmostEqual(width / PS, 3, places=6)
+
+    def test_swapped_sign_or_one_decision_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-10 * PS, 0), (10 * PS, 1)])
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-10 * PS, 1), (10 * PS, 1)])
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-10 * PS, 1), (10 * PS, 2)])
+
+    def test_decision_levels(self):
+        self.assertEqual(model.decision(1.7, 1.8), 1)
+        self.assertEqual(model.decision(0.1, 1.8), 0)
+        with self.assertRaises(model.ModelError):
+            model.decision(0.9, 1.8)
+
+
+# -----------------------------------------------------------------------------
+# Phase error after each update
+# -----------------------------------------------------------------------------
+
+class StepTest(unittest.TestCase):
+
+    period = model.PERIODS[533]
+
+    def square(self, start, delay_of, cycles):
+        """Input and line pulses of half a period with 20 ps ramps, sampled
+        every 5 ps."""
+        times = np.arange(0, start + (cycles + 2) * self.period, 5 * PS)
+        ramp = lambda x: np.clip(x / (20 * PS), 0, 1)
+        inputs = np.zeros_like(times)
+        outputs = np.zeros_like(times)
+        for k in range(cycles):
+            edge = start + k * self.period
+            for values, at in ((inputs, edge), (outputs, edge + delay_of(edge))):
+                values += ramp(times - at) - ramp(times - at - self.period / 2)
+        return times, inputs, outputs
+
+    def test_line_error_sign(self):
+        long_line = lambda edge: self.period + 30 * PS
+        times, inputs, outputs = self.square(1e-9, long_line, 6)
+        errors = model.line_errors(model.crossings(times, inputs, 0.5), model.crossings(times, outputs, 0.5), self.period)
+        self.assertGreaterEqual(len(errors), 4)
+        for _, error in errors:
+            self.assertAlmostEqual(error / PS, 30, delta=0.5)
+        short_line = lambda edge: self.period - 30 * PS
+        times, inputs, outputs = self.square(1e-9, short_line, 6)
+        errors = model.line_errors(model.crossings(times, inputs, 0.5), model.crossings(times, outputs, 0.5), self.period)
+        for _, error in errors:
+            self.assertAlmostEqual(error / PS, -30, delta=0.5)
+
+    def test_crossings_need_equal_lengths(self):
+        with self.assertRaises(model.ModelError):
+            model.crossings([0, 1, 2], [0, 1], 0.5)
+
+    def test_errors_after_updates(self):
+        period = self.period
+        # held code, then a step down at 10 T, a tie, a step up at 30 T
+        errors = [(k * period, (50 if k < 10 else 38 if k < 30 else 41) * PS) for k in range(40)]
+        updates = [{"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 10}]
+        values = model.errors_after_updates(updates, (2, 10), [9.5 * period, 29.5 * period], errors, 40 * period)
+        self.assertEqual([round(v / PS, 6) for v in values], [50, 38, 38, 41])
+
+    def test_more_changes_than_apply_pulses_fails(self):
+        errors = [(k * self.period, 0.0) for k in range(10)]
+        updates = [{"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 8}]
+        with self.assertRaises(model.ModelError):
+            model.errors_after_updates(updates, (2, 10), [3 * self.period], errors, 10 * self.period)
+
+
+if __name__ == "__main__":
+    unittest.main()
