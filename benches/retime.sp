@@ -36,8 +36,10 @@ Vsupply vdd 0 {vdd}
 Vclock  clock_source  0 pulse(0 {vdd} {start} 60p 60p {period/2 - 60p} {period})
 Vreset  reset_source  0 pwl(0 0 2.5n 0 {2.5n + edge} {vdd})
 Vapply  apply_source  0 pulse(0 {vdd} {apply1} {edge} {edge} {8*period - edge} {11*period})
-Vupdate update_source 0 pwl(0 {vdd} {apply3 - 1.5*period} {vdd} {apply3 - 1.5*period + edge} 0
-+                           {apply4 - 1.5*period} 0 {apply4 - 1.5*period + edge} {vdd})
+* upd_ok moves a quarter cycle after a clock edge, clear of the slave
+* retime's upd_ok flop sampling it
+Vupdate update_source 0 pwl(0 {vdd} {apply3 - 1.25*period} {vdd} {apply3 - 1.25*period + edge} 0
++                           {apply4 - 1.25*period} 0 {apply4 - 1.25*period + edge} {vdd})
 
 * every bit rises at apply1 and falls at apply2, then bits set in 0xA3C9 rise at apply3
 Vcode_one  one_source  0 pwl(0 0 {apply1} 0 {apply1 + edge} {vdd} {apply2} {vdd} {apply2 + edge} 0

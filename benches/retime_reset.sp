@@ -69,6 +69,8 @@ Cnext out 0 6f
 .ic v(xretime.xbit14.master)={vdd} v(xretime.xbit14.master_b)=0 v(xretime.xbit14.slave_b)=0 v(f3)={vdd}
 .ic v(xretime.xbit15.master)={vdd} v(xretime.xbit15.master_b)=0 v(xretime.xbit15.slave_b)=0 v(f4)={vdd}
 .ic v(xretime.xsync.master)={vdd} v(xretime.xsync.master_b)=0 v(xretime.xsync.slave_b)=0 v(xretime.load)={vdd}
+.ic v(xretime.xupdate.master)={vdd} v(xretime.xupdate.master_b)=0 v(xretime.xupdate.slave_b)=0 v(xretime.upd_ok_q)={vdd}
+.ic v(xretime.enable)={vdd}
 
 * ----------------------------------------------------------------------------
 * Measurements

@@ -9,42 +9,65 @@
 * 1.68 lvt nfet, 0.84 pfet: about 3 fF on the tap that drives clk
 XMN1  clk_b     clk     VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XMP1  clk_b     clk     VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-* 16 pfet, 4 nfet: 17 flop clock inputs and the wire, about 110 fF
+* 16 pfet, 4 nfet: 18 flop clock inputs and the wire, about 115 fF
 XMN2  clk_local clk_b   VSS VSS sky130_fd_pr__nfet_01v8     W=4    L=0.15 nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
 XMP2  clk_local clk_b   VDD VDD sky130_fd_pr__pfet_01v8     W=16   L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32 ps=22.9
 * about 100 um of clock wire along the flops
 Cwclk clk_local VSS 12f
 
-* load request, apply AND upd_ok
+* upd_ok flop
+* upd_ok is asynchronous to clk. Only this registered level reaches the load
+* request and the code flop enables, so no code flop sees upd_ok move near
+* its clock edge and the code cannot load in part. It resets low: no load
+* can start before upd_ok has been sampled high after rst_n.
+Xupdate upd_ok upd_ok_q clk_local VDD rst_n VDD VSS rt_ff
+* about 20 um to the two gates below
+Cwupdate upd_ok_q VSS 3f
+
+* load request, apply AND upd_ok_q
 * minimum: apply is asynchronous to clk, so its delay costs nothing
 XMN3  request_b     apply     request_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN4  request_stack upd_ok    VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN4  request_stack upd_ok_q  VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3  request_b     apply     VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP4  request_b     upd_ok    VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4  request_b     upd_ok_q  VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN5  request       request_b VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5  request       request_b VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * synchronising flop
 Xsync  request load clk_local VDD rst_n VDD VSS rt_ff
+* about 20 um to the enable gate
+Cwload load VSS 3f
+
+* code flop enable, load AND upd_ok_q
+* A load taken at one edge is dropped at the next once upd_ok_q is low, so
+* the last load comes at most two clock edges after upd_ok falls.
+* minimum NAND: both inputs settle right after the clock edge
+XMN6  enable_b      load      enable_stack  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN7  enable_stack  upd_ok_q  VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP6  enable_b      load      VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP7  enable_b      upd_ok_q  VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84 / 1.68: 16 enable inputs and the wire, about 60 fF, well inside a cycle
+XMN8  enable        enable_b  VSS           VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP8  enable        enable_b  VDD           VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * about 100 um of enable wire along the flops
-Cwload load VSS 12f
+Cwenable enable VSS 12f
 
 * code flops
-Xbit0  d0  q0  clk_local load rst_n VDD VSS rt_ff
-Xbit1  d1  q1  clk_local load rst_n VDD VSS rt_ff
-Xbit2  d2  q2  clk_local load rst_n VDD VSS rt_ff
-Xbit3  d3  q3  clk_local load rst_n VDD VSS rt_ff
-Xbit4  d4  q4  clk_local load rst_n VDD VSS rt_ff
-Xbit5  d5  q5  clk_local load rst_n VDD VSS rt_ff
-Xbit6  d6  q6  clk_local load rst_n VDD VSS rt_ff
-Xbit7  d7  q7  clk_local load rst_n VDD VSS rt_ff
-Xbit8  d8  q8  clk_local load rst_n VDD VSS rt_ff
-Xbit9  d9  q9  clk_local load rst_n VDD VSS rt_ff
-Xbit10 d10 q10 clk_local load rst_n VDD VSS rt_ff
-Xbit11 d11 q11 clk_local load rst_n VDD VSS rt_ff
-Xbit12 d12 q12 clk_local load rst_n VDD VSS rt_ff
-Xbit13 d13 q13 clk_local load rst_n VDD VSS rt_ff
-Xbit14 d14 q14 clk_local load rst_n VDD VSS rt_ff
-Xbit15 d15 q15 clk_local load rst_n VDD VSS rt_ff
+Xbit0  d0  q0  clk_local enable rst_n VDD VSS rt_ff
+Xbit1  d1  q1  clk_local enable rst_n VDD VSS rt_ff
+Xbit2  d2  q2  clk_local enable rst_n VDD VSS rt_ff
+Xbit3  d3  q3  clk_local enable rst_n VDD VSS rt_ff
+Xbit4  d4  q4  clk_local enable rst_n VDD VSS rt_ff
+Xbit5  d5  q5  clk_local enable rst_n VDD VSS rt_ff
+Xbit6  d6  q6  clk_local enable rst_n VDD VSS rt_ff
+Xbit7  d7  q7  clk_local enable rst_n VDD VSS rt_ff
+Xbit8  d8  q8  clk_local enable rst_n VDD VSS rt_ff
+Xbit9  d9  q9  clk_local enable rst_n VDD VSS rt_ff
+Xbit10 d10 q10 clk_local enable rst_n VDD VSS rt_ff
+Xbit11 d11 q11 clk_local enable rst_n VDD VSS rt_ff
+Xbit12 d12 q12 clk_local enable rst_n VDD VSS rt_ff
+Xbit13 d13 q13 clk_local enable rst_n VDD VSS rt_ff
+Xbit14 d14 q14 clk_local enable rst_n VDD VSS rt_ff
+Xbit15 d15 q15 clk_local enable rst_n VDD VSS rt_ff
 
 .ends
