@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi loop unit logic positions tests test clean
+.PHONY: build cosim osdi loop unit logic positions model jitter mismatch tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -35,6 +35,22 @@ loop: build
 unit:
 	signoff sim $(CONFIG) unit --corner $(CORNER)
 
+# Block measurements at the corner, the fitted behavioural loop, cold lock and relock
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The quarter-cycle error row's 30 fixed-seed samples at ss, then each
+# sample's figures
+mismatch:
+	@status=0; signoff sim $(CONFIG) mismatch --corner ss --out build/mismatch || status=$$?; \
+	  for run in $$(ls -v -d build/mismatch/spec/mismatch/ss_sample_*); do \
+	    echo "$$(basename $$run): $$(grep -E '^(quarter|master|code)' $$run/command.log | tr '\n' ' ')"; \
+	  done; exit $$status
+
+# The ripple row is judged at ss alone
+jitter:
+	signoff sim $(CONFIG) jitter --corner ss
+
 logic:
 	tclsh benches/logic/run.tcl
 
@@ -49,6 +65,7 @@ positions:
 
 tests:
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s tests -p '*_test.py'
 
 test: build tests
 	signoff run $(CONFIG)
