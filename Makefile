@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi loop unit logic positions model jitter mismatch tests test clean
+.PHONY: build cosim osdi loop unit logic positions model jitter mismatch power tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -46,6 +46,10 @@ mismatch:
 	  for run in $$(ls -v -d build/mismatch/spec/mismatch/ss_sample_*); do \
 	    echo "$$(basename $$run): $$(grep -E '^(quarter|master|code)' $$run/command.log | tr '\n' ' ')"; \
 	  done; exit $$status
+
+# Active and standby power, judged at tt
+power:
+	signoff sim $(CONFIG) power --corner $(CORNER)
 
 # The ripple row is judged at ss alone
 jitter:
