@@ -53,6 +53,21 @@ proc limit {row} {
     error "row [dict get $row name] has no bound"
 }
 
+# Each figure's source, by its bench and name. The loop bench prints the
+# settling run's figures and the transistor run's under one bench name.
+proc source {figure netlist} {
+    switch -glob -- $figure {
+        loop.transistor_*  { return "transistor run ($netlist)" }
+        loop.model_*       { return "model against settling run" }
+        loop.*             { return "settling run" }
+        model.*            { return "model" }
+        logic.*            { return "RTL simulation" }
+        flow.*             { return "routed netlist" }
+        budget.*           { return "estimate" }
+        default            { return "$netlist bench" }
+    }
+}
+
 if {$argc != 2} {
     puts stderr "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME"
     exit 2
@@ -85,7 +100,7 @@ foreach row $all {
         } elseif {[dict exists $values $name $corner]} {
             lassign [dict get $values $name $corner] value netlist
             lappend cells [format %g $value]
-            lappend sources $netlist
+            lappend sources [source [dict get $row figure] $netlist]
         } else {
             lappend cells "pending"
         }
