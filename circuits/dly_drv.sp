@@ -19,7 +19,7 @@ XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3     L=0.15 nf=1 
 * the link. The strong pull-up against a weak pull-down trims the unit's
 * fixed fall less rise to zero.
 XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8      W=7.4   L=0.15 nf=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=2.4   L=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.1   L=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 
 * ----------------------------------------------------------------------------
 * Tap stage
