@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi loop unit logic positions model jitter mismatch power tests test clean
+.PHONY: build cosim osdi loop loop-split unit logic positions model jitter mismatch power tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -24,8 +24,17 @@ osdi:
 # Benches, one corner at a time
 # -----------------------------------------------------------------------------
 
-# The controller's update lines are followed live from the progress file.
+# The whole DLL on transistors takes hours a corner, so its configuration
+# sits beside the bench. loop-split runs the sign-off bench. The controller's
+# update lines are followed live from the progress file.
 loop: build
+	@mkdir -p build
+	@: > build/loop.progress
+	@RATE=$(RATE) LOOP_PROGRESS=$(CURDIR)/build/loop.progress \
+	  signoff sim benches/loop_whole.toml loop_whole --corner $(CORNER) & bench=$$!; \
+	  tail -n +1 --pid=$$bench -f build/loop.progress; wait $$bench
+
+loop-split: build
 	@mkdir -p build
 	@: > build/loop.progress
 	@RATE=$(RATE) LOOP_PROGRESS=$(CURDIR)/build/loop.progress \

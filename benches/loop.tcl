@@ -1,38 +1,45 @@
 # =============================================================================
-# loop.tcl   DLL loop from held codes through standby exit
+# loop.tcl   DLL loop in the split form, from held codes
 # =============================================================================
-# The loop runs in the split form, because the whole transistor deck costs
-# about 20 s of CPU an input cycle and a resume takes about 1,000 cycles.
-#   settle      units and retimes behavioural, fitted to this corner's unit
-#               table; receivers, obufs and detector on transistors; the
-#               controller through d_cosim. From held codes in standby, through
-#               standby exit, until lock has held for eight updates.
-#   transistor  every block on transistors for 20 input cycles from the held
-#               codes: the divider's count and the sign of one code step.
+# The whole transistor core costs 20 to 25 s of CPU an input cycle and a
+# resume takes about 1,000 cycles, so this bench splits the loop:
+#   settle      units fitted to this corner's unit table, with cell 0 and
+#               dly_drv on transistors; retimes as XSPICE registers behind
+#               their transistor clock stages; divider behavioural;
+#               receivers, obufs and detector on transistors; the controller
+#               through d_cosim. From held codes through standby exit until
+#               lock has held for eight updates.
+#   line        four transistor units with their retime clock loads, at the
+#               fine codes around the settling run's lock code.
+#   transistor  the whole core on transistors for 22 input cycles, one fine
+#               step across the lock point.
 # RATE (MHz, default 533) picks the clock. LOOP_PROGRESS, when set, names a
 # file that receives the controller's update lines as they come.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib loopfig.tcl]
 source [file join $root benches lib deck.tcl]
+source [file join $root benches lib loopdeck.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+proc fail {message} {
+    puts stderr "loop.tcl: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
-        puts stderr "loop.tcl: $name is not set; run it through signoff"
-        exit 1
+        fail "$name is not set; run it through signoff"
     }
 }
 set rate [expr {[info exists env(RATE)] ? $env(RATE) : 533}]
 if {$rate ni {400 533}} {
-    puts stderr "loop.tcl: RATE must be 400 or 533, not $rate"
-    exit 1
+    fail "RATE must be 400 or 533, not $rate"
 }
 set cosim [file join $root build cosim dll_cosim.so]
 set osdi  [file join $root build model dly_unit.osdi]
 foreach built [list $cosim $osdi] {
     if {![file exists $built]} {
-        puts stderr "loop.tcl: $built is missing; run make build"
-        exit 1
+        fail "$built is missing; run make build"
     }
 }
 
@@ -43,212 +50,173 @@ set period  [expr {$rate == 533 ? 1.876e-9 : 2.5e-9}]
 set offset  50e-12
 set update  [expr {64 * $period}]
 set edge    60e-12
+set limit   [deck::step_limit $period]
+set maxima  [list $limit [expr {0.8 * $limit}] [expr {0.64 * $limit}]]
+set cpu     [dict create]
 
-proc fail {message} {
-    puts stderr "loop.tcl: $message"
-    exit 1
+proc run_deck {part path maxima {progress {}} {runner deck::run_steps}} {
+    global folder cpu
+    if {[catch {$runner $path [file join $folder [file rootname [file tail $path]].log] $progress $maxima} text]} {
+        fail $text
+    }
+    if {[catch {loopfig::cpu_seconds $text} seconds]} {
+        fail "$path: $seconds"
+    }
+    if {![dict exists $cpu $part]} {
+        dict set cpu $part 0
+    }
+    dict set cpu $part [expr {[dict get $cpu $part] + $seconds}]
+    return $text
 }
 
-
 # -----------------------------------------------------------------------------
-# Unit table at this corner, on transistors
+# Unit table on transistors and the held codes
 # -----------------------------------------------------------------------------
-# The unit under test is driven by a unit and loaded by a unit, its tap by a
-# retime clock input and its wire, as in the core. One pulse a code: both
-# edges are timed, and the rising edge, which the detector compares, makes
-# the table. The ends of the coarse range come first, then the codes around
-# the target.
+# The rising edge, which the detector compares, makes the table. The held
+# code puts four table units 50 ps longer than the period.
 
 set tableWidth 1.7e-9
 set tableStop  [expr {0.2e-9 + $tableWidth + 2.6e-9}]
 
-proc unit_table {name codes} {
-    global folder edge vdd half tableWidth tableStop
-    set deck [file join $folder $name.sp]
-    set file [open $deck w]
-    puts $file [deck::head "loop bench: unit table" {dly_coarse dly_unit} {}]
-    puts $file "Vdd vdd 0 {vdd}"
-    puts $file "Vsrc src 0 pulse(0 {vdd} 0.2n $edge $edge $tableWidth 20n 1)"
-    puts $file "Rsrc src ck 50"
-    puts $file "Xrx1 ck ck_r vdd 0 ckrx"
-    puts $file "Xrx2 ck_r drive_in vdd 0 ckrx"
-    puts $file "Xdrive drive_in dut_in drive_tap [lrepeat 16 0] vdd 0 dly_unit"
-    puts $file "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 dly_unit"
-    puts $file "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
-    foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
-        puts $file "Cw_$node $node 0 [expr {[string match *tap $node] ? {6f} : {3f}}]"
-    }
-    foreach node [deck::code_nodes {}] {
-        puts $file "V$node $node 0 0"
-    }
-    puts $file ".control\nset num_threads=1"
-    foreach {coarse fine} $codes {
-        foreach node [deck::code_nodes {}] bit [deck::code_bits $coarse $fine] {
-            puts $file "alter v$node dc = [expr {$bit ? $vdd : 0}]"
-        }
-        puts $file "tran 10p [format %.6g $tableStop]"
-        foreach direction {rise fall} {
-            puts $file "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=1 targ v(dut_out) val=$half $direction=1"
-        }
-        puts $file "destroy all"
-    }
-    puts $file ".endc\n.end"
-    close $file
-
-    if {[catch {deck::run $deck [file join $folder $name.log]} text]} {
-        fail $text
-    }
-    set delays [dict create]
-    foreach {coarse fine} $codes {
-        foreach direction {rise fall} {
-            if {![regexp -line "^${direction}_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no $direction delay at coarse $coarse, fine $fine (see $name.log)"
-            }
-        }
-        regexp -line "^rise_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value
-        dict set delays $coarse,$fine $value
+proc unit_table {name codes {dut dly_unit} {extra {}}} {
+    global folder vdd edge tableWidth tableStop osdi maxima
+    set path [file join $folder $name.sp]
+    loopdeck::unit_table $path "loop bench: unit table $name" $codes $dut $extra $vdd $edge $tableWidth $tableStop \
+        [expr {$dut eq "dly_unit" ? {} : $osdi}]
+    set text [run_deck table $path $maxima]
+    if {[catch {loopdeck::table_delays $text $codes} delays]} {
+        fail "$delays (see $name.log)"
     }
     return $delays
 }
 
-set target [expr {($period + $offset) / 4}]
-set ends [unit_table unit_ends {0 0 11 0}]
-set slope [expr {([dict get $ends 11,0] - [dict get $ends 0,0]) / 11}]
-set guess [expr {int(floor(($target - [dict get $ends 0,0]) / $slope))}]
-set guess [expr {min(max($guess, 1), 9)}]
-set codes {}
-foreach coarse [list [expr {$guess - 1}] $guess [expr {$guess + 1}] [expr {$guess + 2}]] {
-    lappend codes $coarse 0
+if {[catch {
+    lassign [loopdeck::held_code ::unit_table $period $offset] heldCoarse heldFine nearby delays
+    set table [loopdeck::range_table $delays $nearby]
+    set fitted [loopfig::fit_local $table $heldCoarse]
+} message]} {
+    fail $message
 }
-lappend codes [expr {$guess - 1}] 31 $guess 31 [expr {$guess + 1}] 31
-set delays [dict merge $ends [unit_table unit_table $codes]]
 
 # -----------------------------------------------------------------------------
-# Held codes and the fitted unit
+# Fitted unit
 # -----------------------------------------------------------------------------
-# The held code puts four measured units 50 ps longer than the period. The
-# stand-in is linear, d0 + c s + f L, so it is fitted where the loop works:
-# exact at the held coarse code, with the local coarse step and that code's
-# fine step.
+# The stand-in is linear, d0 + c s + f L, fitted where the loop works, then
+# run in the table's own bench at the same step limit and corrected for
+# cell 0, dly_drv and the step.
 
-set table [dict create]
-set line [dict create]
-for {set coarse [expr {$guess - 1}]} {$coarse <= $guess + 2} {incr coarse} {
-    set low [dict get $delays $coarse,0]
-    set high [expr {[dict exists $delays $coarse,31] ? [dict get $delays $coarse,31] : $low}]
-    dict set table $coarse [list $low $high]
-    if {$high > $low} {
-        dict set line $coarse [list [expr {4 * $low}] [expr {4 * $high}]]
+set fitCodes {}
+foreach coarse [list [expr {$heldCoarse - 1}] $heldCoarse [expr {$heldCoarse + 1}]] {
+    if {[dict exists $table $coarse]} {
+        lappend fitCodes $coarse 0
     }
 }
-if {[catch {loopfig::pick_code $line [expr {$period + $offset}]} held]} {
-    fail $held
+lappend fitCodes $heldCoarse 31
+set params $fitted
+for {set round 1} {$round <= 2} {incr round} {
+    set standin [unit_table fitted_$round $fitCodes fitted_unit [list [loopdeck::fitted_unit fitted_unit {*}$params]]]
+    if {[catch {
+        set measured [loopdeck::range_table $standin [lsort -integer -unique [lmap {c f} $fitCodes {set c}]]]
+        set params [loopfig::refit $table $measured $params $heldCoarse]
+    } message]} {
+        fail $message
+    }
 }
-lassign $held heldCoarse heldFine
-lassign [loopfig::fit_local $table $heldCoarse] unitD0 unitS unitL
-puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; fitted unit d0 [format %.1f [expr {$unitD0 * 1e12}]] ps,\
+set fitMiss [expr {[dict get $standin rise,$heldCoarse,0] - [dict get $delays rise,$heldCoarse,0]}]
+lassign $params unitD0 unitS unitL
+puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; stand-in d0 [format %.1f [expr {$unitD0 * 1e12}]] ps,\
       s [format %.2f [expr {$unitS * 1e12}]] ps, L [format %.3f [expr {$unitL * 1e12}]] ps"
 
 # -----------------------------------------------------------------------------
-# Settle run: sequence, in input cycles
+# Retime clock to code on transistors
 # -----------------------------------------------------------------------------
-# The codes are written through the override, held in standby with the clock
-# stopped, and the loop resumes from them at standby exit.
+# One retime block, clocked from a unit's tap stage. The code is sampled with
+# apply at edge 1 and loaded at edge 2, then inverted and loaded at edge 5,
+# where both directions are timed from the local clock at the flops.
 
-set start       1e-9
-set resetEnd    [expr {$start + 10.75 * $period}]
-set standbyOn   [expr {$start + 64 * $period}]
-set clockStop   [expr {$standbyOn + 36 * $period}]
-set overrideOff [expr {$clockStop + 10 * $period}]
-set clockStart  [expr {$clockStop + 30 * $period}]
-set standbyOff  [expr {$clockStart + 36 * $period}]
-set lastUpdate  40
-set stopTime    [expr {$standbyOff + $update + $lastUpdate * $update}]
-
-set master [concat [deck::code_nodes m] m_apply]
-set slave  [concat [deck::code_nodes s] s_apply]
-set readback {rbc0 rbc1 rbc2 rbc3 rbf0 rbf1 rbf2 rbf3 rbf4 rbs0 rbs1 rbs2}
-
-set deck [file join $folder settle.sp]
-set file [open $deck w]
-puts $file "loop bench: settle run at $rate MHz from held codes"
-puts $file "* Stand-ins are defined ahead of the netlist, so that ngspice keeps them"
-puts $file "* and ignores the transistor versions of the same blocks."
-foreach block {retime div8} {
-    puts $file ".include [file join $root model $block.sp]"
+set rtStart 0.5e-9
+set rtPath [file join $folder retime_clock.sp]
+set file [open $rtPath w]
+puts $file [deck::head "loop bench: retime clock to code" {retime} {} {klu}]
+puts $file "Vdd vdd 0 {vdd}"
+puts $file "Vsrc src 0 pulse(0 {vdd} [format %.6g $rtStart] $edge $edge [format %.6g [expr {$period / 2 - $edge}]] [format %.6g $period])"
+puts $file "Xdrv src drv_out tap vdd 0 dly_drv\nCdrv drv_out 0 10f\nCwtap tap 0 3f"
+set pattern {1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1}
+set flip [expr {$rtStart + 2.5 * $period}]
+for {set k 0} {$k < 16} {incr k} {
+    set bit [lindex $pattern $k]
+    puts $file [deck::pwl Vd$k d$k [list 0 $flip [expr {$flip + $edge}]] [list [deck::level $bit] [deck::level $bit] [deck::level [expr {!$bit}]]]]
+    puts $file "Cq$k q$k 0 [expr {$k < 11 ? {5f} : [lindex {1.5f 2.5f 4.5f 8.5f 16.5f} [expr {$k - 11}]]}]"
 }
-puts $file ".subckt dly_unit in out tap [deck::code_nodes {}] VDD VSS"
-puts $file "Nunit in out tap [deck::code_nodes {}] VDD VSS fitted_unit"
-puts $file ".model fitted_unit dly_unit (d0=[format %.6g $unitD0] s=[format %.6g $unitS] L=[format %.6g $unitL])"
-puts $file ".ends"
-puts $file [deck::head "* corner models and blocks" {dll_core} {}]
-puts $file ".model ctl_cosim d_cosim simulation=\"$cosim\" delay=10p"
-puts $file ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
-puts $file ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"
-puts $file ".model timer_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12"
-puts $file [deck::core_sources]
-puts $file "Vdqs dqs_source 0 0"
-puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $clockStop $clockStart $stopTime] { }])"
-puts $file [deck::pwl Vrst rst_n [list 0 $resetEnd [expr {$resetEnd + $edge}]] {0 0 {{vdd}}}]
-puts $file [deck::pwl Vstandby standby [list 0 $standbyOn [expr {$standbyOn + $edge}] $standbyOff [expr {$standbyOff + $edge}]] {0 0 {{vdd}} {{vdd}} 0}]
-puts $file [deck::pwl Vovr reg_ovr [list 0 $overrideOff [expr {$overrideOff + $edge}]] {{{vdd}} {{vdd}} 0}]
-puts $file "Vrestart reg_restart 0 0"
-set registers {}
-for {set k 0} {$k < 4} {incr k} {
-    puts $file "Vrc$k reg_c$k 0 [deck::level [expr {($heldCoarse >> $k) & 1}]]"
-    lappend registers reg_c$k
+set applyTimes {}
+set applyLevels {}
+foreach cycle {0 3} {
+    set open [expr {$rtStart + ($cycle + 0.3) * $period}]
+    set close [expr {$open + $period}]
+    lappend applyTimes $open [expr {$open + $edge}] $close [expr {$close + $edge}]
+    lappend applyLevels 0 {{vdd}} {{vdd}} 0
 }
-for {set k 0} {$k < 5} {incr k} {
-    puts $file "Vrf$k reg_f$k 0 [deck::level [expr {($heldFine >> $k) & 1}]]"
-    lappend registers reg_f$k
+puts $file [deck::pwl Vapply apply [concat 0 $applyTimes] [concat 0 $applyLevels]]
+puts $file [deck::pwl Vrst rst_n [list 0 0.2e-9 [expr {0.2e-9 + $edge}]] {0 0 {{vdd}}}]
+set bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+puts $file "Xrt [join [lmap k $bits {set x d$k}] { }] apply vdd tap rst_n [join [lmap k $bits {set x q$k}] { }] vdd 0 retime"
+puts $file ".control\nset num_threads=1"
+puts $file "tran 10p [format %.6g [expr {$rtStart + 6.5 * $period}]] 0 @MAXSTEP@"
+set window [format %.6g [expr {$rtStart + 4.7 * $period}]]
+foreach {name bit direction} {rise_t q1 rise rise_f q14 rise fall_t q0 fall fall_f q15 fall} {
+    puts $file "meas tran $name trig v(xrt.clk_local) val=$half td=$window rise=1 targ v($bit) val=$half td=$window $direction=1"
 }
-for {set k 0} {$k < 5} {incr k} {
-    puts $file "Vrk$k reg_k$k 0 [deck::level [expr {$k == 4}]]"
-    lappend registers reg_k$k
+puts $file "rusage all\n.endc\n.end"
+close $file
+set text [run_deck retime $rtPath $maxima]
+set clockToQ [dict create]
+foreach name {rise_t rise_f fall_t fall_f} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+        fail "no retime clock to code $name (see retime_clock.log)"
+    }
+    dict set clockToQ $name $value
 }
+set retimeRise [expr {max([dict get $clockToQ rise_t], [dict get $clockToQ rise_f])}]
+set retimeFall [expr {max([dict get $clockToQ fall_t], [dict get $clockToQ fall_f])}]
 
-puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q $master $slave vdd 0 dll_core"
+# -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
 
-set analogIn [concat {ctl_clk rst_n pd_q standby reg_ovr reg_restart} $registers]
-set outputs  [concat $master {lock lost oor} $slave $readback]
-set digitalIn {}
-foreach node $analogIn {
-    lappend digitalIn d_$node
+if {[catch {loopdeck::preset_inputs [file join $root build cosim _obj_dir inputs.h]} presetTop]} {
+    fail $presetTop
 }
-set digitalOut {}
-foreach node $outputs {
-    lappend digitalOut d_$node
-}
-puts $file "Ain \[[join $analogIn { }]\] \[[join $digitalIn { }]\] to_digital"
-puts $file "Actrl \[[join $digitalIn { }]\] \[[join $digitalOut { }]\] ctl_cosim"
-puts $file "Aout \[[join $digitalOut { }]\] \[[join $outputs { }]\] to_analog"
-
-puts $file "* Lock timer: charges while lock is high and empties when it falls, so"
-puts $file "* the run stops once lock has held for a little over eight updates."
-puts $file "Elock_b lock_b 0 vol='vdd - v(lock)'"
-puts $file "Itimer 0 timer 1u"
-puts $file "Stimer timer 0 lock_b 0 timer_switch"
-puts $file "Ctimer timer 0 [format %.6g [expr {1e-6 * 8.6 * $update}]]"
-
-puts $file ".control"
-puts $file "pre_osdi $osdi"
-puts $file "set num_threads=1"
-puts $file "save v(xcore.u1_in) v(xcore.line_out) v(lock) v(timer)"
-puts $file "stop when v(timer) > 1"
-puts $file "tran @MAXSTEP@ [format %.6g $stopTime] 0 @MAXSTEP@"
-puts $file "set wr_singlescale\nset wr_vecnames"
-puts $file "wrdata [file join $folder settle.txt] v(xcore.u1_in) v(xcore.line_out) v(lock)"
-puts $file "rusage all"
-puts $file ".endc\n.end"
+set saves {v(xcore.u1_in) v(xcore.line_out) v(lock) v(m_apply)}
+set setup [dict create \
+    title    "loop bench: settling run at $rate MHz from held codes" \
+    ahead    [list \
+        "* Stand-ins come ahead of the netlist, so that ngspice keeps them and" \
+        "* ignores the later definitions of the same blocks." \
+        [loopdeck::fitted_unit dly_unit $unitD0 $unitS $unitL] \
+        [loopdeck::retime_clock] \
+        [loopdeck::fitted_retime $retimeRise $retimeFall] \
+        ".include [file join $root model retime.sp]" \
+        ".include [file join $root model div8.sp]"] \
+    circuits {dll_core} \
+    osdi     $osdi \
+    cosim    $cosim \
+    preset   $presetTop \
+    coarse   $heldCoarse \
+    fine     $heldFine \
+    period   $period \
+    edge     $edge \
+    updates  40 \
+    cycles   {} \
+    wave     [file join $folder settle.txt] \
+    saves    $saves]
+lassign [loopdeck::cosim_deck $setup] text standbyOff
+set settlePath [file join $folder settle.sp]
+set file [open $settlePath w]
+puts $file $text
 close $file
 
-set file [open $deck]
-set settleText [read $file]
-close $file
 set progress [expr {[info exists env(LOOP_PROGRESS)] ? $env(LOOP_PROGRESS) : ""}]
-if {[catch {deck::run_steps $deck $settleText [file join $folder settle.log] $progress {5e-12 4.1e-12 3.3e-12}} text]} {
-    fail $text
-}
+set text [run_deck settle $settlePath $maxima $progress]
 if {[catch {
     set updates [loopfig::updates $text]
     set columns [loopfig::read_table [file join $folder settle.txt]]
@@ -261,31 +229,127 @@ if {[catch {
         set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
         lappend errors [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$end - 8 * $update}] $end]]
         lappend before [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$standbyOff - 20 * $period}] $standbyOff]]
+        if {$direction eq "rise"} {
+            set applies {}
+            foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
+                if {$instant > $standbyOff} {
+                    lappend applies $instant
+                }
+            }
+            set stepErrors [loopfig::update_errors [loopfig::until_lock $updates] [list $heldCoarse $heldFine] \
+                $applies [loopfig::edge_errors $inputs $outputs $period] $end]
+        }
     }
+    set lockCode [loopfig::lock_code $updates 8]
 } message]} {
     fail $message
 }
-set settleCpu [loopfig::cpu_seconds $text]
+lassign $lockCode lockCoarse lockFine
 
 # -----------------------------------------------------------------------------
-# Transistor run: 20 cycles of the whole core from the held codes
+# Line pass on transistors
+# -----------------------------------------------------------------------------
+# Four transistor units at the lock code's neighbours, with the receivers
+# ahead, their retime clock loads and the line obuf. The pair of adjacent
+# fine codes on either side of T is taken into the whole-core run.
+
+proc line_pass {name fines} {
+    global folder lockCoarse period edge half maxima
+    set stop [expr {1e-9 + 10 * $period}]
+    set path [file join $folder $name.sp]
+    set file [open $path w]
+    puts $file [deck::head "loop bench: line of four transistor units" {dly_coarse dly_unit} {} {klu}]
+    puts $file [loopdeck::retime_clock]
+    puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
+    puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
+    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 8f"
+    set chain {u1_in u2_in u3_in u4_in line_out}
+    for {set k 1} {$k <= 4} {incr k} {
+        puts $file "Xu$k [lindex $chain [expr {$k - 1}]] [lindex $chain $k] tap$k [deck::code_nodes {}] vdd 0 dly_unit"
+        puts $file "Cw_tap$k tap$k 0 3f\nXrt$k tap$k clk_local$k vdd 0 retime_clock"
+    }
+    foreach node $chain {
+        puts $file "Cw_$node $node 0 3f"
+    }
+    puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
+    puts $file "* obuf to detector wires and the detector's inputs"
+    puts $file "Cpd_d pd_d 0 13f\nCpd_db pd_db 0 13f"
+    foreach node [deck::code_nodes {}] {
+        puts $file "V$node $node 0 0"
+    }
+    puts $file ".control\nset num_threads=1"
+    foreach fine $fines {
+        foreach node [deck::code_nodes {}] bit [deck::code_bits $lockCoarse $fine] {
+            puts $file "alter v$node dc = [expr {$bit ? $::vdd : 0}]"
+        }
+        puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
+        foreach cycle {5 6 7 8 9} {
+            puts $file "meas tran line_${fine}_$cycle trig v(u1_in) val=$half rise=$cycle targ v(line_out) val=$half rise=$cycle"
+        }
+        puts $file "destroy all"
+    }
+    puts $file "rusage all\n.endc\n.end"
+    close $file
+    set text [run_deck line $path $maxima]
+    set errors [dict create]
+    foreach fine $fines {
+        set values {}
+        foreach cycle {5 6 7 8 9} {
+            if {![regexp -line "^line_${fine}_$cycle\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no line delay at fine $fine, cycle $cycle (see $name.log)"
+            }
+            lappend values [expr {$value - $period}]
+        }
+        dict set errors $fine [loopfig::mean $values]
+    }
+    return $errors
+}
+
+set lineErrors [dict create]
+set low  [expr {max(0, $lockFine - 3)}]
+set high [expr {min(31, $lockFine + 3)}]
+for {set round 1} {$round <= 2} {incr round} {
+    set fines {}
+    for {set fine $low} {$fine <= $high} {incr fine} {
+        if {![dict exists $lineErrors $fine]} {
+            lappend fines $fine
+        }
+    }
+    set lineErrors [dict merge $lineErrors [line_pass line_$round $fines]]
+    if {![catch {loopfig::straddle $lineErrors} pair]} {
+        break
+    }
+    set low  [expr {max(0, $low - 6)}]
+    set high [expr {min(31, $high + 6)}]
+}
+if {[catch {loopfig::straddle $lineErrors} pair]} {
+    fail "line pass at coarse $lockCoarse: $pair"
+}
+lassign $pair shortFine longFine heldFineT
+set steppedFineT [expr {$heldFineT == $shortFine ? $longFine : $shortFine}]
+set stepDelays [unit_table step_table [list $lockCoarse $heldFineT $lockCoarse $steppedFineT]]
+set tableStep [expr {[dict get $stepDelays rise,$lockCoarse,$steppedFineT] - [dict get $stepDelays rise,$lockCoarse,$heldFineT]}]
+
+# -----------------------------------------------------------------------------
+# Transistor run: the whole core across the lock point
 # -----------------------------------------------------------------------------
 # Codes and apply follow the controller's protocol: a code and its apply
-# change together and apply stays high for one controller cycle. The held
-# code loads after reset; one fine step down follows at cycle 12.
+# change together and apply stays high for one controller cycle. The code
+# nearer T loads after reset; one fine step to the other side follows at
+# cycle 11.
 
-set cycles    20
+set cycles    22
 set trStart   1e-9
 set trReset   [expr {$trStart + 0.8 * $period}]
 set loadAt    [expr {$trStart + 1.3 * $period}]
-set stepAt    [expr {$trStart + 12.3 * $period}]
+set stepAt    [expr {$trStart + 11.3 * $period}]
 set trEnd     [expr {$trStart + $cycles * $period}]
-set heldBits  [deck::code_bits $heldCoarse $heldFine]
-set stepBits  [deck::code_bits $heldCoarse [expr {$heldFine - 1}]]
+set heldBits  [deck::code_bits $lockCoarse $heldFineT]
+set stepBits  [deck::code_bits $lockCoarse $steppedFineT]
 
-set deck [file join $folder transistor.sp]
-set file [open $deck w]
-puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {dly_coarse dly_unit retime dll_core} {}]
+set trPath [file join $folder transistor.sp]
+set file [open $trPath w]
+puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {dly_coarse dly_unit retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
 puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $trStart $trEnd $trEnd $trEnd] { }])"
@@ -294,87 +358,165 @@ foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] held [concat $he
     puts $file [deck::pwl V$node $node [list 0 $loadAt [expr {$loadAt + $edge}] $stepAt [expr {$stepAt + $edge}]] \
         [list 0 0 [deck::level $held] [deck::level $held] [deck::level $stepped]]]
 }
-set applyHigh [expr {$loadAt + 8 * $period}]
+set applyHigh  [expr {$loadAt + 8 * $period}]
 set applyAgain [expr {$stepAt + 8 * $period}]
 puts $file [deck::pwl Vm_apply m_apply [list 0 $loadAt [expr {$loadAt + $edge}] $applyHigh [expr {$applyHigh + $edge}] \
     $stepAt [expr {$stepAt + $edge}] $applyAgain [expr {$applyAgain + $edge}]] {0 0 {{vdd}} {{vdd}} 0 0 {{vdd}} {{vdd}} 0}]
 puts $file [deck::pwl Vs_apply s_apply [list 0 $loadAt [expr {$loadAt + $edge}]] {0 0 {{vdd}}}]
 puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q [deck::code_nodes m] m_apply [deck::code_nodes s] s_apply vdd 0 dll_core"
+set vectors {v(xcore.u1_in) v(xcore.u2_in) v(xcore.u3_in) v(xcore.u4_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)}
 puts $file ".control"
 puts $file "set num_threads=1"
-puts $file "save v(xcore.u1_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)"
-puts $file "tran @MAXSTEP@ [format %.6g $trEnd] 0 @MAXSTEP@"
+puts $file "save [join $vectors { }]"
+puts $file "tran 10p [format %.6g $trEnd] 0 @MAXSTEP@"
 puts $file "set wr_singlescale\nset wr_vecnames"
-puts $file "wrdata [file join $folder transistor.txt] v(xcore.u1_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)"
+puts $file "wrdata [file join $folder transistor.txt] [join $vectors { }]"
 puts $file "rusage all"
 puts $file ".endc\n.end"
 close $file
 
-set file [open $deck]
-set transistorText [read $file]
-close $file
-set maxima [list [expr {$period / 50}] [expr {$period / 60}] [expr {$period / 75}]]
-if {[catch {deck::run_steps $deck $transistorText [file join $folder transistor.log] {} $maxima} text]} {
-    fail $text
-}
+set text [run_deck transistor $trPath $maxima {} deck::run_core]
 if {[catch {
     set columns [loopfig::read_table [file join $folder transistor.txt]]
     set times   [dict get $columns time]
+    set heldFrom  [expr {$trStart + 5 * $period}]
+    set heldTo    [expr {$stepAt - 0.3 * $period}]
+    set afterFrom [expr {$stepAt + 3.7 * $period}]
+    set afterTo   [expr {$trEnd - 1.5 * $period}]
     set held    {}
     set stepped {}
     foreach direction {rise fall} {
         set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
         set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
-        lappend held [loopfig::mean [loopfig::phase_errors $inputs $outputs $period \
-            [expr {$trStart + 5 * $period}] [expr {$stepAt - $period}]]]
-        lappend stepped [loopfig::mean [loopfig::phase_errors $inputs $outputs $period \
-            [expr {$stepAt + 3 * $period}] [expr {$trEnd - 2 * $period}]]]
+        lappend held    [loopfig::mean [loopfig::phase_errors $inputs $outputs $period $heldFrom $heldTo]]
+        lappend stepped [loopfig::mean [loopfig::phase_errors $inputs $outputs $period $afterFrom $afterTo]]
     }
-    set instants {}
+
+    # each unit's own step, rising edges
+    set chain {xcore.u1_in xcore.u2_in xcore.u3_in xcore.u4_in xcore.line_out}
+    set unitSteps {}
+    for {set k 0} {$k < 4} {incr k} {
+        set in  [loopfig::crossings $times [dict get $columns v([lindex $chain $k])] $half rise]
+        set out [loopfig::crossings $times [dict get $columns v([lindex $chain [expr {$k + 1}]])] $half rise]
+        set unitHeld    [loopfig::mean [loopfig::unit_delays $in $out $heldFrom $heldTo]]
+        set unitStepped [loopfig::mean [loopfig::unit_delays $in $out $afterFrom $afterTo]]
+        lappend unitSteps [expr {$unitStepped - $unitHeld}]
+    }
+    set stepError [loopfig::step_error_pct $unitSteps [lrepeat 4 $tableStep]]
+
+    # detector samples half a period after each reference edge
+    set heldInstants {}
+    set afterInstants {}
     foreach reference [loopfig::crossings $times [dict get $columns v(xcore.ref_in)] $half rise] {
         set instant [expr {$reference + $period / 2}]
-        if {($instant > $trStart + 5 * $period && $instant < $stepAt) || ($instant > $stepAt + 3 * $period && $instant < $trEnd)} {
-            lappend instants $instant
+        if {$instant > $heldFrom && $instant < $heldTo} {
+            lappend heldInstants $instant
+        } elseif {$instant > $afterFrom && $instant < $trEnd} {
+            lappend afterInstants $instant
         }
     }
-    set decisions [loopfig::samples $times [dict get $columns v(pd_q)] $instants]
+    set heldSamples  [loopfig::samples $times [dict get $columns v(pd_q)] $heldInstants]
+    set afterSamples [loopfig::samples $times [dict get $columns v(pd_q)] $afterInstants]
+    set heldRight  [loopfig::right_samples $heldSamples $half [loopfig::wanted [lindex $held 0]]]
+    set afterRight [loopfig::right_samples $afterSamples $half [loopfig::wanted [lindex $stepped 0]]]
+    if {[loopfig::wanted [lindex $held 0]] eq [loopfig::wanted [lindex $stepped 0]]} {
+        set sideSamples 0
+    } else {
+        set sideSamples [expr {min($heldRight, $afterRight)}]
+    }
+
     set dividerEdges [loopfig::crossings $times [dict get $columns v(ctl_clk)] $half rise]
+    if {[llength $dividerEdges] < 2} {
+        error "the divider gave [llength $dividerEdges] edges"
+    }
     set ratio [expr {([lindex $dividerEdges end] - [lindex $dividerEdges 0]) / (([llength $dividerEdges] - 1) * $period)}]
 } message]} {
     fail $message
 }
-set transistorCpu [loopfig::cpu_seconds $text]
+
+# -----------------------------------------------------------------------------
+# Model against the settling run
+# -----------------------------------------------------------------------------
+# The model starts from the same held codes at this corner, with the
+# settling run's own error before the exit, so both answer the same step.
+# Errors after each update are compared from the step to the end of the
+# approach in either run (loopfig::approach), as a share of 50 ps.
+
+set modelScript [file join $root model dll_model.py]
+set modelFigures {}
+if {[file exists $modelScript]} {
+    set startError [format %.1f [expr {[lindex $before 0] * 1e12}]]
+    if {[catch {exec python3 $modelScript step --rate $rate --coarse $heldCoarse --fine $heldFine --error-ps $startError 2>@1} modelText]} {
+        fail "model run failed: $modelText"
+    }
+    if {[catch {
+        set modelled [lindex [loopfig::model_steps $modelText] 0]
+        set modelError [loopfig::model_error_pct $stepErrors $modelled $offset]
+        set modelStep [expr {4 * [loopfig::model_lsb $modelText]}]
+    } message]} {
+        fail "model comparison: $message"
+    }
+    lappend modelFigures model_error_pct [format %.2f $modelError]
+} else {
+    puts stderr "loop.tcl: $modelScript is not there yet, so model_error_pct is not printed"
+}
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-set heldError [lindex $held 0]
-set stepError [lindex $stepped 0]
-set lessDelay 1
-foreach sample $decisions {
-    if {$sample > $half} {
-        set lessDelay 0
-    }
+proc ps {value {digits 2}} {
+    return [format %.${digits}f [expr {$value * 1e12}]]
 }
 
 puts "held_coarse = $heldCoarse"
 puts "held_fine = $heldFine"
-puts "unit_d0_ps = [format %.2f [expr {$unitD0 * 1e12}]]"
-puts "unit_step_ps = [format %.2f [expr {$unitS * 1e12}]]"
-puts "unit_lsb_ps = [format %.3f [expr {$unitL * 1e12}]]"
-puts "start_error_ps = [format %.2f [expr {[lindex $before 0] * 1e12}]]"
+puts "unit_d0_ps = [ps $unitD0]"
+puts "unit_step_ps = [ps $unitS]"
+puts "unit_lsb_ps = [ps $unitL 3]"
+puts "unit_fit_miss_ps = [ps $fitMiss]"
+puts "retime_rise_ps = [ps $retimeRise 1]"
+puts "retime_fall_ps = [ps $retimeFall 1]"
+puts "start_error_ps = [ps [lindex $before 0]]"
 puts "updates = [llength $updates]"
 puts "locked_updates = [loopfig::locked_updates $updates]"
-puts "phase_error_ps = [format %.2f [expr {[lindex $errors 0] * 1e12}]]"
-puts "phase_error_rise_ps = [format %.2f [expr {[lindex $errors 0] * 1e12}]]"
-puts "phase_error_fall_ps = [format %.2f [expr {[lindex $errors 1] * 1e12}]]"
-puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
-puts "settle_cpu_s = [format %.1f $settleCpu]"
-puts "transistor_held_error_ps = [format %.2f [expr {$heldError * 1e12}]]"
-puts "transistor_held_error_fall_ps = [format %.2f [expr {[lindex $held 1] * 1e12}]]"
-puts "transistor_step_ps = [format %.2f [expr {($stepError - $heldError) * 1e12}]]"
-puts "transistor_less_delay = $lessDelay"
-puts "transistor_pd_samples = [llength $decisions]"
+puts "phase_error_ps = [ps [lindex $errors 0]]"
+puts "phase_error_rise_ps = [ps [lindex $errors 0]]"
+puts "phase_error_fall_ps = [ps [lindex $errors 1]]"
+set index 0
+foreach value $stepErrors {
+    puts "settle_update${index}_error_ps = [ps $value]"
+    incr index
+}
+puts "lock_coarse = $lockCoarse"
+puts "lock_fine = $lockFine"
+dict for {fine value} $lineErrors {
+    puts "line_f${fine}_error_ps = [ps $value]"
+}
+puts "transistor_fine = $heldFineT"
+puts "transistor_step_fine = $steppedFineT"
+puts "transistor_lock_error_ps = [ps [lindex $held 0]]"
+puts "transistor_lock_error_fall_ps = [ps [lindex $held 1]]"
+puts "transistor_stepped_error_ps = [ps [lindex $stepped 0]]"
+puts "transistor_line_step_ps = [ps [expr {[lindex $stepped 0] - [lindex $held 0]}]]"
+foreach step $unitSteps k {1 2 3 4} {
+    puts "transistor_unit${k}_step_ps = [ps $step 3]"
+}
+puts "table_step_ps = [ps $tableStep 3]"
+puts "transistor_step_error_pct = [format %.1f $stepError]"
+puts "transistor_side_samples = $sideSamples"
+puts "transistor_held_samples = [llength $heldSamples]"
+puts "transistor_stepped_samples = [llength $afterSamples]"
 puts "transistor_divide_ratio = [format %.4f $ratio]"
-puts "transistor_cpu_s = [format %.1f $transistorCpu]"
+if {[llength $modelFigures]} {
+    puts "model_error_pct = [dict get $modelFigures model_error_pct]"
+    puts "model_step_ps = [ps $modelStep]"
+    puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
+}
+puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
+set total 0
+dict for {part seconds} $cpu {
+    puts "${part}_cpu_s = [format %.1f $seconds]"
+    set total [expr {$total + $seconds}]
+}
+puts "bench_cpu_s = [format %.1f $total]"

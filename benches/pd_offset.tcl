@@ -5,6 +5,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] lib deck.tcl]
+
 namespace eval pdmid {
     variable period      1.875e-9
     variable edge        100e-12
@@ -14,39 +16,22 @@ namespace eval pdmid {
     variable search_span 100e-12
     variable search_runs 24
     variable finest_step 0.25e-12
-    variable time_steps  {2p 1.7p 1.3p}
+    variable maxima      {2e-12 1.7e-12 1.3e-12}
 }
 
 # -----------------------------------------------------------------------------
 # Measurement procedures
 # -----------------------------------------------------------------------------
 
-proc pdmid::read_figures {path} {
-    if {![file readable $path]} {
-        error "no simulation log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+proc pdmid::read_figures {text} {
     set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line] && ![regexp -nocase {measure} $line]} {
-            error "simulation failed: [string trim $line]"
-        }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
                 && [string is double -strict $value] && ![dict exists $figures $name]} {
             dict set figures $name $value
         }
     }
     return $figures
-}
-
-proc pdmid::log_has {path text} {
-    set channel [open $path r]
-    set found [expr {[string first $text [read $channel]] >= 0}]
-    close $channel
-    return $found
 }
 
 proc pdmid::figure {figures name} {
@@ -163,15 +148,13 @@ proc pdmid::data_shifts {} {
     return [list $early $early 0 0 $preset $preset 0]
 }
 
-proc pdmid::deck {skew vdd header netlist step} {
+proc pdmid::deck {skew vdd} {
     variable cycles
     set half  [expr {$vdd / 2.0}]
     set stop  [expr {[edge_time $cycles] + 0.2e-9}]
     set plain [lrepeat $cycles 0]
 
-    set lines {}
-    lappend lines "pd offset at skew [format %.3f [expr {$skew * 1e12}]] ps"
-    lappend lines ".include $header" ".include $netlist" ".option method=trap"
+    set lines [list [deck::head "pd offset at skew [format %.3f [expr {$skew * 1e12}]] ps" {} {} {klu}]]
     lappend lines ""
     lappend lines "vsupply VDD 0 $vdd"
     lappend lines "vclock clock_source 0 [pwl [transitions 0 $plain] $vdd]"
@@ -186,7 +169,7 @@ proc pdmid::deck {skew vdd header netlist step} {
     lappend lines "cq q 0 5f"
     lappend lines "xdummy 0 0 clk_b dummy_q VDD 0 pd"
     lappend lines ""
-    lappend lines ".control" "set num_threads=1" "tran $step [format %.6e $stop]"
+    lappend lines ".control" "set num_threads=1" "tran @MAXSTEP@ [format %.6e $stop]"
 
     foreach k {1 2 5 6} {
         set sample [format %.6e [expr {[edge_time [expr {$k + 1}]] - 0.05e-9}]]
@@ -209,27 +192,15 @@ proc pdmid::deck {skew vdd header netlist step} {
 # One run
 # -----------------------------------------------------------------------------
 
+# The clock-to-q measure of the edge at which the latch holds fails by design.
 proc pdmid::simulate {name skew} {
-    variable time_steps
-    set vdd $::env(SIGNOFF_VDD)
+    variable maxima
     set deck_path [file join $::env(SIGNOFF_DIR) $name.sp]
-    set log_path  [file join $::env(SIGNOFF_DIR) $name.log]
-
-    # ngspice now and then aborts with "timestep too small" on a source corner.
-    # The run is repeated with another step limit, which moves its time points.
-    foreach step $time_steps {
-        set channel [open $deck_path w]
-        puts $channel [deck $skew $vdd $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $step]
-        close $channel
-        set failed [catch {exec ngspice -b -o $log_path $deck_path > /dev/null 2>@1} message]
-        if {![log_has $log_path "Timestep too small"]} {
-            break
-        }
-    }
-    if {$failed} {
-        error "ngspice failed on $name: $message"
-    }
-    return [read_figures $log_path]
+    set channel [open $deck_path w]
+    puts $channel [deck $skew $::env(SIGNOFF_VDD)]
+    close $channel
+    set text [deck::run_steps $deck_path [file join $::env(SIGNOFF_DIR) $name.log] {} $maxima {q_fall q_rise}]
+    return [read_figures $text]
 }
 
 proc pdmid::run {skew} {
@@ -316,13 +287,6 @@ proc pdmid::main {} {
             error "$name is not set"
         }
     }
-    # The kit models need ngspice's HSPICE compatibility, which is read from
-    # .spiceinit in the working folder before the deck.
-    cd $::env(SIGNOFF_DIR)
-    set channel [open .spiceinit w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa"
-    close $channel
-
     # Ends of the span must disagree
     set ends [list [run [expr {-$search_span}]] [run $search_span]]
     foreach state {1 0} {

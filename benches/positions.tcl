@@ -38,7 +38,7 @@ set end    [expr {$start + $cycles * $period}]
 
 set deck [file join $folder positions.sp]
 set file [open $deck w]
-puts $file [deck::head "positions bench: five units in the core at 533 MHz" {dly_coarse dly_unit retime dll_core} {}]
+puts $file [deck::head "positions bench: five units in the core at 533 MHz" {dly_coarse dly_unit retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
 puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 set clock [join [deck::clock $period $edge $start $end $end $end] { }]
@@ -89,11 +89,9 @@ puts $file "wrdata [file join $folder positions.txt] [join $vectors { }]"
 puts $file ".endc\n.end"
 close $file
 
-set file [open $deck]
-set text [read $file]
-close $file
-set maxima [list [expr {$period / 50}] [expr {$period / 60}] [expr {$period / 75}]]
-if {[catch {deck::run_steps $deck $text [file join $folder positions.log] {} $maxima} message]} {
+set limit [deck::step_limit $period]
+set maxima [list $limit [expr {0.8 * $limit}] [expr {0.64 * $limit}]]
+if {[catch {deck::run_core $deck [file join $folder positions.log] {} $maxima} message]} {
     fail $message
 }
 

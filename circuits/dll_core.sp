@@ -73,6 +73,7 @@ Xdiv ck_r rst_n ctl_clk VDD VSS div8
 * ----------------------------------------------------------------------------
 * About 0.15 fF/um on minimum metal 1 or 2.
 Cw_ck_r   ck_r     VSS 8f     ; 50 um: fan-out of the first receiver
+Cw_dqs_r  dqs_r    VSS 3f     ; 20 um: first to second dqs receiver
 Cw_u1     u1_in    VSS 3f     ; 20 um: receiver to unit 1
 Cw_ref    ref_in   VSS 3f     ; 20 um: receiver to reference obuf, as unit 1
 Cw_u5     u5_in    VSS 3f     ; 20 um: receiver to unit 5, as unit 1

@@ -51,11 +51,61 @@ puts $file "broken\nV1 a 0 2\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end"
 close $file
 check::fails run_error {deck::run $bad [file join $folder bad.log]} {*}
 check::fails run_missing {deck::run [file join $folder none.sp] [file join $folder none.log]} {*}
-# A tran that fails on its first step limit passes on the next
+# The deck file holds @MAXSTEP@, and the deck that ran is left in its place
 set stepped [file join $folder stepped.sp]
-set text "step retry\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran @MAXSTEP@ 4n 0 @MAXSTEP@\nmeas tran top max v(b)\n.endc\n.end\n"
-check::that run_steps {[regexp {top\s*=} [deck::run_steps $stepped $text [file join $folder stepped.log] {} {1e-11}]]}
-check::fails run_steps_other {deck::run_steps $bad "broken\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end\n" [file join $folder bad2.log] {} {1e-11 2e-11}} {*fault*}
+set file [open $stepped w]
+puts $file "step retry\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran @MAXSTEP@ 4n 0 @MAXSTEP@\nmeas tran top max v(b)\n.endc\n.end"
+close $file
+check::that run_steps {[regexp {top\s*=} [deck::run_steps $stepped [file join $folder stepped.log] {} {1e-11}]]}
+set file [open $stepped]
+set ran [read $file]
+close $file
+check::that run_steps_deck_left {[string first "tran 1e-11 4n 0 1e-11" $ran] >= 0}
+check::fails run_steps_no_marker {deck::run_steps $stepped [file join $folder stepped.log] {} {1e-11}} {*no @MAXSTEP@*}
+set file [open [file join $folder bad2.sp] w]
+puts $file "broken\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end\n* @MAXSTEP@"
+close $file
+check::fails run_steps_no_limits {deck::run_steps [file join $folder bad2.sp] [file join $folder bad2.log] {} {}} {*no step limits*}
+check::fails run_steps_other {deck::run_steps [file join $folder bad2.sp] [file join $folder bad2.log] {} {1e-11 2e-11}} {*fault*}
+
+# A failed measure passes only when it is named
+set measured [file join $folder measured.sp]
+set file [open $measured w]
+puts $file "measure\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 4n\nmeas tran never trig v(b) val=0.5 rise=1 targ v(b) val=2 rise=1\nmeas tran width trig v(b) val=0.5 rise=1 targ v(b) val=0.5 fall=1\n.endc\n.end"
+close $file
+check::that may_fail_named {[regexp {width\s*=} [deck::run $measured [file join $folder measured.log] {} {never}]]}
+check::fails may_fail_unnamed {deck::run $measured [file join $folder measured.log]} {*measure*never*}
+check::fails may_fail_other {deck::run $measured [file join $folder measured.log] {} {width}} {*measure*never*}
+check::that expected_line {[deck::expected_failure " meas tran never trig v(b) val=0.5 rise=1 failed!" never]}
+check::that other_line {![deck::expected_failure "Error: measure  nevermore  trig(TARG) : out of interval" never]}
+
+# -----------------------------------------------------------------------------
+# Step limit and options
+# -----------------------------------------------------------------------------
+
+check::near step_limit_fast [deck::step_limit 1.876e-9] 9.38e-12 1e-15
+check::near step_limit_slow [deck::step_limit 2.5e-9] 10e-12 1e-15
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+check::that head_klu {[string match "*\n.option klu" [deck::head title {} {} {klu}]]}
+check::that head_plain {[string first klu [deck::head title {} {}]] < 0}
+# Whole-core slots: with one slot, a second taker gives up after its rounds
+set deck::core_folder [file join $folder slots]
+set deck::core_slots 1
+set deck::core_rounds 2
+set deck::core_wait 10
+set first [deck::take_slot]
+check::fails slot_busy {deck::take_slot} {*no whole-core slot*}
+deck::give_slot $first
+set again [deck::take_slot]
+check::that slot_freed {$again ne ""}
+deck::give_slot $again
+set deck::core_slots 2
+set first [deck::take_slot]
+set second [deck::take_slot]
+check::that slot_second {$second ne "" && $second ne $first}
+deck::give_slot $first
+deck::give_slot $second
 file delete -force $folder
 
 check::done

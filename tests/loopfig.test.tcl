@@ -129,6 +129,130 @@ check::near cpu_sum [loopfig::cpu_seconds $log] 110.75 1e-9
 check::fails cpu_missing {loopfig::cpu_seconds "Netlist loading time = 0.5"} {*no analysis time*}
 
 # -----------------------------------------------------------------------------
+# Lock code and the pair across the lock point
+# -----------------------------------------------------------------------------
+
+proc code_updates {codes} {
+    set updates {}
+    foreach {coarse fine} $codes {
+        lappend updates [dict create coarse $coarse fine $fine lock 1]
+    }
+    return $updates
+}
+check::that lock_mode {[loopfig::lock_code [code_updates {3 9 3 10 3 11 3 10 3 9 3 10}] 4] eq {3 10}}
+# a tie goes to the later code, whichever code comes first
+check::that lock_tie_late {[loopfig::lock_code [code_updates {3 9 3 10 3 9 3 10}] 4] eq {3 10}}
+check::that lock_tie_early {[loopfig::lock_code [code_updates {3 10 3 9 3 10 3 9}] 4] eq {3 9}}
+check::that lock_window {[loopfig::lock_code [code_updates {2 5 2 5 2 5 3 1 3 1}] 2] eq {3 1}}
+check::fails lock_short {loopfig::lock_code [code_updates {3 9}] 4} {*needs 4 updates*}
+
+check::that straddle_low {[loopfig::straddle [dict create 8 -9e-12 9 -2e-12 10 4e-12 11 10e-12]] eq {9 10 9}}
+check::that straddle_high {[loopfig::straddle [dict create 10 -5e-12 9 -11e-12 11 1e-12]] eq {10 11 11}}
+check::fails straddle_none {loopfig::straddle [dict create 9 2e-12 10 5e-12]} {*no adjacent*}
+check::fails straddle_gap {loopfig::straddle [dict create 9 -2e-12 11 5e-12]} {*no adjacent*}
+check::fails straddle_falling {loopfig::straddle [dict create 9 5e-12 10 -2e-12]} {*falls*}
+
+# -----------------------------------------------------------------------------
+# Detector samples
+# -----------------------------------------------------------------------------
+
+check::that right_more {[loopfig::right_samples {1.7 1.8 1.75 1.79} 0.9 more] == 4}
+check::that right_less {[loopfig::right_samples {0.01 0.02 0 0.1 0.05} 0.9 less] == 5}
+# a stuck detector passes neither side
+check::that stuck_low {[loopfig::right_samples {0 0 0 0} 0.9 more] == 0}
+check::that one_wrong {[loopfig::right_samples {1.8 1.8 0.1 1.8 1.8} 0.9 more] == 0}
+check::that no_samples {[loopfig::right_samples {} 0.9 more] == 0}
+check::fails want_garbled {loopfig::right_samples {1.8} 0.9 up} {*more or less*}
+check::fails sample_garbled {loopfig::right_samples {1.8 x} 0.9 more} {*garbled*}
+check::that wanted_short {[loopfig::wanted -3e-12] eq "more"}
+check::that wanted_long {[loopfig::wanted 3e-12] eq "less"}
+
+# -----------------------------------------------------------------------------
+# Unit steps against the table
+# -----------------------------------------------------------------------------
+
+check::near step_worst_last [loopfig::step_error_pct {2.9e-12 3.0e-12 1.5e-12} {3e-12 3e-12 3e-12}] 50.0 1e-9
+check::near step_worst_first [loopfig::step_error_pct {6e-12 3.0e-12 2.9e-12} {3e-12 3e-12 3e-12}] 100.0 1e-9
+# a step of the wrong sign is far off
+check::near step_sign [loopfig::step_error_pct {-3e-12} {3e-12}] 200.0 1e-9
+check::fails step_count {loopfig::step_error_pct {3e-12 3e-12} {3e-12}} {*differ*}
+check::fails step_empty {loopfig::step_error_pct {} {}} {*missing*}
+check::fails step_zero {loopfig::step_error_pct {3e-12} {0}} {*garbled*}
+
+# -----------------------------------------------------------------------------
+# Errors after each update and the model comparison
+# -----------------------------------------------------------------------------
+
+# line 20 ps long until the apply at 9.5 ns, then 5 ps short, then 1 ps
+set inputs {}
+set outputs {}
+for {set k 0} {$k < 16} {incr k} {
+    set time [expr {$k * 2e-9}]
+    lappend inputs $time
+    lappend outputs [expr {$time + 2e-9 + ($time < 9.5e-9 ? 20e-12 : ($time < 21e-9 ? -5e-12 : 1e-12))}]
+}
+set pairs [loopfig::edge_errors $inputs $outputs 2e-9]
+check::near edge_error_first [lindex $pairs 0 1] 20e-12 1e-15
+check::near edge_error_time [lindex $pairs 5 0] 10e-9 1e-15
+proc code_update {coarse fine lock} {
+    return [dict create coarse $coarse fine $fine lock $lock]
+}
+# the second update keeps its code, so it shares the first one's window
+set updates [list [code_update 3 12 0] [code_update 3 12 0] [code_update 3 11 1]]
+set found [loopfig::update_errors $updates {3 13} {9.5e-9 21e-9} $pairs 32e-9]
+check::that update_count {[llength $found] == 4}
+check::near update_held [lindex $found 0] 20e-12 1e-15
+check::near update_first [lindex $found 1] -5e-12 1e-15
+check::near update_kept [lindex $found 2] -5e-12 1e-15
+check::near update_last [lindex $found 3] 1e-12 1e-15
+check::fails update_applies {loopfig::update_errors $updates {3 13} {9.5e-9} $pairs 32e-9} {*more code changes*}
+check::fails update_empty {loopfig::update_errors [list [code_update 3 12 0]] {3 13} {40e-9} $pairs 50e-9} {*no line edge*}
+check::that until_lock {[llength [loopfig::until_lock $updates]] == 3}
+check::that until_lock_first {[llength [loopfig::until_lock [list [code_update 3 12 1] [code_update 3 12 1]]]] == 1}
+check::fails until_lock_never {loopfig::until_lock [list [code_update 3 12 0]]} {*never rose*}
+
+# up to the first sign change: 50, 30, 10, -4; the model's 12 ps miss at the
+# third update sets the figure, the later 40 ps miss is outside
+check::near model_worst [loopfig::model_error_pct {50e-12 30e-12 10e-12 -4e-12 2e-12} {48e-12 28e-12 22e-12 -5e-12 42e-12} 50e-12] 24.0 1e-9
+check::near model_first [loopfig::model_error_pct {50e-12 -30e-12} {40e-12 -31e-12} 50e-12] 20.0 1e-9
+check::fails model_short {loopfig::model_error_pct {50e-12 30e-12 -1e-12} {50e-12} 50e-12} {*needs 3*}
+check::fails model_none {loopfig::model_error_pct {} {} 50e-12} {*no settling*}
+
+# settling run held on one side by a detector offset: 46, 32, 18, 5, then
+# 19 (a correction back up). The dither after 5 is left out, so the model's
+# 14 ps miss there does not count and the 3 ps miss at 18 does.
+check::near model_reversal [loopfig::model_error_pct {46e-12 32e-12 18e-12 5e-12 19e-12 5e-12} {46e-12 32e-12 15e-12 2e-12 5e-12 -9e-12} 50e-12] 6.0 1e-9
+# the same with the runs' roles swapped: the model's own sign change ends it
+check::near model_reversal_swapped [loopfig::model_error_pct {46e-12 32e-12 15e-12 2e-12 -12e-12 2e-12} {46e-12 32e-12 18e-12 5e-12 19e-12 5e-12} 50e-12] 6.0 1e-9
+check::that approach_sign {[loopfig::approach {50 30 10 -4 2}] == 4}
+check::that approach_reverse {[loopfig::approach {46 32 18 5 19 5}] == 4}
+check::that approach_down_from_below {[loopfig::approach {-50 -30 -10 -25}] == 3}
+check::that approach_whole {[loopfig::approach {50 40 30}] == 3}
+check::that model_lines {[loopfig::model_steps "step update 0 error_ps 50\nstep update 1 error_ps -3.5\nstep lock_update 1\nx_ps = 3\n"] eq {{5e-11 -3.5e-12} 1}}
+check::that model_no_lock {[lindex [loopfig::model_steps "step update 0 error_ps 50\n"] 1] eq {}}
+check::fails model_order {loopfig::model_steps "step update 1 error_ps 50\n"} {*out of order*}
+check::fails model_garbled {loopfig::model_steps "step update 0 error_ps x\n"} {*}
+check::fails model_bad_line {loopfig::model_steps "step update one\n"} {*unreadable*}
+check::fails model_empty {loopfig::model_steps ""} {*no step lines*}
+
+check::near model_lsb [loopfig::model_lsb "fit_corner_d0_ps = 200\nfit_corner_lsb_ps = 2.822\n"] 2.822e-12 1e-18
+check::fails model_lsb_missing {loopfig::model_lsb "fit_corner_d0_ps = 200\n"} {*no fine LSB*}
+
+# -----------------------------------------------------------------------------
+# Stand-in refit
+# -----------------------------------------------------------------------------
+
+# transistor unit: 400 ps at coarse 3 fine 0, 70 ps steps, 3.1 ps LSB;
+# stand-in 20 ps long, steps 10 % short and LSB 20 % long
+set target [dict create 2 {330e-12 426.1e-12} 3 {400e-12 496.1e-12} 4 {470e-12 566.1e-12}]
+set measured [dict create 2 {357e-12 476.04e-12} 3 {420e-12 539.04e-12} 4 {483e-12 602.04e-12}]
+lassign [loopfig::refit $target $measured {200e-12 63e-12 3.84e-12} 3] d0 s L
+check::near refit_step $s 70e-12 1e-16
+check::near refit_lsb $L 3.1e-12 1e-16
+check::near refit_d0 $d0 [expr {200e-12 - 20e-12 - 3 * 7e-12}] 1e-16
+check::fails refit_flat {loopfig::refit $target [dict create 2 {1 1} 3 {1 1} 4 {1 1}] {1 1 1} 3} {*not positive*}
+
+# -----------------------------------------------------------------------------
 # Waveform table
 # -----------------------------------------------------------------------------
 

@@ -134,24 +134,18 @@ check "low level"  0 {pdmid::decision 0.02 1.71}
 check_error "mid-rail level" "*unresolved*" {pdmid::decision 0.9 1.8}
 check_error "garbled level" "*garbled*" {pdmid::decision high 1.8}
 
-proc temporary_log {text} {
-    set channel [file tempfile path pdmid.log]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-set log [temporary_log "q_edge2             =  1.800000e+00\nskew_edge2          =  4.375002e-11 targ=  4.16e-09 trig=  4.12e-09\nskew_edge2 = 9\n"]
+set log "q_edge2             =  1.800000e+00\nskew_edge2          =  4.375002e-11 targ=  4.16e-09 trig=  4.12e-09\nskew_edge2 = 9\n"
 check "figure from a measure line" 4.375002e-11 {pdmid::figure [pdmid::read_figures $log] skew_edge2}
 check "plain figure" 1.800000e+00 {pdmid::figure [pdmid::read_figures $log] q_edge2}
 check_error "missing figure" "*q_edge6 missing*" {pdmid::figure [pdmid::read_figures $log] q_edge6}
-set failed_measure [temporary_log "Error: measure  q_rise  trig(TRIG) : out of interval\nq_fall = 1.5e-10\n"]
+set failed_measure "Error: measure  q_rise  trig(TRIG) : out of interval\n meas tran q_rise trig v(clk) val=0.9 failed!\nq_fall = 1.5e-10\n"
 check_error "failed measure leaves its figure missing" "*q_rise missing*" {
     pdmid::figure [pdmid::read_figures $failed_measure] q_rise
 }
-set broken [temporary_log "q_edge2 = 1.8\nError: unknown subckt: pd\n"]
-check_error "simulation error in the log" "*simulation failed*" {pdmid::read_figures $broken}
-file delete $log $failed_measure $broken
-check_error "no log" "*no simulation log*" {pdmid::read_figures $broken}
+check_error "garbled value leaves its figure missing" "*q_edge2 missing*" {
+    pdmid::figure [pdmid::read_figures "q_edge2 = high\n"] q_edge2
+}
+check_error "empty log" "*q_edge2 missing*" {pdmid::figure [pdmid::read_figures ""] q_edge2}
 
 set period $pdmid::period
 set first  $pdmid::first_edge

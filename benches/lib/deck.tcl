@@ -4,11 +4,20 @@
 
 namespace eval deck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Whole-core decks take about 2.8 GB each, so no more than four run at
+    # once on the machine, whichever bench or copy of the project runs them.
+    variable core_slots  4
+    variable core_rounds 2160
+    variable core_wait   5000
+    variable core_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] carryoverdll-core]
 }
 
 # Title, corner header and netlist from signoff, then the project's levels.
 # Blocks come from circuits/ (transistors) or model/ (behavioural stand-ins).
-proc deck::head {title circuits models} {
+# Options such as klu go on their own .option line; KLU suits large
+# transients and must stay out of .noise decks.
+proc deck::head {title circuits models {options {}}} {
     global env
     variable root
     set lines [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
@@ -19,12 +28,19 @@ proc deck::head {title circuits models} {
         lappend lines ".include [file join $root model $block.sp]"
     }
     lappend lines ".option method=trap noinit"
+    if {[llength $options]} {
+        lappend lines ".option [join $options { }]"
+    }
     return [join $lines "\n"]
 }
 
 # Runs a deck, keeps its log, and passes controller update lines on as they
-# come. Any error line, a crash or a non-zero exit raises an error.
-proc deck::run {deck log {progress {}}} {
+# come. Any error line, a crash or a non-zero exit raises an error, except
+# the failure of a measure named in mayFail, which leaves its line out.
+proc deck::run {deck log {progress {}} {mayFail {}}} {
+    if {![file readable $deck]} {
+        error "no deck at $deck"
+    }
     set pipe [open "|stdbuf -oL ngspice -b $deck 2>@1" r]
     set text ""
     set out [open $log w]
@@ -45,8 +61,13 @@ proc deck::run {deck log {progress {}}} {
         close $report
     }
     set crashed [catch {close $pipe}]
-    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $text found]} {
-        error "ngspice reported a fault in $deck: [string trim $found] (see $log)"
+    foreach line [split $text "\n"] {
+        if {[deck::expected_failure $line $mayFail]} {
+            continue
+        }
+        if {[regexp {Error|error:|Timestep too small|aborted} $line]} {
+            error "ngspice reported a fault in $deck: [string trim $line] (see $log)"
+        }
     }
     if {$crashed} {
         error "ngspice failed on $deck: see $log"
@@ -54,15 +75,37 @@ proc deck::run {deck log {progress {}}} {
     return $text
 }
 
-# Writes and runs a deck whose tran line holds @MAXSTEP@, with each largest
-# step in turn. Only a time step that ngspice finds too small moves on to the
-# next one, because that failure depends on where the steps fall.
-proc deck::run_steps {deck text log progress maxima} {
+# ngspice reports a failed measure on two lines, "Error: measure  NAME ..."
+# and " meas ... NAME ... failed!"
+proc deck::expected_failure {line names} {
+    foreach name $names {
+        if {[regexp "^Error: measure\\s+$name\\s" $line]
+                || [regexp "^\\s*\\.?meas\\S*\\s+\\S+\\s+$name\\s.*failed!\\s*$" $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Runs a deck file whose tran line holds @MAXSTEP@, with each largest step in
+# turn, and leaves the deck that ran in its place. Only a time step that
+# ngspice finds too small moves on to the next one, because that failure
+# depends on where the steps fall.
+proc deck::run_steps {deck log progress maxima {mayFail {}}} {
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    if {[string first @MAXSTEP@ $text] < 0} {
+        error "$deck holds no @MAXSTEP@"
+    }
+    if {![llength $maxima]} {
+        error "no step limits for $deck"
+    }
     foreach maximum $maxima {
         set file [open $deck w]
         puts -nonewline $file [string map [list @MAXSTEP@ [format %.6g $maximum]] $text]
         close $file
-        if {![catch {deck::run $deck $log $progress} result]} {
+        if {![catch {deck::run $deck $log $progress $mayFail} result]} {
             return $result
         }
         if {![string match "*Timestep too small*" $result]} {
@@ -70,6 +113,48 @@ proc deck::run_steps {deck text log progress maxima} {
         }
     }
     error $result
+}
+
+# A slot is a lock file held by a flock child for as long as its pipe is
+# open. The wait is bounded by a count of rounds.
+proc deck::take_slot {} {
+    variable core_slots
+    variable core_rounds
+    variable core_wait
+    variable core_folder
+    file mkdir $core_folder
+    for {set round 0} {$round < $core_rounds} {incr round} {
+        for {set k 0} {$k < $core_slots} {incr k} {
+            set lock [file join $core_folder slot.$k]
+            set pipe [open [list |flock -n $lock sh -c {echo taken; exec cat}] r+]
+            if {[gets $pipe line] >= 0 && $line eq "taken"} {
+                return $pipe
+            }
+            catch {close $pipe}
+        }
+        after $core_wait
+    }
+    error "no whole-core slot came free in $core_rounds rounds"
+}
+
+proc deck::give_slot {slot} {
+    catch {close $slot}
+}
+
+# run_steps for a deck of the whole transistor core
+proc deck::run_core {deck log progress maxima {mayFail {}}} {
+    set slot [deck::take_slot]
+    set failed [catch {deck::run_steps $deck $log $progress $maxima $mayFail} result]
+    deck::give_slot $slot
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+# Step limit of a transient that yields picoseconds: 10 ps or T/200
+proc deck::step_limit {period} {
+    return [expr {min(10e-12, $period / 200.0)}]
 }
 
 # Supply, source resistance and pad load of ck and dqs, the dqs90 load and

@@ -266,3 +266,287 @@ proc loopfig::cpu_seconds {text} {
     }
     return $total
 }
+
+# -----------------------------------------------------------------------------
+# Lock code: the most frequent code over the last updates
+# -----------------------------------------------------------------------------
+# Ties go to the latest of the tied codes.
+
+proc loopfig::lock_code {updates count} {
+    if {$count < 1 || [llength $updates] < $count} {
+        error "lock code needs $count updates, the run gave [llength $updates]"
+    }
+    set tally [dict create]
+    set latest [dict create]
+    set index 0
+    foreach update [lrange $updates end-[expr {$count - 1}] end] {
+        set code [list [dict get $update coarse] [dict get $update fine]]
+        dict incr tally $code
+        dict set latest $code [incr index]
+    }
+    set best {}
+    dict for {code number} $tally {
+        if {$best eq {} || $number > [dict get $tally $best]
+                || ($number == [dict get $tally $best] && [dict get $latest $code] > [dict get $latest $best])} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# -----------------------------------------------------------------------------
+# Adjacent fine codes on either side of the lock point
+# -----------------------------------------------------------------------------
+# errors: dict of fine code -> line error. Returns {below above nearest}: the
+# line is short at below and long at above = below + 1; nearest is the one
+# of the two with the smaller error.
+
+proc loopfig::straddle {errors} {
+    set codes [lsort -integer [dict keys $errors]]
+    foreach code $codes {
+        set next [expr {$code + 1}]
+        if {![dict exists $errors $next]} {
+            continue
+        }
+        set low [dict get $errors $code]
+        set high [dict get $errors $next]
+        if {$high <= $low} {
+            error "line error falls from fine $code to $next"
+        }
+        if {$low < 0 && $high >= 0} {
+            set nearest [expr {abs($low) <= abs($high) ? $code : $next}]
+            return [list $code $next $nearest]
+        }
+    }
+    error "no adjacent fine codes on either side of zero error"
+}
+
+# -----------------------------------------------------------------------------
+# Detector samples on one side of the lock point
+# -----------------------------------------------------------------------------
+# want: more (line short, samples high) or less (line long, samples low). A
+# side with a single wrong sample counts nothing.
+
+proc loopfig::right_samples {samples half want} {
+    if {$want ni {more less}} {
+        error "want must be more or less, not '$want'"
+    }
+    set right 0
+    foreach sample $samples {
+        if {![string is double -strict $sample]} {
+            error "garbled detector sample '$sample'"
+        }
+        if {($sample > $half) == ($want eq "more")} {
+            incr right
+        } else {
+            return 0
+        }
+    }
+    return $right
+}
+
+# Direction the detector must ask for at a line error
+proc loopfig::wanted {error} {
+    return [expr {$error < 0 ? "more" : "less"}]
+}
+
+# -----------------------------------------------------------------------------
+# Worst unit step against its table value, in percent
+# -----------------------------------------------------------------------------
+
+proc loopfig::step_error_pct {steps tables} {
+    if {![llength $steps] || [llength $steps] != [llength $tables]} {
+        error "unit steps and table steps differ in number or are missing"
+    }
+    set worst {}
+    foreach step $steps table $tables {
+        if {![string is double -strict $step] || ![string is double -strict $table] || $table == 0} {
+            error "garbled unit step '$step' or table step '$table'"
+        }
+        set error [expr {abs($step / $table - 1.0) * 100.0}]
+        if {$worst eq {} || $error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Line error after the held code and after each update
+# -----------------------------------------------------------------------------
+# Each code holds from its apply edge to the next code change; the mean of
+# the last four line errors before that change is its error, the same rule
+# as the behavioural model's. edgeErrors holds {input edge, error} pairs.
+
+proc loopfig::edge_errors {inputEdges outputEdges period} {
+    set pairs {}
+    foreach edge $inputEdges {
+        foreach output $outputEdges {
+            if {$output > $edge + $period / 2.0} {
+                if {$output < $edge + 1.5 * $period} {
+                    lappend pairs [list $edge [expr {$output - $edge - $period}]]
+                }
+                break
+            }
+        }
+    }
+    return $pairs
+}
+
+proc loopfig::update_errors {updates held applies edgeErrors end} {
+    set code $held
+    set bounds [list {}]
+    set index 0
+    foreach update $updates {
+        set next [list [dict get $update coarse] [dict get $update fine]]
+        if {$next ne $code} {
+            if {$index >= [llength $applies]} {
+                error "more code changes than apply edges"
+            }
+            lappend bounds [lindex $applies $index]
+            incr index
+        } else {
+            lappend bounds [lindex $bounds end]
+        }
+        set code $next
+    }
+    set found {}
+    for {set k 0} {$k < [llength $bounds]} {incr k} {
+        set start [lindex $bounds $k]
+        set stop $end
+        foreach later [lrange $bounds $k+1 end] {
+            if {$later ne {} && $later != $start} {
+                set stop $later
+                break
+            }
+        }
+        set window {}
+        foreach pair $edgeErrors {
+            lassign $pair edge value
+            if {($start eq {} || $edge > $start) && $edge < $stop} {
+                lappend window $value
+            }
+        }
+        if {![llength $window]} {
+            error "no line edge after update $k"
+        }
+        lappend found [loopfig::mean [lrange $window end-3 end]]
+    }
+    return $found
+}
+
+# Updates up to and including the first one with lock high
+proc loopfig::until_lock {updates} {
+    set found {}
+    foreach update $updates {
+        lappend found $update
+        if {[dict get $update lock]} {
+            return $found
+        }
+    }
+    error "lock never rose in [llength $updates] updates"
+}
+
+# -----------------------------------------------------------------------------
+# Model against the settling run on the phase step
+# -----------------------------------------------------------------------------
+# Errors after each update, from the first update to the end of the
+# approach in either run: the first update whose error has changed sign
+# (included), or the last one before a correction in the other direction.
+# A detector offset can hold one run's dither on one side of zero, and the
+# reversal then ends its approach. Returns the largest difference as a share
+# of the step, in percent.
+
+proc loopfig::approach {errors} {
+    set first [lindex $errors 0]
+    set count [llength $errors]
+    for {set k 1} {$k < [llength $errors]} {incr k} {
+        set error [lindex $errors $k]
+        if {($error < 0) != ($first < 0)} {
+            return [expr {$k + 1}]
+        }
+        if {$k >= 2} {
+            set start [expr {[lindex $errors 1] - $first}]
+            set move [expr {$error - [lindex $errors $k-1]}]
+            if {$move * $start < 0} {
+                return $k
+            }
+        }
+    }
+    return $count
+}
+
+proc loopfig::model_error_pct {settled modelled step} {
+    if {$step <= 0} {
+        error "the phase step must be positive"
+    }
+    if {![llength $settled]} {
+        error "no settling run errors"
+    }
+    set count [approach $settled]
+    if {[llength $modelled] < $count} {
+        error "the model gave [llength $modelled] updates, the comparison needs $count"
+    }
+    set count [expr {min($count, [approach $modelled])}]
+    set worst 0.0
+    foreach error [lrange $settled 0 $count-1] model [lrange $modelled 0 $count-1] {
+        set worst [expr {max($worst, abs($error - $model))}]
+    }
+    return [expr {100.0 * $worst / $step}]
+}
+
+# Model lines: "step update N error_ps X", numbered from 0 (the held code)
+# without gaps, and "step lock_update N". Returns {errors lockUpdate}.
+proc loopfig::model_steps {text} {
+    set found {}
+    set lockUpdate {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*step\s+update\s+(\d+)\s+error_ps\s+(\S+)\s*$} $line -> number value]} {
+            if {$number != [llength $found] || ![string is double -strict $value]} {
+                error "unreadable or out of order model line: $line"
+            }
+            lappend found [expr {$value * 1e-12}]
+        } elseif {[regexp {^\s*step\s+lock_update\s+(\d+)\s*$} $line -> number]} {
+            set lockUpdate $number
+        } elseif {[regexp {^\s*step\s} $line]} {
+            error "unreadable model line: $line"
+        }
+    }
+    if {![llength $found]} {
+        error "the model printed no step lines"
+    }
+    return [list $found $lockUpdate]
+}
+
+# The model's fine LSB from its fit line "fit_corner_lsb_ps = X"
+proc loopfig::model_lsb {text} {
+    if {![regexp -line {^\s*fit_corner_lsb_ps\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
+        error "the model printed no fine LSB"
+    }
+    return [expr {$value * 1e-12}]
+}
+
+# -----------------------------------------------------------------------------
+# Stand-in parameters corrected against the table
+# -----------------------------------------------------------------------------
+# target and measured are range tables (coarse -> {fine 0, fine 31}) of the
+# transistor unit and of the stand-in run at params {d0 s L}. s and L scale
+# by the ratio of the local slopes, and d0 then closes the miss at fine 0 of
+# the given coarse code.
+
+proc loopfig::refit {target measured params coarse} {
+    lassign [loopfig::fit_local $target $coarse] - targetS targetL
+    lassign [loopfig::fit_local $measured $coarse] - measuredS measuredL
+    lassign $params d0 s L
+    if {$measuredS <= 0 || $measuredL <= 0 || $targetS <= 0 || $targetL <= 0} {
+        error "coarse or fine step not positive at coarse $coarse"
+    }
+    set newS [expr {$s * $targetS / $measuredS}]
+    set newL [expr {$L * $targetL / $measuredL}]
+    set miss [expr {[lindex [dict get $target $coarse] 0] - [lindex [dict get $measured $coarse] 0]}]
+    set newD0 [expr {$d0 + $miss - $coarse * ($newS - $s)}]
+    if {$newD0 <= 0} {
+        error "the stand-in needs a negative d0 at coarse $coarse"
+    }
+    return [list $newD0 $newS $newL]
+}

@@ -1,0 +1,307 @@
+# =============================================================================
+# loopdeck.tcl   Stand-ins and small decks of the loop benches
+# =============================================================================
+
+namespace eval loopdeck {}
+
+# -----------------------------------------------------------------------------
+# Fitted delay unit
+# -----------------------------------------------------------------------------
+# Cell 0 on transistors loads the input as in the unit, and dly_drv on
+# transistors drives the output and tap, so the neighbours see their real
+# load and edge. The Verilog-A unit stands in for the coarse line and the
+# fine stage between them.
+
+proc loopdeck::fitted_unit {name d0 s L} {
+    set codes [deck::code_nodes {}]
+    return [join [list \
+        ".subckt $name in out tap [join $codes { }] VDD VSS" \
+        "Xcell0 in front_forward VDD front_return t0 VDD VSS dly_cell" \
+        "* cell 1's forward and turnaround inputs, about 6 um of gate, and its wire" \
+        "Cforward front_forward VSS 9.5f" \
+        "* fine stage input and the 15 um wire to it" \
+        "Creturn front_return VSS 5f" \
+        "Nline in line_out line_tap [join $codes { }] VDD VSS fitted_line" \
+        "Cwline line_out VSS 1.5f" \
+        "Xdrv line_out out tap VDD VSS dly_drv" \
+        ".model fitted_line dly_unit (d0=[format %.6g $d0] s=[format %.6g $s] L=[format %.6g $L])" \
+        ".ends"] "\n"]
+}
+
+# -----------------------------------------------------------------------------
+# Retime clock input on transistors
+# -----------------------------------------------------------------------------
+# The block's two clock stages as drawn, with the flops' clock pins as a
+# capacitor, so a tap sees its real load and the local clock its real edge.
+
+proc loopdeck::retime_clock {} {
+    return [join {
+        ".subckt retime_clock clk clk_local VDD VSS"
+        "XMN1 clk_b clk VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
+        "XMP1 clk_b clk VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+        "XMN2 clk_local clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"
+        "XMP2 clk_local clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9"
+        "* clock wire along the flops"
+        "Cwclk clk_local VSS 12f"
+        "* clock pins of 18 rt_ff, about 115 fF with the wire"
+        "Cflops clk_local VSS 103f"
+        ".ends"
+    } "\n"]
+}
+
+# Retime for the settling run: the clock stages above and the XSPICE
+# register of model/retime.sp. It must come ahead of that file, which holds
+# a plain behavioural retime of the same name.
+proc loopdeck::fitted_retime {rise fall} {
+    set ports {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
+               q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDD VSS}
+    set inner [string map {" clk " " clk_local "} " [join $ports { }] "]
+    return [join [list \
+        ".subckt retime [join $ports { }]" \
+        "Xclock clk clk_local VDD VSS retime_clock" \
+        "Xregister[string trimright $inner] retime_register rise=[format %.6g $rise] fall=[format %.6g $fall]" \
+        ".ends"] "\n"]
+}
+
+# -----------------------------------------------------------------------------
+# Unit table deck
+# -----------------------------------------------------------------------------
+# The unit under test is driven by a unit and loaded by a unit, its tap by a
+# retime clock input, as in the core. One pulse a code; both edges are timed.
+# dut names the unit's subcircuit: dly_unit on transistors or a fitted one.
+
+proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi} {
+    set half [expr {$vdd / 2.0}]
+    set lines [list [deck::head $title {dly_coarse dly_unit} {} {klu}]]
+    lappend lines {*}$extra
+    lappend lines [loopdeck::retime_clock]
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Vsrc src 0 pulse(0 {vdd} 0.2n [format %.6g $edge] [format %.6g $edge] [format %.6g $width] 20n 1)"
+    lappend lines "Rsrc src ck 50" "Cpad ck 0 200f"
+    lappend lines "Xrx1 ck ck_r vdd 0 ckrx" "Xrx2 ck_r drive_in vdd 0 ckrx"
+    lappend lines "Xdrive drive_in dut_in drive_tap [lrepeat 16 0] vdd 0 dly_unit"
+    lappend lines "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 $dut"
+    lappend lines "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
+    foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
+        lappend lines "Cw_$node $node 0 3f"
+    }
+    foreach node {drive_tap dut_tap load_tap} {
+        lappend lines "Xrt_$node $node clk_$node vdd 0 retime_clock"
+    }
+    foreach node [deck::code_nodes {}] {
+        lappend lines "V$node $node 0 0"
+    }
+    lappend lines ".control"
+    if {$osdi ne {}} {
+        lappend lines "pre_osdi $osdi"
+    }
+    lappend lines "set num_threads=1"
+    foreach {coarse fine} $codes {
+        foreach node [deck::code_nodes {}] bit [deck::code_bits $coarse $fine] {
+            lappend lines "alter v$node dc = [expr {$bit ? $vdd : 0}]"
+        }
+        lappend lines "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
+        foreach direction {rise fall} {
+            lappend lines "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=1 targ v(dut_out) val=$half $direction=1"
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines "rusage all" ".endc" ".end"
+    set file [open $path w]
+    puts $file [join $lines "\n"]
+    close $file
+}
+
+# Rising and falling delays of each code from an ngspice log
+proc loopdeck::table_delays {text codes} {
+    set delays [dict create]
+    foreach {coarse fine} $codes {
+        foreach direction {rise fall} {
+            if {![regexp -line "^${direction}_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value]
+                    || ![string is double -strict $value]} {
+                error "no $direction delay at coarse $coarse, fine $fine"
+            }
+            dict set delays $direction,$coarse,$fine $value
+        }
+    }
+    return $delays
+}
+
+# Table of coarse code -> {rising delay at fine 0, at fine 31}
+proc loopdeck::range_table {delays coarseCodes} {
+    set table [dict create]
+    foreach coarse $coarseCodes {
+        if {![dict exists $delays rise,$coarse,0]} {
+            error "coarse $coarse at fine 0 is missing from the unit table"
+        }
+        set low [dict get $delays rise,$coarse,0]
+        set high [expr {[dict exists $delays rise,$coarse,31] ? [dict get $delays rise,$coarse,31] : $low}]
+        dict set table $coarse [list $low $high]
+    }
+    return $table
+}
+
+# -----------------------------------------------------------------------------
+# Held codes from a transistor unit table
+# -----------------------------------------------------------------------------
+# table: proc that runs a unit table, given a name and codes, and returns
+# its delays. The ends of the coarse range come first, then the codes
+# around the target. Returns {coarse fine nearby delays}: the held code puts
+# four table units offset longer than the period.
+
+proc loopdeck::held_code {table period offset} {
+    set target [expr {($period + $offset) / 4}]
+    set ends [{*}$table unit_ends {0 0 11 0}]
+    set slope [expr {([dict get $ends rise,11,0] - [dict get $ends rise,0,0]) / 11}]
+    set guess [expr {int(floor(($target - [dict get $ends rise,0,0]) / $slope))}]
+    set guess [expr {min(max($guess, 1), 9)}]
+    set nearby [list [expr {$guess - 1}] $guess [expr {$guess + 1}] [expr {$guess + 2}]]
+    set codes {}
+    foreach coarse $nearby {
+        lappend codes $coarse 0
+    }
+    lappend codes [expr {$guess - 1}] 31 $guess 31 [expr {$guess + 1}] 31
+    set delays [{*}$table unit_table $codes]
+    set ranges [loopdeck::range_table $delays $nearby]
+    set line [dict create]
+    dict for {coarse ends} $ranges {
+        lassign $ends low high
+        if {$high > $low} {
+            dict set line $coarse [list [expr {4 * $low}] [expr {4 * $high}]]
+        }
+    }
+    lassign [loopfig::pick_code $line [expr {$period + $offset}]] coarse fine
+    return [list $coarse $fine $nearby $delays]
+}
+
+# -----------------------------------------------------------------------------
+# Loop deck with the controller through d_cosim
+# -----------------------------------------------------------------------------
+# The controller holds the codes through its preset inputs in standby while
+# the clock runs, so the retimes load them, and resumes at standby exit. A
+# controller build without preset (20 inputs) takes them through the
+# override instead, with the clock stopped in standby.
+# setup: dict of title, ahead (lines before the netlist), circuits, osdi
+# (or empty), cosim, preset (0 or 1), coarse, fine, period, edge, updates
+# (the run's longest span in updates), cycles (a cap in input cycles, or
+# empty), wave (file for wrdata), saves (vectors for it).
+# Returns the deck text and the standby exit time.
+
+proc loopdeck::cosim_deck {setup} {
+    dict with setup {}
+    set update    [expr {64 * $period}]
+    set start     1e-9
+    set resetEnd  [expr {$start + 10.75 * $period}]
+    if {$preset} {
+        set presetOn   [expr {$resetEnd + 4 * $period}]
+        set presetOff  [expr {$presetOn + 48 * $period}]
+        set standbyOff [expr {$presetOff + 16 * $period}]
+    } else {
+        set standbyOn   [expr {$start + 64 * $period}]
+        set clockStop   [expr {$standbyOn + 36 * $period}]
+        set overrideOff [expr {$clockStop + 10 * $period}]
+        set clockStart  [expr {$clockStop + 30 * $period}]
+        set standbyOff  [expr {$clockStart + 36 * $period}]
+    }
+    set stopTime [expr {$standbyOff + ($updates + 1) * $update}]
+    if {$cycles ne {}} {
+        set stopTime [expr {min($stopTime, $start + $cycles * $period)}]
+    }
+
+    set master   [concat [deck::code_nodes m] m_apply]
+    set slave    [concat [deck::code_nodes s] s_apply]
+    set readback {rbc0 rbc1 rbc2 rbc3 rbf0 rbf1 rbf2 rbf3 rbf4 rbs0 rbs1 rbs2}
+
+    set lines [list $title]
+    lappend lines {*}$ahead
+    lappend lines [deck::head "* corner models and blocks" $circuits {} {klu}]
+    lappend lines ".model ctl_cosim d_cosim simulation=\"$cosim\" delay=10p"
+    lappend lines ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
+    lappend lines ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"
+    lappend lines ".model timer_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12"
+    lappend lines [deck::core_sources]
+    lappend lines "Vdqs dqs_source 0 0"
+    if {$preset} {
+        lappend lines "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $stopTime $stopTime $stopTime] { }])"
+        lappend lines [deck::pwl Vstandby standby [list 0 $standbyOff [expr {$standbyOff + $edge}]] {{{vdd}} {{vdd}} 0}]
+        lappend lines [deck::pwl Vpreset preset [list 0 $presetOn [expr {$presetOn + $edge}] $presetOff [expr {$presetOff + $edge}]] {0 0 {{vdd}} {{vdd}} 0}]
+        lappend lines "Vovr reg_ovr 0 0"
+    } else {
+        lappend lines "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $clockStop $clockStart $stopTime] { }])"
+        lappend lines [deck::pwl Vstandby standby [list 0 $standbyOn [expr {$standbyOn + $edge}] $standbyOff [expr {$standbyOff + $edge}]] {0 0 {{vdd}} {{vdd}} 0}]
+        lappend lines [deck::pwl Vovr reg_ovr [list 0 $overrideOff [expr {$overrideOff + $edge}]] {{{vdd}} {{vdd}} 0}]
+    }
+    lappend lines [deck::pwl Vrst rst_n [list 0 $resetEnd [expr {$resetEnd + $edge}]] {0 0 {{vdd}}}]
+    lappend lines "Vrestart reg_restart 0 0"
+
+    set registers {}
+    foreach {prefix count value} [list c 4 $coarse f 5 $fine] {
+        for {set k 0} {$k < $count} {incr k} {
+            set bit [expr {$preset ? 0 : ($value >> $k) & 1}]
+            lappend lines "Vr$prefix$k reg_$prefix$k 0 [deck::level $bit]"
+            lappend registers reg_$prefix$k
+        }
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        lappend lines "Vrk$k reg_k$k 0 [deck::level [expr {$k == 4}]]"
+        lappend registers reg_k$k
+    }
+    set presets {}
+    if {$preset} {
+        lappend presets preset
+        foreach {prefix count value} [list pc 4 $coarse pf 5 $fine] {
+            for {set k 0} {$k < $count} {incr k} {
+                lappend lines "V$prefix$k $prefix$k 0 [deck::level [expr {($value >> $k) & 1}]]"
+                lappend presets $prefix$k
+            }
+        }
+    }
+
+    lappend lines "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q $master $slave vdd 0 dll_core"
+    set analogIn   [concat {ctl_clk rst_n pd_q standby reg_ovr reg_restart} $registers $presets]
+    set outputs    [concat $master {lock lost oor} $slave $readback]
+    set digitalIn  [lmap node $analogIn {string cat d_ $node}]
+    set digitalOut [lmap node $outputs {string cat d_ $node}]
+    lappend lines "Ain \[[join $analogIn { }]\] \[[join $digitalIn { }]\] to_digital"
+    lappend lines "Actrl \[[join $digitalIn { }]\] \[[join $digitalOut { }]\] ctl_cosim"
+    # lost, oor and the readback stay digital: nothing analog reads them
+    set used [concat $master lock $slave]
+    lappend lines "Aout \[[join [lmap node $used {string cat d_ $node}] { }]\] \[[join $used { }]\] to_analog"
+
+    lappend lines "* Lock timer: charges while lock is high and empties when it falls, so"
+    lappend lines "* the run stops once lock has held for a little over eight updates."
+    lappend lines "Elock_b lock_b 0 vol='vdd - v(lock)'"
+    lappend lines "Itimer 0 timer 1u"
+    lappend lines "Stimer timer 0 lock_b 0 timer_switch"
+    lappend lines "Ctimer timer 0 [format %.6g [expr {1e-6 * 8.6 * $update}]]"
+
+    lappend lines ".control"
+    if {$osdi ne {}} {
+        lappend lines "pre_osdi $osdi"
+    }
+    lappend lines "set num_threads=1"
+    lappend lines "save [join [concat $saves v(timer)] { }]"
+    lappend lines "stop when v(timer) > 1"
+    lappend lines "tran 10p [format %.6g $stopTime] 0 @MAXSTEP@"
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata $wave [join $saves { }]"
+    lappend lines "rusage all" ".endc" ".end"
+    return [list [join $lines "\n"] $standbyOff]
+}
+
+# Controller input width of the built cosimulation library: 1 with the
+# preset inputs (30), 0 without (20)
+proc loopdeck::preset_inputs {header} {
+    if {[catch {open $header} file]} {
+        error "$header is missing; run make build"
+    }
+    set text [read $file]
+    close $file
+    if {[regexp {d_in,29,0} $text]} {
+        return 1
+    }
+    if {[regexp {d_in,19,0} $text]} {
+        return 0
+    }
+    error "unknown controller input width in $header"
+}

@@ -1,0 +1,113 @@
+# =============================================================================
+# loopdeck.test.tcl   Loop bench decks, tables and held codes
+# =============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source $here/lib/check.tcl
+source $here/../benches/lib/deck.tcl
+source $here/../benches/lib/loopfig.tcl
+source $here/../benches/lib/loopdeck.tcl
+
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+
+# -----------------------------------------------------------------------------
+# Unit table
+# -----------------------------------------------------------------------------
+
+set log "rise_3_0            =  4.4e-10 targ=  1.0e-09 trig=  6.2e-10\nfall_3_0 = 4.6e-10\nrise_3_31 = 5.3e-10\nfall_3_31 = 5.6e-10\n"
+set delays [loopdeck::table_delays $log {3 0 3 31}]
+check::near table_rise [dict get $delays rise,3,0] 4.4e-10 1e-18
+check::near table_fall [dict get $delays fall,3,31] 5.6e-10 1e-18
+check::fails table_missing {loopdeck::table_delays $log {3 0 4 0}} {*no rise delay at coarse 4*}
+check::fails table_garbled {loopdeck::table_delays "rise_3_0 = x\nfall_3_0 = 1\n" {3 0}} {*no rise delay*}
+
+set ranges [loopdeck::range_table [dict create rise,2,0 3.8e-10 rise,3,0 4.4e-10 rise,3,31 5.3e-10] {2 3}]
+check::that range_both {[dict get $ranges 3] eq {4.4e-10 5.3e-10}}
+check::that range_flat {[dict get $ranges 2] eq {3.8e-10 3.8e-10}}
+check::fails range_missing {loopdeck::range_table [dict create rise,2,0 3.8e-10] {2 3}} {*coarse 3*}
+
+# -----------------------------------------------------------------------------
+# Held code from a linear unit: 250 ps + 70 ps a coarse code + 3 ps a fine
+# -----------------------------------------------------------------------------
+# Four units reach 1.926 ns at coarse 3, fine 7; coarse 2 would need fine 31.
+
+proc linear_table {name codes} {
+    set delays [dict create]
+    foreach {coarse fine} $codes {
+        set value [expr {250e-12 + 70e-12 * $coarse + 3e-12 * $fine}]
+        dict set delays rise,$coarse,$fine $value
+        dict set delays fall,$coarse,$fine $value
+    }
+    return $delays
+}
+lassign [loopdeck::held_code ::linear_table 1.876e-9 50e-12] coarse fine nearby
+check::that held_code {$coarse == 3 && $fine == 7}
+check::that held_nearby {$nearby eq {2 3 4 5}}
+lassign [loopdeck::held_code ::linear_table 2.5e-9 50e-12] coarse fine
+check::that held_code_slow {$coarse == 5 && $fine == 13}
+
+# -----------------------------------------------------------------------------
+# Controller inputs
+# -----------------------------------------------------------------------------
+
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck.[pid]]
+file mkdir $folder
+set header [file join $folder inputs.h]
+foreach {width expected} {29 1 19 0} {
+    set file [open $header w]
+    puts $file "VL_IN(&d_in,$width,0);\n VL_DATA(32,d_in,$width,0)"
+    close $file
+    check::that inputs_$width {[loopdeck::preset_inputs $header] == $expected}
+}
+set file [open $header w]
+puts $file "VL_DATA(32,d_in,23,0)"
+close $file
+check::fails inputs_unknown {loopdeck::preset_inputs $header} {*unknown*}
+check::fails inputs_missing {loopdeck::preset_inputs [file join $folder none.h]} {*missing*}
+file delete -force $folder
+
+# -----------------------------------------------------------------------------
+# Cosimulation deck
+# -----------------------------------------------------------------------------
+
+set setup [dict create title "t" ahead {} circuits {dll_core} osdi {} cosim lib.so preset 1 coarse 5 fine 18 \
+    period 1.876e-9 edge 60e-12 updates 4 cycles {} wave wave.txt saves {v(lock)}]
+lassign [loopdeck::cosim_deck $setup] text exit
+regexp -line {^Ain \[([^\]]*)\]} $text -> inputs
+check::that preset_width {[llength $inputs] == 30}
+check::that preset_order {[lrange $inputs 0 5] eq {ctl_clk rst_n pd_q standby reg_ovr reg_restart}}
+check::that preset_tail {[lrange $inputs 19 end] eq {reg_k4 preset pc0 pc1 pc2 pc3 pf0 pf1 pf2 pf3 pf4}}
+check::that preset_coarse {[regexp -line {^Vpc0 pc0 0 \{vdd\}$} $text] && [regexp -line {^Vpc1 pc1 0 0$} $text] && [regexp -line {^Vpc2 pc2 0 \{vdd\}$} $text]}
+check::that preset_fine {[regexp -line {^Vpf1 pf1 0 \{vdd\}$} $text] && [regexp -line {^Vpf4 pf4 0 \{vdd\}$} $text] && [regexp -line {^Vpf0 pf0 0 0$} $text]}
+check::that preset_registers_low {[regexp -line {^Vrc0 reg_c0 0 0$} $text]}
+regexp -line {^Actrl \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+check::that output_width {[llength $outputs] == 49}
+check::that output_order {[lindex $outputs 16] eq "d_m_apply" && [lindex $outputs 17] eq "d_lock" && [lindex $outputs 36] eq "d_s_apply"}
+regexp -line {^Aout \[([^\]]*)\] \[([^\]]*)\]} $text -> bridged analog
+check::that bridged {[llength $bridged] == 35 && [lindex $analog 17] eq "lock" && [lindex $analog 18] eq "st0"}
+check::that klu {[string first ".option klu" $text] >= 0}
+check::that no_osdi {[string first pre_osdi $text] < 0}
+
+dict set setup preset 0
+dict set setup cycles 30
+lassign [loopdeck::cosim_deck $setup] text
+regexp -line {^Ain \[([^\]]*)\]} $text -> inputs
+check::that override_width {[llength $inputs] == 20}
+check::that override_registers {[regexp -line {^Vrc0 reg_c0 0 \{vdd\}$} $text] && [regexp -line {^Vrf1 reg_f1 0 \{vdd\}$} $text]}
+regexp -line {^tran 10p (\S+)} $text -> stop
+check::near cycle_cap $stop [expr {1e-9 + 30 * 1.876e-9}] 1e-15
+
+# -----------------------------------------------------------------------------
+# Stand-ins
+# -----------------------------------------------------------------------------
+
+set unit [loopdeck::fitted_unit dly_unit 2e-10 7e-11 3.1e-12]
+check::that unit_model {[string first "(d0=2e-10 s=7e-11 L=3.1e-12)" $unit] >= 0}
+check::that unit_front {[regexp -line {^Xcell0 in \S+ VDD \S+ t0 VDD VSS dly_cell$} $unit]}
+check::that unit_driver {[regexp -line {^Xdrv \S+ out tap VDD VSS dly_drv$} $unit]}
+set retime [loopdeck::fitted_retime 1.5e-10 1.2e-10]
+check::that retime_clock {[regexp -line {^Xclock clk clk_local VDD VSS retime_clock$} $retime]}
+check::that retime_register {[regexp -line { apply upd_ok clk_local rst_n .* retime_register rise=1.5e-10 fall=1.2e-10$} $retime]}
+
+check::done
