@@ -46,9 +46,11 @@ The table lists every finding with its severity, its fix and its cover.
      - A fixed ``dly_drv`` ends every unit, equal receivers drive unit 1 and
        unit 5, and every unit carries one equal tap load (the slave's tap a
        dummy).
-     - Bench ``positions``: the whole core on transistors with mismatch
-       off, slave less each master at coarse 2 and fine 0, 16 and 31, every
-       corner (stretch row ``slave_position``, aim 3 ps).
+     - Bench ``positions`` (``make positions``, outside CI): the whole
+       core on transistors with mismatch off, slave less each master at
+       coarse 2 and fine 0, 16 and 31, every corner (stretch row
+       ``slave_position``, aim 3 ps). Row ``quarter_cycle_error`` (bench
+       ``mismatch``) covers the same positions with mismatch on.
    * - R3
      - The slow-end margin used d0 + s as the minimum and read 0.56 steps as
        one.
@@ -174,16 +176,163 @@ The table lists every finding with its severity, its fix and its cover.
      - ``dll_core`` (five receivers), row ``pd_midpoint`` and
        ``loop.phase_error_ps``.
 
-3 CPU time of the transistor loop
+3 Review of the first loop
+==========================
+
+The first loop was read as a design review, with short runs at one corner,
+and the changed plan was read again against the specification. The table
+lists each finding (Q1 to Q12 from the loop, C1 to C5 from the changed plan)
+with its failing case, severity, fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A unit at tt, fine 8, fell 3 to 15 ps early at even coarse codes and
+       20 to 22 ps late at odd ones, and about 52 ps late at ss, coarse 3.
+     - high
+     - Forward and return NANDs matched in fall less rise delay in their
+       own loads, the turnaround NAND at their mean, a symmetric return
+       NAND, and an LVT fine stage on both sides.
+     - Row ``edge_balance`` (bench ``unit``, every coarse code at fine 0
+       and 31, every corner): 2.24, 3.28 and 2.50 ps at tt, ss and ff in the CI run.
+   * - Q2
+     - Range figures on the mean of both edges hid a rising-edge coarse
+       step that alternated 57 and 80 ps at tt.
+     - medium
+     - Every range figure is computed on each edge and the worse is
+       printed. K is one below the smallest single-edge s/L of the corners.
+     - Rows ``lock_range_*``, ``fine_overlap`` and ``fine_monotonic`` on
+       the worse edge; ``unit.carry_k`` at every corner; the worse-edge
+       picks are tested in both orders.
+   * - Q3
+     - The dqs path at ss, 400 MHz gave 33.8 ps rising and 38.3 ps falling
+       for 30 mV of ripple.
+     - high
+     - LVT receivers, obufs and fine stage. The unit's coarse line still
+       uses regular pull-ups.
+     - Row ``supply_jitter`` (bench ``jitter``): open at ss, see ``signoff/pending``; the receivers and obufs now give 0.28 ps/mV and the unit 0.66 ps/mV.
+   * - Q4
+     - The settling run's stand-in unit took no input current and drove a
+       fast edge, which put 13.8 of the 14.07 ps static error at tt.
+     - high
+     - The stand-in keeps cell 0 and ``dly_drv`` on transistors around its Verilog-A core and is fitted in the table's bench at the same step limit.
+     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.48 ps at tt in the bench's first run, against 14.07 ps before.
+   * - Q5
+     - The transistor run started 76 to 111 ps long at a T/50 step, and
+       its sign and step rows passed a stuck detector and half the step.
+     - high
+     - A 10 ps or T/200 step, a start at the settling run's lock code corrected on a transistor line of four units, and one fine step across T.
+     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four right samples on each side, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. The sides row is open at ff.
+   * - Q6
+     - A whole-core run expands to about 2.8 GB and the default solver
+       spent 143 s finding the operating point.
+     - medium
+     - KLU in transient decks, at most four whole-core runs at once.
+     - Every transient of the loop, power, mismatch and model benches uses KLU, and ``deck::run_core`` holds one of four machine-wide slots for a whole-core deck. Expansion measured 14.5 to 15.6 s; the 379 s of the first record was not reproduced.
+   * - Q7
+     - With pd_q stuck at 0 the ramp passed c = 11 into tracking, lost rose
+       at 2,176 cycles and oor at 13,184 at the wrong end.
+     - medium to high
+     - A ramp to c = 11 without a 1 then a 0 is a failed search (state
+       FAILED, oor held until a new search), and lost releases the slave's
+       carry hold.
+     - Logic cases ``stuck_low``, ``stuck_high`` (flagged at 828 input
+       cycles) and ``lost_hold``.
+   * - Q8
+     - Locked at tt, the slave code changed on the ck edge after upd_ok
+       fell.
+     - medium
+     - upd_ok passes one flop on the slave retime clock, and only that
+       level gates the load request and the code enables.
+     - Logic case ``upd_ok_phases`` (every ctl_clk phase); rows
+       ``retime_no_tear``, ``retime_fall_offsets`` and ``retime_last_load``
+       (bench ``upd_ok_fall``, 21 offsets across 400 ps of the clock edge,
+       every corner).
+   * - Q9
+     - An override of coarse 15, fine 0 released after 6 cycles ended in
+       TRACK at 2T with lock high.
+     - medium
+     - Every release of the override starts a new search at SETTLE.
+     - Logic cases ``release_above`` and ``release_below``.
+   * - Q10
+     - A 20 C drift walked the line 52 to 57 ps with lock high, and K = 16
+       overshot 5 to 8 LSBs after a carry.
+     - medium
+     - Lock is cleared after three updates in one direction. K resets to
+       one below the smallest single-edge s/L of the corners.
+     - Logic cases ``lock_walk``, ``carry_locked`` and ``carry_k_limits``;
+       row ``relock`` (bench ``model``, a carry run from fine 28).
+   * - Q11
+     - The README called settling-run figures schematic figures.
+     - medium
+     - Every figure names its source (model, schematic bench, settling run,
+       transistor run) and its run, and the loop table is generated from
+       the run.
+     - README section 2, generated by ``doc/results.tcl``.
+   * - Q12
+     - Multi-finger devices could take another model bin than their
+       fingers.
+     - low
+     - The bins were read with ``tests/cases/bins.sp``. ngspice bins these devices by their whole width, so each takes another bin than one finger would: pd tail nshort 16 (one finger 32), pd pair nlowvt 24 (32), retime buffer nshort 24 (32) and pshort 8 (32), rt_ff output pshort 24 (32); the rt_ff output nfet keeps nlowvt 32.
+     - Not mended. The devices stay multi-finger in this schematic, and the difference is covered only by the benches of these blocks (``pd_midpoint``, ``retime_settle``). Drawing them single-finger is open.
+   * - C1
+     - Matching forward and return alone left an alternating turnaround
+       residue and an 8 ps limit, which fails the quarter-cycle budget.
+     - high
+     - The turnaround NAND sits at the mean of the forward and return
+       NANDs, the limit is 5 ps, and the quarter-cycle budget is taken at
+       3.3 sigma.
+     - Rows ``edge_balance`` and ``quarter_cycle_error`` (bench
+       ``mismatch``, 30 seeds at ss).
+   * - C2
+     - LVT pull-ups force L = 0.35 um and 2.3 times the gate capacitance,
+       which costs the ss end margin.
+     - high
+     - LVT pfets only where a fixed load sets the delay (fine stage,
+       receivers, obufs). The coarse line keeps regular pull-ups.
+     - Row ``lock_range_overlap`` at ss (1.16 steps).
+   * - C3
+     - A raw upd_ok on sixteen code enables tore fine 15 to 16 into 31 or
+       0.
+     - high
+     - The registered upd_ok alone gates the enables.
+     - Row ``retime_no_tear``. A variant with raw upd_ok and a fast enable
+       gate read a torn code (fine 15 to 0) at -200 ps at tt.
+   * - C4
+     - A settling run with transistor retimes would take 4 to 4.5 hours a
+       corner.
+     - medium
+     - Retimes as XSPICE registers clocked from the transistor taps, and a
+       behavioural divider.
+     - Bench ``loop``: the settling run takes 1,570 to 2,200 s of CPU a corner instead of 4 to 4.5 hours.
+   * - C5
+     - An override released in standby resumed into a 2T lock, or at ff
+       into the minimum with oor and no way out.
+     - high
+     - Every release goes to SETTLE. Benches preset held codes through the
+       cosimulation top.
+     - Logic cases ``release_above_standby``, ``release_below_standby``
+       and ``preset_resume``.
+
+4 CPU time of the transistor loop
 =================================
 
 The review did not estimate the CPU time of the transistor loop, so it was
-measured. A 20 ns run of the whole transistor core (about 3,900 kit
-transistors) took 234 s of transient analysis and 379 s of subcircuit
-expansion, about 20 s of CPU an input cycle. A resume from held codes to
-eight locked updates takes about 1,100 input cycles, five to six hours a
-corner, against 30 minutes. The loop bench therefore runs in the split form:
-a settling run with the delay units and retimes as stand-ins fitted at the
-corner (about 1,100 s of CPU), and 20 input cycles of the whole core on
-transistors (about 850 s). Both are described in the README, and each figure
-names its run.
+measured. The whole transistor core (about 4,100 kit transistors with the
+slave retime's upd_ok flop) costs 20 to 22 s of CPU an input cycle with KLU
+and a 10 ps step, and 25.5 s in the whole form, whose cosimulation adds about
+27 % more iterations. Subcircuit expansion takes 14.5 to 15.6 s. A resume from
+held codes to eight locked updates takes about 1,100 input cycles, about 7.8
+hours a corner against 30 minutes. The loop bench therefore runs in the split
+form: a settling run with the delay units' cores, the retimes' registers and
+the divider as stand-ins fitted at the corner, and a short run of the whole
+core on transistors from the lock code found on transistors. Both are
+described in the README, and each figure names its run. The whole form is
+``make loop``.

@@ -4,15 +4,65 @@ Each entry gives what failed, its cause and the fix.
 
 ## Loop and benches
 
-**Whole transistor loop too slow for a corner.** A 20 ns run of the whole
-transistor core took 234 s of transient analysis and 379 s of subcircuit
-expansion, about 20 s of CPU an input cycle, so the resume of about 1,000
-cycles would take five to six hours a corner. The cause is the device count
-(about 4,000 kit transistors, each a subcircuit with its own binned models)
-and an edge in flight in the line at every instant, which holds the step near
-5 ps. The loop bench runs in the split form: the settling run with
-behavioural units and retimes fitted at the corner, and 20 cycles of the
-whole core on transistors from the held codes.
+**Settling run's error came from its stand-ins.** The Verilog-A unit drew no
+input current and drove a sharp edge, so unit 1's receiver and the line obuf
+saw neither their real load nor their real edge, which put 13.8 of the 14.07
+ps at tt. The stand-in keeps cell 0 and dly_drv on transistors and is fitted
+in the table's bench at the same step limit. The tt error is 1.48 ps.
+
+**Transistor run outside lock and blind to the sign.** It started 76 to 111
+ps long at a T/50 step, its sign flag passed an empty or stuck detector, and
+its step row passed half the expected step. It now starts at the settling
+run's lock code corrected on a line of four transistor units, steps one fine
+code across T with a 10 ps or T/200 step, and is judged on three rows.
+
+**Detector offset at ff.** The detector decides about 5 ps long at ff, inside
+its own 5 ps limit, so the settling run dithers on the long side and its port
+error never changes sign, and the transistor run's code nearer T (4.4 ps
+long) draws samples that all ask for more delay. The model comparison now
+ends at the first reversal of either run, which is where the approach ends.
+The transistor row that counts samples on both sides stays open at ff.
+
+**Settling run costs twice its budget.** It takes about 930 Newton
+iterations a simulated nanosecond, twice the whole transistor core's rate,
+and rejects 28 % of its time points at the Verilog-A stages' sharp edges and
+the XSPICE breakpoints. The bench takes 2,500 to 3,300 s of CPU a corner
+against 1,200 s.
+
+**Model loop too slow with retimes.** With the behavioural retimes in the
+loop each input cycle cost 0.17 s of CPU, because each XSPICE instance raises
+the time-point count about 2.5 times. The model drives the units straight
+from the controller, at 0.105 s a cycle.
+
+**Fine loads do not add.** The five fine bits measured alone summed 16 ps
+more than fine 31 at ss, so the model's fine 31 came out 3.6 LSBs long. The
+model's bit weights are a least-squares fit over single bits and runs of bits.
+
+**Controller lines broken by ngspice's progress output.** ngspice's
+"Reference value" lines ran into the controller's update lines. The model
+decks set `norefvalue`.
+
+**Standby operating point lost the held code.** The whole core's operating
+point converges only through gmin stepping, which drops nodesets, and each
+retime's slave latch is bistable while the clock is low, so every code bit
+came out high. The power bench holds the code nodes by `.ic`, idles the core
+for 0.2 ns and checks every code node before it takes the leakage.
+
+**Mismatch runs.** The kit draws each device's mismatch once, when the
+netlist is expanded, so a sample runs all its searches in one ngspice process
+and changes only the code levels. The first edge after the operating point
+came 2 to 7 ps slow on the line, so the clock starts high and one falling
+edge passes T/2 before the measured edge. `.option bypass=1` gave wrong
+delays and is not used.
+
+**Whole transistor loop too slow for a corner.** The whole transistor core
+costs 20 to 25 s of CPU an input cycle with KLU and a 10 ps step (25.5 s in
+the whole form, whose cosimulation adds about 27 % more iterations), so a
+resume of about 1,100 cycles takes about 7.8 hours a corner. The 379 s of
+subcircuit expansion first recorded here was not reproduced: expansion takes
+14.5 to 15.6 s and parsing 5 to 7 s. The loop bench runs in the split form:
+the settling run with behavioural units and retimes fitted at the corner, and
+a short run of the whole core on transistors from the lock code.
 
 **Unit table runs held to the print step.** The first table deck used
 `tran 5p`, and ngspice took the print step as its largest step, so each code
@@ -76,13 +126,49 @@ at ff and a carry with K = 16 lowered the delay at ff. The fine stage was
 resized so that the ratio is 1.32 to 1.45 and s/L is 21 to 23.
 
 **Falling edge slower at odd coarse codes.** At tt a unit's falling delay
-is 6 ps shorter than its rising delay at even coarse codes and 17 ps longer at
-odd ones. In the whole transistor core at the held code the line's falling
-edge lagged its rising edge by 94 ps at tt (coarse 3) and 211 ps at ss
-(coarse 1). The cause is not isolated yet. The parity points at the turnaround
-and return NANDs, whose series stacks see opposite edges at even and odd turn
-cells. This is not mended yet, and it will show in the quarter-cycle row,
-which takes the worse edge.
+was 3 to 15 ps shorter than its rising delay at even coarse codes and 20 to
+22 ps longer at odd ones, and about 52 ps longer at ss, coarse 3, so the line
+fell 211 ps late at ss. The four NAND roles had rise less fall delays of 10,
+2, 18 and 23 ps, and which edge each sees flips with the parity of the turning
+cell. Making every role symmetric with dummy loads to a fanout of two raised
+the ss coarse step to 128 to 150 ps and d0 + s above 440 ps, so it was not
+kept. The roles are matched in pairs instead: the forward and return NANDs
+have equal fall less rise delays in their own loads, the turnaround NAND sits
+at their mean, and the return NAND is symmetric (equal pull-ups, two stacks in
+opposite order), so cell 0 treats its turned and its returned edge alike. The
+coarse line's alternation at ss is now within about 1.5 ps.
+
+**Fine stage edge balance moved with the corner.** Two identical fine
+inverters did not cancel the capacitor loads' asymmetry (fall less rise grew
+28 ps from fine 0 to 31 at ss), because the slow top of a loaded rising node
+delays the next inverter's fall. With regular pfets the balance moved 20 ps
+from ss to tt, and with LVT inverters the fine range still added +4.6 ps of
+fall less rise at ss and -5.4 ps at ff (edge balance 7.05 ps at ff). Moving
+load between the inverters shifted every corner alike. Strong pull-ups in
+both fine inverters (5.2 and 6.6 um) bring the spread to about 2 ps, LVT
+capacitors take 13 ps off the ss minimum, and the second inverter's and the
+driver's pull-downs set the level. Edge balance is 2.24, 3.28 and 2.50 ps at
+tt, ss and ff.
+
+**Unit too sensitive to the supply.** The dqs path at ss, 400 MHz gave 33.8
+ps rising and 38.3 ps falling for 30 mV of ripple. At ss and -40 C a chain of
+regular devices slows 2.2 % for each 1 % of supply, an LVT chain 1.3 %. LVT
+receivers, obufs and fine stage bring the path to 27.9 ps and the unit to
+0.661 ps/mV at its 625 ps code (attempts 1 and 2). The coarse line sets the
+rest: at ss its minimum delay gives 0.33 ps/mV and each coarse step 0.13
+ps/mV. LVT pull-ups in every coarse NAND (attempt 3) lowered the sensitivity
+per picosecond by 30 % but raised the ss coarse step from 96 to 121 ps and the
+minimum by 16 ps, which gives fine_over_coarse 1.10 and an end margin of
+0.74, so it was not kept. The row stays open until the coarse cell is
+redesigned.
+
+**Unit bench edges disturbed by the stimulus.** With a 0.5 ns input pulse
+the second edge met a fine stage that had not settled (14 ps at fine 31, ss),
+and an edge taken straight from the operating point drifted 0.4 to 0.55 ps a
+coarse code. The bench drives a 533 MHz clock and measures the first rising
+and the second falling edge. The burst deck stopped on its time step at the
+first strobe edge after 1 us of idle, and now limits its first and largest
+step to 10 ps.
 
 **Kit devices with nf above 1.** ngspice picked the model bin by the total
 width and stopped on parameter checks. Devices are single-finger, scaled in
@@ -100,6 +186,11 @@ at tt. The slow-falling select inverter holds it to 5 mV (bench
 `coarse_step`).
 
 ## Detector, receivers and divider
+
+**LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
+rose at ss, and its balance moved about 10 ps between corners. Stage 2's nfet
+is 1.45 um with pfet ratios of 3.4 to 3.7, and rise and fall now agree within
+2.5 ps at every corner.
 
 **Late detector sampling.** With rail-to-rail d and db straight on the
 pair, the pair acted as a switch and the latch had not decided before the
@@ -124,6 +215,34 @@ decks print their inner measures where they are not taken for figures.
 
 ## Controller
 
+**Stuck detector flagged late at the wrong end.** With pd_q stuck at 0 the
+ramp passed c = 11 into FINE and TRACK, lost rose at 2,176 cycles, oor at
+13,184 at c 0, f 0, and the slave stayed at c 11 behind its carry hold. The
+end of the ramp now fails the search (state FAILED, oor held), 828 input
+cycles after reset, and lost releases the hold.
+
+**Override release locked at 2T.** TRACK took the override code as its start
+and dithered at 2T with lock high. Every release now searches again from
+SETTLE.
+
+**Lock held through long walks.** Lock was cleared only by lost. It now
+clears on the third update in one direction.
+
+**Preset lost the slave code under Verilator.** A released variable returns
+to its process's last write in Verilator but keeps the forced value in
+Icarus, and the slave code flops are not written in standby. The preset also
+forces the slave load path open, so the controller writes the preset codes on
+every edge.
+
+**Relock from fine 28 misses at ss.** The carry step K must stay below the
+smallest single-edge s/L of the corners (17.9 at ff), so K resets to 16. At
+ss s/L is 22 to 26, and a carry overshoots by 6 to 10 LSBs that the loop must
+walk back one update at a time. The model's carry run took 1,043 input cycles
+at ss with the first fine stage. The second fine stage has a larger LSB at ss
+(s/L 22 to 23.5), and the carry run now takes 851 cycles at ss, which leaves
+173 cycles of margin. A unit whose s/L tracks over the corners would remove
+the overshoot.
+
 **Restart during standby entry.** A reg_restart rising on the same controller
 edge as standby sent the loop to SETTLE, which changed the code and opened an
 apply window that could still be open when ck stopped. Standby now takes
@@ -136,6 +255,19 @@ supported. The bench gathers outputs in a declared vector, and the controller
 uses separate registers.
 
 ## Retiming
+
+**Slave code loaded after upd_ok fell.** upd_ok went straight to the slave
+retime's load request and code enables, so a fall inside the setup window of
+the clock edge could load some bits and not others. upd_ok now passes a flop
+of its own on the slave clock, and only that level gates the request and the
+enables. A variant with raw upd_ok and a fast enable gate read fine 15 as
+fine 0 with upd_ok falling 200 ps before the edge. With the minimum enable
+gate the tear window lay about 300 ps before the edge, outside the bench's
+400 ps sweep, so a slower gate would need a wider sweep to be covered.
+
+**upd_ok fall bench stopped on a torn code.** A torn code left by one phase of
+the bench had no output crossing in the next phase, and the classifier took
+it for an error. Only a new code without a crossing is an error now.
 
 **First flop sizing far too slow.** Minimum pass gates, a 0.55/1.1 then
 2.52/5.04 clock buffer and a 0.84/1.26 output inverter settled in 580 ps at
