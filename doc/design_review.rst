@@ -325,7 +325,7 @@ with its failing case, severity, fix and cover.
 =================================
 
 The review did not estimate the CPU time of the transistor loop, so it was
-measured. The whole transistor core (about 4,100 kit transistors with the
+measured. The whole transistor core (about 4,200 kit transistors with the
 slave retime's upd_ok flop) costs 20 to 22 s of CPU an input cycle with KLU
 and a 10 ps step, and 25.5 s in the whole form, whose cosimulation adds about
 27 % more iterations. Subcircuit expansion takes 14.5 to 15.6 s. A resume from
