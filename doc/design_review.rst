@@ -217,19 +217,19 @@ with its failing case, severity, fix and cover.
      - high
      - LVT receivers, obufs and fine stage. The unit's coarse line still
        uses regular pull-ups.
-     - Row ``supply_jitter`` (bench ``jitter``): open at ss, see ``signoff/pending``; the receivers and obufs now give 0.28 ps/mV and the unit 0.66 ps/mV.
+     - Row ``supply_jitter`` (bench ``jitter``): 29.90 ps at ss in the CI run of 2026-12-21, open after three recorded attempts (``doc/failures.md``); the receivers and obufs give 0.28 ps/mV and the unit 0.66 ps/mV.
    * - Q4
      - The settling run's stand-in unit took no input current and drove a
        fast edge, which put 13.8 of the 14.07 ps static error at tt.
      - high
      - The stand-in keeps cell 0 and ``dly_drv`` on transistors around its Verilog-A core and is fitted in the table's bench at the same step limit.
-     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.48 ps at tt in the bench's first run, against 14.07 ps before.
+     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.07, 1.82 and 5.86 ps at tt, ss and ff in the CI run of 2026-12-21, against 14.07 ps at tt before.
    * - Q5
      - The transistor run started 76 to 111 ps long at a T/50 step, and
        its sign and step rows passed a stuck detector and half the step.
      - high
      - A 10 ps or T/200 step, a start at the settling run's lock code corrected on a transistor line of four units, and one fine step across T.
-     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four right samples on each side, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. The sides row is open at ff.
+     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four right samples on each side, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. In the CI run of 2026-12-21 the lock and step rows are met (within 6.2 ps and 8.7 %), and the sides row reads 0 at every corner and is open, because the code nearer T lies inside the detector's offset and hysteresis band.
    * - Q6
      - A whole-core run expands to about 2.8 GB and the default solver
        spent 143 s finding the operating point.
@@ -268,7 +268,7 @@ with its failing case, severity, fix and cover.
      - Lock is cleared after three updates in one direction. K resets to
        one below the smallest single-edge s/L of the corners.
      - Logic cases ``lock_walk``, ``carry_locked`` and ``carry_k_limits``;
-       row ``relock`` (bench ``model``, a carry run from fine 28).
+       row ``relock`` (bench ``model``, a carry run from fine 28: 723, 851 and 531 input cycles at tt, ss and ff).
    * - Q11
      - The README called settling-run figures schematic figures.
      - medium

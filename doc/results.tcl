@@ -81,9 +81,31 @@ gets $file header
 if {$header ne "row,where,value,unit,netlist"} {
     error "$csv: unexpected header '$header'"
 }
+# Mismatch rows come once a sample ("ss sample 3"): the cell shows the
+# sample farthest from zero, with its sign, and the number of samples.
+set samples [dict create]
 while {[gets $file line] >= 0} {
     lassign [split $line ,] name where value unit netlist
+    if {[regexp {^(\w+) sample \d+$} $where -> corner]} {
+        dict lappend samples $name $corner [list $value $netlist]
+        continue
+    }
     dict set values $name $where [list $value $netlist]
+}
+dict for {name list} $samples {
+    foreach {corner entry} $list {
+        dict lappend worst $name,$corner $entry
+    }
+}
+if {[info exists worst]} {
+    dict for {key entries} $worst {
+        lassign [split $key ,] name corner
+        set far [lindex [lsort -real -decreasing -command {apply {{a b} {
+            expr {abs([lindex $a 0]) < abs([lindex $b 0]) ? -1 : abs([lindex $a 0]) > abs([lindex $b 0])}
+        }}} $entries] 0]
+        lassign $far value netlist
+        dict set values $name $corner [list "$value ([llength $entries] samples)" $netlist]
+    }
 }
 close $file
 
@@ -99,7 +121,10 @@ foreach row $all {
             lappend cells "-"
         } elseif {[dict exists $values $name $corner]} {
             lassign [dict get $values $name $corner] value netlist
-            lappend cells [format %g $value]
+            if {[string is double -strict $value]} {
+                set value [format %g $value]
+            }
+            lappend cells $value
             lappend sources [source [dict get $row figure] $netlist]
         } else {
             lappend cells "pending"

@@ -16,18 +16,22 @@ its step row passed half the expected step. It now starts at the settling
 run's lock code corrected on a line of four transistor units, steps one fine
 code across T with a 10 ps or T/200 step, and is judged on three rows.
 
-**Detector offset at ff.** The detector decides about 5 ps long at ff, inside
-its own 5 ps limit, so the settling run dithers on the long side and its port
-error never changes sign, and the transistor run's code nearer T (4.4 ps
-long) draws samples that all ask for more delay. The model comparison now
-ends at the first reversal of either run, which is where the approach ends.
-The transistor row that counts samples on both sides stays open at ff.
+**Detector offset against the port error.** The detector decides about 5 ps
+long at ff, inside its own 5 ps limit, so the settling run dithers on the
+long side and its port error never changes sign. The model comparison first
+ran into that dither (49 % at ff) and now ends at the first reversal of
+either run, which is where the approach ends (4.9 to 5.7 % in the CI run).
+The transistor run's step is placed about zero port error, so the code nearer
+T lies 0.6 to 6.2 ps long, inside the detector's offset and hysteresis band,
+and `loop_transistor_sides` reads 0 at every corner. The step needs a code
+pair placed about the detector's own decision point, and the row stays open.
 
 **Settling run costs twice its budget.** It takes about 930 Newton
 iterations a simulated nanosecond, twice the whole transistor core's rate,
 and rejects 28 % of its time points at the Verilog-A stages' sharp edges and
-the XSPICE breakpoints. The bench takes 2,500 to 3,300 s of CPU a corner
-against 1,200 s.
+the XSPICE breakpoints. The bench takes 3,450 to 3,680 s of CPU a corner in
+CI against 1,200 s, and CI as a whole took 74.6 minutes and 349 minutes of
+CPU against aims of 60 minutes and 2.5 hours.
 
 **Model loop too slow with retimes.** With the behavioural retimes in the
 loop each input cycle cost 0.17 s of CPU, because each XSPICE instance raises
