@@ -181,8 +181,17 @@ inside the detector's offset and hysteresis band, and its samples do not all
 ask for less delay, so `loop_transistor_sides` reads 0 and stays open.
 
 The whole form was timed at tt over 24 input cycles at 25.5 s of CPU a cycle
-(about 7.8 hours for a resume). A resume to lock on the whole form was not
-run.
+(about 7.8 hours for a resume). A resume at tt, 533 MHz, was started on one
+core beside the CI run of 2026-12-21 and ran for about 1 hour 50 minutes
+without a controller update line in its progress file, so no update of the
+whole form has been compared with the settling run or the model.
+
+The positions bench (`make positions`) is a stretch bench outside CI: the
+whole core on transistors with mismatch off, slave less each master unit at
+coarse 2 and fine 0, 16 and 31. In runs made beside the CI run of 2026-12-21
+on the same commit, its largest difference was 3.23, 3.03 and 2.79 ps at tt,
+ss and ff against an aim of 3 ps. The slave is 0.6 to 1.1 ps faster than
+master 1 and 2.1 to 3.2 ps slower than masters 2 to 4.
 
 ## 5 Behavioural model
 
