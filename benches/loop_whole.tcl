@@ -94,7 +94,7 @@ set tableCpu $cpu
 if {[catch {loopdeck::preset_inputs [file join $root build cosim _obj_dir inputs.h]} presetTop]} {
     fail $presetTop
 }
-set saves {v(xcore.u1_in) v(xcore.line_out) v(lock)}
+set saves {v(xcore.u1_in) v(xcore.line_out) v(lock) v(m_apply)}
 set setup [dict create \
     title    "loop bench: whole DLL on transistors at $rate MHz from held codes" \
     ahead    {} \
@@ -128,6 +128,18 @@ if {[catch {
     if {$simulated < 20} {
         error "the run ended after [format %.1f $simulated] input cycles"
     }
+    # Rising-edge error after each update that the run reached, as in the
+    # settling run: the last four line edges before the next code change
+    set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half rise]
+    set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half rise]
+    set applies {}
+    foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
+        if {$instant > $standbyOff} {
+            lappend applies $instant
+        }
+    }
+    set stepErrors [loopfig::update_errors $updates [list $heldCoarse $heldFine] \
+        $applies [loopfig::edge_errors $inputs $outputs $period] $end]
 } message]} {
     fail $message
 }
@@ -143,6 +155,11 @@ puts "simulated_cycles = [format %.1f $simulated]"
 puts "table_cpu_s = [format %.1f $tableCpu]"
 puts "whole_cpu_s = [format %.1f $wholeCpu]"
 puts "cpu_per_cycle_s = [format %.3f [expr {$wholeCpu / $simulated}]]"
+set index 0
+foreach value $stepErrors {
+    puts "whole_update${index}_error_ps = [format %.2f [expr {$value * 1e12}]]"
+    incr index
+}
 if {$cycles eq {}} {
     if {[catch {
         set errors {}
