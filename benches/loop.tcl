@@ -9,10 +9,14 @@
 #               receivers, obufs and detector on transistors; the controller
 #               through d_cosim. From held codes through standby exit until
 #               lock has held for eight updates.
-#   line        four transistor units with their retime clock loads, at the
-#               fine codes around the settling run's lock code.
+#   line        four transistor units with their retime clock loads, the
+#               obufs and the detector, at the fine codes around the code
+#               that puts four table units at T, until the detector's
+#               decision flips between two adjacent codes.
 #   transistor  the whole core on transistors for 22 input cycles, one fine
-#               step across the lock point.
+#               step across the detector's decision point.
+# The settling run goes on in the background while the other two run, so the
+# bench takes two cores for most of its time.
 # RATE (MHz, default 533) picks the clock. LOOP_PROGRESS, when set, names a
 # file that receives the controller's update lines as they come.
 
@@ -22,6 +26,10 @@ source [file join $root benches lib deck.tcl]
 source [file join $root benches lib loopdeck.tcl]
 
 proc fail {message} {
+    global settleStarted
+    if {[info exists settleStarted]} {
+        deck::stop $settleStarted
+    }
     puts stderr "loop.tcl: $message"
     exit 1
 }
@@ -55,10 +63,15 @@ set maxima  [list $limit [expr {0.8 * $limit}] [expr {0.64 * $limit}]]
 set cpu     [dict create]
 
 proc run_deck {part path maxima {progress {}} {runner deck::run_steps}} {
-    global folder cpu
+    global folder
     if {[catch {$runner $path [file join $folder [file rootname [file tail $path]].log] $progress $maxima} text]} {
         fail $text
     }
+    return [count_cpu $part $path $text]
+}
+
+proc count_cpu {part path text} {
+    global cpu
     if {[catch {loopfig::cpu_seconds $text} seconds]} {
         fail "$path: $seconds"
     }
@@ -103,7 +116,10 @@ if {[catch {
 # -----------------------------------------------------------------------------
 # The stand-in is linear, d0 + c s + f L, fitted where the loop works, then
 # run in the table's own bench at the same step limit and corrected for
-# cell 0, dly_drv and the step.
+# cell 0, dly_drv and the step. ngspice cuts trtol from 7 to 1 wherever an
+# XSPICE device is present, as in the settling run, and the stand-in's delay
+# moves with it (a line about 9 ps shorter at trtol 7 and the 10 ps step),
+# so the stand-in is fitted under trtol 1 too.
 
 set fitCodes {}
 foreach coarse [list [expr {$heldCoarse - 1}] $heldCoarse [expr {$heldCoarse + 1}]] {
@@ -114,7 +130,7 @@ foreach coarse [list [expr {$heldCoarse - 1}] $heldCoarse [expr {$heldCoarse + 1
 lappend fitCodes $heldCoarse 31
 set params $fitted
 for {set round 1} {$round <= 2} {incr round} {
-    set standin [unit_table fitted_$round $fitCodes fitted_unit [list [loopdeck::fitted_unit fitted_unit {*}$params]]]
+    set standin [unit_table fitted_$round $fitCodes fitted_unit [list [loopdeck::fitted_unit fitted_unit {*}$params] ".option trtol=1"]]
     if {[catch {
         set measured [loopdeck::range_table $standin [lsort -integer -unique [lmap {c f} $fitCodes {set c}]]]
         set params [loopfig::refit $table $measured $params $heldCoarse]
@@ -215,43 +231,28 @@ set file [open $settlePath w]
 puts $file $text
 close $file
 
+# The settling run goes on in the background while the line pass and the
+# transistor run take the foreground; its figures are read after them.
 set progress [expr {[info exists env(LOOP_PROGRESS)] ? $env(LOOP_PROGRESS) : ""}]
-set text [run_deck settle $settlePath $maxima $progress]
-if {[catch {
-    set updates [loopfig::updates $text]
-    set columns [loopfig::read_table [file join $folder settle.txt]]
-    set times   [dict get $columns time]
-    set end     [lindex $times end]
-    set errors  {}
-    set before  {}
-    foreach direction {rise fall} {
-        set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
-        set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
-        lappend errors [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$end - 8 * $update}] $end]]
-        lappend before [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$standbyOff - 20 * $period}] $standbyOff]]
-        if {$direction eq "rise"} {
-            set applies {}
-            foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
-                if {$instant > $standbyOff} {
-                    lappend applies $instant
-                }
-            }
-            set stepErrors [loopfig::update_errors [loopfig::until_lock $updates] [list $heldCoarse $heldFine] \
-                $applies [loopfig::edge_errors $inputs $outputs $period] $end]
-        }
-    }
-    set lockCode [loopfig::lock_code $updates 8]
-} message]} {
-    fail $message
+if {[catch {deck::start_steps $settlePath [file join $folder settle.log] $progress $maxima} settleRun]} {
+    fail $settleRun
 }
-lassign $lockCode lockCoarse lockFine
+set settleStarted [lindex $settleRun 0]
+
+# The line pass starts from the code that puts four table units at T: the
+# held code less the 50 ps offset in table LSBs. The settling run's own lock
+# code is printed beside the pair it gives.
+set lockCoarse $heldCoarse
+set lockFine [expr {min(31, max(0, $heldFine - int(round($offset / (4 * [lindex $fitted 2])))))}]
 
 # -----------------------------------------------------------------------------
 # Line pass on transistors
 # -----------------------------------------------------------------------------
 # Four transistor units at the lock code's neighbours, with the receivers
-# ahead, their retime clock loads and the line obuf. The pair of adjacent
-# fine codes on either side of T is taken into the whole-core run.
+# ahead, their retime clock loads, both obufs and the detector. The pair of
+# adjacent fine codes on either side of the detector's decision point (more
+# delay asked at one, less at the next) is taken into the whole-core run;
+# the loop dithers between them.
 
 proc line_pass {name fines} {
     global folder lockCoarse period edge half maxima
@@ -272,8 +273,11 @@ proc line_pass {name fines} {
         puts $file "Cw_$node $node 0 3f"
     }
     puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
-    puts $file "* obuf to detector wires and the detector's inputs"
-    puts $file "Cpd_d pd_d 0 13f\nCpd_db pd_db 0 13f"
+    puts $file "* reference path and detector as in the core, with its wires"
+    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 3f"
+    puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
+    puts $file "Cw_pdclk pd_clk 0 8f\nCw_pdclkb pd_clk_b 0 8f\nCw_pdd pd_d 0 8f\nCw_pddb pd_db 0 8f"
+    puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 5f"
     foreach node [deck::code_nodes {}] {
         puts $file "V$node $node 0 0"
     }
@@ -285,6 +289,8 @@ proc line_pass {name fines} {
         puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
         foreach cycle {5 6 7 8 9} {
             puts $file "meas tran line_${fine}_$cycle trig v(u1_in) val=$half rise=$cycle targ v(line_out) val=$half rise=$cycle"
+            # the detector's output half a period after its reference edge
+            puts $file "meas tran pd_${fine}_$cycle find v(pd_q) when v(ref_in)=$half fall=$cycle"
         }
         puts $file "destroy all"
     }
@@ -292,20 +298,28 @@ proc line_pass {name fines} {
     close $file
     set text [run_deck line $path $maxima]
     set errors [dict create]
+    set decisions [dict create]
     foreach fine $fines {
         set values {}
+        set samples {}
         foreach cycle {5 6 7 8 9} {
             if {![regexp -line "^line_${fine}_$cycle\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
                 fail "no line delay at fine $fine, cycle $cycle (see $name.log)"
             }
             lappend values [expr {$value - $period}]
+            if {![regexp -line "^pd_${fine}_$cycle\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no detector sample at fine $fine, cycle $cycle (see $name.log)"
+            }
+            lappend samples $value
         }
         dict set errors $fine [loopfig::mean $values]
+        dict set decisions $fine $samples
     }
-    return $errors
+    return [list $errors $decisions]
 }
 
 set lineErrors [dict create]
+set lineDecisions [dict create]
 set low  [expr {max(0, $lockFine - 3)}]
 set high [expr {min(31, $lockFine + 3)}]
 for {set round 1} {$round <= 2} {incr round} {
@@ -315,14 +329,16 @@ for {set round 1} {$round <= 2} {incr round} {
             lappend fines $fine
         }
     }
-    set lineErrors [dict merge $lineErrors [line_pass line_$round $fines]]
-    if {![catch {loopfig::straddle $lineErrors} pair]} {
+    lassign [line_pass line_$round $fines] errors decisions
+    set lineErrors [dict merge $lineErrors $errors]
+    set lineDecisions [dict merge $lineDecisions $decisions]
+    if {![catch {loopfig::decision_straddle $lineDecisions $lineErrors $half} pair]} {
         break
     }
     set low  [expr {max(0, $low - 6)}]
     set high [expr {min(31, $high + 6)}]
 }
-if {[catch {loopfig::straddle $lineErrors} pair]} {
+if {[catch {loopfig::decision_straddle $lineDecisions $lineErrors $half} pair]} {
     fail "line pass at coarse $lockCoarse: $pair"
 }
 lassign $pair shortFine longFine heldFineT
@@ -417,13 +433,12 @@ if {[catch {
     }
     set heldSamples  [loopfig::samples $times [dict get $columns v(pd_q)] $heldInstants]
     set afterSamples [loopfig::samples $times [dict get $columns v(pd_q)] $afterInstants]
-    set heldRight  [loopfig::right_samples $heldSamples $half [loopfig::wanted [lindex $held 0]]]
-    set afterRight [loopfig::right_samples $afterSamples $half [loopfig::wanted [lindex $stepped 0]]]
-    if {[loopfig::wanted [lindex $held 0]] eq [loopfig::wanted [lindex $stepped 0]]} {
-        set sideSamples 0
-    } else {
-        set sideSamples [expr {min($heldRight, $afterRight)}]
-    }
+    # more delay wanted at the shorter code of the pair, less at the longer
+    set heldWant   [expr {$heldFineT == $shortFine ? "more" : "less"}]
+    set steppedWant [expr {$heldFineT == $shortFine ? "less" : "more"}]
+    set heldRight  [loopfig::right_samples $heldSamples $half $heldWant]
+    set afterRight [loopfig::right_samples $afterSamples $half $steppedWant]
+    set sideSamples [expr {min($heldRight, $afterRight)}]
 
     set dividerEdges [loopfig::crossings $times [dict get $columns v(ctl_clk)] $half rise]
     if {[llength $dividerEdges] < 2} {
@@ -433,6 +448,45 @@ if {[catch {
 } message]} {
     fail $message
 }
+
+# -----------------------------------------------------------------------------
+# Settling run's figures
+# -----------------------------------------------------------------------------
+
+set failed [catch {deck::finish_steps $settleRun} text]
+unset settleStarted
+if {$failed} {
+    fail $text
+}
+count_cpu settle $settlePath $text
+if {[catch {
+    set updates [loopfig::updates $text]
+    set columns [loopfig::read_table [file join $folder settle.txt]]
+    set times   [dict get $columns time]
+    set end     [lindex $times end]
+    set errors  {}
+    set before  {}
+    foreach direction {rise fall} {
+        set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
+        set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
+        lappend errors [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$end - 8 * $update}] $end]]
+        lappend before [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$standbyOff - 20 * $period}] $standbyOff]]
+        if {$direction eq "rise"} {
+            set applies {}
+            foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
+                if {$instant > $standbyOff} {
+                    lappend applies $instant
+                }
+            }
+            set stepErrors [loopfig::update_errors [loopfig::until_lock $updates] [list $heldCoarse $heldFine] \
+                $applies [loopfig::edge_errors $inputs $outputs $period] $end]
+        }
+    }
+    set lockCode [loopfig::lock_code $updates 8]
+} message]} {
+    fail $message
+}
+lassign $lockCode settleCoarse settleFine
 
 # -----------------------------------------------------------------------------
 # Model against the settling run
@@ -488,10 +542,16 @@ foreach value $stepErrors {
     puts "settle_update${index}_error_ps = [ps $value]"
     incr index
 }
-puts "lock_coarse = $lockCoarse"
-puts "lock_fine = $lockFine"
+puts "lock_coarse = $settleCoarse"
+puts "lock_fine = $settleFine"
+puts "line_pass_fine = $lockFine"
 dict for {fine value} $lineErrors {
     puts "line_f${fine}_error_ps = [ps $value]"
+    set high 0
+    foreach sample [dict get $lineDecisions $fine] {
+        incr high [expr {$sample > $half}]
+    }
+    puts "line_f${fine}_more_samples = $high"
 }
 puts "transistor_fine = $heldFineT"
 puts "transistor_step_fine = $steppedFineT"

@@ -68,6 +68,55 @@ close $file
 check::fails run_steps_no_limits {deck::run_steps [file join $folder bad2.sp] [file join $folder bad2.log] {} {}} {*no step limits*}
 check::fails run_steps_other {deck::run_steps [file join $folder bad2.sp] [file join $folder bad2.log] {} {1e-11 2e-11}} {*fault*}
 
+# A run in the background: its value, its update lines, its faults
+set progressFile [file join $folder progress.txt]
+set file [open [file join $folder talk.sp] w]
+puts $file "talk\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho update 1 state 3\necho other line\nprint v(b)\n.endc\n.end"
+close $file
+set handle [deck::start [file join $folder talk.sp] [file join $folder talk.log] $progressFile]
+check::that start_value {[regexp {v\(b\)\s*=\s*1\.0*e\+00} [deck::finish $handle]]}
+set file [open $progressFile]
+set told [read $file]
+close $file
+check::that start_progress {[string trim $told] eq "update 1 state 3"}
+check::fails start_error {deck::finish [deck::start $bad [file join $folder bad.log]]} {*}
+check::fails start_missing {deck::start [file join $folder none.sp] [file join $folder none.log]} {*no deck*}
+set file [open $stepped w]
+puts $file "step retry\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran @MAXSTEP@ 4n 0 @MAXSTEP@\nmeas tran top max v(b)\n.endc\n.end"
+close $file
+check::that start_steps {[regexp {top\s*=} [deck::finish_steps [deck::start_steps $stepped [file join $folder stepped.log] {} {1e-11}]]]}
+check::fails start_steps_no_limits {deck::start_steps $stepped [file join $folder stepped.log] {} {}} {*no @MAXSTEP@*}
+set file [open [file join $folder bad2.sp] w]
+puts $file "broken\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end\n* @MAXSTEP@"
+close $file
+check::fails start_steps_fault {deck::finish_steps [deck::start_steps [file join $folder bad2.sp] [file join $folder bad2.log] {} {1e-11 2e-11}]} {*fault*}
+# A step limit that reports too small a time step passes on to the next
+set retryDeck "step retry\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\nlet limit = @MAXSTEP@\nif limit > 1.5e-11\necho Timestep too small in this test\nend\ntran 1e-11 4n 0 @MAXSTEP@\nmeas tran top max v(b)\n.endc\n.end"
+set file [open $stepped w]
+puts $file $retryDeck
+close $file
+check::that start_steps_retry {[regexp {top\s*=} [deck::finish_steps [deck::start_steps $stepped [file join $folder stepped.log] {} {2e-11 1e-11}]]]}
+set file [open $stepped]
+set ran [read $file]
+close $file
+check::that start_steps_retry_deck {[string first "tran 1e-11 4n 0 1e-11" $ran] >= 0}
+set file [open $stepped w]
+puts $file $retryDeck
+close $file
+check::fails start_steps_too_small {deck::finish_steps [deck::start_steps $stepped [file join $folder stepped.log] {} {2e-11}]} {*Timestep too small*}
+
+# A run stopped early leaves no ngspice behind
+set long [file join $folder long_[pid].sp]
+set file [open $long w]
+puts $file "long\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 100u 0 1p\n.endc\n.end"
+close $file
+set handle [deck::start $long [file join $folder long.log]]
+after 500
+check::that stop_running {![catch {exec pgrep -f $long}]}
+deck::stop $handle
+after 500
+check::that stop_gone {[catch {exec pgrep -f $long}]}
+
 # A failed measure passes only when it is named
 set measured [file join $folder measured.sp]
 set file [open $measured w]

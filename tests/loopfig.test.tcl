@@ -146,16 +146,21 @@ check::that lock_tie_early {[loopfig::lock_code [code_updates {3 10 3 9 3 10 3 9
 check::that lock_window {[loopfig::lock_code [code_updates {2 5 2 5 2 5 3 1 3 1}] 2] eq {3 1}}
 check::fails lock_short {loopfig::lock_code [code_updates {3 9}] 4} {*needs 4 updates*}
 
-check::that straddle_low {[loopfig::straddle [dict create 8 -9e-12 9 -2e-12 10 4e-12 11 10e-12]] eq {9 10 9}}
-check::that straddle_high {[loopfig::straddle [dict create 10 -5e-12 9 -11e-12 11 1e-12]] eq {10 11 11}}
-check::fails straddle_none {loopfig::straddle [dict create 9 2e-12 10 5e-12]} {*no adjacent*}
-check::fails straddle_gap {loopfig::straddle [dict create 9 -2e-12 11 5e-12]} {*no adjacent*}
-check::fails straddle_falling {loopfig::straddle [dict create 9 5e-12 10 -2e-12]} {*falls*}
 
 # -----------------------------------------------------------------------------
 # Detector samples
 # -----------------------------------------------------------------------------
 
+set lineErr [dict create 10 -12e-12 11 3e-12 12 18e-12 13 33e-12]
+check::that decide_up {[loopfig::decision_straddle [dict create 10 {1.8 1.7} 11 {1.8 1.8} 12 {0 0.1} 13 {0 0}] $lineErr 0.9] eq {11 12 11}}
+check::that decide_low {[loopfig::decision_straddle [dict create 12 {0 0} 11 {0.2 0} 10 {1.8 1.8}] $lineErr 0.9] eq {10 11 11}}
+check::that decide_far {[loopfig::decision_straddle [dict create 12 {1.8 1.8} 13 {0 0}] $lineErr 0.9] eq {12 13 12}}
+check::fails decide_mixed {loopfig::decision_straddle [dict create 10 {1.8 1.8} 11 {1.8 0.1} 12 {0 0}] $lineErr 0.9} {*no adjacent*}
+check::fails decide_reversed {loopfig::decision_straddle [dict create 10 {0 0} 11 {1.8 1.8}] $lineErr 0.9} {*less delay at fine 10*}
+check::fails decide_stuck {loopfig::decision_straddle [dict create 10 {1.8} 11 {1.8} 12 {1.8}] $lineErr 0.9} {*no adjacent*}
+check::fails decide_empty {loopfig::decision_straddle [dict create 10 {1.8} 11 {}] $lineErr 0.9} {*no detector sample*}
+check::fails decide_garbled {loopfig::decision_straddle [dict create 10 {1.8} 11 {x}] $lineErr 0.9} {*garbled*}
+check::fails decide_no_error {loopfig::decision_straddle [dict create 13 {1.8} 14 {0}] $lineErr 0.9} {*no line error at fine 14*}
 check::that right_more {[loopfig::right_samples {1.7 1.8 1.75 1.79} 0.9 more] == 4}
 check::that right_less {[loopfig::right_samples {0.01 0.02 0 0.1 0.05} 0.9 less] == 5}
 # a stuck detector passes neither side
@@ -164,8 +169,6 @@ check::that one_wrong {[loopfig::right_samples {1.8 1.8 0.1 1.8 1.8} 0.9 more] =
 check::that no_samples {[loopfig::right_samples {} 0.9 more] == 0}
 check::fails want_garbled {loopfig::right_samples {1.8} 0.9 up} {*more or less*}
 check::fails sample_garbled {loopfig::right_samples {1.8 x} 0.9 more} {*garbled*}
-check::that wanted_short {[loopfig::wanted -3e-12] eq "more"}
-check::that wanted_long {[loopfig::wanted 3e-12] eq "less"}
 
 # -----------------------------------------------------------------------------
 # Unit steps against the table

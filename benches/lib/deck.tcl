@@ -61,6 +61,11 @@ proc deck::run {deck log {progress {}} {mayFail {}}} {
         close $report
     }
     set crashed [catch {close $pipe}]
+    return [deck::check $deck $log $text $crashed $mayFail]
+}
+
+# Any error line of a log, or a crash, raises an error; returns the text
+proc deck::check {deck log text crashed mayFail} {
     foreach line [split $text "\n"] {
         if {[deck::expected_failure $line $mayFail]} {
             continue
@@ -73,6 +78,34 @@ proc deck::run {deck log {progress {}} {mayFail {}}} {
         error "ngspice failed on $deck: see $log"
     }
     return $text
+}
+
+# deck::run in two halves, so that a bench can run other decks while a
+# long one runs: start returns a handle at once, finish waits for the run
+# and checks it as deck::run does. The run writes its log itself, and its
+# controller update lines go to the progress file as they come. The handle's
+# pipe carries only ngspice's exit status, so nothing fills while it runs.
+proc deck::start {deck log {progress {}}} {
+    if {![file readable $deck]} {
+        error "no deck at $deck"
+    }
+    set sink [expr {$progress eq {} ? "/dev/null" : $progress}]
+    set script {stdbuf -oL ngspice -b "$1" 2>&1 | tee "$2" | grep --line-buffered '^update ' >> "$3"; echo "${PIPESTATUS[0]}"}
+    set pipe [open [list |bash -c $script run $deck $log $sink] r]
+    return [list $pipe $deck $log]
+}
+
+proc deck::finish {handle {mayFail {}}} {
+    lassign $handle pipe deck log
+    set status [gets $pipe]
+    catch {close $pipe}
+    if {[catch {open $log} file]} {
+        error "ngspice left no log for $deck at $log"
+    }
+    set text [read $file]
+    close $file
+    set crashed [expr {![string is integer -strict $status] || $status != 0}]
+    return [deck::check $deck $log $text $crashed $mayFail]
 }
 
 # ngspice reports a failed measure on two lines, "Error: measure  NAME ..."
@@ -92,6 +125,21 @@ proc deck::expected_failure {line names} {
 # ngspice finds too small moves on to the next one, because that failure
 # depends on where the steps fall.
 proc deck::run_steps {deck log progress maxima {mayFail {}}} {
+    set text [deck::template $deck $maxima]
+    foreach maximum $maxima {
+        deck::place_step $deck $text $maximum
+        if {![catch {deck::run $deck $log $progress $mayFail} result]} {
+            return $result
+        }
+        if {![string match "*Timestep too small*" $result]} {
+            error $result
+        }
+    }
+    error $result
+}
+
+# A deck file's text with @MAXSTEP@ in it
+proc deck::template {deck maxima} {
     set file [open $deck]
     set text [read $file]
     close $file
@@ -101,18 +149,51 @@ proc deck::run_steps {deck log progress maxima {mayFail {}}} {
     if {![llength $maxima]} {
         error "no step limits for $deck"
     }
-    foreach maximum $maxima {
-        set file [open $deck w]
-        puts -nonewline $file [string map [list @MAXSTEP@ [format %.6g $maximum]] $text]
-        close $file
-        if {![catch {deck::run $deck $log $progress $mayFail} result]} {
-            return $result
-        }
-        if {![string match "*Timestep too small*" $result]} {
-            error $result
-        }
+    return $text
+}
+
+proc deck::place_step {deck text maximum} {
+    set file [open $deck w]
+    puts -nonewline $file [string map [list @MAXSTEP@ [format %.6g $maximum]] $text]
+    close $file
+}
+
+# Ends a run started in the background, for a bench that stops early: the
+# shell's children (ngspice and its pipe) and then the shell
+proc deck::stop {handle} {
+    set pipe [lindex $handle 0]
+    if {[catch {pid $pipe} shells]} {
+        return
     }
-    error $result
+    foreach shell $shells {
+        catch {exec pkill -TERM -P $shell}
+        catch {exec kill -TERM $shell}
+    }
+    catch {close $pipe}
+}
+
+# run_steps in two halves, as deck::start and deck::finish: the first step
+# limit runs in the background, and a time step too small there runs the
+# others in turn when finish is called.
+proc deck::start_steps {deck log progress maxima} {
+    set text [deck::template $deck $maxima]
+    deck::place_step $deck $text [lindex $maxima 0]
+    return [list [deck::start $deck $log $progress] $text $progress [lrange $maxima 1 end]]
+}
+
+proc deck::finish_steps {handle {mayFail {}}} {
+    lassign $handle run text progress others
+    if {![catch {deck::finish $run $mayFail} result]} {
+        return $result
+    }
+    if {![string match "*Timestep too small*" $result] || ![llength $others]} {
+        error $result
+    }
+    lassign $run pipe deck log
+    set file [open $deck w]
+    puts -nonewline $file $text
+    close $file
+    return [deck::run_steps $deck $log $progress $others $mayFail]
 }
 
 # A slot is a lock file held by a flock child for as long as its pipe is

@@ -295,30 +295,53 @@ proc loopfig::lock_code {updates count} {
 }
 
 # -----------------------------------------------------------------------------
-# Adjacent fine codes on either side of the lock point
+# Adjacent fine codes on either side of the detector's decision point
 # -----------------------------------------------------------------------------
-# errors: dict of fine code -> line error. Returns {below above nearest}: the
-# line is short at below and long at above = below + 1; nearest is the one
-# of the two with the smaller error.
+# The detector decides a few picoseconds away from zero port error (its
+# offset and the two obufs' mismatch), so the loop dithers about that point,
+# not about zero. decisions: dict of fine code -> detector samples (volts),
+# errors: dict of fine code -> line error. Returns {below above nearest}: every
+# sample asks for more delay at below and for less at above = below + 1;
+# nearest is the one of the two with the smaller line error.
 
-proc loopfig::straddle {errors} {
-    set codes [lsort -integer [dict keys $errors]]
+proc loopfig::decision_straddle {decisions errors half} {
+    set codes [lsort -integer [dict keys $decisions]]
+    set asks [dict create]
+    foreach code $codes {
+        set samples [dict get $decisions $code]
+        if {![llength $samples]} {
+            error "no detector sample at fine $code"
+        }
+        set high 0
+        foreach sample $samples {
+            if {![string is double -strict $sample]} {
+                error "garbled detector sample '$sample' at fine $code"
+            }
+            incr high [expr {$sample > $half}]
+        }
+        dict set asks $code [expr {$high == [llength $samples] ? "more" : ($high == 0 ? "less" : "mixed")}]
+    }
     foreach code $codes {
         set next [expr {$code + 1}]
-        if {![dict exists $errors $next]} {
+        if {![dict exists $asks $next]} {
             continue
         }
-        set low [dict get $errors $code]
-        set high [dict get $errors $next]
-        if {$high <= $low} {
-            error "line error falls from fine $code to $next"
+        if {[dict get $asks $code] eq "less" && [dict get $asks $next] eq "more"} {
+            error "the detector asks for less delay at fine $code and for more at $next"
         }
-        if {$low < 0 && $high >= 0} {
+        if {[dict get $asks $code] eq "more" && [dict get $asks $next] eq "less"} {
+            foreach fine [list $code $next] {
+                if {![dict exists $errors $fine]} {
+                    error "no line error at fine $fine"
+                }
+            }
+            set low [dict get $errors $code]
+            set high [dict get $errors $next]
             set nearest [expr {abs($low) <= abs($high) ? $code : $next}]
             return [list $code $next $nearest]
         }
     }
-    error "no adjacent fine codes on either side of zero error"
+    error "no adjacent fine codes on either side of the detector's decision point"
 }
 
 # -----------------------------------------------------------------------------
@@ -343,11 +366,6 @@ proc loopfig::right_samples {samples half want} {
         }
     }
     return $right
-}
-
-# Direction the detector must ask for at a line error
-proc loopfig::wanted {error} {
-    return [expr {$error < 0 ? "more" : "less"}]
 }
 
 # -----------------------------------------------------------------------------

@@ -26,6 +26,25 @@ T lies 0.6 to 6.2 ps long, inside the detector's offset and hysteresis band,
 and `loop_transistor_sides` reads 0 at every corner. The step needs a code
 pair placed about the detector's own decision point, and the row stays open.
 
+**Stand-in fitted under another time-step control.** ngspice cuts trtol
+from 7 to 1 wherever an XSPICE device is present (its log says "Reducing trtol
+to 1 for xspice 'A' devices"). The settling run holds XSPICE devices and the
+stand-in's fit bench none, so the stand-in was fitted at trtol 7 and run at
+trtol 1. At tt, coarse 2 fine 0, one stand-in measured 459.6 ps at trtol 7,
+461.9 ps at trtol 1 and 461.7 ps with a 1 ps step: about 9 ps over the line
+of four, most of the gap between the settling run and the transistor line at
+the same code (fine 11: -6.6 ps against -13.4 ps in the CI run of
+2026-12-21). The fit bench now runs at trtol 1 as well. The transistor unit
+hardly moves with trtol (423.6 against 423.2 ps).
+
+**trtol 7 in the settling run.** `set xtrtol=7` brings the default back
+with XSPICE devices present. Over the first 300 ns at tt it cut the CPU from
+168 to 73 s and the rejected time points from 24,144 to 617, but moved the
+port error at the held code from 55.22 ps to 64.64 ps, where a 2 ps step at
+trtol 1 gives 55.12 ps; trtol 3 gave 60.13 ps at 53 % of the CPU. The
+stand-in's RC stages need the tight control, so trtol stays at 1 and the
+settling run keeps its cost.
+
 **Settling run costs twice its budget.** It takes about 930 Newton
 iterations a simulated nanosecond, twice the whole transistor core's rate,
 and rejects 28 % of its time points at the Verilog-A stages' sharp edges and
