@@ -254,9 +254,20 @@ set lockFine [expr {min(31, max(0, $heldFine - int(round($offset / (4 * [lindex 
 # delay asked at one, less at the next) is taken into the whole-core run;
 # the loop dithers between them.
 
+# One transient steps through the fine codes in rising order, so the
+# detector comes to each code from a shorter line, as the transistor run
+# comes to its held code from reset: its latch keeps a little of its last
+# decision. Each code holds for six input cycles; the first line edge after
+# a change is left out, the next four are timed, and the detector is read
+# half a period after each reference edge that meets one of them.
+
 proc line_pass {name fines} {
     global folder lockCoarse period edge half maxima
-    set stop [expr {1e-9 + 10 * $period}]
+    set lead    4
+    set segment 6
+    set fines   [lsort -integer $fines]
+    set cycles  [expr {$lead + [llength $fines] * $segment + 1}]
+    set stop    [expr {1e-9 + $cycles * $period}]
     set path [file join $folder $name.sp]
     set file [open $path w]
     puts $file [deck::head "loop bench: line of four transistor units" {dly_coarse dly_unit} {} {klu}]
@@ -278,21 +289,35 @@ proc line_pass {name fines} {
     puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
     puts $file "Cw_pdclk pd_clk 0 8f\nCw_pdclkb pd_clk_b 0 8f\nCw_pdd pd_d 0 8f\nCw_pddb pd_db 0 8f"
     puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 5f"
+    # each code changes half a period before the first input edge of its turn
+    set times {0}
+    set codes [list [lindex $fines 0]]
+    for {set k 1} {$k < [llength $fines]} {incr k} {
+        set change [expr {1e-9 + ($lead + $k * $segment - 0.5) * $period}]
+        lappend times $change [expr {$change + $edge}]
+        lappend codes [lindex $fines [expr {$k - 1}]] [lindex $fines $k]
+    }
+    set position 0
     foreach node [deck::code_nodes {}] {
-        puts $file "V$node $node 0 0"
+        set levels {}
+        foreach fine $codes {
+            lappend levels [deck::level [lindex [deck::code_bits $lockCoarse $fine] $position]]
+        }
+        puts $file [deck::pwl V$node $node $times $levels]
+        incr position
     }
     puts $file ".control\nset num_threads=1"
+    puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
+    set k 0
     foreach fine $fines {
-        foreach node [deck::code_nodes {}] bit [deck::code_bits $lockCoarse $fine] {
-            puts $file "alter v$node dc = [expr {$bit ? $::vdd : 0}]"
+        set base [expr {$lead + $k * $segment}]
+        incr k
+        for {set i 0} {$i < 4} {incr i} {
+            set rise [expr {$base + 2 + $i}]
+            puts $file "meas tran line_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
+            # the reference edge one period later meets that line edge
+            puts $file "meas tran pd_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
         }
-        puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
-        foreach cycle {5 6 7 8 9} {
-            puts $file "meas tran line_${fine}_$cycle trig v(u1_in) val=$half rise=$cycle targ v(line_out) val=$half rise=$cycle"
-            # the detector's output half a period after its reference edge
-            puts $file "meas tran pd_${fine}_$cycle find v(pd_q) when v(ref_in)=$half fall=$cycle"
-        }
-        puts $file "destroy all"
     }
     puts $file "rusage all\n.endc\n.end"
     close $file
@@ -302,13 +327,13 @@ proc line_pass {name fines} {
     foreach fine $fines {
         set values {}
         set samples {}
-        foreach cycle {5 6 7 8 9} {
-            if {![regexp -line "^line_${fine}_$cycle\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no line delay at fine $fine, cycle $cycle (see $name.log)"
+        for {set i 0} {$i < 4} {incr i} {
+            if {![regexp -line "^line_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no line delay at fine $fine, edge $i (see $name.log)"
             }
             lappend values [expr {$value - $period}]
-            if {![regexp -line "^pd_${fine}_$cycle\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no detector sample at fine $fine, cycle $cycle (see $name.log)"
+            if {![regexp -line "^pd_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no detector sample at fine $fine, edge $i (see $name.log)"
             }
             lappend samples $value
         }
@@ -323,15 +348,12 @@ set lineDecisions [dict create]
 set low  [expr {max(0, $lockFine - 3)}]
 set high [expr {min(31, $lockFine + 3)}]
 for {set round 1} {$round <= 2} {incr round} {
+    # a wider second pass runs every code again, so each is met from below
     set fines {}
     for {set fine $low} {$fine <= $high} {incr fine} {
-        if {![dict exists $lineErrors $fine]} {
-            lappend fines $fine
-        }
+        lappend fines $fine
     }
-    lassign [line_pass line_$round $fines] errors decisions
-    set lineErrors [dict merge $lineErrors $errors]
-    set lineDecisions [dict merge $lineDecisions $decisions]
+    lassign [line_pass line_$round $fines] lineErrors lineDecisions
     if {![catch {loopfig::decision_straddle $lineDecisions $lineErrors $half} pair]} {
         break
     }

@@ -11,26 +11,41 @@
 * as a clk edge.
 
 * -----------------------------------------------------------------------------
+* Clock buffer
+* -----------------------------------------------------------------------------
+
+* Stage 1's clock gates load ck_r by an amount that follows its state, which
+* toggles every cycle: straight on ck_r they put +-0.65 ps (tt) of period-2
+* jitter on the line and the reference, and the detector's decision alternated
+* within that band. Two inverters give ck_r a load that is the same every cycle.
+* 0.84 / 0.42 um inverter: a fixed, small load on ck_r
+XMPB1  clk_b         clk          VDD           VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB1  clk_b         clk          VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 / 1 um inverter: drives stage 1's 4.2 um of clock gates with sharp edges
+XMPB2  clk_i         clk_b        VDD           VDD sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMNB2  clk_i         clk_b        VSS           VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
 * Stage 1: clk to half
 * -----------------------------------------------------------------------------
 
 * 0.84 um series pfets: latch node follows the state in half a period at ss
 XMP1A  latch_feed1   state1       VDD           VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2A  latch1        clk          latch_feed1   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2A  latch1        clk_i        latch_feed1   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum nfet: pulls the latch node low once the state is high
 XMN1A  latch1        state1       VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 0.84 um precharge: restores the dynamic node while the clock is low
-XMP3A  dynamic1      clk          VDD           VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP3A  dynamic1      clk_i        VDD           VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 0.84 um pair: discharges the dynamic node past its keeper within 100 ps
 XMN2A  dynamic1      latch1       dynamic_foot1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN3A  dynamic_foot1 clk          VSS           VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN3A  dynamic_foot1 clk_i        VSS           VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * 2 um pfet: fast state rise keeps the ctl_clk duty cycle near 50 %
 XMP4A  state1        dynamic1     VDD           VDD sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 * 0.84 um stack of three: the rst_n nfet cuts the pull-down in reset
 XMN4A  state1        dynamic1     state_foot1   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN5A  state_foot1   clk          reset_foot1   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN5A  state_foot1   clk_i        reset_foot1   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN6A  reset_foot1   rst_n        VSS           VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 0.84 um reset pfet: sets the state high against the keeper
 XMP5A  state1        rst_n        VDD           VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -50,13 +65,13 @@ XMN9A  dynamic_bar1  dynamic1     VSS           VSS sky130_fd_pr__nfet_01v8 W=0.
 XMP9A  dynamic1      dynamic_bar1 VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN10A dynamic1      dynamic_bar1 keeper_foot1  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum clock switch: no fight with the precharge
-XMN11A keeper_foot1  clk          VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN11A keeper_foot1  clk_i        VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * minimum inverter: senses the latch node for its keeper
 XMP10A latch_bar1    latch1       VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN12A latch_bar1    latch1       VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum pull-down: holds a low latch node while the clock is high
-XMN13A latch1        clk          hold_foot1    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN13A latch1        clk_i        hold_foot1    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN14A hold_foot1    latch_bar1   VSS           VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------

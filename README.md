@@ -123,7 +123,8 @@ split form, in these steps at the corner it is given (533 MHz):
    as in the core, at every coarse code on each edge.
 2. The stand-in fit: the unit's coarse line and fine stage are a Verilog-A
    core between cell 0 and `dly_drv` on transistors, fitted to the table in
-   the table's own bench and step limit.
+   the table's own bench and step limit, at trtol 1 as in the settling run
+   (ngspice cuts trtol to 1 wherever XSPICE devices are present).
 3. The retime clock: rt_ff's clock-to-code, measured on transistors for the
    behavioural retimes.
 4. The settling run: the controller through d_cosim and Verilator, preset to
@@ -131,12 +132,16 @@ split form, in these steps at the corner it is given (533 MHz):
    stops, resumes at standby exit and runs until lock has held for eight
    updates. It prints `locked_updates` and `phase_error_ps` (line delay less
    T at the unit ports, mean over the dither after lock, rising edge).
-5. The line pass: four transistor units with their retimes' loads around the
-   settling run's lock code, to find the code nearest T on transistors.
-6. The transistor run: the whole core on transistors from that code, with
-   one fine step across T through the retimes. It prints the line error at
-   the code, the detector samples on each side of the step, each unit's step
-   against the table, and the divider's period ratio.
+5. The line pass: four transistor units with their retimes' loads, the
+   reference receiver, both obufs and the detector, at the fine codes around
+   the code that puts four table units at T, until the detector's decision
+   flips between two adjacent codes. It runs beside the settling run, whose
+   lock code is printed with it.
+6. The transistor run: the whole core on transistors from the code of that
+   pair nearer T, with one fine step to the other through the retimes. It
+   prints the line error at the code, the detector samples on each side of
+   the step (more delay asked at the shorter code, less at the longer), each
+   unit's step against the table, and the divider's period ratio.
 7. The model comparison: the model (section 5) from the same held codes and
    error, compared with the settling run after each update until the
    approach ends in either run (the first change of sign, or the first

@@ -21,10 +21,23 @@ long at ff, inside its own 5 ps limit, so the settling run dithers on the
 long side and its port error never changes sign. The model comparison first
 ran into that dither (49 % at ff) and now ends at the first reversal of
 either run, which is where the approach ends (4.9 to 5.7 % in the CI run).
-The transistor run's step is placed about zero port error, so the code nearer
-T lies 0.6 to 6.2 ps long, inside the detector's offset and hysteresis band,
-and `loop_transistor_sides` reads 0 at every corner. The step needs a code
-pair placed about the detector's own decision point, and the row stays open.
+The transistor run's step was placed about zero port error, so the code
+nearer T lay 0.6 to 6.2 ps long, on the detector's far side, and
+`loop_transistor_sides` read 0 at every corner (first attempt, CI run of
+2026-12-21). The line pass now carries the reference receiver, both obufs and
+the detector, and the step is the pair of adjacent codes where its decision
+flips (at tt fine 12, 2.5 ps long, asks for more; fine 13, 17.4 ps long, for
+less). In the whole core the row still read 0 at tt and ff (second attempt):
+the stepped side was right in 7 of 7 samples, but at the held code the
+detector alternated every cycle (see the divider's clock load, below). With
+the divider's clock buffered the row read 6 at tt but 0 at ss (third
+attempt): the line pass, each code in its own run, said less at fine 10
+(0.8 ps long), while the whole core, coming to fine 10 from reset with a
+short line, said more in every sample. The detector keeps a little of its
+last decision (2.3 ps of hysteresis at ss in its own bench). The line pass
+now steps through the codes in rising order in one run, so it meets each code
+from a shorter line as the transistor run does; at ss it then says more at
+fine 10 and less at 11, and it costs 240 s of CPU against 339 s.
 
 **Stand-in fitted under another time-step control.** ngspice cuts trtol
 from 7 to 1 wherever an XSPICE device is present (its log says "Reducing trtol
@@ -225,6 +238,17 @@ nodes (5.4 ps at ss). Two inverters a side now separate them (1.95 ps).
 
 **Kickback on db.** The pair's kickback pulled the weakly driven complement
 across mid-rail at the clock edge. The detector's input inverters fixed it.
+
+**Divider's state on ck_r.** Stage 1 of the divider took its clock gates
+straight from ck_r, and their load follows the stage's state, which toggles
+every cycle. In the whole core ck_r's period alternated by +-0.65 ps at tt
+(+-0.77 ps at ff), the detector's inputs by +-0.7 ps from one cycle to the
+next, and a line within that band of the decision point got alternating
+decisions: the held code of the transistor run gave 1, 0, 1, 0 at tt and ff.
+Two inverters now clock stage 1, so ck_r sees the same load every cycle; in
+the same 22-cycle run at tt the alternation is 0.00 ps, the line sits 3.0 ps
+from the reference steadily and every sample at the held code asks for more.
+The divider's clock to ctl_clk grew to 615 / 782 / 521 ps (tt / ss / ff).
 
 **Divider glitches.** A long-channel clocked keeper coupled charge into the
 latch node and the divider divided by 2. Half-latch keepers gated by a local
