@@ -228,8 +228,8 @@ with its failing case, severity, fix and cover.
      - The transistor run started 76 to 111 ps long at a T/50 step, and
        its sign and step rows passed a stuck detector and half the step.
      - high
-     - A 10 ps or T/200 step, a start at the settling run's lock code corrected on a transistor line of four units, and one fine step across T.
-     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four right samples on each side, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. In the CI run of 2026-12-21 the lock and step rows are met (within 6.2 ps and 8.7 %), and the sides row reads 0 at every corner and is open, because the code nearer T lies inside the detector's offset and hysteresis band.
+     - A 10 ps or T/200 step; a line pass of four transistor units with the reference path and the detector, stepping through the fine codes in rising order, finds the pair of adjacent codes where the detector's decision flips; the whole core runs at the one of them nearer T and steps one fine code to the other. The divider is clocked through two inverters, which removed a period-2 jitter of ck_r that made the detector alternate at the held code.
+     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four samples asking for more delay at the shorter code and for less at the longer, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. In the CI run of 9702b19 (2026-12-21) all three are met: 2.98 / 0.86 / 6.55 ps, 6 / 6 / 6 samples and 9.3 / 9.8 / 7.5 % at tt / ss / ff. The attempts that read 0 are in doc/failures.md.
    * - Q6
      - A whole-core run expands to about 2.8 GB and the default solver
        spent 143 s finding the operating point.

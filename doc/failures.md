@@ -61,9 +61,15 @@ settling run keeps its cost.
 **Settling run costs twice its budget.** It takes about 930 Newton
 iterations a simulated nanosecond, twice the whole transistor core's rate,
 and rejects 28 % of its time points at the Verilog-A stages' sharp edges and
-the XSPICE breakpoints. The bench takes 3,450 to 3,680 s of CPU a corner in
-CI against 1,200 s, and CI as a whole took 74.6 minutes and 349 minutes of
-CPU against aims of 60 minutes and 2.5 hours.
+the XSPICE breakpoints, under the trtol of 1 that XSPICE imposes (see trtol 7
+in the settling run, above). The bench took 3,450 to 3,680 s of CPU a corner
+in CI against 1,200 s, and CI as a whole took 74.6 minutes and 349 minutes of
+CPU against aims of 60 minutes and 2.5 hours. The settling run now runs in
+the background beside the line pass and the transistor run, and the line pass
+times all its codes in one run. In the CI run of 9702b19 the bench took 3,110
+to 3,230 s of CPU a corner (its settling run 1,850 to 1,920 s, where the same
+run alone on a quiet machine took 1,290 s), and CI took 49 minutes and 279
+minutes of CPU: the wall aim is met, the CPU aim is not.
 
 **Model loop too slow with retimes.** With the behavioural retimes in the
 loop each input cycle cost 0.17 s of CPU, because each XSPICE instance raises
