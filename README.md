@@ -192,11 +192,32 @@ at the shorter code of the pair and less at the longer in all 6 samples on
 the poorer side at each corner. The settling run's lock code and the line
 pass's pair agree at every corner.
 
-The whole form was timed at tt over 24 input cycles at 25.5 s of CPU a cycle
-(about 7.8 hours for a resume). A resume at tt, 533 MHz, was started on one
-core beside the CI run of 2026-12-21 and ran for about 1 hour 50 minutes
-without a controller update line in its progress file, so no update of the
-whole form has been compared with the settling run or the model.
+The whole form (`make loop`'s bench, with LOOP_CYCLES=500) ran at tt, 533
+MHz, on one core on commit a4c7b60, which has the divider without its clock
+buffer; the split form has no transistor divider, and neither the buffer nor
+the stand-in's fit touches the whole form otherwise. It took 12,898 s of CPU
+for 500 input cycles (25.8 s a cycle), through update 5. The table gives the
+rising-edge error at the unit ports after each update, for the whole form,
+the settling run of the CI run of 9702b19 (1,887 s of CPU for 1,037 cycles),
+and the model's step response from the same held codes and start error (run
+outside CI with that CI run's build and corner files; 59.5 s for its loop).
+
+| After update | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Whole form (ps) | 46.19 | 31.30 | 16.39 | 1.85 | 16.40 | 1.87 |
+| Settling run (ps) | 45.61 | 29.72 | 15.19 | 0.41 | 15.36 | 0.16 |
+| Model (ps) | 47.69 | 33.04 | 16.91 | 2.05 | -13.28 | 1.75 |
+| Fine code, whole form and settling run | 15 | 14 | 13 | 12 | 13 | 12 |
+
+The whole form and the settling run take the same codes, reverse at update 4
+and raise lock at update 5. Over the approach (updates 0 to 3) the whole form
+and the settling run differ by at most 1.58 ps and the whole form and the
+model by at most 1.74 ps, 3.2 % and 3.5 % of the 50 ps step. The model steps
+once more at update 4 because its detector decides at -0.8 ps (measured
+alone), where the core's decides near +3 ps. The phase error does not change
+sign in the whole form or the settling run at tt: both dither above zero, on
+the detector's decision point. The run stopped after 500 cycles, so its
+locked updates and mean error were not printed.
 
 The positions bench (`make positions`) is a stretch bench outside CI: the
 whole core on transistors with mismatch off, slave less each master unit at
