@@ -217,13 +217,13 @@ with its failing case, severity, fix and cover.
      - high
      - LVT receivers, obufs and fine stage. The unit's coarse line still
        uses regular pull-ups.
-     - Row ``supply_jitter`` (bench ``jitter``): 29.90 ps at ss in the CI run of 2026-12-21, open after three recorded attempts (``doc/failures.md``); the receivers and obufs give 0.28 ps/mV and the unit 0.66 ps/mV.
+     - Row ``supply_jitter`` (bench ``jitter``): 29.90 ps at ss in the CI run of 9702b19, open after three recorded attempts (``doc/failures.md``); the receivers and obufs give 0.28 ps/mV and the unit 0.66 ps/mV.
    * - Q4
      - The settling run's stand-in unit took no input current and drove a
        fast edge, which put 13.8 of the 14.07 ps static error at tt.
      - high
      - The stand-in keeps cell 0 and ``dly_drv`` on transistors around its Verilog-A core and is fitted in the table's bench at the same step limit.
-     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.07, 1.82 and 5.86 ps at tt, ss and ff in the CI run of 2026-12-21, against 14.07 ps at tt before.
+     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.72, -0.44 and 4.59 ps at tt, ss and ff in the CI run of 9702b19, with the stand-in fitted at trtol 1 as the settling run runs it, against 14.07 ps at tt before.
    * - Q5
      - The transistor run started 76 to 111 ps long at a T/50 step, and
        its sign and step rows passed a stuck detector and half the step.

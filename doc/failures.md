@@ -24,7 +24,7 @@ either run, which is where the approach ends (4.9 to 5.7 % in the CI run).
 The transistor run's step was placed about zero port error, so the code
 nearer T lay 0.6 to 6.2 ps long, on the detector's far side, and
 `loop_transistor_sides` read 0 at every corner (first attempt, CI run of
-2026-12-21). The line pass now carries the reference receiver, both obufs and
+efc8a84). The line pass now carries the reference receiver, both obufs and
 the detector, and the step is the pair of adjacent codes where its decision
 flips (at tt fine 12, 2.5 ps long, asks for more; fine 13, 17.4 ps long, for
 less). In the whole core the row still read 0 at tt and ff (second attempt):
@@ -47,7 +47,7 @@ trtol 1. At tt, coarse 2 fine 0, one stand-in measured 459.6 ps at trtol 7,
 461.9 ps at trtol 1 and 461.7 ps with a 1 ps step: about 9 ps over the line
 of four, most of the gap between the settling run and the transistor line at
 the same code (fine 11: -6.6 ps against -13.4 ps in the CI run of
-2026-12-21). The fit bench now runs at trtol 1 as well. The transistor unit
+efc8a84). The fit bench now runs at trtol 1 as well. The transistor unit
 hardly moves with trtol (423.6 against 423.2 ps).
 
 **trtol 7 in the settling run.** `set xtrtol=7` brings the default back
