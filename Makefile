@@ -6,19 +6,30 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi loop loop-split unit logic positions model jitter mismatch power tests test clean
+.PHONY: build cosim osdi layout extract loop loop-split unit logic positions model jitter mismatch power tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
 # -----------------------------------------------------------------------------
 
-build: cosim osdi
+build: cosim osdi layout
 
 cosim:
 	$(MAKE) -C rtl cosim
 
 osdi:
 	$(MAKE) -C model
+
+# The delay unit, drawn by its script and checked against Magic's rules
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dly_unit.tcl </dev/null
+
+# Extracted netlist (capacitance only) of the drawn unit, matched in netgen
+extract: layout
+	signoff extract signoff/dly_unit.toml dly_unit
 
 # -----------------------------------------------------------------------------
 # Benches, one corner at a time
@@ -80,10 +91,14 @@ tests:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p '*_test.py'
 
+# Both configurations run whatever the first one's verdict
 test: build tests
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	  signoff run signoff/dly_unit.toml || status=$$?; \
+	  signoff run $(CONFIG) || status=$$?; \
+	  echo "Open items (signoff/pending):"; \
+	  cat signoff/pending; \
+	  exit $$status
 
 clean:
 	rm -rf build

@@ -2,8 +2,6 @@ strobe burst after a long idle through the slave path
 * ============================================================================
 * burst.sp   First strobe edge after idle against steady state
 * ============================================================================
-.include ../circuits/dly_coarse.sp
-.include ../circuits/dly_unit.sp
 .option method=trap noinit
 
 * ----------------------------------------------------------------------------

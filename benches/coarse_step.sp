@@ -7,8 +7,8 @@
 * first with the input low and again after the input has risen. The unit
 * output must hold its level throughout.
 
-.include ../circuits/dly_coarse.sp
-.include ../circuits/dly_unit.sp
+.include ../circuits/dly_cell.sp
+.include ../circuits/dly_drv.sp
 .option method=trap
 
 * ----------------------------------------------------------------------------

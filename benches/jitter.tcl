@@ -60,7 +60,7 @@ proc path_deck {title coarse fine amplitude phase stop} {
     }
     set width [expr {$period / 2 - $edge}]
 
-    set lines [list [deck::head $title {dly_coarse dly_unit} {}]]
+    set lines [list [deck::head $title {} {}]]
     lappend lines ".options klu" ""
     lappend lines "* supply: corner level, ripple, source resistance"
     lappend lines "Vsupply supply 0 sin({vdd} [format %.6g $amplitude] [format %.6g $ripple_freq] 0 0 [format %.6g $phase])"

@@ -153,7 +153,7 @@ puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; stand
 set rtStart 0.5e-9
 set rtPath [file join $folder retime_clock.sp]
 set file [open $rtPath w]
-puts $file [deck::head "loop bench: retime clock to code" {retime} {} {klu}]
+puts $file [deck::head "loop bench: retime clock to code" {retime dly_drv} {} {klu}]
 puts $file "Vdd vdd 0 {vdd}"
 puts $file "Vsrc src 0 pulse(0 {vdd} [format %.6g $rtStart] $edge $edge [format %.6g [expr {$period / 2 - $edge}]] [format %.6g $period])"
 puts $file "Xdrv src drv_out tap vdd 0 dly_drv\nCdrv drv_out 0 10f\nCwtap tap 0 3f"
@@ -213,7 +213,7 @@ set setup [dict create \
         [loopdeck::fitted_retime $retimeRise $retimeFall] \
         ".include [file join $root model retime.sp]" \
         ".include [file join $root model div8.sp]"] \
-    circuits {dll_core} \
+    circuits {dly_cell dly_drv dll_core} \
     osdi     $osdi \
     cosim    $cosim \
     preset   $presetTop \
@@ -270,7 +270,7 @@ proc line_pass {name fines} {
     set stop    [expr {1e-9 + $cycles * $period}]
     set path [file join $folder $name.sp]
     set file [open $path w]
-    puts $file [deck::head "loop bench: line of four transistor units" {dly_coarse dly_unit} {} {klu}]
+    puts $file [deck::head "loop bench: line of four transistor units" {} {} {klu}]
     puts $file [loopdeck::retime_clock]
     puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
     puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
@@ -387,7 +387,7 @@ set stepBits  [deck::code_bits $lockCoarse $steppedFineT]
 
 set trPath [file join $folder transistor.sp]
 set file [open $trPath w]
-puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {dly_coarse dly_unit retime dll_core} {} {klu}]
+puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
 puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $trStart $trEnd $trEnd $trEnd] { }])"

@@ -98,7 +98,7 @@ set saves {v(xcore.u1_in) v(xcore.line_out) v(lock) v(m_apply)}
 set setup [dict create \
     title    "loop bench: whole DLL on transistors at $rate MHz from held codes" \
     ahead    {} \
-    circuits {dly_coarse dly_unit retime dll_core} \
+    circuits {retime dll_core} \
     osdi     {} \
     cosim    $cosim \
     preset   $presetTop \

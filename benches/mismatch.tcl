@@ -64,7 +64,7 @@ foreach {time level} $points {
 set masterCode [deck::code_nodes m]
 set slaveCode  [deck::code_nodes s]
 
-set lines [list [deck::head "mismatch bench: master line and slave unit at $env(SIGNOFF_CORNER)" {dly_coarse dly_unit} {}]]
+set lines [list [deck::head "mismatch bench: master line and slave unit at $env(SIGNOFF_CORNER)" {} {}]]
 # Direct Newton iteration never finds the operating point of this deck, so
 # gmin stepping starts at once.
 lappend lines {*}{

@@ -38,7 +38,7 @@ set end    [expr {$start + $cycles * $period}]
 
 set deck [file join $folder positions.sp]
 set file [open $deck w]
-puts $file [deck::head "positions bench: five units in the core at 533 MHz" {dly_coarse dly_unit retime dll_core} {} {klu}]
+puts $file [deck::head "positions bench: five units in the core at 533 MHz" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
 puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 set clock [join [deck::clock $period $edge $start $end $end $end] { }]

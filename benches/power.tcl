@@ -81,7 +81,7 @@ proc unit_table {name codes} {
     global folder edge vdd half tableWidth tableStop cpu
     set deck [file join $folder $name.sp]
     set file [open $deck w]
-    puts $file [deck::head "power bench: unit table" {dly_coarse dly_unit} {} {klu}]
+    puts $file [deck::head "power bench: unit table" {} {} {klu}]
         puts $file "Vdd vdd 0 {vdd}"
     puts $file "Vsrc src 0 pulse(0 {vdd} 0.2n $edge $edge $tableWidth 20n 1)"
     puts $file "Rsrc src ck 50"
@@ -187,7 +187,7 @@ for {set unit 1} {$unit <= 5} {incr unit} {
 
 set deck [file join $folder core.sp]
 set file [open $deck w]
-puts $file [deck::head "power bench: whole core on transistors, standby and 533 MHz locked" {dly_coarse dly_unit retime dll_core} {} {klu}]
+puts $file [deck::head "power bench: whole core on transistors, standby and 533 MHz locked" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
 puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $stop $stop $stop] { }])"
@@ -275,7 +275,7 @@ set supplies    {vrx vmaster vslave vrtmaster vrtslave vobpd vobdqs vpd vdiv}
 
 set deck [file join $folder blocks.sp]
 set file [open $deck w]
-puts $file [deck::head "power bench: blocks on separate supplies at 533 MHz" {dly_coarse dly_unit retime} {} {klu}]
+puts $file [deck::head "power bench: blocks on separate supplies at 533 MHz" {retime} {} {klu}]
 puts $file "Vdd vdd 0 {vdd}"
 foreach supply $supplies {
     puts $file "V$supply $supply 0 {vdd}"

@@ -2,8 +2,6 @@ retime reset start-up of a delay unit clocked by its own tap
 * ============================================================================
 * retime_reset.sp   Unit start-up from an all-ones retime state
 * ============================================================================
-.include ../circuits/dly_coarse.sp
-.include ../circuits/dly_unit.sp
 .include ../circuits/retime.sp
 .option method=trap
 

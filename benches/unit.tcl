@@ -70,7 +70,7 @@ proc stop_time {coarse fine shortest longest} {
     return [expr {2.3 + 1.15 * $estimate / 1000.0}]
 }
 
-set circuit [deck::head "* unit delay sweep, corner $env(SIGNOFF_CORNER)" {dly_coarse dly_unit} {}]
+set circuit [deck::head "* unit delay sweep, corner $env(SIGNOFF_CORNER)" {dly_cell dly_drv} {}]
 set circuit [join [list $circuit {
 * supplies
 Vdd VDD 0 {vdd}

@@ -142,10 +142,4 @@ XC2415  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1
 XS24    c24   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 XK24    c24   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire
-* ----------------------------------------------------------------------------
-* mid stays short, about 5 um inside the block
-Cwm mid VSS 0.5f
-
 .ends

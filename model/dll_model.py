@@ -329,8 +329,8 @@ def unit_deck(header, netlist, vdd, codes, title):
     of the next, each tap by a retime clock inverter, one pulse a code."""
     half = vdd / 2
     lines = [title, ".include %s" % header, ".include %s" % netlist,
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_coarse.sp"),
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_unit.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
              ".option method=trap noinit klu", "",
              "Vdd vdd 0 {vdd}",
              "Vsrc src 0 pulse(0 {vdd} 100p 80p 80p 0.5n 10n)",
@@ -377,8 +377,8 @@ def block_deck(header, netlist, vdd):
     """Receiver and obuf delays in their core loads."""
     half = vdd / 2
     lines = ["model bench: receiver and obuf delays", ".include %s" % header, ".include %s" % netlist,
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_coarse.sp"),
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_unit.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
+             ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
              ".option method=trap noinit", "",
              "Vdd vdd 0 {vdd}",
              "Vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 0.9n 1.876n)",
