@@ -9,17 +9,17 @@
 * Input sized as about one fine inverter. The low switching point answers the
 * slow top of a rising fine-stage edge early, which takes part of the fine
 * stage's fall less rise out at the long fine codes.
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8      W=4.4   L=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8      W=5.6   L=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3     L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* Drives cell 0 of the next unit (about 7 um of gate) or an obuf input, and
-* the link. The strong pull-up against a weak pull-down trims the unit's
-* fixed fall less rise to zero.
+* Drives cell 0 of the next unit (about 14 um of gate) or an obuf input, and
+* the link. The pull-down sets the unit's fixed fall less rise, which the
+* drawn unit's wiring raised by about 20 ps.
 XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8      W=7.4   L=0.15 nf=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.1   L=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  W=4.55  L=0.15 nf=1 ad=1.3195 as=1.3195 pd=9.68 ps=9.68
 
 * ----------------------------------------------------------------------------
 * Tap stage

@@ -5,7 +5,8 @@
 
 * Each load is a MOS capacitor (gate on the signal node) whose channel is
 * switched to VSS by an nfet_01v8 gated by f[i]. Weights 1, 2, 4, 8 and 16
-* repeat one unit capacitor, and each switch is that many unit switches wide.
+* are that many unit capacitors, and each switch is that many unit switches
+* wide.
 * The capacitors are LVT devices, which for the same fine range gave about
 * 16 ps less minimum delay at ss and 9 ps less at ff than regular ones.
 *
@@ -33,113 +34,74 @@
 * ----------------------------------------------------------------------------
 * Inverter 1
 * ----------------------------------------------------------------------------
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=5.2   L=0.35 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=5.6   L=0.35 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=2.1   L=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* unit capacitor W=0.42 L=1.27: L sets this stage's share of the LSB
+* unit capacitor W=0.42 L=1.5: L sets this stage's share of the LSB. Bits
+* 2 to 4 use capacitors four units wide, which keeps the array to ten
+* devices and its wiring off the node.
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS10    c10   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK10    c10   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS11    c11   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK11    c11   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
-XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1201  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1202  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1203  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS12    c12   f2    VSS   VSS  sky130_fd_pr__nfet_01v8       W=1.68  L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XK12    c12   f2    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 3, 8 units
-XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1302  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1303  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1304  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1305  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1306  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1307  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS13    c13   f3    VSS   VSS  sky130_fd_pr__nfet_01v8       W=3.36  L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK13    c13   f3    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 4, 16 units
-XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1404  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1405  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1406  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1407  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1408  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1409  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1410  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1411  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1412  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1413  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1414  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1415  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS14    c14   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XS14    c14   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Inverter 2
 * ----------------------------------------------------------------------------
-XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.6   L=0.35 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
+XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=8     L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3.15  L=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 
-* unit capacitor W=0.42 L=0.42: L sets this stage's share of the LSB
+* unit capacitor W=0.42 L=0.5: L sets this stage's share of the LSB, bits
+* 2 to 4 in capacitors four units wide
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS20    c20   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK20    c20   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS21    c21   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK21    c21   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
-XC2200  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2201  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2202  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2203  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2200  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS22    c22   f2    VSS   VSS  sky130_fd_pr__nfet_01v8       W=1.68  L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XK22    c22   f2    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 3, 8 units
-XC2300  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2301  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2302  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2303  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2304  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2305  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2306  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2307  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2300  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2301  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS23    c23   f3    VSS   VSS  sky130_fd_pr__nfet_01v8       W=3.36  L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK23    c23   f3    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 4, 16 units
-XC2400  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2401  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2402  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2403  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2404  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2405  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2406  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2407  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2408  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2409  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2410  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2411  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2412  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2413  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2414  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2415  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS24    c24   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XC2400  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2401  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2402  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2403  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XS24    c24   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK24    c24   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

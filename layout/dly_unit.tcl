@@ -113,7 +113,7 @@ proc place {cell x y} {
 #
 # Neighbours whose facing pads share a net sit close and share one stub or
 # stack. Device entries are kind w l a gate b; {skip X} moves the row on to
-# x = X. A track entry may name several nets whose spans do not meet, or
+# x = X, and {skip @k} to just left of lower device k. A track entry may name several nets whose spans do not meet, or
 # "-" for a track left free. Options: lowerHeight (at least this tall a
 # lower row), lowerStart, upperStart, ends (upper rail stops short),
 # trackPitch, slot (one device pitch for both rows, for arrays).
@@ -187,6 +187,7 @@ proc row_block {name lower upper tracks {options {}}} {
     # rows, left to right
     set pads {}
     set places {}
+    set lowerCenters {}
     foreach side {lower upper} devices [list $lower $upper] start [list $lowerStart $upperStart] \
             reach {0.44 0.69} {
         set x $start
@@ -194,6 +195,9 @@ proc row_block {name lower upper tracks {options {}}} {
         foreach entry $devices {
             lassign $entry kind w l a g b
             if {$kind eq "skip"} {
+                if {[string index $w 0] eq "@"} {
+                    set w [expr {[lindex $lowerCenters [string range $w 1 end]] - 1.0}]
+                }
                 set x [expr {max($x, $w)}]
                 set previous {}
                 continue
@@ -223,6 +227,9 @@ proc row_block {name lower upper tracks {options {}}} {
                 set y [expr {$upperBottom - [dict get $geo bottom]}]
             }
             place $cell $x $y
+            if {$side eq "lower"} {
+                lappend lowerCenters $x
+            }
             lappend places [list $side $x $y $cell $entry]
             lappend pads [list $side g $g $x $y $cell 0]
             lappend pads [list $side a $a $x $y $cell [expr {$shared ? $join : 0}]]
@@ -386,24 +393,24 @@ proc row_block {name lower upper tracks {options {}}} {
 
 proc draw_tile {} {
     set lower {
-        {n  0.42 1    selb sel  VSS}
-        {nl 1.44 0.15 VSS  sel  nf}
-        {nl 1.44 0.15 nf   fin  fout}
-        {nl 1.05 0.15 turn fin  nt}
-        {nl 1.05 0.15 nt   selb VSS}
-        {nl 0.6  0.15 VSS  turn nr1}
-        {nl 0.6  0.15 nr1  rin  rout}
-        {nl 0.6  0.15 rout turn nr2}
-        {nl 0.6  0.15 nr2  rin  VSS}
+        {n  0.84 1    selb sel  VSS}
+        {nl 2.88 0.15 VSS  sel  nf}
+        {nl 2.88 0.15 nf   fin  fout}
+        {nl 2.1  0.15 turn fin  nt}
+        {nl 2.1  0.15 nt   selb VSS}
+        {nl 1.2  0.15 VSS  turn nr1}
+        {nl 1.2  0.15 nr1  rin  rout}
+        {nl 1.2  0.15 rout turn nr2}
+        {nl 1.2  0.15 nr2  rin  VSS}
     }
     set upper {
-        {p  1.26 0.15 selb sel  VDD}
-        {p  0.42 0.15 VDD  sel  fout}
-        {p  2.8  0.15 fout fin  VDD}
-        {p  1.76 0.15 VDD  fin  turn}
-        {p  0.42 0.15 turn selb VDD}
-        {p  1.9  0.15 VDD  turn rout}
-        {p  1.9  0.15 rout rin  VDD}
+        {p  2.52 0.15 selb sel  VDD}
+        {p  0.84 0.15 VDD  sel  fout}
+        {p  5.6  0.15 fout fin  VDD}
+        {p  3.52 0.15 VDD  fin  turn}
+        {p  0.84 0.15 turn selb VDD}
+        {p  3.8  0.15 VDD  turn rout}
+        {p  3.8  0.15 rout rin  VDD}
     }
     set geo [row_block dly_tile $lower $upper {fin sel selb turn fout rout rin}]
     set width  [dict get $geo width]
@@ -459,109 +466,87 @@ proc label_tile {geo} {
 # -----------------------------------------------------------------------------
 # Fine stage and driver
 # -----------------------------------------------------------------------------
-# Three blocks side by side on one set of tracks: the first stage's load
-# array, the inverters, switches, parks and driver, then the second stage's
-# load array. Each array is two rows of sixteen positions, nfets on both
-# sides of its channel, with a dummy at both ends of each row and one in
-# the middle of the upper row. Bits are placed for a common centroid: bit 4
-# on a checkerboard, bit 3 at columns 1, 5, 9 and 13 below and 2, 6, 10 and
-# 14 above, bit 2 at 3 and 11 below and 4 and 12 above, bit 1 at 15 below
-# and 0 above, bit 0 at 7 below.
+# Each load array is one row of ten capacitors between dummies, bits 4, 3
+# and 1 mirrored about its centre and bits 2 and 0 in the middle. Switches
+# sit beside their array and the park pfets above them. The first stage's
+# and second stage's switched nodes share tracks, one to each side.
 
-set fineTracks {mid {c10 c20} {c11 c21} {c12 c22} {c13 c23} {c14 c24} fine in drive out tap f0 f1 f2 f3 f4}
-set fineOptions {lowerHeight 6.72 trackPitch 0.56}
-
-proc load_array {name stage node l} {
-    global geometry fineOptions
-    set lowerBits {4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1}
-    set upperBits {1 4 3 4 2 4 3 4 - 4 3 4 2 4 3 4}
-    set dummy [list nl 0.42 $l VSS VSS VSS]
-    foreach side {lower upper} bits [list $lowerBits $upperBits] {
-        set row [list $dummy]
-        foreach bit $bits {
-            if {$bit eq "-"} {
-                lappend row $dummy
-            } else {
-                lappend row [list nl 0.42 $l c$stage$bit $node c$stage$bit]
-            }
-        }
-        lappend row $dummy
-        set $side $row
+proc load_row {stage node l} {
+    set row [list [list nl 1.68 $l VSS VSS VSS]]
+    foreach bit {4 3 4 1 2 0 1 4 3 4} {
+        set w [expr {$bit >= 2 ? 1.68 : 0.42}]
+        lappend row [list nl $w $l c$stage$bit $node c$stage$bit]
     }
-    set cell [device nl 0.42 $l upper]
-    set slot [expr {[dict get $geometry($cell) right] - [dict get $geometry($cell) left] + 1.38}]
-    if {$stage == 1} {
-        set tracks {mid c10 c11 c12 c13 c14}
-    } else {
-        set tracks {- c20 c21 c22 c23 c24 fine}
-    }
-    set options [dict merge $fineOptions [list slot $slot ends 0.5]]
-    return [row_block $name $lower $upper $tracks $options]
+    lappend row [list nl 1.68 $l VSS VSS VSS]
+    return $row
 }
 
-proc fine_core {} {
-    global fineTracks fineOptions
+proc draw_fine {} {
     set lower {
-        {nl 2.1  0.15 mid  in   VSS}
         {n  0.42 0.15 VSS  f0   c10}
         {n  0.84 0.15 c11  f1   VSS}
         {n  1.68 0.15 VSS  f2   c12}
         {n  3.36 0.15 c13  f3   VSS}
         {n  6.72 0.15 VSS  f4   c14}
-        {nl 3.15 0.15 fine mid  VSS}
-        {nl 3    0.15 VSS  fine drive}
-        {nl 3.1  0.15 out  drive VSS}
-        {nl 0.42 0.15 VSS  drive tap}
-        {n  0.42 0.15 c20  f0   VSS}
-        {n  0.84 0.15 VSS  f1   c21}
-        {n  1.68 0.15 c22  f2   VSS}
-        {n  3.36 0.15 VSS  f3   c23}
-        {n  6.72 0.15 c24  f4   VSS}
     }
+    lappend lower {*}[load_row 1 mid 1.5]
+    lappend lower {nl 2.1 0.15 mid in VSS} {nl 3.15 0.15 VSS mid fine}
+    lappend lower {*}[load_row 2 fine 0.5]
+    lappend lower {n  0.42 0.15 c20  f0   VSS} {n  0.84 0.15 VSS  f1   c21} {n  1.68 0.15 c22  f2   VSS} \
+                  {n  3.36 0.15 VSS  f3   c23} {n  6.72 0.15 c24  f4   VSS}
+    lappend lower {nl 3 0.15 VSS fine drive} {nl 4.55 0.15 out drive VSS} {nl 0.42 0.15 VSS drive tap}
+
     set upper {
-        {pl 5.2  0.35 mid  in   VDD}
-        {p  0.42 0.15 VDD  f0   c10}
-        {p  0.42 0.15 c11  f1   VDD}
-        {p  0.42 0.15 VDD  f2   c12}
-        {p  0.42 0.15 c13  f3   VDD}
-        {p  0.42 0.15 VDD  f4   c14}
-        {pl 6.6  0.35 fine mid  VDD}
-        {p  4.4  0.15 VDD  fine drive}
-        {p  7.4  0.15 out  drive VDD}
-        {p  0.84 0.15 VDD  drive tap}
-        {p  0.42 0.15 c20  f0   VDD}
-        {p  0.42 0.15 VDD  f1   c21}
-        {p  0.42 0.15 c22  f2   VDD}
-        {p  0.42 0.15 VDD  f3   c23}
-        {p  0.42 0.15 c24  f4   VDD}
+        {p  0.42 0.15 c10  f0   VDD}
+        {p  0.42 0.15 VDD  f1   c11}
+        {p  0.42 0.15 c12  f2   VDD}
+        {p  0.42 0.15 VDD  f3   c13}
+        {p  0.42 0.15 c14  f4   VDD}
+        {skip @17}
+        {pl 5.6  0.35 VDD  in   mid}
+        {pl 8.0  0.35 fine mid  VDD}
+        {skip @31}
+        {p  0.42 0.15 VDD  f0   c20}
+        {p  0.42 0.15 c21  f1   VDD}
+        {p  0.42 0.15 VDD  f2   c22}
+        {p  0.42 0.15 c23  f3   VDD}
+        {p  0.42 0.15 VDD  f4   c24}
+        {p  5.6  0.15 drive fine VDD}
+        {p  7.4  0.15 VDD  drive out}
+        {p  0.84 0.15 tap  drive VDD}
     }
-    set geo [row_block fine_core $lower $upper $fineTracks $fineOptions]
+    set tracks {mid fine in drive out tap {c10 c20} {c11 c21} {c12 c22} {c13 c23} {c14 c24} f0 f1 f2 f3 f4}
+    set geo [row_block fine_core $lower $upper $tracks {trackPitch 0.5}]
     set tracks [dict get $geo tracks]
     set spans  [dict get $geo spans]
+    set width  [dict get $geo width]
 
-    # codes and outputs leave at the bottom on metal3: codes from the first
-    # park pfet's gate stack, outputs where their track has a clear column
-    foreach net {f0 f1 f2 f3 f4} {
-        set y [dict get $tracks $net]
-        set x [lindex [lsort -real [dict get $spans $net]] 1]
-        rect metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] [expr {$y + 0.17}]
-        dict set geo pins $net $x
-    }
-    foreach net {out tap} {
+    # codes and outputs leave at the bottom on metal3, each where its
+    # track has a clear column
+    foreach net {f0 f1 f2 f3 f4 out tap} {
         set y [dict get $tracks $net]
         set xs [lsort -real [dict get $spans $net]]
-        set x [clear_column [lindex $xs 0] [lindex $xs end] [expr {$y + 0.17}] [dict get $geo width]]
+        set x [clear_column [lindex $xs 0] [lindex $xs end] 0 [expr {$y + 0.17}] $width]
         rect metal2 [expr {min($x, [lindex $xs 0]) - 0.185}] [expr {$y - 0.13}] [expr {max($x, [lindex $xs end]) + 0.185}] [expr {$y + 0.13}]
         via2 $x $y
         rect metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] [expr {$y + 0.17}]
         dict set geo pins $net $x
     }
+
+    # column for the coarse line's return, from the input track up
+    set y [dict get $tracks in]
+    set xs [lsort -real [dict get $spans in]]
+    set x [clear_column [lindex $xs 0] [lindex $xs end] [expr {$y - 0.17}] [dict get $geo height] $width]
+    rect metal2 [expr {min($x, [lindex $xs 0]) - 0.185}] [expr {$y - 0.13}] [expr {max($x, [lindex $xs end]) + 0.185}] [expr {$y + 0.13}]
+    via2 $x $y
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [dict get $geo height]
+    dict set geo input $x
     return $geo
 }
 
-# The x nearest the span x1 to x2 where a metal3 column from the bottom up
-# to top keeps its spacing to all metal3 drawn so far in this block
-proc clear_column {x1 x2 top width} {
+# The x nearest the span x1 to x2 where a metal3 column from bottom to top
+# keeps its spacing to all metal3 drawn so far in this block
+proc clear_column {x1 x2 bottom top width} {
     global metal3
     set candidates {}
     for {set x 0.5} {$x <= $width - 0.5} {set x [expr {$x + 0.05}]} {
@@ -572,7 +557,7 @@ proc clear_column {x1 x2 top width} {
         set clear 1
         foreach shape $metal3 {
             lassign $shape sx1 sy1 sx2 sy2
-            if {$sy1 < $top + 0.3 && $sx1 < $x + 0.17 + 0.3 && $sx2 > $x - 0.17 - 0.3} {
+            if {$sy1 < $top + 0.3 && $sy2 > $bottom - 0.3 && $sx1 < $x + 0.47 && $sx2 > $x - 0.47} {
                 set clear 0
                 break
             }
@@ -581,33 +566,7 @@ proc clear_column {x1 x2 top width} {
             return $x
         }
     }
-    error "no clear metal3 column between $x1 and $x2"
-}
-
-# Tracks run on to the block edges where a neighbour continues them
-proc extend {geo nets side} {
-    set tracks [dict get $geo tracks]
-    set spans  [dict get $geo spans]
-    foreach net $nets {
-        set y  [dict get $tracks $net]
-        set xs [lsort -real [dict get $spans $net]]
-        if {$side eq "left"} {
-            rect metal2 0 [expr {$y - 0.13}] [lindex $xs 0] [expr {$y + 0.13}]
-        } else {
-            rect metal2 [lindex $xs end] [expr {$y - 0.13}] [dict get $geo width] [expr {$y + 0.13}]
-        }
-    }
-}
-
-proc draw_fine {} {
-    set first  [load_array fine_load1 1 mid 1.27]
-    extend $first {mid c10 c11 c12 c13 c14} right
-    set second [load_array fine_load2 2 fine 0.42]
-    extend $second {c20 c21 c22 c23 c24 fine} left
-    set core [fine_core]
-    extend $core {mid c10 c11 c12 c13 c14} left
-    extend $core {c20 c21 c22 c23 c24 fine} right
-    return [dict create load1 $first core $core load2 $second]
+    error "no clear metal3 column near $x1 to $x2"
 }
 
 # -----------------------------------------------------------------------------
@@ -617,8 +576,8 @@ proc draw_fine {} {
 # so the first and last cells see a neighbour on both sides.
 
 proc draw_end {} {
-    set lower {{nl 1.44 0.15 VSS VSS VSS} {nl 1.44 0.15 VSS VSS VSS}}
-    set upper {{p 2.8 0.15 VDD VDD VDD} {p 2.8 0.15 VDD VDD VDD}}
+    set lower {{nl 2.88 0.15 VSS VSS VSS} {nl 2.88 0.15 VSS VSS VSS}}
+    set upper {{p 5.6 0.15 VDD VDD VDD} {p 5.6 0.15 VDD VDD VDD}}
     return [row_block dly_end $lower $upper {fin sel selb turn fout rout rin}]
 }
 
@@ -648,24 +607,16 @@ proc draw_unit {} {
     set fine [draw_fine]
     load dly_unit -silent
 
-    set load1 [dict get $fine load1]
-    set core  [dict get $fine core]
-    set load2 [dict get $fine load2]
-    set coreX  [dict get $load1 width]
-    set load2X [expr {$coreX + [dict get $core width]}]
-    set fineWidth [expr {$load2X + [dict get $load2 width]}]
-
+    set fineWidth [dict get $fine width]
     set tileWidth [dict get $tile width]
     set endWidth  [dict get $end width]
     set height    [dict get $tile height]
     set tracks    [dict get $tile tracks]
-    set base      [expr {[dict get $core height] + 0.5}]
+    set base      [expr {[dict get $fine height] + 0.5}]
 
-    # fine row, and the coarse line above it from the inverters' input end
-    place fine_load1 0 0
-    place fine_core $coreX 0
-    place fine_load2 $load2X 0
-    set x0 $coreX
+    # fine row, and the coarse line above it from the fine stage's input
+    place fine_core 0 0
+    set x0 [expr {[dict get $fine input] - 0.45}]
     place dly_end $x0 $base
     for {set k 0} {$k < 12} {incr k} {
         place dly_tile [expr {$x0 + $endWidth + $k * $tileWidth}] $base
@@ -679,16 +630,12 @@ proc draw_unit {} {
     rect metal2 $x0 [expr {$y - 0.13}] [expr {$x0 + $endWidth + 0.1}] [expr {$y + 0.13}]
     pin in metal2 [expr {$x0 + 0.05}] $y
 
-    # cell 0's return down to the fine stage
-    set x [expr {$x0 + 0.45}]
+    # cell 0's return down to the fine stage's column
+    set x [dict get $fine input]
     set high [expr {$base + [dict get $tracks rin]}]
-    set low  [dict get [dict get $core tracks] in]
-    set first [expr {$coreX + [lindex [lsort -real [dict get [dict get $core spans] in]] 0]}]
     rect metal2 [expr {$x - 0.185}] [expr {$high - 0.13}] [expr {$x0 + $endWidth + 0.1}] [expr {$high + 0.13}]
     via2 $x $high
-    rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
-    via2 $x $low
-    rect metal2 $x [expr {$low - 0.13}] $first [expr {$low + 0.13}]
+    rect metal3 [expr {$x - 0.17}] [expr {[dict get $fine height] - 0.2}] [expr {$x + 0.17}] $high
 
     # cell 11 returns from VDD and always turns (sel at VSS)
     set x [expr {$lineEnd + 0.6}]
@@ -711,30 +658,26 @@ proc draw_unit {} {
     }
 
     # fine codes and outputs leave at the bottom
-    dict for {net x} [dict get $core pins] {
-        set x [expr {$coreX + $x}]
+    dict for {net x} [dict get $fine pins] {
         rect metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.5
         pin $net metal3 $x 0.1
     }
 
-    # supplies: the arrays' upper rails, then the two rows
-    foreach array [list $load1 $load2] x [list 1.0 [expr {$fineWidth - 1.0}]] {
-        strap $x 0.24 [expr {[dict get $array vdd] + 0.24}]
-    }
-    set fineVdd [expr {[dict get $core vdd] + 0.24}]
+    # supplies: metal4 straps between the rows at both ends of the overlap
+    set fineVdd [expr {[dict get $fine vdd] + 0.24}]
     set lineVdd [expr {$base + [dict get $tile vdd] + 0.24}]
-    strap [expr {$x0 + 1.2}] 0.24 [expr {$base + 0.24}]
-    strap [expr {$x0 + 2.0}] $fineVdd $lineVdd
-    set x [expr {$load2X - 1.2}]
-    strap $x 0.24 [expr {$base + 0.24}]
-    strap [expr {$x - 0.8}] $fineVdd $lineVdd
+    set right [expr {min($fineWidth, $lineEnd + $endWidth)}]
+    foreach x [list [expr {$x0 + 1.2}] [expr {$right - 2.0}]] {
+        strap $x 0.24 [expr {$base + 0.24}]
+        strap [expr {$x + 0.8}] $fineVdd $lineVdd
+    }
     foreach net {VSS VDD} y [list [expr {$base + 0.24}] $lineVdd] {
         set x [expr {$x0 + $endWidth + 0.5 * $tileWidth}]
         rect metal1 [expr {$x - 0.5}] [expr {$y - 0.24}] [expr {$x + 0.5}] [expr {$y + 0.24}]
         pin $net metal1 $x $y
     }
     return [dict create width $width height [expr {$base + $height}] tile $tileWidth \
-                 core $coreX load2 $load2X fine $fineWidth]
+                 line $x0 fine $fineWidth]
 }
 
 # -----------------------------------------------------------------------------
@@ -759,9 +702,9 @@ proc drc_errors {cell} {
 set unit [draw_unit]
 writeall force
 gds write dly_unit.gds
-puts [format "dly_unit: %.2f x %.2f um, tile %.2f um, fine row %.2f um (core at %.2f, second array at %.2f)" \
+puts [format "dly_unit: %.2f x %.2f um, tile %.2f um, fine row %.2f um, coarse line from %.2f um" \
           [dict get $unit width] [dict get $unit height] [dict get $unit tile] [dict get $unit fine] \
-          [dict get $unit core] [dict get $unit load2]]
+          [dict get $unit line]]
 set errors [drc_errors dly_unit]
 puts "dly_unit: $errors drc errors"
 if {$errors > 0} {

@@ -17,10 +17,10 @@ proc loopdeck::fitted_unit {name d0 s L} {
     return [join [list \
         ".subckt $name in out tap [join $codes { }] VDD VSS" \
         "Xcell0 in front_forward VDD front_return t0 VDD VSS dly_cell" \
-        "* cell 1's forward and turnaround inputs, about 6 um of gate, and its wire" \
-        "Cforward front_forward VSS 9.5f" \
-        "* fine stage input and the 15 um wire to it" \
-        "Creturn front_return VSS 5f" \
+        "* cell 1's forward and turnaround inputs, about 14 um of gate, and its wire" \
+        "Cforward front_forward VSS 29f" \
+        "* fine stage input, 5.6 um of 0.35 um pfet gate and its nfet, and the wire" \
+        "Creturn front_return VSS 33f" \
         "Nline in line_out line_tap [join $codes { }] VDD VSS fitted_line" \
         "Cwline line_out VSS 1.5f" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
