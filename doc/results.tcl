@@ -1,9 +1,10 @@
 # =============================================================================
 # results.tcl   README results table from a sign-off run
 # =============================================================================
-# Usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME
-# Reads the rows of the locked limits and the configuration, and the values
-# that signoff wrote in spec/values.csv, and prints the table in Markdown.
+# Usage: tclsh doc/results.tcl RUN_NAME VALUES_CSV...
+# Reads the rows of both configurations and their locked limits, and the
+# values that signoff wrote in spec/values.csv for each, and prints the
+# table in Markdown.
 
 proc rows {path} {
     set file [open $path]
@@ -55,42 +56,52 @@ proc limit {row} {
 
 # Each figure's source, by its bench and name. The loop bench prints the
 # settling run's figures and the transistor run's under one bench name.
+# signoff names the netlists: layout (the extracted unit alone), configured
+# (the extracted unit with schematic blocks) or schematic.
 proc source {figure netlist} {
+    set netlist [dict get {
+        layout     "extracted unit"
+        configured "extracted unit, schematic blocks"
+        schematic  "schematic"
+    } $netlist]
     switch -glob -- $figure {
-        loop.transistor_*  { return "transistor run ($netlist)" }
+        loop.transistor_*  { return "transistor run: $netlist" }
         loop.model_*       { return "model against settling run" }
         loop.*             { return "settling run" }
         model.*            { return "model" }
         logic.*            { return "RTL simulation" }
         flow.*             { return "routed netlist" }
         budget.*           { return "estimate" }
-        default            { return "$netlist bench" }
+        default            { return "bench: $netlist" }
     }
 }
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME"
+if {$argc < 2} {
+    puts stderr "usage: tclsh doc/results.tcl RUN_NAME VALUES_CSV..."
     exit 2
 }
-lassign $argv csv run
+set run [lindex $argv 0]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-set values [dict create]
-set file [open $csv]
-gets $file header
-if {$header ne "row,where,value,unit,netlist"} {
-    error "$csv: unexpected header '$header'"
-}
 # Mismatch rows come once a sample ("ss sample 3"): the cell shows the
 # sample farthest from zero, with its sign, and the number of samples.
+set values [dict create]
 set samples [dict create]
-while {[gets $file line] >= 0} {
-    lassign [split $line ,] name where value unit netlist
-    if {[regexp {^(\w+) sample \d+$} $where -> corner]} {
-        dict lappend samples $name $corner [list $value $netlist]
-        continue
+foreach csv [lrange $argv 1 end] {
+    set file [open $csv]
+    gets $file header
+    if {$header ne "row,where,value,unit,netlist"} {
+        error "$csv: unexpected header '$header'"
     }
-    dict set values $name $where [list $value $netlist]
+    while {[gets $file line] >= 0} {
+        lassign [split $line ,] name where value unit netlist
+        if {[regexp {^(\w+) sample \d+$} $where -> corner]} {
+            dict lappend samples $name $corner [list $value $netlist]
+            continue
+        }
+        dict set values $name $where [list $value $netlist]
+    }
+    close $file
 }
 dict for {name list} $samples {
     foreach {corner entry} $list {
@@ -107,9 +118,11 @@ if {[info exists worst]} {
         dict set values $name $corner [list "$value ([llength $entries] samples)" $netlist]
     }
 }
-close $file
 
-set all [concat [rows [file join $root signoff carryoverdll.limits.toml]] [rows [file join $root signoff carryoverdll.toml]]]
+set all {}
+foreach name {carryoverdll.limits.toml carryoverdll.toml dly_unit.limits.toml} {
+    lappend all {*}[rows [file join $root signoff $name]]
+}
 puts "| Row | Limit | Unit | tt | ss | ff | Source | Run |"
 puts "|---|---|---|---|---|---|---|---|"
 foreach row $all {

@@ -72,7 +72,7 @@ proc loopdeck::fitted_retime {rise fall} {
 
 proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi} {
     set half [expr {$vdd / 2.0}]
-    set lines [list [deck::head $title {} {} {klu}]]
+    set lines [list [deck::head $title {dly_cell dly_drv} {} {klu}]]
     lappend lines {*}$extra
     lappend lines [loopdeck::retime_clock]
     lappend lines "Vdd vdd 0 {vdd}"
