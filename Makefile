@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi layout extract loop loop-split unit logic positions model jitter mismatch power tests test clean
+.PHONY: build cosim osdi layout extract layout-png loop loop-split unit logic positions model jitter mismatch power tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -30,6 +30,11 @@ layout:
 # Extracted netlist (capacitance only) of the drawn unit, matched in netgen
 extract: layout
 	signoff extract signoff/dly_unit.toml dly_unit
+
+# The README's picture of the drawn unit, from its GDS
+layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) doc/layout_png.py build/layout/dly_unit.gds dly_unit doc/dly_unit_layout.png
 
 # -----------------------------------------------------------------------------
 # Benches, one corner at a time

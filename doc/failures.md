@@ -227,6 +227,65 @@ up-step of an odd cell with the input idle moved the coarse output by 0.44 V
 at tt. The slow-falling select inverter holds it to 5 mV (bench
 `coarse_step`).
 
+## Drawn unit
+
+**Extracted unit at 0.6 of the schematic's speed.** The first drawn unit
+(commit d9a0a01: tiles of 15.8 um, fine loads as two rows of 31 unit
+capacitors beside one channel, 168 um long) ran at tt from 445 ps with a
+139 ps coarse step, against 273 and 76 ps for the schematic, and at ss from
+548 ps. Extraction put 8 to 9 fF on every coarse forward and return net
+against the 0.5 fF estimate, 37 fF on the fine stage's first node and 30 fF
+on its output. A stage-by-stage run at tt showed cell 0 62 ps, the fine
+stage 88 ps and the driver 25 ps slower than the schematic. Halving the
+coarse wiring alone took the first step from 235 to 178 ps, and 0.4 of the
+fine wiring took 89 ps off the minimum, so both were worked on.
+
+**lock_range_drawn, three attempts.** The row asks for one largest coarse
+step between the minimum delay and 440 ps. Attempt 1 is the first drawn unit
+above: end margin -0.03, -0.57 and 0.39 steps at tt, ss and ff (unit bench
+on d9a0a01). Attempt 2 drew neighbouring pads on one net with one shared stub
+(tile 12.3 um, coarse nets 8.1 and 6.5 fF) and each load array in two rows
+of sixteen on both sides of a channel; the array's gate stacks and tracks
+gave the first node 43 fF, and the tt minimum stayed at 452 ps in the
+stage-by-stage run, so it was not measured further. Attempt 3 doubled every
+coarse cell device (wiring then loads it half as much), built each fine load
+from ten devices (bits 2 to 4 in capacitors four units wide) in one row
+beside its inverter, lengthened the capacitors 18 % for the fine range, and
+retrimmed the edges (next note). The margin is 0.865, 0.116 and 1.417 steps
+(unit bench on 89f9012), with minima of 351, 425 and 315 ps and largest
+steps of about 102, 130 and 88 ps. One more step at ss needs about 110 ps off the
+ss minimum, which six gate stages with real wiring do not give; taking the
+driver out of the unit (the second fine inverter as output stage) was
+estimated at 40 to 50 ps and not done. The row, and lock_range_overlap on
+the same figure, stay open.
+
+**Edge balance on the extracted unit.** The drawn unit fell 17 to 24 ps
+after it rose at every code (tt, ss, ff), most of it in the fine stage's
+first node (mid rose 26 ps slower than it fell at tt) and the driver (21
+ps). A stronger first pull-up alone also shrank the fine range on the
+falling edge, so fine 31 fell 14 ps early. Stronger pull-ups in both fine
+inverters (5.6 and 8.0 um) cut the corner spread of the fine range's fall
+less rise from 6.7 to 1.9 ps, and the driver's output pull-down (4.55 um)
+and first pull-up (5.6 um) set the level. Edge balance is 2.61, 4.18 and
+4.26 ps at tt, ss and ff (unit bench on 89f9012). The rest is a 4 ps
+alternation between even and odd coarse codes at ff from the forward NAND
+in its drawn load.
+
+**Receivers loaded unequally.** After the coarse cells doubled, a unit input
+drew 33.9 fC on an edge at tt and an obuf input 13.7 fC, so the reference
+receiver ran faster than the line's and the loop would settle that far off.
+Gate dummies at the obuf input (3.3 um nfet, 6.6 um pfet, sources on their
+rails) bring it to 33.86 fC. Every obuf carries them, so unit 4 and the
+slave also drive a load like a unit input.
+
+**Stale cells in Magic.** `load` reads a cell's .mag from the build folder
+when one is there, and the script drew over the old layout. `make layout`
+empties build/layout first.
+
+**Vias across the hierarchy.** A via2 drawn in the top cell over a block's
+via1 fails Magic's rule against contacts that partly overlap between cells.
+Pins take a clear metal3 column inside their block, with their vias there.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
