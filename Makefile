@@ -96,12 +96,10 @@ tests:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p '*_test.py'
 
-# Both configurations run whatever the first one's verdict. The drawn
-# unit's values are kept, as the second run writes spec/ again.
+# Both configurations run whatever the first one's verdict
 test: build tests
 	@status=0; \
 	  signoff run signoff/dly_unit.toml || status=$$?; \
-	  mkdir -p build/spec && cp spec/values.csv build/spec/dly_unit.values.csv || status=1; \
 	  signoff run $(CONFIG) || status=$$?; \
 	  echo "Open items (signoff/pending):"; \
 	  cat signoff/pending; \

@@ -336,3 +336,70 @@ the divider as stand-ins fitted at the corner, and a short run of the whole
 core on transistors from the lock code found on transistors. Both are
 described in the README, and each figure names its run. The whole form is
 ``make loop``.
+
+5 Review on the drawn unit
+==========================
+
+The delay unit is drawn in Magic by ``layout/dly_unit.tcl`` and signed off
+in its own configuration (``signoff/dly_unit.toml``: DRC, LVS in netgen,
+extraction). Every bench that holds a unit simulates its extracted netlist,
+capacitance only, in all five positions, with the other blocks as
+schematics. The rows that cover R2, R3, Q1, Q2, Q3, Q4, Q5, C1 and C2 are
+therefore measured on the extracted unit in the CI run named in the README.
+The positions bench (R2's stretch row) was not run on it. The table lists
+what the drawn unit brought up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Extraction put 8 to 9 fF on each coarse net and 30 to 37 fF on the
+       fine stage's nodes, so the first drawn unit ran at 0.6 of the
+       schematic's speed and its end margin fell to -0.57 steps at ss.
+     - high
+     - Coarse cell devices twice as wide, each fine load array in ten
+       devices beside its inverter, capacitors 18 % longer for the fine
+       range.
+     - Rows ``lock_range_drawn`` (dly_unit) and ``lock_range_overlap``:
+       0.865, 0.116 and 1.417 steps at tt, ss and ff, open after three
+       recorded attempts (``doc/failures.md``). ``lock_range_low``,
+       ``lock_range_high`` and ``fine_overlap`` are met.
+   * - D2
+     - The drawn unit fell 17 to 24 ps after it rose at every code.
+     - high
+     - Fine pull-ups of 5.6 and 8.0 um, which also cut the corner spread
+       of the fine range's fall less rise; the driver's output pull-down
+       and first pull-up set the level.
+     - Row ``edge_balance``: 2.61, 4.18 and 4.26 ps at tt, ss and ff.
+   * - D3
+     - After the resize a unit input drew 20 fC more than an obuf input on
+       an edge, so the reference receiver ran ahead of the line's.
+     - high
+     - Gate dummies at every obuf input, so an obuf loads its driver as a
+       unit input does (33.86 against 33.89 fC at tt, measured outside CI).
+     - Rows ``pd_midpoint``, ``static_phase_error`` and
+       ``loop_transistor_lock``.
+   * - D4
+     - Matching is drawn, not only simulated: the slave's tap dummy must
+       load the extracted unit as a master's retime clock input does.
+     - medium
+     - The dummy copies the retime's clock input stage.
+     - Bench ``taps``: two extracted units at coarse 2, fine 10, one tap on
+       a retime block and one on the dummy, slave less master at the
+       outputs and the taps (no row; figures in each run). Row
+       ``quarter_cycle_error`` on the extracted unit.
+   * - D5
+     - A slip in the layout script must not reach the netlist that the
+       benches simulate.
+     - medium
+     - Magic's rules stop ``make layout``; DRC in the kit's decks and LVS
+       in netgen run in sign-off.
+     - Planted fault ``tests/faults/tile_jog_via.patch`` (a missing via in
+       the coarse tile's forward jog), caught by ``lvs``.
+
