@@ -20,7 +20,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_COR
 }
 
 # Carry step: the controller's K_RESET in rtl/dll_ctrl.sv
-set carry        16
+set carry        17
 set supply_ps    625.0
 set supply_step  0.010
 

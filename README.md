@@ -93,7 +93,10 @@ The commands below are run from the project's root on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds everything from source, runs the measurement tests, runs `signoff run` on `signoff/carryoverdll.toml` and prints the pending list |
+| `make test` | builds everything from source (the unit's layout too), runs the measurement tests, runs `signoff run` on `signoff/dly_unit.toml` and `signoff/carryoverdll.toml` and prints the pending list |
+| `make layout` | draws the delay unit in Magic (build/layout, with its GDS) and stops on any Magic DRC error |
+| `make extract` | the unit's extracted netlist, capacitance only, matched against its schematic in netgen (build/extracted) |
+| `make layout-png` | the picture of the drawn unit, `doc/dly_unit_layout.png`, from its GDS |
 | `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 7.8 hours a corner) |
 | `make loop-split CORNER=tt` | the loop bench of the sign-off configuration (section 4) |
 | `make unit CORNER=ss` | the delay-unit bench: code-to-delay curves on each edge, edge balance, supply sensitivity |
@@ -308,7 +311,68 @@ units 2.07 mW, retimes 1.47 mW, obufs 1.30 mW (dqs90 0.60 mW), detector 0.06
 mW and divider 0.08 mW. The core leaks 346 µW at ff
 and 125 C, where the standby row is not judged.
 
-## 7 Ports and registers
+## 7 Drawn delay unit
+
+The delay unit is drawn in Magic by one script, `layout/dly_unit.tcl`, which
+places the kit's devices through Magic's sky130A generators and wires them
+by coordinates (`make layout` writes build/layout, with the GDS). The coarse
+line is twelve identical tiles in one orientation between two end blocks of
+dummy nfets and pfets, so every cell has a cell-like neighbour on each side.
+A tile has its nfets on a VSS rail, its pfets under a VDD rail and a channel
+of metal2 tracks between them, which the nfets reach on metal1 and the pfets
+through via stacks and metal3. A cell's forward output and return input
+leave at the tile's edges on the tracks of the next tile's forward input and
+the previous tile's return output, so the tiles abut. The fine stage and
+driver form one row under the coarse line, with each stage's load array
+between dummies beside its inverter. Every port is labelled on metal in the
+top cell: the input at the left end of the coarse line, the coarse codes on
+metal3 at the top edge, the fine codes and both outputs on metal3 at the
+bottom edge.
+
+![Drawn delay unit](doc/dly_unit_layout.png)
+
+The picture is made from the built GDS by `doc/layout_png.py` (`make
+layout-png`). The unit is signed off in its own configuration,
+`signoff/dly_unit.toml`, in the CI run named in section 2: zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, an
+area of 8,308 µm² (198.1 by 41.1 µm), and the planted fault of
+`tests/faults/tile_jog_via.patch` (a missing via in the tile's forward jog)
+caught by LVS. `make extract` writes the extracted netlist, capacitance
+only, to build/extracted. Every bench of both configurations simulates that
+netlist in every unit position, and the unit's own wire estimates are gone
+from the schematic.
+
+The unit bench on the extracted unit gave the figures below (CI run named in
+section 2).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Minimum delay, worse edge (ps) | 351.3 | 425.1 | 315.1 |
+| Maximum delay, worse edge (ps) | 1609 | 1996 | 1393 |
+| Largest coarse step, rise / fall (ps) | 102.2 / 102.5 | 131.5 / 128.6 | 87.9 / 88.2 |
+| Fine LSB, rise / fall (ps) | 4.83 / 4.76 | 5.46 / 5.48 | 4.50 / 4.40 |
+| Fine range over coarse step | 1.434 | 1.281 | 1.543 |
+| End margin (coarse steps) | 0.865 | 0.116 | 1.417 |
+| Edge balance (ps) | 2.61 | 4.18 | 4.26 |
+| s/L, rise / fall | 20.6 / 20.9 | 22.6 / 23.0 | 18.4 / 18.9 |
+| Supply sensitivity (ps/mV) | 0.476 | 0.681 | 0.340 |
+
+Extraction put 8 to 9 fF of wiring on each coarse forward and return net,
+against the 0.5 fF that the schematic had estimated, and the first drawn unit
+ran at 0.6 of the schematic's speed. The unit was resized on its extracted
+curves: every coarse cell device is twice as wide, so the wiring loads it
+half as much; each fine load array is ten devices (bits 2 to 4 in capacitors
+four units wide, bits 4, 3 and 1 mirrored about the array's centre) in one
+row beside its inverter; the capacitors are 18 % longer, which keeps the
+fine range above 1.25 coarse steps at ss; and the fine pull-ups and the
+driver set the edge balance again. Every obuf carries an input dummy, so
+that it loads a receiver or a unit's driver as a unit input does. The end
+margin misses one step at tt and ss (`doc/failures.md`, three attempts),
+because the ss minimum leaves only 15 ps under 440 ps. K stays at its reset
+value of 16: the smallest single-edge s/L is 18.4 at ff, so every carry still
+lengthens the line on both edges.
+
+## 8 Ports and registers
 
 The IP's ports are listed below.
 
@@ -333,7 +397,7 @@ controller. The registers and readback are listed below.
 | reg_ovr | 1 | 0 | while high both codes follow reg_coarse and reg_fine (state OVERRIDE); every release starts a new search at SETTLE, at standby exit if released in standby |
 | reg_coarse | 4 | 0 | override coarse code; 12 to 15 are clamped to 11 |
 | reg_fine | 5 | 0 | override fine code |
-| reg_k | 5 | 16 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners (17.9 at ff) |
+| reg_k | 5 | 16 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners (18.4 at ff, extracted unit) |
 | reg_restart | 1 | 0 | a rising edge starts a new search; in standby the codes stay frozen and the search starts at the exit |
 | rb_coarse, rb_fine | 4, 5 | 0 | master code |
 | rb_state | 3 | 0 | 0 SETTLE, 1 COARSE, 2 FINE, 3 TRACK, 4 STANDBY, 5 RESUME, 6 OVERRIDE, 7 FAILED |
@@ -349,7 +413,7 @@ always makes legal codes. With K = 0 a carry changes the coarse code alone,
 so the line overshoots by a whole coarse step, and with K at or above s/L a
 carry moves the line against the decision.
 
-## 8 Design notes
+## 9 Design notes
 
 The delay unit is a coarse line of twelve NAND cells, a fine stage of two
 shunt-capacitor inverters with binary MOS-capacitor loads, and a two-inverter
@@ -367,8 +431,8 @@ their mean, and the return NAND is symmetric, so the coarse step is the same
 on both edges at even and odd codes. The fine stage is LVT on both sides,
 its capacitors are LVT devices and both its inverters have strong pull-ups,
 so the fall less rise that the fine range adds stays within about 2 ps from
-ss to ff. The driver's output stage trims the fixed fall less rise. The unit
-bench prints each range figure on the worse edge, the edge balance, and the
+ss to ff. The driver's output pull-down trims the fixed fall less rise. The
+drawn unit and its extracted figures are in section 7. The unit bench prints each range figure on the worse edge, the edge balance, and the
 carry step K that the unit at that corner allows.
 
 The receivers and obufs use LVT devices, the pfets at L = 0.35 um. At ss
