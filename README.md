@@ -368,8 +368,8 @@ fine range above 1.25 coarse steps at ss; and the fine pull-ups and the
 driver set the edge balance again. Every obuf carries an input dummy, so
 that it loads a receiver or a unit's driver as a unit input does. The end
 margin misses one step at tt and ss (`doc/failures.md`, three attempts),
-because the ss minimum leaves only 15 ps under 440 ps. K stays at its reset
-value of 16: the smallest single-edge s/L is 18.4 at ff, so every carry still
+because the ss minimum leaves only 15 ps under 440 ps. K resets to 17, one
+below the smallest single-edge s/L (18.4 at ff), so every carry still
 lengthens the line on both edges.
 
 ## 8 Ports and registers
@@ -397,7 +397,7 @@ controller. The registers and readback are listed below.
 | reg_ovr | 1 | 0 | while high both codes follow reg_coarse and reg_fine (state OVERRIDE); every release starts a new search at SETTLE, at standby exit if released in standby |
 | reg_coarse | 4 | 0 | override coarse code; 12 to 15 are clamped to 11 |
 | reg_fine | 5 | 0 | override fine code |
-| reg_k | 5 | 16 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners (18.4 at ff, extracted unit) |
+| reg_k | 5 | 17 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners (18.4 at ff, extracted unit) |
 | reg_restart | 1 | 0 | a rising edge starts a new search; in standby the codes stay frozen and the search starts at the exit |
 | rb_coarse, rb_fine | 4, 5 | 0 | master code |
 | rb_state | 3 | 0 | 0 SETTLE, 1 COARSE, 2 FINE, 3 TRACK, 4 STANDBY, 5 RESUME, 6 OVERRIDE, 7 FAILED |

@@ -278,6 +278,20 @@ Gate dummies at the obuf input (3.3 um nfet, 6.6 um pfet, sources on their
 rails) bring it to 33.86 fC. Every obuf carries them, so unit 4 and the
 slave also drive a load like a unit input.
 
+**Relock with a carry at ss, three attempts.** On the extracted unit the
+model's relock from fine 28, with lock 1.5 LSBs past fine 31 at 400 MHz,
+took 1,043 input cycles at ss against a limit of 1,024. After the carry to
+fine 31 - K the line walks back eight LSBs, because the model's s/L at ss is
+26.5 (step 127.6 ps over an LSB of 4.81 ps at the corner's code), while ff
+allows K no higher than 17. Attempt 1, K = 16: 1,043 cycles (CI run of
+d2d4806). Attempt 2, K = 17, one below the smallest single-edge s/L of the
+extracted unit: 1,043 cycles, since the carry lands one LSB lower but lock
+waits one more update (15 updates both times). Attempt 3, K = 18: 979
+cycles, but a carry then lengthens the line by only 0.42 LSB on the rising
+edge at ff, inside the margin that K keeps below s/L, so it was not taken.
+The row stays open. A fine LSB that tracks the coarse step over the corners
+would narrow the spread of s/L that sets it.
+
 **Stale cells in Magic.** `load` reads a cell's .mag from the build folder
 when one is there, and the script drew over the old layout. `make layout`
 empties build/layout first.
