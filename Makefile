@@ -6,7 +6,7 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi layout extract layout-png loop loop-split unit logic positions model jitter mismatch power tests test clean
+.PHONY: build cosim osdi layout extract layout-png taps loop loop-split unit logic positions model jitter mismatch power tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
@@ -71,6 +71,11 @@ mismatch:
 	  for run in $$(ls -v -d build/mismatch/spec/mismatch/ss_sample_*); do \
 	    echo "$$(basename $$run): $$(grep -E '^(quarter|master|code)' $$run/command.log | tr '\n' ' ')"; \
 	  done; exit $$status
+
+# Slave unit with its tap dummy against a master with its retime, both
+# extracted; no row, so outside CI
+taps:
+	signoff sim $(CONFIG) taps --corner $(CORNER)
 
 # Active and standby power, judged at tt
 power:

@@ -201,7 +201,9 @@ with its failing case, severity, fix and cover.
        own loads, the turnaround NAND at their mean, a symmetric return
        NAND, and an LVT fine stage on both sides.
      - Row ``edge_balance`` (bench ``unit``, every coarse code at fine 0
-       and 31, every corner): 2.24, 3.28 and 2.50 ps at tt, ss and ff in the CI run.
+       and 31, every corner): 2.61, 4.18 and 4.26 ps at tt, ss and ff on the
+       extracted unit in the CI run of 11bc350 (2.24, 3.28 and 2.50 ps on the
+       schematic before).
    * - Q2
      - Range figures on the mean of both edges hid a rising-edge coarse
        step that alternated 57 and 80 ps at tt.
@@ -217,19 +219,19 @@ with its failing case, severity, fix and cover.
      - high
      - LVT receivers, obufs and fine stage. The unit's coarse line still
        uses regular pull-ups.
-     - Row ``supply_jitter`` (bench ``jitter``): 29.90 ps at ss in the CI run of 9702b19, open after three recorded attempts (``doc/failures.md``); the receivers and obufs give 0.28 ps/mV and the unit 0.66 ps/mV.
+     - Row ``supply_jitter`` (bench ``jitter``): 29.32 ps at ss on the extracted unit in the CI run of 11bc350, open after three recorded attempts (``doc/failures.md``); of it the unit gives 20.2 ps, the receivers 2.5 ps and the obuf 6.7 ps.
    * - Q4
      - The settling run's stand-in unit took no input current and drove a
        fast edge, which put 13.8 of the 14.07 ps static error at tt.
      - high
      - The stand-in keeps cell 0 and ``dly_drv`` on transistors around its Verilog-A core and is fitted in the table's bench at the same step limit.
-     - Row ``static_phase_error`` (bench ``loop``, settling run): 1.72, -0.44 and 4.59 ps at tt, ss and ff in the CI run of 9702b19, with the stand-in fitted at trtol 1 as the settling run runs it, against 14.07 ps at tt before.
+     - Row ``static_phase_error`` (bench ``loop``, settling run): 7.08, 7.24 and 11.46 ps at tt, ss and ff on the extracted unit in the CI run of 11bc350 (1.72, -0.44 and 4.59 ps on the schematic in the CI run of 9702b19), with the stand-in fitted at trtol 1 as the settling run runs it, against 14.07 ps at tt before.
    * - Q5
      - The transistor run started 76 to 111 ps long at a T/50 step, and
        its sign and step rows passed a stuck detector and half the step.
      - high
      - A 10 ps or T/200 step; a line pass of four transistor units with the reference path and the detector, stepping through the fine codes in rising order, finds the pair of adjacent codes where the detector's decision flips; the whole core runs at the one of them nearer T and steps one fine code to the other. The divider is clocked through two inverters, which removed a period-2 jitter of ck_r that made the detector alternate at the held code.
-     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four samples asking for more delay at the shorter code and for less at the longer, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. In the CI run of 9702b19 (2026-12-21) all three are met: 2.98 / 0.86 / 6.55 ps, 6 / 6 / 6 samples and 9.3 / 9.8 / 7.5 % at tt / ss / ff. The attempts that read 0 are in doc/failures.md.
+     - Rows ``loop_transistor_lock`` (within 20 ps), ``loop_transistor_sides`` (at least four samples asking for more delay at the shorter code and for less at the longer, a wrong one voids its side) and ``loop_transistor_unit_step`` (each unit within 30 % of its table step), every corner. In the CI run of 11bc350 (2026-12-21), on the extracted unit, all three are met: -4.97 / 9.45 / -1.38 ps, 6 / 6 / 6 samples and 3.2 / 0.2 / 5.0 % at tt / ss / ff. The attempts that read 0 are in doc/failures.md.
    * - Q6
      - A whole-core run expands to about 2.8 GB and the default solver
        spent 143 s finding the operating point.
@@ -297,7 +299,8 @@ with its failing case, severity, fix and cover.
      - high
      - LVT pfets only where a fixed load sets the delay (fine stage,
        receivers, obufs). The coarse line keeps regular pull-ups.
-     - Row ``lock_range_overlap`` at ss (1.16 steps).
+     - Row ``lock_range_overlap`` at ss: 1.16 steps on the schematic, 0.116
+       on the extracted unit (finding D1).
    * - C3
      - A raw upd_ok on sixteen code enables tore fine 15 to 16 into 31 or
        0.
@@ -311,7 +314,7 @@ with its failing case, severity, fix and cover.
      - medium
      - Retimes as XSPICE registers clocked from the transistor taps, and a
        behavioural divider.
-     - Bench ``loop``: the settling run takes 1,570 to 2,200 s of CPU a corner instead of 4 to 4.5 hours.
+     - Bench ``loop``: the settling run takes 1,970 to 2,020 s of CPU a corner on the extracted unit's stand-ins (CI run of 11bc350) instead of 4 to 4.5 hours.
    * - C5
      - An override released in standby resumed into a 2T lock, or at ff
        into the minimum with oor and no way out.
@@ -390,10 +393,11 @@ what the drawn unit brought up.
        load the extracted unit as a master's retime clock input does.
      - medium
      - The dummy copies the retime's clock input stage.
-     - Bench ``taps``: two extracted units at coarse 2, fine 10, one tap on
-       a retime block and one on the dummy, slave less master at the
-       outputs and the taps (no row; figures in each run). Row
-       ``quarter_cycle_error`` on the extracted unit.
+     - Bench ``taps`` (``make taps``, no row, outside CI): two extracted
+       units at coarse 2, fine 10, one tap on a retime block and one on the
+       dummy. On commit 11bc350 the outputs agree within 0.001 ps on both
+       edges at tt, ss and ff, and the slave's tap is 0.11 to 0.27 ps early.
+       Row ``quarter_cycle_error`` on the extracted unit.
    * - D5
      - A slip in the layout script must not reach the netlist that the
        benches simulate.

@@ -32,7 +32,7 @@ set table {
     {"Stand-in d0, s, L (ps)" "{unit_d0_ps}, {unit_step_ps}, {unit_lsb_ps}"}
     {"Retime clock to code, rising / falling (ps)" "{retime_rise_ps} / {retime_fall_ps}"}
     {"Settling run: error before the exit (ps)" "{start_error_ps}"}
-    {"Settling run: error after updates 1 to 5 (ps)" "{settle_update1_error_ps}, {settle_update2_error_ps}, {settle_update3_error_ps}, {settle_update4_error_ps}, {settle_update5_error_ps}"}
+    {"Settling run: error after updates 1 to 4 (ps)" "{settle_update1_error_ps}, {settle_update2_error_ps}, {settle_update3_error_ps}, {settle_update4_error_ps}"}
     {"Settling run: updates, of them locked at the end" "{updates}, {locked_updates}"}
     {"Settling run: phase error, rising / falling (ps)" "{phase_error_rise_ps} / {phase_error_fall_ps}"}
     {"Settling run: lock code" "{lock_coarse}, {lock_fine}"}

@@ -56,23 +56,30 @@ proc limit {row} {
 
 # Each figure's source, by its bench and name. The loop bench prints the
 # settling run's figures and the transistor run's under one bench name.
-# signoff names the netlists: layout (the extracted unit alone), configured
-# (the extracted unit with schematic blocks) or schematic.
+# Every bench that holds a delay unit simulates the extracted unit, as its
+# run folder's cells.spice shows, whatever netlist signoff names for the row
+# (it names a row without a cell "schematic"); the blocks around it are
+# schematics.
 proc source {figure netlist} {
-    set netlist [dict get {
-        layout     "extracted unit"
-        configured "extracted unit, schematic blocks"
-        schematic  "schematic"
-    } $netlist]
+    set bench [lindex [split $figure .] 0]
+    if {$netlist eq "layout"} {
+        set netlists "extracted unit"
+    } elseif {$bench in {unit coarse_step burst retime_reset mismatch jitter power loop model taps}} {
+        set netlists "extracted unit, schematic blocks"
+    } elseif {$netlist in {schematic configured}} {
+        set netlists "schematic"
+    } else {
+        error "unknown netlist '$netlist' for $figure"
+    }
     switch -glob -- $figure {
-        loop.transistor_*  { return "transistor run: $netlist" }
+        loop.transistor_*  { return "transistor run: $netlists" }
         loop.model_*       { return "model against settling run" }
-        loop.*             { return "settling run" }
-        model.*            { return "model" }
+        loop.*             { return "settling run, stand-ins fitted to the extracted unit" }
+        model.*            { return "model fitted to the extracted unit" }
         logic.*            { return "RTL simulation" }
         flow.*             { return "routed netlist" }
         budget.*           { return "estimate" }
-        default            { return "bench: $netlist" }
+        default            { return "bench: $netlists" }
     }
 }
 
