@@ -407,3 +407,12 @@ what the drawn unit brought up.
      - Planted fault ``tests/faults/tile_jog_via.patch`` (a missing via in
        the coarse tile's forward jog), caught by ``lvs``.
 
+   * - D6
+     - The whole form on the extracted unit ran 12.3 ps longer than the
+       settling run from the same held code, and 14.8 ps after update 1.
+     - medium
+     - Not mended: the stand-in is fitted to one unit's table, and four
+       drawn units in the core run about 3 to 4 ps a unit longer near fine
+       25.
+     - Whole form at tt through update 1 (README section 4) and the loop
+       bench's transistor rows, which hold on the drawn line.

@@ -102,7 +102,7 @@ The commands below are run from the project's root on a fresh machine.
 | `make layout` | draws the delay unit in Magic (build/layout, with its GDS) and stops on any Magic DRC error |
 | `make extract` | the unit's extracted netlist, capacitance only, matched against its schematic in netgen (build/extracted) |
 | `make layout-png` | the picture of the drawn unit, `doc/dly_unit_layout.png`, from its GDS |
-| `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 7.8 hours a corner) |
+| `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 7.4 hours a corner on the extracted unit) |
 | `make loop-split CORNER=tt` | the loop bench of the sign-off configuration (section 4) |
 | `make unit CORNER=ss` | the delay-unit bench: code-to-delay curves on each edge, edge balance, supply sensitivity |
 | `make mismatch` | the 30 fixed-seed samples of the quarter-cycle error at ss, with each sample's figures |
@@ -200,32 +200,36 @@ run's lock code and the line pass's pair agree at every corner. With the
 stand-in's cell 0 loaded as the drawn cell 1 and fine stage load it, the
 falling-edge error of the settling run is 6 to 15 ps.
 
-The whole form (`make loop`'s bench, with LOOP_CYCLES=500) ran at tt, 533
-MHz, on one core on commit a4c7b60, which has the divider without its clock
-buffer; the split form has no transistor divider, and neither the buffer nor
-the stand-in's fit touches the whole form otherwise. It took 12,898 s of CPU
-for 500 input cycles (25.8 s a cycle), through update 5. The table gives the
-rising-edge error at the unit ports after each update, for the whole form,
-the settling run of the CI run of 9702b19 (1,887 s of CPU for 1,037 cycles),
-and the model's step response from the same held codes and start error (run
-outside CI with that CI run's build and corner files; 59.5 s for its loop).
+The whole form (`make loop`'s bench) ran on the extracted unit at tt, 533
+MHz, on one core beside CI, on commit 81fae35 with LOOP_CYCLES=250. That
+commit has the drawn unit of this release and K at 16, which acts only at a
+carry, and this approach makes none. It took 6,052 s of CPU for 250 input
+cycles (24.2 s a cycle) and 112 s for its unit table, and reached update 1.
+The table gives the rising-edge error at the unit ports after each update,
+for the whole form, the settling run of the CI run of 11bc350, and the
+model's step response from the same held code and start error (run outside
+CI with that CI run's build and tt files; 104 s of CPU).
 
 | After update | 0 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
-| Whole form (ps) | 46.19 | 31.30 | 16.39 | 1.85 | 16.40 | 1.87 |
-| Settling run (ps) | 45.61 | 29.72 | 15.19 | 0.41 | 15.36 | 0.16 |
-| Model (ps) | 47.69 | 33.04 | 16.91 | 2.05 | -13.28 | 1.75 |
-| Fine code, whole form and settling run | 15 | 14 | 13 | 12 | 13 | 12 |
+| Whole form (ps) | 55.56 | 38.31 | - | - | - | - |
+| Settling run (ps) | 43.26 | 23.52 | 4.42 | 23.85 | 4.50 | - |
+| Model (ps) | 44.98 | 27.22 | 9.37 | -14.42 | 9.15 | -4.79 |
+| Fine code, whole form / settling run | 26 / 26 | 25 / 25 | - / 24 | - / 25 | - / 24 | - / 25 |
 
-The whole form and the settling run take the same codes, reverse at update 4
-and raise lock at update 5. Over the approach (updates 0 to 3) the whole form
-and the settling run differ by at most 1.58 ps and the whole form and the
-model by at most 1.74 ps, 3.2 % and 3.5 % of the 50 ps step. The model steps
-once more at update 4 because its detector decides at -0.8 ps (measured
-alone), where the core's decides near +3 ps. The phase error does not change
-sign in the whole form or the settling run at tt: both dither above zero, on
-the detector's decision point. The run stopped after 500 cycles, so its
-locked updates and mean error were not printed.
+The whole form takes the settling run's first step, but its line is 12.3 ps
+longer at the held code and 14.8 ps longer after update 1. The settling
+run's stand-ins are fitted to one unit's table and fall about 3 to 4 ps a
+unit short of the line of four drawn units near fine 25. The transistor run
+shows the same: at fine 24 its line of four transistor units is 21.6 ps
+long, where the settling run, dithering between fine 24 and 25, averages 7.1
+ps. The settling run reverses at update 3 and raises lock at update 4, the
+model reverses at update 3 and locks at update 5. The whole form was not run
+to its first reversal, to lock or to eight locked updates: at 24 s a cycle,
+the first reversal needs about 380 cycles (2.6 hours) and eight locked
+updates about 1,100 (7.4 hours). On the schematic unit (commit a4c7b60, 500
+cycles, 25.8 s a cycle) the whole form took the settling run's codes through
+update 5 and stayed within 1.58 ps of it.
 
 The positions bench (`make positions`) is a stretch bench outside CI: the
 whole core on transistors with mismatch off, slave less each master unit at

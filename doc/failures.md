@@ -292,6 +292,16 @@ edge at ff, inside the margin that K keeps below s/L, so it was not taken.
 The row stays open. A fine LSB that tracks the coarse step over the corners
 would narrow the spread of s/L that sets it.
 
+**Stand-ins short of the drawn line.** On the extracted unit the whole
+form at tt (commit 81fae35) started 12.3 ps longer than the settling run
+from the same held code (55.56 against 43.26 ps) and stayed 14.8 ps longer
+after update 1, where on the schematic the two were within 1.6 ps. The
+stand-in is fitted to one unit's table within 0.04 ps, but four drawn units
+in the core run about 3 to 4 ps a unit longer near fine 25; the loop bench's
+transistor run sees the same (21.6 ps at fine 24 against the settling run's
+7.1 ps). Not mended: the settling run's rows read the stand-ins, and the
+transistor rows hold on the drawn line.
+
 **Stale cells in Magic.** `load` reads a cell's .mag from the build folder
 when one is there, and the script drew over the old layout. `make layout`
 empties build/layout first.
