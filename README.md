@@ -49,7 +49,11 @@ run of the whole form on one core, ran 496 Tcl and 25 Python measurement
 tests with no failure, passed the four planted faults of both
 configurations and ended SIGNOFF OPEN for both. CI meets its aim of 60
 minutes but not that of 2.5 hours of CPU: the loop bench alone takes about
-3,280 to 3,400 s of CPU a corner (its settling run 1,970 to 2,020 s).
+3,280 to 3,400 s of CPU a corner (its settling run 1,970 to 2,020 s). The
+last CI run, `.ci/run` on a clean clone of commit 118f328 (which adds the
+`make taps` target and these tables' generators), printed the same figure in
+every row and ended SIGNOFF OPEN for both configurations, in 2,612 s of wall
+time and 260 minutes of CPU.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
