@@ -12,6 +12,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib unitfig.tcl]
 source [file join $here lib deck.tcl]
 
+set carry [deck::k_reset]
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "unit.tcl: $name is not set"
@@ -19,8 +21,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_COR
     }
 }
 
-# Carry step: the controller's K_RESET in rtl/dll_ctrl.sv
-set carry        17
 set supply_ps    625.0
 set supply_step  0.010
 

@@ -28,6 +28,19 @@ import time
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def k_reset():
+    """The controller's carry step at reset, read from the RTL."""
+    path = os.path.join(ROOT, "rtl", "dll_ctrl.sv")
+    with open(path) as handle:
+        found = re.search(r"K_RESET\s*=\s*5'd(\d+)\s*;", handle.read())
+    if not found:
+        raise RuntimeError("no K_RESET in %s" % path)
+    return int(found.group(1))
+
+
+K_RESET = k_reset()
 OSDI = os.path.join(ROOT, "build", "model", "dly_unit.osdi")
 COSIM = os.path.join(ROOT, "build", "cosim", "dll_cosim.so")
 COSIM_TOP = os.path.join(ROOT, "rtl", "dll_cosim.sv")
@@ -36,7 +49,6 @@ PERIODS = {400: 2.5e-9, 533: 1.876e-9}
 DRIFT_C = 20.0
 TEMP_MIDDLE = 42.5
 CYCLE_BOUND = 4096
-K_RESET = 17
 CARRY_BEYOND = 1.5
 WORKERS = 2
 

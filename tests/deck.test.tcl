@@ -157,4 +157,21 @@ deck::give_slot $first
 deck::give_slot $second
 file delete -force $folder
 
+
+# K_RESET read from the RTL: a known file, and one without the parameter
+set kdir [file join [pwd] k_reset_case]
+file mkdir [file join $kdir rtl]
+set saved $deck::root
+set deck::root $kdir
+set out [open [file join $kdir rtl dll_ctrl.sv] w]
+puts $out "  localparam logic \[4:0\]  K_RESET    = 5'd23;"
+close $out
+check::that k_reset_read {[deck::k_reset] == 23}
+set out [open [file join $kdir rtl dll_ctrl.sv] w]
+puts $out "  localparam logic \[4:0\]  K_STEP = 5'd23;"
+close $out
+check::that k_reset_missing {[catch {deck::k_reset}] == 1}
+set deck::root $saved
+file delete -force $kdir
+
 check::done

@@ -252,6 +252,19 @@ proc deck::core_sources {} {
     } "\n"]
 }
 
+# The controller's carry step at reset, read from the RTL
+proc deck::k_reset {} {
+    variable root
+    set path [file join $root rtl dll_ctrl.sv]
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp {K_RESET\s*=\s*5'd(\d+)\s*;} $text -> value]} {
+        error "no K_RESET in $path"
+    }
+    return $value
+}
+
 proc deck::level {bit} {
     return [expr {$bit ? {{vdd}} : 0}]
 }

@@ -242,9 +242,9 @@ proc loopdeck::cosim_deck {setup} {
             lappend registers reg_$prefix$k
         }
     }
-    # reg_k at the controller's K_RESET
+    set carry [deck::k_reset]
     for {set k 0} {$k < 5} {incr k} {
-        lappend lines "Vrk$k reg_k$k 0 [deck::level [expr {(17 >> $k) & 1}]]"
+        lappend lines "Vrk$k reg_k$k 0 [deck::level [expr {($carry >> $k) & 1}]]"
         lappend registers reg_k$k
     }
     set presets {}
