@@ -134,10 +134,36 @@ check::that other_line {![deck::expected_failure "Error: measure  nevermore  tri
 
 check::near step_limit_fast [deck::step_limit 1.876e-9] 9.38e-12 1e-15
 check::near step_limit_slow [deck::step_limit 2.5e-9] 10e-12 1e-15
-set env(SIGNOFF_HEADER) header.spice
+set headerPath [file join $folder header.spice]
+set out [open $headerPath w]
+puts $out "* run at ss\n.temp -40.0\n.param vdd=1.71"
+close $out
+set env(SIGNOFF_HEADER) $headerPath
 set env(SIGNOFF_NETLIST) cells.spice
+set env(SIGNOFF_TEMP) -40
 check::that head_klu {[string match "*\n.option klu" [deck::head title {} {} {klu}]]}
 check::that head_plain {[string first klu [deck::head title {} {}]] < 0}
+
+# Temperature: the header's .temp must be SIGNOFF_TEMP, set once
+set env(SIGNOFF_TEMP) 125
+check::fails head_other_temp {deck::head title {} {}} {*sets .temp -40.0, SIGNOFF_TEMP is 125*}
+unset env(SIGNOFF_TEMP)
+check::fails head_no_temp {deck::head title {} {}} {*SIGNOFF_TEMP is not set*}
+set env(SIGNOFF_TEMP) -40
+set out [open $headerPath w]
+puts $out "* run at ss\n.temp -40.0\n.temp 125\n"
+close $out
+check::fails head_two_temps {deck::check_temperature $headerPath} {*must set .temp once*}
+set out [open $headerPath w]
+puts $out "* run at ss\n.param vdd=1.71"
+close $out
+check::fails head_missing_temp {deck::check_temperature $headerPath} {*must set .temp once*}
+check::fails head_missing_file {deck::check_temperature [file join $folder none.spice]} {*no corner header*}
+set out [open $headerPath w]
+puts $out "* run at tt\n.temp 27\n"
+close $out
+set env(SIGNOFF_TEMP) 27.0
+check::that head_same_value {[catch {deck::check_temperature $headerPath}] == 0}
 # Whole-core slots: with one slot, a second taker gives up after its rounds
 set deck::core_folder [file join $folder slots]
 set deck::core_slots 1

@@ -8,8 +8,14 @@ source $here/../benches/lib/deck.tcl
 source $here/../benches/lib/loopfig.tcl
 source $here/../benches/lib/loopdeck.tcl
 
-set env(SIGNOFF_HEADER) header.spice
+set headerFolder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_header.[pid]]
+file mkdir $headerFolder
+set out [open [file join $headerFolder header.spice] w]
+puts $out "* run at tt\n.temp 27\n.param vdd=1.8"
+close $out
+set env(SIGNOFF_HEADER) [file join $headerFolder header.spice]
 set env(SIGNOFF_NETLIST) cells.spice
+set env(SIGNOFF_TEMP) 27
 
 # -----------------------------------------------------------------------------
 # Unit table
@@ -110,4 +116,5 @@ set retime [loopdeck::fitted_retime 1.5e-10 1.2e-10]
 check::that retime_clock {[regexp -line {^Xclock clk clk_local VDD VSS retime_clock$} $retime]}
 check::that retime_register {[regexp -line { apply upd_ok clk_local rst_n .* retime_register rise=1.5e-10 fall=1.2e-10$} $retime]}
 
+file delete -force $headerFolder
 check::done

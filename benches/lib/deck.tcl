@@ -20,6 +20,7 @@ namespace eval deck {
 proc deck::head {title circuits models {options {}}} {
     global env
     variable root
+    deck::check_temperature $env(SIGNOFF_HEADER)
     set lines [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach block $circuits {
         lappend lines ".include [file join $root circuits $block.sp]"
@@ -32,6 +33,27 @@ proc deck::head {title circuits models {options {}}} {
         lappend lines ".option [join $options { }]"
     }
     return [join $lines "\n"]
+}
+
+# The run's temperature is SIGNOFF_TEMP, which a row's at can move away
+# from the corner's own, so the header must set exactly that temperature.
+proc deck::check_temperature {header} {
+    global env
+    if {![info exists env(SIGNOFF_TEMP)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set to a number"
+    }
+    if {[catch {open $header} file]} {
+        error "no corner header at $header"
+    }
+    set text [read $file]
+    close $file
+    set found [regexp -all -inline -line {^\s*\.temp\s+(\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "the corner header $header must set .temp once"
+    }
+    if {abs([lindex $found 1] - $env(SIGNOFF_TEMP)) > 1e-9} {
+        error "the corner header sets .temp [lindex $found 1], SIGNOFF_TEMP is $env(SIGNOFF_TEMP)"
+    }
 }
 
 # Runs a deck, keeps its log, and passes controller update lines on as they
