@@ -74,5 +74,6 @@ let first_fall_shift_ps = (first_fall - last_fall) * 1e12
 echo "first_edge_shift_ps = $&first_edge_shift_ps"
 echo "first_fall_shift_ps = $&first_fall_shift_ps"
 echo "idle_dqs90_max_v = $&idle_high"
+rusage all
 .endc
 .end

@@ -138,6 +138,7 @@ if v(VDD)[0] - high_fout_low > fout_kick
   let fout_kick = v(VDD)[0] - high_fout_low
 end
 echo "fine_step_fout_kick_v = $&fout_kick"
+rusage all
 .endc
 
 .end

@@ -126,6 +126,7 @@ foreach rate 533 400
   echo "stopped_level_ok$suffix = $&stopped_level_ok"
   echo "stopped_nodes_ok$suffix = $&stopped_nodes_ok"
 end
+rusage all
 .endc
 
 .end

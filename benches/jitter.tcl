@@ -304,3 +304,6 @@ foreach name {supply_pp_ps supply_pp_rise_ps supply_pp_fall_ps delay_rise_ps del
               obuf_pp_rise_ps obuf_pp_fall_ps} {
     puts [format "%s = %.2f" $name [dict get $figures $name]]
 }
+
+# whole bench, ngspice runs included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]

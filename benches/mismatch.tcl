@@ -357,3 +357,6 @@ puts [format "line_less_period_ps = %.2f" [expr {[dict get $fineDelays $fine] - 
 puts "code_coarse = $coarse"
 puts "code_fine = $fine"
 puts "search_runs = $runs"
+
+# whole bench, ngspice runs included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]

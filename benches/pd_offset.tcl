@@ -323,4 +323,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "pd_offset: $message"
         exit 1
     }
+    puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
 }

@@ -384,3 +384,6 @@ dict for {run seconds} $cpu {
     puts "${run}_cpu_s = [format %.1f $seconds]"
 }
 puts "cpu_s = [format %.1f $total]"
+
+# whole bench, ngspice runs included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]

@@ -245,6 +245,7 @@ if failed = 0
 else
   echo "Error: a retime measurement found no crossing"
 end
+rusage all
 .endc
 
 .end

@@ -118,6 +118,7 @@ if failed = 0
 else
   echo "Error: a reset measurement found no crossing"
 end
+rusage all
 .endc
 
 .end

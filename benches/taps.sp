@@ -54,5 +54,6 @@ let tap_rise_ps = (s_tap_rise - m_tap_rise) * 1e12
 echo "slave_less_master_rise_ps = $&out_rise_ps"
 echo "slave_less_master_fall_ps = $&out_fall_ps"
 echo "slave_less_master_tap_ps = $&tap_rise_ps"
+rusage all
 .endc
 .end

@@ -200,4 +200,14 @@ check::that k_reset_missing {[catch {deck::k_reset}] == 1}
 set deck::root $saved
 file delete -force $kdir
 
+# Process CPU: user, system and waited children's times, in clock ticks
+set stat {4242 (tclsh sweep (2)) S 1 4242 4242 0 -1 4194304 900 12 0 0 150 30 2200 420 20 0 1 0 77 1000 200}
+check::near stat_cpu_known [deck::stat_cpu $stat 100] 28.0 1e-9
+check::near stat_cpu_ticks [deck::stat_cpu $stat 250] 11.2 1e-9
+check::fails stat_cpu_short {deck::stat_cpu {4242 (tclsh) S 1 2 3} 100} {*fields*}
+check::fails stat_cpu_garbled {deck::stat_cpu {4242 (tclsh) S 1 4242 4242 0 -1 4194304 900 12 0 0 x 30 2200 420 20} 100} {*garbled time*}
+check::fails stat_cpu_no_name {deck::stat_cpu {4242 tclsh S 1} 100} {*garbled process*}
+check::fails stat_cpu_zero_ticks {deck::stat_cpu $stat 0} {*clock ticks*}
+check::that process_cpu_runs {[deck::process_cpu] >= 0}
+
 check::done

@@ -340,3 +340,39 @@ proc deck::code_bits {coarse fine} {
     }
     return $bits
 }
+
+# -----------------------------------------------------------------------------
+# CPU of a bench
+# -----------------------------------------------------------------------------
+# User and system time of this process and of every child it has waited
+# for, ngspice runs among them, from a /proc/PID/stat line. The command name
+# in parentheses may hold spaces, so the fields are counted after its end.
+
+proc deck::stat_cpu {line ticks} {
+    set end [string last ")" $line]
+    if {$end < 0} {
+        error "garbled process status line: '$line'"
+    }
+    set fields [regexp -all -inline {\S+} [string range $line [expr {$end + 1}] end]]
+    if {[llength $fields] < 15} {
+        error "process status line has [llength $fields] fields after the name"
+    }
+    set total 0
+    foreach field [lrange $fields 11 14] {
+        if {![string is wideinteger -strict $field] || $field < 0} {
+            error "garbled time field '$field' in the process status line"
+        }
+        incr total $field
+    }
+    if {![string is integer -strict $ticks] || $ticks <= 0} {
+        error "clock ticks must be a positive integer, not '$ticks'"
+    }
+    return [expr {double($total) / $ticks}]
+}
+
+proc deck::process_cpu {} {
+    set file [open /proc/self/stat]
+    set line [gets $file]
+    close $file
+    return [deck::stat_cpu $line [exec getconf CLK_TCK]]
+}

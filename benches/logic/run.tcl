@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
+source [file join $root benches lib deck.tcl]
 
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work $env(SIGNOFF_DIR)
@@ -102,3 +103,6 @@ foreach name $cases {
 
 puts "failures = $failures"
 puts "cases = $count"
+
+# whole bench, compiles and simulations included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
