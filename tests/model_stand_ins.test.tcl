@@ -71,7 +71,7 @@ if {[catch {exec make -s -C [file join $root model] 2>@1} message]} {
 }
 
 cd $root
-set status [catch {exec ngspice -b tests/model_stand_ins.sp 2>&1} output]
+set status [catch {exec ngspice -b tests/model_stand_ins.sp 2>@1} output]
 set channel [open $log w]
 puts $channel $output
 close $channel
