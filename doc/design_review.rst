@@ -361,7 +361,7 @@ what the drawn unit brought up.
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - L1
      - Extraction put 8 to 9 fF on each coarse net and 30 to 37 fF on the
        fine stage's nodes, so the first drawn unit ran at 0.6 of the
        schematic's speed and its end margin fell to -0.57 steps at ss.
@@ -373,14 +373,14 @@ what the drawn unit brought up.
        0.865, 0.116 and 1.417 steps at tt, ss and ff, open after three
        recorded attempts (``doc/failures.md``). ``lock_range_low``,
        ``lock_range_high`` and ``fine_overlap`` are met.
-   * - D2
+   * - L2
      - The drawn unit fell 17 to 24 ps after it rose at every code.
      - high
      - Fine pull-ups of 5.6 and 8.0 um, which also cut the corner spread
        of the fine range's fall less rise; the driver's output pull-down
        and first pull-up set the level.
      - Row ``edge_balance``: 2.61, 4.18 and 4.26 ps at tt, ss and ff.
-   * - D3
+   * - L3
      - After the resize a unit input drew 20 fC more than an obuf input on
        an edge, so the reference receiver ran ahead of the line's.
      - high
@@ -388,7 +388,7 @@ what the drawn unit brought up.
        unit input does (33.86 against 33.89 fC at tt, measured outside CI).
      - Rows ``pd_midpoint``, ``static_phase_error`` and
        ``loop_transistor_lock``.
-   * - D4
+   * - L4
      - Matching is drawn, not only simulated: the slave's tap dummy must
        load the extracted unit as a master's retime clock input does.
      - medium
@@ -398,7 +398,7 @@ what the drawn unit brought up.
        dummy. On commit 11bc350 the outputs agree within 0.001 ps on both
        edges at tt, ss and ff, and the slave's tap is 0.11 to 0.27 ps early.
        Row ``quarter_cycle_error`` on the extracted unit.
-   * - D5
+   * - L5
      - A slip in the layout script must not reach the netlist that the
        benches simulate.
      - medium
@@ -407,7 +407,7 @@ what the drawn unit brought up.
      - Planted fault ``tests/faults/tile_jog_via.patch`` (a missing via in
        the coarse tile's forward jog), caught by ``lvs``.
 
-   * - D6
+   * - L6
      - The whole form on the extracted unit ran 12.3 ps longer than the
        settling run from the same held code, and 14.8 ps after update 1.
      - medium

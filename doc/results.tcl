@@ -16,7 +16,7 @@ proc rows {path} {
         set rest [string range $text [expr {$start + 1}] end]
         set next [string first "\n\[" $rest]
         set body [expr {$next < 0 ? $rest : [string range $rest 0 $next]}]
-        set row [dict create min {} max {} corners {tt ss ff} stretch 0]
+        set row [dict create min {} max {} corners {tt ss ff} stretch 0 temps 0]
         foreach key {name figure unit} {
             if {![regexp -line "^$key\\s*=\\s*\"(\[^\"\]*)\"" $body -> value]} {
                 error "$path: a row has no $key"
@@ -33,6 +33,9 @@ proc rows {path} {
         }
         if {[regexp -line {^stretch\s*=\s*true} $body]} {
             dict set row stretch 1
+        }
+        if {[regexp -line {^at\s*=\s*\{\s*temp\s*=\s*\[\s*-40\s*,\s*125\s*\]\s*\}} $body]} {
+            dict set row temps 1
         }
         lappend found $row
     }
@@ -102,11 +105,18 @@ foreach csv [lrange $argv 1 end] {
     }
     while {[gets $file line] >= 0} {
         lassign [split $line ,] name where value unit netlist
-        if {[regexp {^(\w+) sample \d+$} $where -> corner]} {
-            dict lappend samples $name $corner [list $value $netlist]
+        if {![regexp {^(\w+)(?: temp=(-?[0-9.]+))?(?: sample (\d+))?$} $where -> corner temp sample]} {
+            error "$csv: unreadable place '$where'"
+        }
+        set place $corner
+        if {$temp ne {}} {
+            append place " [format %g $temp]"
+        }
+        if {$sample ne {}} {
+            dict lappend samples $name $place [list $value $netlist]
             continue
         }
-        dict set values $name $where [list $value $netlist]
+        dict set values $name $place [list $value $netlist]
     }
     close $file
 }
@@ -130,6 +140,8 @@ set all {}
 foreach name {carryoverdll.limits.toml carryoverdll.toml dly_unit.limits.toml} {
     lappend all {*}[rows [file join $root signoff $name]]
 }
+# A row run at both ends of the temperature range gives two figures a
+# corner, at -40 C and then at 125 C.
 puts "| Row | Limit | Unit | tt | ss | ff | Source | Run |"
 puts "|---|---|---|---|---|---|---|---|"
 foreach row $all {
@@ -139,16 +151,23 @@ foreach row $all {
     foreach corner {tt ss ff} {
         if {$corner ni [dict get $row corners]} {
             lappend cells "-"
-        } elseif {[dict exists $values $name $corner]} {
-            lassign [dict get $values $name $corner] value netlist
-            if {[string is double -strict $value]} {
-                set value [format %g $value]
-            }
-            lappend cells $value
-            lappend sources [source [dict get $row figure] $netlist]
-        } else {
-            lappend cells "pending"
+            continue
         }
+        set places [expr {[dict get $row temps] ? [list "$corner -40" "$corner 125"] : [list $corner]}]
+        set figures {}
+        foreach place $places {
+            if {[dict exists $values $name $place]} {
+                lassign [dict get $values $name $place] value netlist
+                if {[string is double -strict $value]} {
+                    set value [format %g $value]
+                }
+                lappend figures $value
+                lappend sources [source [dict get $row figure] $netlist]
+            } else {
+                lappend figures "pending"
+            }
+        }
+        lappend cells [join $figures " / "]
     }
     set source [join [lsort -unique $sources] ", "]
     if {$source eq ""} {

@@ -441,3 +441,27 @@ the step collapsed to femtoseconds. The stage uses a fixed capacitor,
 
 **Edge-spreading correction half its size.** A sliced edge is skewed by the
 RC curve before it as much again, so the correction is pi^2 tau/(3 g^2).
+
+## Corners
+
+**Slow corner taken cold.** The first locked corners followed the kit's
+standard-cell Liberty at 1.60 V, where gates are slower cold, and put ss at
+-40 C and ff at 125 C. At 1.71 and 1.89 V the drawn unit is slower hot. The
+unit bench on commit f0f885b gave a minimum of 472.5 ps at ss, 125 C against
+425.1 ps at -40 C, and 266.6 ps at ff, -40 C against 315.1 ps at 125 C. At
+these supplies the loss of mobility with temperature outweighs the fall of
+the threshold voltage, so the supply at which the delay does not change with
+temperature lies below 1.71 V for this unit. The slow corner is now ss, 1.71 V, 125 C and the fast
+corner ff, 1.89 V, -40 C. Every row of the unit bench, cold lock, relock,
+the quarter-cycle error and the supply jitter also run at the other end of
+the range. At ss hot the end margin is -0.23 steps, the minimum delay
+misses 440 ps and the edge balance is 20.6 ps, so those rows are listed
+until the unit is redrawn for the slow corner. The three range attempts in
+the drawn-unit section were judged at ss cold.
+
+**Range rows judged at the wrong end.** With one plain run at each corner,
+the fine range (smallest at ss cold, 1.281 steps), the carry (smallest s/L
+at ff hot, 18.4) and the supply sensitivity (largest at ss cold, 29.3 ps of
+ripple jitter against 26.3 ps hot) would no longer be judged where they are
+worst. Those rows carry both temperatures, and K stays at 17, one below the
+smallest single-edge s/L of all six runs.
