@@ -11,6 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib unitfig.tcl]
 source [file join $here lib deck.tcl]
+source [file join $here lib unitdeck.tcl]
 
 set carry [deck::k_reset]
 
@@ -31,84 +32,13 @@ set vdd $env(SIGNOFF_VDD)
 # Deck
 # -----------------------------------------------------------------------------
 
-proc code_lines {coarse fine high} {
-    set lines {}
-    for {set k 0} {$k < 11} {incr k} {
-        lappend lines "alter vt$k dc = [expr {$k < $coarse ? $high : 0}]"
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        lappend lines "alter vf$k dc = [expr {($fine >> $k) & 1 ? $high : 0}]"
-    }
-    return $lines
-}
-
-# The unit input is a 533 MHz clock that starts with a falling edge near
-# 0.15 ns. The rising edge is taken first and the falling edge one half
-# period after it, so each follows the other edge by T/2 as in a running
-# clock. Taken from a settled line, the first edge came out up to 5 ps
-# apart from the steady state at coarse 11, and with a narrower pulse the
-# fine stage had not settled. The step is held to 10 ps because 20 ps
-# moved the delay at coarse 11 by about 20 ps.
-proc run_lines {tag coarse fine supply stop} {
-    set half [expr {$supply / 2.0}]
-    set lines [code_lines $coarse $fine $supply]
-    lappend lines \
-        "tran 2p [format %.2fn $stop] 0 10p" \
-        "meas tran rise trig v(in) val=$half rise=1 targ v(out) val=$half rise=1" \
-        "meas tran fall trig v(in) val=$half fall=2 targ v(out) val=$half fall=2" \
-        "echo \"$tag $coarse $fine \$&rise \$&fall\"" \
-        "destroy all"
-    return $lines
-}
-
-# Stop time in ns: the measured falling edge enters near 2.1 ns, and the
-# unit delay is estimated from the two ends of the code range with 15 % to
-# spare.
-proc stop_time {coarse fine shortest longest} {
-    set share [expr {($coarse + 1.4 * $fine / 31.0) / 12.4}]
-    set estimate [expr {$shortest + ($longest - $shortest) * $share}]
-    return [expr {2.3 + 1.15 * $estimate / 1000.0}]
-}
-
-set circuit [deck::head "* unit delay sweep, corner $env(SIGNOFF_CORNER)" {dly_cell dly_drv} {}]
-set circuit [join [list $circuit {
-* supplies
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-
-* edge source and receiver inverter
-Vsrc src 0 pulse(0 {vdd} 100p 80p 80p 0.86n 1.876n)
-XRP srcb src VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN srcb src VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* driver of the preceding unit, then the unit under test
-Xprev srcb in tap_prev VDD VSS dly_drv
-Xdut in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 VDD VSS dly_unit
-
-* cell 0 of the following unit
-Xnext out next_f VDD next_r VSS VDD VSS dly_cell
-
-* links between units, about 15 um each
-Cwin in VSS 1.5f
-Cwout out VSS 1.5f
-
-* retime clock loads: one small inverter and its wire on each tap
-XTP1 tapb_prev tap_prev VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTN1 tapb_prev tap_prev VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP2 tapb tap VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTN2 tapb tap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwtap_prev tap_prev VSS 2f
-Cwtap tap VSS 2f
-
-* code levels}] \n]
-for {set k 0} {$k < 11} {incr k} { append circuit "\nVt$k t$k 0 0" }
-for {set k 0} {$k < 5} {incr k} { append circuit "\nVf$k f$k 0 0" }
+set circuit [unitdeck::circuit "* unit delay sweep, corner $env(SIGNOFF_CORNER)"]
 
 proc simulate {name body} {
     global circuit dir
     set file [file join $dir $name.sp]
     set out [open $file w]
-    puts $out [join [concat [list $circuit "" .control "set num_threads=1"] $body [list quit .endc .end]] \n]
+    puts $out [unitdeck::deck $circuit $body]
     close $out
     if {[catch {deck::run $file [file join $dir $name.log]} result]} {
         puts stderr "unit.tcl: $result"
@@ -131,7 +61,7 @@ proc figures_or_exit {script} {
 # A long run at each end sets the stop time of every code
 set body {}
 foreach {coarse fine} {0 0 11 31} {
-    lappend body {*}[run_lines delay $coarse $fine $vdd 5.0]
+    lappend body {*}[unitdeck::run_lines delay $coarse $fine $vdd 5.0]
 }
 set log [simulate unit_ends $body]
 figures_or_exit {
@@ -147,8 +77,8 @@ figures_or_exit {
 set body {}
 foreach code [unitfig::codes $carry] {
     lassign [split $code ,] coarse fine
-    lappend body {*}[run_lines delay $coarse $fine $vdd \
-        [stop_time $coarse $fine $shortest $longest]]
+    lappend body {*}[unitdeck::run_lines delay $coarse $fine $vdd \
+        [unitdeck::stop_time $coarse $fine $shortest $longest]]
 }
 set log [simulate unit_sweep $body]
 figures_or_exit {
@@ -164,11 +94,11 @@ figures_or_exit {
 # Every supply and code level moves with Vdd
 set vdd_low  [expr {$vdd - $supply_step}]
 set vdd_high [expr {$vdd + $supply_step}]
-set stop [stop_time $supply_coarse $supply_fine $shortest $longest]
+set stop [unitdeck::stop_time $supply_coarse $supply_fine $shortest $longest]
 set body {}
 foreach {tag level} [list supply $vdd supply_low $vdd_low supply_high $vdd_high] {
     lappend body "alter Vdd dc = $level"
-    lappend body {*}[run_lines $tag $supply_coarse $supply_fine $level $stop]
+    lappend body {*}[unitdeck::run_lines $tag $supply_coarse $supply_fine $level $stop]
 }
 set log [simulate unit_supply $body]
 figures_or_exit {
@@ -207,3 +137,6 @@ foreach name {min_delay_ps max_delay_ps end_margin_steps fine_over_coarse fine_m
               supply_coarse supply_fine supply_rise_ps supply_fall_ps} {
     puts [format "%s = %.4g" $name [dict get $figures $name]]
 }
+
+# whole bench, ngspice runs included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]

@@ -6,11 +6,11 @@
 # Runs under signoff as the model bench, or as
 #   python3 model/dll_model.py step --rate 533 --coarse C --fine F --error-ps 50
 # for the loop bench. The step run prints one line an update,
-#   step update N error_ps X
-# where N = 0 is the held code before the first update and X is the line
-# delay less T on the rising edge at the unit ports, the mean over the input
-# edges between that update's load and the next one. The lines run past the
-# first sign change to lock, and end with
+#   step update N coarse C fine F error_ps X
+# where N = 0 is the held code before the first update, C and F are the code
+# in force after update N, and X is the line delay less T on the rising edge
+# at the unit ports, the mean over the input edges between that update's
+# load and the next one. The lines run to lock and end with
 #   step lock_update N
 # the update at which lock rose. Every figure line ("name = number") goes to
 # stdout as well.
@@ -20,6 +20,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -44,13 +45,18 @@ K_RESET = k_reset()
 OSDI = os.path.join(ROOT, "build", "model", "dly_unit.osdi")
 COSIM = os.path.join(ROOT, "build", "cosim", "dll_cosim.so")
 COSIM_TOP = os.path.join(ROOT, "rtl", "dll_cosim.sv")
+FIXTURE = os.path.join(ROOT, "benches", "unit_fixture.sp")
 
 PERIODS = {400: 2.5e-9, 533: 1.876e-9}
 DRIFT_C = 20.0
 TEMP_MIDDLE = 42.5
 CYCLE_BOUND = 4096
+FAILED_STATE = 7
 CARRY_BEYOND = 1.5
 WORKERS = 2
+
+# The specification's static_phase_error limit
+STATIC_PHASE_ERROR_MAX = 20e-12
 
 # Transistor decks hold their largest step to 10 ps. The behavioural loop
 # uses the same bound.
@@ -214,6 +220,57 @@ def worst(counts):
     return name, counts[name]
 
 
+def locked_line(fit, code):
+    """Four units at code, rising edge."""
+    return 4 * unit_delay(fit, *code)
+
+
+def lock_check(name, updates, fit, period, held=None):
+    """Lock code, its line delay, the dither line and any failure of one run.
+    Lock counts only with the line within the static phase error limit of
+    one period, because the coarse ramp can also lock at 2T. The line judged
+    is the mean over the two codes of the dither (the lock code and the code
+    before it), as in the static phase error. One side of a correct dither
+    can lie over 30 ps from T where the fine code crosses a bit boundary
+    (fine 3 and 4 at ss, 125 C). held is the code before the first update of
+    a resumed run."""
+    result = {"code": None, "line": None, "dither": None, "failure": None}
+    index = next((k for k, update in enumerate(updates) if update["lock"]), None)
+    if index is None:
+        if any(update["state"] == FAILED_STATE for update in updates):
+            result["failure"] = "%s: the search failed (state %d) with lock never high" % (name, FAILED_STATE)
+        else:
+            result["failure"] = "%s: no lock within %d cycles" % (name, CYCLE_BOUND)
+        return result
+    code = (updates[index]["coarse"], updates[index]["fine"])
+    before = (updates[index - 1]["coarse"], updates[index - 1]["fine"]) if index else held
+    result["code"] = code
+    result["line"] = locked_line(fit, code)
+    if before is None:
+        result["failure"] = "%s: lock at the first update, with no dither" % name
+        return result
+    result["dither"] = (result["line"] + locked_line(fit, before)) / 2
+    if not math.isfinite(result["dither"]) or result["dither"] <= 0:
+        raise ModelError("%s: garbled line delay" % name)
+    if abs(result["dither"] - period) > STATIC_PHASE_ERROR_MAX:
+        result["failure"] = ("%s: lock at coarse %d fine %d with the line at %.1f ps and %.1f ps over the "
+                             "dither, %+.1f ps from T, outside +-%.0f ps"
+                             % (name, code[0], code[1], result["line"] * 1e12, result["dither"] * 1e12,
+                                (result["dither"] - period) * 1e12, STATIC_PHASE_ERROR_MAX * 1e12))
+    return result
+
+
+def judge_lock(name, updates, fit, period, cycles, held=None):
+    """lock_check with the run's count, which is the cycle bound for a
+    failed run."""
+    outcome = lock_check(name, updates, fit, period, held)
+    if outcome["failure"] is None and (not isinstance(cycles, int) or not 0 < cycles <= CYCLE_BOUND):
+        raise ModelError("%s: lock with no count" % name)
+    outcome["name"] = name
+    outcome["count"] = CYCLE_BOUND if outcome["failure"] else cycles
+    return outcome
+
+
 def crossings(times, values, level, rising=True):
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -337,44 +394,33 @@ def code_bits(coarse, fine):
 
 
 def unit_deck(header, netlist, vdd, codes, title):
-    """One unit driven by the driver of a unit and loaded by the first cell
-    of the next, each tap by a retime clock inverter, one pulse a code."""
+    """One unit in the unit bench's fixture, one run a code."""
     half = vdd / 2
     lines = [title, ".include %s" % header, ".include %s" % netlist,
              ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
              ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
-             ".option method=trap noinit klu", "",
-             "Vdd vdd 0 {vdd}",
-             "Vsrc src 0 pulse(0 {vdd} 100p 80p 80p 0.5n 10n)",
-             "XRP srcb src vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XRN srcb src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "Xprev srcb in tap_prev vdd 0 dly_drv",
-             "Xdut in out tap %s vdd 0 dly_unit" % " ".join(code_nodes()),
-             "Xnext out next_f vdd next_r 0 vdd 0 dly_cell",
-             "Cwin in 0 1.5f",
-             "Cwout out 0 1.5f"]
-    for tap in ("tap_prev", "tap"):
-        lines += ["XTP_%s %s_b %s vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-                  % (tap, tap, tap),
-                  "XTN_%s %s_b %s 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-                  % (tap, tap, tap),
-                  "Cw_%s %s 0 2f" % (tap, tap)]
-    for node in code_nodes():
-        lines.append("V%s %s 0 0" % (node, node))
-    lines += [".control", "set num_threads=1"]
+             ".option method=trap noinit",
+             ".include %s" % FIXTURE, "",
+             ".control", "set num_threads=1"]
     for coarse, fine in codes:
         for node, bit in zip(code_nodes(), code_bits(coarse, fine)):
             lines.append("alter v%s dc = %g" % (node, vdd if bit else 0))
-        # The falling edge enters near 0.8 ns; the delay estimate is generous
-        # at the slow corner.
-        estimate = 0.45e-9 + coarse * 0.1e-9 + fine * 4e-12
-        lines.append("tran 2p %.4g 0 %.4g" % (0.9e-9 + 1.25 * estimate, MEASURE_STEP))
-        for direction in ("rise", "fall"):
-            lines.append("meas tran %s_%d_%d trig v(in) val=%g %s=1 targ v(out) val=%g %s=1"
-                         % (direction, coarse, fine, half, direction, half, direction))
+        lines.append("tran 2p %.4g 0 %.4g" % (unit_stop(coarse, fine), MEASURE_STEP))
+        lines.append("meas tran rise_%d_%d trig v(in) val=%g rise=1 targ v(out) val=%g rise=1"
+                     % (coarse, fine, half, half))
+        lines.append("meas tran fall_%d_%d trig v(in) val=%g fall=2 targ v(out) val=%g fall=2"
+                     % (coarse, fine, half, half))
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def unit_stop(coarse, fine):
+    """Stop time of one code. The measured falling edge enters near 2.1 ns.
+    The estimate runs about 20 % over the extracted unit at ss, 125 C, the
+    slowest corner, and a run that ends early fails its measure."""
+    estimate = 0.55e-9 + coarse * 0.16e-9 + fine * 8e-12
+    return 2.2e-9 + 1.15 * estimate
 
 
 def unit_table(runner, header, netlist, vdd, codes, name):
@@ -715,10 +761,8 @@ def run_loop(runner, name, blocks, fit, rate, vdd, kind, held=None, waves=None, 
         result["locked"] = first is not None
     if result["locked"] and not waves:
         result["cycles"] = cycles_between(origin, values["run_end"], period)
-        lock_line = next((u for u in updates if u["lock"]), None)
-        if lock_line is None:
+        if not any(u["lock"] for u in updates):
             raise ModelError("%s: lock rose with no locking decision in the log" % name)
-        result["code"] = (lock_line["coarse"], lock_line["fine"])
     elif not waves:
         result["cycles"] = stop_cycles
     return result
@@ -822,70 +866,109 @@ def bench():
 
     def chain(rate):
         """Cold lock at the corner temperature, then relock into the other
-        table and back."""
-        runs = []
-        cold = run_loop(runner, "cold_%d" % rate, blocks, fits[corner_temp], rate, env["vdd"], "cold")
-        runs.append(("cold_lock_%d" % rate, cold))
-        if not cold["locked"]:
-            return runs
-        held = cold["code"]
-        for source, target in ((corner_temp, inner_temp), (inner_temp, corner_temp)):
-            name = "relock_%d_%s_to_%s" % (rate, tags[source], tags[target])
-            run = run_loop(runner, name, blocks, fits[target], rate, env["vdd"], "resume", held)
-            runs.append((name, run))
-            if not run["locked"]:
-                break
-            held = run["code"]
-        return runs
+        table and back. A failed run ends the chain, and the relocks after
+        it count as failed."""
+        period = PERIODS[rate]
+        names = ["relock_%d_%s_to_%s" % (rate, tags[source], tags[target])
+                 for source, target in ((corner_temp, inner_temp), (inner_temp, corner_temp))]
+        name = "cold_lock_%d" % rate
+        run = run_loop(runner, "cold_%d" % rate, blocks, fits[corner_temp], rate, env["vdd"], "cold")
+        outcome = judge_lock(name, run["updates"], fits[corner_temp], period, run["cycles"])
+        outcomes = [(outcome, run)]
+        for relock, target in zip(names, (inner_temp, corner_temp)):
+            if outcome["failure"]:
+                outcomes.append((failed_run(relock, "%s: not run, because %s failed" % (relock, outcome["name"])),
+                                 None))
+                continue
+            held = outcome["code"]
+            run = run_loop(runner, relock, blocks, fits[target], rate, env["vdd"], "resume", held)
+            outcome = judge_lock(relock, run["updates"], fits[target], period, run["cycles"], held)
+            outcomes.append((outcome, run))
+        return outcomes
 
-    carry_rate, carry_coarse, carry_shift = carry_run(fits[corner_temp])
-    carry_name = "relock_%d_carry" % carry_rate
-    carry_fit = dict(fits[corner_temp])
-    carry_fit["d0"] += carry_shift
+    try:
+        carry_rate, carry_coarse, carry_shift = carry_run(fits[corner_temp])
+        carry_name = "relock_%d_carry" % carry_rate
+        carry_fit = dict(fits[corner_temp])
+        carry_fit["d0"] += carry_shift
+        carry_problem = None
+    except ModelError as problem:
+        carry_name = "relock_carry"
+        carry_problem = "%s: the carry case cannot be set up, %s" % (carry_name, problem)
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         chains = [pool.submit(chain, rate) for rate in (400, 533)]
-        carry = pool.submit(run_loop, runner, carry_name, blocks, carry_fit, carry_rate, env["vdd"],
-                            "resume", (carry_coarse, 28))
-        runs = [run for future in chains for run in future.result()]
-        runs.append((carry_name, carry.result()))
-
-    cold = {}
-    relock = {}
-    failed = []
-    for name, run in runs:
-        print("%s = %d" % (name, run["cycles"]))
-        print("%s_updates = %d" % (name, len(run["updates"])))
-        if "code" in run:
-            print("%s_lock_coarse = %d" % (name, run["code"][0]))
-            print("%s_lock_fine = %d" % (name, run["code"][1]))
-        if not run["locked"]:
-            failed.append(name)
-        if name.startswith("cold"):
-            cold[name] = run["cycles"]
+        if carry_problem is None:
+            carry_future = pool.submit(run_loop, runner, carry_name, blocks, carry_fit, carry_rate, env["vdd"],
+                                "resume", (carry_coarse, 28))
+        outcomes = [item for future in chains for item in future.result()]
+        if carry_problem is None:
+            run = carry_future.result()
+            outcomes.append((judge_lock(carry_name, run["updates"], carry_fit, PERIODS[carry_rate],
+                                        run["cycles"], (carry_coarse, 28)), run))
         else:
-            relock[name] = run["cycles"]
-            print("%s_lost = %d" % (name, run["lost"]))
-    carried = [run for name, run in runs if name == carry_name][0]
-    coarse_codes = {update["coarse"] for update in carried["updates"]}
-    print("carry_from_coarse = %d" % carry_coarse)
-    print("carry_rate_mhz = %d" % carry_rate)
-    print("carry_unit_shift_ps = %.2f" % (carry_shift * 1e12))
-    print("carry_seen = %d" % int(len(coarse_codes) > 1))
-    if carried["locked"] and len(coarse_codes) < 2:
-        failed.append(carry_name + " (no carry)")
+            outcomes.append((failed_run(carry_name, carry_problem), None))
 
-    name, count = worst(cold)
-    print("cold_lock_cycles = %d" % count)
-    if relock:
-        name, count = worst(relock)
-        print("relock_cycles = %d" % count)
-        print("relock_lost = %d" % max(run["lost"] for n, run in runs if not n.startswith("cold")))
+    carry = None if carry_problem else {"rate": carry_rate, "coarse": carry_coarse, "shift": carry_shift}
+    failures = report_runs(outcomes, carry)
     for part, seconds in sorted(runner.cpu.items()):
         print("cpu_%s_s = %.1f" % (part.replace(" ", "_"), seconds))
     print("cpu_total_s = %.1f" % sum(runner.cpu.values()))
+    print("process_cpu_s = %.1f" % process_cpu())
     print("wall_s = %.1f" % (time.time() - started))
-    if failed:
-        raise ModelError("no lock within %d cycles, or no carry, in %s" % (CYCLE_BOUND, ", ".join(failed)))
+    if failures:
+        raise ModelError("failed runs: " + "; ".join(failures))
+
+
+def process_cpu():
+    """User and system time of this process and of the children it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_runs(outcomes, carry):
+    """Prints each run's figures and the worst counts, and returns the
+    failures. outcomes holds (outcome, run) pairs with the carry run last;
+    carry is None when its case could not be set up."""
+    failures = []
+    for outcome, run in outcomes:
+        name = outcome["name"]
+        print("%s = %d" % (name, outcome["count"]))
+        if run is not None:
+            print("%s_updates = %d" % (name, len(run["updates"])))
+            if not name.startswith("cold"):
+                print("%s_lost = %d" % (name, run["lost"]))
+        if outcome["code"] is not None:
+            print("%s_lock_coarse = %d" % (name, outcome["code"][0]))
+            print("%s_lock_fine = %d" % (name, outcome["code"][1]))
+            print("%s_line_ps = %.2f" % (name, outcome["line"] * 1e12))
+        if outcome["dither"] is not None:
+            print("%s_dither_line_ps = %.2f" % (name, outcome["dither"] * 1e12))
+        if outcome["failure"]:
+            failures.append(outcome["failure"])
+    if carry is not None:
+        carried, run = outcomes[-1]
+        coarse_codes = {update["coarse"] for update in run["updates"]}
+        print("carry_from_coarse = %d" % carry["coarse"])
+        print("carry_rate_mhz = %d" % carry["rate"])
+        print("carry_unit_shift_ps = %.2f" % (carry["shift"] * 1e12))
+        print("carry_seen = %d" % int(len(coarse_codes) > 1))
+        if not carried["failure"] and len(coarse_codes) < 2:
+            failures.append("%s: lock with no carry" % carried["name"])
+
+    cold = {outcome["name"]: outcome["count"] for outcome, _ in outcomes if outcome["name"].startswith("cold")}
+    relock = {outcome["name"]: outcome["count"] for outcome, _ in outcomes if not outcome["name"].startswith("cold")}
+    print("cold_lock_cycles = %d" % worst(cold)[1])
+    print("relock_cycles = %d" % worst(relock)[1])
+    lost = [run["lost"] for outcome, run in outcomes if run is not None and not outcome["name"].startswith("cold")]
+    if lost:
+        print("relock_lost = %d" % max(lost))
+    return failures
+
+
+def failed_run(name, failure):
+    return {"name": name, "count": CYCLE_BOUND, "code": None, "line": None, "dither": None, "failure": failure}
 
 
 def step(arguments):
@@ -918,16 +1001,51 @@ def step(arguments):
     updates = run["updates"]
     locks = crossings(times, lock, half)
     if not locks.size:
-        raise ModelError("no lock within %d updates of the step" % updates_bound)
+        last = (updates[-1]["coarse"], updates[-1]["fine"]) if updates else held
+        raise ModelError("step_%d: no lock within %d updates of the step, ending at coarse %d fine %d with the "
+                         "line at %.1f ps against T = %.1f ps (shortest line %.1f ps)"
+                         % (arguments.rate, updates_bound, last[0], last[1], locked_line(fit, last) * 1e12,
+                            period * 1e12, locked_line(fit, (0, 0)) * 1e12))
     lock_index = next(index for index, update in enumerate(updates) if update["lock"])
     values = errors_after_updates(updates[:lock_index + 1], held, applies, errors, times[-1])
-    for index, value in enumerate(values):
-        print("step update %d error_ps %.2f" % (index, value * 1e12))
-    print("step lock_update %d" % (lock_index + 1))
+    for line in step_lines(held, updates[:lock_index + 1], values):
+        print(line)
+    outcome = lock_check("step_%d" % arguments.rate, updates, fit, period, held)
     print("step_start_error_ps = %.2f" % (values[0] * 1e12))
     print("step_lock_update = %d" % (lock_index + 1))
+    print("step_lock_coarse = %d" % outcome["code"][0])
+    print("step_lock_fine = %d" % outcome["code"][1])
+    print("step_line_ps = %.2f" % (outcome["line"] * 1e12))
+    if outcome["dither"] is not None:
+        print("step_dither_line_ps = %.2f" % (outcome["dither"] * 1e12))
     for part, seconds in sorted(runner.cpu.items()):
         print("cpu_%s_s = %.1f" % (part.replace(" ", "_"), seconds))
+    if outcome["failure"]:
+        raise ModelError(outcome["failure"])
+
+
+def step_lines(held, updates, errors):
+    """Loop bench lines: the held code and the code after each update with
+    its line error, then the update at which lock rose, which must be the
+    last one given."""
+    if len(errors) != len(updates) + 1:
+        raise ModelError("%d errors for %d updates and the held code" % (len(errors), len(updates)))
+    numbers = [update["number"] for update in updates]
+    if numbers != list(range(1, len(updates) + 1)):
+        raise ModelError("updates out of order: %s" % numbers)
+    if not updates or not updates[-1]["lock"] or any(update["lock"] for update in updates[:-1]):
+        raise ModelError("the last update given must be the first with lock high")
+    codes = [held] + [(update["coarse"], update["fine"]) for update in updates]
+    lines = []
+    for number, (code, error) in enumerate(zip(codes, errors)):
+        if not all(isinstance(value, int) for value in code):
+            raise ModelError("garbled code %r after update %d" % (code, number))
+        code_bits(*code)
+        if not math.isfinite(error):
+            raise ModelError("no line error after update %d" % number)
+        lines.append("step update %d coarse %d fine %d error_ps %.2f" % (number, code[0], code[1], error * 1e12))
+    lines.append("step lock_update %d" % len(updates))
+    return lines
 
 
 def main(argv):

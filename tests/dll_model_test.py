@@ -2,7 +2,10 @@
 # dll_model_test.py   Fit, count and log checks of the model bench
 # =============================================================================
 
+import contextlib
+import io
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -200,6 +203,225 @@ class LogTest(unittest.TestCase):
 
 
 # -----------------------------------------------------------------------------
+# Lock at one period
+# -----------------------------------------------------------------------------
+
+def controller_lines(*codes):
+    """Controller lines for (state, coarse, fine, lock) tuples."""
+    return "".join("update %d state %d coarse %d fine %d pd 1 lock %d\n" % ((k + 1,) + code)
+                   for k, code in enumerate(codes))
+
+
+class LockCheckTest(unittest.TestCase):
+
+    period = model.PERIODS[533]
+
+    def setUp(self):
+        # Units of 200 + 70 c + 3 f ps; T/4 at 533 MHz is 469 ps, so the
+        # dither at coarse 3 is fine 19 and 20, lines of 1868 and 1880 ps.
+        self.fit = model.fit_unit(*synthetic_unit())
+        self.good = model.parse_updates(controller_lines(
+            (1, 1, 0, 0), (2, 3, 16, 0), (3, 3, 20, 0), (3, 3, 19, 0), (3, 3, 20, 1)))
+
+    def test_lock_at_one_period(self):
+        outcome = model.judge_lock("cold_lock_533", self.good, self.fit, self.period, 700)
+        self.assertIsNone(outcome["failure"])
+        self.assertEqual(outcome["count"], 700)
+        self.assertEqual(outcome["code"], (3, 20))
+        self.assertAlmostEqual(outcome["line"] / PS, 1880, places=6)
+        self.assertAlmostEqual(outcome["dither"] / PS, 1874, places=6)
+
+    def test_lock_at_two_periods_fails(self):
+        # coarse 10 fine 12 and 13 are 936 and 939 ps, lines of 3744 and 3756 ps
+        updates = model.parse_updates(controller_lines(
+            (1, 10, 0, 0), (2, 10, 13, 0), (3, 10, 12, 0), (3, 10, 13, 1)))
+        outcome = model.judge_lock("cold_lock_533", updates, self.fit, self.period, 900)
+        self.assertEqual(outcome["count"], model.CYCLE_BOUND)
+        self.assertIn("cold_lock_533", outcome["failure"])
+        self.assertIn("3756.0 ps", outcome["failure"])
+        self.assertAlmostEqual(outcome["line"] / PS, 3756, places=6)
+        self.assertAlmostEqual(outcome["dither"] / PS, 3750, places=6)
+
+    def test_window_edges_on_both_sides(self):
+        # Each unit moved by shift puts the dither 4 shift - 2 ps from T
+        for offset, passes in ((19, True), (21, False), (-19, True), (-21, False)):
+            shifted = dict(self.fit)
+            shifted["d0"] += (offset + 2) / 4 * PS
+            outcome = model.judge_lock("relock", self.good, shifted, self.period, 300)
+            self.assertAlmostEqual((outcome["dither"] - self.period) / PS, offset, places=6)
+            self.assertEqual(outcome["failure"] is None, passes, offset)
+            self.assertEqual(outcome["count"], 300 if passes else model.CYCLE_BOUND)
+
+    def test_wide_step_at_a_bit_boundary(self):
+        # Bit 2 is 9 ps over bits 0 and 1, so fine 3 and 4 are 48 ps apart
+        # on the line: fine 3 is 38 ps short of T and fine 4 10 ps long.
+        fit = dict(self.fit)
+        fit["weights"] = [3 * PS, 6 * PS, 21 * PS, 24 * PS, 48 * PS]
+        fit["d0"] = self.period / 4 - 210 * PS - 21 * PS + 2.5 * PS
+        updates = model.parse_updates(controller_lines((3, 3, 3, 0), (3, 3, 4, 0), (3, 3, 3, 1)))
+        outcome = model.judge_lock("relock", updates, fit, self.period, 300, (3, 4))
+        self.assertAlmostEqual((outcome["line"] - self.period) / PS, -38, places=6)
+        self.assertAlmostEqual((outcome["dither"] - self.period) / PS, -14, places=6)
+        self.assertIsNone(outcome["failure"])
+
+    def test_the_run_fit_with_its_shift(self):
+        shifted = dict(self.fit)
+        shifted["d0"] += 6 * PS
+        outcome = model.judge_lock("relock_533_carry", self.good, shifted, self.period, 300)
+        self.assertAlmostEqual(outcome["dither"] / PS, 1898, places=6)
+        self.assertIsNotNone(outcome["failure"])
+
+    def test_held_code_before_the_first_update(self):
+        updates = model.parse_updates(controller_lines((3, 3, 19, 1)))
+        outcome = model.judge_lock("relock", updates, self.fit, self.period, 200, (3, 20))
+        self.assertIsNone(outcome["failure"])
+        self.assertAlmostEqual(outcome["dither"] / PS, 1874, places=6)
+        outcome = model.judge_lock("relock", updates, self.fit, self.period, 200, (10, 13))
+        self.assertIsNotNone(outcome["failure"])
+        outcome = model.judge_lock("cold_lock_533", updates, self.fit, self.period, 200)
+        self.assertIn("no dither", outcome["failure"])
+        self.assertEqual(outcome["count"], model.CYCLE_BOUND)
+
+    def test_failed_search_fails(self):
+        ramp = [(1, coarse, 0, 0) for coarse in range(1, 12)] + [(7, 11, 0, 0)]
+        updates = model.parse_updates(controller_lines(*ramp))
+        outcome = model.judge_lock("cold_lock_400", updates, self.fit, model.PERIODS[400], model.CYCLE_BOUND)
+        self.assertEqual(outcome["count"], model.CYCLE_BOUND)
+        self.assertIn("state 7", outcome["failure"])
+        self.assertIsNone(outcome["line"])
+
+    def test_no_lock_fails(self):
+        updates = model.parse_updates(controller_lines((3, 3, 20, 0), (3, 3, 19, 0)))
+        outcome = model.judge_lock("relock", updates, self.fit, self.period, model.CYCLE_BOUND)
+        self.assertEqual(outcome["count"], model.CYCLE_BOUND)
+        self.assertIn("no lock", outcome["failure"])
+
+    def test_garbled_input_fails(self):
+        for cycles in (None, 0, 5000, 700.0):
+            with self.assertRaises(model.ModelError):
+                model.judge_lock("relock", self.good, self.fit, self.period, cycles)
+        garbled = self.good[:-1] + [dict(self.good[-1], coarse=12)]
+        with self.assertRaises(model.ModelError):
+            model.judge_lock("relock", garbled, self.fit, self.period, 700)
+        broken = dict(self.fit)
+        broken["d0"] = float("nan")
+        with self.assertRaises(model.ModelError):
+            model.judge_lock("relock", self.good, broken, self.period, 700)
+        with self.assertRaises(model.ModelError):
+            model.parse_updates("update 1 state 3 coarse 3 fine 20 pd 1 lock yes\n")
+
+    def test_worst_count_with_a_failed_run_in_both_orders(self):
+        good = model.judge_lock("cold_lock_400", self.good, self.fit, self.period, 700)
+        harmonic = model.judge_lock("cold_lock_533", model.parse_updates(controller_lines(
+            (3, 10, 12, 0), (3, 10, 13, 1))), self.fit, self.period, 600)
+        for pair in ((good, harmonic), (harmonic, good)):
+            counts = {outcome["name"]: outcome["count"] for outcome in pair}
+            self.assertEqual(model.worst(counts), ("cold_lock_533", model.CYCLE_BOUND))
+
+
+class ReportTest(unittest.TestCase):
+
+    def outcomes(self, relock_fine):
+        fit = model.fit_unit(*synthetic_unit())
+        period = model.PERIODS[533]
+        runs = []
+        for name, text, cycles, held in (
+                ("cold_lock_533", controller_lines((1, 3, 0, 0), (3, 3, 19, 0), (3, 3, 20, 1)), 800, None),
+                ("relock_533_corner_to_inner", controller_lines((3, 3, relock_fine, 1)), 300,
+                 (3, relock_fine + 1)),
+                ("relock_533_carry", controller_lines((3, 3, 31, 0), (3, 4, 14, 0), (3, 3, 19, 0),
+                                                      (3, 3, 20, 1)), 500, (3, 28))):
+            run = {"updates": model.parse_updates(text), "lost": 0, "cycles": cycles}
+            runs.append((model.judge_lock(name, run["updates"], fit, period, cycles, held), run))
+        return runs
+
+    def report(self, outcomes, carry):
+        buffer = io.StringIO()
+        with contextlib.redirect_stdout(buffer):
+            failures = model.report_runs(outcomes, carry)
+        values = model.parse_values(buffer.getvalue(), ["cold_lock_cycles", "relock_cycles"])
+        return failures, buffer.getvalue(), values
+
+    def test_good_runs(self):
+        carry = {"rate": 533, "coarse": 3, "shift": 1 * PS}
+        failures, text, values = self.report(self.outcomes(19), carry)
+        self.assertEqual(failures, [])
+        self.assertEqual(values, {"cold_lock_cycles": 800, "relock_cycles": 500})
+        self.assertIn("relock_533_corner_to_inner_line_ps = 1868.00\n", text)
+        self.assertIn("relock_533_corner_to_inner_dither_line_ps = 1874.00\n", text)
+        self.assertIn("carry_seen = 1\n", text)
+
+    def test_harmonic_relock_prints_everything_and_fails(self):
+        carry = {"rate": 533, "coarse": 3, "shift": 1 * PS}
+        failures, text, values = self.report(self.outcomes(2), carry)
+        self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
+        self.assertEqual(values["cold_lock_cycles"], 800)
+        self.assertIn("relock_533_corner_to_inner = 4096\n", text)
+        self.assertIn("relock_533_corner_to_inner_line_ps = 1664.00\n", text)
+        self.assertIn("cold_lock_533_line_ps = 1880.00\n", text)
+        self.assertIn("relock_533_carry = 500\n", text)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("relock_533_corner_to_inner", failures[0])
+        self.assertIn("1664.0 ps", failures[0])
+
+    def test_carry_case_not_set_up_fails(self):
+        outcomes = self.outcomes(19)[:2]
+        outcomes.append((model.failed_run("relock_carry", "relock_carry: the carry case cannot be set up"), None))
+        failures, text, values = self.report(outcomes, None)
+        self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
+        self.assertIn("relock_carry = 4096\n", text)
+        self.assertIn("cold_lock_533 = 800\n", text)
+        self.assertEqual(failures, ["relock_carry: the carry case cannot be set up"])
+
+    def test_carry_run_without_a_carry_fails(self):
+        fit = model.fit_unit(*synthetic_unit())
+        outcomes = self.outcomes(19)
+        updates = model.parse_updates(controller_lines((3, 3, 19, 0), (3, 3, 20, 1)))
+        outcomes[-1] = (model.judge_lock("relock_533_carry", updates, fit, model.PERIODS[533], 200, (3, 20)),
+                        {"updates": updates, "lost": 0})
+        failures, text, _ = self.report(outcomes, {"rate": 533, "coarse": 3, "shift": 0.0})
+        self.assertIn("carry_seen = 0\n", text)
+        self.assertEqual(failures, ["relock_533_carry: lock with no carry"])
+
+
+# -----------------------------------------------------------------------------
+# Step lines for the loop bench
+# -----------------------------------------------------------------------------
+
+class StepLinesTest(unittest.TestCase):
+
+    def updates(self):
+        return model.parse_updates(controller_lines((3, 2, 9, 0), (3, 2, 8, 0), (3, 2, 9, 1)))
+
+    def test_lines(self):
+        lines = model.step_lines((2, 10), self.updates(), [50 * PS, 38 * PS, 26 * PS, 38 * PS])
+        self.assertEqual(lines, ["step update 0 coarse 2 fine 10 error_ps 50.00",
+                                 "step update 1 coarse 2 fine 9 error_ps 38.00",
+                                 "step update 2 coarse 2 fine 8 error_ps 26.00",
+                                 "step update 3 coarse 2 fine 9 error_ps 38.00",
+                                 "step lock_update 3"])
+
+    def test_out_of_order_fails(self):
+        updates = self.updates()
+        updates[1], updates[2] = updates[2], updates[1]
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, 10), updates, [50 * PS, 38 * PS, 26 * PS, 38 * PS])
+
+    def test_garbled_input_fails(self):
+        errors = [50 * PS, 38 * PS, 26 * PS, 38 * PS]
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, 10), self.updates(), errors[:3])
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, 10), self.updates(), errors[:2] + [float("nan"), errors[3]])
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, "10"), self.updates(), errors)
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, 32), self.updates(), errors)
+        with self.assertRaises(model.ModelError):
+            model.step_lines((2, 10), self.updates()[:2], errors[:3])
+
+
+# -----------------------------------------------------------------------------
 # Detector midpoint
 # -----------------------------------------------------------------------------
 
@@ -278,6 +500,14 @@ class StepTest(unittest.TestCase):
         updates = [{"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 8}]
         with self.assertRaises(model.ModelError):
             model.errors_after_updates(updates, (2, 10), [3 * self.period], errors, 10 * self.period)
+
+
+class ProcessCpuTest(unittest.TestCase):
+
+    def test_counts_a_waited_child(self):
+        before = model.process_cpu()
+        subprocess.run([sys.executable, "-c", "total = sum(range(4000000))"], check=True)
+        self.assertGreater(model.process_cpu() - before, 0.02)
 
 
 if __name__ == "__main__":

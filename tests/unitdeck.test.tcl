@@ -1,0 +1,66 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# unitdeck.test.tcl   Unit bench deck text
+# =============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib check.tcl]
+source [file join $here .. benches lib deck.tcl]
+source [file join $here .. benches lib unitdeck.tcl]
+
+# -----------------------------------------------------------------------------
+# Code levels and measures
+# -----------------------------------------------------------------------------
+
+set lines [unitdeck::code_lines 3 5 1.8]
+check::that "sixteen code lines" {[llength $lines] == 16}
+check::that "t2 high at coarse 3" {[lindex $lines 2] eq "alter vt2 dc = 1.8"}
+check::that "t3 low at coarse 3" {[lindex $lines 3] eq "alter vt3 dc = 0"}
+check::that "f0 and f2 high at fine 5" {[lindex $lines 11] eq "alter vf0 dc = 1.8" && [lindex $lines 13] eq "alter vf2 dc = 1.8"}
+check::that "f1 low at fine 5" {[lindex $lines 12] eq "alter vf1 dc = 0"}
+
+set lines [unitdeck::run_lines delay 11 31 1.8 4.5]
+check::that "rising edge first" {[lsearch -exact $lines "meas tran rise trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1"] >= 0}
+check::that "falling edge half a period later" {[lsearch -exact $lines "meas tran fall trig v(in) val=0.9 fall=2 targ v(out) val=0.9 fall=2"] >= 0}
+check::that "10 ps step" {[lsearch -exact $lines "tran 2p 4.50n 0 10p"] >= 0}
+
+# 2.3 ns plus 1.15 of the estimate: 400 ps at coarse 0 fine 0, 1400 ps at
+# coarse 11 fine 31 and 900 ps halfway
+check::near "stop at the short end" [unitdeck::stop_time 0 0 400.0 1400.0] 2.76 1e-9
+check::near "stop at the long end" [unitdeck::stop_time 11 31 400.0 1400.0] 3.91 1e-9
+check::near "stop halfway" [unitdeck::stop_time 6.2 0 400.0 1400.0] 3.335 1e-9
+
+# -----------------------------------------------------------------------------
+# Fixture
+# -----------------------------------------------------------------------------
+
+set fixture [file join $unitdeck::root benches unit_fixture.sp]
+check::that "fixture present" {[file readable $fixture]}
+set file [open $fixture]
+set text [read $file]
+close $file
+check::that "533 MHz source, edges T/2 apart" {[regexp -line {^Vsrc src 0 pulse\(0 \{vdd\} 100p 80p 80p 0\.86n 1\.876n\)$} $text]}
+check::that "unit under test" {[regexp -line {^Xdut in out tap( t\d+){11}( f\d){5} VDD VSS dly_unit$} $text]}
+check::that "every code source" {[llength [regexp -all -inline -line {^V[tf]\d+ [tf]\d+ 0 0$} $text]] == 16}
+
+set header [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unitdeck_test_[pid].spice]
+set file [open $header w]
+puts $file ".temp 27\n.param vdd=1.8"
+close $file
+set env(SIGNOFF_HEADER) $header
+set env(SIGNOFF_NETLIST) netlist.spice
+set env(SIGNOFF_TEMP) 27
+set circuit [unitdeck::circuit "* title"]
+check::that "title first" {[lindex [split $circuit \n] 0] eq "* title"}
+check::that "fixture last" {[lindex [split $circuit \n] end] eq ".include $fixture"}
+check::that "drivers and cells included" {[string match "*circuits/dly_drv.sp*" $circuit] && [string match "*circuits/dly_cell.sp*" $circuit]}
+set deck [unitdeck::deck $circuit {tran}]
+check::that "control block ends the deck" {[lrange [split $deck \n] end-3 end] eq {tran quit .endc .end}}
+
+set env(SIGNOFF_TEMP) 125
+check::fails "header at another temperature" {unitdeck::circuit "* title"} "*SIGNOFF_TEMP is 125*"
+file delete $header
+set env(SIGNOFF_TEMP) 27
+check::fails "no header" {unitdeck::circuit "* title"} "*no corner header*"
+
+check::done
