@@ -416,3 +416,92 @@ what the drawn unit brought up.
        25.
      - Whole form at tt through update 1 (README section 4) and the loop
        bench's transistor rows, which hold on the drawn line.
+
+6 Review of the drawn unit and of the corner change
+===================================================
+
+The landed project, with its drawn unit, benches, controller and model, was
+read again and run in short decks. A further reading followed the change of
+the locked corners. The table lists the findings that move figures,
+corners or the loop's lock checks. The IDs are those of that review, so
+they do not follow on from section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model took its unit table with a 0.5 ns pulse, so at every code
+       longer than 0.5 ns the second edge entered while the first was still
+       inside the unit. At ss cold, coarse 0, fine 31 read 572.6 ps against
+       593.1 ps, the fit's s/L came out 26.5 and the carry relock 1,043
+       cycles.
+     - high
+     - The model's table is taken with the unit bench's own fixture
+       (``benches/unit_fixture.sp``), edges T/2 apart, both edges kept.
+     - Test ``tests/unit_table_test.py``: the model's table and the unit
+       bench's deck at coarse 11, fine 31 and coarse 0, fine 31 within 1 ps
+       on both edges (they agree within 0.001 ps; the old pulse is 8 ps
+       off). Row ``relock`` at every corner and temperature.
+   * - D14
+     - The locked slow and fast corners were not the extremes: at 1.71 and
+       1.89 V the drawn unit is slower hot (minimum 472.5 ps at ss, 125 C
+       against 425.1 ps at -40 C) and faster cold (266.6 ps at ff, -40 C
+       against 315.1 ps at 125 C).
+     - high
+     - ss is 1.71 V, 125 C and ff 1.89 V, -40 C. Every unit bench row
+       (``edge_balance`` too), ``cold_lock``, ``relock``,
+       ``quarter_cycle_error`` and ``supply_jitter`` also run at the other
+       end of the range, and every bench checks that its header's
+       temperature is ``SIGNOFF_TEMP``.
+     - Every row at the new corners (README section 2). The misses at ss
+       hot are listed in ``signoff/pending`` until the unit is redrawn.
+   * - D15
+     - A lock at 2T counted as lock: the model took the lock flag alone,
+       the loop counted locked updates, and an error read modulo T is zero
+       at 2T.
+     - high
+     - Every lock figure checks the locked line's own delay against one
+       period within 20 ps, prints it, and fails a lock anywhere else or a
+       failed search. The model judges the mean line of its two dither
+       codes.
+     - Tests in ``tests/dll_model_test.py`` and ``tests/loopfig.test.tcl``
+       feed each figure a lock at 2T and a failed search. The model bench
+       at ss, 125 C locks at coarse 0, fine 2 (line 4.8 ps long over the
+       dither) and fails its carry case, which it cannot set up.
+   * - P5
+     - K and the relock bound came from figures before extraction; K = 19
+       or 20 would shorten the line at a carry at ff.
+     - medium
+     - One K, 17, read from the RTL by every bench. The unit bench prints
+       the K that each run allows.
+     - ``unit.carry_k`` is 17 at ff, 125 C, where s/L is smallest (18.42
+       rising), and 18 to 21 elsewhere; row ``fine_monotonic`` includes the
+       carry codes at K = 17.
+   * - P6
+     - The temperature runs cost more than the plan estimated.
+     - high
+     - Every unit bench row carries the same temperatures, so the bench
+       runs six times, not nine. Each bench prints its own CPU, and CI
+       prints the sum by bench.
+     - The CPU lines of CI's log (README section 2, ``doc/failures.md``).
+   * - P7
+     - ``cold_lock`` and ``relock`` run at both ends of the temperature
+       range, ``model_agreement`` at the three corners only.
+     - medium
+     - None in CI: a loop bench run costs about a third of the bench's
+       CPU. The model's tables are measured at each temperature it runs
+       at.
+     - None; stated in README section 5.
+   * - P9
+     - The plan still said that four minimum units are shorter than T at
+       every corner, which is not so at ss hot.
+     - medium
+     - Stated as the condition that ``lock_range_low`` guarantees, with the
+       period check of D15 as the guard until the unit is redrawn.
+     - D15's tests and the ss hot runs of the model and loop benches.

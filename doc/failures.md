@@ -289,8 +289,15 @@ extracted unit: 1,043 cycles, since the carry lands one LSB lower but lock
 waits one more update (15 updates both times). Attempt 3, K = 18: 979
 cycles, but a carry then lengthens the line by only 0.42 LSB on the rising
 edge at ff, inside the margin that K keeps below s/L, so it was not taken.
-The row stays open. A fine LSB that tracks the coarse step over the corners
-would narrow the spread of s/L that sets it.
+The row stayed open. All three attempts rest on a wrong unit table: the
+model took it with a 0.5 ns pulse, so at every code longer than 0.5 ns the
+second edge entered the unit while the first was still inside it, and long
+codes read short (coarse 0, fine 31 at ss cold: 572.6 ps against 593.1 ps
+with edges T/2 apart). That gave the fit an s/L of 26.5 and a residual of
+6.6 ps. The model now takes its table from the unit bench's own fixture,
+with edges T/2 apart, and at ss cold s/L is 23.35, the residual 1.37 ps and
+the carry run takes 787 cycles with K = 17 (model bench at ss, -40 C, on
+commit 3e31a26).
 
 **Stand-ins short of the drawn line.** On the extracted unit the whole
 form at tt (commit 81fae35) started 12.3 ps longer than the settling run
@@ -465,3 +472,17 @@ at ff hot, 18.4) and the supply sensitivity (largest at ss cold, 29.3 ps of
 ripple jitter against 26.3 ps hot) would no longer be judged where they are
 worst. Those rows carry both temperatures, and K stays at 17, one below the
 smallest single-edge s/L of all six runs.
+
+**A lock at 2T counted as lock.** The model took the lock flag alone as
+success, and the loop bench counted locked updates. At ss hot and 533 MHz
+four units at minimum are only 27 ps under T on the rising edge, so a line a
+little longer makes the coarse ramp read 0, 0, 1, 1, 0 and stop at 2T with
+lock high, and an error measured modulo T reads zero there. Every lock
+figure now checks the locked line's own delay against one period. The
+model judges the mean line of the two codes it dithers between, because at
+a fine bit boundary one step moves the line by up to 35 ps and one side of
+a correct dither lies more than 20 ps from T (ss hot, 400 MHz: -33.7 ps at
+the lock code, -16.2 ps over the dither). At ss hot the model locks at
+coarse 0, fine 2, 4.8 ps long over the dither, and cannot set up its carry
+case, because even coarse 0, fine 31 is longer than T/4 less two line LSBs
+at both rates.
