@@ -1,0 +1,73 @@
+# =============================================================================
+# unittable.tcl   README unit table from a sign-off run's unit logs
+# =============================================================================
+# Usage: tclsh doc/unittable.tcl SPEC_DIR
+# Reads SPEC_DIR/unit/CORNER_temp_T/command.log at each corner and both
+# temperatures and prints the table of README section 7 in Markdown. A
+# missing log or figure is an error.
+
+set places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
+
+proc figures {folder corner temp} {
+    set found [glob -nocomplain -type d -directory $folder "${corner}_temp_${temp}" "${corner}_temp_${temp}.0"]
+    if {[llength $found] != 1} {
+        error "no single unit run at $corner, $temp C under $folder"
+    }
+    set path [file join [lindex $found 0] command.log]
+    if {[catch {open $path} file]} {
+        error "no unit log at $path"
+    }
+    set values [dict create]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    close $file
+    return $values
+}
+
+proc value {values name} {
+    if {![dict exists $values $name]} {
+        error "the unit log has no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Each row: its label and the cell's form, in which {name} stands for a figure
+set table {
+    {"Minimum delay, worse edge (ps)" "{min_delay_ps}"}
+    {"Maximum delay, worse edge (ps)" "{max_delay_ps}"}
+    {"Largest coarse step, rise / fall (ps)" "{coarse_step_rise_ps} / {coarse_step_fall_ps}"}
+    {"Fine LSB, rise / fall (ps)" "{fine_lsb_rise_ps} / {fine_lsb_fall_ps}"}
+    {"Fine range over coarse step" "{fine_over_coarse}"}
+    {"End margin (coarse steps)" "{end_margin_steps}"}
+    {"Edge balance (ps)" "{edge_balance_ps}"}
+    {"s/L, rise / fall" "{steps_per_lsb_rise} / {steps_per_lsb_fall}"}
+    {"K allowed" "{carry_k}"}
+    {"Supply sensitivity (ps/mV)" "{supply_sensitivity_ps_per_mv}"}
+}
+
+if {$argc != 1} {
+    puts stderr "usage: tclsh doc/unittable.tcl SPEC_DIR"
+    exit 2
+}
+set folder [file join [lindex $argv 0] unit]
+set logs {}
+foreach place $places {
+    lappend logs [figures $folder {*}$place]
+}
+puts "| Figure | [join [lmap place $places {string cat [lindex $place 0] ", " [lindex $place 1] " C"}] { | }] |"
+puts "|---[string repeat {|---} [llength $places]]|"
+foreach row $table {
+    lassign $row label form
+    set cells {}
+    foreach values $logs {
+        set map {}
+        foreach {- name} [regexp -all -inline {\{(\w+)\}} $form] {
+            lappend map "{$name}" [value $values $name]
+        }
+        lappend cells [string map $map $form]
+    }
+    puts "| $label | [join $cells { | }] |"
+}
