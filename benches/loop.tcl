@@ -3,19 +3,19 @@
 # =============================================================================
 # The whole transistor core costs 20 to 25 s of CPU an input cycle and a
 # resume takes about 1,000 cycles, so this bench splits the loop:
-#   settle      units fitted to this corner's unit table, with cell 0 and
-#               dly_drv on transistors; retimes as XSPICE registers behind
-#               their transistor clock stages; divider behavioural;
-#               receivers, obufs and detector on transistors; the controller
-#               through d_cosim. From held codes through standby exit until
-#               lock has held for eight updates.
+#   settle      the controller through d_cosim on a line fitted to this
+#               corner's unit table (unit 1's input stage and unit 4's
+#               driver on transistors), retimes as XSPICE registers behind
+#               their transistor clock stages, divider behavioural,
+#               receivers, obufs and detector on transistors. From held
+#               codes through standby exit until lock has held for eight
+#               updates.
 #   line        four transistor units with their retime clock loads, the
-#               obufs and the detector, at the fine codes around the code
-#               that puts four table units at T, until the detector's
-#               decision flips between two adjacent codes.
-#   transistor  the whole core on transistors for 22 input cycles, one fine
-#               step across the detector's decision point.
-# The settling run goes on in the background while the other two run, so the
+#               receivers, obufs and detector, at given codes.
+#   transistor  the whole core on transistors for 21.5 input cycles, one
+#               fine step across the detector's decision point.
+#   model       the behavioural loop's step response from the held code.
+# The settling run goes on in the background while the others run, so the
 # bench takes two cores for most of its time.
 # RATE (MHz, default 533) picks the clock. LOOP_PROGRESS, when set, names a
 # file that receives the controller's update lines as they come.
@@ -31,6 +31,7 @@ proc fail {message} {
         deck::stop $settleStarted
     }
     puts stderr "loop.tcl: $message"
+    puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
     exit 1
 }
 
@@ -43,9 +44,10 @@ set rate [expr {[info exists env(RATE)] ? $env(RATE) : 533}]
 if {$rate ni {400 533}} {
     fail "RATE must be 400 or 533, not $rate"
 }
-set cosim [file join $root build cosim dll_cosim.so]
-set osdi  [file join $root build model dly_unit.osdi]
-foreach built [list $cosim $osdi] {
+set cosim       [file join $root build cosim dll_cosim.so]
+set osdi        [file join $root build model dly_unit.osdi]
+set modelScript [file join $root model dll_model.py]
+foreach built [list $cosim $osdi $modelScript] {
     if {![file exists $built]} {
         fail "$built is missing; run make build"
     }
@@ -62,6 +64,14 @@ set limit   [deck::step_limit $period]
 set maxima  [list $limit [expr {0.8 * $limit}] [expr {0.64 * $limit}]]
 set cpu     [dict create]
 
+# static_phase_error's limit, which a lock must meet to count as one at T
+set lockLimit 20e-12
+# updates in the static error window, as the lock rows count them
+set windowUpdates 8
+
+# Figures that could not be made; the bench prints the rest and exits 1
+set missing {}
+
 proc run_deck {part path maxima {progress {}} {runner deck::run_steps}} {
     global folder
     if {[catch {$runner $path [file join $folder [file rootname [file tail $path]].log] $progress $maxima} text]} {
@@ -70,16 +80,24 @@ proc run_deck {part path maxima {progress {}} {runner deck::run_steps}} {
     return [count_cpu $part $path $text]
 }
 
-proc count_cpu {part path text} {
+proc add_cpu {part seconds} {
     global cpu
-    if {[catch {loopfig::cpu_seconds $text} seconds]} {
-        fail "$path: $seconds"
-    }
     if {![dict exists $cpu $part]} {
         dict set cpu $part 0
     }
     dict set cpu $part [expr {[dict get $cpu $part] + $seconds}]
+}
+
+proc count_cpu {part path text} {
+    if {[catch {loopfig::cpu_seconds $text} seconds]} {
+        fail "$path: $seconds"
+    }
+    add_cpu $part $seconds
     return $text
+}
+
+proc code_key {coarse fine} {
+    return "$coarse $fine"
 }
 
 # -----------------------------------------------------------------------------
@@ -88,17 +106,21 @@ proc count_cpu {part path text} {
 # The rising edge, which the detector compares, makes the table. The held
 # code puts four table units 50 ps longer than the period.
 
-set tableWidth 1.7e-9
-set tableStop  [expr {0.2e-9 + $tableWidth + 2.6e-9}]
-
-proc unit_table {name codes {dut dly_unit} {extra {}}} {
-    global folder vdd edge tableWidth tableStop osdi maxima
+proc unit_table {name codes {dut dly_unit} {extra {}} {probe {}}} {
+    global folder vdd edge osdi maxima
     set path [file join $folder $name.sp]
-    loopdeck::unit_table $path "loop bench: unit table $name" $codes $dut $extra $vdd $edge $tableWidth $tableStop \
-        [expr {$dut eq "dly_unit" ? {} : $osdi}]
+    lassign [loopdeck::table_pulse $codes] width stop
+    loopdeck::unit_table $path "loop bench: unit table $name" $codes $dut $extra $vdd $edge $width $stop \
+        [expr {$dut eq "dly_unit" ? {} : $osdi}] $probe
     set text [run_deck table $path $maxima]
     if {[catch {loopdeck::table_delays $text $codes} delays]} {
         fail "$delays (see $name.log)"
+    }
+    if {$probe ne {}} {
+        if {[catch {loopdeck::probe_delay $text $codes} drive]} {
+            fail "$drive (see $name.log)"
+        }
+        dict set delays drive $drive
     }
     return $delays
 }
@@ -106,20 +128,36 @@ proc unit_table {name codes {dut dly_unit} {extra {}}} {
 if {[catch {
     lassign [loopdeck::held_code ::unit_table $period $offset] heldCoarse heldFine nearby delays
     set table [loopdeck::range_table $delays $nearby]
-    set fitted [loopfig::fit_local $table $heldCoarse]
+    lassign [loopfig::fit_local $table $heldCoarse] fitD0 fitS
 } message]} {
     fail $message
 }
 
+# Fine bits of the held coarse code, single and in runs
+set bitCodes {}
+foreach fine {1 2 4 8 16 3 7 15} {
+    lappend bitCodes $heldCoarse $fine
+}
+set fineDelays [unit_table unit_fine $bitCodes]
+set fineTable [dict create 0 [dict get $delays rise,$heldCoarse,0] 31 [dict get $delays rise,$heldCoarse,31]]
+foreach {coarse fine} $bitCodes {
+    dict set fineTable $fine [dict get $fineDelays rise,$coarse,$fine]
+}
+if {[catch {loopfig::bit_weights $fineTable} fitted]} {
+    fail "fine bits at coarse $heldCoarse: $fitted"
+}
+lassign $fitted bitWeights bitResidual
+
 # -----------------------------------------------------------------------------
 # Fitted unit
 # -----------------------------------------------------------------------------
-# The stand-in is linear, d0 + c s + f L, fitted where the loop works, then
-# run in the table's own bench at the same step limit and corrected for
-# cell 0, dly_drv and the step. ngspice cuts trtol from 7 to 1 wherever an
-# XSPICE device is present, as in the settling run, and the stand-in's delay
-# moves with it (a line about 9 ps shorter at trtol 7 and the 10 ps step),
-# so the stand-in is fitted under trtol 1 too.
+# The stand-in takes d0 + c s + the weights of the fine bits that are set,
+# fitted where the loop works, then run in the table's own bench at the
+# same step limit and corrected for cell 0, dly_drv and the step. ngspice
+# cuts trtol from 7 to 1 wherever an XSPICE device is present, as in the
+# settling run, and the stand-in's delay moves with it (a line about 9 ps
+# shorter at trtol 7 and the 10 ps step), so the stand-in is fitted under
+# trtol 1 too.
 
 set fitCodes {}
 foreach coarse [list [expr {$heldCoarse - 1}] $heldCoarse [expr {$heldCoarse + 1}]] {
@@ -128,9 +166,10 @@ foreach coarse [list [expr {$heldCoarse - 1}] $heldCoarse [expr {$heldCoarse + 1
     }
 }
 lappend fitCodes $heldCoarse 31
-set params $fitted
+set params [list $fitD0 $fitS $bitWeights]
 for {set round 1} {$round <= 2} {incr round} {
-    set standin [unit_table fitted_$round $fitCodes fitted_unit [list [loopdeck::fitted_unit fitted_unit {*}$params] ".option trtol=1"]]
+    set standin [unit_table fitted_$round $fitCodes fitted_unit \
+        [list [loopdeck::fitted_unit fitted_unit {*}$params] ".option trtol=1"] line_out]
     if {[catch {
         set measured [loopdeck::range_table $standin [lsort -integer -unique [lmap {c f} $fitCodes {set c}]]]
         set params [loopfig::refit $table $measured $params $heldCoarse]
@@ -139,9 +178,10 @@ for {set round 1} {$round <= 2} {incr round} {
     }
 }
 set fitMiss [expr {[dict get $standin rise,$heldCoarse,0] - [dict get $delays rise,$heldCoarse,0]}]
-lassign $params unitD0 unitS unitL
+set driveDelay [dict get $standin drive]
+lassign $params unitD0 unitS unitWeights
 puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; stand-in d0 [format %.1f [expr {$unitD0 * 1e12}]] ps,\
-      s [format %.2f [expr {$unitS * 1e12}]] ps, L [format %.3f [expr {$unitL * 1e12}]] ps"
+      s [format %.2f [expr {$unitS * 1e12}]] ps, weights [join [lmap w $unitWeights {format %.2f [expr {$w * 1e12}]}] { }] ps"
 
 # -----------------------------------------------------------------------------
 # Retime clock to code on transistors
@@ -202,18 +242,24 @@ set retimeFall [expr {max([dict get $clockToQ fall_t], [dict get $clockToQ fall_
 if {[catch {loopdeck::preset_inputs [file join $root build cosim _obj_dir inputs.h]} presetTop]} {
     fail $presetTop
 }
-set saves {v(xcore.u1_in) v(xcore.line_out) v(lock) v(m_apply)}
+if {[catch {loopdeck::settle_core [file join $root circuits dll_core.sp]} settleCore]} {
+    fail $settleCore
+}
+set ports {xcore.u1_in xcore.u2_in xcore.u3_in xcore.u4_in xcore.line_out}
+set saves [concat [lmap node $ports {set x v($node)}] {v(lock) v(m_apply)}]
 set setup [dict create \
     title    "loop bench: settling run at $rate MHz from held codes" \
     ahead    [list \
         "* Stand-ins come ahead of the netlist, so that ngspice keeps them and" \
         "* ignores the later definitions of the same blocks." \
-        [loopdeck::fitted_unit dly_unit $unitD0 $unitS $unitL] \
+        [loopdeck::settle_units $unitD0 $unitS $unitWeights $driveDelay] \
         [loopdeck::retime_clock] \
         [loopdeck::fitted_retime $retimeRise $retimeFall] \
         ".include [file join $root model retime.sp]" \
-        ".include [file join $root model div8.sp]"] \
-    circuits {dly_cell dly_drv dll_core} \
+        ".include [file join $root model div8.sp]" \
+        $settleCore] \
+    circuits {dly_cell dly_drv} \
+    core     settle_core \
     osdi     $osdi \
     cosim    $cosim \
     preset   $presetTop \
@@ -231,42 +277,36 @@ set file [open $settlePath w]
 puts $file $text
 close $file
 
-# The settling run goes on in the background while the line pass and the
-# transistor run take the foreground; its figures are read after them.
+# The settling run goes on in the background while the line passes, the
+# model and the transistor run take the foreground; its figures are read
+# after them.
 set progress [expr {[info exists env(LOOP_PROGRESS)] ? $env(LOOP_PROGRESS) : ""}]
 if {[catch {deck::start_steps $settlePath [file join $folder settle.log] $progress $maxima} settleRun]} {
     fail $settleRun
 }
 set settleStarted [lindex $settleRun 0]
 
-# The line pass starts from the code that puts four table units at T: the
-# held code less the 50 ps offset in table LSBs. The settling run's own lock
-# code is printed beside the pair it gives.
-set lockCoarse $heldCoarse
-set lockFine [expr {min(31, max(0, $heldFine - int(round($offset / (4 * [lindex $fitted 2])))))}]
-
 # -----------------------------------------------------------------------------
 # Line pass on transistors
 # -----------------------------------------------------------------------------
-# Four transistor units at the lock code's neighbours, with the receivers
-# ahead, their retime clock loads, both obufs and the detector. The pair of
-# adjacent fine codes on either side of the detector's decision point (more
-# delay asked at one, less at the next) is taken into the whole-core run;
-# the loop dithers between them.
+# Four transistor units at given codes, with the receivers ahead, their
+# retime clock loads, both obufs and the detector. One transient steps
+# through the codes in rising order, so the detector comes to each code from
+# a shorter line, as the transistor run comes to its held code: its latch
+# keeps a little of its last decision. Each code holds for six input cycles;
+# the first line edge after a change is left out, the next four are timed,
+# and the detector is read half a period after each reference edge that
+# meets one of them. Every error measured goes into lineErrors, by code.
 
-# One transient steps through the fine codes in rising order, so the
-# detector comes to each code from a shorter line, as the transistor run
-# comes to its held code from reset: its latch keeps a little of its last
-# decision. Each code holds for six input cycles; the first line edge after
-# a change is left out, the next four are timed, and the detector is read
-# half a period after each reference edge that meets one of them.
+set lineErrors [dict create]
 
-proc line_pass {name fines} {
-    global folder lockCoarse period edge half maxima
+proc line_pass {name codes} {
+    global folder period edge half maxima lineErrors
     set lead    4
     set segment 6
-    set fines   [lsort -integer $fines]
-    set cycles  [expr {$lead + [llength $fines] * $segment + 1}]
+    set codes   [lsort -unique [lmap code $codes {format "%02d %02d" {*}$code}]]
+    set codes   [lmap code $codes {lmap value $code {scan $value %d}}]
+    set cycles  [expr {$lead + [llength $codes] * $segment + 1}]
     set stop    [expr {1e-9 + $cycles * $period}]
     set path [file join $folder $name.sp]
     set file [open $path w]
@@ -291,77 +331,160 @@ proc line_pass {name fines} {
     puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 5f"
     # each code changes half a period before the first input edge of its turn
     set times {0}
-    set codes [list [lindex $fines 0]]
-    for {set k 1} {$k < [llength $fines]} {incr k} {
+    set levels [list [lindex $codes 0]]
+    for {set k 1} {$k < [llength $codes]} {incr k} {
         set change [expr {1e-9 + ($lead + $k * $segment - 0.5) * $period}]
         lappend times $change [expr {$change + $edge}]
-        lappend codes [lindex $fines [expr {$k - 1}]] [lindex $fines $k]
+        lappend levels [lindex $codes [expr {$k - 1}]] [lindex $codes $k]
     }
     set position 0
     foreach node [deck::code_nodes {}] {
-        set levels {}
-        foreach fine $codes {
-            lappend levels [deck::level [lindex [deck::code_bits $lockCoarse $fine] $position]]
+        set values {}
+        foreach code $levels {
+            lappend values [deck::level [lindex [deck::code_bits {*}$code] $position]]
         }
-        puts $file [deck::pwl V$node $node $times $levels]
+        puts $file [deck::pwl V$node $node $times $values]
         incr position
     }
     puts $file ".control\nset num_threads=1"
     puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
     set k 0
-    foreach fine $fines {
+    foreach code $codes {
+        lassign $code coarse fine
         set base [expr {$lead + $k * $segment}]
         incr k
         for {set i 0} {$i < 4} {incr i} {
             set rise [expr {$base + 2 + $i}]
-            puts $file "meas tran line_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
+            puts $file "meas tran line_${coarse}_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
             # the reference edge one period later meets that line edge
-            puts $file "meas tran pd_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
+            puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
         }
     }
     puts $file "rusage all\n.endc\n.end"
     close $file
     set text [run_deck line $path $maxima]
-    set errors [dict create]
     set decisions [dict create]
-    foreach fine $fines {
+    foreach code $codes {
+        lassign $code coarse fine
         set values {}
         set samples {}
         for {set i 0} {$i < 4} {incr i} {
-            if {![regexp -line "^line_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no line delay at fine $fine, edge $i (see $name.log)"
+            if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no line delay at coarse $coarse, fine $fine, edge $i (see $name.log)"
             }
             lappend values [expr {$value - $period}]
-            if {![regexp -line "^pd_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no detector sample at fine $fine, edge $i (see $name.log)"
+            if {![regexp -line "^pd_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no detector sample at coarse $coarse, fine $fine, edge $i (see $name.log)"
             }
             lappend samples $value
         }
-        dict set errors $fine [loopfig::mean $values]
-        dict set decisions $fine $samples
+        dict set lineErrors [code_key $coarse $fine] [loopfig::mean $values]
+        dict set decisions [code_key $coarse $fine] $samples
     }
-    return [list $errors $decisions]
+    return $decisions
 }
 
-set lineErrors [dict create]
-set lineDecisions [dict create]
-set low  [expr {max(0, $lockFine - 3)}]
-set high [expr {min(31, $lockFine + 3)}]
-for {set round 1} {$round <= 2} {incr round} {
-    # a wider second pass runs every code again, so each is met from below
-    set fines {}
-    for {set fine $low} {$fine <= $high} {incr fine} {
-        lappend fines $fine
+# Codes of a list that no line pass has measured yet
+proc unmeasured {codes} {
+    global lineErrors
+    set found {}
+    foreach code $codes {
+        if {![dict exists $lineErrors [code_key {*}$code]] && $code ni $found} {
+            lappend found $code
+        }
     }
-    lassign [line_pass line_$round $fines] lineErrors lineDecisions
-    if {![catch {loopfig::decision_straddle $lineDecisions $lineErrors $half} pair]} {
-        break
-    }
-    set low  [expr {max(0, $low - 6)}]
-    set high [expr {min(31, $high + 6)}]
+    return $found
 }
-if {[catch {loopfig::decision_straddle $lineDecisions $lineErrors $half} pair]} {
-    fail "line pass at coarse $lockCoarse: $pair"
+
+# Fine codes of one coarse code from a dict keyed by code
+proc by_fine {values coarse} {
+    set found [dict create]
+    dict for {code value} $values {
+        if {[lindex $code 0] == $coarse} {
+            dict set found [lindex $code 1] $value
+        }
+    }
+    return $found
+}
+
+# The first pass takes the held code, where the model starts, and the fine
+# codes around the code that puts four table units at T: the held code less
+# the 50 ps offset in table LSBs. A wider second pass runs every code again
+# if the detector's decision does not flip between two of them.
+set lockCoarse $heldCoarse
+set tableLsb [expr {([dict get $delays rise,$heldCoarse,31] - [dict get $delays rise,$heldCoarse,0]) / 31.0}]
+set lockFine [expr {min(31, max(0, $heldFine - int(round($offset / (4 * $tableLsb)))))}]
+set low  [expr {max(0, $lockFine - 3)}]
+set high [expr {min(31, max($lockFine + 3, $heldFine))}]
+set codes {}
+for {set fine $low} {$fine <= $high} {incr fine} {
+    lappend codes [list $lockCoarse $fine]
+}
+set decisions [line_pass line_1 $codes]
+set startError [dict get $lineErrors [code_key $heldCoarse $heldFine]]
+
+# -----------------------------------------------------------------------------
+# Model from the transistor line's error at the held code
+# -----------------------------------------------------------------------------
+# The model's block measurements run beside the settling run. Its approach,
+# from the held code to its first reversal, is then measured on the
+# transistor line at every code it visits.
+
+set modelText {}
+set status [catch {exec python3 $modelScript step --rate $rate --coarse $heldCoarse --fine $heldFine \
+    --error-ps [format %.2f [expr {$startError * 1e12}]] 2>@1} modelText]
+set file [open [file join $folder model_step.log] w]
+puts $file $modelText
+close $file
+if {$status} {
+    fail "model run failed (see model_step.log): [lindex [split [string trim $modelText] \n] end]"
+}
+set modelCpu 0.0
+# the model prints each part's CPU, and may print their total as well
+foreach {- part value} [regexp -all -inline -line {^cpu_(\w+)_s\s*=\s*(\S+)\s*$} $modelText] {
+    if {$part eq "total"} {
+        continue
+    }
+    if {![string is double -strict $value]} {
+        fail "garbled model CPU line: $value"
+    }
+    set modelCpu [expr {$modelCpu + $value}]
+}
+if {$modelCpu <= 0} {
+    fail "the model printed no CPU time (see model_step.log)"
+}
+add_cpu model $modelCpu
+if {[catch {
+    lassign [loopfig::model_steps $modelText] modelErrors modelLock modelCodes
+    set approachCodes [loopfig::approach_codes $modelErrors $modelCodes]
+    if {[lindex $modelCodes 0] ne [list $heldCoarse $heldFine]} {
+        error "the model's update 0 is at code [lindex $modelCodes 0], not at the held code"
+    }
+} message]} {
+    fail "model step: $message"
+}
+set extra [unmeasured $approachCodes]
+if {[llength $extra]} {
+    line_pass line_model $extra
+}
+
+# -----------------------------------------------------------------------------
+# Pair of fine codes across the detector's decision
+# -----------------------------------------------------------------------------
+# The pair of adjacent fine codes on either side of the detector's decision
+# point (more delay asked at one, less at the next) is taken into the
+# whole-core run; the loop dithers between them.
+
+set found [catch {loopfig::decision_straddle [by_fine $decisions $lockCoarse] [by_fine $lineErrors $lockCoarse] $half} pair]
+if {$found} {
+    set codes {}
+    for {set fine [expr {max(0, $low - 6)}]} {$fine <= min(31, $high + 6)} {incr fine} {
+        lappend codes [list $lockCoarse $fine]
+    }
+    set decisions [line_pass line_2 $codes]
+    if {[catch {loopfig::decision_straddle [by_fine $decisions $lockCoarse] [by_fine $lineErrors $lockCoarse] $half} pair]} {
+        fail "line pass at coarse $lockCoarse: $pair"
+    }
 }
 lassign $pair shortFine longFine heldFineT
 set steppedFineT [expr {$heldFineT == $shortFine ? $longFine : $shortFine}]
@@ -374,14 +497,20 @@ set tableStep [expr {[dict get $stepDelays rise,$lockCoarse,$steppedFineT] - [di
 # Codes and apply follow the controller's protocol: a code and its apply
 # change together and apply stays high for one controller cycle. The code
 # nearer T loads after reset; one fine step to the other side follows at
-# cycle 11.
+# cycle 11. Six detector samples and six line edges are taken on each side.
+# A start from the operating point with the code set in the retime flops
+# was tried and saved nothing: the node sets cost gmin stepping, and the
+# units lost line edges for the first four cycles.
 
-set cycles    22
 set trStart   1e-9
 set trReset   [expr {$trStart + 0.8 * $period}]
 set loadAt    [expr {$trStart + 1.3 * $period}]
 set stepAt    [expr {$trStart + 11.3 * $period}]
-set trEnd     [expr {$trStart + $cycles * $period}]
+set trEnd     [expr {$trStart + 21.5 * $period}]
+set heldFrom  [expr {$trStart + 5 * $period}]
+set heldTo    [expr {$stepAt - 0.3 * $period}]
+set afterFrom [expr {$stepAt + 3.7 * $period}]
+set afterTo   [expr {$trEnd - 1.2 * $period}]
 set heldBits  [deck::code_bits $lockCoarse $heldFineT]
 set stepBits  [deck::code_bits $lockCoarse $steppedFineT]
 
@@ -417,25 +546,19 @@ set text [run_deck transistor $trPath $maxima {} deck::run_core]
 if {[catch {
     set columns [loopfig::read_table [file join $folder transistor.txt]]
     set times   [dict get $columns time]
-    set heldFrom  [expr {$trStart + 5 * $period}]
-    set heldTo    [expr {$stepAt - 0.3 * $period}]
-    set afterFrom [expr {$stepAt + 3.7 * $period}]
-    set afterTo   [expr {$trEnd - 1.5 * $period}]
     set held    {}
     set stepped {}
     foreach direction {rise fall} {
-        set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
-        set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
-        lappend held    [loopfig::mean [loopfig::phase_errors $inputs $outputs $period $heldFrom $heldTo]]
-        lappend stepped [loopfig::mean [loopfig::phase_errors $inputs $outputs $period $afterFrom $afterTo]]
+        set edges [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half $direction}]
+        lappend held    [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period $heldFrom $heldTo]]]
+        lappend stepped [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period $afterFrom $afterTo]]]
     }
 
     # each unit's own step, rising edges
-    set chain {xcore.u1_in xcore.u2_in xcore.u3_in xcore.u4_in xcore.line_out}
     set unitSteps {}
     for {set k 0} {$k < 4} {incr k} {
-        set in  [loopfig::crossings $times [dict get $columns v([lindex $chain $k])] $half rise]
-        set out [loopfig::crossings $times [dict get $columns v([lindex $chain [expr {$k + 1}]])] $half rise]
+        set in  [loopfig::crossings $times [dict get $columns v([lindex $ports $k])] $half rise]
+        set out [loopfig::crossings $times [dict get $columns v([lindex $ports [expr {$k + 1}]])] $half rise]
         set unitHeld    [loopfig::mean [loopfig::unit_delays $in $out $heldFrom $heldTo]]
         set unitStepped [loopfig::mean [loopfig::unit_delays $in $out $afterFrom $afterTo]]
         lappend unitSteps [expr {$unitStepped - $unitHeld}]
@@ -456,10 +579,10 @@ if {[catch {
     set heldSamples  [loopfig::samples $times [dict get $columns v(pd_q)] $heldInstants]
     set afterSamples [loopfig::samples $times [dict get $columns v(pd_q)] $afterInstants]
     # more delay wanted at the shorter code of the pair, less at the longer
-    set heldWant   [expr {$heldFineT == $shortFine ? "more" : "less"}]
+    set heldWant    [expr {$heldFineT == $shortFine ? "more" : "less"}]
     set steppedWant [expr {$heldFineT == $shortFine ? "less" : "more"}]
-    set heldRight  [loopfig::right_samples $heldSamples $half $heldWant]
-    set afterRight [loopfig::right_samples $afterSamples $half $steppedWant]
+    set heldRight   [loopfig::right_samples $heldSamples $half $heldWant]
+    set afterRight  [loopfig::right_samples $afterSamples $half $steppedWant]
     set sideSamples [expr {min($heldRight, $afterRight)}]
 
     set dividerEdges [loopfig::crossings $times [dict get $columns v(ctl_clk)] $half rise]
@@ -470,10 +593,15 @@ if {[catch {
 } message]} {
     fail $message
 }
+if {abs([lindex $held 0]) > $lockLimit} {
+    puts stderr "loop.tcl: the transistor line at its lock code is [format %.1f [expr {[lindex $held 0] * 1e12}]] ps from one period"
+}
 
 # -----------------------------------------------------------------------------
 # Settling run's figures
 # -----------------------------------------------------------------------------
+# Errors are the line's true delay less T, each edge followed through the
+# four unit ports. The lock counts only at one period (loopfig::lock_verdict).
 
 set failed [catch {deck::finish_steps $settleRun} text]
 unset settleStarted
@@ -486,55 +614,55 @@ if {[catch {
     set columns [loopfig::read_table [file join $folder settle.txt]]
     set times   [dict get $columns time]
     set end     [lindex $times end]
-    set errors  {}
-    set before  {}
-    foreach direction {rise fall} {
-        set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
-        set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
-        lappend errors [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$end - 8 * $update}] $end]]
-        lappend before [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$standbyOff - 20 * $period}] $standbyOff]]
-        if {$direction eq "rise"} {
-            set applies {}
-            foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
-                if {$instant > $standbyOff} {
-                    lappend applies $instant
-                }
-            }
-            set stepErrors [loopfig::update_errors [loopfig::until_lock $updates] [list $heldCoarse $heldFine] \
-                $applies [loopfig::edge_errors $inputs $outputs $period] $end]
+    set edges   [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half rise}]
+    set pairs   [loopfig::chain_errors $edges $period [expr {$standbyOff - 20 * $period}] $end]
+    set before  [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period [expr {$standbyOff - 20 * $period}] $standbyOff]]]
+    set applies {}
+    foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
+        if {$instant > $standbyOff} {
+            lappend applies $instant
         }
     }
-    set lockCode [loopfig::lock_code $updates 8]
+    set stepErrors [loopfig::update_errors $updates [list $heldCoarse $heldFine] $applies $pairs $end]
 } message]} {
     fail $message
 }
-lassign $lockCode settleCoarse settleFine
+if {[catch {loopfig::run_lock $columns $ports $half $period [expr {$end - $windowUpdates * $update}] $end $updates $lockLimit} lockFigure]} {
+    fail $lockFigure
+}
+lassign $lockFigure lockedUpdates lockReason lockedLine
+if {$lockReason ne {}} {
+    puts stderr "loop.tcl: settling run not locked at one period: $lockReason"
+}
 
-# -----------------------------------------------------------------------------
-# Model against the settling run
-# -----------------------------------------------------------------------------
-# The model starts from the same held codes at this corner, with the
-# settling run's own error before the exit, so both answer the same step.
-# Errors after each update are compared from the step to the end of the
-# approach in either run (loopfig::approach), as a share of 50 ps.
-
-set modelScript [file join $root model dll_model.py]
-set modelFigures {}
-if {[file exists $modelScript]} {
-    set startError [format %.1f [expr {[lindex $before 0] * 1e12}]]
-    if {[catch {exec python3 $modelScript step --rate $rate --coarse $heldCoarse --fine $heldFine --error-ps $startError 2>@1} modelText]} {
-        fail "model run failed: $modelText"
-    }
-    if {[catch {
-        set modelled [lindex [loopfig::model_steps $modelText] 0]
-        set modelError [loopfig::model_error_pct $stepErrors $modelled $offset]
-        set modelStep [expr {4 * [loopfig::model_lsb $modelText]}]
-    } message]} {
-        fail "model comparison: $message"
-    }
-    lappend modelFigures model_error_pct [format %.2f $modelError]
+# Static error window: the last eight updates after the last carry, each
+# code's transistor line error weighted by its share of the window. Codes
+# that no line pass has met yet are measured now.
+set windowCodes {}
+if {[catch {loopfig::lock_window $updates [list $heldCoarse $heldFine] $windowUpdates} windowCodes]} {
+    lappend missing "phase_error_ps: $windowCodes"
+    set windowCodes {}
 } else {
-    puts stderr "loop.tcl: $modelScript is not there yet, so model_error_pct is not printed"
+    set extra [unmeasured $windowCodes]
+    if {[llength $extra]} {
+        line_pass line_window $extra
+    }
+    if {[catch {loopfig::code_mean $windowCodes $lineErrors} phaseError]} {
+        lappend missing "phase_error_ps: $phaseError"
+        set windowCodes {}
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Model against the transistor line
+# -----------------------------------------------------------------------------
+
+if {[catch {loopfig::model_agreement $modelErrors $modelCodes $lineErrors $offset} agreement]} {
+    fail "model comparison: $agreement"
+}
+lassign $agreement modelError modelCompared
+if {[catch {loopfig::model_fine_step $modelText $heldFineT $steppedFineT} modelStep]} {
+    fail "model step: $modelStep"
 }
 
 # -----------------------------------------------------------------------------
@@ -549,34 +677,62 @@ puts "held_coarse = $heldCoarse"
 puts "held_fine = $heldFine"
 puts "unit_d0_ps = [ps $unitD0]"
 puts "unit_step_ps = [ps $unitS]"
-puts "unit_lsb_ps = [ps $unitL 3]"
+puts "unit_lsb_ps = [ps [expr {[tcl::mathop::+ {*}$unitWeights] / 31.0}] 3]"
+foreach weight $unitWeights bit {0 1 2 3 4} {
+    puts "unit_weight${bit}_ps = [ps $weight 3]"
+}
+puts "unit_fine_residual_ps = [ps $bitResidual 3]"
 puts "unit_fit_miss_ps = [ps $fitMiss]"
+puts "unit_drive_ps = [ps $driveDelay]"
 puts "retime_rise_ps = [ps $retimeRise 1]"
 puts "retime_fall_ps = [ps $retimeFall 1]"
-puts "start_error_ps = [ps [lindex $before 0]]"
+puts "start_error_ps = [ps $before]"
 puts "updates = [llength $updates]"
-puts "locked_updates = [loopfig::locked_updates $updates]"
-puts "phase_error_ps = [ps [lindex $errors 0]]"
-puts "phase_error_rise_ps = [ps [lindex $errors 0]]"
-puts "phase_error_fall_ps = [ps [lindex $errors 1]]"
+puts "locked_updates = $lockedUpdates"
+if {$lockedLine ne {}} {
+    puts "settle_line_delay_ps = [ps [expr {$period + $lockedLine}]]"
+    puts "settle_line_error_ps = [ps $lockedLine]"
+}
+if {[llength $windowCodes]} {
+    puts "phase_error_ps = [ps $phaseError]"
+    puts "phase_error_standin_ps = [ps [loopfig::mean [lrange $stepErrors end-[expr {$windowUpdates - 1}] end]]]"
+    set shares [dict create]
+    foreach code $windowCodes {
+        dict incr shares [join $code { }]
+    }
+    dict for {code count} $shares {
+        lassign $code coarse fine
+        puts "window_c${coarse}_f${fine}_updates = $count"
+    }
+}
 set index 0
 foreach value $stepErrors {
     puts "settle_update${index}_error_ps = [ps $value]"
     incr index
 }
-puts "lock_coarse = $settleCoarse"
-puts "lock_fine = $settleFine"
+if {[catch {loopfig::lock_code $updates $windowUpdates} lockCode]} {
+    lappend missing "lock code: $lockCode"
+} else {
+    puts "lock_coarse = [lindex $lockCode 0]"
+    puts "lock_fine = [lindex $lockCode 1]"
+}
 puts "line_pass_fine = $lockFine"
-dict for {fine value} $lineErrors {
-    puts "line_f${fine}_error_ps = [ps $value]"
+puts "line_start_error_ps = [ps $startError]"
+foreach key [lsort -dictionary [dict keys $lineErrors]] {
+    lassign $key coarse fine
+    puts "line_c${coarse}_f${fine}_error_ps = [ps [dict get $lineErrors $key]]"
+}
+dict for {key samples} $decisions {
+    lassign $key coarse fine
     set high 0
-    foreach sample [dict get $lineDecisions $fine] {
+    foreach sample $samples {
         incr high [expr {$sample > $half}]
     }
-    puts "line_f${fine}_more_samples = $high"
+    puts "line_c${coarse}_f${fine}_more_samples = $high"
 }
 puts "transistor_fine = $heldFineT"
 puts "transistor_step_fine = $steppedFineT"
+puts "transistor_line_delay_ps = [ps [expr {$period + [lindex $held 0]}]]"
 puts "transistor_lock_error_ps = [ps [lindex $held 0]]"
 puts "transistor_lock_error_fall_ps = [ps [lindex $held 1]]"
 puts "transistor_stepped_error_ps = [ps [lindex $stepped 0]]"
@@ -590,11 +746,20 @@ puts "transistor_side_samples = $sideSamples"
 puts "transistor_held_samples = [llength $heldSamples]"
 puts "transistor_stepped_samples = [llength $afterSamples]"
 puts "transistor_divide_ratio = [format %.4f $ratio]"
-if {[llength $modelFigures]} {
-    puts "model_error_pct = [dict get $modelFigures model_error_pct]"
-    puts "model_step_ps = [ps $modelStep]"
-    puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
+puts "model_error_pct = [format %.2f $modelError]"
+puts "model_compared_updates = $modelCompared"
+set index 0
+foreach value $modelErrors code $modelCodes {
+    if {$index >= $modelCompared} {
+        break
+    }
+    puts "model_update${index}_error_ps = [ps $value]"
+    puts "model_update${index}_line_error_ps = [ps [dict get $lineErrors [join $code { }]]]"
+    incr index
 }
+puts "model_lock_update = $modelLock"
+puts "model_step_ps = [ps [expr {abs($modelStep)}]]"
+puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
 puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
 set total 0
 dict for {part seconds} $cpu {
@@ -602,3 +767,12 @@ dict for {part seconds} $cpu {
     set total [expr {$total + $seconds}]
 }
 puts "bench_cpu_s = [format %.1f $total]"
+# whole bench, ngspice runs and the model included
+puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
+
+if {[llength $missing]} {
+    foreach reason $missing {
+        puts stderr "loop.tcl: $reason"
+    }
+    exit 1
+}

@@ -50,6 +50,8 @@ set edge    60e-12
 set limit   [deck::step_limit $period]
 set maxima  [list $limit [expr {0.8 * $limit}] [expr {0.64 * $limit}]]
 set cpu     0
+# static_phase_error's limit, which a lock must meet to count as one at T
+set lockLimit 20e-12
 
 proc run_deck {path {progress {}} {runner deck::run_steps}} {
     global folder cpu
@@ -67,13 +69,11 @@ proc run_deck {path {progress {}} {runner deck::run_steps}} {
 # Held codes from the unit table
 # -----------------------------------------------------------------------------
 
-set tableWidth 1.7e-9
-set tableStop  [expr {0.2e-9 + $tableWidth + 2.6e-9}]
-
 proc unit_table {name codes} {
-    global folder vdd edge tableWidth tableStop
+    global folder vdd edge
     set path [file join $folder $name.sp]
-    loopdeck::unit_table $path "loop bench: unit table $name" $codes dly_unit {} $vdd $edge $tableWidth $tableStop {}
+    lassign [loopdeck::table_pulse $codes] width stop
+    loopdeck::unit_table $path "loop bench: unit table $name" $codes dly_unit {} $vdd $edge $width $stop {}
     set text [lindex [run_deck $path] 0]
     if {[catch {loopdeck::table_delays $text $codes} delays]} {
         fail "$delays (see $name.log)"
@@ -94,11 +94,13 @@ set tableCpu $cpu
 if {[catch {loopdeck::preset_inputs [file join $root build cosim _obj_dir inputs.h]} presetTop]} {
     fail $presetTop
 }
-set saves {v(xcore.u1_in) v(xcore.line_out) v(lock) v(m_apply)}
+set ports {xcore.u1_in xcore.u2_in xcore.u3_in xcore.u4_in xcore.line_out}
+set saves [concat [lmap node $ports {set x v($node)}] {v(lock) v(m_apply)}]
 set setup [dict create \
     title    "loop bench: whole DLL on transistors at $rate MHz from held codes" \
     ahead    {} \
     circuits {retime dll_core} \
+    core     dll_core \
     osdi     {} \
     cosim    $cosim \
     preset   $presetTop \
@@ -125,21 +127,21 @@ if {[catch {
     set times   [dict get $columns time]
     set end     [lindex $times end]
     set simulated [expr {($end - 1e-9) / $period}]
-    if {$simulated < 20} {
+    if {$simulated < 20 - 1e-3} {
         error "the run ended after [format %.1f $simulated] input cycles"
     }
     # Rising-edge error after each update that the run reached, as in the
-    # settling run: the last four line edges before the next code change
-    set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half rise]
-    set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half rise]
+    # settling run: the last four line edges before the next code change,
+    # each followed through the four unit ports from the end of reset
+    set edges [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half rise}]
+    set pairs [loopfig::chain_errors $edges $period [expr {1e-9 + 12 * $period}] $end]
     set applies {}
     foreach instant [loopfig::crossings $times [dict get $columns v(m_apply)] $half rise] {
         if {$instant > $standbyOff} {
             lappend applies $instant
         }
     }
-    set stepErrors [loopfig::update_errors $updates [list $heldCoarse $heldFine] \
-        $applies [loopfig::edge_errors $inputs $outputs $period] $end]
+    set stepErrors [loopfig::update_errors $updates [list $heldCoarse $heldFine] $applies $pairs $end]
 } message]} {
     fail $message
 }
@@ -160,18 +162,24 @@ foreach value $stepErrors {
     puts "whole_update${index}_error_ps = [format %.2f [expr {$value * 1e12}]]"
     incr index
 }
+# The lock counts only at one period
 if {$cycles eq {}} {
     if {[catch {
-        set errors {}
-        foreach direction {rise fall} {
-            set inputs  [loopfig::crossings $times [dict get $columns v(xcore.u1_in)] $half $direction]
-            set outputs [loopfig::crossings $times [dict get $columns v(xcore.line_out)] $half $direction]
-            lappend errors [loopfig::mean [loopfig::phase_errors $inputs $outputs $period [expr {$end - 8 * $update}] $end]]
+        set from [expr {$end - 8 * $update}]
+        lassign [loopfig::run_lock $columns $ports $half $period $from $end $updates $lockLimit] lockedUpdates reason lineError
+        set edges [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half fall}]
+        set fallError [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period $from $end]]]
+        if {$lineError eq {}} {
+            error "no line edge in the last eight updates"
         }
     } message]} {
         fail $message
     }
-    puts "locked_updates = [loopfig::locked_updates $updates]"
-    puts "phase_error_ps = [format %.2f [expr {[lindex $errors 0] * 1e12}]]"
-    puts "phase_error_fall_ps = [format %.2f [expr {[lindex $errors 1] * 1e12}]]"
+    if {$reason ne {}} {
+        puts stderr "loop_whole.tcl: not locked at one period: $reason"
+    }
+    puts "locked_updates = $lockedUpdates"
+    puts "line_delay_ps = [format %.2f [expr {($period + $lineError) * 1e12}]]"
+    puts "phase_error_ps = [format %.2f [expr {$lineError * 1e12}]]"
+    puts "phase_error_fall_ps = [format %.2f [expr {$fallError * 1e12}]]"
 }

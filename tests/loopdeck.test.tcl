@@ -28,6 +28,36 @@ check::near table_fall [dict get $delays fall,3,31] 5.6e-10 1e-18
 check::fails table_missing {loopdeck::table_delays $log {3 0 4 0}} {*no rise delay at coarse 4*}
 check::fails table_garbled {loopdeck::table_delays "rise_3_0 = x\nfall_3_0 = 1\n" {3 0}} {*no rise delay*}
 
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_table.[pid]]
+file mkdir $folder
+set path [file join $folder table.sp]
+loopdeck::unit_table $path "t" {3 0 3 31} fitted_unit {} 1.8 60e-12 1.7e-9 4.5e-9 model.osdi line_out
+set file [open $path]
+set text [read $file]
+close $file
+check::that table_probe {[regexp -line {^meas tran drive_3_31 trig v\(xdut\.line_out\) val=0\.9 rise=1 targ v\(dut_out\) val=0\.9 rise=1$} $text]}
+check::that table_osdi {[regexp -line {^pre_osdi model\.osdi$} $text]}
+loopdeck::unit_table $path "t" {3 0} dly_unit {} 1.8 60e-12 1.7e-9 4.5e-9 {}
+set file [open $path]
+set text [read $file]
+close $file
+check::that table_no_probe {![regexp {meas tran drive_} $text] && [regexp -line {^meas tran rise_3_0 } $text]}
+file delete -force $folder
+
+lassign [loopdeck::table_pulse {2 0 3 31 5 0}] width stop
+check::near pulse_near_width $width 1.7e-9 1e-15
+check::near pulse_near_stop $stop 4.5e-9 1e-15
+foreach {name codes} {pulse_far_last {0 0 11 0} pulse_far_first {11 0 0 0}} {
+    lassign [loopdeck::table_pulse $codes] width stop
+    check::near ${name}_width $width 2.8e-9 1e-15
+    check::near ${name}_stop $stop 6.4e-9 1e-15
+}
+
+set log "drive_3_0 = 5.0e-11\ndrive_3_31 = 5.2e-11\n"
+check::near probe_mean [loopdeck::probe_delay $log {3 0 3 31}] 5.1e-11 1e-18
+check::fails probe_missing {loopdeck::probe_delay $log {3 0 4 0}} {*coarse 4, fine 0*}
+check::fails probe_negative {loopdeck::probe_delay "drive_3_0 = -1e-12\n" {3 0}} {*coarse 3, fine 0*}
+
 set ranges [loopdeck::range_table [dict create rise,2,0 3.8e-10 rise,3,0 4.4e-10 rise,3,31 5.3e-10] {2 3}]
 check::that range_both {[dict get $ranges 3] eq {4.4e-10 5.3e-10}}
 check::that range_flat {[dict get $ranges 2] eq {3.8e-10 3.8e-10}}
@@ -53,6 +83,19 @@ check::that held_nearby {$nearby eq {2 3 4 5}}
 lassign [loopdeck::held_code ::linear_table 2.5e-9 50e-12] coarse fine
 check::that held_code_slow {$coarse == 5 && $fine == 13}
 
+# a unit of 470 ps at the shortest code: four are longer than 1,876 ps
+proc slow_table {name codes} {
+    set delays [dict create]
+    foreach {coarse fine} $codes {
+        set value [expr {470e-12 + 130e-12 * $coarse + 6e-12 * $fine}]
+        dict set delays rise,$coarse,$fine $value
+        dict set delays fall,$coarse,$fine $value
+    }
+    return $delays
+}
+check::fails held_code_long {loopdeck::held_code ::slow_table 1.876e-9 50e-12} {*1880.0 ps on the rising edge, longer than the period (1876.0 ps)*}
+check::that held_code_long_slow {[lrange [loopdeck::held_code ::slow_table 2.5e-9 50e-12] 0 1] eq {1 6}}
+
 # -----------------------------------------------------------------------------
 # Controller inputs
 # -----------------------------------------------------------------------------
@@ -77,7 +120,7 @@ file delete -force $folder
 # Cosimulation deck
 # -----------------------------------------------------------------------------
 
-set setup [dict create title "t" ahead {} circuits {dll_core} osdi {} cosim lib.so preset 1 coarse 5 fine 18 \
+set setup [dict create title "t" ahead {} circuits {dll_core} core dll_core osdi {} cosim lib.so preset 1 coarse 5 fine 18 \
     period 1.876e-9 edge 60e-12 updates 4 cycles {} wave wave.txt saves {v(lock)}]
 lassign [loopdeck::cosim_deck $setup] text exit
 regexp -line {^Ain \[([^\]]*)\]} $text -> inputs
@@ -108,10 +151,42 @@ check::near cycle_cap $stop [expr {1e-9 + 30 * 1.876e-9}] 1e-15
 # Stand-ins
 # -----------------------------------------------------------------------------
 
-set unit [loopdeck::fitted_unit dly_unit 2e-10 7e-11 3.1e-12]
-check::that unit_model {[string first "(d0=2e-10 s=7e-11 L=3.1e-12)" $unit] >= 0}
+set weights {3e-12 6.5e-12 1.3e-11 2.7e-11 5.4e-11}
+set unit [loopdeck::fitted_unit dly_unit 2e-10 7e-11 $weights]
+check::that unit_model {[regexp -line {^\.model dly_unit_line dly_unit \(d0=2e-10 s=7e-11 w0=3e-12 w1=6.5e-12 w2=1.3e-11 w3=2.7e-11 w4=5.4e-11\)$} $unit]}
+check::that unit_line {[regexp -line {^Nline in line_out line_tap t0 .* f4 VDD VSS dly_unit_line$} $unit]}
 check::that unit_front {[regexp -line {^Xcell0 in \S+ VDD \S+ t0 VDD VSS dly_cell$} $unit]}
 check::that unit_driver {[regexp -line {^Xdrv \S+ out tap VDD VSS dly_drv$} $unit]}
+check::fails unit_weights {loopdeck::fitted_unit dly_unit 2e-10 7e-11 {3e-12}} {*five fine weights*}
+
+# Settling run's line: inner units take the driver's delay in d0
+set line [loopdeck::settle_units 2e-10 7e-11 $weights 5e-11]
+check::that settle_inner {[regexp -line {^\.model settle_line_inner dly_unit \(d0=2.5e-10 } $line]}
+check::that settle_last {[regexp -line {^\.model settle_line_last dly_unit \(d0=2e-10 } $line]}
+check::that settle_first_front {[regexp {\.subckt settle_unit_first [^\n]*\nXcell0 in } $line]}
+check::that settle_middle_alone {[regexp {\.subckt settle_unit_middle [^\n]*\nNline in out tap [^\n]*settle_line_inner\n\.ends} $line]}
+check::that settle_last_driver {[regexp {\.subckt settle_unit_last [^\n]*\nNline in line_out [^\n]*\n[^\n]*\nXdrv line_out out tap VDD VSS dly_drv\n\.ends} $line]}
+
+set core [loopdeck::settle_core [file join $here .. circuits dll_core.sp]]
+check::that core_name {[regexp -line {^\.subckt settle_core ck dqs dqs90 rst_n .* s_apply VDD VSS$} $core]}
+check::that core_units {[regexp -line {^Xu1 u1_in u2_in tap1 .* settle_unit_first$} $core] && [regexp -line {^Xu3 .* settle_unit_middle$} $core] && [regexp -line {^Xu4 u4_in line_out .* settle_unit_last$} $core]}
+check::that core_no_slave {![regexp -line {^Xu5 } $core] && ![regexp {u5_in|s_out|XMtap5} $core]}
+check::that core_slave_clock {[regexp -line {^Xrt5_clock ck_r \S+ VDD VSS retime_clock$} $core] && ![regexp -line {^Xrt5 } $core]}
+check::that core_dqs90_held {[regexp -line {^Xob_slave VSS dqs90 dqs90_b VDD VSS obuf$} $core]}
+check::that core_master_retimes {[llength [regexp -all -inline -line {^Xrt[1-4] .* retime$} $core]] == 4}
+check::that core_detector {[regexp -line {^Xpd pd_clk pd_d pd_db pd_q VDD VSS pd$} $core] && [regexp -line {^Cw_pdq pd_q VSS 5f$} $core]}
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_core.[pid]]
+file mkdir $folder
+set file [open [file join $here .. circuits dll_core.sp]]
+set original [read $file]
+close $file
+set file [open [file join $folder core.sp] w]
+puts $file [regsub -line {^Xu5 .*$} $original {}]
+close $file
+check::fails core_changed {loopdeck::settle_core [file join $folder core.sp]} {*has no Xu5*}
+check::fails core_missing {loopdeck::settle_core [file join $folder none.sp]} {*no core netlist*}
+file delete -force $folder
+
 set retime [loopdeck::fitted_retime 1.5e-10 1.2e-10]
 check::that retime_clock {[regexp -line {^Xclock clk clk_local VDD VSS retime_clock$} $retime]}
 check::that retime_register {[regexp -line { apply upd_ok clk_local rst_n .* retime_register rise=1.5e-10 fall=1.2e-10$} $retime]}

@@ -187,14 +187,15 @@ check::fails step_zero {loopfig::step_error_pct {3e-12} {0}} {*garbled*}
 # -----------------------------------------------------------------------------
 
 # line 20 ps long until the apply at 9.5 ns, then 5 ps short, then 1 ps
-set inputs {}
-set outputs {}
+set ports [lrepeat 5 {}]
 for {set k 0} {$k < 16} {incr k} {
     set time [expr {$k * 2e-9}]
-    lappend inputs $time
-    lappend outputs [expr {$time + 2e-9 + ($time < 9.5e-9 ? 20e-12 : ($time < 21e-9 ? -5e-12 : 1e-12))}]
+    set line [expr {2e-9 + ($time < 9.5e-9 ? 20e-12 : ($time < 21e-9 ? -5e-12 : 1e-12))}]
+    for {set port 0} {$port < 5} {incr port} {
+        lset ports $port [concat [lindex $ports $port] [expr {$time + $port * $line / 4}]]
+    }
 }
-set pairs [loopfig::edge_errors $inputs $outputs 2e-9]
+set pairs [loopfig::chain_errors $ports 2e-9 0 1]
 check::near edge_error_first [lindex $pairs 0 1] 20e-12 1e-15
 check::near edge_error_time [lindex $pairs 5 0] 10e-9 1e-15
 proc code_update {coarse fine lock} {
@@ -210,37 +211,238 @@ check::near update_kept [lindex $found 2] -5e-12 1e-15
 check::near update_last [lindex $found 3] 1e-12 1e-15
 check::fails update_applies {loopfig::update_errors $updates {3 13} {9.5e-9} $pairs 32e-9} {*more code changes*}
 check::fails update_empty {loopfig::update_errors [list [code_update 3 12 0]] {3 13} {40e-9} $pairs 50e-9} {*no line edge*}
-check::that until_lock {[llength [loopfig::until_lock $updates]] == 3}
-check::that until_lock_first {[llength [loopfig::until_lock [list [code_update 3 12 1] [code_update 3 12 1]]]] == 1}
-check::fails until_lock_never {loopfig::until_lock [list [code_update 3 12 0]]} {*never rose*}
-
-# up to the first sign change: 50, 30, 10, -4; the model's 12 ps miss at the
-# third update sets the figure, the later 40 ps miss is outside
-check::near model_worst [loopfig::model_error_pct {50e-12 30e-12 10e-12 -4e-12 2e-12} {48e-12 28e-12 22e-12 -5e-12 42e-12} 50e-12] 24.0 1e-9
-check::near model_first [loopfig::model_error_pct {50e-12 -30e-12} {40e-12 -31e-12} 50e-12] 20.0 1e-9
-check::fails model_short {loopfig::model_error_pct {50e-12 30e-12 -1e-12} {50e-12} 50e-12} {*needs 3*}
-check::fails model_none {loopfig::model_error_pct {} {} 50e-12} {*no settling*}
-
-# settling run held on one side by a detector offset: 46, 32, 18, 5, then
-# 19 (a correction back up). The dither after 5 is left out, so the model's
-# 14 ps miss there does not count and the 3 ps miss at 18 does.
-check::near model_reversal [loopfig::model_error_pct {46e-12 32e-12 18e-12 5e-12 19e-12 5e-12} {46e-12 32e-12 15e-12 2e-12 5e-12 -9e-12} 50e-12] 6.0 1e-9
-# the same with the runs' roles swapped: the model's own sign change ends it
-check::near model_reversal_swapped [loopfig::model_error_pct {46e-12 32e-12 15e-12 2e-12 -12e-12 2e-12} {46e-12 32e-12 18e-12 5e-12 19e-12 5e-12} 50e-12] 6.0 1e-9
 check::that approach_sign {[loopfig::approach {50 30 10 -4 2}] == 4}
 check::that approach_reverse {[loopfig::approach {46 32 18 5 19 5}] == 4}
 check::that approach_down_from_below {[loopfig::approach {-50 -30 -10 -25}] == 3}
 check::that approach_whole {[loopfig::approach {50 40 30}] == 3}
-check::that model_lines {[loopfig::model_steps "step update 0 error_ps 50\nstep update 1 error_ps -3.5\nstep lock_update 1\nx_ps = 3\n"] eq {{5e-11 -3.5e-12} 1}}
+# -----------------------------------------------------------------------------
+# Model lines and the model against the transistor line
+# -----------------------------------------------------------------------------
+
+check::that model_lines_bare {[loopfig::model_steps "step update 0 error_ps 50\nstep update 1 error_ps -3.5\nstep lock_update 1\nx_ps = 3\n"] eq {{5e-11 -3.5e-12} 1 {}}}
 check::that model_no_lock {[lindex [loopfig::model_steps "step update 0 error_ps 50\n"] 1] eq {}}
 check::fails model_order {loopfig::model_steps "step update 1 error_ps 50\n"} {*out of order*}
 check::fails model_garbled {loopfig::model_steps "step update 0 error_ps x\n"} {*}
 check::fails model_bad_line {loopfig::model_steps "step update one\n"} {*unreadable*}
 check::fails model_empty {loopfig::model_steps ""} {*no step lines*}
 
-check::near model_lsb [loopfig::model_lsb "fit_corner_d0_ps = 200\nfit_corner_lsb_ps = 2.822\n"] 2.822e-12 1e-18
-check::fails model_lsb_missing {loopfig::model_lsb "fit_corner_d0_ps = 200\n"} {*no fine LSB*}
+set modelText "fit_corner_weight0_ps = 4.5\nfit_corner_weight1_ps = 9.0\nfit_corner_weight2_ps = 18.5\n"
+append modelText "fit_corner_weight3_ps = 36.0\nfit_corner_weight4_ps = 70.0\n"
+append modelText "step update 0 coarse 0 fine 26 error_ps 52.0\nstep update 1 coarse 0 fine 25 error_ps 33.0\n"
+append modelText "step update 2 coarse 0 fine 24 error_ps 14.0\nstep update 3 coarse 0 fine 23 error_ps -5.0\n"
+append modelText "step update 4 coarse 0 fine 22 error_ps 30.0\nstep lock_update 4\n"
+lassign [loopfig::model_steps $modelText] modelErrors modelLock modelCodes
+check::that coded_errors {$modelErrors eq {5.2e-11 3.3e-11 1.4e-11 -5e-12 3e-11}}
+check::that coded_lock {$modelLock == 4}
+check::that coded_codes {$modelCodes eq {{0 26} {0 25} {0 24} {0 23} {0 22}}}
+check::fails coded_mixed {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 52\nstep update 1 error_ps 33\n"} {*two forms*}
+check::fails coded_order {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 52\nstep update 2 coarse 0 fine 25 error_ps 33\n"} {*out of order*}
+check::fails coded_garbled {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 5x\n"} {*out of order*}
+check::fails coded_no_fine {loopfig::model_steps "step update 0 coarse 0 fine error_ps 52\n"} {*unreadable*}
 
+# The approach runs to the first sign change (update 3), so update 4 at
+# fine 22, which no line pass measured, is outside it.
+check::that approach_codes {[loopfig::approach_codes $modelErrors $modelCodes] eq {{0 26} {0 25} {0 24} {0 23}}}
+set lineErrors [dict create {0 26} 52e-12 {0 25} 36e-12 {0 24} 10e-12 {0 23} -4e-12]
+lassign [loopfig::model_agreement $modelErrors $modelCodes $lineErrors 50e-12] agreement compared
+check::near agreement_mid $agreement 8.0 1e-9
+check::that agreement_count {$compared == 4}
+# the worst difference first, then last
+dict set lineErrors {0 25} 45e-12
+check::near agreement_first [lindex [loopfig::model_agreement $modelErrors $modelCodes $lineErrors 50e-12] 0] 24.0 1e-9
+dict set lineErrors {0 25} 36e-12
+dict set lineErrors {0 23} -15e-12
+check::near agreement_last [lindex [loopfig::model_agreement $modelErrors $modelCodes $lineErrors 50e-12] 0] 20.0 1e-9
+# a model that steps the wrong way is far off at once
+check::near agreement_sign [lindex [loopfig::model_agreement {52e-12 -33e-12} {{0 26} {0 25}} $lineErrors 50e-12] 0] 138.0 1e-9
+check::fails agreement_missing {loopfig::model_agreement $modelErrors $modelCodes [dict create {0 26} 52e-12] 50e-12} {*no transistor line error at the model's code 0 25*}
+check::fails agreement_no_codes {loopfig::model_agreement {52e-12 33e-12} {} $lineErrors 50e-12} {*no codes*}
+check::fails agreement_count {loopfig::model_agreement {52e-12 33e-12} {{0 26}} $lineErrors 50e-12} {*1 codes for 2 errors*}
+check::fails agreement_garbled {loopfig::model_agreement {52e-12 33e-12} {{0 26} {0 25}} [dict create {0 26} 52e-12 {0 25} x] 50e-12} {*garbled*}
+check::fails agreement_step {loopfig::model_agreement $modelErrors $modelCodes $lineErrors 0} {*positive*}
+
+# fine 24 to 23 clears bit 3 and sets bits 0 to 2: 4 (-36 + 4.5 + 9 + 18.5) ps
+check::near fine_step_down [loopfig::model_fine_step $modelText 24 23] -16e-12 1e-18
+check::near fine_step_up [loopfig::model_fine_step $modelText 23 24] 16e-12 1e-18
+check::near fine_step_one [loopfig::model_fine_step $modelText 16 17] 18e-12 1e-18
+check::fails fine_step_missing {loopfig::model_fine_step "fit_corner_weight0_ps = 4.5\n" 1 2} {*fine bit 1*}
+
+# -----------------------------------------------------------------------------
+# Line delay through the unit ports
+# -----------------------------------------------------------------------------
+
+proc line_ports {period unit count {skip {}}} {
+    set ports [lrepeat 5 {}]
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set at [expr {$cycle * $period}]
+        for {set k 0} {$k < 5} {incr k} {
+            if {[list $k $cycle] ni $skip} {
+                lset ports $k [concat [lindex $ports $k] $at]
+            }
+            set at [expr {$at + $unit}]
+        }
+    }
+    return $ports
+}
+set period 1.876e-9
+set ports [line_ports $period [expr {($period + 30e-12) / 4}] 12 {{4 11}}]
+set pairs [loopfig::chain_errors $ports $period 0 1]
+check::near chain_one_period [loopfig::mean [loopfig::pair_values $pairs]] 30e-12 1e-16
+# the last input edges never reach line_out and are left out
+check::that chain_count {[llength $pairs] == 11}
+check::that chain_window {[llength [loopfig::chain_errors $ports $period 2e-9 8e-9]] == 3}
+set ports [line_ports $period [expr {($period - 12e-12) / 4}] 12]
+check::near chain_short [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $ports $period 0 1]]] -12e-12 1e-16
+
+# A line at 2T reads 2T, where the first-edge-after-T/2 pairing reads 20 ps
+set ports [line_ports $period [expr {(2 * $period + 20e-12) / 4}] 12]
+set twice [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $ports $period 0 1]]]
+check::near chain_twice $twice [expr {$period + 20e-12}] 1e-16
+check::near chain_aliased [loopfig::mean [loopfig::phase_errors [lindex $ports 0] [lindex $ports 4] $period 0 1]] 20e-12 1e-16
+check::fails chain_dropped {loopfig::chain_errors [line_ports $period 470e-12 12 {{2 5}}] $period 0 1} {*unit 2 passed no edge*}
+check::fails chain_one_port {loopfig::chain_errors [list {0 1e-9}] $period 0 1} {*at least two ports*}
+check::fails chain_period {loopfig::chain_errors $ports 0 0 1} {*positive*}
+
+# -----------------------------------------------------------------------------
+# Lock at one period, a lock at 2T and a failed search
+# -----------------------------------------------------------------------------
+
+proc controller_lines {states locks {coarse 0} {fine 24}} {
+    set text ""
+    set number 1
+    foreach state $states lock $locks {
+        append text "update $number state $state coarse $coarse fine $fine pd 1 lock $lock\n"
+        incr number
+    }
+    return $text
+}
+set locked [loopfig::updates [controller_lines {5 3 3 3 3 3 3 3 3 3} {0 0 1 1 1 1 1 1 1 1}]]
+check::that verdict_locked {[loopfig::lock_verdict $locked 6e-12 20e-12] eq {8 {}}}
+check::that verdict_edge {[lindex [loopfig::lock_verdict $locked -19.9e-12 20e-12] 0] == 8}
+lassign [loopfig::lock_verdict $locked $twice 20e-12] count reason
+check::that verdict_twice {$count == 0 && [string match "*from one period*" $reason]}
+check::that verdict_long {[lindex [loopfig::lock_verdict $locked 21e-12 20e-12] 0] == 0}
+check::that verdict_short {[lindex [loopfig::lock_verdict $locked -21e-12 20e-12] 0] == 0}
+set failedSearch [loopfig::updates [controller_lines {5 1 1 7 7 7 7 7 7 7} {0 0 0 0 0 0 0 0 0 0} 11 0]]
+lassign [loopfig::lock_verdict $failedSearch 5e-12 20e-12] count reason
+check::that verdict_failed {$count == 0 && [string match "*state 7*" $reason]}
+# a failed state anywhere voids the count, lock high or not
+set failedLocked [loopfig::updates [controller_lines {3 7 3 3 3 3 3 3 3 3} {1 1 1 1 1 1 1 1 1 1}]]
+check::that verdict_failed_locked {[lindex [loopfig::lock_verdict $failedLocked 5e-12 20e-12] 0] == 0}
+set never [loopfig::updates [controller_lines {3 3 3 3 3 3 3 3 3 3} {0 0 0 0 0 0 0 0 0 0}]]
+check::that verdict_never {[lindex [loopfig::lock_verdict $never 5e-12 20e-12] 0] == 0}
+check::that verdict_no_line {[lindex [loopfig::lock_verdict $locked {} 20e-12] 0] == 0}
+check::that verdict_garbled_line {[lindex [loopfig::lock_verdict $locked x 20e-12] 0] == 0}
+check::that verdict_no_updates {[lindex [loopfig::lock_verdict {} 5e-12 20e-12] 0] == 0}
+
+# The same verdicts from waveforms at the unit ports: 5 ps samples, 20 ps
+# ramps, each unit (line + offset) / 4 long
+proc port_waves {period line count} {
+    set ports {u1_in u2_in u3_in u4_in line_out}
+    set columns [dict create time {}]
+    for {set time 0.0} {$time < $count * $period} {set time [expr {$time + 5e-12}]} {
+        dict lappend columns time $time
+        set k 0
+        foreach port $ports {
+            set start [expr {$k * $line / 4}]
+            set phase [expr {fmod($time - $start + 100 * $period, $period)}]
+            if {$time < $start} {
+                set value 0.0
+            } elseif {$phase < 20e-12} {
+                set value [expr {1.8 * $phase / 20e-12}]
+            } elseif {$phase < $period / 2} {
+                set value 1.8
+            } elseif {$phase < $period / 2 + 20e-12} {
+                set value [expr {1.8 * (1 - ($phase - $period / 2) / 20e-12)}]
+            } else {
+                set value 0.0
+            }
+            dict lappend columns v($port) $value
+            incr k
+        }
+    }
+    return $columns
+}
+set ports {u1_in u2_in u3_in u4_in line_out}
+set waves [port_waves $period [expr {$period + 6e-12}] 14]
+lassign [loopfig::run_lock $waves $ports 0.9 $period 4e-9 20e-9 $locked 20e-12] count reason lineError
+check::that wave_locked {$count == 8 && $reason eq {}}
+check::near wave_error $lineError 6e-12 1e-15
+set waves [port_waves $period [expr {2 * $period + 6e-12}] 14]
+lassign [loopfig::run_lock $waves $ports 0.9 $period 4e-9 18e-9 $locked 20e-12] count reason lineError
+check::that wave_twice {$count == 0 && [string match "*from one period*" $reason]}
+check::near wave_twice_error $lineError [expr {$period + 6e-12}] 1e-15
+lassign [loopfig::run_lock [port_waves $period [expr {$period + 6e-12}] 14] $ports 0.9 $period 4e-9 20e-9 $failedSearch 20e-12] count reason
+check::that wave_failed {$count == 0 && [string match "*state 7*" $reason]}
+lassign [loopfig::run_lock $waves $ports 0.9 $period 30e-9 40e-9 $locked 20e-12] count reason lineError
+check::that wave_no_edges {$count == 0 && $lineError eq {}}
+check::fails wave_no_column {loopfig::run_lock [dict remove $waves v(u3_in)] $ports 0.9 $period 4e-9 18e-9 $locked 20e-12} {*}
+
+# -----------------------------------------------------------------------------
+# Static error window
+# -----------------------------------------------------------------------------
+
+# a carry at update 3 (coarse 1 to 0), a walk back to fine 12, then eight
+# locked updates from the first reversal at update 6
+set text "update 1 state 3 coarse 1 fine 30 pd 1 lock 1\nupdate 2 state 3 coarse 1 fine 31 pd 1 lock 1\n"
+append text "update 3 state 3 coarse 0 fine 14 pd 0 lock 1\nupdate 4 state 3 coarse 0 fine 13 pd 0 lock 1\n"
+append text "update 5 state 3 coarse 0 fine 12 pd 0 lock 1\n"
+foreach fine {13 12 12 13 12 12 13 12} number {6 7 8 9 10 11 12 13} {
+    append text "update $number state 3 coarse 0 fine $fine pd 1 lock 1\n"
+}
+set updates [loopfig::updates $text]
+set window [loopfig::lock_window $updates {1 29} 8]
+check::that window_codes {$window eq {{0 13} {0 12} {0 12} {0 13} {0 12} {0 12} {0 13} {0 12}}}
+check::fails window_walk {loopfig::lock_window [lrange $updates 0 end-1] {1 29} 8} {*7 updates follow the first reversal (update 6)*}
+check::fails window_carry {loopfig::lock_window [concat $updates [loopfig::updates "update 14 state 3 coarse 1 fine 2 pd 1 lock 1"]] {1 29} 8} {*never reversed*}
+check::fails window_short {loopfig::lock_window [lrange $updates 0 4] {1 29} 8} {*needs 8 updates*}
+check::fails window_lock_low {loopfig::lock_window [concat $updates [loopfig::updates "update 14 state 3 coarse 0 fine 13 pd 1 lock 0"]] {1 29} 8} {*lock is low at update 14*}
+check::fails window_failed_search {loopfig::lock_window $failedSearch {0 16} 8} {*never reversed*}
+# the approach from the held code counts as a walk as well
+set approach [loopfig::updates [controller_lines {3 3 3 3 3 3 3 3 3 3} {1 1 1 1 1 1 1 1 1 1}]]
+check::fails window_approach {loopfig::lock_window $approach {0 27} 8} {*never reversed*}
+
+# five updates at fine 12, three at 13: weighted by time, not by code
+set errors [dict create {0 12} -6e-12 {0 13} 10e-12]
+check::near window_mean [loopfig::code_mean $window $errors] 0.0 1e-18
+check::near window_mean_order [loopfig::code_mean [lreverse $window] $errors] 0.0 1e-18
+check::near window_mean_uneven [loopfig::code_mean {{0 12} {0 13} {0 13} {0 13}} $errors] 6e-12 1e-18
+check::fails window_missing {loopfig::code_mean $window [dict create {0 12} -6e-12]} {*coarse 0, fine 13*}
+check::fails window_empty {loopfig::code_mean {} $errors} {*no codes*}
+
+# -----------------------------------------------------------------------------
+# Fine bit weights
+# -----------------------------------------------------------------------------
+
+set weights {4.3e-12 8.9e-12 18.2e-12 36.5e-12 71.0e-12}
+proc fine_table {weights {shift {}}} {
+    set table [dict create]
+    foreach fine {0 1 2 4 8 16 3 7 15 31} {
+        set delay 400e-12
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($fine >> $bit) & 1} {
+                set delay [expr {$delay + [lindex $weights $bit]}]
+            }
+        }
+        if {$shift ne {} && $fine == [lindex $shift 0]} {
+            set delay [expr {$delay + [lindex $shift 1]}]
+        }
+        dict set table $fine $delay
+    }
+    return $table
+}
+lassign [loopfig::bit_weights [fine_table $weights]] fitted residual
+foreach bit {0 1 2 3 4} {
+    check::near weight_$bit [lindex $fitted $bit] [lindex $weights $bit] 1e-18
+}
+check::near weight_residual $residual 0 1e-18
+# all five loads together 3 ps short: the weights share it, and no code is
+# missed by more than the shortfall
+lassign [loopfig::bit_weights [fine_table $weights {31 -3e-12}]] fitted residual
+check::that weight_shared {[tcl::mathop::+ {*}$fitted] < [tcl::mathop::+ {*}$weights] && $residual > 0.2e-12 && $residual < 3e-12}
+check::fails weight_rank {loopfig::bit_weights [dict create 0 4e-10 1 4.04e-10 2 4.09e-10 4 4.18e-10 8 4.36e-10]} {*weight of bit 4*}
+check::fails weight_no_zero {loopfig::bit_weights [dict remove [fine_table $weights] 0]} {*fine 0*}
+check::fails weight_garbled {loopfig::bit_weights [dict replace [fine_table $weights] 7 x]} {*garbled*}
 # -----------------------------------------------------------------------------
 # Stand-in refit
 # -----------------------------------------------------------------------------
@@ -249,11 +451,13 @@ check::fails model_lsb_missing {loopfig::model_lsb "fit_corner_d0_ps = 200\n"} {
 # stand-in 20 ps long, steps 10 % short and LSB 20 % long
 set target [dict create 2 {330e-12 426.1e-12} 3 {400e-12 496.1e-12} 4 {470e-12 566.1e-12}]
 set measured [dict create 2 {357e-12 476.04e-12} 3 {420e-12 539.04e-12} 4 {483e-12 602.04e-12}]
-lassign [loopfig::refit $target $measured {200e-12 63e-12 3.84e-12} 3] d0 s L
+lassign [loopfig::refit $target $measured {200e-12 63e-12 {3.84e-12 7.68e-12 15.36e-12 30.72e-12 61.44e-12}} 3] d0 s weights
 check::near refit_step $s 70e-12 1e-16
-check::near refit_lsb $L 3.1e-12 1e-16
+check::near refit_weight0 [lindex $weights 0] 3.1e-12 1e-16
+check::near refit_weight4 [lindex $weights 4] 49.6e-12 1e-16
 check::near refit_d0 $d0 [expr {200e-12 - 20e-12 - 3 * 7e-12}] 1e-16
-check::fails refit_flat {loopfig::refit $target [dict create 2 {1 1} 3 {1 1} 4 {1 1}] {1 1 1} 3} {*not positive*}
+check::fails refit_flat {loopfig::refit $target [dict create 2 {1 1} 3 {1 1} 4 {1 1}] {1 1 {1 1 1 1 1}} 3} {*not positive*}
+check::fails refit_weights {loopfig::refit $target $measured {200e-12 63e-12 {3.84e-12}} 3} {*five fine weights*}
 
 # -----------------------------------------------------------------------------
 # Waveform table

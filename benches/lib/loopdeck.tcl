@@ -10,22 +10,138 @@ namespace eval loopdeck {}
 # Cell 0 on transistors loads the input as in the unit, and dly_drv on
 # transistors drives the output and tap, so the neighbours see their real
 # load and edge. The Verilog-A unit stands in for the coarse line and the
-# fine stage between them.
+# fine stage between them, with one weight for each fine bit.
 
-proc loopdeck::fitted_unit {name d0 s L} {
-    set codes [deck::code_nodes {}]
+proc loopdeck::line_model {name d0 s weights} {
+    if {[llength $weights] != 5} {
+        error "the stand-in needs five fine weights"
+    }
+    set fields [list d0=[format %.6g $d0] s=[format %.6g $s]]
+    set bit 0
+    foreach weight $weights {
+        lappend fields w$bit=[format %.6g $weight]
+        incr bit
+    }
+    return ".model $name dly_unit ([join $fields { }])"
+}
+
+proc loopdeck::front_load {} {
     return [join [list \
-        ".subckt $name in out tap [join $codes { }] VDD VSS" \
         "Xcell0 in front_forward VDD front_return t0 VDD VSS dly_cell" \
         "* cell 1's forward and turnaround inputs, about 14 um of gate, and its wire" \
         "Cforward front_forward VSS 29f" \
         "* fine stage input, 5.6 um of 0.35 um pfet gate and its nfet, and the wire" \
-        "Creturn front_return VSS 33f" \
-        "Nline in line_out line_tap [join $codes { }] VDD VSS fitted_line" \
+        "Creturn front_return VSS 33f"] "\n"]
+}
+
+proc loopdeck::fitted_unit {name d0 s weights} {
+    set codes [deck::code_nodes {}]
+    return [join [list \
+        ".subckt $name in out tap [join $codes { }] VDD VSS" \
+        [loopdeck::front_load] \
+        "Nline in line_out line_tap [join $codes { }] VDD VSS ${name}_line" \
         "Cwline line_out VSS 1.5f" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
-        ".model fitted_line dly_unit (d0=[format %.6g $d0] s=[format %.6g $s] L=[format %.6g $L])" \
+        [loopdeck::line_model ${name}_line $d0 $s $weights] \
         ".ends"] "\n"]
+}
+
+# -----------------------------------------------------------------------------
+# Line of the settling run
+# -----------------------------------------------------------------------------
+# Only unit 1's input stage, which loads its receiver, and unit 4's driver,
+# which drives the line's obuf, stay on transistors. Units 1 to 3 are
+# Verilog-A alone from input to output and tap, and take in d0 the driver's
+# delay (drive) that the fitted unit measured in the table's bench, so the
+# line of four keeps the fitted unit's delay.
+
+proc loopdeck::settle_units {d0 s weights drive} {
+    set codes [join [deck::code_nodes {}] { }]
+    set inner [expr {$d0 + $drive}]
+    return [join [list \
+        ".subckt settle_unit_first in out tap $codes VDD VSS" \
+        [loopdeck::front_load] \
+        "Nline in out tap $codes VDD VSS settle_line_inner" \
+        ".ends" \
+        ".subckt settle_unit_middle in out tap $codes VDD VSS" \
+        "Nline in out tap $codes VDD VSS settle_line_inner" \
+        ".ends" \
+        ".subckt settle_unit_last in out tap $codes VDD VSS" \
+        "Nline in line_out line_tap $codes VDD VSS settle_line_last" \
+        "Cwline line_out VSS 1.5f" \
+        "Xdrv line_out out tap VDD VSS dly_drv" \
+        ".ends" \
+        [loopdeck::line_model settle_line_inner $inner $s $weights] \
+        [loopdeck::line_model settle_line_last $d0 $s $weights]] "\n"]
+}
+
+# The core of the settling run, made from circuits/dll_core.sp: the master
+# units become the settling run's line, and the slave path, which no figure
+# of that run reads, goes. Its retime's clock stages stay, because they load
+# the first receiver, and so does its obuf with the input tied low as when
+# dqs idles, because nothing else holds dqs90.
+proc loopdeck::settle_core {path} {
+    if {[catch {open $path} file]} {
+        error "no core netlist at $path"
+    }
+    set text [read $file]
+    close $file
+    regsub -all {\n\+} $text { } text
+
+    set units   {Xu1 settle_unit_first Xu2 settle_unit_middle Xu3 settle_unit_middle Xu4 settle_unit_last}
+    set dropped {Xrx_dqs Xrx_slave Xu5 XMtap5n XMtap5p Ctap5_b Cw_dqs_r Cw_u5 Cw_s Cw_tap5 Xrt5}
+    set idle    {Xob_slave}
+    set seen {}
+    set lines {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set name [lindex $words 0]
+        if {[string equal -nocase $name .subckt]} {
+            if {[lindex $words 1] ne "dll_core"} {
+                error "$path: unexpected subcircuit [lindex $words 1]"
+            }
+            set inside 1
+            lappend lines [join [lreplace $words 1 1 settle_core] { }]
+            continue
+        }
+        if {[string equal -nocase $name .ends]} {
+            set inside 0
+            lappend lines .ends
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$name in $dropped} {
+            lappend seen $name
+            if {$name eq "Xrt5"} {
+                set clock [lindex $words 19]
+                lappend lines "Xrt5_clock $clock rt5_clock_local VDD VSS retime_clock"
+            }
+            continue
+        }
+        if {$name in $idle} {
+            lappend seen $name
+            lappend lines [join [lreplace $words 1 1 VSS] { }]
+            continue
+        }
+        if {[dict exists $units $name]} {
+            lappend seen $name
+            lappend lines [join [lreplace $words end end [dict get $units $name]] { }]
+            continue
+        }
+        lappend lines [join $words { }]
+    }
+    foreach name [concat [dict keys $units] $dropped $idle] {
+        if {$name ni $seen} {
+            error "$path has no $name, so the settling run's core cannot be made from it"
+        }
+    }
+    return [join $lines "\n"]
 }
 
 # -----------------------------------------------------------------------------
@@ -69,8 +185,10 @@ proc loopdeck::fitted_retime {rise fall} {
 # The unit under test is driven by a unit and loaded by a unit, its tap by a
 # retime clock input, as in the core. One pulse a code; both edges are timed.
 # dut names the unit's subcircuit: dly_unit on transistors or a fitted one.
+# probe, when given, names a node inside the unit under test, and the rising
+# delay from it to the unit's output is measured too (drive_C_F).
 
-proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi} {
+proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi {probe {}}} {
     set half [expr {$vdd / 2.0}]
     set lines [list [deck::head $title {dly_cell dly_drv} {} {klu}]]
     lappend lines {*}$extra
@@ -104,12 +222,29 @@ proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi} 
         foreach direction {rise fall} {
             lappend lines "meas tran ${direction}_${coarse}_$fine trig v(dut_in) val=$half $direction=1 targ v(dut_out) val=$half $direction=1"
         }
+        if {$probe ne {}} {
+            lappend lines "meas tran drive_${coarse}_$fine trig v(xdut.$probe) val=$half rise=1 targ v(dut_out) val=$half rise=1"
+        }
         lappend lines "destroy all"
     }
     lappend lines "rusage all" ".endc" ".end"
     set file [open $path w]
     puts $file [join $lines "\n"]
     close $file
+}
+
+# Pulse width and stop time of a table deck. The falling edge must enter
+# the unit under test only after the rising edge has left it, and a unit at
+# coarse 11 takes about 2.1 ns at ss, 1.71 V, 125 C, so decks that reach
+# past coarse 5 take the longer pulse.
+proc loopdeck::table_pulse {codes} {
+    set longest 0
+    foreach {coarse fine} $codes {
+        set longest [expr {max($longest, $coarse)}]
+    }
+    set width [expr {$longest > 5 ? 2.8e-9 : 1.7e-9}]
+    set tail  [expr {$longest > 5 ? 3.4e-9 : 2.6e-9}]
+    return [list $width [expr {0.2e-9 + $width + $tail}]]
 }
 
 # Rising and falling delays of each code from an ngspice log
@@ -125,6 +260,19 @@ proc loopdeck::table_delays {text codes} {
         }
     }
     return $delays
+}
+
+# Mean rising delay from the probed node to the output over the codes
+proc loopdeck::probe_delay {text codes} {
+    set values {}
+    foreach {coarse fine} $codes {
+        if {![regexp -line "^drive_${coarse}_$fine\\s*=\\s*(\\S+)" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            error "no driver delay at coarse $coarse, fine $fine"
+        }
+        lappend values $value
+    }
+    return [loopfig::mean $values]
 }
 
 # Table of coarse code -> {rising delay at fine 0, at fine 31}
@@ -152,6 +300,11 @@ proc loopdeck::range_table {delays coarseCodes} {
 proc loopdeck::held_code {table period offset} {
     set target [expr {($period + $offset) / 4}]
     set ends [{*}$table unit_ends {0 0 11 0}]
+    set shortest [expr {4 * [dict get $ends rise,0,0]}]
+    if {$shortest >= $period} {
+        error [format "four units at coarse 0, fine 0 are %.1f ps on the rising edge, longer than the period (%.1f ps), so no code locks at one period" \
+            [expr {$shortest * 1e12}] [expr {$period * 1e12}]]
+    }
     set slope [expr {([dict get $ends rise,11,0] - [dict get $ends rise,0,0]) / 11}]
     set guess [expr {int(floor(($target - [dict get $ends rise,0,0]) / $slope))}]
     set guess [expr {min(max($guess, 1), 9)}]
@@ -181,7 +334,8 @@ proc loopdeck::held_code {table period offset} {
 # the clock runs, so the retimes load them, and resumes at standby exit. A
 # controller build without preset (20 inputs) takes them through the
 # override instead, with the clock stopped in standby.
-# setup: dict of title, ahead (lines before the netlist), circuits, osdi
+# setup: dict of title, ahead (lines before the netlist), circuits, core
+# (the name of the core's subcircuit), osdi
 # (or empty), cosim, preset (0 or 1), coarse, fine, period, edge, updates
 # (the run's longest span in updates), cycles (a cap in input cycles, or
 # empty), wave (file for wrdata), saves (vectors for it).
@@ -258,7 +412,7 @@ proc loopdeck::cosim_deck {setup} {
         }
     }
 
-    lappend lines "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q $master $slave vdd 0 dll_core"
+    lappend lines "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q $master $slave vdd 0 $core"
     set analogIn   [concat {ctl_clk rst_n pd_q standby reg_ovr reg_restart} $registers $presets]
     set outputs    [concat $master {lock lost oor} $slave $readback]
     set digitalIn  [lmap node $analogIn {string cat d_ $node}]

@@ -77,7 +77,8 @@ proc loopfig::crossings {times values level direction} {
 # Line delay less the period, for each input edge in a window
 # -----------------------------------------------------------------------------
 # Near lock the line delay lies between T/2 and 3T/2, so the output edge that
-# belongs to an input edge is the first one later than half a period after it.
+# belongs to an input edge is the first one later than half a period after
+# it. The reading aliases modulo T, so a lock figure takes chain_errors.
 
 proc loopfig::phase_errors {inputEdges outputEdges period from to} {
     if {$period <= 0} {
@@ -105,6 +106,173 @@ proc loopfig::mean {values} {
         error "no values to average"
     }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# -----------------------------------------------------------------------------
+# Line delay through the unit ports
+# -----------------------------------------------------------------------------
+# ports: the edges at u1_in, u2_in, u3_in, u4_in and line_out. Each unit is
+# shorter than a period, so an edge is followed from port to port by taking
+# the first later edge. A line of 2T then reads 2T, where pairing the input
+# edge with the first output edge after T/2 would read it as zero. A unit
+# that passes no edge within a period voids the reading.
+# Returns {input edge, line delay less the period} for each input edge in
+# the window whose edge reaches line_out.
+
+proc loopfig::chain_errors {ports period from to} {
+    if {$period <= 0} {
+        error "the period must be positive"
+    }
+    if {[llength $ports] < 2} {
+        error "the line needs the edges of at least two ports"
+    }
+    set count [llength $ports]
+    set indices [lrepeat $count 0]
+    set pairs {}
+    foreach edge [lindex $ports 0] {
+        if {$edge < $from || $edge > $to} {
+            continue
+        }
+        set at $edge
+        set reached 1
+        for {set k 1} {$k < $count} {incr k} {
+            set edges [lindex $ports $k]
+            set index [lindex $indices $k]
+            while {$index < [llength $edges] && [lindex $edges $index] <= $at} {
+                incr index
+            }
+            lset indices $k $index
+            if {$index >= [llength $edges]} {
+                set reached 0
+                break
+            }
+            set next [lindex $edges $index]
+            if {$next - $at >= $period} {
+                error "unit $k passed no edge within a period of [format %.4g $at] s"
+            }
+            set at $next
+        }
+        if {!$reached} {
+            break
+        }
+        lappend pairs [list $edge [expr {$at - $edge - $period}]]
+    }
+    return $pairs
+}
+
+proc loopfig::pair_values {pairs} {
+    return [lmap pair $pairs {lindex $pair 1}]
+}
+
+# -----------------------------------------------------------------------------
+# Lock at one period
+# -----------------------------------------------------------------------------
+# A lock counts only at one period: a line within limit of T over the
+# locked updates, and a search that never reached the failed state (7).
+# lineError is the true line delay less T, or empty when there is none.
+# Returns {locked updates, reason}; the count is 0 with a reason otherwise.
+
+proc loopfig::lock_verdict {updates lineError limit} {
+    if {![llength $updates]} {
+        return [list 0 "the controller made no update"]
+    }
+    foreach update $updates {
+        if {[dict get $update state] == 7} {
+            return [list 0 "the search failed (state 7) at update [dict get $update number]"]
+        }
+    }
+    set count [loopfig::locked_updates $updates]
+    if {!$count} {
+        return [list 0 "lock is low at the last update"]
+    }
+    if {$lineError eq {} || ![string is double -strict $lineError]} {
+        return [list 0 "no line delay over the locked updates"]
+    }
+    if {abs($lineError) > $limit} {
+        return [list 0 [format "the locked line is %.1f ps from one period" [expr {$lineError * 1e12}]]]
+    }
+    return [list $count {}]
+}
+
+# The lock figure of a run from its waveform table: the true line error on
+# rising edges from the edges at the unit ports (v(PORT) columns) between
+# from and to, and the verdict on it. Returns {locked updates, reason, line
+# error or empty}.
+proc loopfig::run_lock {columns ports half period from to updates limit} {
+    set times [dict get $columns time]
+    set edges [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half rise}]
+    set pairs [loopfig::chain_errors $edges $period $from $to]
+    set lineError [expr {[llength $pairs] ? [loopfig::mean [loopfig::pair_values $pairs]] : {}}]
+    return [concat [loopfig::lock_verdict $updates $lineError $limit] [list $lineError]]
+}
+
+# -----------------------------------------------------------------------------
+# Codes of the static error window
+# -----------------------------------------------------------------------------
+# The window restarts at every carry (a change of coarse code) and opens at
+# the first reversal of the fine code after it, so neither the approach nor
+# a walk back after a carry is averaged in. It holds the last count updates,
+# each with lock high. held is the code before the first update. Each update
+# holds its code for one update period, so a code's share of the window is
+# its share of the time.
+
+proc loopfig::lock_window {updates held count} {
+    if {$count < 1 || [llength $updates] < $count} {
+        error "the window needs $count updates, the run gave [llength $updates]"
+    }
+    lassign $held coarse fine
+    set direction 0
+    set opened {}
+    set index 0
+    foreach update $updates {
+        set nextCoarse [dict get $update coarse]
+        set nextFine [dict get $update fine]
+        if {$nextCoarse != $coarse} {
+            set direction 0
+            set opened {}
+        } elseif {$nextFine != $fine} {
+            set move [expr {$nextFine > $fine ? 1 : -1}]
+            if {$direction != 0 && $move != $direction && $opened eq {}} {
+                set opened $index
+            }
+            set direction $move
+        }
+        set coarse $nextCoarse
+        set fine $nextFine
+        incr index
+    }
+    if {$opened eq {}} {
+        error "the fine code never reversed after the last carry or the start"
+    }
+    set first [expr {[llength $updates] - $count}]
+    if {$first < $opened} {
+        set reversal [dict get [lindex $updates $opened] number]
+        error "only [expr {[llength $updates] - $opened}] updates follow the first reversal (update $reversal) after the last carry, not $count"
+    }
+    set codes {}
+    foreach update [lrange $updates $first end] {
+        if {![dict get $update lock]} {
+            error "lock is low at update [dict get $update number], inside the last $count"
+        }
+        lappend codes [list [dict get $update coarse] [dict get $update fine]]
+    }
+    return $codes
+}
+
+# Mean of errors (dict of "coarse fine" -> error) over a list of codes
+proc loopfig::code_mean {codes errors} {
+    if {![llength $codes]} {
+        error "no codes to average"
+    }
+    set values {}
+    foreach code $codes {
+        set key [join $code { }]
+        if {![dict exists $errors $key]} {
+            error "no line error at coarse [lindex $code 0], fine [lindex $code 1]"
+        }
+        lappend values [dict get $errors $key]
+    }
+    return [loopfig::mean $values]
 }
 
 # -----------------------------------------------------------------------------
@@ -396,21 +564,6 @@ proc loopfig::step_error_pct {steps tables} {
 # the last four line errors before that change is its error, the same rule
 # as the behavioural model's. edgeErrors holds {input edge, error} pairs.
 
-proc loopfig::edge_errors {inputEdges outputEdges period} {
-    set pairs {}
-    foreach edge $inputEdges {
-        foreach output $outputEdges {
-            if {$output > $edge + $period / 2.0} {
-                if {$output < $edge + 1.5 * $period} {
-                    lappend pairs [list $edge [expr {$output - $edge - $period}]]
-                }
-                break
-            }
-        }
-    }
-    return $pairs
-}
-
 proc loopfig::update_errors {updates held applies edgeErrors end} {
     set code $held
     set bounds [list {}]
@@ -453,27 +606,14 @@ proc loopfig::update_errors {updates held applies edgeErrors end} {
     return $found
 }
 
-# Updates up to and including the first one with lock high
-proc loopfig::until_lock {updates} {
-    set found {}
-    foreach update $updates {
-        lappend found $update
-        if {[dict get $update lock]} {
-            return $found
-        }
-    }
-    error "lock never rose in [llength $updates] updates"
-}
-
 # -----------------------------------------------------------------------------
-# Model against the settling run on the phase step
+# End of the approach after a phase step
 # -----------------------------------------------------------------------------
-# Errors after each update, from the first update to the end of the
-# approach in either run: the first update whose error has changed sign
-# (included), or the last one before a correction in the other direction.
-# A detector offset can hold one run's dither on one side of zero, and the
-# reversal then ends its approach. Returns the largest difference as a share
-# of the step, in percent.
+# Errors after each update, from the held code: the approach ends at the
+# first update whose error has changed sign (included), or at the last one
+# before a correction in the other direction. A detector offset can hold
+# the dither on one side of zero, and the reversal then ends the approach.
+# Returns the number of errors in the approach.
 
 proc loopfig::approach {errors} {
     set first [lindex $errors 0]
@@ -494,77 +634,204 @@ proc loopfig::approach {errors} {
     return $count
 }
 
-proc loopfig::model_error_pct {settled modelled step} {
-    if {$step <= 0} {
-        error "the phase step must be positive"
-    }
-    if {![llength $settled]} {
-        error "no settling run errors"
-    }
-    set count [approach $settled]
-    if {[llength $modelled] < $count} {
-        error "the model gave [llength $modelled] updates, the comparison needs $count"
-    }
-    set count [expr {min($count, [approach $modelled])}]
-    set worst 0.0
-    foreach error [lrange $settled 0 $count-1] model [lrange $modelled 0 $count-1] {
-        set worst [expr {max($worst, abs($error - $model))}]
-    }
-    return [expr {100.0 * $worst / $step}]
-}
-
-# Model lines: "step update N error_ps X", numbered from 0 (the held code)
-# without gaps, and "step lock_update N". Returns {errors lockUpdate}.
+# Model lines: "step update N coarse C fine F error_ps X", numbered from 0
+# (the held code) without gaps, where C and F are the code in force after
+# update N, and "step lock_update N". The older form without the code,
+# "step update N error_ps X", is read too, with no codes. Returns {errors
+# lockUpdate codes}.
 proc loopfig::model_steps {text} {
     set found {}
+    set codes {}
+    set forms {}
     set lockUpdate {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*step\s+update\s+(\d+)\s+error_ps\s+(\S+)\s*$} $line -> number value]} {
-            if {$number != [llength $found] || ![string is double -strict $value]} {
-                error "unreadable or out of order model line: $line"
-            }
-            lappend found [expr {$value * 1e-12}]
+        if {[regexp {^\s*step\s+update\s+(\d+)\s+coarse\s+(\d+)\s+fine\s+(\d+)\s+error_ps\s+(\S+)\s*$} \
+                $line -> number coarse fine value]} {
+            lappend forms coded
+            lappend codes [list $coarse $fine]
+        } elseif {[regexp {^\s*step\s+update\s+(\d+)\s+error_ps\s+(\S+)\s*$} $line -> number value]} {
+            lappend forms bare
         } elseif {[regexp {^\s*step\s+lock_update\s+(\d+)\s*$} $line -> number]} {
             set lockUpdate $number
+            continue
         } elseif {[regexp {^\s*step\s} $line]} {
             error "unreadable model line: $line"
+        } else {
+            continue
         }
+        if {$number != [llength $found] || ![string is double -strict $value]} {
+            error "unreadable or out of order model line: $line"
+        }
+        lappend found [expr {$value * 1e-12}]
     }
     if {![llength $found]} {
         error "the model printed no step lines"
     }
-    return [list $found $lockUpdate]
+    if {[llength [lsort -unique $forms]] > 1} {
+        error "the model's step lines mix two forms"
+    }
+    return [list $found $lockUpdate $codes]
 }
 
-# The model's fine LSB from its fit line "fit_corner_lsb_ps = X"
-proc loopfig::model_lsb {text} {
-    if {![regexp -line {^\s*fit_corner_lsb_ps\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
-        error "the model printed no fine LSB"
+# -----------------------------------------------------------------------------
+# Model against the transistor line
+# -----------------------------------------------------------------------------
+# The model's error after each update, from the held code to the end of its
+# approach, against the transistor line's error at the model's code (dict of
+# "coarse fine" -> error). Returns {largest difference as a share of the
+# step in percent, updates compared}.
+
+proc loopfig::approach_codes {modelErrors modelCodes} {
+    if {![llength $modelCodes]} {
+        error "the model printed no codes with its errors"
     }
-    return [expr {$value * 1e-12}]
+    if {[llength $modelCodes] != [llength $modelErrors]} {
+        error "the model printed [llength $modelCodes] codes for [llength $modelErrors] errors"
+    }
+    return [lrange $modelCodes 0 [expr {[loopfig::approach $modelErrors] - 1}]]
+}
+
+proc loopfig::model_agreement {modelErrors modelCodes lineErrors step} {
+    if {$step <= 0} {
+        error "the phase step must be positive"
+    }
+    set codes [loopfig::approach_codes $modelErrors $modelCodes]
+    set worst 0.0
+    foreach code $codes model [lrange $modelErrors 0 [expr {[llength $codes] - 1}]] {
+        set key [join $code { }]
+        if {![dict exists $lineErrors $key]} {
+            error "no transistor line error at the model's code $key"
+        }
+        set line [dict get $lineErrors $key]
+        if {![string is double -strict $line] || ![string is double -strict $model]} {
+            error "garbled error at code $key"
+        }
+        set worst [expr {max($worst, abs($model - $line))}]
+    }
+    return [list [expr {100.0 * $worst / $step}] [llength $codes]]
+}
+
+# The model's four-unit delay change from one fine code to another, from its
+# fitted bit weights ("fit_corner_weightK_ps = X")
+proc loopfig::model_fine_step {text from to} {
+    set change 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {![regexp -line "^\\s*fit_corner_weight${bit}_ps\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+                || ![string is double -strict $value]} {
+            error "the model printed no weight for fine bit $bit"
+        }
+        set change [expr {$change + ((($to >> $bit) & 1) - (($from >> $bit) & 1)) * $value * 1e-12}]
+    }
+    return [expr {4 * $change}]
+}
+
+# -----------------------------------------------------------------------------
+# Fine bit weights by least squares
+# -----------------------------------------------------------------------------
+# The five fine loads do not add exactly, so each bit's weight is fitted to
+# the delays of single bits and runs of bits at one coarse code. delays: dict
+# of fine code -> delay, fine 0 included. Returns {weights largest residual}.
+
+proc loopfig::bit_weights {delays} {
+    if {![dict exists $delays 0]} {
+        error "the fine table needs fine 0"
+    }
+    set base [dict get $delays 0]
+    set normal [lrepeat 5 [lrepeat 5 0.0]]
+    set right [lrepeat 5 0.0]
+    set rows {}
+    dict for {fine delay} $delays {
+        if {![string is integer -strict $fine] || $fine < 0 || $fine > 31 || ![string is double -strict $delay]} {
+            error "garbled fine table entry '$fine' '$delay'"
+        }
+        if {$fine == 0} {
+            continue
+        }
+        set bits {}
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend bits [expr {($fine >> $bit) & 1}]
+        }
+        set added [expr {$delay - $base}]
+        lappend rows [list $bits $added]
+        for {set i 0} {$i < 5} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $bits $i] * $added}]
+            for {set j 0} {$j < 5} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $bits $i] * [lindex $bits $j]}]
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set column 0} {$column < 5} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 5} {incr row} {
+            if {abs([lindex $normal $row $column]) > abs([lindex $normal $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $normal $pivot $column]) < 1e-9} {
+            error "the fine codes do not fix the weight of bit $column"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $normal $pivot]
+            lset normal $pivot [lindex $normal $column]
+            lset normal $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row 0} {$row < 5} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $normal $row $column] / [lindex $normal $column $column]}]
+            for {set j $column} {$j < 5} {incr j} {
+                lset normal $row $j [expr {[lindex $normal $row $j] - $factor * [lindex $normal $column $j]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set weights {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend weights [expr {[lindex $right $i] / [lindex $normal $i $i]}]
+    }
+
+    set residual 0.0
+    foreach row $rows {
+        lassign $row bits added
+        set fitted 0.0
+        foreach bit $bits weight $weights {
+            set fitted [expr {$fitted + $bit * $weight}]
+        }
+        set residual [expr {max($residual, abs($added - $fitted))}]
+    }
+    return [list $weights $residual]
 }
 
 # -----------------------------------------------------------------------------
 # Stand-in parameters corrected against the table
 # -----------------------------------------------------------------------------
 # target and measured are range tables (coarse -> {fine 0, fine 31}) of the
-# transistor unit and of the stand-in run at params {d0 s L}. s and L scale
-# by the ratio of the local slopes, and d0 then closes the miss at fine 0 of
-# the given coarse code.
+# transistor unit and of the stand-in run at params {d0 s weights}. s and
+# the weights scale by the ratio of the local coarse and fine ranges, and d0
+# then closes the miss at fine 0 of the given coarse code.
 
 proc loopfig::refit {target measured params coarse} {
     lassign [loopfig::fit_local $target $coarse] - targetS targetL
     lassign [loopfig::fit_local $measured $coarse] - measuredS measuredL
-    lassign $params d0 s L
+    lassign $params d0 s weights
+    if {[llength $weights] != 5} {
+        error "the stand-in needs five fine weights"
+    }
     if {$measuredS <= 0 || $measuredL <= 0 || $targetS <= 0 || $targetL <= 0} {
         error "coarse or fine step not positive at coarse $coarse"
     }
     set newS [expr {$s * $targetS / $measuredS}]
-    set newL [expr {$L * $targetL / $measuredL}]
+    set newWeights [lmap weight $weights {expr {$weight * $targetL / $measuredL}}]
     set miss [expr {[lindex [dict get $target $coarse] 0] - [lindex [dict get $measured $coarse] 0]}]
     set newD0 [expr {$d0 + $miss - $coarse * ($newS - $s)}]
     if {$newD0 <= 0} {
         error "the stand-in needs a negative d0 at coarse $coarse"
     }
-    return [list $newD0 $newS $newL]
+    return [list $newD0 $newS $newWeights]
 }
