@@ -128,6 +128,20 @@ check::fails may_fail_other {deck::run $measured [file join $folder measured.log
 check::that expected_line {[deck::expected_failure " meas tran never trig v(b) val=0.5 rise=1 failed!" never]}
 check::that other_line {![deck::expected_failure "Error: measure  nevermore  trig(TARG) : out of interval" never]}
 
+# ngspice works in the deck's own folder, whatever the caller's
+set sub [file join $folder sub]
+file mkdir $sub
+set where [file join $sub where.sp]
+set out [open $where w]
+puts $out "* working folder\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata here.txt v(a)\n.endc\n.end"
+close $out
+deck::run $where [file join $sub where.log]
+check::that run_in_deck_folder {[file exists [file join $sub here.txt]] && ![file exists here.txt]}
+file delete [file join $sub here.txt]
+set handle [deck::start $where [file join $sub where_started.log]]
+deck::finish $handle
+check::that start_in_deck_folder {[file exists [file join $sub here.txt]] && ![file exists here.txt]}
+
 # -----------------------------------------------------------------------------
 # Step limit and options
 # -----------------------------------------------------------------------------

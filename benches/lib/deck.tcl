@@ -59,11 +59,15 @@ proc deck::check_temperature {header} {
 # Runs a deck, keeps its log, and passes controller update lines on as they
 # come. Any error line, a crash or a non-zero exit raises an error, except
 # the failure of a measure named in mayFail, which leaves its line out.
+# ngspice runs in the deck's own folder, because a BSIM4 run can write
+# bsim4v5.out into its working folder.
 proc deck::run {deck log {progress {}} {mayFail {}}} {
     if {![file readable $deck]} {
         error "no deck at $deck"
     }
-    set pipe [open "|stdbuf -oL ngspice -b $deck 2>@1" r]
+    set deck [file normalize $deck]
+    set script {cd "$(dirname "$1")" && exec stdbuf -oL ngspice -b "$1"}
+    set pipe [open [list |sh -c $script run $deck 2>@1] r]
     set text ""
     set out [open $log w]
     set report {}
@@ -111,8 +115,10 @@ proc deck::start {deck log {progress {}}} {
     if {![file readable $deck]} {
         error "no deck at $deck"
     }
-    set sink [expr {$progress eq {} ? "/dev/null" : $progress}]
-    set script {stdbuf -oL ngspice -b "$1" 2>&1 | tee "$2" | grep --line-buffered '^update ' >> "$3"; echo "${PIPESTATUS[0]}"}
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set sink [expr {$progress eq {} ? "/dev/null" : [file normalize $progress]}]
+    set script {cd "$(dirname "$1")" || exit 1; stdbuf -oL ngspice -b "$1" 2>&1 | tee "$2" | grep --line-buffered '^update ' >> "$3"; echo "${PIPESTATUS[0]}"}
     set pipe [open [list |bash -c $script run $deck $log $sink] r]
     return [list $pipe $deck $log]
 }
