@@ -29,21 +29,41 @@ proc value {figures name} {
 # Each row: its label and the cell's form, in which {name} stands for a figure
 set table {
     {"Held code (coarse, fine)" "{held_coarse}, {held_fine}"}
-    {"Stand-in d0, s, L (ps)" "{unit_d0_ps}, {unit_step_ps}, {unit_lsb_ps}"}
+    {"Stand-in d0, s (ps)" "{unit_d0_ps}, {unit_step_ps}"}
+    {"Stand-in fine bit weights (ps)" "{unit_weight0_ps}, {unit_weight1_ps}, {unit_weight2_ps}, {unit_weight3_ps}, {unit_weight4_ps}"}
     {"Retime clock to code, rising / falling (ps)" "{retime_rise_ps} / {retime_fall_ps}"}
-    {"Settling run: error before the exit (ps)" "{start_error_ps}"}
-    {"Settling run: error after updates 1 to 4 (ps)" "{settle_update1_error_ps}, {settle_update2_error_ps}, {settle_update3_error_ps}, {settle_update4_error_ps}"}
+    {"Line pass: error at the held code (ps)" "{line_start_error_ps}"}
+    {"Settling run: error after updates 0 to 4 (ps)" "{settle_update0_error_ps}, {settle_update1_error_ps}, {settle_update2_error_ps}, {settle_update3_error_ps}, {settle_update4_error_ps}"}
     {"Settling run: updates, of them locked at the end" "{updates}, {locked_updates}"}
-    {"Settling run: phase error, rising / falling (ps)" "{phase_error_rise_ps} / {phase_error_fall_ps}"}
+    {"Settling run: line delay over the lock window (ps)" "{settle_line_delay_ps}"}
     {"Settling run: lock code" "{lock_coarse}, {lock_fine}"}
+    {"Static phase error: transistor line / stand-in line (ps)" "{phase_error_ps} / {phase_error_standin_ps}"}
     {"Transistor run: fine codes stepped" "{transistor_fine} to {transistor_step_fine}"}
+    {"Transistor run: line delay at the code (ps)" "{transistor_line_delay_ps}"}
     {"Transistor run: line error at the code, rising / falling (ps)" "{transistor_lock_error_ps} / {transistor_lock_error_fall_ps}"}
     {"Transistor run: right samples on the poorer side" "{transistor_side_samples}"}
     {"Transistor run: worst unit step against the table (%)" "{transistor_step_error_pct}"}
     {"Transistor run: divider period ratio" "{transistor_divide_ratio}"}
-    {"Model against settling run (% of 50 ps)" "{model_error_pct}"}
-    {"One fine step, model / transistor run (ps)" "{model_step_ps} / {transistor_one_step_ps}"}
-    {"CPU (s): table, settling run, line pass, transistor run, bench" "{table_cpu_s}, {settle_cpu_s}, {line_cpu_s}, {transistor_cpu_s}, {bench_cpu_s}"}
+    {"Model against transistor line (% of 50 ps), updates compared" "{model_error_pct}, {model_compared_updates}"}
+    {"One fine step at the lock pair, model / transistor run (ps)" "{model_step_ps} / {transistor_one_step_ps}"}
+    {"CPU (s): table, settling run, line pass, transistor run, model, bench" "{table_cpu_s}, {settle_cpu_s}, {line_cpu_s}, {transistor_cpu_s}, {model_cpu_s}, {bench_cpu_s}"}
+}
+
+# A corner whose bench stopped before its figures gives its reason, the
+# bench's own "loop.tcl:" line, under the table
+proc stopped {path} {
+    if {[catch {open $path} file]} {
+        error "no loop bench log at $path"
+    }
+    set text [read $file]
+    close $file
+    if {[regexp -line {^updates = } $text]} {
+        return {}
+    }
+    if {![regexp -line {^loop\.tcl: (.+)$} $text -> reason]} {
+        error "$path holds neither figures nor the reason the bench stopped"
+    }
+    return $reason
 }
 
 if {[llength $argv] != 1} {
@@ -53,14 +73,24 @@ if {[llength $argv] != 1} {
 set corners {tt ss ff}
 if {[catch {
     set logs [dict create]
+    set notes {}
     foreach corner $corners {
-        dict set logs $corner [figures [file join [lindex $argv 0] loop $corner command.log]]
+        set path [file join [lindex $argv 0] loop $corner command.log]
+        set reason [stopped $path]
+        dict set logs $corner [expr {$reason eq {} ? [figures $path] : {}}]
+        if {$reason ne {}} {
+            lappend notes "At $corner the bench stopped: $reason."
+        }
     }
     set lines [list "| Figure | [join $corners { | }] |" "|---|---|---|---|"]
     foreach row $table {
         lassign $row label form
         set cells {}
         foreach corner $corners {
+            if {![dict size [dict get $logs $corner]]} {
+                lappend cells "-"
+                continue
+            }
             set cell $form
             foreach name [regexp -all -inline {\{\w+\}} $form] {
                 set cell [string map [list $name [value [dict get $logs $corner] [string trim $name {{}}]]] $cell]
@@ -68,6 +98,9 @@ if {[catch {
             lappend cells $cell
         }
         lappend lines "| $label | [join $cells { | }] |"
+    }
+    if {[llength $notes]} {
+        lappend lines "" {*}$notes
     }
 } message]} {
     puts stderr "looptable.tcl: $message"

@@ -134,32 +134,55 @@ updates takes about 1,100 cycles. The sign-off bench therefore runs in the
 split form, in these steps at the corner it is given (533 MHz):
 
 1. The unit table: one delay unit on transistors, driven and loaded by units
-   as in the core, at every coarse code on each edge.
+   as in the core, at the coarse codes around the target on each edge, and
+   at the fine bits of the held coarse code (1, 2, 4, 8, 16 and the runs 3,
+   7, 15). The held code puts four table units 50 ps longer than T. Where
+   four units at coarse 0, fine 0 are already longer than T, no code locks
+   at one period, and the bench stops there with that message.
 2. The stand-in fit: the unit's coarse line and fine stage are a Verilog-A
-   core between cell 0 and `dly_drv` on transistors, fitted to the table in
-   the table's own bench and step limit, at trtol 1 as in the settling run
-   (ngspice cuts trtol to 1 wherever XSPICE devices are present).
+   core that takes d0, the coarse step and the five fine bit weights, fitted
+   to the table by least squares and refitted twice in the table's own
+   bench and step limit, at trtol 1 as in the settling run (ngspice cuts
+   trtol to 1 wherever XSPICE devices are present). The drawn fine curve
+   steps 6 to 7 ps wherever a four-unit capacitor switches, which a straight
+   line would miss.
 3. The retime clock: rt_ff's clock-to-code, measured on transistors for the
    behavioural retimes.
 4. The settling run: the controller through d_cosim and Verilator, preset to
-   codes that put the line 50 ps long and held in standby while the clock
-   stops, resumes at standby exit and runs until lock has held for eight
-   updates. It prints `locked_updates` and `phase_error_ps` (line delay less
-   T at the unit ports, mean over the dither after lock, rising edge).
+   the held code, held in standby while the clock runs, resumed at standby
+   exit and run until lock has held for eight updates. Unit 1's input stage
+   and unit 4's driver stay on transistors, so the receiver and the line
+   obuf see their real load and edge; the slave path is left out, because no
+   row of this run reads it. It runs in the background while the steps
+   below take the foreground.
 5. The line pass: four transistor units with their retimes' loads, the
-   reference receiver, both obufs and the detector, at the fine codes around
-   the code that puts four table units at T, until the detector's decision
-   flips between two adjacent codes. It runs beside the settling run, whose
-   lock code is printed with it.
-6. The transistor run: the whole core on transistors from the code of that
-   pair nearer T, with one fine step to the other through the retimes. It
-   prints the line error at the code, the detector samples on each side of
+   reference receiver, both obufs and the detector, at given codes, each met
+   from a shorter line. The first pass takes the held code and the codes
+   around the expected lock. Any code that a later step needs and no pass
+   has met yet gets a pass of its own.
+6. The model: the behavioural loop (section 5) from the held code, started
+   from the transistor line's error there, beside the settling run.
+7. The transistor run: the whole core on transistors for 21.5 input cycles
+   from the code of the pair across the detector's decision that is nearer
+   T, with one fine step to the other through the retimes. It prints the
+   line's delay and error at the code, the detector samples on each side of
    the step (more delay asked at the shorter code, less at the longer), each
    unit's step against the table, and the divider's period ratio.
-7. The model comparison: the model (section 5) from the same held codes and
-   error, compared with the settling run after each update until the
-   approach ends in either run (the first change of sign, or the first
-   correction in the other direction), as a share of 50 ps.
+
+The lock figures follow each line edge through the four unit ports, so a
+line of 2T reads 2T and not zero. `locked_updates` counts the locked updates
+at the end of the settling run and reads 0 where the line over those
+updates is more than 20 ps from T, or where the search failed.
+`phase_error_ps` is the transistor line's error (line pass) at the codes of
+the settling run's last eight updates after its last carry, weighted by the
+updates spent at each, and `phase_error_standin_ps` the stand-in line's
+error at the same codes. A code that no pass has met is measured, and a run
+that never holds eight locked updates after its last carry gives no figure
+and fails the bench. `model_error_pct` is the largest difference, after each
+update from the held code to the first reversal, between the model's error
+and the transistor line's error at the model's code, as a share of 50 ps.
+Beside it, `model_step_ps` and `transistor_one_step_ps` give one fine step
+at the transistor run's pair of codes, in the model and on transistors.
 
 The behavioural blocks of each run are listed below. Blocks not listed are
 on transistors.
@@ -168,72 +191,49 @@ on transistors.
 |---|---|
 | Unit table, retime clock, line pass, transistor run | none (codes and apply from sources) |
 | Stand-in fit | the coarse line and fine stage of the unit under test (Verilog-A) |
-| Settling run | each unit's coarse line and fine stage (Verilog-A, cell 0 and `dly_drv` on transistors); each retime's registers (XSPICE, behind its transistor clock stages, with the measured clock-to-code); the divider (XSPICE); the controller (SystemVerilog) |
+| Settling run | the four units' coarse lines, fine stages and inner links (Verilog-A, with unit 1's input stage and unit 4's driver on transistors); each retime's registers (XSPICE, behind its transistor clock stages, with the measured clock-to-code); the divider (XSPICE); the controller (SystemVerilog); no slave path |
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of 11bc350. The
-table is generated by `doc/looptable.tcl` from the bench's logs in that run.
+The loop bench printed the figures below in LOOP_RUN. The table is generated
+by `doc/looptable.tcl` from the bench's logs in that run.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Held code (coarse, fine) | 0, 26 | 0, 9 | 1, 17 |
-| Stand-in d0, s, L (ps) | 305.12, 101.42, 4.839 | 373.41, 126.36, 5.473 | 273.03, 85.98, 4.514 |
-| Retime clock to code, rising / falling (ps) | 83.8 / 118.3 | 107.8 / 166.6 | 69.6 / 93.8 |
-| Settling run: error before the exit (ps) | 43.28 | 49.57 | 45.56 |
-| Settling run: error after updates 1 to 4 (ps) | 23.52, 4.42, 23.85, 4.50 | 28.21, 6.35, 28.17, -16.04 | 26.93, 9.48, 26.79, 9.29 |
-| Settling run: updates, of them locked at the end | 12, 9 | 12, 9 | 12, 9 |
-| Settling run: phase error, rising / falling (ps) | 7.08 / 8.06 | 7.24 / 15.26 | 11.46 / 6.45 |
-| Settling run: lock code | 0, 24 | 0, 7 | 1, 15 |
-| Transistor run: fine codes stepped | 23 to 24 | 7 to 6 | 14 to 15 |
-| Transistor run: line error at the code, rising / falling (ps) | -4.97 / -4.18 | 9.45 / 7.20 | -1.38 / -12.55 |
-| Transistor run: right samples on the poorer side | 6 | 6 | 6 |
-| Transistor run: worst unit step against the table (%) | 3.2 | 0.2 | 5.0 |
-| Transistor run: divider period ratio | 7.9987 | 7.9986 | 7.9990 |
-| Model against settling run (% of 50 ps) | 9.90 | 11.01 | 13.37 |
-| One fine step, model / transistor run (ps) | 17.50 / 26.58 | 19.24 / 19.55 | 16.22 / 16.15 |
-| CPU (s): table, settling run, line pass, transistor run, bench | 137.5, 1976.7, 438.4, 787.2, 3353.4 | 136.4, 2018.4, 387.2, 848.0, 3401.0 | 137.0, 1970.3, 421.9, 744.9, 3284.8 |
+LOOP_TABLE
 
 Errors are the line delay less T at the unit ports. The detector decides a
 few picoseconds from zero port error (its offset, the obufs' mismatch and a
-little memory of its last decision), so the settling run dithers about that
-point, not about zero, and the transistor run steps across the detector's
-decision: more delay is asked at the shorter code of the pair and less at
-the longer in all 6 samples on the poorer side at each corner. The settling
-run's lock code and the line pass's pair agree at every corner. With the
-stand-in's cell 0 loaded as the drawn cell 1 and fine stage load it, the
-falling-edge error of the settling run is 6 to 15 ps.
+little memory of its last decision), so the loop dithers about that point,
+not about zero, and the transistor run steps across the detector's
+decision. The settling run's lock code and the line pass's pair agree at
+tt and ff. The stand-in line and the transistor line differ most where the
+dither straddles a four-unit capacitor: at tt the settling run dithers
+between fine 23 and 24, where the transistor line reads -5.19 and +21.44 ps.
 
 The whole form (`make loop`'s bench) ran on the extracted unit at tt, 533
-MHz, on one core beside CI, on commit 81fae35 with LOOP_CYCLES=250. That
-commit has the drawn unit of this release and K at 16, which acts only at a
-carry, and this approach makes none. It took 6,052 s of CPU for 250 input
-cycles (24.2 s a cycle) and 112 s for its unit table, and reached update 1.
-The table gives the rising-edge error at the unit ports after each update,
-for the whole form, the settling run of the CI run of 11bc350, and the
-model's step response from the same held code and start error (run outside
-CI with that CI run's build and tt files; 104 s of CPU).
+MHz, on one core, on commit 81fae35 with LOOP_CYCLES=250. That commit has
+the drawn unit of this release and K at 16, which acts only at a carry, and
+this approach makes none. It took 6,052 s of CPU for 250 input cycles (24.2
+s a cycle) and 112 s for its unit table, and reached update 1. The table
+gives the rising-edge error at the unit ports after each update for the
+whole form, for the transistor line pass at the same codes and for the
+settling run, both in LOOP_RUN.
 
-| After update | 0 | 1 | 2 | 3 | 4 | 5 |
-|---|---|---|---|---|---|---|
-| Whole form (ps) | 55.56 | 38.31 | - | - | - | - |
-| Settling run (ps) | 43.26 | 23.52 | 4.42 | 23.85 | 4.50 | - |
-| Model (ps) | 44.98 | 27.22 | 9.37 | -14.42 | 9.15 | -4.79 |
-| Fine code, whole form / settling run | 26 / 26 | 25 / 25 | - / 24 | - / 25 | - / 24 | - / 25 |
+| After update | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| Whole form (ps) | 55.56 | 38.31 | - | - | - |
+| Line pass at the settling run's code (ps) | 55.51 | 38.22 | 21.44 | -5.19 | 21.44 |
+| Settling run (ps) | 53.26 | 35.33 | 17.76 | -8.70 | 17.99 |
+| Fine code, whole form / settling run | 26 / 26 | 25 / 25 | - / 24 | - / 23 | - / 24 |
 
-The whole form takes the settling run's first step, but its line is 12.3 ps
-longer at the held code and 14.8 ps longer after update 1. The settling
-run's stand-ins are fitted to one unit's table and fall about 3 to 4 ps a
-unit short of the line of four drawn units near fine 25. The transistor run
-shows the same: at fine 24 its line of four transistor units is 21.6 ps
-long, where the settling run, dithering between fine 24 and 25, averages 7.1
-ps. The settling run reverses at update 3 and raises lock at update 4, the
-model reverses at update 3 and locks at update 5. The whole form was not run
-to its first reversal, to lock or to eight locked updates: at 24 s a cycle,
-the first reversal needs about 380 cycles (2.6 hours) and eight locked
-updates about 1,100 (7.4 hours). On the schematic unit (commit a4c7b60, 500
-cycles, 25.8 s a cycle) the whole form took the settling run's codes through
-update 5 and stayed within 1.58 ps of it.
+The line pass agrees with the whole form within 0.1 ps at the two codes
+that both reached, so the transistor figures of the split bench describe the
+whole core. The settling run, whose units are now fitted to the drawn fine
+bits and whose inner units load each other as drawn units do, reads 2.3 to
+3.7 ps short of them. Before these two changes it read 12.3 and 14.8 ps
+short (CI run of 11bc350). The whole form was not run to its first reversal,
+to lock or to eight locked updates: at 24 s a cycle, the first reversal
+needs about 380 cycles (2.6 hours) and eight locked updates about 1,100 (7.4
+hours).
 
 The positions bench (`make positions`) is a stretch bench outside CI: the
 whole core on transistors with mismatch off, slave less each master unit at
