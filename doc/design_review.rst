@@ -448,6 +448,51 @@ they do not follow on from section 5.
        bench's deck at coarse 11, fine 31 and coarse 0, fine 31 within 1 ps
        on both edges (they agree within 0.001 ps; the old pulse is 8 ps
        off). Row ``relock`` at every corner and temperature.
+   * - D2
+     - ``model_agreement`` compared the model with the settling run, whose
+       units are stand-ins fitted to the same table, from that run's own
+       error, so a stand-in offset cancelled: the whole form at tt sat 21
+       and 22 % of the step away from the model while the row printed
+       9.9 %.
+     - high
+     - The model starts from the transistor line's error at the held code,
+       and each update's error is compared with the line pass on
+       transistors at the model's code, from the held code to the first
+       reversal, as a share of 50 ps.
+     - Row ``model_agreement`` (bench ``loop``, tt and ff; ss is listed
+       while the bench stops there), with the model's and the transistor
+       run's fine step at the lock pair beside it. Tests in
+       ``tests/loopfig.test.tcl``.
+   * - D3
+     - ``static_phase_error`` described the stand-ins: their line was
+       straight while the drawn fine curve steps 6.3 to 7.1 ps at every
+       fourth code, so at tt the settling run read +4.4 ps where the
+       transistor line read 21.6 ps.
+     - high
+     - Stand-ins take the five fine bit weights measured at the held coarse
+       code, and the figure is the transistor line's error at the settling
+       run's codes, weighted by the updates spent at each, with the stand-in
+       line's error printed beside it.
+     - Row ``static_phase_error`` (bench ``loop``, tt and ff).
+   * - P3
+     - Eight locked updates could hold a walk back after a carry, which the
+       static error window would then average in.
+     - high
+     - The window is the last eight updates after the last carry and after
+       the approach's first reversal; the line pass runs on exactly its
+       codes, and a missing code or a run that never holds eight such
+       updates fails the figure.
+     - Window cases in ``tests/loopfig.test.tcl`` (a carry, a walk back, an
+       approach, short and missing runs).
+   * - D12
+     - CI's CPU would not fit a 2-core machine: 271 to 282 minutes, 167 of
+       them in the loop bench, and the temperature runs add more.
+     - medium
+     - The settling run keeps only unit 1's input stage and unit 4's driver
+       on transistors and drops the slave path, and the model runs beside
+       it. Every bench prints its own CPU and CI sums it by bench. The
+       remaining excess is recorded in ``doc/failures.md``.
+     - The CPU lines of CI's log.
    * - D14
      - The locked slow and fast corners were not the extremes: at 1.71 and
        1.89 V the drawn unit is slower hot (minimum 472.5 ps at ss, 125 C

@@ -149,6 +149,34 @@ library called `.so`. rtl/Makefile renames it.
 **ngspice control language.** `<` and `>` inside `let` are file redirects
 and silently created an empty file. Comparisons use `lt` and `gt`.
 
+**Settling run's inner units loaded lightly.** With every unit's cell 0 and
+driver on transistors and only the core between them behavioural, each
+stand-in's input stage loaded the driver ahead of it more lightly than a
+drawn unit does, so units 1 to 3 ran at 478.7 to 479.0 ps where the table's
+own bench, loaded by a drawn unit, gives 482.7 ps. The settling line was
+about 10 ps short at tt (43.26 against the whole form's 55.56 ps after
+update 0). The settling run now keeps only unit 1's input stage and unit
+4's driver on transistors, with the inner links inside the fitted line, and
+its units run at 481.2 to 481.8 ps (53.26 ps after update 0). The change
+also halved the run's CPU.
+
+**Transistor run from its operating point.** Starting the whole core with
+the code already set in the retime flops, to skip the load cycles, spent
+180 s of CPU finding the operating point, and the units lost line edges for
+about four cycles while the flops settled, so it cost 703 s against 632 s
+for the deck that loads the code through the retimes. It was not taken. The
+run ends at 21.5 cycles instead, which keeps six detector samples and six
+line edges on each side of the step.
+
+**Loop bench cannot set up ss hot.** In the loop bench's table, with the
+core's loads (each tap on a retime's clock stages, 3 fF links), four units
+at coarse 0, fine 0 are 1,884.7 ps on the rising edge at ss, 125 C, longer
+than T at 533 MHz, where the unit bench, whose taps carry one small
+inverter, gives 4 x 462 ps. No code then holds the line at one period, so
+the bench stops with that message and every loop row at ss is listed. The
+36 ps between the two benches comes from their loads and was not traced
+further.
+
 ## Delay unit
 
 **Fine stage as planned misses the slow-end margin.** With the switch off,
