@@ -174,8 +174,8 @@ at coarse 0, fine 0 are 1,884.7 ps on the rising edge at ss, 125 C, longer
 than T at 533 MHz, where the unit bench, whose taps carry one small
 inverter, gives 4 x 462 ps. No code then holds the line at one period, so
 the bench stops with that message and every loop row at ss is listed. The
-36 ps between the two benches comes from their loads and was not traced
-further.
+two benches differ in their tap loads, links and drivers, and the 36 ps
+between them was not traced further.
 
 ## Delay unit
 
