@@ -5,26 +5,7 @@
 # Reads SPEC_DIR/loop/CORNER/command.log for tt, ss and ff and prints the
 # table of README section 4 in Markdown. A missing log or figure is an error.
 
-proc figures {path} {
-    if {[catch {open $path} file]} {
-        error "no loop bench log at $path"
-    }
-    set found [dict create]
-    while {[gets $file line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    close $file
-    return $found
-}
-
-proc value {figures name} {
-    if {![dict exists $figures $name]} {
-        error "the loop bench log has no $name"
-    }
-    return [dict get $figures $name]
-}
+source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 # Each row: its label and the cell's form, in which {name} stands for a figure
 set table {
@@ -77,7 +58,7 @@ if {[catch {
     foreach corner $corners {
         set path [file join [lindex $argv 0] loop $corner command.log]
         set reason [stopped $path]
-        dict set logs $corner [expr {$reason eq {} ? [figures $path] : {}}]
+        dict set logs $corner [expr {$reason eq {} ? [runlog::figures $path] : {}}]
         if {$reason ne {}} {
             lappend notes "At $corner the bench stopped: $reason."
         }
@@ -91,11 +72,7 @@ if {[catch {
                 lappend cells "-"
                 continue
             }
-            set cell $form
-            foreach name [regexp -all -inline {\{\w+\}} $form] {
-                set cell [string map [list $name [value [dict get $logs $corner] [string trim $name {{}}]]] $cell]
-            }
-            lappend cells $cell
+            lappend cells [runlog::fill $form [dict get $logs $corner]]
         }
         lappend lines "| $label | [join $cells { | }] |"
     }

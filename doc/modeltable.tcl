@@ -8,31 +8,11 @@
 
 set places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
 
-proc figures {folder corner temp} {
-    set found [glob -nocomplain -type d -directory $folder "${corner}_temp_${temp}" "${corner}_temp_${temp}.0"]
-    if {[llength $found] != 1} {
-        error "no single model run at $corner, $temp C under $folder"
-    }
-    set path [file join [lindex $found 0] command.log]
-    if {[catch {open $path} file]} {
-        error "no model log at $path"
-    }
-    set values [dict create]
-    while {[gets $file line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $file
-    return $values
-}
+source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 # A run's cell: its count, then the mean line over the dither less T
 proc cell {values run period} {
-    if {![dict exists $values $run]} {
-        error "the model log has no $run"
-    }
-    set count [dict get $values $run]
+    set count [runlog::value $values $run]
     if {![dict exists $values ${run}_dither_line_ps]} {
         return $count
     }
@@ -47,7 +27,7 @@ if {$argc != 1} {
 set folder [file join [lindex $argv 0] model]
 set logs {}
 foreach place $places {
-    lappend logs [figures $folder {*}$place]
+    lappend logs [runlog::at $folder {*}$place]
 }
 
 set rows {
@@ -82,5 +62,5 @@ foreach values $logs {
 }
 puts "| relock with a carry | [join $cells { | }] |"
 foreach {label name} {"cold_lock_cycles" cold_lock_cycles "relock_cycles" relock_cycles} {
-    puts "| `model.$label` | [join [lmap values $logs {dict get $values $name}] { | }] |"
+    puts "| `model.$label` | [join [lmap values $logs {runlog::value $values $name}] { | }] |"
 }

@@ -8,31 +8,7 @@
 
 set places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
 
-proc figures {folder corner temp} {
-    set found [glob -nocomplain -type d -directory $folder "${corner}_temp_${temp}" "${corner}_temp_${temp}.0"]
-    if {[llength $found] != 1} {
-        error "no single unit run at $corner, $temp C under $folder"
-    }
-    set path [file join [lindex $found 0] command.log]
-    if {[catch {open $path} file]} {
-        error "no unit log at $path"
-    }
-    set values [dict create]
-    while {[gets $file line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $file
-    return $values
-}
-
-proc value {values name} {
-    if {![dict exists $values $name]} {
-        error "the unit log has no $name"
-    }
-    return [dict get $values $name]
-}
+source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 # Each row: its label and the cell's form, in which {name} stands for a figure
 set table {
@@ -55,7 +31,7 @@ if {$argc != 1} {
 set folder [file join [lindex $argv 0] unit]
 set logs {}
 foreach place $places {
-    lappend logs [figures $folder {*}$place]
+    lappend logs [runlog::at $folder {*}$place]
 }
 puts "| Figure | [join [lmap place $places {string cat [lindex $place 0] ", " [lindex $place 1] " C"}] { | }] |"
 puts "|---[string repeat {|---} [llength $places]]|"
@@ -63,11 +39,7 @@ foreach row $table {
     lassign $row label form
     set cells {}
     foreach values $logs {
-        set map {}
-        foreach {- name} [regexp -all -inline {\{(\w+)\}} $form] {
-            lappend map "{$name}" [value $values $name]
-        }
-        lappend cells [string map $map $form]
+        lappend cells [runlog::fill $form $values]
     }
     puts "| $label | [join $cells { | }] |"
 }
