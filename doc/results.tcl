@@ -165,7 +165,7 @@ foreach row $all {
                 lappend figures $value
                 lappend sources [source [dict get $row figure] $netlist]
             } else {
-                lappend figures "pending"
+                lappend figures "none"
             }
         }
         lappend cells [join $figures " / "]

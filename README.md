@@ -378,12 +378,12 @@ bottom edge.
 ![Drawn delay unit](doc/dly_unit_layout.png)
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
-layout-png`). The unit is signed off in its own configuration,
-`signoff/dly_unit.toml`, in the CI run named in section 2: zero DRC errors in
-the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, an
-area of 8,308 µm² (198.1 by 41.1 µm), and the planted fault of
-`tests/faults/tile_jog_via.patch` (a missing via in the tile's forward jog)
-caught by LVS. `make extract` writes the extracted netlist, capacitance
+layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
+which ended SIGNOFF OPEN in CI_RUN because `lock_range_drawn` is open. Its
+other checks passed: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match in netgen, an area of 8,308 µm² (198.1 by
+41.1 µm), and the planted fault of `tests/faults/tile_jog_via.patch` (a
+missing via in the tile's forward jog) caught by LVS. `make extract` writes the extracted netlist, capacitance
 only, to build/extracted. Every bench of both configurations simulates that
 netlist in every unit position, and the unit's own wire estimates are gone
 from the schematic.
