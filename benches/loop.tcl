@@ -30,8 +30,9 @@ proc fail {message} {
     if {[info exists settleStarted]} {
         deck::stop $settleStarted
     }
-    puts stderr "loop.tcl: $message"
     puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
+    flush stdout
+    puts stderr "loop.tcl: $message"
     exit 1
 }
 
