@@ -64,11 +64,11 @@ unit:
 model: build
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# The quarter-cycle error row's 30 fixed-seed samples at ss, then each
-# sample's figures
+# The quarter-cycle error row's 30 fixed-seed samples at ss, at -40 C and
+# at 125 C, then each sample's figures
 mismatch:
 	@status=0; signoff sim $(CONFIG) mismatch --corner ss --out build/mismatch || status=$$?; \
-	  for run in $$(ls -v -d build/mismatch/spec/mismatch/ss_sample_*); do \
+	  for run in $$(ls -v -d build/mismatch/spec/mismatch/ss*_sample_*); do \
 	    echo "$$(basename $$run): $$(grep -E '^(quarter|master|code)' $$run/command.log | tr '\n' ' ')"; \
 	  done; exit $$status
 

@@ -27,7 +27,8 @@ set table {
     {"Transistor run: divider period ratio" "{transistor_divide_ratio}"}
     {"Model against transistor line (% of 50 ps), updates compared" "{model_error_pct}, {model_compared_updates}"}
     {"One fine step at the lock pair, model / transistor run (ps)" "{model_step_ps} / {transistor_one_step_ps}"}
-    {"CPU (s): table, settling run, line pass, transistor run, model, bench" "{table_cpu_s}, {settle_cpu_s}, {line_cpu_s}, {transistor_cpu_s}, {model_cpu_s}, {bench_cpu_s}"}
+    {"ngspice's own times (s): table, settling run, line pass, transistor run, model, sum" "{table_cpu_s}, {settle_cpu_s}, {line_cpu_s}, {transistor_cpu_s}, {model_cpu_s}, {bench_cpu_s}"}
+    {"Bench CPU, every child included (s)" "{process_cpu_s}"}
 }
 
 # A corner whose bench stopped before its figures gives its reason, the

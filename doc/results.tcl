@@ -137,6 +137,27 @@ if {[info exists worst]} {
     }
 }
 
+# signoff writes no value of a row whose bench stopped at one place, so the
+# other places' figures are read from the bench's own logs there
+set specs [lmap csv [lrange $argv 1 end] {file dirname $csv}]
+proc logged {specs figure place} {
+    lassign [split $figure .] bench name
+    lassign $place corner temp
+    set folder [expr {$temp eq {} ? $corner : "${corner}_temp_$temp"}]
+    foreach spec $specs {
+        set path [file join $spec $bench $folder command.log]
+        if {[catch {open $path} file]} {
+            continue
+        }
+        set text [read $file]
+        close $file
+        if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    return {}
+}
+
 set all {}
 foreach name {carryoverdll.limits.toml carryoverdll.toml dly_unit.limits.toml} {
     lappend all {*}[rows [file join $root signoff $name]]
@@ -164,6 +185,9 @@ foreach row $all {
                 }
                 lappend figures $value
                 lappend sources [source [dict get $row figure] $netlist]
+            } elseif {[set value [logged $specs [dict get $row figure] $place]] ne {}} {
+                lappend figures [format %g $value]
+                lappend sources [source [dict get $row figure] configured]
             } else {
                 lappend figures "none"
             }

@@ -514,3 +514,52 @@ the lock code, -16.2 ps over the dither). At ss hot the model locks at
 coarse 0, fine 2, 4.8 ps long over the dither, and cannot set up its carry
 case, because even coarse 0, fine 31 is longer than T/4 less two line LSBs
 at both rates.
+
+## CI time
+
+**CI over 200 CPU-minutes.** The CI run of c48c372 took 328 minutes of CPU
+(324 user, 4 system) and 3,061 s of wall time on 8 cores, against an aim of
+200 minutes, under which a 2-core machine finishes inside CI's two hours.
+The table gives each bench's CPU from that run: a command bench's own
+process time with every ngspice run it waited for, and a deck bench's
+ngspice elapsed time, which on a loaded machine exceeds its CPU.
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| loop | tt, ff (ss stops after its table) | 4,183 |
+| mismatch | 30 samples at ss, -40 C and 125 C | 3,318 |
+| model | 3 corners at -40 C and 125 C | 2,750 |
+| unit (loop configuration) | 3 corners at -40 C and 125 C | 1,457 |
+| unit (dly_unit configuration) | 3 corners at -40 C and 125 C | 1,329 |
+| unit under fault fine_msb_half_load | 3 corners at -40 C and 125 C | 1,139 |
+| unit under fault fine_switch_bit | 3 corners at -40 C and 125 C | 1,137 |
+| upd_ok_fall | 3 corners | 1,526 |
+| burst (elapsed) | 3 corners | 792 |
+| power | tt | 726 |
+| retime (elapsed) | 3 corners | 400 |
+| pd_offset | 3 corners | 258 |
+| retime_reset (elapsed) | 3 corners | 232 |
+| jitter | ss, -40 C and 125 C | 188 |
+| coarse_step, div8 (elapsed) | 3 corners each | 183 |
+| logic, with its fault | one run each | 7 |
+
+The cuts tried on the loop bench, which took 3,285 to 3,401 s a corner in
+the CI run of 11bc350, are listed below. It now takes 1,999 s at tt and
+2,157 s at ff.
+
+| Cut | Saved | Taken |
+|---|---|---|
+| Settling run with only unit 1's input stage and unit 4's driver on transistors, no slave path | 46 % of the run in a 150-cycle trial at tt (203 to 109 s); its ngspice time fell from 1,977 to 1,159 s at tt | yes; it also corrected the line (section Loop and benches) |
+| Model's block measurements and step run beside the settling run | wall time only (129 to 153 s of CPU) | yes |
+| Transistor run started at its operating point with the code in the retime flops | cost 70 s more (703 against 632 s) | no |
+| Transistor run ended at 21.5 cycles | about 2 % of the run | yes |
+| KLU | none: every transient deck of the bench had it | - |
+
+The fine-bit table of the stand-in fit and the line pass's extra codes add
+about 100 s a corner. When the unit is redrawn so that ss hot can lock, the
+loop bench will run its third corner and add about 2,100 s. What remains
+above the aim is the six temperature runs of the unit bench in four places
+(the loop's and the unit's configurations, and the two fine faults), the 60
+mismatch samples and the six model runs, which the lock sets and which
+share no results.
+
