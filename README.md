@@ -57,7 +57,10 @@ SIGNOFF OPEN for both. It misses the specification's aim of 30 minutes and
 the aim of 200 CPU-minutes, which a 2-core machine needs to finish inside
 CI's two hours; `doc/failures.md` gives each bench's CPU from that run. The
 commits after it change the documents, the order of the loop bench's last
-lines when it stops, and the wording of CI's CPU lines.
+lines when it stops, and the wording of CI's CPU lines. The last CI run,
+`.ci/run` on a clean clone of commit af23a0b, printed the same figure in
+every row (the same spec/values.csv for both configurations), ended SIGNOFF
+OPEN for both, and took 2,836 s of wall time and 305 minutes of CPU.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
