@@ -6,8 +6,6 @@
 # temperatures and prints the run table of README section 5 in Markdown. A
 # missing log or run is an error.
 
-set places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
-
 source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 # A run's cell: its count, then the mean line over the dither less T
@@ -20,15 +18,7 @@ proc cell {values run period} {
     return [format "%s (%+.1f)" $count $error]
 }
 
-if {$argc != 1} {
-    puts stderr "usage: tclsh doc/modeltable.tcl SPEC_DIR"
-    exit 2
-}
-set folder [file join [lindex $argv 0] model]
-set logs {}
-foreach place $places {
-    lappend logs [runlog::at $folder {*}$place]
-}
+set logs [runlog::bench_logs modeltable.tcl $argv model]
 
 set rows {
     {"cold lock, 400 MHz"                 cold_lock_400                2500}
@@ -38,8 +28,7 @@ set rows {
     {"relock, corner to inner, 533 MHz"   relock_533_corner_to_inner   1876}
     {"relock, inner to corner, 533 MHz"   relock_533_inner_to_corner   1876}
 }
-puts "| Run | [join [lmap place $places {string cat [lindex $place 0] ", " [lindex $place 1] " C"}] { | }] |"
-puts "|---[string repeat {|---} [llength $places]]|"
+puts [runlog::place_header Run]
 foreach row $rows {
     lassign $row label run period
     puts "| $label | [join [lmap values $logs {cell $values $run $period}] { | }] |"

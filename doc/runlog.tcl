@@ -44,3 +44,25 @@ proc runlog::fill {form figures} {
     }
     return [string map $map $form]
 }
+
+# Each corner at both ends of the temperature range, in table order
+set runlog::places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
+
+# The logs of one bench at every place, from the SPEC_DIR on the command
+# line; a wrong command line ends the script
+proc runlog::bench_logs {script arguments bench} {
+    variable places
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh doc/$script SPEC_DIR"
+        exit 2
+    }
+    set folder [file join [lindex $arguments 0] $bench]
+    return [lmap place $places {runlog::at $folder {*}$place}]
+}
+
+# Header and rule of a table with one column a place
+proc runlog::place_header {first} {
+    variable places
+    set labels [lmap place $places {string cat [lindex $place 0] ", " [lindex $place 1] " C"}]
+    return "| $first | [join $labels { | }] |\n|---[string repeat {|---} [llength $places]]|"
+}

@@ -6,8 +6,6 @@
 # temperatures and prints the table of README section 7 in Markdown. A
 # missing log or figure is an error.
 
-set places {{tt -40} {tt 125} {ss -40} {ss 125} {ff -40} {ff 125}}
-
 source [file join [file dirname [file normalize [info script]]] runlog.tcl]
 
 # Each row: its label and the cell's form, in which {name} stands for a figure
@@ -24,17 +22,8 @@ set table {
     {"Supply sensitivity (ps/mV)" "{supply_sensitivity_ps_per_mv}"}
 }
 
-if {$argc != 1} {
-    puts stderr "usage: tclsh doc/unittable.tcl SPEC_DIR"
-    exit 2
-}
-set folder [file join [lindex $argv 0] unit]
-set logs {}
-foreach place $places {
-    lappend logs [runlog::at $folder {*}$place]
-}
-puts "| Figure | [join [lmap place $places {string cat [lindex $place 0] ", " [lindex $place 1] " C"}] { | }] |"
-puts "|---[string repeat {|---} [llength $places]]|"
+set logs [runlog::bench_logs unittable.tcl $argv unit]
+puts [runlog::place_header Figure]
 foreach row $table {
     lassign $row label form
     set cells {}
