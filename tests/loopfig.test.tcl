@@ -219,10 +219,9 @@ check::that approach_whole {[loopfig::approach {50 40 30}] == 3}
 # Model lines and the model against the transistor line
 # -----------------------------------------------------------------------------
 
-check::that model_lines_bare {[loopfig::model_steps "step update 0 error_ps 50\nstep update 1 error_ps -3.5\nstep lock_update 1\nx_ps = 3\n"] eq {{5e-11 -3.5e-12} 1 {}}}
-check::that model_no_lock {[lindex [loopfig::model_steps "step update 0 error_ps 50\n"] 1] eq {}}
-check::fails model_order {loopfig::model_steps "step update 1 error_ps 50\n"} {*out of order*}
-check::fails model_garbled {loopfig::model_steps "step update 0 error_ps x\n"} {*}
+check::that model_no_lock {[lindex [loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 50\n"] 1] eq {}}
+check::fails model_order {loopfig::model_steps "step update 1 coarse 0 fine 26 error_ps 50\n"} {*out of order*}
+check::fails model_bare {loopfig::model_steps "step update 0 error_ps 50\n"} {*unreadable*}
 check::fails model_bad_line {loopfig::model_steps "step update one\n"} {*unreadable*}
 check::fails model_empty {loopfig::model_steps ""} {*no step lines*}
 
@@ -235,7 +234,7 @@ lassign [loopfig::model_steps $modelText] modelErrors modelLock modelCodes
 check::that coded_errors {$modelErrors eq {5.2e-11 3.3e-11 1.4e-11 -5e-12 3e-11}}
 check::that coded_lock {$modelLock == 4}
 check::that coded_codes {$modelCodes eq {{0 26} {0 25} {0 24} {0 23} {0 22}}}
-check::fails coded_mixed {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 52\nstep update 1 error_ps 33\n"} {*two forms*}
+check::fails coded_mixed {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 52\nstep update 1 error_ps 33\n"} {*unreadable*}
 check::fails coded_order {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 52\nstep update 2 coarse 0 fine 25 error_ps 33\n"} {*out of order*}
 check::fails coded_garbled {loopfig::model_steps "step update 0 coarse 0 fine 26 error_ps 5x\n"} {*out of order*}
 check::fails coded_no_fine {loopfig::model_steps "step update 0 coarse 0 fine error_ps 52\n"} {*unreadable*}

@@ -636,21 +636,15 @@ proc loopfig::approach {errors} {
 
 # Model lines: "step update N coarse C fine F error_ps X", numbered from 0
 # (the held code) without gaps, where C and F are the code in force after
-# update N, and "step lock_update N". The older form without the code,
-# "step update N error_ps X", is read too, with no codes. Returns {errors
-# lockUpdate codes}.
+# update N, and "step lock_update N". Returns {errors lockUpdate codes}.
 proc loopfig::model_steps {text} {
     set found {}
     set codes {}
-    set forms {}
     set lockUpdate {}
     foreach line [split $text "\n"] {
         if {[regexp {^\s*step\s+update\s+(\d+)\s+coarse\s+(\d+)\s+fine\s+(\d+)\s+error_ps\s+(\S+)\s*$} \
                 $line -> number coarse fine value]} {
-            lappend forms coded
             lappend codes [list $coarse $fine]
-        } elseif {[regexp {^\s*step\s+update\s+(\d+)\s+error_ps\s+(\S+)\s*$} $line -> number value]} {
-            lappend forms bare
         } elseif {[regexp {^\s*step\s+lock_update\s+(\d+)\s*$} $line -> number]} {
             set lockUpdate $number
             continue
@@ -666,9 +660,6 @@ proc loopfig::model_steps {text} {
     }
     if {![llength $found]} {
         error "the model printed no step lines"
-    }
-    if {[llength [lsort -unique $forms]] > 1} {
-        error "the model's step lines mix two forms"
     }
     return [list $found $lockUpdate $codes]
 }
