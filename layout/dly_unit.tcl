@@ -700,7 +700,8 @@ proc drc_errors {cell} {
 }
 
 set unit [draw_unit]
-writeall force
+# Magic's empty start-up cell has no name and is not written
+writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
 gds write dly_unit.gds
 puts [format "dly_unit: %.2f x %.2f um, tile %.2f um, fine row %.2f um, coarse line from %.2f um" \
           [dict get $unit width] [dict get $unit height] [dict get $unit tile] [dict get $unit fine] \
