@@ -9,14 +9,18 @@
 * by 1.3 %.
 
 * input inverter, 16 fF: the pad takes it, and it drives its own output
-* stage at a fanout near 1
+* stage at a fanout near 1.3
 XMN1 middle in     VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 * 4.2x pfet: trip point near VDD/2 keeps the duty cycle of the pad edge
 XMP1 middle in     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7    L=0.35 nf=1 ad=2.03   as=2.03   pd=14.58 ps=14.58
 
-* output inverter: a unit input, or the second receivers, div8 and a retime clock
-XMN2 out    middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-* 3.6x pfet: rise and fall delays within 4 ps at tt, ss and ff
-XMP2 out    middle VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6    L=0.35 nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58
+* output inverter: a unit input, or the second receivers, div8 and a retime
+* clock. Sized so that unit 1 and the slave see about the edge that units 2
+* to 4 get from the driver of the unit before them (slave less each master
+* within 2.1 ps at ss and ff); LVT throughout, unlike the driver's regular
+* pull-up, which added 2.3 ps of supply jitter at ss cold.
+XMN2 out    middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+* 3x pfet at L 0.35: about the driver's rise against its fall
+XMP2 out    middle VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9    L=0.35 nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58
 
 .ends
