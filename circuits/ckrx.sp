@@ -17,10 +17,10 @@ XMP1 middle in     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7    L=0.35 nf=1 ad=2.0
 * output inverter: a unit input, or the second receivers, div8 and a retime
 * clock. Sized so that unit 1 and the slave see about the edge that units 2
 * to 4 get from the driver of the unit before them (slave less each master
-* within 2.1 ps at ss and ff); LVT throughout, unlike the driver's regular
-* pull-up, which added 2.3 ps of supply jitter at ss cold.
-XMN2 out    middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+* within 2.7 ps at ss and ff, both temperatures); LVT throughout, unlike the
+* driver's regular pull-up, which added 2.3 ps of supply jitter at ss cold.
+XMN2 out    middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.8 L=0.15 nf=1 ad=0.812 as=0.812 pd=6.18  ps=6.18
 * 3x pfet at L 0.35: about the driver's rise against its fall
-XMP2 out    middle VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9    L=0.35 nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58
+XMP2 out    middle VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8.4  L=0.35 nf=1 ad=2.436  as=2.436  pd=17.38 ps=17.38
 
 .ends

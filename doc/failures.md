@@ -381,6 +381,28 @@ pull-down at tt and ff, and is now gated from a local inverter of the dynamic
 node. With the states reset low, the inner clocks sat high and toggled on
 release, so the states now reset high and rst_n must rise with clk low.
 
+**Slave against the masters on the drawn unit.** Units 2 to 4 take their
+input edge from the driver of the unit before them (output stage: regular
+pfet 7.4 um, LVT nfet 4.55 um), unit 1 and the slave from a receiver whose
+output stage was an LVT nfet of 1.68 um and an LVT pfet of 6 um at L 0.35.
+On the drawn unit, whose coarse devices were doubled, the receiver's edge was
+the slower, and the positions bench (whole core, mismatch off, coarse 2 at
+fine 0, 16 and 31) read the slave 4.22 ps slower than the slowest of units 2
+to 4 at tt, 8.57 ps at ss and 2.3 ps at ff (runs on commit 065aacb), against
+3 ps; the slave stayed within 0.44 ps of unit 1. At lock the four units sum
+to T, so the slave sat about three quarters of that above T/4, a systematic
+part of the quarter-cycle error. Three output stages were tried, with the
+positions bench at ss and ff and the ripple bench at ss, -40 C:
+the driver's own devices (regular pfet 7.4 um, LVT nfet 4.55 um): -2.88 /
+-3.41 / -2.13 ps at tt / ss / ff, but 31.64 ps of supply jitter against
+29.32, the regular pull-up adding 1.9 ps in the receivers; LVT pfet 11 um at
+L 0.35 with an LVT nfet of 4.55 um: -1.13 / -2.05 ps at ss / ff, 29.11 ps;
+LVT pfet 9 um at L 0.35 with an LVT nfet of 3 um: +2.08 / -1.17 ps at ss /
+ff, 29.16 ps. The last is taken, the smaller change with the error split
+about zero across the corners. It also moved the first strobe edge after
+idle at ss from 3.065 to 2.74 ps (burst row) and the ripple at ss, 125 C
+from 26.32 to 25.9 ps.
+
 **Measures read as figures.** signoff reads every `name = number` line, so
 decks print their inner measures where they are not taken for figures.
 
@@ -514,6 +536,18 @@ the lock code, -16.2 ps over the dither). At ss hot the model locks at
 coarse 0, fine 2, 4.8 ps long over the dither, and cannot set up its carry
 case, because even coarse 0, fine 31 is longer than T/4 less two line LSBs
 at both rates.
+
+**First strobe edge at ss hot.** At the new slow corner the first dqs90
+rising edge after 1 us of idle came 3.065 ps later than the steady state
+(burst bench, slave path at coarse 2, fine 16; CI run of c48c372), against
+3 ps; the falling edge moved 0.23 ps, and tt and ff read 1.14 and 0.56 ps.
+The same bench at ss, 125 C with the code changed (runs on commit 065aacb):
+coarse 2, fine 0 gave 1.84 ps and coarse 0, fine 16 gave 1.78 ps. The shift
+grows with each coarse cell in the path and with the fine stage's largest
+load switched on, so it comes from nodes inside the unit that settle over
+the idle; it was not traced to a node. The receiver's output stage, resized
+for the slave's position, gives the unit a faster input edge and took the
+figure to 2.74 ps at ss, 125 C.
 
 ## CI time
 
