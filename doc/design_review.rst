@@ -349,8 +349,9 @@ extraction). Every bench that holds a unit simulates its extracted netlist,
 capacitance only, in all five positions, with the other blocks as
 schematics. The rows that cover R2, R3, Q1, Q2, Q3, Q4, Q5, C1 and C2 are
 therefore measured on the extracted unit in the CI run named in the README.
-The positions bench (R2's stretch row) was not run on it. The table lists
-what the drawn unit brought up.
+The positions bench (R2's stretch row, outside CI) was run on it at every
+corner and at both temperatures (L7). The table lists what the drawn unit
+brought up.
 
 .. list-table::
    :header-rows: 1
@@ -395,9 +396,11 @@ what the drawn unit brought up.
      - The dummy copies the retime's clock input stage.
      - Bench ``taps`` (``make taps``, no row, outside CI): two extracted
        units at coarse 2, fine 10, one tap on a retime block and one on the
-       dummy. On commit 11bc350 the outputs agree within 0.001 ps on both
-       edges at tt, ss and ff, and the slave's tap is 0.11 to 0.27 ps early.
-       Row ``quarter_cycle_error`` on the extracted unit.
+       dummy. On commit 065aacb the outputs agree within 0.001 ps on both
+       edges at tt (27 C), ss and ff at -40 C and at 125 C, and the slave's
+       tap is 0.10 to 0.27 ps early (0.27 ps at ss, -40 C). The bench holds
+       no receiver, so the receiver's later resize does not touch it. Row
+       ``quarter_cycle_error`` on the extracted unit.
    * - L5
      - A slip in the layout script must not reach the netlist that the
        benches simulate.
@@ -416,6 +419,24 @@ what the drawn unit brought up.
        25.
      - Whole form at tt through update 1 (README section 4) and the loop
        bench's transistor rows, which hold on the drawn line.
+   * - L7
+     - On the drawn unit the slave ran 4.22, 8.57 and 2.3 ps slower than
+       the slowest of masters 2 to 4 at tt, ss and ff (commit 065aacb,
+       mismatch off): unit 1 and the slave take their input edge from a
+       receiver, units 2 to 4 from a unit's driver, and the receiver's edge
+       was the slower into the drawn unit's wider first cell. At lock the
+       slave then sits about three quarters of that above T/4.
+     - high
+     - The receiver's output stage resized to give about the driver's edge
+       in LVT devices (LVT nfet 2.8 um, LVT pfet 8.4 um at L 0.35); the
+       driver's own regular pull-up would have added 2.3 ps of supply
+       jitter. Four stages tried (``doc/failures.md``).
+     - Bench ``positions`` (``make positions``, stretch row
+       ``slave_position``, outside CI), on commit 29f3228: slave less each
+       master 0.15 ps at tt, +2.63 / -2.64 ps at ss 125 / -40 C and -0.82 /
+       +1.37 ps at ff -40 / 125 C, every code within 3 ps; the slave within
+       0.6 ps of master 1. Row ``quarter_cycle_error`` with mismatch on.
+
 
 6 Review of the drawn unit and of the corner change
 ===================================================

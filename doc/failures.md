@@ -391,17 +391,20 @@ fine 0, 16 and 31) read the slave 4.22 ps slower than the slowest of units 2
 to 4 at tt, 8.57 ps at ss and 2.3 ps at ff (runs on commit 065aacb), against
 3 ps; the slave stayed within 0.44 ps of unit 1. At lock the four units sum
 to T, so the slave sat about three quarters of that above T/4, a systematic
-part of the quarter-cycle error. Three output stages were tried, with the
+part of the quarter-cycle error. Four output stages were tried, with the
 positions bench at ss and ff and the ripple bench at ss, -40 C:
 the driver's own devices (regular pfet 7.4 um, LVT nfet 4.55 um): -2.88 /
 -3.41 / -2.13 ps at tt / ss / ff, but 31.64 ps of supply jitter against
 29.32, the regular pull-up adding 1.9 ps in the receivers; LVT pfet 11 um at
 L 0.35 with an LVT nfet of 4.55 um: -1.13 / -2.05 ps at ss / ff, 29.11 ps;
 LVT pfet 9 um at L 0.35 with an LVT nfet of 3 um: +2.08 / -1.17 ps at ss /
-ff, 29.16 ps. The last is taken, the smaller change with the error split
-about zero across the corners. It also moved the first strobe edge after
-idle at ss from 3.065 to 2.74 ps (burst row) and the ripple at ss, 125 C
-from 26.32 to 25.9 ps.
+ff and 29.16 ps, but -3.22 ps at ss, -40 C, where the LVT receiver gains on
+the driver's regular pull-up. The taken stage, LVT pfet 8.4 um and LVT nfet
+2.8 um, centres the two ss temperatures: 0.15 ps at tt, +2.63 / -2.64 ps at
+ss 125 / -40 C, -0.82 / +1.37 ps at ff -40 / 125 C (runs on commit
+29f3228). It also moved the first strobe edge after idle at ss from 3.065 to
+2.75 ps (burst row) and the ripple at ss from 29.32 / 26.32 to 29.21 / 25.96
+ps at -40 / 125 C.
 
 **Measures read as figures.** signoff reads every `name = number` line, so
 decks print their inner measures where they are not taken for figures.
@@ -547,7 +550,7 @@ grows with each coarse cell in the path and with the fine stage's largest
 load switched on, so it comes from nodes inside the unit that settle over
 the idle; it was not traced to a node. The receiver's output stage, resized
 for the slave's position, gives the unit a faster input edge and took the
-figure to 2.74 ps at ss, 125 C.
+figure to 2.75 ps at ss, 125 C.
 
 ## CI time
 
