@@ -48,60 +48,60 @@ and from the bench's own log where signoff wrote no value because the bench
 stopped at another corner. A mismatch row shows the sample farthest from
 zero with the number of samples.
 
-The run named "CI run of c48c372" is `.ci/run` on a clean clone of commit
-c48c372 on 2026-12-21, with an empty HOME and a read-only copy of shared/
-beside it. It took 3,061 s of wall time and 324 minutes of CPU (user; 4
-minutes system) on 8 cores, ran 641 Tcl and 49 Python measurement tests with
-no failure, passed the four planted faults of both configurations and ended
-SIGNOFF OPEN for both. It misses the specification's aim of 30 minutes and
-the aim of 200 CPU-minutes, which a 2-core machine needs to finish inside
-CI's two hours; `doc/failures.md` gives each bench's CPU from that run. The
-commits after it change the documents, the order of the loop bench's last
-lines when it stops, and the wording of CI's CPU lines. The last CI run,
-`.ci/run` on a clean clone of commit af23a0b, printed the same figure in
-every row (the same spec/values.csv for both configurations), ended SIGNOFF
-OPEN for both, and took 2,836 s of wall time and 305 minutes of CPU.
+The run named "CI run of 18ef4e2" is `.ci/run` on a clean clone of commit
+18ef4e2 on 2026-12-21, with an empty HOME and a read-only copy of shared/
+beside it, and the whole form (section 4) running on one more core. It took
+1,921 s of wall time and 193 minutes of CPU (user; 3 minutes system) on 8
+cores, ran 640 Tcl and 49 Python measurement tests with no failure, passed
+the four planted faults of both configurations and ended SIGNOFF OPEN for
+both. It meets the aim of 200 CPU-minutes, which a 2-core machine needs to
+finish inside CI's two hours, and misses the specification's aim of 30
+minutes of wall time by 2 minutes. Every bench took 32 to 53 % less CPU
+than in the CI run of c48c372, which ran the same benches on the same
+circuits but the receivers, so the machine, not the project, made the
+difference (`doc/failures.md`, CI time, gives each bench's CPU from both
+runs).
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_range_low | at most 440 | ps | 332.4 / 382.1 | 425.1 / 472.5 | 266.6 / 315.1 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| lock_range_high | at least 660 | ps | 1537 / 1715 | 1996 / 2145 | 1211 / 1393 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| lock_range_overlap | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| fine_overlap | at least 1.25 | ratio | 1.364 / 1.489 | 1.281 / 1.366 | 1.432 / 1.543 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| fine_monotonic | at least 0 | ps | 3.7 / 4.282 | 4.5 / 4.663 | 3.019 / 3.741 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of c48c372 |
-| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of c48c372 |
-| static_phase_error | -20 to 20 | ps | 8.13 | none | 5.72 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of c48c372 |
-| model_agreement | at most 20 | % | 3.81 | none | 4.1 | model against the transistor line pass: extracted unit, schematic blocks | CI run of c48c372 |
-| quarter_cycle_error | -30 to 30 | ps | - | 13.02 (30 samples) / 23.54 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| supply_jitter | at most 25 | ps | - | 29.32 / 26.32 | - | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| active_power | at most 8 | mW | 6.8188 | - | - | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| standby_power | at most 10 | uW | 0.60072 | - | - | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| cold_lock | at most 2048 | input cycles | 828 / 828 | 828 / 764 | 1084 / 892 | model fitted to the extracted unit | CI run of c48c372 |
-| relock | at most 1024 | input cycles | 723 / 659 | 787 / 4096 | 723 / 467 | model fitted to the extracted unit | CI run of c48c372 |
-| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of c48c372 |
-| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of c48c372 |
+| lock_range_low | at most 440 | ps | 332.4 / 382.1 | 425.1 / 472.5 | 266.6 / 315.1 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| lock_range_high | at least 660 | ps | 1537 / 1715 | 1996 / 2145 | 1211 / 1393 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| lock_range_overlap | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| fine_overlap | at least 1.25 | ratio | 1.364 / 1.489 | 1.281 / 1.366 | 1.432 / 1.543 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| fine_monotonic | at least 0 | ps | 3.7 / 4.282 | 4.5 / 4.663 | 3.019 / 3.741 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of 18ef4e2 |
+| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of 18ef4e2 |
+| static_phase_error | -20 to 20 | ps | 6.36 | none | 4.49 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| model_agreement | at most 20 | % | 3.5 | none | 3.23 | model against the transistor line pass: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| quarter_cycle_error | -30 to 30 | ps | - | -11.74 (30 samples) / 16.61 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| supply_jitter | at most 25 | ps | - | 29.21 / 25.96 | - | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| active_power | at most 8 | mW | 6.9097 | - | - | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| standby_power | at most 10 | uW | 0.61917 | - | - | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| cold_lock | at most 2048 | input cycles | 828 / 828 | 764 / 764 | 1084 / 956 | model fitted to the extracted unit | CI run of 18ef4e2 |
+| relock | at most 1024 | input cycles | 723 / 659 | 787 / 4096 | 723 / 467 | model fitted to the extracted unit | CI run of 18ef4e2 |
+| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of 18ef4e2 |
+| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of 18ef4e2 |
 | slack_slow | at least 0 | ns | none | - | - | - | - |
 | slack_fast | at least 0 | ns | none | - | - | - | - |
 | route_violations | at most 0 | violations | none | - | - | - | - |
 | random_jitter (stretch) | at most 1 | ps rms | - | none | - | - | - |
-| edge_balance | at most 5 | ps | 7.56 / 7.991 | 4.18 / 20.64 | 7.878 / 4.26 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| pd_midpoint | -5 to 5 | ps | 0.3 | -2.63 | 1.27 | bench: schematic | CI run of c48c372 |
-| retime_settle | at most 250 | ps | 156.86 | 213.47 | 117.04 | bench: schematic | CI run of c48c372 |
-| retime_quiet | at most 469 | ps | 236.49 | 315.1 | 184.75 | bench: schematic | CI run of c48c372 |
-| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of c48c372 |
-| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of c48c372 |
-| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of c48c372 |
-| retime_last_load | at most 2 | clock edges | 1 | 2 | 1 | bench: schematic | CI run of c48c372 |
-| coarse_step_quiet | at most 0.2 | V | 4.62634e-07 | 3.30077e-06 | 4.68813e-07 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| burst_first_edge | -3 to 3 | ps | 1.139 | 3.065 | 0.5597 | bench: extracted unit, schematic blocks | CI run of c48c372 |
-| loop_transistor_lock | -20 to 20 | ps | -4.97 | none | 5.84 | transistor run: extracted unit, schematic blocks | CI run of c48c372 |
-| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of c48c372 |
-| loop_transistor_unit_step | at most 30 | % | 3.2 | none | 2.2 | transistor run: extracted unit, schematic blocks | CI run of c48c372 |
-| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of c48c372 |
-| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of c48c372 |
-| lock_range_drawn | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit | CI run of c48c372 |
+| edge_balance | at most 5 | ps | 7.56 / 7.991 | 4.18 / 20.64 | 7.878 / 4.26 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| pd_midpoint | -5 to 5 | ps | 0.29 | -2.64 | 1.27 | bench: schematic | CI run of 18ef4e2 |
+| retime_settle | at most 250 | ps | 156.86 | 213.47 | 117.04 | bench: schematic | CI run of 18ef4e2 |
+| retime_quiet | at most 469 | ps | 236.49 | 315.1 | 184.75 | bench: schematic | CI run of 18ef4e2 |
+| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of 18ef4e2 |
+| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of 18ef4e2 |
+| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of 18ef4e2 |
+| retime_last_load | at most 2 | clock edges | 1 | 2 | 1 | bench: schematic | CI run of 18ef4e2 |
+| coarse_step_quiet | at most 0.2 | V | 4.62634e-07 | 3.30077e-06 | 4.68813e-07 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| burst_first_edge | -3 to 3 | ps | 1.078 | 2.749 | 0.5155 | bench: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| loop_transistor_lock | -20 to 20 | ps | -6.95 | none | 4.28 | transistor run: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| loop_transistor_unit_step | at most 30 | % | 2.7 | none | 1.8 | transistor run: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of 18ef4e2 |
+| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of 18ef4e2 |
+| lock_range_drawn | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit | CI run of 18ef4e2 |
 
 ## 3 Commands
 
@@ -204,33 +204,33 @@ on transistors.
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of c48c372. The table is generated
+The loop bench printed the figures below in the CI run of 18ef4e2. The table is generated
 by `doc/looptable.tcl` from the bench's logs in that run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Held code (coarse, fine) | 0, 26 | - | 2, 15 |
-| Stand-in d0, s (ps) | 305.12, 101.42 | - | 232.90, 75.69 |
-| Stand-in fine bit weights (ps) | 4.226, 8.664, 19.442, 39.229, 78.461 | - | 3.242, 6.714, 14.977, 30.188, 61.001 |
+| Stand-in d0, s (ps) | 305.88, 100.61 | - | 232.26, 75.99 |
+| Stand-in fine bit weights (ps) | 4.212, 8.600, 19.366, 39.055, 78.113 | - | 3.240, 6.764, 15.040, 30.263, 61.130 |
 | Retime clock to code, rising / falling (ps) | 83.8 / 118.3 | - | 63.8 / 86.8 |
-| Line pass: error at the held code (ps) | 55.51 | - | 45.26 |
-| Settling run: error after updates 0 to 4 (ps) | 53.26, 35.33, 17.76, -8.70, 17.99 | - | 45.38, 32.85, 17.98, 4.61, 18.17 |
-| Settling run: updates, of them locked at the end | 13, 9 | - | 13, 9 |
-| Settling run: line delay over the lock window (ps) | 1880.90 | - | 1881.67 |
+| Line pass: error at the held code (ps) | 53.83 | - | 43.97 |
+| Settling run: error after updates 0 to 4 (ps) | 55.00, 36.87, 19.87, -8.03, 20.56 | - | 45.36, 32.86, 18.06, 5.37, -14.68 |
+| Settling run: updates, of them locked at the end | 13, 9 | - | 14, 9 |
+| Settling run: line delay over the lock window (ps) | 1881.97 | - | 1881.21 |
 | Settling run: lock code | 0, 23 | - | 2, 12 |
-| Static phase error: transistor line / stand-in line (ps) | 8.13 / 4.82 | - | 5.72 / 5.78 |
+| Static phase error: transistor line / stand-in line (ps) | 6.36 / 5.78 | - | 4.49 / 6.18 |
 | Transistor run: fine codes stepped | 23 to 24 | - | 12 to 11 |
-| Transistor run: line delay at the code (ps) | 1871.03 | - | 1881.84 |
-| Transistor run: line error at the code, rising / falling (ps) | -4.97 / -4.18 | - | 5.84 / -8.85 |
+| Transistor run: line delay at the code (ps) | 1869.05 | - | 1880.28 |
+| Transistor run: line error at the code, rising / falling (ps) | -6.95 / -10.07 | - | 4.28 / -12.54 |
 | Transistor run: right samples on the poorer side | 6 | - | 6 |
-| Transistor run: worst unit step against the table (%) | 3.2 | - | 2.2 |
+| Transistor run: worst unit step against the table (%) | 2.7 | - | 1.8 |
 | Transistor run: divider period ratio | 7.9987 | - | 7.9994 |
-| Model against transistor line (% of 50 ps), updates compared | 3.81, 4 | - | 4.10, 5 |
-| One fine step at the lock pair, model / transistor run (ps) | 27.70 / 26.57 | - | 20.20 / 20.06 |
-| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 267.9, 1158.5, 324.3, 751.8, 129.0, 2644.3 | - | 345.7, 1127.2, 329.1, 802.8, 153.0, 2774.1 |
-| Bench CPU, every child included (s) | 1999.4 | - | 2156.7 |
+| Model against transistor line (% of 50 ps), updates compared | 3.50, 4 | - | 3.23, 5 |
+| One fine step at the lock pair, model / transistor run (ps) | 27.70 / 26.65 | - | 20.20 / 20.18 |
+| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 111.0, 807.5, 214.7, 524.1, 82.2, 1746.9 | - | 146.5, 881.5, 209.0, 595.7, 95.3, 1935.8 |
+| Bench CPU, every child included (s) | 1189.1 | - | 1324.5 |
 
-At ss the bench stopped: four units at coarse 0, fine 0 are 1884.7 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period.
+At ss the bench stopped: four units at coarse 0, fine 0 are 1884.9 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period.
 
 Errors are the line delay less T at the unit ports. The detector decides a
 few picoseconds from zero port error (its offset, the obufs' mismatch and a
@@ -239,7 +239,7 @@ not about zero, and the transistor run steps across the detector's
 decision. The settling run's lock code and the line pass's pair agree at
 tt and ff. The stand-in line and the transistor line differ most where the
 dither straddles a four-unit capacitor: at tt the settling run dithers
-between fine 23 and 24, where the transistor line reads -5.19 and +21.44 ps.
+between fine 23 and 24, where the transistor line reads -6.97 and +19.69 ps.
 
 The whole form (`make loop`'s bench) ran on the extracted unit at tt, 533
 MHz, on one core, on commit 81fae35 with LOOP_CYCLES=250. That commit has
@@ -269,16 +269,25 @@ hours).
 
 The positions bench (`make positions`) is a stretch bench outside CI: the
 whole core on transistors with mismatch off, slave less each master unit at
-coarse 2 and fine 0, 16 and 31. In runs on commit efc8a84, on the
-schematic unit and before the divider's clock buffer, its largest difference
-was 3.23, 3.03 and 2.79 ps at tt, ss and ff against an aim of 3 ps. The
-slave is 0.6 to 1.1 ps faster than master 1 and 2.1 to 3.2 ps slower than
-masters 2 to 4. It was not run on the extracted unit. The taps bench
-(`make taps`, no row, so outside CI) holds two extracted units at coarse 2,
-fine 10, one with a master's retime block on its tap and one with the
-slave's tap dummy. Run on commit 11bc350, the slave's output was within
-0.001 ps of the master's on both edges at tt, ss and ff, and its tap 0.11,
-0.27 and 0.11 ps earlier.
+coarse 2 and fine 0, 16 and 31, aim 3 ps. On the extracted unit (runs on
+commit 065aacb) the slave was within 0.44 ps of unit 1 but 4.22, 8.57 and
+2.3 ps slower than the slowest of units 2 to 4 at tt, ss and ff: unit 1 and
+the slave take their edge from a receiver, units 2 to 4 from a unit's
+driver, and the receiver's edge was the slower. With the receiver's output
+stage resized (`doc/failures.md`, detector, receivers and divider), runs on
+commit 29f3228 give:
+
+| slave less master (ps) | tt, 27 C | ss, 125 C | ss, -40 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| worst of units 1 to 4, fine 0, 16, 31 | 0.15 | 2.63 | -2.64 | -0.82 | 1.37 |
+| unit 1, worst of fine 0, 16, 31 | -0.07 | -0.39 | -0.58 | -0.26 | 0.16 |
+
+The taps bench (`make taps`, no row, so outside CI) holds two extracted
+units at coarse 2, fine 10, one with a master's retime block on its tap and
+one with the slave's tap dummy, and no receiver. Run on commit 065aacb, the
+slave's output was within 0.001 ps of the master's on both edges at tt, at
+ss and ff at both temperatures, and its tap 0.11 ps (tt), 0.10 / 0.27 ps
+(ss, 125 / -40 C) and 0.15 / 0.11 ps (ff, -40 / 125 C) earlier.
 
 ## 5 Behavioural model
 
@@ -324,18 +333,18 @@ is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
 at the other ends.
 
 The bench printed the counts below, each with the mean line over the dither
-less T in ps, in the CI run of c48c372. The table is generated by `doc/modeltable.tcl`.
+less T in ps, in the CI run of 18ef4e2. The table is generated by `doc/modeltable.tcl`.
 
 | Run | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| cold lock, 400 MHz | 828 (-12.1) | 828 (-8.4) | 764 (+0.4) | 764 (-16.2) | 1084 (-0.6) | 892 (-6.1) |
-| cold lock, 533 MHz | 828 (-2.8) | 700 (-2.2) | 828 (-17.4) | 764 (+4.8) | 956 (+2.7) | 764 (+1.3) |
-| relock, corner to inner, 400 MHz | 403 (+1.8) | 275 (-19.7) | 403 (-18.1) | 403 (-16.1) | 403 (-4.3) | 403 (-2.5) |
-| relock, inner to corner, 400 MHz | 339 (-12.1) | 339 (-8.4) | 403 (+0.4) | 339 (-16.2) | 531 (-14.2) | 467 (-6.1) |
-| relock, corner to inner, 533 MHz | 339 (+3.1) | 403 (+9.7) | 275 (+1.7) | 339 (-16.4) | 403 (+3.3) | 339 (-1.5) |
-| relock, inner to corner, 533 MHz | 339 (-2.8) | 403 (-2.2) | 275 (-17.4) | 275 (+4.8) | 403 (-11.0) | 403 (+1.3) |
+| cold lock, 400 MHz | 828 (-12.1) | 828 (-8.4) | 764 (+0.4) | 764 (-16.2) | 1084 (-14.2) | 956 (-6.1) |
+| cold lock, 533 MHz | 764 (-2.8) | 700 (-2.2) | 700 (-17.4) | 764 (+4.8) | 1020 (-11.0) | 764 (+1.3) |
+| relock, corner to inner, 400 MHz | 339 (+1.8) | 403 (-19.7) | 403 (-18.1) | 275 (-16.1) | 403 (-4.3) | 403 (-2.5) |
+| relock, inner to corner, 400 MHz | 339 (-12.1) | 339 (-8.4) | 403 (+0.4) | 339 (-16.2) | 403 (-14.2) | 467 (-6.1) |
+| relock, corner to inner, 533 MHz | 339 (+3.1) | 275 (-13.5) | 275 (+1.7) | 275 (+5.6) | 339 (+3.3) | 403 (-1.5) |
+| relock, inner to corner, 533 MHz | 339 (-2.8) | 339 (-2.2) | 467 (-17.4) | 339 (+4.8) | 723 (+2.7) | 403 (+1.3) |
 | relock with a carry | 723 (-11.1) at 400 MHz | 659 (-10.5) at 400 MHz | 787 (+0.6) at 400 MHz | 4096, not set up | 723 (+1.4) at 533 MHz | 467 (+7.3) at 533 MHz |
-| `model.cold_lock_cycles` | 828 | 828 | 828 | 764 | 1084 | 892 |
+| `model.cold_lock_cycles` | 828 | 828 | 764 | 764 | 1084 | 956 |
 | `model.relock_cycles` | 723 | 659 | 787 | 4096 | 723 | 467 |
 
 lost stayed low in every relock run. At ss, 125 C the line at coarse 0,
@@ -360,13 +369,17 @@ delays less the mean master unit rising delay, with its sign. signoff runs
 the bench once for each of 30 seeds at ss with the kit's mismatch models, and
 each sample runs its searches in one ngspice process, because the kit draws
 each device's mismatch when the netlist is expanded. The row runs at ss at
--40 C and at 125 C. In the CI run of c48c372 the 30 samples at -40 C, on the extracted
-unit, ran from -9.63 to +13.02 ps, all at coarse 0 (fine 6 or 7). At 125 C
-they ran from +11.42 to +23.54 ps, all at coarse 0, fine 0, where the master
-line is 3.4 to 20.1 ps longer than T in every sample: the search cannot
-reach T there, and the figure is the matching at the shortest code. The
-loop itself would lock at 2T in such a sample, which `lock_range_low` is
+-40 C and at 125 C. In the CI run of 18ef4e2 the 30 samples at -40 C, on the
+extracted unit, ran from -11.74 to +9.46 ps, all at coarse 0 (fine 6 or 7).
+At 125 C they ran from +4.44 to +16.61 ps, all at coarse 0, fine 0, where
+the master line is 0.6 to 17.2 ps longer than T in every sample: the search
+cannot reach T there, and the figure is the matching at the shortest code.
+The loop itself would lock at 2T in such a sample, which `lock_range_low` is
 meant to rule out and which misses at ss hot until the unit is redrawn.
+Before the receivers' output stage was resized so that unit 1 and the slave
+see the edge that units 2 to 4 see (section 4, positions), the same samples
+ran from -9.63 to +13.02 ps and from +11.42 to +23.54 ps (CI run of
+c48c372).
 
 The jitter bench drives the slave path of dll_core at 400 MHz with the slave
 at the code nearest T/4 (rising edge, ripple off). The supply is the corner
@@ -374,11 +387,12 @@ voltage with 30 mV peak-to-peak at 20 MHz behind 2 ohm, and three 20-cycle
 runs (ripple off, ripple from 0 and from 9 degrees) give each edge 40 ripple
 phases. `supply_pp_ps` is the peak-to-peak of the dqs90 edge time less the
 dqs edge time on the worse edge. The row runs at ss at -40 C and at 125 C.
-In the CI run of c48c372 it was 29.32 ps rising and 27.91 ps falling at -40 C, with the
-slave at coarse 1, fine 11, and 26.32 ps rising and 25.81 ps falling at
-125 C, with the slave at coarse 1, fine 2. Of the rising figure the unit
-gives 20.2 and 15.7 ps, the receivers 2.5 and 3.0 ps and the obuf 6.7 and
-7.6 ps, so the row stays open until the coarse line's supply sensitivity
+In the CI run of 18ef4e2 it was 29.21 ps rising and 27.61 ps falling at
+-40 C, with the slave at coarse 1, fine 12, and 25.96 ps rising and 25.40 ps
+falling at 125 C, with the slave at coarse 1, fine 2. Of the rising figure
+the unit gives 20.2 and 15.5 ps, the receivers 2.3 and 2.8 ps and the obuf
+6.7 and 7.7 ps (runs on commit 29f3228), so the row stays open until the
+coarse line's supply sensitivity
 falls. The bench takes the highest coarse code at fine 0 and
 then the fine code, where the controller's search ends one coarse code lower
 with a high fine code, which the unit bench's 0.68 ps/mV at coarse 1, fine
@@ -392,12 +406,13 @@ run at 533 MHz. Active power is the supply's mean over 16 whole input cycles.
 The controller is synthesised from `rtl/dll_ctrl.sv` onto sky130_fd_sc_hd by
 Yosys (`rtl/leakage.tcl`), and OpenSTA sums its leakage from the kit's tt
 Liberty (`rtl/leakage_sta.tcl`). A short run with each block group on its own
-supply gives the breakdown. In the CI run of c48c372 the bench printed 6.82
-mW active at tt (held code coarse 0, fine 23) and 0.601 µW standby, of which
-the controller's cells leak 0.0017 µW, and the breakdown: receivers 0.50 mW,
+supply gives the breakdown. In the CI run of 18ef4e2 the bench printed 6.91
+mW active at tt (held code coarse 0, fine 23) and 0.619 µW standby, of which
+the controller's cells leak 0.0017 µW, and the breakdown: receivers 0.59 mW,
 units 3.26 mW, retimes 1.46 mW, obufs 1.30 mW (dqs90 0.60 mW), detector 0.06
 mW and divider 0.08 mW. The units take 1.2 mW more than before the layout,
-because the drawn unit's coarse cells are twice as wide.
+because the drawn unit's coarse cells are twice as wide, and the resized
+receivers 0.09 mW more.
 
 ## 7 Drawn delay unit
 
@@ -421,7 +436,7 @@ bottom edge.
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
-which ended SIGNOFF OPEN in the CI run of c48c372 because `lock_range_drawn`
+which ended SIGNOFF OPEN in the CI run of 18ef4e2 because `lock_range_drawn`
 is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match in netgen, an area of 8,308 µm²
 (198.1 by 41.1 µm), and the planted fault of
@@ -432,7 +447,7 @@ netlist in every unit position, and the unit's own wire estimates are gone
 from the schematic.
 
 The unit bench on the extracted unit gave the figures below in the CI run
-of c48c372. Every row of the unit bench runs at each corner at -40 C and at
+of 18ef4e2. Every row of the unit bench runs at each corner at -40 C and at
 125 C. The table is generated by `doc/unittable.tcl`.
 
 | Figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |

@@ -600,3 +600,15 @@ above the aim is the six temperature runs of the unit bench in four places
 mismatch samples and the six model runs, which the lock sets and which
 share no results.
 
+
+The CI run of 18ef4e2, whose benches and decks are those of c48c372 with
+the receivers' output stage resized, took 193 minutes of CPU (user; 3
+system) and 1,921 s of wall time, with the whole form running on one more
+core: loop 2,527 s, mismatch 2,001, model 1,882, unit 756 / 721 / 754 /
+764 (the four places as above), upd_ok_fall 718, burst 470 (elapsed),
+power 447, retime 247 (elapsed), pd_offset 196, jitter 122, retime_reset
+107, coarse_step 60 and div8 54 (elapsed), logic 6. Every bench took 32 to
+53 % less CPU than in the run of c48c372 for the same work, so the
+difference lies in the machine at the time of each run, not in the
+project, and the 200-minute aim is met here without a margin that another
+machine can rely on.
