@@ -414,11 +414,15 @@ brought up.
      - The whole form on the extracted unit ran 12.3 ps longer than the
        settling run from the same held code, and 14.8 ps after update 1.
      - medium
-     - Not mended: the stand-in is fitted to one unit's table, and four
-       drawn units in the core run about 3 to 4 ps a unit longer near fine
-       25.
-     - Whole form at tt through update 1 (README section 4) and the loop
-       bench's transistor rows, which hold on the drawn line.
+     - The settling run's stand-ins are fitted to the drawn unit's fine
+       bits, and its inner units load each other as drawn units do.
+     - Whole form at tt (README section 4), on commit 29f3228, 430 cycles
+       through update 4: the same codes as the settling run, the error's
+       sign change after update 3 and the reversal at update 4 in both;
+       the settling run within 0.3 to 1.3 ps of the whole form, the line
+       pass within 0.13 ps and the model within 1.7 ps. Lock and eight
+       locked updates were not reached. The loop bench's transistor rows
+       hold on the drawn line.
    * - L7
      - On the drawn unit the slave ran 4.22, 8.57 and 2.3 ps slower than
        the slowest of masters 2 to 4 at tt, ss and ff (commit 065aacb,

@@ -60,7 +60,12 @@ minutes of wall time by 2 minutes. Every bench took 32 to 53 % less CPU
 than in the CI run of c48c372, which ran the same benches on the same
 circuits but the receivers, so the machine, not the project, made the
 difference (`doc/failures.md`, CI time, gives each bench's CPU from both
-runs).
+runs). The last CI run, `.ci/run` on a clean clone of commit ce5f094 (the
+documents and the pending list's reasons after 18ef4e2), printed the same
+figure in every row (the same spec/values.csv for both configurations),
+ended SIGNOFF OPEN for both with every fault caught, and took 1,851 s of
+wall time and 186 minutes of CPU. The commits after it change only the
+README and doc/.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +118,7 @@ The commands below are run from the project's root on a fresh machine.
 | `make layout` | draws the delay unit in Magic (build/layout, with its GDS) and stops on any Magic DRC error |
 | `make extract` | the unit's extracted netlist, capacitance only, matched against its schematic in netgen (build/extracted) |
 | `make layout-png` | the picture of the drawn unit, `doc/dly_unit_layout.png`, from its GDS |
-| `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 7.4 hours a corner on the extracted unit) |
+| `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 5 hours a corner on the extracted unit at tt, at 16.5 s of CPU an input cycle) |
 | `make loop-split CORNER=tt` | the loop bench of the sign-off configuration (section 4) |
 | `make unit CORNER=ss` | the delay-unit bench at -40 C and at 125 C: code-to-delay curves on each edge, edge balance, supply sensitivity |
 | `make mismatch` | the 30 fixed-seed samples of the quarter-cycle error at ss, at -40 C and at 125 C, with each sample's figures |
@@ -242,30 +247,33 @@ dither straddles a four-unit capacitor: at tt the settling run dithers
 between fine 23 and 24, where the transistor line reads -6.97 and +19.69 ps.
 
 The whole form (`make loop`'s bench) ran on the extracted unit at tt, 533
-MHz, on one core, on commit 81fae35 with LOOP_CYCLES=250. That commit has
-the drawn unit of this release and K at 16, which acts only at a carry, and
-this approach makes none. It took 6,052 s of CPU for 250 input cycles (24.2
-s a cycle) and 112 s for its unit table, and reached update 1. The table
-gives the rising-edge error at the unit ports after each update for the
-whole form, for the transistor line pass at the same codes and for the
-settling run, both in the CI run of c48c372.
+MHz, on one core, on commit 29f3228 with LOOP_CYCLES=430. That commit has
+the circuits of the CI run of 18ef4e2. It took 7,100 s of CPU for 430 input
+cycles (16.5 s a cycle, with CI running beside it for an hour) and 39 s for
+its unit table, and reached update 4. The table gives the rising-edge error
+at the unit ports after each update for the whole form, for the transistor
+line pass at the same codes, for the settling run and for the model, the
+last three from the CI run of 18ef4e2.
 
 | After update | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
-| Whole form (ps) | 55.56 | 38.31 | - | - | - |
-| Line pass at the settling run's code (ps) | 55.51 | 38.22 | 21.44 | -5.19 | 21.44 |
-| Settling run (ps) | 53.26 | 35.33 | 17.76 | -8.70 | 17.99 |
-| Fine code, whole form / settling run | 26 / 26 | 25 / 25 | - / 24 | - / 23 | - / 24 |
+| Whole form (ps) | 53.71 | 36.37 | 19.56 | -7.07 | 19.56 |
+| Line pass at the same code (ps) | 53.83 | 36.50 | 19.69 | -6.97 | 19.69 |
+| Settling run (ps) | 55.00 | 36.87 | 19.87 | -8.03 | 20.56 |
+| Model (ps) | 55.41 | 37.35 | 19.81 | -8.72 | - |
+| Fine code, whole form / settling run | 26 / 26 | 25 / 25 | 24 / 24 | 23 / 23 | 24 / 24 |
 
-The line pass agrees with the whole form within 0.1 ps at the two codes
-that both reached, so the transistor figures of the split bench describe the
-whole core. The settling run, whose units are now fitted to the drawn fine
-bits and whose inner units load each other as drawn units do, reads 2.3 to
-3.7 ps short of them. Before these two changes it read 12.3 and 14.8 ps
-short (CI run of 11bc350). The whole form was not run to its first reversal,
-to lock or to eight locked updates: at 24 s a cycle, the first reversal
-needs about 380 cycles (2.6 hours) and eight locked updates about 1,100 (7.4
-hours).
+The whole form and the settling run take the same codes; the error changes
+sign after update 3 and the detector reverses the loop at update 4 in both.
+The line pass agrees with the whole form within 0.13 ps at every code, so
+the transistor figures of the split bench describe the whole core. The
+settling run reads within 1.3 ps of the whole form (0.3 to 1.3 ps) and the
+model within 1.7 ps over the approach, which the model prints up to its
+first sign change. The whole form was not run to lock or to eight locked
+updates: lock was still low at update 4 (430 cycles), and eight locked
+updates need about 1,100 cycles, about 5 hours at this rate. Before this
+run the whole form on the extracted unit had reached update 1 only (commit
+81fae35, 250 cycles, 24.2 s a cycle).
 
 The positions bench (`make positions`) is a stretch bench outside CI: the
 whole core on transistors with mismatch off, slave less each master unit at
