@@ -35,7 +35,9 @@ Cw_s     s_out   0 3f
 Cw_tap5  tap5    0 6f
 Cdqs90_b dqs90_b 0 8f
 
-* coarse 2, fine 16: a mid code near T/4 at every corner
+* coarse 2, fine 16, with the fine stage's largest load on: near T/4 at
+* 400 MHz at tt (about 635 ps a unit); at ss, 125 C about 850 ps, longer than
+* any slave code there, and at ff, -40 C about 480 ps
 Vt0  t0  0 {vdd}
 Vt1  t1  0 {vdd}
 Vt2  t2  0 0

@@ -20,7 +20,8 @@ XMP1 middle in     VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7    L=0.35 nf=1 ad=2.0
 * within 2.7 ps at ss and ff, both temperatures); LVT throughout, unlike the
 * driver's regular pull-up, which added 2.3 ps of supply jitter at ss cold.
 XMN2 out    middle VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.8 L=0.15 nf=1 ad=0.812 as=0.812 pd=6.18  ps=6.18
-* 3x pfet at L 0.35: about the driver's rise against its fall
+* pfet 3x the nfet at L 0.35; the slave's two edges through this stage are
+* judged together in quarter_cycle_error
 XMP2 out    middle VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8.4  L=0.35 nf=1 ad=2.436  as=2.436  pd=17.38 ps=17.38
 
 .ends
