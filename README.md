@@ -60,12 +60,13 @@ minutes of wall time by 2 minutes. Every bench took 32 to 53 % less CPU
 than in the CI run of c48c372, which ran the same benches on the same
 circuits but the receivers, so the machine, not the project, made the
 difference (`doc/failures.md`, CI time, gives each bench's CPU from both
-runs). The last CI run, `.ci/run` on a clean clone of commit ce5f094 (the
-documents and the pending list's reasons after 18ef4e2), printed the same
-figure in every row (the same spec/values.csv for both configurations),
-ended SIGNOFF OPEN for both with every fault caught, and took 1,851 s of
-wall time and 186 minutes of CPU. The commits after it change only the
-README and doc/.
+runs). Two later CI runs on clean clones printed the same figure in every
+row (the same spec/values.csv for both configurations) and ended SIGNOFF
+OPEN for both with every fault caught: on commit ce5f094 (documents and the
+pending list's reasons) in 1,851 s of wall time and 186 minutes of CPU, and
+on commit 36f55f3 (comments in the burst deck and the receiver), the last
+CI run, in 2,106 s and 225 minutes of CPU, over the 200-minute aim. The
+commits after it change only the README.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
