@@ -6,13 +6,13 @@ CORNER ?= tt
 RATE   ?= 533
 CONFIG := signoff/carryoverdll.toml
 
-.PHONY: build cosim osdi layout flow extract layout-png taps loop loop-split unit logic positions crossings model jitter budget mismatch power run-copy plots datasheet tests test clean
+.PHONY: build cosim osdi layout flow extract extract-corners layout-png taps loop loop-split unit logic positions crossings model jitter budget mismatch power run-copy plots datasheet tests test clean
 
 # -----------------------------------------------------------------------------
 # Build from source
 # -----------------------------------------------------------------------------
 
-build: cosim osdi layout flow
+build: cosim osdi layout extract-corners flow
 
 cosim:
 	$(MAKE) -C rtl cosim
@@ -35,6 +35,12 @@ flow:
 # Extracted netlist (capacitance only) of the drawn unit, matched in netgen
 extract: layout
 	signoff extract signoff/dly_unit.toml dly_unit
+
+# The drawn unit's signal capacitance under Magic's high-cap and low-cap
+# styles against its nominal one, beside the lock's wire_cap at ss and ff
+extract-corners: layout
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: set it to the folder that holds sky130A"; exit 1; }
+	tclsh benches/extract_corners.tcl build/layout/dly_unit.gds dly_unit signoff/carryoverdll.limits.toml build/extract_corners
 
 # The README's picture of the drawn unit, from its GDS
 layout-png: layout

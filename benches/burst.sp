@@ -29,11 +29,11 @@ Xrx2  dqs_r u5_in vdd 0 ckrx
 Xunit u5_in s_out tap5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 vdd 0 dly_unit
 Xob   s_out dqs90 dqs90_b vdd 0 obuf
 Cdqs90   dqs90   0 200f
-Cw_u5    u5_in   0 3f
-Cw_s     s_out   0 3f
+Cw_u5    u5_in   0 {cw_rx}
+Cw_s     s_out   0 {cw_link}
 * tap dummy: a retime clock input and its wire
 Cw_tap5  tap5    0 6f
-Cdqs90_b dqs90_b 0 8f
+Cdqs90_b dqs90_b 0 {cw_pd}
 
 * coarse 2, fine 16, with the fine stage's largest load on: near T/4 at
 * 400 MHz at tt (about 635 ps a unit); at ss, 125 C about 850 ps, longer than

@@ -39,7 +39,7 @@ cref    ref_in  0 6f
 cretime clk     0 3f
 
 xdivider clk rst_n ctl_clk VDD 0 div8
-cbridge  ctl_clk 0 10f
+cbridge  ctl_clk 0 {cw_ctl}
 
 * -----------------------------------------------------------------------------
 * Runs at 533 and 400 MHz

@@ -81,11 +81,11 @@ proc path_deck {title coarse fine amplitude phase stop} {
     lappend lines "XMtap5p tap5_b tap5 VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
     lappend lines "Ctap5_b tap5_b VSS 28f" ""
     lappend lines "* wire estimates of dll_core"
-    lappend lines "Cw_u5   u5_in VSS 3f"
-    lappend lines "Cw_s    s_out VSS 3f"
-    lappend lines "Cw_tap5 tap5  VSS 3f"
+    lappend lines "Cw_u5   u5_in VSS {cw_rx}"
+    lappend lines "Cw_s    s_out VSS {cw_link}"
+    lappend lines "Cw_tap5 tap5  VSS {cw_tap}"
     # dll_core has none between the dqs receivers: 20 um, as receiver to unit
-    lappend lines "Cw_dqs_r dqs_r VSS 3f" ""
+    lappend lines "Cw_dqs_r dqs_r VSS {cw_rx}" ""
     lappend lines ".control" "set num_threads=1"
     lappend lines "tran 2p [format %.6g $stop] 0 [format %.6g $max_step]"
     return $lines

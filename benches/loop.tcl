@@ -197,7 +197,7 @@ set file [open $rtPath w]
 puts $file [deck::head "loop bench: retime clock to code" {retime dly_drv} {} {klu}]
 puts $file "Vdd vdd 0 {vdd}"
 puts $file "Vsrc src 0 pulse(0 {vdd} [format %.6g $rtStart] $edge $edge [format %.6g [expr {$period / 2 - $edge}]] [format %.6g $period])"
-puts $file "Xdrv src drv_out tap vdd 0 dly_drv\nCdrv drv_out 0 10f\nCwtap tap 0 3f"
+puts $file "Xdrv src drv_out tap vdd 0 dly_drv\nCdrv drv_out 0 10f\nCwtap tap 0 {cw_tap}"
 set pattern {1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1}
 set flip [expr {$rtStart + 2.5 * $period}]
 for {set k 0} {$k < 16} {incr k} {
@@ -315,21 +315,22 @@ proc line_pass {name codes} {
     puts $file [loopdeck::retime_clock]
     puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
     puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
-    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 8f"
+    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 {cw_ck_fanout}"
     set chain {u1_in u2_in u3_in u4_in line_out}
     for {set k 1} {$k <= 4} {incr k} {
         puts $file "Xu$k [lindex $chain [expr {$k - 1}]] [lindex $chain $k] tap$k [deck::code_nodes {}] vdd 0 dly_unit"
-        puts $file "Cw_tap$k tap$k 0 3f\nXrt$k tap$k clk_local$k vdd 0 retime_clock"
+        puts $file "Cw_tap$k tap$k 0 {cw_tap}\nXrt$k tap$k clk_local$k vdd 0 retime_clock"
     }
-    foreach node $chain {
-        puts $file "Cw_$node $node 0 3f"
+    puts $file "Cw_u1_in u1_in 0 {cw_rx}"
+    foreach node [lrange $chain 1 end] {
+        puts $file "Cw_$node $node 0 {cw_link}"
     }
     puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
     puts $file "* reference path and detector as in the core, with its wires"
-    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 3f"
+    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 {cw_rx}"
     puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
-    puts $file "Cw_pdclk pd_clk 0 8f\nCw_pdclkb pd_clk_b 0 8f\nCw_pdd pd_d 0 8f\nCw_pddb pd_db 0 8f"
-    puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 5f"
+    puts $file "Cw_pdclk pd_clk 0 {cw_pd}\nCw_pdclkb pd_clk_b 0 {cw_pd}\nCw_pdd pd_d 0 {cw_pd}\nCw_pddb pd_db 0 {cw_pd}"
+    puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 {cw_pdq}"
     # each code changes half a period before the first input edge of its turn
     set times {0}
     set levels [list [lindex $codes 0]]
@@ -519,7 +520,7 @@ set trPath [file join $folder transistor.sp]
 set file [open $trPath w]
 puts $file [deck::head "loop bench: whole core on transistors at $rate MHz" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
-puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
+puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 {cw_pdq}\nCctl ctl_clk 0 {cw_ctl}"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $trStart $trEnd $trEnd $trEnd] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $trReset [expr {$trReset + $edge}]] {0 0 {{vdd}}}]
 foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] held [concat $heldBits $heldBits] stepped [concat $stepBits $heldBits] {

@@ -40,7 +40,7 @@ set deck [file join $folder positions.sp]
 set file [open $deck w]
 puts $file [deck::head "positions bench: five units in the core at 533 MHz" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
-puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
+puts $file "Cpd_q pd_q 0 {cw_pdq}\nCctl ctl_clk 0 {cw_ctl}"
 set clock [join [deck::clock $period $edge $start $end $end $end] { }]
 puts $file "Vck ck_source 0 pwl($clock)"
 puts $file "Vdqs dqs_source 0 pwl($clock)"

@@ -98,7 +98,7 @@ proc unit_table {name codes} {
     puts $file "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 dly_unit"
     puts $file "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
     foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
-        puts $file "Cw_$node $node 0 [expr {[string match *tap $node] ? {6f} : {3f}}]"
+        puts $file "Cw_$node $node 0 [expr {[string match *tap $node] ? {{cw_tap}} : {{cw_link}}}]"
     }
     foreach node [deck::code_nodes {}] {
         puts $file "V$node $node 0 0"
@@ -196,7 +196,7 @@ set deck [file join $folder core.sp]
 set file [open $deck w]
 puts $file [deck::head "power bench: whole core on transistors, standby and 533 MHz locked" {retime dll_core} {} {klu}]
 puts $file [deck::core_sources]
-puts $file "Cpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
+puts $file "Cpd_q pd_q 0 {cw_pdq}\nCctl ctl_clk 0 {cw_ctl}"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $stop $stop $stop] { }])"
 puts $file "Vdqs dqs_source 0 pwl([join [deck::clock $period $edge $dqsStart $stop $stop $stop] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $resetOn [expr {$resetOn + $edge}] $resetEnd [expr {$resetEnd + $edge}]] {{{vdd}} {{vdd}} 0 0 {{vdd}}}]
@@ -288,7 +288,7 @@ foreach supply $supplies {
     puts $file "V$supply $supply 0 {vdd}"
 }
 puts $file "Rck ck_source ck 50\nRdqs dqs_source dqs 50\nCpad_ck ck 0 200f\nCpad_dqs dqs 0 200f"
-puts $file "Cdqs90 dqs90 0 200f\nVupd upd_ok 0 {vdd}\nCpd_q pd_q 0 5f\nCctl ctl_clk 0 10f"
+puts $file "Cdqs90 dqs90 0 200f\nVupd upd_ok 0 {vdd}\nCpd_q pd_q 0 {cw_pdq}\nCctl ctl_clk 0 {cw_ctl}"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $start $blockStop $blockStop $blockStop] { }])"
 puts $file "Vdqs dqs_source 0 pwl([join [deck::clock $period $edge $dqsStart $blockStop $blockStop $blockStop] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $resetOn [expr {$resetOn + $edge}] $resetEnd [expr {$resetEnd + $edge}]] {{{vdd}} {{vdd}} 0 0 {{vdd}}}]
@@ -322,8 +322,8 @@ puts $file "Xob_slave s_out    dqs90  dqs90_b  vobdqs 0 obuf"
 puts $file "Xpd pd_clk pd_d pd_db pd_q vpd 0 pd"
 puts $file "Xdiv ck_r rst_n ctl_clk vdiv 0 div8"
 puts $file "* wire estimates of the core"
-foreach {node load} {ck_r 8f u1_in 3f ref_in 3f u5_in 3f line_out 3f s_out 3f tap1 3f tap5 3f pd_clk 8f pd_d 8f pd_db 8f pd_clk_b 8f} {
-    puts $file "Cw_$node $node 0 $load"
+foreach {node load} {ck_r cw_ck_fanout u1_in cw_rx ref_in cw_rx u5_in cw_rx line_out cw_link s_out cw_link tap1 cw_tap tap5 cw_tap pd_clk cw_pd pd_d cw_pd pd_db cw_pd pd_clk_b cw_pd} {
+    puts $file "Cw_$node $node 0 {$load}"
 }
 puts $file ".control\nset num_threads=1"
 set currents {}

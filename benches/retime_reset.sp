@@ -45,7 +45,8 @@ Xretime vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd ta
 +       t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 vdd 0 retime
 
 * next unit input, two NAND2 inputs plus wire
-Cnext out 0 6f
+Cnext out 0 3f
+Cw_next out 0 {cw_link}
 
 * ----------------------------------------------------------------------------
 * Power-up state: every flop holds 1

@@ -24,17 +24,17 @@ Xdut in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 VDD VSS dly_uni
 * cell 0 of the following unit
 Xnext out next_f VDD next_r VSS VDD VSS dly_cell
 
-* links between units, about 15 um each
-Cwin in VSS 1.5f
-Cwout out VSS 1.5f
+* links between units, as in the core
+Cwin in VSS {cw_link}
+Cwout out VSS {cw_link}
 
 * retime clock loads: one small inverter and its wire on each tap
 XTP1 tapb_prev tap_prev VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTN1 tapb_prev tap_prev VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP2 tapb tap VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTN2 tapb tap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwtap_prev tap_prev VSS 2f
-Cwtap tap VSS 2f
+Cwtap_prev tap_prev VSS {cw_tap}
+Cwtap tap VSS {cw_tap}
 
 * code levels, set by alter before each run
 Vt0 t0 0 0

@@ -101,10 +101,10 @@ proc updfall::circuit {vdd} {
         "Xrx_line ck_r line_in vdd 0 ckrx" \
         "Xrx_ref ck_r ref_in vdd 0 ckrx" \
         "Xdiv ck_r rst_n ctl_clk vdd 0 div8" \
-        "Cw_ck_r ck_r 0 8f" \
+        "Cw_ck_r ck_r 0 {cw_ck_fanout}" \
         "Cline line_in 0 9f" \
         "Cref ref_in 0 9f" \
-        "Cctl ctl_clk 0 10f"
+        "Cctl ctl_clk 0 {cw_ctl}"
 
     # fine 15 and 16 differ in every fine bit, so two waveforms serve
     set low_bits [list 0 $vdd [at $change_a] $vdd [expr {[at $change_a] + $edge}] 0 \
@@ -155,7 +155,7 @@ proc updfall::circuit {vdd} {
     set gates {5f 5f 5f 5f 5f 5f 5f 5f 5f 5f 5f 1f 2f 4f 8f 16.5f}
     lappend lines "" "* code loads"
     for {set bit 0} {$bit < 16} {incr bit} {
-        lappend lines "Cgate$bit q$bit 0 [lindex $gates $bit]" "Cwire$bit q$bit 0 5f"
+        lappend lines "Cgate$bit q$bit 0 [lindex $gates $bit]" "Cwire$bit q$bit 0 {cw_code}"
     }
     return [join $lines \n]
 }

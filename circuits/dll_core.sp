@@ -1,6 +1,8 @@
 * ============================================================================
 * dll_core.sp     Analog top: receivers, lines, retiming, detector
 * ============================================================================
+.include wires.sp
+
 .subckt dll_core ck dqs dqs90 rst_n upd_ok ctl_clk pd_q
 + mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply
 + st0 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 sf0 sf1 sf2 sf3 sf4 s_apply
@@ -71,27 +73,27 @@ Xdiv ck_r rst_n ctl_clk VDD VSS div8
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
-* About 0.15 fF/um on minimum metal 1 or 2.
-Cw_ck_r   ck_r     VSS 8f     ; 50 um: fan-out of the first receiver
-Cw_dqs_r  dqs_r    VSS 3f     ; 20 um: first to second dqs receiver
-Cw_u1     u1_in    VSS 3f     ; 20 um: receiver to unit 1
-Cw_ref    ref_in   VSS 3f     ; 20 um: receiver to reference obuf, as unit 1
-Cw_u5     u5_in    VSS 3f     ; 20 um: receiver to unit 5, as unit 1
-Cw_u2     u2_in    VSS 3f     ; 20 um: unit to unit
-Cw_u3     u3_in    VSS 3f     ; 20 um: unit to unit
-Cw_u4     u4_in    VSS 3f     ; 20 um: unit to unit
-Cw_line   line_out VSS 3f     ; 20 um: unit 4 to its obuf, as unit to unit
-Cw_s      s_out    VSS 3f     ; 20 um: unit 5 to its obuf, as unit to unit
-Cw_tap1   tap1     VSS 3f     ; 20 um: tap to the unit's retime
-Cw_tap2   tap2     VSS 3f     ; 20 um: tap to the unit's retime
-Cw_tap3   tap3     VSS 3f     ; 20 um: tap to the unit's retime
-Cw_tap4   tap4     VSS 3f     ; 20 um: tap to the unit's retime
-Cw_tap5   tap5     VSS 3f     ; 20 um: tap to its dummy load, as a master tap
-Cw_pdclk  pd_clk   VSS 8f     ; 50 um: obuf to detector, both paths alike
-Cw_pdd    pd_d     VSS 8f     ; 50 um: obuf to detector, both paths alike
-Cw_pddb   pd_db    VSS 8f     ; 50 um: obuf to detector, both paths alike
-Cw_pdclkb pd_clk_b VSS 8f     ; 50 um: dummy, matches pd_db
-Cw_ctl    ctl_clk  VSS 10f    ; 60 um: divider to controller
-Cw_pdq    pd_q     VSS 5f     ; 30 um: detector to controller
+* Lengths and values in wires.sp
+Cw_ck_r   ck_r     VSS {cw_ck_fanout}
+Cw_dqs_r  dqs_r    VSS {cw_rx}
+Cw_u1     u1_in    VSS {cw_rx}
+Cw_ref    ref_in   VSS {cw_rx}
+Cw_u5     u5_in    VSS {cw_rx}
+Cw_u2     u2_in    VSS {cw_link}
+Cw_u3     u3_in    VSS {cw_link}
+Cw_u4     u4_in    VSS {cw_link}
+Cw_line   line_out VSS {cw_link}
+Cw_s      s_out    VSS {cw_link}
+Cw_tap1   tap1     VSS {cw_tap}
+Cw_tap2   tap2     VSS {cw_tap}
+Cw_tap3   tap3     VSS {cw_tap}
+Cw_tap4   tap4     VSS {cw_tap}
+Cw_tap5   tap5     VSS {cw_tap}
+Cw_pdclk  pd_clk   VSS {cw_pd}
+Cw_pdd    pd_d     VSS {cw_pd}
+Cw_pddb   pd_db    VSS {cw_pd}
+Cw_pdclkb pd_clk_b VSS {cw_pd}
+Cw_ctl    ctl_clk  VSS {cw_ctl}
+Cw_pdq    pd_q     VSS {cw_pdq}
 
 .ends

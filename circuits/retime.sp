@@ -1,6 +1,8 @@
 * ============================================================================
 * retime.sp   Code retiming register of one delay unit
 * ============================================================================
+.include wires.sp
+
 .subckt retime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDD VSS
 
@@ -13,7 +15,7 @@ XMP1  clk_b     clk     VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 a
 XMN2  clk_local clk_b   VSS VSS sky130_fd_pr__nfet_01v8     W=4    L=0.15 nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
 XMP2  clk_local clk_b   VDD VDD sky130_fd_pr__pfet_01v8     W=16   L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32 ps=22.9
 * about 100 um of clock wire along the flops
-Cwclk clk_local VSS 12f
+Cwclk clk_local VSS {cw_rt_clk}
 
 * upd_ok flop
 * upd_ok is asynchronous to clk. Only this registered level reaches the load
@@ -22,7 +24,7 @@ Cwclk clk_local VSS 12f
 * can start before upd_ok has been sampled high after rst_n.
 Xupdate upd_ok upd_ok_q clk_local VDD rst_n VDD VSS rt_ff
 * about 20 um to the two gates below
-Cwupdate upd_ok_q VSS 3f
+Cwupdate upd_ok_q VSS {cw_rt_update}
 
 * load request, apply AND upd_ok_q
 * minimum: apply is asynchronous to clk, so its delay costs nothing
@@ -36,7 +38,7 @@ XMP5  request       request_b VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L
 * synchronising flop
 Xsync  request load clk_local VDD rst_n VDD VSS rt_ff
 * about 20 um to the enable gate
-Cwload load VSS 3f
+Cwload load VSS {cw_rt_load}
 
 * code flop enable, load AND upd_ok_q
 * A load taken at one edge is dropped at the next once upd_ok_q is low, so
@@ -50,7 +52,7 @@ XMP7  enable_b      upd_ok_q  VDD           VDD sky130_fd_pr__pfet_01v8 W=0.42 L
 XMN8  enable        enable_b  VSS           VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP8  enable        enable_b  VDD           VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * about 100 um of enable wire along the flops
-Cwenable enable VSS 12f
+Cwenable enable VSS {cw_rt_enable}
 
 * code flops
 Xbit0  d0  q0  clk_local enable rst_n VDD VSS rt_ff

@@ -14,7 +14,7 @@ import threading
 
 import numpy as np
 
-from dll_model import MEASURE, ModelError, check_log, code_bits, crossings
+from dll_model import MEASURE, WIRES, ModelError, check_log, code_bits, crossings, scaled_netlist
 
 PERIOD = 2.5e-9
 EDGE = 60e-12
@@ -398,6 +398,7 @@ class Bench:
             title,
             ".include %s" % self.env["header"],
             ".include %s" % self.env["netlist"],
+            ".include %s" % WIRES,
             ".include %s" % self.opened[coarse],
             ".option method=trap noinit",
             ".options %s" % options,
@@ -428,10 +429,10 @@ class Bench:
             "Ctap5_b tap5_b VSS 28f",
             "",
             "* wire estimates, as in the jitter bench",
-            "Cw_u5    u5_in VSS 3f",
-            "Cw_s     s_out VSS 3f",
-            "Cw_tap5  tap5  VSS 3f",
-            "Cw_dqs_r dqs_r VSS 3f",
+            "Cw_u5    u5_in VSS {cw_rx}",
+            "Cw_s     s_out VSS {cw_link}",
+            "Cw_tap5  tap5  VSS {cw_tap}",
+            "Cw_dqs_r dqs_r VSS {cw_rx}",
             "",
         ]
 
@@ -746,6 +747,10 @@ def environment():
     except ValueError:
         raise BudgetError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
     check_temperature(env["header"], env["temp"])
+    try:
+        env["netlist"] = scaled_netlist(env["netlist"], env["folder"])
+    except ModelError as problem:
+        raise BudgetError(str(problem)) from None
     return env
 
 

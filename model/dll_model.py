@@ -46,6 +46,8 @@ OSDI = os.path.join(ROOT, "build", "model", "dly_unit.osdi")
 COSIM = os.path.join(ROOT, "build", "cosim", "dll_cosim.so")
 COSIM_TOP = os.path.join(ROOT, "rtl", "dll_cosim.sv")
 FIXTURE = os.path.join(ROOT, "benches", "unit_fixture.sp")
+WIRES = os.path.join(ROOT, "circuits", "wires.sp")
+WIRECAP = os.path.join(ROOT, "benches", "lib", "wirecap.tcl")
 
 PERIODS = {400: 2.5e-9, 533: 1.876e-9}
 DRIFT_C = 20.0
@@ -396,7 +398,7 @@ def code_bits(coarse, fine):
 def unit_deck(header, netlist, vdd, codes, title):
     """One unit in the unit bench's fixture, one run a code."""
     half = vdd / 2
-    lines = [title, ".include %s" % header, ".include %s" % netlist,
+    lines = [title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES,
              ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
              ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
              ".option method=trap noinit",
@@ -435,6 +437,7 @@ def block_deck(header, netlist, vdd):
     """Receiver and obuf delays in their core loads."""
     half = vdd / 2
     lines = ["model bench: receiver and obuf delays", ".include %s" % header, ".include %s" % netlist,
+             ".include %s" % WIRES,
              ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
              ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
              ".option method=trap noinit", "",
@@ -449,8 +452,8 @@ def block_deck(header, netlist, vdd):
              "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf",
              "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd",
              "Vd pd_d 0 0", "Vdb pd_db 0 {vdd}",
-             "Cw_ck_r ck_r 0 8f", "Cw_u1 u1_in 0 3f", "Cw_ref ref_in 0 3f",
-             "Cw_pdclk pd_clk 0 8f", "Cw_pdclkb pd_clk_b 0 8f", "Cw_tap u1_tap 0 3f",
+             "Cw_ck_r ck_r 0 {cw_ck_fanout}", "Cw_u1 u1_in 0 {cw_rx}", "Cw_ref ref_in 0 {cw_rx}",
+             "Cw_pdclk pd_clk 0 {cw_pd}", "Cw_pdclkb pd_clk_b 0 {cw_pd}", "Cw_tap u1_tap 0 {cw_tap}",
              ".control", "set num_threads=1",
              "tran 2p 6n 0 %.4g" % MEASURE_STEP]
     for direction in ("rise", "fall"):
@@ -490,7 +493,8 @@ def pd_deck(header, netlist, vdd, skew):
     half = vdd / 2
     stop = PD_FIRST + 7 * PD_PERIOD + 0.2e-9
     lines = ["model bench: detector at skew %.3f ps" % (skew * 1e12),
-             ".include %s" % header, ".include %s" % netlist, ".option method=trap noinit", "",
+             ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES,
+             ".option method=trap noinit", "",
              "Vdd vdd 0 {vdd}",
              "Vclock clock_source 0 %s" % pd_pwl(0, [0] * 7, vdd),
              "Vdata data_source 0 %s" % pd_pwl(skew, PD_SHIFTS, vdd),
@@ -500,9 +504,9 @@ def pd_deck(header, netlist, vdd, skew):
              "Xob_clock clock_in clk clk_b vdd 0 obuf",
              "Xob_data data_in d db vdd 0 obuf",
              "Xpd clk d db q vdd 0 pd",
-             "Cq q 0 5f",
+             "Cq q 0 {cw_pdq}",
              "Xdummy 0 0 clk_b dummy_q vdd 0 pd",
-             "Cw_clk clk 0 8f", "Cw_d d 0 8f", "Cw_db db 0 8f", "Cw_clkb clk_b 0 8f",
+             "Cw_clk clk 0 {cw_pd}", "Cw_d d 0 {cw_pd}", "Cw_db db 0 {cw_pd}", "Cw_clkb clk_b 0 {cw_pd}",
              ".control", "set num_threads=1",
              "tran 2p %.6e 0 %.4g" % (stop, MEASURE_STEP)]
     for k in (1, 2, 5, 6):
@@ -780,9 +784,21 @@ def environment():
     for built in (OSDI, COSIM):
         if not os.path.exists(built):
             raise ModelError("%s is missing; run make model" % built)
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+    return {"header": os.environ["SIGNOFF_HEADER"],
+            "netlist": scaled_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]),
             "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]), "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+def scaled_netlist(netlist, folder):
+    """signoff's netlist with its extracted wiring scaled to the corner's
+    wire_cap, by the deck library's own rule (SIGNOFF_WIRE_CAP and the
+    header's wire_cap must agree)."""
+    path = os.path.join(folder, "cells_wire_cap.spice")
+    done = subprocess.run(["tclsh", WIRECAP, netlist, path], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError("wire_cap: %s" % (done.stderr.strip() or "wirecap.tcl exited %d" % done.returncode))
+    return path
 
 
 def measure_unit(runner, header, netlist, vdd, tag):

@@ -150,13 +150,33 @@ check::near step_limit_fast [deck::step_limit 1.876e-9] 9.38e-12 1e-15
 check::near step_limit_slow [deck::step_limit 2.5e-9] 10e-12 1e-15
 set headerPath [file join $folder header.spice]
 set out [open $headerPath w]
-puts $out "* run at ss\n.temp -40.0\n.param vdd=1.71"
+puts $out "* run at ss\n.temp -40.0\n.param vdd=1.71\n.param wire_cap=1.225"
 close $out
 set env(SIGNOFF_HEADER) $headerPath
-set env(SIGNOFF_NETLIST) cells.spice
+set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+set out [open $env(SIGNOFF_NETLIST) w]
+puts $out ".subckt u in out VDD VSS\nC1 in VSS 2e-15\nC2 VDD VSS 1e-13\n.ends"
+close $out
+set env(SIGNOFF_DIR) $folder
+set env(SIGNOFF_WIRE_CAP) 1.225
 set env(SIGNOFF_TEMP) -40
 check::that head_klu {[string match "*\n.option klu" [deck::head title {} {} {klu}]]}
 check::that head_plain {[string first klu [deck::head title {} {}]] < 0}
+
+# Wiring: the scaled netlist and the wire estimates, never signoff's own copy
+set head [deck::head title {} {}]
+check::that head_scaled_netlist {[string match "*.include [file join $folder cells_wire_cap.spice]\n*" $head]}
+check::that head_not_raw_netlist {[string first ".include $env(SIGNOFF_NETLIST)" $head] < 0}
+check::that head_wires {[string match "*circuits/wires.sp*" $head]}
+set file [open [file join $folder cells_wire_cap.spice]]
+set scaledText [read $file]
+close $file
+check::that head_netlist_scaled {[regexp -line {^C1 in VSS 2.45e-15$} $scaledText] && [regexp -line {^C2 VDD VSS 1e-13$} $scaledText]}
+unset env(SIGNOFF_WIRE_CAP)
+check::fails head_no_wire_cap {deck::head title {} {}} {*SIGNOFF_WIRE_CAP is not set*}
+set env(SIGNOFF_WIRE_CAP) 0.899
+check::fails head_other_wire_cap {deck::head title {} {}} {*sets wire_cap 1.225, SIGNOFF_WIRE_CAP is 0.899*}
+set env(SIGNOFF_WIRE_CAP) 1.225
 
 # Temperature: the header's .temp must be SIGNOFF_TEMP, set once
 set env(SIGNOFF_TEMP) 125
@@ -174,7 +194,7 @@ close $out
 check::fails head_missing_temp {deck::check_temperature $headerPath} {*must set .temp once*}
 check::fails head_missing_file {deck::check_temperature [file join $folder none.spice]} {*no corner header*}
 set out [open $headerPath w]
-puts $out "* run at tt\n.temp 27\n"
+puts $out "* run at tt\n.temp 27\n.param wire_cap=1.225\n"
 close $out
 set env(SIGNOFF_TEMP) 27.0
 check::that head_same_value {[catch {deck::check_temperature $headerPath}] == 0}

@@ -11,10 +11,15 @@ source $here/../benches/lib/loopdeck.tcl
 set headerFolder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_header.[pid]]
 file mkdir $headerFolder
 set out [open [file join $headerFolder header.spice] w]
-puts $out "* run at tt\n.temp 27\n.param vdd=1.8"
+puts $out "* run at tt\n.temp 27\n.param vdd=1.8\n.param wire_cap=1.0"
 close $out
 set env(SIGNOFF_HEADER) [file join $headerFolder header.spice]
-set env(SIGNOFF_NETLIST) cells.spice
+set env(SIGNOFF_NETLIST) [file join $headerFolder cells.spice]
+set out [open $env(SIGNOFF_NETLIST) w]
+puts $out ".subckt u in out VDD VSS\nC1 in VSS 2e-15\n.ends"
+close $out
+set env(SIGNOFF_DIR) $headerFolder
+set env(SIGNOFF_WIRE_CAP) 1.0
 set env(SIGNOFF_TEMP) 27
 
 # -----------------------------------------------------------------------------
@@ -174,7 +179,7 @@ check::that core_no_slave {![regexp -line {^Xu5 } $core] && ![regexp {u5_in|s_ou
 check::that core_slave_clock {[regexp -line {^Xrt5_clock ck_r \S+ VDD VSS retime_clock$} $core] && ![regexp -line {^Xrt5 } $core]}
 check::that core_dqs90_held {[regexp -line {^Xob_slave VSS dqs90 dqs90_b VDD VSS obuf$} $core]}
 check::that core_master_retimes {[llength [regexp -all -inline -line {^Xrt[1-4] .* retime$} $core]] == 4}
-check::that core_detector {[regexp -line {^Xpd pd_clk pd_d pd_db pd_q VDD VSS pd$} $core] && [regexp -line {^Cw_pdq pd_q VSS 5f$} $core]}
+check::that core_detector {[regexp -line {^Xpd pd_clk pd_d pd_db pd_q VDD VSS pd$} $core] && [regexp -line {^Cw_pdq +pd_q +VSS \{cw_pdq\}$} $core]}
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_core.[pid]]
 file mkdir $folder
 set file [open [file join $here .. circuits dll_core.sp]]

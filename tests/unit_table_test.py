@@ -41,6 +41,7 @@ HEADER = """* tt 27 C
 .option seed=1
 .temp 27
 .param vdd=1.8
+.param wire_cap=1.0
 """
 
 
@@ -113,7 +114,8 @@ class AgreementTest(unittest.TestCase):
             runner = model.Runner(model_folder)
             modelled = model.unit_table(runner, header, netlist, 1.8, CODES, "unit_table")
 
-            environment = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_TEMP="27")
+            environment = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_TEMP="27",
+                               SIGNOFF_WIRE_CAP="1.0", SIGNOFF_DIR=bench_folder)
             arguments = [str(value) for code in CODES for value in code]
             result = subprocess.run(["tclsh", BENCH_SCRIPT, bench_folder] + arguments, cwd=bench_folder,
                                     env=environment, capture_output=True, text=True, timeout=300)

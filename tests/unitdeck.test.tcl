@@ -45,10 +45,15 @@ check::that "every code source" {[llength [regexp -all -inline -line {^V[tf]\d+ 
 
 set header [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unitdeck_test_[pid].spice]
 set file [open $header w]
-puts $file ".temp 27\n.param vdd=1.8"
+puts $file ".temp 27\n.param vdd=1.8\n.param wire_cap=1.0"
 close $file
 set env(SIGNOFF_HEADER) $header
-set env(SIGNOFF_NETLIST) netlist.spice
+set env(SIGNOFF_NETLIST) [file rootname $header].netlist.spice
+set file [open $env(SIGNOFF_NETLIST) w]
+puts $file ".subckt u in out VDD VSS\nC1 in VSS 2e-15\n.ends"
+close $file
+set env(SIGNOFF_DIR) [file dirname $header]
+set env(SIGNOFF_WIRE_CAP) 1.0
 set env(SIGNOFF_TEMP) 27
 set circuit [unitdeck::circuit "* title"]
 check::that "title first" {[lindex [split $circuit \n] 0] eq "* title"}
@@ -59,7 +64,7 @@ check::that "control block ends the deck" {[lrange [split $deck \n] end-3 end] e
 
 set env(SIGNOFF_TEMP) 125
 check::fails "header at another temperature" {unitdeck::circuit "* title"} "*SIGNOFF_TEMP is 125*"
-file delete $header
+file delete $header $env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) cells_wire_cap.spice]
 set env(SIGNOFF_TEMP) 27
 check::fails "no header" {unitdeck::circuit "* title"} "*no corner header*"
 

@@ -2,6 +2,8 @@
 # deck.tcl   Deck writing and ngspice runs for the command benches
 # =============================================================================
 
+source [file join [file dirname [file normalize [info script]]] wirecap.tcl]
+
 namespace eval deck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -21,7 +23,8 @@ proc deck::head {title circuits models {options {}}} {
     global env
     variable root
     deck::check_temperature $env(SIGNOFF_HEADER)
-    set lines [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set lines [list $title ".include $env(SIGNOFF_HEADER)" ".include [deck::netlist]"]
+    lappend lines ".include [file join $root circuits wires.sp]"
     foreach block $circuits {
         lappend lines ".include [file join $root circuits $block.sp]"
     }
@@ -33,6 +36,22 @@ proc deck::head {title circuits models {options {}}} {
         lappend lines ".option [join $options { }]"
     }
     return [join $lines "\n"]
+}
+
+# signoff's netlist with its extracted wiring scaled to the corner's
+# wire_cap, written into the run folder
+proc deck::netlist {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set factor [wirecap::factor]
+    wirecap::check_header $env(SIGNOFF_HEADER) $factor
+    set path [file join $env(SIGNOFF_DIR) cells_wire_cap.spice]
+    wirecap::write $env(SIGNOFF_NETLIST) $path $factor
+    return $path
 }
 
 # The run's temperature is SIGNOFF_TEMP, which a row's at can move away

@@ -40,7 +40,7 @@ proc loopdeck::fitted_unit {name d0 s weights} {
         ".subckt $name in out tap [join $codes { }] VDD VSS" \
         [loopdeck::front_load] \
         "Nline in line_out line_tap [join $codes { }] VDD VSS ${name}_line" \
-        "Cwline line_out VSS 1.5f" \
+        "Cwline line_out VSS {cw_link}" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
         [loopdeck::line_model ${name}_line $d0 $s $weights] \
         ".ends"] "\n"]
@@ -68,7 +68,7 @@ proc loopdeck::settle_units {d0 s weights drive} {
         ".ends" \
         ".subckt settle_unit_last in out tap $codes VDD VSS" \
         "Nline in line_out line_tap $codes VDD VSS settle_line_last" \
-        "Cwline line_out VSS 1.5f" \
+        "Cwline line_out VSS {cw_link}" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
         ".ends" \
         [loopdeck::line_model settle_line_inner $inner $s $weights] \
@@ -158,7 +158,7 @@ proc loopdeck::retime_clock {} {
         "XMN2 clk_local clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"
         "XMP2 clk_local clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9"
         "* clock wire along the flops"
-        "Cwclk clk_local VSS 12f"
+        "Cwclk clk_local VSS {cw_rt_clk}"
         "* clock pins of 18 rt_ff, about 115 fF with the wire"
         "Cflops clk_local VSS 103f"
         ".ends"
@@ -200,8 +200,11 @@ proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi {
     lappend lines "Xdrive drive_in dut_in drive_tap [lrepeat 16 0] vdd 0 dly_unit"
     lappend lines "Xdut dut_in dut_out dut_tap [deck::code_nodes {}] vdd 0 $dut"
     lappend lines "Xload dut_out load_out load_tap [lrepeat 16 0] vdd 0 dly_unit"
-    foreach node {dut_in dut_out load_out drive_tap dut_tap load_tap} {
-        lappend lines "Cw_$node $node 0 3f"
+    foreach node {dut_in dut_out load_out} {
+        lappend lines "Cw_$node $node 0 {cw_link}"
+    }
+    foreach node {drive_tap dut_tap load_tap} {
+        lappend lines "Cw_$node $node 0 {cw_tap}"
     }
     foreach node {drive_tap dut_tap load_tap} {
         lappend lines "Xrt_$node $node clk_$node vdd 0 retime_clock"
