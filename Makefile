@@ -96,13 +96,14 @@ power:
 jitter:
 	signoff sim $(CONFIG) jitter --corner ss
 
-# Random jitter estimate at ss, then the plot of jitter by source from its
-# log, named after the commit it ran on
+# Random jitter estimate at ss, at -40 C and at 125 C, then the plot of
+# jitter by source from the 125 C log (the slow corner's own temperature),
+# named after the commit it ran on
 BUDGET_RUN ?= make budget on commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 budget: layout
 	@status=0; signoff sim $(CONFIG) budget --corner ss --out build/budget || status=$$?; \
-	  python3 doc/budget_png.py build/budget/spec/budget/ss/command.log doc/jitter_by_source.png "$(BUDGET_RUN)" || status=1; \
+	  python3 doc/budget_png.py build/budget/spec/budget/ss_temp_125.0/command.log doc/jitter_by_source.png "$(BUDGET_RUN)" || status=1; \
 	  exit $$status
 
 logic:

@@ -2,6 +2,7 @@ div8 count, duty and clock stop
 * =============================================================================
 * div8.sp   Divide-by-8 from reset and after a clock stop
 * =============================================================================
+.include ../circuits/wires.sp
 
 .option method=trap
 

@@ -95,22 +95,22 @@ Cgate13 q13 0 4f
 Cgate14 q14 0 8f
 Cgate15 q15 0 16.5f
 * about 40 um of metal from the register to the unit
-Cw0     q0  0 5f
-Cw1     q1  0 5f
-Cw2     q2  0 5f
-Cw3     q3  0 5f
-Cw4     q4  0 5f
-Cw5     q5  0 5f
-Cw6     q6  0 5f
-Cw7     q7  0 5f
-Cw8     q8  0 5f
-Cw9     q9  0 5f
-Cw10    q10 0 5f
-Cw11    q11 0 5f
-Cw12    q12 0 5f
-Cw13    q13 0 5f
-Cw14    q14 0 5f
-Cw15    q15 0 5f
+Cw0     q0  0 {cw_code}
+Cw1     q1  0 {cw_code}
+Cw2     q2  0 {cw_code}
+Cw3     q3  0 {cw_code}
+Cw4     q4  0 {cw_code}
+Cw5     q5  0 {cw_code}
+Cw6     q6  0 {cw_code}
+Cw7     q7  0 {cw_code}
+Cw8     q8  0 {cw_code}
+Cw9     q9  0 {cw_code}
+Cw10    q10 0 {cw_code}
+Cw11    q11 0 {cw_code}
+Cw12    q12 0 {cw_code}
+Cw13    q13 0 {cw_code}
+Cw14    q14 0 {cw_code}
+Cw15    q15 0 {cw_code}
 
 * ----------------------------------------------------------------------------
 * Measurements

@@ -221,6 +221,7 @@ proc updfall::deck {vdd header netlist runs} {
     variable stop
     set lines [list "slave retime code reads around an upd_ok fall" \
                    ".include $header" ".include $netlist" \
+                   ".include [file join $deck::root circuits wires.sp]" \
                    ".include [file join $deck::root circuits retime.sp]" \
                    ".option method=trap noinit" [circuit $vdd] "" ".control" "set num_threads=1"]
     foreach run $runs {
@@ -260,7 +261,7 @@ proc updfall::main {} {
     set fall_c [at $edge_c]
     set path calibration.sp
     set channel [open $path w]
-    puts $channel [deck $vdd $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [list [list 0 $fall_a $fall_c]]]
+    puts $channel [deck $vdd $::env(SIGNOFF_HEADER) [deck::netlist] [list [list 0 $fall_a $fall_c]]]
     close $channel
     set samples [parse [deck::run $path calibration.log]]
     if {[llength $samples] != 2} {
@@ -284,7 +285,7 @@ proc updfall::main {} {
     }
     set path sweep.sp
     set channel [open $path w]
-    puts $channel [deck $vdd $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $runs]
+    puts $channel [deck $vdd $::env(SIGNOFF_HEADER) [deck::netlist] $runs]
     close $channel
     set classified [classify [parse [deck::run $path sweep.log]] [codes] $vdd]
 

@@ -18,7 +18,7 @@
 .param cw_pdq       = {5e-15 * wire_cap}   ; 30 um: detector to controller
 
 * retime block
-.param cw_code      = {5e-15 * wire_cap}   ; 30 um: code flop to its unit's select
+.param cw_code      = {5e-15 * wire_cap}   ; 40 um: code flop to its unit's select
 .param cw_rt_clk    = {12e-15 * wire_cap}  ; 100 um: clock along the 17 flops
 .param cw_rt_update = {3e-15 * wire_cap}   ; 20 um: upd_ok flop to the load gate
 .param cw_rt_load   = {3e-15 * wire_cap}   ; 20 um: load gate to the enable buffer
