@@ -465,20 +465,23 @@ they do not follow on from section 5.
        longer than 0.5 ns the second edge entered while the first was still
        inside the unit. At ss cold, coarse 0, fine 31 read 572.6 ps against
        593.1 ps, the fit's s/L came out 26.5 and the carry relock 1,043
-       cycles.
+       cycles (the review's own decks and the model bench, on the extracted
+       unit at nominal wiring).
      - high
      - The model's table is taken with the unit bench's own fixture
        (``benches/unit_fixture.sp``), edges T/2 apart, both edges kept.
      - Test ``tests/unit_table_test.py``: the model's table and the unit
        bench's deck at coarse 11, fine 31 and coarse 0, fine 31 within 1 ps
-       on both edges (they agree within 0.001 ps; the old pulse is 8 ps
-       off). Row ``relock`` at every corner and temperature.
+       on both edges, on the unit's schematic at tt (they agree within
+       0.001 ps; the old pulse is 8 ps off). Row ``relock`` at every corner
+       and temperature.
    * - D2
      - ``model_agreement`` compared the model with the settling run, whose
        units are stand-ins fitted to the same table, from that run's own
        error, so a stand-in offset cancelled: the whole form at tt sat 21
        and 22 % of the step away from the model while the row printed
-       9.9 %.
+       9.9 % (the review's whole-form run at tt and the CI run of the landed
+       loop, both on the extracted unit at nominal wiring).
      - high
      - The model starts from the transistor line's error at the held code,
        and each update's error is compared with the line pass on
@@ -492,7 +495,8 @@ they do not follow on from section 5.
      - ``static_phase_error`` described the stand-ins: their line was
        straight while the drawn fine curve steps 6.3 to 7.1 ps at every
        fourth code, so at tt the settling run read +4.4 ps where the
-       transistor line read 21.6 ps.
+       transistor line read 21.6 ps (the loop bench at tt and the review's
+       line pass at the same codes, extracted unit, nominal wiring).
      - high
      - Stand-ins take the five fine bit weights measured at the held coarse
        code, and the figure is the transistor line's error at the settling
@@ -522,7 +526,9 @@ they do not follow on from section 5.
      - The locked slow and fast corners were not the extremes: at 1.71 and
        1.89 V the drawn unit is slower hot (minimum 472.5 ps at ss, 125 C
        against 425.1 ps at -40 C) and faster cold (266.6 ps at ff, -40 C
-       against 315.1 ps at 125 C).
+       against 315.1 ps at 125 C). Unit bench in the CI run of d380e18, on
+       the extracted unit at nominal wiring in the light fixture of that
+       time.
      - high
      - ss is 1.71 V, 125 C and ff 1.89 V, -40 C. Every unit bench row
        (``edge_balance`` too), ``cold_lock``, ``relock``,
@@ -541,9 +547,11 @@ they do not follow on from section 5.
        failed search. The model judges the mean line of its two dither
        codes.
      - Tests in ``tests/dll_model_test.py`` and ``tests/loopfig.test.tcl``
-       feed each figure a lock at 2T and a failed search. The model bench
-       at ss, 125 C locks at coarse 0, fine 2 (line 4.8 ps long over the
-       dither) and fails its carry case, which it cannot set up.
+       feed each figure a lock at 2T and a failed search. In the CI run of
+       d380e18 the model bench at ss, 125 C locked at coarse 0, fine 2 (line
+       4.8 ps long over the dither, on a table from the light fixture at
+       nominal wiring) and failed its carry case, which it could not set up.
+       E2 and E4 below show that lock to be false.
    * - P5
      - K and the relock bound came from figures before extraction; K = 19
        or 20 would shorten the line at a carry at ff.
@@ -551,8 +559,9 @@ they do not follow on from section 5.
      - One K, 17, read from the RTL by every bench. The unit bench prints
        the K that each run allows.
      - ``unit.carry_k`` is 17 at ff, 125 C, where s/L is smallest (18.42
-       rising), and 18 to 21 elsewhere; row ``fine_monotonic`` includes the
-       carry codes at K = 17.
+       rising), and 18 to 21 elsewhere, in the CI run of d380e18 (unit
+       bench, extracted unit, nominal wiring); row ``fine_monotonic``
+       includes the carry codes at K = 17.
    * - P6
      - The temperature runs cost more than the plan estimated.
      - high

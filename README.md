@@ -124,6 +124,7 @@ The commands below are run from the project's root on a fresh machine.
 | `make test` | builds everything from source (the unit's layout and the controller's flow too), runs the measurement tests, runs `signoff run` on `signoff/dly_unit.toml` and `signoff/carryoverdll.toml` and prints the pending list |
 | `make layout` | draws the delay unit in Magic (build/layout, with its GDS) and stops on any Magic DRC error |
 | `make extract` | the unit's extracted netlist, capacitance only, matched against its schematic in netgen (build/extracted) |
+| `make extract-corners` | the drawn unit extracted with Magic's nominal, high-cap and low-cap styles, each style's signal capacitance against the nominal one, beside the wire_cap that the locked ss and ff corners carry (part of the build, so CI prints it) |
 | `make layout-png` | the picture of the drawn unit, `doc/dly_unit_layout.png`, from its GDS |
 | `make loop CORNER=ss RATE=533` | the whole DLL on transistors with the controller through d_cosim and Verilator, resumed from held codes with a 50 ps error until lock has held for eight updates; progress in updates (about 5 hours a corner on the extracted unit at tt, at 16.5 s of CPU an input cycle) |
 | `make loop-split CORNER=tt` | the loop bench of the sign-off configuration (section 4) |
