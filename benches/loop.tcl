@@ -367,19 +367,11 @@ proc line_pass {name codes} {
     set decisions [dict create]
     foreach code $codes {
         lassign $code coarse fine
-        set values {}
-        set samples {}
-        for {set i 0} {$i < 4} {incr i} {
-            if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no line delay at coarse $coarse, fine $fine, edge $i (see $name.log)"
-            }
-            lappend values [expr {$value - $period}]
-            if {![regexp -line "^pd_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no detector sample at coarse $coarse, fine $fine, edge $i (see $name.log)"
-            }
-            lappend samples $value
+        if {[catch {loopfig::line_pass_code $text $coarse $fine $period 4} result]} {
+            fail "$result (see $name.log)"
         }
-        dict set lineErrors [code_key $coarse $fine] [loopfig::mean $values]
+        lassign $result lineError samples
+        dict set lineErrors [code_key $coarse $fine] $lineError
         dict set decisions [code_key $coarse $fine] $samples
     }
     return $decisions

@@ -53,10 +53,15 @@ TEMP_MIDDLE = 42.5
 CYCLE_BOUND = 4096
 FAILED_STATE = 7
 CARRY_BEYOND = 1.5
+CARRY_HELD_FINE = {1: 28, -1: 3}
 WORKERS = 2
 
 # The specification's static_phase_error limit
 STATIC_PHASE_ERROR_MAX = 20e-12
+
+# Edges at the end of each update window that give its line error, because
+# the first edges after a load may still pass through the old code
+SETTLED_EDGES = 4
 
 # Transistor decks hold their largest step to 10 ps. The behavioural loop
 # uses the same bound.
@@ -166,34 +171,57 @@ def unit_delay(fit, coarse, fine):
     return delay
 
 
-def carry_code(fit, period):
-    """Largest coarse code whose fine range ends at least two line LSBs
-    short of the period, so that tracking from fine 28 must carry."""
+def carry_code(fit, period, direction):
+    """Coarse code from which tracking must carry, in direction +1 (up from
+    fine 28) or -1 (down from fine 3). Up takes the largest code below 11
+    whose fine range ends at least two line LSBs short of the period, down
+    the smallest code above 0 whose fine range starts at least two line LSBs
+    over it."""
     margin = 2 * 4 * abs(fit["lsb"])
-    for coarse in range(10, -1, -1):
-        if 4 * unit_delay(fit, coarse, 31) <= period - margin:
-            return coarse
-    raise ModelError("no coarse code reaches within two LSBs of the period with a carry")
+    if direction > 0:
+        for coarse in range(10, -1, -1):
+            if 4 * unit_delay(fit, coarse, 31) <= period - margin:
+                return coarse
+    else:
+        for coarse in range(1, 12):
+            if 4 * unit_delay(fit, coarse, 0) >= period + margin:
+                return coarse
+    raise ModelError("no coarse code lies two line LSBs %s the period with a carry %s"
+                     % (("short of", "up") if direction > 0 else ("over", "down")))
+
+
+def carry_shift(fit, period, coarse, direction):
+    """Unit shift that puts lock CARRY_BEYOND LSBs past the end of the fine
+    range at coarse, in direction."""
+    if direction > 0:
+        return period / 4 - unit_delay(fit, coarse, 31) - CARRY_BEYOND * fit["lsb"]
+    return period / 4 - unit_delay(fit, coarse, 0) + CARRY_BEYOND * fit["lsb"]
 
 
 def carry_run(fit):
-    """Rate, held coarse code and unit shift of the carry run. The held code
-    is (coarse, 28) as a lock code would be, and each unit is lengthened so
-    that lock lies CARRY_BEYOND LSBs past the end of the fine range, as after
-    a drift just large enough to need the carry. That leaves the longest
-    walk back after it. The rate that needs the smaller shift is taken."""
-    choices = []
-    for rate, period in sorted(PERIODS.items()):
-        try:
-            coarse = carry_code(fit, period)
-        except ModelError:
-            continue
-        shift = period / 4 - unit_delay(fit, coarse, 31) - CARRY_BEYOND * fit["lsb"]
-        choices.append((shift, rate, coarse))
-    if not choices:
-        raise ModelError("no rate needs a carry from fine 28")
-    shift, rate, coarse = min(choices)
-    return rate, coarse, shift
+    """Rate, held code, direction and unit shift of the carry run. The held
+    code is (coarse, 28) going up or (coarse, 3) going down, as a lock code
+    would be, and each unit is moved so that lock lies CARRY_BEYOND LSBs
+    beyond that end of the fine range, as after a drift just large enough to
+    need the carry. That leaves the longest walk back after it. The up case
+    is taken wherever the table allows it, and of the rates the one that
+    needs the smaller shift."""
+    for direction in (1, -1):
+        choices = []
+        for rate, period in sorted(PERIODS.items()):
+            try:
+                coarse = carry_code(fit, period, direction)
+            except ModelError:
+                continue
+            shift = carry_shift(fit, period, coarse, direction)
+            choices.append((abs(shift), rate, coarse, shift))
+        if choices:
+            _, rate, coarse, shift = min(choices)
+            return {"rate": rate, "coarse": coarse, "fine": CARRY_HELD_FINE[direction],
+                    "direction": direction, "shift": shift}
+    raise ModelError("at neither rate does tracking from fine 28 need a carry up or from fine 3 a carry down "
+                     "(coarse 0 ends at %.1f ps and coarse 11 starts at %.1f ps a unit)"
+                     % (unit_delay(fit, 0, 31) * 1e12, unit_delay(fit, 11, 0) * 1e12))
 
 
 def inner_temperature(temperature):
@@ -289,6 +317,8 @@ def line_errors(inputs, outputs, period):
     """(input edge, line delay less T) for each input edge whose output edge
     lies between T/2 and 3T/2 after it."""
     outputs = np.asarray(outputs, dtype=float)
+    if not period > 0 or not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(inputs))):
+        raise ModelError("garbled edges or period for the line error")
     pairs = []
     for edge in inputs:
         later = outputs[outputs > edge + period / 2]
@@ -298,8 +328,9 @@ def line_errors(inputs, outputs, period):
 
 
 def errors_after_updates(updates, held, apply_times, errors, end):
-    """Mean line error after the held code and after each update, each over
-    the input edges from its load to the next code change."""
+    """Line error after the held code and after each update: the mean of the
+    last SETTLED_EDGES input edges of its window, which runs from its load to
+    the next code change, or of every edge of a shorter window."""
     changes = []
     code = held
     for update in updates:
@@ -324,8 +355,7 @@ def errors_after_updates(updates, held, apply_times, errors, end):
                   if (start is None or edge > start) and edge < stop]
         if not window:
             raise ModelError("no line edge after update %d" % index)
-        # The first two edges may still see the old code
-        results.append(float(np.mean(window[2:] if len(window) > 2 else window)))
+        results.append(float(np.mean(window[-SETTLED_EDGES:])))
     return results
 
 
@@ -887,37 +917,39 @@ def bench():
         return outcomes
 
     try:
-        carry_rate, carry_coarse, carry_shift = carry_run(fits[corner_temp])
-        carry_name = "relock_%d_carry" % carry_rate
+        carry = carry_run(fits[corner_temp])
+        carry_name = "relock_%d_carry" % carry["rate"]
+        carry_held = (carry["coarse"], carry["fine"])
         carry_fit = dict(fits[corner_temp])
-        carry_fit["d0"] += carry_shift
+        carry_fit["d0"] += carry["shift"]
         carry_problem = None
     except ModelError as problem:
+        carry = None
         carry_name = "relock_carry"
         carry_problem = "%s: the carry case cannot be set up, %s" % (carry_name, problem)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         chains = [pool.submit(chain, rate) for rate in (400, 533)]
         if carry_problem is None:
-            carry_future = pool.submit(run_loop, runner, carry_name, blocks, carry_fit, carry_rate, env["vdd"],
-                                "resume", (carry_coarse, 28))
+            carry_future = pool.submit(run_loop, runner, carry_name, blocks, carry_fit, carry["rate"], env["vdd"],
+                                       "resume", carry_held)
         outcomes = [item for future in chains for item in future.result()]
         if carry_problem is None:
             run = carry_future.result()
-            outcomes.append((judge_lock(carry_name, run["updates"], carry_fit, PERIODS[carry_rate],
-                                        run["cycles"], (carry_coarse, 28)), run))
+            outcomes.append((judge_lock(carry_name, run["updates"], carry_fit, PERIODS[carry["rate"]],
+                                        run["cycles"], carry_held), run))
         else:
             outcomes.append((failed_run(carry_name, carry_problem), None))
 
-    carry = None if carry_problem else {"rate": carry_rate, "coarse": carry_coarse, "shift": carry_shift}
-    failures = report_runs(outcomes, carry)
+    print_shortest(fits[corner_temp])
+    report_runs(outcomes, carry)
     for part, seconds in sorted(runner.cpu.items()):
         print("cpu_%s_s = %.1f" % (part.replace(" ", "_"), seconds))
     print("cpu_total_s = %.1f" % sum(runner.cpu.values()))
     print("process_cpu_s = %.1f" % process_cpu())
     print("wall_s = %.1f" % (time.time() - started))
-    if failures:
-        raise ModelError("failed runs: " + "; ".join(failures))
+    if carry_problem:
+        raise ModelError("the carry case cannot be set up in either direction")
 
 
 def process_cpu():
@@ -929,33 +961,24 @@ def process_cpu():
 
 def report_runs(outcomes, carry):
     """Prints each run's figures and the worst counts, and returns the
-    failures. outcomes holds (outcome, run) pairs with the carry run last;
-    carry is None when its case could not be set up."""
-    failures = []
-    for outcome, run in outcomes:
-        name = outcome["name"]
-        print("%s = %d" % (name, outcome["count"]))
-        if run is not None:
-            print("%s_updates = %d" % (name, len(run["updates"])))
-            if not name.startswith("cold"):
-                print("%s_lost = %d" % (name, run["lost"]))
-        if outcome["code"] is not None:
-            print("%s_lock_coarse = %d" % (name, outcome["code"][0]))
-            print("%s_lock_fine = %d" % (name, outcome["code"][1]))
-            print("%s_line_ps = %.2f" % (name, outcome["line"] * 1e12))
-        if outcome["dither"] is not None:
-            print("%s_dither_line_ps = %.2f" % (name, outcome["dither"] * 1e12))
-        if outcome["failure"]:
-            failures.append(outcome["failure"])
+    failures, each also printed on stderr. A failed run counts CYCLE_BOUND,
+    so its row misses, and the bench goes on. outcomes holds (outcome, run)
+    pairs with the carry run last; carry is None when its case could not be
+    set up."""
+    outcomes = list(outcomes)
     if carry is not None:
         carried, run = outcomes[-1]
-        coarse_codes = {update["coarse"] for update in run["updates"]}
+        outcomes[-1] = (judge_carry(carried, run["updates"], carry), run)
+    for outcome, run in outcomes:
+        print_run(outcome, run)
+    if carry is not None:
+        run = outcomes[-1][1]
+        print("carry_direction = %+d" % carry["direction"])
         print("carry_from_coarse = %d" % carry["coarse"])
+        print("carry_from_fine = %d" % carry["fine"])
         print("carry_rate_mhz = %d" % carry["rate"])
         print("carry_unit_shift_ps = %.2f" % (carry["shift"] * 1e12))
-        print("carry_seen = %d" % int(len(coarse_codes) > 1))
-        if not carried["failure"] and len(coarse_codes) < 2:
-            failures.append("%s: lock with no carry" % carried["name"])
+        print("carry_seen = %d" % int(carry_move(run["updates"], carry) == carry["direction"]))
 
     cold = {outcome["name"]: outcome["count"] for outcome, _ in outcomes if outcome["name"].startswith("cold")}
     relock = {outcome["name"]: outcome["count"] for outcome, _ in outcomes if not outcome["name"].startswith("cold")}
@@ -964,7 +987,58 @@ def report_runs(outcomes, carry):
     lost = [run["lost"] for outcome, run in outcomes if run is not None and not outcome["name"].startswith("cold")]
     if lost:
         print("relock_lost = %d" % max(lost))
+    sys.stdout.flush()
+    failures = [outcome["failure"] for outcome, _ in outcomes if outcome["failure"]]
+    for failure in failures:
+        print("dll_model: %s" % failure, file=sys.stderr)
     return failures
+
+
+def print_run(outcome, run):
+    name = outcome["name"]
+    print("%s = %d" % (name, outcome["count"]))
+    if run is not None:
+        print("%s_updates = %d" % (name, len(run["updates"])))
+        if not name.startswith("cold"):
+            print("%s_lost = %d" % (name, run["lost"]))
+    if outcome["code"] is not None:
+        print("%s_lock_coarse = %d" % (name, outcome["code"][0]))
+        print("%s_lock_fine = %d" % (name, outcome["code"][1]))
+        print("%s_line_ps = %.2f" % (name, outcome["line"] * 1e12))
+    if outcome["dither"] is not None:
+        print("%s_dither_line_ps = %.2f" % (name, outcome["dither"] * 1e12))
+
+
+def carry_move(updates, carry):
+    """Direction of the first change of coarse code from the held one, or 0
+    where there is none."""
+    for update in updates:
+        if update["coarse"] != carry["coarse"]:
+            return 1 if update["coarse"] > carry["coarse"] else -1
+    return 0
+
+
+def judge_carry(outcome, updates, carry):
+    """The carry run's outcome, failed with the cycle bound where it locked
+    without a carry in the case's direction."""
+    move = carry_move(updates, carry)
+    if outcome["failure"] or move == carry["direction"]:
+        return outcome
+    if move == 0:
+        reason = "lock with no carry"
+    else:
+        reason = "the coarse code moved %s from %d, not %s" % (
+            "up" if move > 0 else "down", carry["coarse"], "up" if carry["direction"] > 0 else "down")
+    return dict(outcome, failure="%s: %s" % (outcome["name"], reason), count=CYCLE_BOUND)
+
+
+def print_shortest(fit):
+    """The shortest line of the table against each period, because a line
+    longer than T at its minimum holds T at no code."""
+    shortest = locked_line(fit, (0, 0))
+    print("shortest_line_ps = %.2f" % (shortest * 1e12))
+    for rate, period in sorted(PERIODS.items()):
+        print("shortest_line_less_t_ps_%d = %.2f" % (rate, (shortest - period) * 1e12))
 
 
 def failed_run(name, failure):

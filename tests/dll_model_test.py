@@ -9,6 +9,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -79,12 +80,24 @@ class FitTest(unittest.TestCase):
     def test_carry_code_ends_short_of_the_period(self):
         fit = model.fit_unit(*synthetic_unit())
         # coarse c at fine 31 is 293 + 70 c ps; two line LSBs are 24 ps
-        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 24.5 * PS)
+        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 24.5 * PS, 1)
         self.assertEqual(coarse, 2)
-        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 23.5 * PS)
+        coarse = model.carry_code(fit, 4 * (293 + 140) * PS + 23.5 * PS, 1)
         self.assertEqual(coarse, 1)
         with self.assertRaises(model.ModelError):
-            model.carry_code(fit, 800 * PS)
+            model.carry_code(fit, 800 * PS, 1)
+
+    def test_carry_code_starts_over_the_period(self):
+        fit = model.fit_unit(*synthetic_unit())
+        # coarse c at fine 0 is 200 + 70 c ps, coarse 4 is 480 ps
+        coarse = model.carry_code(fit, 4 * 480 * PS - 24 * PS - 0.5 * PS, -1)
+        self.assertEqual(coarse, 4)
+        coarse = model.carry_code(fit, 4 * 480 * PS - 24 * PS + 0.5 * PS, -1)
+        self.assertEqual(coarse, 5)
+        # coarse 0 has nothing below it to carry to
+        self.assertEqual(model.carry_code(fit, 600 * PS, -1), 1)
+        with self.assertRaises(model.ModelError):
+            model.carry_code(fit, 4000 * PS, -1)
 
     def test_carry_run_takes_the_smaller_shift(self):
         # Coarse c at fine 31 ends at d0 + 93 + 70 c ps, the carry needs a
@@ -92,17 +105,58 @@ class FitTest(unittest.TestCase):
         # lock is moved to 4.5 ps past the end of the fine range.
         # d0 = 200 ps: coarse 2 ends 36 ps short at 533, coarse 4 52 ps at 400.
         fit = model.fit_unit(*synthetic_unit())
-        rate, coarse, shift = model.carry_run(fit)
-        self.assertEqual((rate, coarse), (533, 2))
-        self.assertAlmostEqual(shift / PS, 469 - 433 - 4.5, places=6)
+        carry = model.carry_run(fit)
+        self.assertEqual((carry["rate"], carry["coarse"], carry["fine"], carry["direction"]), (533, 2, 28, 1))
+        self.assertAlmostEqual(carry["shift"] / PS, 469 - 433 - 4.5, places=6)
         # d0 = 240 ps: coarse 1 ends 66 ps short at 533, coarse 4 12 ps at 400.
         fit = model.fit_unit(*synthetic_unit(d0=240 * PS))
-        rate, coarse, shift = model.carry_run(fit)
-        self.assertEqual((rate, coarse), (400, 4))
-        self.assertAlmostEqual(shift / PS, 625 - 613 - 4.5, places=6)
-        fit = model.fit_unit(*synthetic_unit(d0=700 * PS))
+        carry = model.carry_run(fit)
+        self.assertEqual((carry["rate"], carry["coarse"], carry["direction"]), (400, 4, 1))
+        self.assertAlmostEqual(carry["shift"] / PS, 625 - 613 - 4.5, places=6)
+
+    def test_carry_up_where_both_can_be_set_up(self):
+        # d0 = 200 ps: down would need only -6.5 ps at coarse 4, 533 MHz,
+        # against +31.5 ps up, and up is still taken
+        fit = model.fit_unit(*synthetic_unit())
+        self.assertEqual(model.carry_code(fit, model.PERIODS[533], -1), 4)
+        self.assertEqual(model.carry_run(fit)["direction"], 1)
+
+    def test_carry_only_up(self):
+        # Steps of 20 ps: coarse 11 starts at 420 ps, under T/4 at both rates
+        fit = model.fit_unit(*synthetic_unit(step=20 * PS))
         with self.assertRaises(model.ModelError):
+            model.carry_code(fit, model.PERIODS[533], -1)
+        carry = model.carry_run(fit)
+        self.assertEqual((carry["rate"], carry["coarse"], carry["fine"], carry["direction"]), (533, 8, 28, 1))
+        self.assertAlmostEqual(carry["shift"] / PS, 469 - 453 - 4.5, places=6)
+
+    def test_carry_only_down(self):
+        # Units of 480 + 140 c + 6 f ps, as at ss, 125 C: coarse 0 ends at
+        # 666 ps, over T/4 at both rates. Down, coarse 1 starts 151 ps over
+        # T/4 at 533 MHz and coarse 2 135 ps over at 400 MHz, and lock moves
+        # to 9 ps under fine 0.
+        fit = model.fit_unit(*synthetic_unit(d0=480 * PS, step=140 * PS, lsb=6 * PS))
+        with self.assertRaises(model.ModelError):
+            model.carry_code(fit, model.PERIODS[400], 1)
+        carry = model.carry_run(fit)
+        self.assertEqual((carry["rate"], carry["coarse"], carry["fine"], carry["direction"]), (400, 2, 3, -1))
+        self.assertAlmostEqual(carry["shift"] / PS, 625 - 760 + 9, places=6)
+        shifted = dict(fit, d0=fit["d0"] + carry["shift"])
+        self.assertAlmostEqual(model.unit_delay(shifted, 2, 0) / PS, 625 + 9, places=6)
+        # Units of 440 + 45 c + 6 f ps: coarse 0 ends at 626 ps; down, coarse
+        # 1 needs -7 ps at 533 MHz and coarse 5 -31 ps at 400 MHz
+        fit = model.fit_unit(*synthetic_unit(d0=440 * PS, step=45 * PS, lsb=6 * PS))
+        carry = model.carry_run(fit)
+        self.assertEqual((carry["rate"], carry["coarse"], carry["fine"], carry["direction"]), (533, 1, 3, -1))
+        self.assertAlmostEqual(carry["shift"] / PS, 469 - 485 + 9, places=6)
+
+    def test_carry_neither_way_fails(self):
+        # Coarse 0 ends at 626 ps and coarse 11 starts at 462 ps
+        fit = model.fit_unit(*synthetic_unit(d0=440 * PS, step=2 * PS, lsb=6 * PS))
+        with self.assertRaises(model.ModelError) as caught:
             model.carry_run(fit)
+        self.assertIn("fine 28", str(caught.exception))
+        self.assertIn("fine 3", str(caught.exception))
 
     def test_inner_temperature(self):
         self.assertEqual(model.inner_temperature(-40), -20)
@@ -319,41 +373,83 @@ class LockCheckTest(unittest.TestCase):
             self.assertEqual(model.worst(counts), ("cold_lock_533", model.CYCLE_BOUND))
 
 
+UP = {"rate": 533, "coarse": 3, "fine": 28, "direction": 1, "shift": 1 * PS}
+DOWN = {"rate": 533, "coarse": 4, "fine": 3, "direction": -1, "shift": -1 * PS}
+
+
+def captured(call, *arguments):
+    """call's result with what it printed on stdout and on stderr."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        result = call(*arguments)
+    return result, out.getvalue(), err.getvalue()
+
+
 class ReportTest(unittest.TestCase):
 
-    def outcomes(self, relock_fine):
-        fit = model.fit_unit(*synthetic_unit())
-        period = model.PERIODS[533]
-        runs = []
-        for name, text, cycles, held in (
-                ("cold_lock_533", controller_lines((1, 3, 0, 0), (3, 3, 19, 0), (3, 3, 20, 1)), 800, None),
-                ("relock_533_corner_to_inner", controller_lines((3, 3, relock_fine, 1)), 300,
-                 (3, relock_fine + 1)),
-                ("relock_533_carry", controller_lines((3, 3, 31, 0), (3, 4, 14, 0), (3, 3, 19, 0),
-                                                      (3, 3, 20, 1)), 500, (3, 28))):
-            run = {"updates": model.parse_updates(text), "lost": 0, "cycles": cycles}
-            runs.append((model.judge_lock(name, run["updates"], fit, period, cycles, held), run))
-        return runs
+    fit = model.fit_unit(*synthetic_unit())
+    period = model.PERIODS[533]
+
+    def judged(self, name, codes, cycles, held=None, period=None):
+        run = {"updates": model.parse_updates(controller_lines(*codes)), "lost": 0, "cycles": cycles}
+        return model.judge_lock(name, run["updates"], self.fit, period or self.period, cycles, held), run
+
+    def outcomes(self, relock_fine, carry_codes=((3, 3, 31, 0), (3, 4, 14, 0), (3, 3, 19, 0), (3, 3, 20, 1)),
+                 carry_held=(3, 28)):
+        return [self.judged("cold_lock_533", ((1, 3, 0, 0), (3, 3, 19, 0), (3, 3, 20, 1)), 800),
+                self.judged("relock_533_corner_to_inner", ((3, 3, relock_fine, 1),), 300, (3, relock_fine + 1)),
+                self.judged("relock_533_carry", carry_codes, 500, carry_held)]
 
     def report(self, outcomes, carry):
-        buffer = io.StringIO()
-        with contextlib.redirect_stdout(buffer):
-            failures = model.report_runs(outcomes, carry)
-        values = model.parse_values(buffer.getvalue(), ["cold_lock_cycles", "relock_cycles"])
-        return failures, buffer.getvalue(), values
+        failures, text, errors = captured(model.report_runs, outcomes, carry)
+        values = model.parse_values(text, ["cold_lock_cycles", "relock_cycles"])
+        return failures, text, values, errors
 
     def test_good_runs(self):
-        carry = {"rate": 533, "coarse": 3, "shift": 1 * PS}
-        failures, text, values = self.report(self.outcomes(19), carry)
+        failures, text, values, errors = self.report(self.outcomes(19), UP)
         self.assertEqual(failures, [])
+        self.assertEqual(errors, "")
         self.assertEqual(values, {"cold_lock_cycles": 800, "relock_cycles": 500})
         self.assertIn("relock_533_corner_to_inner_line_ps = 1868.00\n", text)
         self.assertIn("relock_533_corner_to_inner_dither_line_ps = 1874.00\n", text)
+        self.assertIn("carry_direction = +1\n", text)
+        self.assertIn("carry_from_fine = 28\n", text)
         self.assertIn("carry_seen = 1\n", text)
 
-    def test_harmonic_relock_prints_everything_and_fails(self):
-        carry = {"rate": 533, "coarse": 3, "shift": 1 * PS}
-        failures, text, values = self.report(self.outcomes(2), carry)
+    def test_carry_down(self):
+        codes = ((3, 4, 2, 0), (3, 4, 1, 0), (3, 4, 0, 0), (3, 3, 17, 0), (3, 3, 19, 0), (3, 3, 20, 1))
+        failures, text, values, _ = self.report(self.outcomes(19, codes, (4, 3)), DOWN)
+        self.assertEqual(failures, [])
+        self.assertEqual(values["relock_cycles"], 500)
+        self.assertIn("carry_direction = -1\n", text)
+        self.assertIn("carry_from_coarse = 4\n", text)
+        self.assertIn("carry_from_fine = 3\n", text)
+        self.assertIn("carry_unit_shift_ps = -1.00\n", text)
+        self.assertIn("carry_seen = 1\n", text)
+
+    def test_carry_the_wrong_way_fails(self):
+        # the up case's run, reported as the down case from coarse 3
+        failures, text, values, errors = self.report(self.outcomes(19), dict(DOWN, coarse=3))
+        self.assertEqual(failures, ["relock_533_carry: the coarse code moved up from 3, not down"])
+        self.assertIn(failures[0], errors)
+        self.assertIn("relock_533_carry = 4096\n", text)
+        self.assertIn("carry_seen = 0\n", text)
+        self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
+        codes = ((3, 4, 2, 0), (3, 4, 1, 0), (3, 4, 0, 0), (3, 3, 17, 0), (3, 3, 19, 0), (3, 3, 20, 1))
+        failures, _, values, _ = self.report(self.outcomes(19, codes, (4, 3)), dict(UP, coarse=4))
+        self.assertEqual(failures, ["relock_533_carry: the coarse code moved down from 4, not up"])
+        self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
+
+    def test_carry_run_without_a_carry_fails(self):
+        outcomes = self.outcomes(19, ((3, 3, 19, 0), (3, 3, 20, 1)), (3, 20))
+        failures, text, values, _ = self.report(outcomes, UP)
+        self.assertIn("carry_seen = 0\n", text)
+        self.assertIn("relock_533_carry = 4096\n", text)
+        self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
+        self.assertEqual(failures, ["relock_533_carry: lock with no carry"])
+
+    def test_harmonic_relock_prints_everything(self):
+        failures, text, values, errors = self.report(self.outcomes(2), UP)
         self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
         self.assertEqual(values["cold_lock_cycles"], 800)
         self.assertIn("relock_533_corner_to_inner = 4096\n", text)
@@ -363,25 +459,141 @@ class ReportTest(unittest.TestCase):
         self.assertEqual(len(failures), 1)
         self.assertIn("relock_533_corner_to_inner", failures[0])
         self.assertIn("1664.0 ps", failures[0])
+        self.assertIn("dll_model: " + failures[0] + "\n", errors)
 
-    def test_carry_case_not_set_up_fails(self):
+    def test_failed_cold_locks_print_the_cycle_bound(self):
+        # 400 MHz: the ramp reaches coarse 11 and fails; 533 MHz: lock at 2T
+        # (coarse 10, fine 12 and 13 are lines of 3744 and 3756 ps)
+        ramp = [(1, coarse, 0, 0) for coarse in range(1, 12)] + [(7, 11, 0, 0)]
+        outcomes = [self.judged("cold_lock_400", ramp, model.CYCLE_BOUND, period=model.PERIODS[400]),
+                    self.judged("cold_lock_533", ((1, 10, 0, 0), (2, 10, 13, 0), (3, 10, 12, 0), (3, 10, 13, 1)),
+                                900)]
+        for outcome, _ in list(outcomes):
+            for relock in ("corner_to_inner", "inner_to_corner"):
+                name = outcome["name"].replace("cold_lock", "relock") + "_" + relock
+                outcomes.append((model.failed_run(name, "%s: not run, because %s failed" % (name, outcome["name"])),
+                                 None))
+        outcomes.append(self.judged("relock_533_carry", ((3, 3, 31, 0), (3, 4, 14, 0), (3, 3, 19, 0),
+                                                         (3, 3, 20, 1)), 500, (3, 28)))
+        failures, text, values, errors = self.report(outcomes, UP)
+        self.assertEqual(values, {"cold_lock_cycles": model.CYCLE_BOUND, "relock_cycles": model.CYCLE_BOUND})
+        self.assertIn("cold_lock_400 = 4096\n", text)
+        self.assertNotIn("cold_lock_400_line_ps", text)
+        self.assertIn("cold_lock_533 = 4096\n", text)
+        self.assertIn("cold_lock_533_line_ps = 3756.00\n", text)
+        self.assertIn("relock_400_corner_to_inner = 4096\n", text)
+        self.assertIn("relock_533_carry = 500\n", text)
+        self.assertEqual(len(failures), 6)
+        self.assertIn("cold_lock_400: the search failed (state 7)", errors)
+        self.assertIn("cold_lock_533: lock at coarse 10 fine 13", errors)
+
+    def test_carry_case_not_set_up(self):
         outcomes = self.outcomes(19)[:2]
         outcomes.append((model.failed_run("relock_carry", "relock_carry: the carry case cannot be set up"), None))
-        failures, text, values = self.report(outcomes, None)
+        failures, text, values, _ = self.report(outcomes, None)
         self.assertEqual(values["relock_cycles"], model.CYCLE_BOUND)
         self.assertIn("relock_carry = 4096\n", text)
         self.assertIn("cold_lock_533 = 800\n", text)
+        self.assertNotIn("carry_direction", text)
         self.assertEqual(failures, ["relock_carry: the carry case cannot be set up"])
 
-    def test_carry_run_without_a_carry_fails(self):
-        fit = model.fit_unit(*synthetic_unit())
-        outcomes = self.outcomes(19)
-        updates = model.parse_updates(controller_lines((3, 3, 19, 0), (3, 3, 20, 1)))
-        outcomes[-1] = (model.judge_lock("relock_533_carry", updates, fit, model.PERIODS[533], 200, (3, 20)),
-                        {"updates": updates, "lost": 0})
-        failures, text, _ = self.report(outcomes, {"rate": 533, "coarse": 3, "shift": 0.0})
-        self.assertIn("carry_seen = 0\n", text)
-        self.assertEqual(failures, ["relock_533_carry: lock with no carry"])
+    def test_shortest_line(self):
+        # four units of 480 ps against 1876 and 2500 ps
+        fit = model.fit_unit(*synthetic_unit(d0=480 * PS))
+        _, text, _ = captured(model.print_shortest, fit)
+        self.assertEqual(text, "shortest_line_ps = 1920.00\nshortest_line_less_t_ps_400 = -580.00\n"
+                               "shortest_line_less_t_ps_533 = 44.00\n")
+
+
+# -----------------------------------------------------------------------------
+# Whole bench on canned runs
+# -----------------------------------------------------------------------------
+
+class BenchTest(unittest.TestCase):
+
+    blocks = {"ckrx": 80 * PS, "ckrx_fall": 82 * PS, "obuf": 60 * PS, "obuf_fall": 61 * PS,
+              "midpoint": 1 * PS, "midpoint_one": 0.5 * PS, "midpoint_zero": 1.5 * PS}
+
+    # Units of 200 + 70 c + 3 f ps: lock at coarse 3, fine 19 and 20 at
+    # 533 MHz and coarse 5, fine 24 and 25 at 400 MHz; the carry goes up
+    # from coarse 2, fine 28 at 533 MHz with the units 31.5 ps longer, so
+    # lock lies at coarse 3, fine 9 and 10.
+    good_runs = {
+        "cold_533": (((1, 1, 0, 0), (2, 3, 16, 0), (3, 3, 20, 0), (3, 3, 19, 0), (3, 3, 20, 1)), 700),
+        "relock_533_corner_to_inner": (((3, 3, 19, 0), (3, 3, 20, 1)), 300),
+        "relock_533_inner_to_corner": (((3, 3, 19, 0), (3, 3, 20, 1)), 340),
+        "cold_400": (((1, 1, 0, 0), (1, 5, 0, 0), (2, 5, 24, 0), (3, 5, 25, 0), (3, 5, 24, 0),
+                           (3, 5, 25, 1)), 800),
+        "relock_400_corner_to_inner": (((3, 5, 24, 0), (3, 5, 25, 1)), 320),
+        "relock_400_inner_to_corner": (((3, 5, 24, 0), (3, 5, 25, 1)), 330),
+        "relock_533_carry": (((3, 2, 29, 0), (3, 2, 30, 0), (3, 2, 31, 0), (3, 3, 14, 0), (3, 3, 13, 0),
+                              (3, 3, 12, 0), (3, 3, 11, 0), (3, 3, 10, 0), (3, 3, 9, 0), (3, 3, 10, 1)), 787),
+    }
+
+    def bench(self, fit, runs):
+        fit = dict(fit, falling=[fit["d0"]] * 12)
+
+        def run_loop(runner, name, blocks, fit, rate, vdd, kind, held=None, **_):
+            codes, cycles = runs[name]
+            return {"updates": model.parse_updates(controller_lines(*codes)), "lost": 0, "cycles": cycles}
+
+        with tempfile.TemporaryDirectory() as folder:
+            env = {"folder": folder, "temp": 125.0, "vdd": 1.71}
+            with mock.patch.object(model, "environment", return_value=env), \
+                    mock.patch.object(model, "check_presets"), \
+                    mock.patch.object(model, "measure", return_value=({125.0: fit, 105.0: fit}, self.blocks)), \
+                    mock.patch.object(model, "run_loop", side_effect=run_loop):
+                status, text, errors = captured(model.main, [])
+        return status, text, errors
+
+    def test_good_runs_exit_0(self):
+        status, text, errors = self.bench(model.fit_unit(*synthetic_unit()), self.good_runs)
+        self.assertEqual(status, 0, errors)
+        values = model.parse_values(text, ["cold_lock_cycles", "relock_cycles", "carry_direction", "carry_seen",
+                                           "carry_from_coarse", "carry_rate_mhz", "shortest_line_ps"])
+        self.assertEqual(values, {"cold_lock_cycles": 800, "relock_cycles": 787, "carry_direction": 1,
+                                  "carry_seen": 1, "carry_from_coarse": 2, "carry_rate_mhz": 533,
+                                  "shortest_line_ps": 800})
+        self.assertIn("relock_533_carry_dither_line_ps = 1880.00\n", text)
+        self.assertEqual(errors, "")
+
+    def test_no_lock_anywhere_exits_0(self):
+        # As at ss, 125 C: units of 480 + 140 c + 6 f ps, longer than T/4 at
+        # 533 MHz even at coarse 0, fine 0. The carry goes down from coarse
+        # 2, fine 3 at 400 MHz.
+        ramp = [(1, coarse, 0, 0) for coarse in range(1, 12)] + [(7, 11, 0, 0)]
+        runs = {"cold_400": (ramp, model.CYCLE_BOUND), "cold_533": (ramp, model.CYCLE_BOUND),
+                "relock_400_carry": (((3, 2, 2, 0), (3, 2, 1, 0), (3, 2, 0, 0), (3, 1, 28, 0)), model.CYCLE_BOUND)}
+        status, text, errors = self.bench(model.fit_unit(*synthetic_unit(d0=480 * PS, step=140 * PS, lsb=6 * PS)),
+                                          runs)
+        self.assertEqual(status, 0, errors)
+        values = model.parse_values(text, ["cold_lock_400", "cold_lock_533", "cold_lock_cycles", "relock_cycles",
+                                           "carry_direction", "carry_seen", "shortest_line_less_t_ps_533"])
+        self.assertEqual(values, {"cold_lock_400": 4096, "cold_lock_533": 4096, "cold_lock_cycles": 4096,
+                                  "relock_cycles": 4096, "carry_direction": -1, "carry_seen": 1,
+                                  "shortest_line_less_t_ps_533": 44})
+        self.assertIn("cold_lock_533: the search failed (state 7)", errors)
+        self.assertIn("relock_400_carry: no lock within 4096 cycles", errors)
+
+    def test_no_carry_case_exits_1(self):
+        ramp = [(1, coarse, 0, 0) for coarse in range(1, 12)] + [(7, 11, 0, 0)]
+        runs = {"cold_400": (ramp, model.CYCLE_BOUND), "cold_533": (ramp, model.CYCLE_BOUND)}
+        status, text, errors = self.bench(model.fit_unit(*synthetic_unit(d0=440 * PS, step=2 * PS, lsb=6 * PS)),
+                                          runs)
+        self.assertEqual(status, 1)
+        self.assertIn("relock_carry = 4096\n", text)
+        self.assertIn("cold_lock_cycles = 4096\n", text)
+        self.assertIn("the carry case cannot be set up", errors.splitlines()[-1])
+
+    def test_missing_count_or_garbled_log_exits_1(self):
+        runs = dict(self.good_runs, cold_533=(self.good_runs["cold_533"][0], None))
+        status, _, errors = self.bench(model.fit_unit(*synthetic_unit()), runs)
+        self.assertEqual(status, 1)
+        self.assertIn("cold_lock_533: lock with no count", errors)
+        runs = dict(self.good_runs, relock_533_carry=(((3, 12, 0, 1),), 500))
+        status, _, errors = self.bench(model.fit_unit(*synthetic_unit()), runs)
+        self.assertEqual(status, 1)
+        self.assertIn("outside coarse 0 to 11", errors)
 
 
 # -----------------------------------------------------------------------------
@@ -471,6 +683,7 @@ class StepTest(unittest.TestCase):
         return times, inputs, outputs
 
     def test_line_error_sign(self):
+        # a line longer than T gives a positive error
         long_line = lambda edge: self.period + 30 * PS
         times, inputs, outputs = self.square(1e-9, long_line, 6)
         errors = model.line_errors(model.crossings(times, inputs, 0.5), model.crossings(times, outputs, 0.5), self.period)
@@ -488,12 +701,34 @@ class StepTest(unittest.TestCase):
             model.crossings([0, 1, 2], [0, 1], 0.5)
 
     def test_errors_after_updates(self):
+        # Held code, then a step down at 9.5 T, a tie, a step up at 29.5 T.
+        # The first three edges after each apply still pass the old code, so
+        # a rule that takes the first edges reads 47 and 38.75 ps where the
+        # settled edges read 38 and 41 ps.
         period = self.period
-        # held code, then a step down at 10 T, a tie, a step up at 30 T
-        errors = [(k * period, (50 if k < 10 else 38 if k < 30 else 41) * PS) for k in range(40)]
+        errors = [(k * period, (50 if k < 13 else 38 if k < 33 else 41) * PS) for k in range(40)]
         updates = [{"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 9}, {"coarse": 2, "fine": 10}]
         values = model.errors_after_updates(updates, (2, 10), [9.5 * period, 29.5 * period], errors, 40 * period)
         self.assertEqual([round(v / PS, 6) for v in values], [50, 38, 38, 41])
+
+    def test_short_windows_take_every_edge(self):
+        period = self.period
+        errors = [(k * period, (30 + 3 * k) * PS) for k in range(5)]
+        values = model.errors_after_updates([{"coarse": 2, "fine": 9}], (2, 10), [2.5 * period], errors,
+                                            5 * period)
+        self.assertEqual([round(v / PS, 6) for v in values], [33, 40.5])
+
+    def test_window_with_no_edge_fails(self):
+        errors = [(k * self.period, 0.0) for k in range(10)]
+        with self.assertRaises(model.ModelError):
+            model.errors_after_updates([{"coarse": 2, "fine": 9}], (2, 10), [12 * self.period], errors,
+                                       14 * self.period)
+
+    def test_garbled_edges_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.line_errors([0.0, float("nan")], [1.9e-9, 3.8e-9], self.period)
+        with self.assertRaises(model.ModelError):
+            model.line_errors([0.0], [1.9e-9], 0.0)
 
     def test_more_changes_than_apply_pulses_fails(self):
         errors = [(k * self.period, 0.0) for k in range(10)]

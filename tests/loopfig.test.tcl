@@ -186,31 +186,41 @@ check::fails step_zero {loopfig::step_error_pct {3e-12} {0}} {*garbled*}
 # Errors after each update and the model comparison
 # -----------------------------------------------------------------------------
 
-# line 20 ps long until the apply at 9.5 ns, then 5 ps short, then 1 ps
+# Line 20 ps long, 5 ps short after the apply at 13 ns and 1 ps long after
+# the apply at 31 ns. The first three line edges after each apply still
+# pass the old code, so a rule that takes the first edges reads 13.75 ps
+# and -3.5 ps where the settled edges read -5 ps and 1 ps.
 set ports [lrepeat 5 {}]
-for {set k 0} {$k < 16} {incr k} {
+for {set k 0} {$k < 24} {incr k} {
     set time [expr {$k * 2e-9}]
-    set line [expr {2e-9 + ($time < 9.5e-9 ? 20e-12 : ($time < 21e-9 ? -5e-12 : 1e-12))}]
+    set line [expr {2e-9 + ($k < 10 ? 20e-12 : ($k < 19 ? -5e-12 : 1e-12))}]
     for {set port 0} {$port < 5} {incr port} {
         lset ports $port [concat [lindex $ports $port] [expr {$time + $port * $line / 4}]]
     }
 }
 set pairs [loopfig::chain_errors $ports 2e-9 0 1]
 check::near edge_error_first [lindex $pairs 0 1] 20e-12 1e-15
+check::near edge_error_old [lindex $pairs 9 1] 20e-12 1e-15
 check::near edge_error_time [lindex $pairs 5 0] 10e-9 1e-15
 proc code_update {coarse fine lock} {
     return [dict create coarse $coarse fine $fine lock $lock]
 }
 # the second update keeps its code, so it shares the first one's window
 set updates [list [code_update 3 12 0] [code_update 3 12 0] [code_update 3 11 1]]
-set found [loopfig::update_errors $updates {3 13} {9.5e-9 21e-9} $pairs 32e-9]
+set found [loopfig::update_errors $updates {3 13} {13e-9 31e-9} $pairs 48e-9]
 check::that update_count {[llength $found] == 4}
 check::near update_held [lindex $found 0] 20e-12 1e-15
 check::near update_first [lindex $found 1] -5e-12 1e-15
 check::near update_kept [lindex $found 2] -5e-12 1e-15
 check::near update_last [lindex $found 3] 1e-12 1e-15
-check::fails update_applies {loopfig::update_errors $updates {3 13} {9.5e-9} $pairs 32e-9} {*more code changes*}
-check::fails update_empty {loopfig::update_errors [list [code_update 3 12 0]] {3 13} {40e-9} $pairs 50e-9} {*no line edge*}
+# windows shorter than four edges take every edge
+set short [list {0 30e-12} {2e-9 33e-12} {4e-9 36e-12} {6e-9 39e-12} {8e-9 42e-12}]
+set found [loopfig::update_errors [list [code_update 3 12 1]] {3 13} {5e-9} $short 10e-9]
+check::near update_short_held [lindex $found 0] 33e-12 1e-15
+check::near update_short_last [lindex $found 1] 40.5e-12 1e-15
+check::fails update_applies {loopfig::update_errors $updates {3 13} {13e-9} $pairs 48e-9} {*more code changes*}
+check::fails update_empty {loopfig::update_errors [list [code_update 3 12 0]] {3 13} {50e-9} $pairs 60e-9} {*no line edge*}
+check::fails update_garbled {loopfig::update_errors $updates {3 13} {13e-9 31e-9} [list {0 20e-12} {2e-9 x}] 48e-9} {*non-numeric*}
 check::that approach_sign {[loopfig::approach {50 30 10 -4 2}] == 4}
 check::that approach_reverse {[loopfig::approach {46 32 18 5 19 5}] == 4}
 check::that approach_down_from_below {[loopfig::approach {-50 -30 -10 -25}] == 3}
@@ -301,6 +311,30 @@ check::near chain_aliased [loopfig::mean [loopfig::phase_errors [lindex $ports 0
 check::fails chain_dropped {loopfig::chain_errors [line_ports $period 470e-12 12 {{2 5}}] $period 0 1} {*unit 2 passed no edge*}
 check::fails chain_one_port {loopfig::chain_errors [list {0 1e-9}] $period 0 1} {*at least two ports*}
 check::fails chain_period {loopfig::chain_errors $ports 0 0 1} {*positive*}
+
+# -----------------------------------------------------------------------------
+# Line pass: a line longer than T reads a positive error
+# -----------------------------------------------------------------------------
+
+set period 1.876e-9
+set passText "noise\n"
+foreach delay {1.904e-9 1.906e-9 1.908e-9 1.906e-9} level {0.02 0.01 0.02 0.03} i {0 1 2 3} {
+    append passText "line_3_12_$i          =  $delay targ=  4.1e-08 trig=  3.9e-08\n"
+    append passText "pd_3_12_$i            =  $level\n"
+    append passText "line_13_12_$i         =  1.856e-09 targ=  6.1e-08 trig=  5.9e-08\n"
+    append passText "pd_13_12_$i           =  1.79\n"
+}
+lassign [loopfig::line_pass_code $passText 3 12 $period 4] passError passSamples
+check::near pass_long $passError 30e-12 1e-16
+check::that pass_samples {$passSamples eq {0.02 0.01 0.02 0.03}}
+lassign [loopfig::line_pass_code $passText 13 12 $period 4] passError passSamples
+check::near pass_short $passError -20e-12 1e-16
+check::that pass_short_samples {$passSamples eq {1.79 1.79 1.79 1.79}}
+check::fails pass_missing_edge {loopfig::line_pass_code $passText 3 12 $period 5} {*no line delay at coarse 3, fine 12, edge 4*}
+check::fails pass_missing_code {loopfig::line_pass_code $passText 3 11 $period 4} {*no line delay at coarse 3, fine 11*}
+check::fails pass_garbled {loopfig::line_pass_code [string map {1.908e-9 failed} $passText] 3 12 $period 4} {*edge 2*}
+check::fails pass_no_sample {loopfig::line_pass_code [string map {pd_3_12_1 pd_x} $passText] 3 12 $period 4} {*no detector sample*edge 1*}
+check::fails pass_period {loopfig::line_pass_code $passText 3 12 0 4} {*positive*}
 
 # -----------------------------------------------------------------------------
 # Lock at one period, a lock at 2T and a failed search

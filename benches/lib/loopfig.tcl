@@ -2,7 +2,11 @@
 # loopfig.tcl   Loop bench figures from waveforms and controller lines
 # =============================================================================
 
-namespace eval loopfig {}
+namespace eval loopfig {
+    # Edges at the end of each update window that give its line error,
+    # because the first edges after a load may still pass through the old code
+    variable settledEdges 4
+}
 
 # -----------------------------------------------------------------------------
 # Waveform table written by ngspice's wrdata (wr_singlescale, wr_vecnames)
@@ -162,6 +166,32 @@ proc loopfig::chain_errors {ports period from to} {
 
 proc loopfig::pair_values {pairs} {
     return [lmap pair $pairs {lindex $pair 1}]
+}
+
+# -----------------------------------------------------------------------------
+# Line pass results of one code
+# -----------------------------------------------------------------------------
+# The line pass prints "line_C_F_I = delay" (u1_in to line_out, rising) and
+# "pd_C_F_I = level" for edges I from 0 to count - 1 at coarse C, fine F.
+# Returns {mean line delay less the period, detector samples}.
+
+proc loopfig::line_pass_code {text coarse fine period count} {
+    if {$period <= 0} {
+        error "the period must be positive"
+    }
+    set errors {}
+    set samples {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "no line delay at coarse $coarse, fine $fine, edge $i"
+        }
+        lappend errors [expr {$value - $period}]
+        if {![regexp -line "^pd_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "no detector sample at coarse $coarse, fine $fine, edge $i"
+        }
+        lappend samples $value
+    }
+    return [list [loopfig::mean $errors] $samples]
 }
 
 # -----------------------------------------------------------------------------
@@ -561,10 +591,12 @@ proc loopfig::step_error_pct {steps tables} {
 # Line error after the held code and after each update
 # -----------------------------------------------------------------------------
 # Each code holds from its apply edge to the next code change; the mean of
-# the last four line errors before that change is its error, the same rule
-# as the behavioural model's. edgeErrors holds {input edge, error} pairs.
+# the last settledEdges line errors before that change, or of every one in a
+# shorter window, is its error, the same rule as the behavioural model's.
+# edgeErrors holds {input edge, error} pairs.
 
 proc loopfig::update_errors {updates held applies edgeErrors end} {
+    variable settledEdges
     set code $held
     set bounds [list {}]
     set index 0
@@ -601,7 +633,7 @@ proc loopfig::update_errors {updates held applies edgeErrors end} {
         if {![llength $window]} {
             error "no line edge after update $k"
         }
-        lappend found [loopfig::mean [lrange $window end-3 end]]
+        lappend found [loopfig::mean [lrange $window end-[expr {$settledEdges - 1}] end]]
     }
     return $found
 }

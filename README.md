@@ -336,7 +336,8 @@ The runs are listed below.
 | cold lock, 400 and 533 MHz | reset, corner table | rst_n rising to lock |
 | relock, corner to inner, each rate | the cold run's lock code, held by the bench preset, inner table | standby falling to lock |
 | relock, inner to corner, each rate | the lock code of the previous run, corner table | standby falling to lock |
-| relock with a carry | fine 28, the units lengthened so that lock lies 1.5 LSBs past fine 31 | standby falling to lock |
+| relock with a carry, up | fine 28, the units lengthened so that lock lies 1.5 LSBs past fine 31 | standby falling to lock |
+| relock with a carry, down | fine 3, the units shortened so that lock lies 1.5 LSBs below fine 0 | standby falling to lock |
 
 `model.cold_lock_cycles` is the worse cold run and `model.relock_cycles` the
 worst relock run. A lock counts only where the mean line of the two codes
@@ -344,9 +345,17 @@ that the loop dithers between is within 20 ps of one period, so a lock at
 2T fails, and so does a failed search (state FAILED, lock never high). The
 mean of the dither is taken because at a fine bit boundary one step moves
 the line by up to 35 ps. A run that fails, or does not lock within 4,096
-input cycles, prints 4,096, and the bench exits non-zero after printing
-every figure. A carry case that cannot be set up (no coarse code whose fine
-range ends two line LSBs short of T at either rate) also prints 4,096.
+input cycles, prints 4,096 and its reason on stderr, so its row misses,
+and the bench still exits 0. The carry case goes up where some coarse code's
+fine range ends two line LSBs short of T at either rate, and otherwise down
+from the first coarse code above 0 whose fine range starts two line LSBs
+over T. `carry_direction` (+1 or -1) says which ran, and a carry run whose
+coarse code does not move that way fails. A carry case that cannot be set
+up in either direction prints 4,096 and the bench exits non-zero, as it
+does for a simulator fault, a garbled log or a missing count.
+`shortest_line_ps` is four units at coarse 0, fine 0 on the rising edge,
+and `shortest_line_less_t_ps_400` and `_533` give it less T, because a line
+longer than T at its minimum holds T at no code.
 `cold_lock` and `relock` run at every corner at -40 C and 125 C, while
 `model_agreement` (section 4) runs at the three corners only, so the model
 is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
