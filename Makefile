@@ -103,7 +103,7 @@ BUDGET_RUN ?= make budget on commit $(shell git rev-parse --short HEAD 2>/dev/nu
 
 budget: layout
 	@status=0; signoff sim $(CONFIG) budget --corner ss --out build/budget || status=$$?; \
-	  python3 doc/budget_png.py build/budget/spec/budget/ss_temp_125.0/command.log doc/jitter_by_source.png "$(BUDGET_RUN)" || status=1; \
+	  python3 doc/budget_png.py build/budget/spec/budget/ss_temp_125/command.log doc/jitter_by_source.png "$(BUDGET_RUN)" || status=1; \
 	  exit $$status
 
 logic:

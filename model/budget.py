@@ -670,10 +670,20 @@ def kick_lines(bench, code, name, plan, charges, offsets, node_of):
             lines.append("Ikick_%d_%s 0 %s pulse(0 %.6e %.9e %g %g %g 1)"
                          % (cycle, "rise" if rising else "fall", node_of[stage], current, time, KICK_RISE,
                             KICK_RISE, KICK_FLAT))
+    # The run ends one period after the last cycle's falling source edge, so
+    # every edge that kick_figures looks for lies inside it. Ending at the
+    # next rising edge left the last falling dqs90 edge outside at ss, 125 C
+    # with the wiring at 1.225.
     lines += ["", ".control", "set num_threads=1", "save v(dqs90)",
-              "tran 1p %.6g 0 %.6g" % (source_edge(cycles, True), KICK_STEP),
+              "tran 1p %.6g 0 %.6g" % (kick_stop(cycles), KICK_STEP),
               "wrdata %s.txt v(dqs90)" % name]
     return lines
+
+
+def kick_stop(cycles):
+    """End of a kick run of cycles cycles: one period past the last falling
+    source edge, the end of the window that kick_figures searches."""
+    return source_edge(cycles - 1, False) + PERIOD
 
 
 def missed_kicks(times, starts):

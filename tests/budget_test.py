@@ -249,6 +249,14 @@ class KickTest(unittest.TestCase):
         self.assertAlmostEqual(starts[0] / PS, budget.source_edge(first, True) / PS + 900, places=6)
         self.assertAlmostEqual(starts[1] / PS, budget.source_edge(first, False) / PS + 850, places=6)
 
+    def test_the_run_holds_the_last_falling_edge(self):
+        plan = budget.kick_plan(["a"])
+        cycles = plan[2]
+        last_fall = budget.source_edge(cycles - 1, False)
+        self.assertAlmostEqual(budget.kick_stop(cycles) - last_fall, budget.PERIOD, delta=1e-18)
+        self.assertGreater(budget.kick_stop(cycles), last_fall + 1230 * PS)
+        self.assertGreater(budget.kick_stop(cycles + 1), budget.kick_stop(cycles))
+
     def test_a_missing_edge_fails(self):
         plan = budget.kick_plan(["a"])
         events = [(budget.source_edge(cycle, rising) + 1000 * PS, rising)

@@ -602,6 +602,46 @@ the idle; it was not traced to a node. The receiver's output stage, resized
 for the slave's position, gives the unit a faster input edge and took the
 figure to 2.75 ps at ss, 125 C.
 
+## Wiring corner
+
+**The cap corner never reached the wiring.** The kit's res and cap settings
+load only its own resistor and capacitor models, and no circuit of the
+design holds one: its passives are the drawn unit's extracted capacitors
+and the wire estimates between blocks. So ss and ff ran at nominal wiring,
+and the crossings with the passives against the transistors repeated ss
+and ff exactly. Each corner now carries wire_cap (1.0, 1.225, 0.899). The
+deck library writes signoff's netlist again with every capacitor but the
+VDD to VSS ones scaled by it (`benches/lib/wirecap.tcl`, which the Python
+benches call too), and every wire estimate is a parameter of
+`circuits/wires.sp` that carries the factor. A deck bench cannot rewrite
+the netlist that signoff gives it, so the four that hold the extracted unit
+(coarse_step, burst, taps, retime_reset) run as command benches through
+`benches/deckrun.tcl`, which also renames probes into the extracted unit to
+Magic's flattened net names. Magic's styles give the drawn unit 456.5 fF of
+signal capacitance nominal, 559.4 fF under ngspice(hrhc) and 410.6 fF under
+ngspice(lrlc), ratios 1.225 and 0.899, the lock's values (`make
+extract-corners` on commit c569354).
+
+**The noise budget's kick run ended on its last edge.** At ss, 125 C with the
+wiring at 1.225 the slave path's falling delay is 1,211 ps, and the kick run
+ended at the next rising source edge, 1,250 ps after the last falling one, so
+the last falling dqs90 edge fell outside the run and the bench stopped
+(`make budget` on commit c569354). The run now ends one period after the last
+falling source edge, the end of the window in which each edge is sought.
+
+**The noise budget's kick window at ss hot.** With the run's end mended, the
+budget at ss, 125 C and wire_cap 1.225 stops on its own check that each kick
+window starts where the sensitivity has fallen below 0.35 of its peak: on
+the first fine inverter's rising edge the first kick, 933 ps before the
+crossing, still moves the edge by 0.43 of the peak. The node's falling edge
+half a period earlier has not settled when the window opens, so the kicks
+there act on the previous edge's tail, which belongs to neither window. The
+estimate of that run, 0.2275 ps rms, is not given as a figure. At -40 C the
+check holds (0.208) and the estimate is 0.183 ps rms, with the slave path's
+supply sensitivity 1.00 ps/mV (0.83 ps/mV at 125 C). The window start is not
+moved later, because that would leave out sensitivity that is there. The
+unit's redesign for the slow corner makes that node faster.
+
 ## CI time
 
 **CI over 200 CPU-minutes.** The CI run of c48c372 took 328 minutes of CPU
