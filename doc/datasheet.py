@@ -48,6 +48,7 @@ SOURCES = [
     ("loop.",            "stand-ins, settling run"),
     ("model.",           "model"),
     ("unit.",            "layout"),
+    ("fine.",            "layout"),
     ("coarse_step.",     "layout and schematic"),
     ("burst.",           "layout and schematic"),
     ("retime_reset.",    "layout and schematic"),
@@ -64,7 +65,7 @@ SOURCES = [
 ]
 
 SOURCE_NOTES = [
-    ("layout", "unit bench",
+    ("layout", "unit and fine benches",
      "extracted layout of the unit under test, in a fixture of schematic drivers and loads"),
     ("layout and schematic", "burst, coarse_step, retime_reset, mismatch, jitter and power benches",
      "extracted layout in every unit position, every other block a schematic"),

@@ -67,7 +67,7 @@ proc source {figure netlist} {
     set bench [lindex [split $figure .] 0]
     if {$netlist eq "layout"} {
         set netlists "extracted unit"
-    } elseif {$bench in {unit coarse_step burst retime_reset mismatch jitter power loop model taps}} {
+    } elseif {$bench in {unit fine coarse_step burst retime_reset mismatch jitter power loop model taps}} {
         set netlists "extracted unit, schematic blocks"
     } elseif {$netlist in {schematic configured}} {
         set netlists "schematic"

@@ -143,6 +143,14 @@ check::that bridged {[llength $bridged] == 35 && [lindex $analog 17] eq "lock" &
 check::that klu {[string first ".option klu" $text] >= 0}
 check::that no_osdi {[string first pre_osdi $text] < 0}
 
+# preset holds for 24 input cycles, standby falls 16 later, and the timer
+# fills 8.25 updates after lock rises
+regexp -line {^Vpreset preset 0 pwl\(0 0 (\S+) 0 \S+ \{vdd\} (\S+) \{vdd\}} $text -> presetOn presetOff
+check::near preset_hold [expr {($presetOff - $presetOn) / 1.876e-9}] 24 1e-3
+check::near standby_exit [expr {($exit - $presetOff) / 1.876e-9}] 16 1e-3
+regexp -line {^Ctimer timer 0 (\S+)$} $text -> timer
+check::near timer_updates [expr {$timer / 1e-6 / (64 * 1.876e-9)}] 8.25 1e-4
+
 dict set setup preset 0
 dict set setup cycles 30
 lassign [loopdeck::cosim_deck $setup] text

@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib check.tcl]
 source [file join $here .. benches lib deck.tcl]
 source [file join $here .. benches lib unitdeck.tcl]
+source [file join $here .. benches lib unitfig.tcl]
 
 # -----------------------------------------------------------------------------
 # Code levels and measures
@@ -67,5 +68,66 @@ check::fails "header at another temperature" {unitdeck::circuit "* title"} "*SIG
 file delete $header $env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) cells_wire_cap.spice]
 set env(SIGNOFF_TEMP) 27
 check::fails "no header" {unitdeck::circuit "* title"} "*no corner header*"
+
+# -----------------------------------------------------------------------------
+# One deck written and run, with deck::run echoing the deck
+# -----------------------------------------------------------------------------
+
+set folder [file join [file dirname $header] unitdeck_simulate_[pid]]
+file mkdir $folder
+rename deck::run real_run
+proc deck::run {deck log} {
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    return "$log\n$text"
+}
+set text [unitdeck::simulate "* title" $folder probe {tran}]
+check::that "log beside the deck" {[lindex [split $text \n] 0] eq [file join $folder probe.log]}
+check::that "deck written whole" {[lrange [split [string trim $text] \n] 1 end] eq {{* title} {} .control {set num_threads=1} tran quit .endc .end}}
+check::fails "no run folder" {unitdeck::simulate "* title" [file join $folder none] probe {tran}} "*no such file or directory*"
+rename deck::run {}
+rename real_run deck::run
+file delete -force $folder
+
+# -----------------------------------------------------------------------------
+# Range ends and sweeps, with ngspice replaced by a made-up unit
+# -----------------------------------------------------------------------------
+# The stand-in answers each run's echo line with a unit of 400 ps plus
+# 100 ps a coarse code and 4 ps a fine code, the fall 10 ps behind, and
+# keeps every deck body it was given.
+
+set bodies [dict create]
+set dropCode {}
+proc unitdeck::simulate {circuit folder name body} {
+    global bodies dropCode
+    dict set bodies $name $body
+    set lines {}
+    foreach line $body {
+        if {[regexp {^echo "delay (\d+) (\d+) } $line -> c f] && "$c,$f" ne $dropCode} {
+            set rise [expr {(400.0 + 100 * $c + 4 * $f) * 1e-12}]
+            lappend lines "delay $c $f $rise [expr {$rise + 10e-12}]"
+        }
+    }
+    return [join $lines \n]
+}
+
+set ends [unitdeck::range_ends circuit folder 1.8]
+check::near "shortest is the slower edge" [lindex $ends 0] 410.0 1e-9
+check::near "longest is the slower edge" [lindex $ends 1] [expr {400 + 1100 + 124 + 10.0}] 1e-9
+check::that "ends run 5 ns" {[llength [lsearch -all -exact [dict get $bodies unit_ends] "tran 2p 5.00n 0 10p"]] == 2}
+
+set table [unitdeck::sweep circuit folder probe {0,0 0,16 1,31} 1.8 400.0 1400.0]
+check::that "every code in the table" {[lsort [dict keys $table]] eq {0,0 0,16 1,31}}
+check::near "delay in ps" [unitfig::delay $table 1 31 fall] [expr {400 + 100 + 124 + 10.0}] 1e-9
+set stops [lsearch -all -inline -glob [dict get $bodies probe] "tran *"]
+check::that "each code its own stop" {$stops eq [list "tran 2p 2.76n 0 10p" \
+    [format "tran 2p %.2fn 0 10p" [unitdeck::stop_time 0 16 400.0 1400.0]] \
+    [format "tran 2p %.2fn 0 10p" [unitdeck::stop_time 1 31 400.0 1400.0]]]}
+
+set dropCode 0,16
+check::fails "a code with no delay" {unitdeck::sweep circuit folder probe {0,0 0,16} 1.8 400.0 1400.0} "*no delay at code 0,16*"
+set dropCode 11,31
+check::fails "an end with no delay" {unitdeck::range_ends circuit folder 1.8} "*coarse 11 fine 31 is missing*"
 
 check::done

@@ -92,6 +92,7 @@ check::near worse_carry_k [figure [unit_log $long_range $short_range] carry_k] 1
 # step would be 80 ps, the worse edge's largest is 100 ps.
 set even [dict create d0 300.0 s 80.0 lsb 4.0]
 set alternating [dict create d0 300.0 s 80.0 lsb 4.0 odd 20.0]
+set alternating_log [unit_log $alternating $even]
 check::near alternating_fine_over_rise [figure [unit_log $alternating $even] fine_over_coarse] 1.24 1e-6
 check::near alternating_fine_over_fall [figure [unit_log $even $alternating] fine_over_coarse] 1.24 1e-6
 check::near alternating_margin [figure [unit_log $alternating $even] end_margin_steps] 1.4 1e-6
@@ -134,6 +135,105 @@ check::near fine_range_smallest [figure $narrow fine_over_coarse] [expr {100.0 /
 check::fails no_positive_step {figure [with_line $linear 1 0 300.0 300.0] carry_k} "*coarse step is not positive*"
 check::fails carry_k_small {unitfig::carry_k 1.9} "*under two fine LSB*"
 check::near carry_k_round_down [unitfig::carry_k 20.97] 19 0
+
+# -----------------------------------------------------------------------------
+# Coarse sweeps alone: the end margin
+# -----------------------------------------------------------------------------
+
+# Lines of a log at the given codes only
+proc only_codes {log codes} {
+    set kept {}
+    foreach line [split $log \n] {
+        lassign $line - c f
+        if {"$c,$f" in $codes} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+set coarse_codes [unitfig::coarse_codes]
+check::that coarse_codes_count {[llength $coarse_codes] == 24}
+check::that coarse_codes_ends {[lindex $coarse_codes 0] eq "0,0" && [lindex $coarse_codes end] eq "11,31"}
+check::that coarse_codes_no_fine {"0,5" ni $coarse_codes}
+
+proc margin {log name} {
+    return [dict get [unitfig::margin_figures [unitfig::parse_delays $log]] $name]
+}
+
+set coarse_only [only_codes $linear $coarse_codes]
+check::near margin_known    [margin $coarse_only end_margin_steps] [expr {140.0 / 80.0}] 1e-9
+check::near margin_min      [margin $coarse_only min_delay_ps] 300.0 1e-9
+check::near margin_step     [margin $coarse_only coarse_step_fall_ps] 80.0 1e-9
+check::near margin_double   [margin [only_codes [linear_log 300.0 160.0 4.0] $coarse_codes] end_margin_steps] \
+    [expr {140.0 / 160.0}] 1e-9
+check::near margin_high_end [margin [only_codes $short $coarse_codes] end_margin_steps] [expr {42.0 / 40.0}] 1e-9
+foreach log [list $linear $short $alternating_log [unit_log $good $slow] [unit_log $slow $good]] {
+    check::near margin_as_full [margin [only_codes $log $coarse_codes] end_margin_steps] \
+        [figure $log end_margin_steps] 1e-9
+}
+check::near margin_worse_fall [margin [only_codes [unit_log $good $slow] $coarse_codes] end_margin_steps] \
+    [expr {110.0 / 80.0}] 1e-9
+check::near margin_worse_rise [margin [only_codes [unit_log $slow $good] $coarse_codes] end_margin_steps] \
+    [expr {110.0 / 80.0}] 1e-9
+check::near margin_edge_rise [margin [only_codes [unit_log $slow $good] $coarse_codes] end_margin_rise_steps] \
+    [expr {110.0 / 80.0}] 1e-9
+check::near margin_edge_fall [margin [only_codes [unit_log $slow $good] $coarse_codes] end_margin_fall_steps] \
+    [expr {140.0 / 80.0}] 1e-9
+check::fails margin_full_needs_fine {figure $coarse_only end_margin_steps} "*coarse 0 fine 1 is missing*"
+check::fails margin_missing {margin [regsub -line {^delay 6 31 .*$} $coarse_only ""] end_margin_steps} \
+    "*coarse 6 fine 31 is missing*"
+check::fails margin_flat_step {margin [with_line $coarse_only 1 0 300.0 300.0] end_margin_steps} \
+    "*coarse step is not positive*"
+
+# -----------------------------------------------------------------------------
+# Fine sweep at one coarse code
+# -----------------------------------------------------------------------------
+
+set fine_codes [unitfig::fine_codes 0]
+check::that fine_codes_count {[llength $fine_codes] == 34}
+check::that fine_codes_next {[lrange $fine_codes end-1 end] eq {1,0 1,31}}
+check::fails fine_codes_last {unitfig::fine_codes 11} "*no next coarse code*"
+check::fails fine_codes_garbled {unitfig::fine_codes x} "*no next coarse code*"
+
+proc at_code {log coarse name} {
+    set codes [unitfig::fine_codes $coarse]
+    return [dict get [unitfig::code_figures [unitfig::parse_delays [only_codes $log $codes]] $coarse] $name]
+}
+
+# linear unit: range 124 ps over an 80 ps step, 4 ps a fine code
+check::near code_ratio   [at_code $linear 0 fine_over_coarse] [expr {124.0 / 80.0}] 1e-9
+check::near code_step    [at_code $linear 0 fine_min_step_ps] 4.0 1e-9
+check::near code_range   [at_code $linear 0 fine_range_rise_ps] 124.0 1e-9
+check::near code_coarse  [at_code $linear 0 coarse_step_fall_ps] 80.0 1e-9
+check::near code_double_lsb  [at_code [linear_log 300.0 80.0 8.0] 0 fine_over_coarse] [expr {248.0 / 80.0}] 1e-9
+check::near code_double_step [at_code [linear_log 300.0 160.0 4.0] 0 fine_over_coarse] [expr {124.0 / 160.0}] 1e-9
+
+# the shorter range on either edge
+check::near code_worse_fall [at_code [unit_log $long_range $short_range] 0 fine_over_coarse] [expr {93.0 / 70.0}] 1e-9
+check::near code_worse_rise [at_code [unit_log $short_range $long_range] 0 fine_over_coarse] [expr {93.0 / 70.0}] 1e-9
+check::near code_edge_rise  [at_code [unit_log $short_range $long_range] 0 fine_over_coarse_rise] [expr {93.0 / 70.0}] 1e-9
+check::near code_edge_fall  [at_code [unit_log $short_range $long_range] 0 fine_over_coarse_fall] [expr {155.0 / 70.0}] 1e-9
+
+# a delay that falls from fine 15 to 16 on one edge: 16 ps lost
+set dropped [with_line $linear 0 16 [expr {300 + 64 - 16.0}] [expr {300 + 64.0}]]
+check::near code_drop_rise [at_code $dropped 0 fine_min_step_ps] -12.0 1e-9
+set dropped [with_line $linear 0 16 [expr {300 + 64.0}] [expr {300 + 64 - 16.0}]]
+check::near code_drop_fall [at_code $dropped 0 fine_min_step_ps] -12.0 1e-9
+check::near code_drop_edge [at_code $dropped 0 fine_min_step_rise_ps] 4.0 1e-9
+
+# the larger step to coarse 1, at fine 31 here: 80 + 10 ps
+set wide [with_line $linear 1 31 [expr {300 + 80 + 124 + 10.0}] [expr {300 + 80 + 124 + 10.0}]]
+check::near code_wider_step [at_code $wide 0 coarse_step_rise_ps] 90.0 1e-9
+check::near code_wider_ratio [at_code $wide 0 fine_over_coarse] [expr {124.0 / 90.0}] 1e-9
+# the unit bench's figure is no better than the one at a single code
+check::that code_no_better {[figure $wide fine_over_coarse] <= [at_code $wide 0 fine_over_coarse]}
+
+check::fails code_missing {at_code [regsub -line {^delay 0 17 .*$} $linear ""] 0 fine_min_step_ps} \
+    "*coarse 0 fine 17 is missing*"
+check::fails code_flat_step {at_code [with_line [with_line $linear 1 0 300.0 300.0] 1 31 424.0 424.0] 0 fine_over_coarse} \
+    "*coarse step from coarse 0 is not positive*"
+check::fails code_garbled {unitfig::code_figures [unitfig::parse_delays "delay 0 0 3e-10 x"] 0} "bad delay*"
 
 # -----------------------------------------------------------------------------
 # Supply code and sensitivity

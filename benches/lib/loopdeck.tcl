@@ -349,9 +349,11 @@ proc loopdeck::cosim_deck {setup} {
     set update    [expr {64 * $period}]
     set start     1e-9
     set resetEnd  [expr {$start + 10.75 * $period}]
+    # preset holds for three controller edges, one more than the
+    # cosimulation top needs
     if {$preset} {
         set presetOn   [expr {$resetEnd + 4 * $period}]
-        set presetOff  [expr {$presetOn + 48 * $period}]
+        set presetOff  [expr {$presetOn + 24 * $period}]
         set standbyOff [expr {$presetOff + 16 * $period}]
     } else {
         set standbyOn   [expr {$start + 64 * $period}]
@@ -426,12 +428,14 @@ proc loopdeck::cosim_deck {setup} {
     set used [concat $master lock $slave]
     lappend lines "Aout \[[join [lmap node $used {string cat d_ $node}] { }]\] \[[join $used { }]\] to_analog"
 
+    # The run ends 16 input cycles after the eighth update that follows lock,
+    # which leaves the last code's line edges and nine locked updates.
     lappend lines "* Lock timer: charges while lock is high and empties when it falls, so"
     lappend lines "* the run stops once lock has held for a little over eight updates."
     lappend lines "Elock_b lock_b 0 vol='vdd - v(lock)'"
     lappend lines "Itimer 0 timer 1u"
     lappend lines "Stimer timer 0 lock_b 0 timer_switch"
-    lappend lines "Ctimer timer 0 [format %.6g [expr {1e-6 * 8.6 * $update}]]"
+    lappend lines "Ctimer timer 0 [format %.6g [expr {1e-6 * 8.25 * $update}]]"
 
     lappend lines ".control"
     if {$osdi ne {}} {

@@ -55,3 +55,47 @@ proc unitdeck::stop_time {coarse fine shortest longest} {
 proc unitdeck::deck {circuit body} {
     return [join [concat [list $circuit "" .control "set num_threads=1"] $body [list quit .endc .end]] \n]
 }
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+# These need deck.tcl and unitfig.tcl, which every unit bench sources.
+
+# Writes one deck into folder, runs it and returns its log text
+proc unitdeck::simulate {circuit folder name body} {
+    set file [file join $folder $name.sp]
+    set out [open $file w]
+    puts $out [unitdeck::deck $circuit $body]
+    close $out
+    return [deck::run $file [file join $folder $name.log]]
+}
+
+# Slower edge at each end of the code range, from a long run at each: the
+# delays that set every other code's stop time
+proc unitdeck::range_ends {circuit folder supply} {
+    set body {}
+    foreach {coarse fine} {0 0 11 31} {
+        lappend body {*}[unitdeck::run_lines delay $coarse $fine $supply 5.0]
+    }
+    set ends [unitfig::parse_delays [unitdeck::simulate $circuit $folder unit_ends $body] delay]
+    return [list [tcl::mathfunc::max {*}[unitfig::edges $ends 0 0]] \
+                 [tcl::mathfunc::max {*}[unitfig::edges $ends 11 31]]]
+}
+
+# One run for each "c,f" code, each stopped as unitdeck::stop_time gives;
+# returns the delay table, which must hold every code
+proc unitdeck::sweep {circuit folder name codes supply shortest longest} {
+    set body {}
+    foreach code $codes {
+        lassign [split $code ,] coarse fine
+        lappend body {*}[unitdeck::run_lines delay $coarse $fine $supply \
+            [unitdeck::stop_time $coarse $fine $shortest $longest]]
+    }
+    set table [unitfig::parse_delays [unitdeck::simulate $circuit $folder $name $body] delay]
+    foreach code $codes {
+        if {![dict exists $table $code]} {
+            error "$name: no delay at code $code"
+        }
+    }
+    return $table
+}

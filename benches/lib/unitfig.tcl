@@ -83,6 +83,31 @@ proc unitfig::codes {carry} {
     return [lsort -unique -command unitfig::order $list]
 }
 
+# Codes of both coarse sweeps, which set the ends of the lock range
+proc unitfig::coarse_codes {} {
+    variable fine_max
+    variable coarse_max
+    set list {}
+    foreach fine [list 0 $fine_max] {
+        for {set c 0} {$c <= $coarse_max} {incr c} { lappend list "$c,$fine" }
+    }
+    return [lsort -command unitfig::order $list]
+}
+
+# Codes of the fine sweep at one coarse code, and the two ends of the next
+# coarse code's fine range
+proc unitfig::fine_codes {coarse} {
+    variable fine_max
+    variable coarse_max
+    if {![string is integer -strict $coarse] || $coarse < 0 || $coarse >= $coarse_max} {
+        error "coarse code '$coarse' has no next coarse code"
+    }
+    set list {}
+    for {set f 0} {$f <= $fine_max} {incr f} { lappend list "$coarse,$f" }
+    lappend list "[expr {$coarse + 1}],0" "[expr {$coarse + 1}],$fine_max"
+    return $list
+}
+
 proc unitfig::order {a b} {
     lassign [split $a ,] ca fa
     lassign [split $b ,] cb fb
@@ -94,16 +119,23 @@ proc unitfig::order {a b} {
 # Figures of one edge
 # -----------------------------------------------------------------------------
 
-# Coarse steps of both coarse sweeps
-proc unitfig::coarse_steps {table edge} {
+# Steps from one coarse code to the next, at fine 0 and at fine 31
+proc unitfig::coarse_steps_at {table coarse edge} {
     variable fine_max
-    variable coarse_max
     set steps {}
     foreach fine [list 0 $fine_max] {
-        for {set c 0} {$c < $coarse_max} {incr c} {
-            lappend steps [expr {[delay $table [expr {$c + 1}] $fine $edge]
-                                 - [delay $table $c $fine $edge]}]
-        }
+        lappend steps [expr {[delay $table [expr {$coarse + 1}] $fine $edge]
+                             - [delay $table $coarse $fine $edge]}]
+    }
+    return $steps
+}
+
+# Coarse steps of both coarse sweeps
+proc unitfig::coarse_steps {table edge} {
+    variable coarse_max
+    set steps {}
+    for {set c 0} {$c < $coarse_max} {incr c} {
+        lappend steps {*}[coarse_steps_at $table $c $edge]
     }
     return $steps
 }
@@ -119,6 +151,16 @@ proc unitfig::fine_range {table edge} {
     return [tcl::mathfunc::min {*}$ranges]
 }
 
+# Delay increase from each fine code to the next at one coarse code
+proc unitfig::fine_steps_at {table coarse edge} {
+    variable fine_max
+    set steps {}
+    for {set f 0} {$f < $fine_max} {incr f} {
+        lappend steps [expr {[delay $table $coarse [expr {$f + 1}] $edge] - [delay $table $coarse $f $edge]}]
+    }
+    return $steps
+}
+
 # Smallest delay increase from one fine code to the next. A carry replaces
 # (c, 31) by (c+1, 31-K) going up and (c, 0) by (c-1, K) going down.
 proc unitfig::fine_min_step {table carry edge} {
@@ -126,9 +168,7 @@ proc unitfig::fine_min_step {table carry edge} {
     variable coarse_max
     set steps {}
     foreach c [list 0 $coarse_max] {
-        for {set f 0} {$f < $fine_max} {incr f} {
-            lappend steps [expr {[delay $table $c [expr {$f + 1}] $edge] - [delay $table $c $f $edge]}]
-        }
+        lappend steps {*}[fine_steps_at $table $c $edge]
     }
     for {set c 0} {$c < $coarse_max} {incr c} {
         set up [expr {$c + 1}]
@@ -150,10 +190,9 @@ proc unitfig::fine_lsb {table edge} {
     return [expr {$sum / (2.0 * $fine_max)}]
 }
 
-# Range figures of one edge. low and high are the lock range ends in ps.
-# steps_per_lsb uses the smallest coarse step, the one a carry must still
-# climb.
-proc unitfig::edge_figures {table carry edge {low 440.0} {high 660.0}} {
+# Lock range figures of one edge, from the coarse sweeps alone. low and
+# high are the lock range ends in ps.
+proc unitfig::range_figures {table edge {low 440.0} {high 660.0}} {
     variable fine_max
     variable coarse_max
     set steps [coarse_steps $table $edge]
@@ -161,10 +200,6 @@ proc unitfig::edge_figures {table carry edge {low 440.0} {high 660.0}} {
     set smallest [tcl::mathfunc::min {*}$steps]
     if {$smallest <= 0} {
         error "$edge coarse step is not positive ($smallest ps)"
-    }
-    set lsb [fine_lsb $table $edge]
-    if {$lsb <= 0} {
-        error "$edge fine LSB is not positive ($lsb ps)"
     }
     set min_delay [delay $table 0 0 $edge]
     set max_delay [delay $table $coarse_max $fine_max $edge]
@@ -174,11 +209,41 @@ proc unitfig::edge_figures {table carry edge {low 440.0} {high 660.0}} {
         min_delay_ps     $min_delay \
         max_delay_ps     $max_delay \
         coarse_step_ps   $step \
-        end_margin_steps [expr {min($margin_low, $margin_high)}] \
+        end_margin_steps [expr {min($margin_low, $margin_high)}]]
+}
+
+# Range figures of one edge. steps_per_lsb uses the smallest coarse step,
+# the one a carry must still climb.
+proc unitfig::edge_figures {table carry edge {low 440.0} {high 660.0}} {
+    set result [range_figures $table $edge $low $high]
+    set step [dict get $result coarse_step_ps]
+    set smallest [tcl::mathfunc::min {*}[coarse_steps $table $edge]]
+    set lsb [fine_lsb $table $edge]
+    if {$lsb <= 0} {
+        error "$edge fine LSB is not positive ($lsb ps)"
+    }
+    return [dict merge $result [dict create \
         fine_over_coarse [expr {[fine_range $table $edge] / $step}] \
         fine_min_step_ps [fine_min_step $table $carry $edge] \
         fine_lsb_ps      $lsb \
-        steps_per_lsb    [expr {$smallest / $lsb}]]
+        steps_per_lsb    [expr {$smallest / $lsb}]]]
+}
+
+# Fine-stage figures of one edge at one coarse code: the fine range there
+# over the larger step to the next coarse code, and the smallest step of
+# the fine sweep
+proc unitfig::code_edge_figures {table coarse edge} {
+    variable fine_max
+    set step [tcl::mathfunc::max {*}[coarse_steps_at $table $coarse $edge]]
+    if {$step <= 0} {
+        error "$edge coarse step from coarse $coarse is not positive ($step ps)"
+    }
+    set range [expr {[delay $table $coarse $fine_max $edge] - [delay $table $coarse 0 $edge]}]
+    return [dict create \
+        fine_range_ps    $range \
+        coarse_step_ps   $step \
+        fine_over_coarse [expr {$range / $step}] \
+        fine_min_step_ps [tcl::mathfunc::min {*}[fine_steps_at $table $coarse $edge]]]
 }
 
 # -----------------------------------------------------------------------------
@@ -221,25 +286,44 @@ proc unitfig::carry_k {steps_per_lsb} {
     return $k
 }
 
-# Every figure of the unit bench: the worse edge under the row names, and
-# each edge's own under NAME_rise and NAME_fall.
-proc unitfig::figures {table carry {low 440.0} {high 660.0}} {
+# Each edge's figures under NAME_rise and NAME_fall, and the worse edge's
+# under the names listed
+proc unitfig::both_edges {rise fall names} {
     variable edges
     set result [dict create]
     foreach edge $edges {
-        set one($edge) [edge_figures $table $carry $edge $low $high]
-        dict for {name value} $one($edge) {
+        dict for {name value} [set $edge] {
             regsub {(_ps|_steps)?$} $name "_$edge&" label
             dict set result $label $value
         }
     }
-    foreach name {min_delay_ps max_delay_ps end_margin_steps fine_over_coarse
-                  fine_min_step_ps steps_per_lsb} {
-        dict set result $name [worse $name [dict get $one(rise) $name] [dict get $one(fall) $name]]
+    foreach name $names {
+        dict set result $name [worse $name [dict get $rise $name] [dict get $fall $name]]
     }
+    return $result
+}
+
+# Every figure of the unit bench: the worse edge under the row names, and
+# each edge's own under NAME_rise and NAME_fall.
+proc unitfig::figures {table carry {low 440.0} {high 660.0}} {
+    set result [both_edges \
+        [edge_figures $table $carry rise $low $high] [edge_figures $table $carry fall $low $high] \
+        {min_delay_ps max_delay_ps end_margin_steps fine_over_coarse fine_min_step_ps steps_per_lsb}]
     dict set result edge_balance_ps [edge_balance $table]
     dict set result carry_k [carry_k [dict get $result steps_per_lsb]]
     return $result
+}
+
+# Lock range figures from the coarse sweeps alone, named as in figures
+proc unitfig::margin_figures {table {low 440.0} {high 660.0}} {
+    return [both_edges [range_figures $table rise $low $high] [range_figures $table fall $low $high] \
+        {min_delay_ps max_delay_ps end_margin_steps}]
+}
+
+# Fine-stage figures at one coarse code, named as in figures
+proc unitfig::code_figures {table coarse} {
+    return [both_edges [code_edge_figures $table $coarse rise] [code_edge_figures $table $coarse fall] \
+        {fine_over_coarse fine_min_step_ps}]
 }
 
 # -----------------------------------------------------------------------------

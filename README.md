@@ -373,9 +373,12 @@ from fine 28 needs a carry, the carry case cannot be set up and `relock`
 stays open there until the unit is redrawn for the slow corner. The model
 locks there at coarse 0, fine 2, with no lock at 2T. With the planted fault
 `tests/faults/fine_msb_half_load.patch` (two of the four capacitors of the
-first fine stage's largest load missing) the unit bench gives a fine range
-under 1.25 coarse steps, which fails `fine_overlap`, the row the fault is
-judged on.
+first fine stage's largest load missing) the fine bench gives a fine range
+at coarse 0 of 1.172, 1.054 and 1.237 coarse steps at tt, ss and ff, which
+fails `fine_overlap_coarse_0`, the row the fault is judged on. The fine
+bench measures only the fine sweep at coarse 0 and the step to coarse 1, so
+the two fine-stage faults rerun three short runs and not the unit bench at
+every corner and temperature.
 
 ## 6 Matching, ripple and power benches
 
@@ -462,7 +465,10 @@ is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match in netgen, an area of 8,308 µm²
 (198.1 by 41.1 µm), and the planted fault of
 `tests/faults/tile_jog_via.patch` (a missing via in the tile's forward jog)
-caught by LVS. `make extract` writes the extracted netlist, capacitance
+caught by LVS. Its bench, named unit like the row's figure
+(`benches/unit_margin.tcl`), runs only the coarse sweeps at fine 0 and 31,
+from which the unit bench's own procedure gives the end margin of
+`lock_range_drawn`. `make extract` writes the extracted netlist, capacitance
 only, to build/extracted. Every bench of both configurations simulates that
 netlist in every unit position, and the unit's own wire estimates are gone
 from the schematic.

@@ -677,3 +677,45 @@ minutes here.
 
 The CI runs of 24f584f and d380e18, on the same benches, took 234 and 236
 minutes of CPU and 2,355 and 2,388 s of wall time.
+
+**CI over 180 CPU-minutes.** The last CI run from a clean clone took about
+270 minutes of user CPU: loop 3,526 s (ss stopping before its settling
+run), mismatch 2,877, model 2,500, unit 1,097 in the loop's configuration
+and 877 in the drawn unit's, the two fine-stage faults 921 and 926,
+upd_ok_fall 1,065 and burst 556. The aim is now 180 minutes with the loop
+bench's ss run counted at its tt cost (about 1,700 s more once the unit
+locks there). Every cut keeps each row's corners, temperatures, samples and
+limits. The table lists the cuts tried, each compared before and after on
+one corner. CPU on the shared machine varied by up to 36 % for the same
+work (the loop bench's unit table took 89.6 and 121.7 s in two runs), so the
+settling run's saving is given in time points.
+
+| Cut | Saved | Figure before / after | Taken |
+|---|---|---|---|
+| Fine faults judged on the fine bench (fine sweep at coarse 0 and the step to coarse 1), rows `fine_monotonic_coarse_0` and `fine_overlap_coarse_0` at the corners' own temperatures | six unit runs a fault (259 s at tt here, 921 and 926 s a fault in CI) become three fine runs (32, 31 and 43 s at tt, ss and ff); the configuration's own run adds those three | the fine bench's 34 delays at tt, -40 C equal the unit bench's to 0.01 ps | yes |
+| Drawn unit's configuration on the coarse sweeps alone (`benches/unit_margin.tcl`, bench name unit) | 259 to 63 s at tt; 206 s at all three corners, against 877 s in CI | `unit.end_margin_steps` 1.077 / 1.077 at tt, -40 C and 0.5182 / 0.5182 at 125 C; the 24 shared delays equal to 0.01 ps | yes |
+| Settling run with preset held 24 input cycles, not 48, and stopped 8.25 updates after lock rises, not 8.6 | 1,945.7 to 1,858.6 ns and 469,849 to 449,078 time points at tt (4.4 %) | the 13 updates identical; `locked_updates` 9 / 9; lock code coarse 0, fine 23 in both; window 4 updates at fine 23 and 4 at fine 24 in both; `phase_error_ps` 6.36 / 6.36 | yes |
+| Model's resumed runs with standby falling 9.25 input cycles after preset, not 33.25 | about 2 % of the loop runs (loop part 280.5 to 273.0 s at tt, -40 C) | relock with a carry 723 / 787 cycles at tt, -40 C; relock inner to corner at 533 MHz 467 / 339 at tt, 125 C | no |
+| Mismatch with a shorter transient | none found | - | no |
+
+Without a fault the fine bench gives 4.05 ps and 1.473 at tt, 4.63 ps and
+1.276 at ss, and 3.03 ps and 1.526 at ff, so both rows are met at every
+corner. Under `fine_switch_bit` its smallest fine step is -38.4, -48.5 and
+-29.6 ps, and under `fine_msb_half_load` its fine range is 1.172, 1.054 and
+1.237 coarse steps, so each fault fails its row at every corner.
+
+The mismatch transient holds only what the figure needs: the falling edge
+T/2 before the measured rising edge, the receivers (about 255 ps at ss,
+-40 C), the line's T and the 100 ps by which the search tells a line longer
+than T. A sample at ss, -40 C took 30 s, of which about 12 s went to
+loading the kit's models and 3.9 s to each of its three runs. The model's
+loop runs already end when lock rises.
+
+The CI machine ran the unit bench about 1.18 times slower than this one
+(153 s a run against 130 s). At that rate the cuts save about 2,150 s of
+CPU: 1,470 s on the faults after the fine bench's own runs, 630 s on the
+drawn unit and about 70 s on the settling runs. CI would take about 234
+CPU-minutes, and about 262 with the loop's ss run, which is still about 80
+minutes over the aim. The rest lies in the loop bench, mismatch, the model,
+the unit bench of the loop's configuration and upd_ok_fall, whose corners,
+temperatures and samples are set by the lock.
