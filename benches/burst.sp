@@ -2,6 +2,7 @@ strobe burst after a long idle through the slave path
 * ============================================================================
 * burst.sp   First strobe edge after idle against steady state
 * ============================================================================
+.include ../circuits/rt_clock.sp
 .option method=trap noinit
 
 * ----------------------------------------------------------------------------
@@ -31,8 +32,9 @@ Xob   s_out dqs90 dqs90_b vdd 0 obuf
 Cdqs90   dqs90   0 200f
 Cw_u5    u5_in   0 {cw_rx}
 Cw_s     s_out   0 {cw_link}
-* tap dummy: a retime clock input and its wire
-Cw_tap5  tap5    0 6f
+* the core's slave tap dummy and its wire
+Xtap5    tap5    tap5_local vdd 0 rt_clock
+Cw_tap5  tap5    0 {cw_tap}
 Cdqs90_b dqs90_b 0 {cw_pd}
 
 * coarse 2, fine 16, with the fine stage's largest load on: near T/4 at

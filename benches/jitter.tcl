@@ -60,7 +60,7 @@ proc path_deck {title coarse fine amplitude phase stop} {
     }
     set width [expr {$period / 2 - $edge}]
 
-    set lines [list [deck::head $title {} {}]]
+    set lines [list [deck::head $title {rt_clock} {}]]
     lappend lines ".options klu" ""
     lappend lines "* supply: corner level, ripple, source resistance"
     lappend lines "Vsupply supply 0 sin({vdd} [format %.6g $amplitude] [format %.6g $ripple_freq] 0 0 [format %.6g $phase])"
@@ -77,15 +77,12 @@ proc path_deck {title coarse fine amplitude phase stop} {
     lappend lines "Xob_slave s_out dqs90 dqs90_b VDD VSS obuf"
     lappend lines "Cdqs90 dqs90 VSS 200f" ""
     lappend lines "* slave tap dummy, as in dll_core"
-    lappend lines "XMtap5n tap5_b tap5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
-    lappend lines "XMtap5p tap5_b tap5 VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-    lappend lines "Ctap5_b tap5_b VSS 28f" ""
+    lappend lines "Xtap5 tap5 tap5_local VDD VSS rt_clock" ""
     lappend lines "* wire estimates of dll_core"
     lappend lines "Cw_u5   u5_in VSS {cw_rx}"
     lappend lines "Cw_s    s_out VSS {cw_link}"
     lappend lines "Cw_tap5 tap5  VSS {cw_tap}"
-    # dll_core has none between the dqs receivers: 20 um, as receiver to unit
-    lappend lines "Cw_dqs_r dqs_r VSS {cw_rx}" ""
+    lappend lines "Cw_dqs_r dqs_r VSS {cw_dqs_r}" ""
     lappend lines ".control" "set num_threads=1"
     lappend lines "tran 2p [format %.6g $stop] 0 [format %.6g $max_step]"
     return $lines

@@ -15,6 +15,8 @@
 #   transistor  the whole core on transistors for 21.5 input cycles, one
 #               fine step across the detector's decision point.
 #   model       the behavioural loop's step response from the held code.
+#   fixture     the unit bench's fixture at two codes against a line pass
+#               there, before anything else.
 # The settling run goes on in the background while the others run, so the
 # bench takes two cores for most of its time.
 # RATE (MHz, default 533) picks the clock. LOOP_PROGRESS, when set, names a
@@ -24,6 +26,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib loopfig.tcl]
 source [file join $root benches lib deck.tcl]
 source [file join $root benches lib loopdeck.tcl]
+source [file join $root benches lib unitfig.tcl]
+source [file join $root benches lib unitdeck.tcl]
 
 proc fail {message} {
     global settleStarted
@@ -100,6 +104,182 @@ proc count_cpu {part path text} {
 proc code_key {coarse fine} {
     return "$coarse $fine"
 }
+
+# -----------------------------------------------------------------------------
+# Line pass on transistors
+# -----------------------------------------------------------------------------
+# Four transistor units at given codes, with the receivers ahead, their
+# retime clock loads, both obufs and the detector. One transient steps
+# through the codes in rising order, so the detector comes to each code from
+# a shorter line, as the transistor run comes to its held code: its latch
+# keeps a little of its last decision. Each code holds for six input cycles;
+# the first line edge after a change is left out, the next four are timed,
+# and the detector is read half a period after each reference edge that
+# meets one of them. Every error measured goes into lineErrors, by code.
+
+set lineErrors [dict create]
+
+proc line_pass {name codes {part line}} {
+    global folder period edge half maxima lineErrors
+    set lead    4
+    set segment 6
+    set codes   [lsort -unique [lmap code $codes {format "%02d %02d" {*}$code}]]
+    set codes   [lmap code $codes {lmap value $code {scan $value %d}}]
+    set cycles  [expr {$lead + [llength $codes] * $segment + 1}]
+    set stop    [expr {1e-9 + $cycles * $period}]
+    set path [file join $folder $name.sp]
+    set file [open $path w]
+    puts $file [deck::head "loop bench: line of four transistor units" {rt_clock} {} {klu}]
+    puts $file [loopdeck::retime_clock]
+    puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
+    puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
+    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 {cw_ck_fanout}"
+    set chain {u1_in u2_in u3_in u4_in line_out}
+    for {set k 1} {$k <= 4} {incr k} {
+        puts $file "Xu$k [lindex $chain [expr {$k - 1}]] [lindex $chain $k] tap$k [deck::code_nodes {}] vdd 0 dly_unit"
+        puts $file "Cw_tap$k tap$k 0 {cw_tap}\nXrt$k tap$k clk_local$k vdd 0 retime_clock"
+    }
+    puts $file "Cw_u1_in u1_in 0 {cw_rx}"
+    foreach node [lrange $chain 1 end] {
+        puts $file "Cw_$node $node 0 {cw_link}"
+    }
+    puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
+    puts $file "* reference path and detector as in the core, with its wires"
+    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 {cw_rx}"
+    puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
+    puts $file "Cw_pdclk pd_clk 0 {cw_pd}\nCw_pdclkb pd_clk_b 0 {cw_pd}\nCw_pdd pd_d 0 {cw_pd}\nCw_pddb pd_db 0 {cw_pd}"
+    puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 {cw_pdq}"
+    # each code changes half a period before the first input edge of its turn
+    set times {0}
+    set levels [list [lindex $codes 0]]
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set change [expr {1e-9 + ($lead + $k * $segment - 0.5) * $period}]
+        lappend times $change [expr {$change + $edge}]
+        lappend levels [lindex $codes [expr {$k - 1}]] [lindex $codes $k]
+    }
+    set position 0
+    foreach node [deck::code_nodes {}] {
+        set values {}
+        foreach code $levels {
+            lappend values [deck::level [lindex [deck::code_bits {*}$code] $position]]
+        }
+        puts $file [deck::pwl V$node $node $times $values]
+        incr position
+    }
+    puts $file ".control\nset num_threads=1"
+    puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
+    set k 0
+    foreach code $codes {
+        lassign $code coarse fine
+        set base [expr {$lead + $k * $segment}]
+        incr k
+        for {set i 0} {$i < 4} {incr i} {
+            set rise [expr {$base + 2 + $i}]
+            puts $file "meas tran line_${coarse}_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
+            # the reference edge one period later meets that line edge
+            puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
+        }
+    }
+    puts $file "rusage all\n.endc\n.end"
+    close $file
+    set text [run_deck $part $path $maxima]
+    set decisions [dict create]
+    foreach code $codes {
+        lassign $code coarse fine
+        set values {}
+        set samples {}
+        for {set i 0} {$i < 4} {incr i} {
+            if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no line delay at coarse $coarse, fine $fine, edge $i (see $name.log)"
+            }
+            lappend values [expr {$value - $period}]
+            if {![regexp -line "^pd_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                fail "no detector sample at coarse $coarse, fine $fine, edge $i (see $name.log)"
+            }
+            lappend samples $value
+        }
+        dict set lineErrors [code_key $coarse $fine] [loopfig::mean $values]
+        dict set decisions [code_key $coarse $fine] $samples
+    }
+    return $decisions
+}
+
+# Codes of a list that no line pass has measured yet
+proc unmeasured {codes} {
+    global lineErrors
+    set found {}
+    foreach code $codes {
+        if {![dict exists $lineErrors [code_key {*}$code]] && $code ni $found} {
+            lappend found $code
+        }
+    }
+    return $found
+}
+
+# Fine codes of one coarse code from a dict keyed by code
+proc by_fine {values coarse} {
+    set found [dict create]
+    dict for {code value} $values {
+        if {[lindex $code 0] == $coarse} {
+            dict set found [lindex $code 1] $value
+        }
+    }
+    return $found
+}
+
+# -----------------------------------------------------------------------------
+# Unit fixture against the transistor line
+# -----------------------------------------------------------------------------
+# The unit bench's fixture makes the unit tables of the unit bench and of
+# the model, and the model judges every lock on four times its table. Four
+# times the fixture's rising delay is held to the line pass at coarse 0,
+# fine 0 and at coarse 1, fine 16, near the lock codes. It runs first,
+# because at ss, 125 C four units at the minimum are longer than T and the
+# bench stops at the held code. Its line errors stay out of lineErrors,
+# which holds the search's codes.
+
+set fixtureCodes {{0 0} {1 16}}
+set body {}
+foreach code $fixtureCodes {
+    lappend body {*}[unitdeck::run_lines delay {*}$code $vdd 6.0]
+}
+lappend body "rusage all"
+set fixturePath [file join $folder fixture_table.sp]
+if {[catch {
+    set file [open $fixturePath w]
+    puts $file [unitdeck::deck [unitdeck::circuit "* loop bench: unit fixture at the shared codes"] $body]
+    close $file
+    set text [deck::run $fixturePath [file join $folder fixture_table.log]]
+    set fixtureTable [unitfig::parse_delays $text delay]
+} message]} {
+    fail "unit fixture: $message"
+}
+count_cpu fixture $fixturePath $text
+line_pass line_fixture $fixtureCodes fixture
+set fixtureUnits [dict create]
+set fixtureLines [dict create]
+foreach code $fixtureCodes {
+    set key [code_key {*}$code]
+    if {![dict exists $fixtureTable [join $code ,]] || ![dict exists $lineErrors $key]} {
+        fail "no fixture or line delay at coarse [lindex $code 0], fine [lindex $code 1]"
+    }
+    dict set fixtureUnits $code [expr {[lindex [dict get $fixtureTable [join $code ,]] 0] * 1e-12}]
+    dict set fixtureLines $code [expr {[dict get $lineErrors $key] + $period}]
+}
+set lineErrors [dict create]
+if {[catch {loopfig::fixture_line $fixtureLines $fixtureUnits $fixtureCodes} fixtureFigure]} {
+    fail "fixture against the line: $fixtureFigure"
+}
+lassign $fixtureFigure fixtureWorst fixtureEach
+foreach code $fixtureCodes {
+    lassign $code coarse fine
+    puts [format "fixture_c%d_f%d_rise_ps = %.2f" $coarse $fine [expr {[dict get $fixtureUnits $code] * 1e12}]]
+    puts [format "fixture_line_c%d_f%d_rise_ps = %.2f" $coarse $fine [expr {[dict get $fixtureLines $code] * 1e12}]]
+    puts [format "fixture_line_c%d_f%d_difference_ps = %.2f" $coarse $fine [expr {[dict get $fixtureEach $code] * 1e12}]]
+}
+puts [format "fixture_line_difference_ps = %.2f" [expr {$fixtureWorst * 1e12}]]
+puts [format "fixture_line_cpu_s = %.1f" [dict get $cpu fixture]]
+flush stdout
 
 # -----------------------------------------------------------------------------
 # Unit table on transistors and the held codes
@@ -259,7 +439,7 @@ set setup [dict create \
         ".include [file join $root model retime.sp]" \
         ".include [file join $root model div8.sp]" \
         $settleCore] \
-    circuits {dly_cell dly_drv} \
+    circuits {dly_cell dly_drv rt_clock} \
     core     settle_core \
     osdi     $osdi \
     cosim    $cosim \
@@ -286,128 +466,6 @@ if {[catch {deck::start_steps $settlePath [file join $folder settle.log] $progre
     fail $settleRun
 }
 set settleStarted [lindex $settleRun 0]
-
-# -----------------------------------------------------------------------------
-# Line pass on transistors
-# -----------------------------------------------------------------------------
-# Four transistor units at given codes, with the receivers ahead, their
-# retime clock loads, both obufs and the detector. One transient steps
-# through the codes in rising order, so the detector comes to each code from
-# a shorter line, as the transistor run comes to its held code: its latch
-# keeps a little of its last decision. Each code holds for six input cycles;
-# the first line edge after a change is left out, the next four are timed,
-# and the detector is read half a period after each reference edge that
-# meets one of them. Every error measured goes into lineErrors, by code.
-
-set lineErrors [dict create]
-
-proc line_pass {name codes} {
-    global folder period edge half maxima lineErrors
-    set lead    4
-    set segment 6
-    set codes   [lsort -unique [lmap code $codes {format "%02d %02d" {*}$code}]]
-    set codes   [lmap code $codes {lmap value $code {scan $value %d}}]
-    set cycles  [expr {$lead + [llength $codes] * $segment + 1}]
-    set stop    [expr {1e-9 + $cycles * $period}]
-    set path [file join $folder $name.sp]
-    set file [open $path w]
-    puts $file [deck::head "loop bench: line of four transistor units" {} {} {klu}]
-    puts $file [loopdeck::retime_clock]
-    puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
-    puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
-    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 {cw_ck_fanout}"
-    set chain {u1_in u2_in u3_in u4_in line_out}
-    for {set k 1} {$k <= 4} {incr k} {
-        puts $file "Xu$k [lindex $chain [expr {$k - 1}]] [lindex $chain $k] tap$k [deck::code_nodes {}] vdd 0 dly_unit"
-        puts $file "Cw_tap$k tap$k 0 {cw_tap}\nXrt$k tap$k clk_local$k vdd 0 retime_clock"
-    }
-    puts $file "Cw_u1_in u1_in 0 {cw_rx}"
-    foreach node [lrange $chain 1 end] {
-        puts $file "Cw_$node $node 0 {cw_link}"
-    }
-    puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
-    puts $file "* reference path and detector as in the core, with its wires"
-    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 {cw_rx}"
-    puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
-    puts $file "Cw_pdclk pd_clk 0 {cw_pd}\nCw_pdclkb pd_clk_b 0 {cw_pd}\nCw_pdd pd_d 0 {cw_pd}\nCw_pddb pd_db 0 {cw_pd}"
-    puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 {cw_pdq}"
-    # each code changes half a period before the first input edge of its turn
-    set times {0}
-    set levels [list [lindex $codes 0]]
-    for {set k 1} {$k < [llength $codes]} {incr k} {
-        set change [expr {1e-9 + ($lead + $k * $segment - 0.5) * $period}]
-        lappend times $change [expr {$change + $edge}]
-        lappend levels [lindex $codes [expr {$k - 1}]] [lindex $codes $k]
-    }
-    set position 0
-    foreach node [deck::code_nodes {}] {
-        set values {}
-        foreach code $levels {
-            lappend values [deck::level [lindex [deck::code_bits {*}$code] $position]]
-        }
-        puts $file [deck::pwl V$node $node $times $values]
-        incr position
-    }
-    puts $file ".control\nset num_threads=1"
-    puts $file "tran 10p [format %.6g $stop] 0 @MAXSTEP@"
-    set k 0
-    foreach code $codes {
-        lassign $code coarse fine
-        set base [expr {$lead + $k * $segment}]
-        incr k
-        for {set i 0} {$i < 4} {incr i} {
-            set rise [expr {$base + 2 + $i}]
-            puts $file "meas tran line_${coarse}_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
-            # the reference edge one period later meets that line edge
-            puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
-        }
-    }
-    puts $file "rusage all\n.endc\n.end"
-    close $file
-    set text [run_deck line $path $maxima]
-    set decisions [dict create]
-    foreach code $codes {
-        lassign $code coarse fine
-        set values {}
-        set samples {}
-        for {set i 0} {$i < 4} {incr i} {
-            if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no line delay at coarse $coarse, fine $fine, edge $i (see $name.log)"
-            }
-            lappend values [expr {$value - $period}]
-            if {![regexp -line "^pd_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                fail "no detector sample at coarse $coarse, fine $fine, edge $i (see $name.log)"
-            }
-            lappend samples $value
-        }
-        dict set lineErrors [code_key $coarse $fine] [loopfig::mean $values]
-        dict set decisions [code_key $coarse $fine] $samples
-    }
-    return $decisions
-}
-
-# Codes of a list that no line pass has measured yet
-proc unmeasured {codes} {
-    global lineErrors
-    set found {}
-    foreach code $codes {
-        if {![dict exists $lineErrors [code_key {*}$code]] && $code ni $found} {
-            lappend found $code
-        }
-    }
-    return $found
-}
-
-# Fine codes of one coarse code from a dict keyed by code
-proc by_fine {values coarse} {
-    set found [dict create]
-    dict for {code value} $values {
-        if {[lindex $code 0] == $coarse} {
-            dict set found [lindex $code 1] $value
-        }
-    }
-    return $found
-}
 
 # The first pass takes the held code, where the model starts, and the fine
 # codes around the code that puts four table units at T: the held code less
@@ -764,8 +822,11 @@ puts "model_step_ps = [ps [expr {abs($modelStep)}]]"
 puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
 puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
 set total 0
+# the fixture's CPU was printed with its figure
 dict for {part seconds} $cpu {
-    puts "${part}_cpu_s = [format %.1f $seconds]"
+    if {$part ne "fixture"} {
+        puts "${part}_cpu_s = [format %.1f $seconds]"
+    }
     set total [expr {$total + $seconds}]
 }
 puts "bench_cpu_s = [format %.1f $total]"

@@ -64,7 +64,7 @@ foreach {time level} $points {
 set masterCode [deck::code_nodes m]
 set slaveCode  [deck::code_nodes s]
 
-set lines [list [deck::head "mismatch bench: master line and slave unit at $env(SIGNOFF_CORNER)" {} {}]]
+set lines [list [deck::head "mismatch bench: master line and slave unit at $env(SIGNOFF_CORNER)" {rt_clock} {}]]
 # Direct Newton iteration never finds the operating point of this deck, so
 # gmin stepping starts at once.
 lappend lines {*}{
@@ -98,23 +98,18 @@ lappend lines {*}[subst -nocommands {
 }]
 
 # Every tap, master or slave, carries the slave's dummy from dll_core: the
-# retime's first clock inverter and 28 fF for the gates of its second stage.
+# retime's clock stage.
 lappend lines "" "* tap loads"
 for {set unit 1} {$unit <= 5} {incr unit} {
-    lappend lines \
-        "XMtap${unit}n tap${unit}_b tap$unit 0   0   sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94" \
-        "XMtap${unit}p tap${unit}_b tap$unit vdd vdd sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
-        "Ctap${unit}_b tap${unit}_b 0 28f"
+    lappend lines "Xtap$unit tap$unit tap${unit}_local vdd 0 rt_clock"
 }
 
 # Blocks outside the bench are their input gate capacitance, at about
 # 1.2 fF a micron of gate width.
 lappend lines {*}{
     ""
-    "* slave retime clock on ck_r, as a tap"
-    "XMrt5n rt5_b ck_r 0   0   sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
-    "XMrt5p rt5_b ck_r vdd vdd sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-    "Crt5_b rt5_b 0 28f"
+    "* slave retime clock stage on ck_r"
+    "Xrt5 ck_r rt5_local vdd 0 rt_clock"
     ""
     "* div8 clock input, 4.2 um of gate"
     "Cdiv8   ck_r   0 5f"

@@ -30,9 +30,7 @@ Xrt 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd m_tap vdd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 retime
 
 * the core's slave tap dummy
-XMtap5n tap5_b s_tap 0   0   sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMtap5p tap5_b s_tap vdd vdd sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Ctap5_b tap5_b 0 28f
+Xtap5 s_tap tap5_local vdd 0 rt_clock
 
 * ----------------------------------------------------------------------------
 * Measures

@@ -58,10 +58,11 @@ proc figures_or_exit {script} {
 # Range ends
 # -----------------------------------------------------------------------------
 
-# A long run at each end sets the stop time of every code
+# A long run at each end sets the stop time of every code. At ss, 125 C the
+# falling edge of coarse 11, fine 31 leaves the unit near 5.2 ns.
 set body {}
 foreach {coarse fine} {0 0 11 31} {
-    lappend body {*}[unitdeck::run_lines delay $coarse $fine $vdd 5.0]
+    lappend body {*}[unitdeck::run_lines delay $coarse $fine $vdd 6.0]
 }
 set log [simulate unit_ends $body]
 figures_or_exit {

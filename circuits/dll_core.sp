@@ -2,6 +2,7 @@
 * dll_core.sp     Analog top: receivers, lines, retiming, detector
 * ============================================================================
 .include wires.sp
+.include rt_clock.sp
 
 .subckt dll_core ck dqs dqs90 rst_n upd_ok ctl_clk pd_q
 + mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mf0 mf1 mf2 mf3 mf4 m_apply
@@ -32,12 +33,9 @@ Xu4 u4_in line_out tap4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 q4_8 q4_9 q4_10 
 * ----------------------------------------------------------------------------
 Xu5 u5_in s_out   tap5 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q5_8 q5_9 q5_10 q5_11 q5_12 q5_13 q5_14 q5_15 VDD VSS dly_unit
 
-* Slave tap dummy, a copy of the retime's clock input stage
-* 1.68 lvt nfet, 0.84 pfet: as the retime's first clock inverter
-XMtap5n tap5_b tap5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMtap5p tap5_b tap5 VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* gate load of the retime's second clock stage, 4 um and 16 um wide
-Ctap5_b tap5_b VSS 28f
+* Slave tap dummy: the retime's clock stage, so the slave's tap carries a
+* master's load. The slave's own retime runs on the first receiver.
+Xtap5 tap5 tap5_local VDD VSS rt_clock
 
 * ----------------------------------------------------------------------------
 * Retiming, one block a unit
@@ -75,7 +73,7 @@ Xdiv ck_r rst_n ctl_clk VDD VSS div8
 * ----------------------------------------------------------------------------
 * Lengths and values in wires.sp
 Cw_ck_r   ck_r     VSS {cw_ck_fanout}
-Cw_dqs_r  dqs_r    VSS {cw_rx}
+Cw_dqs_r  dqs_r    VSS {cw_dqs_r}
 Cw_u1     u1_in    VSS {cw_rx}
 Cw_ref    ref_in   VSS {cw_rx}
 Cw_u5     u5_in    VSS {cw_rx}

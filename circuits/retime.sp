@@ -2,19 +2,13 @@
 * retime.sp   Code retiming register of one delay unit
 * ============================================================================
 .include wires.sp
+.include rt_clock.sp
 
 .subckt retime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDD VSS
 
-* local clock buffer
-* The rising edge alone times the load, so both stages are skewed toward it.
-* 1.68 lvt nfet, 0.84 pfet: about 3 fF on the tap that drives clk
-XMN1  clk_b     clk     VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-XMP1  clk_b     clk     VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-* 16 pfet, 4 nfet: 18 flop clock inputs and the wire, about 115 fF
-XMN2  clk_local clk_b   VSS VSS sky130_fd_pr__nfet_01v8     W=4    L=0.15 nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
-XMP2  clk_local clk_b   VDD VDD sky130_fd_pr__pfet_01v8     W=16   L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32 ps=22.9
-* about 100 um of clock wire along the flops
+* local clock buffer, beside the unit's tap
+Xclock clk clk_local VDD VSS rt_clock
 Cwclk clk_local VSS {cw_rt_clk}
 
 * upd_ok flop

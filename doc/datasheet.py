@@ -65,7 +65,8 @@ SOURCES = [
 
 SOURCE_NOTES = [
     ("layout", "unit bench",
-     "extracted layout of the unit under test, in a fixture of schematic drivers and loads"),
+     "extracted layout of the unit under test, between the previous unit's cell 0, fine stage and driver and "
+     "the next unit's cell 0, both cut from the extracted layout, with the retime's clock stage on each tap"),
     ("layout and schematic", "burst, coarse_step, retime_reset, mismatch, jitter and power benches",
      "extracted layout in every unit position, every other block a schematic"),
     ("schematic", "retime, upd_ok_fall, pd_offset and div8 benches",

@@ -16,6 +16,8 @@ import numpy as np
 
 from dll_model import MEASURE, WIRES, ModelError, check_log, code_bits, crossings, scaled_netlist
 
+RT_CLOCK = os.path.join(os.path.dirname(WIRES), "rt_clock.sp")
+
 PERIOD = 2.5e-9
 EDGE = 60e-12
 START = 0.5e-9
@@ -399,6 +401,7 @@ class Bench:
             ".include %s" % self.env["header"],
             ".include %s" % self.env["netlist"],
             ".include %s" % WIRES,
+            ".include %s" % RT_CLOCK,
             ".include %s" % self.opened[coarse],
             ".option method=trap noinit",
             ".options %s" % options,
@@ -422,17 +425,13 @@ class Bench:
             "Cdqs90 dqs90 VSS 200f",
             "",
             "* slave tap dummy, as in dll_core",
-            "XMtap5n tap5_b tap5 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 "
-            "pd=3.94 ps=3.94",
-            "XMtap5p tap5_b tap5 VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 "
-            "pd=2.26 ps=2.26",
-            "Ctap5_b tap5_b VSS 28f",
+            "Xtap5 tap5 tap5_local VDD VSS rt_clock",
             "",
             "* wire estimates, as in the jitter bench",
             "Cw_u5    u5_in VSS {cw_rx}",
             "Cw_s     s_out VSS {cw_link}",
             "Cw_tap5  tap5  VSS {cw_tap}",
-            "Cw_dqs_r dqs_r VSS {cw_rx}",
+            "Cw_dqs_r dqs_r VSS {cw_dqs_r}",
             "",
         ]
 
@@ -670,8 +669,10 @@ def kick_lines(bench, code, name, plan, charges, offsets, node_of):
             lines.append("Ikick_%d_%s 0 %s pulse(0 %.6e %.9e %g %g %g 1)"
                          % (cycle, "rise" if rising else "fall", node_of[stage], current, time, KICK_RISE,
                             KICK_RISE, KICK_FLAT))
+    # The run ends one period after the last falling source edge, because at
+    # ss, 125 C the path's falling delay passes half a period.
     lines += ["", ".control", "set num_threads=1", "save v(dqs90)",
-              "tran 1p %.6g 0 %.6g" % (source_edge(cycles, True), KICK_STEP),
+              "tran 1p %.6g 0 %.6g" % (source_edge(cycles, False), KICK_STEP),
               "wrdata %s.txt v(dqs90)" % name]
     return lines
 

@@ -396,18 +396,26 @@ def code_bits(coarse, fine):
 
 
 def unit_deck(header, netlist, vdd, codes, title):
-    """One unit in the unit bench's fixture, one run a code."""
+    """One unit in the unit bench's fixture, one run a code. The neighbour
+    parts are cut from the netlist's unit by the deck library's own script.
+    The previous unit runs at coarse 0 and the same fine code, so each run
+    lasts that unit's delay longer, estimated as unit_stop estimates."""
+    parts = os.path.join(ROOT, "benches", "lib", "unitparts.tcl")
+    done = subprocess.run(["tclsh", parts, netlist], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError("unit parts: %s" % (done.stderr.strip() or "unitparts.tcl exited %d" % done.returncode))
     half = vdd / 2
-    lines = [title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES,
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
-             ".option method=trap noinit",
-             ".include %s" % FIXTURE, "",
-             ".control", "set num_threads=1"]
+    lines = [title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES]
+    lines += [".include %s" % os.path.join(ROOT, "circuits", block + ".sp")
+              for block in ("dly_cell", "dly_fine", "dly_drv", "rt_clock")]
+    lines += [".option method=trap noinit", done.stdout.rstrip("\n"),
+              ".include %s" % FIXTURE, "",
+              ".control", "set num_threads=1"]
     for coarse, fine in codes:
         for node, bit in zip(code_nodes(), code_bits(coarse, fine)):
             lines.append("alter v%s dc = %g" % (node, vdd if bit else 0))
-        lines.append("tran 2p %.4g 0 %.4g" % (unit_stop(coarse, fine), MEASURE_STEP))
+        previous = 0.55e-9 + fine * 8e-12
+        lines.append("tran 2p %.4g 0 %.4g" % (unit_stop(coarse, fine) + previous, MEASURE_STEP))
         lines.append("meas tran rise_%d_%d trig v(in) val=%g rise=1 targ v(out) val=%g rise=1"
                      % (coarse, fine, half, half))
         lines.append("meas tran fall_%d_%d trig v(in) val=%g fall=2 targ v(out) val=%g fall=2"

@@ -170,12 +170,12 @@ check::that settle_inner {[regexp -line {^\.model settle_line_inner dly_unit \(d
 check::that settle_last {[regexp -line {^\.model settle_line_last dly_unit \(d0=2e-10 } $line]}
 check::that settle_first_front {[regexp {\.subckt settle_unit_first [^\n]*\nXcell0 in } $line]}
 check::that settle_middle_alone {[regexp {\.subckt settle_unit_middle [^\n]*\nNline in out tap [^\n]*settle_line_inner\n\.ends} $line]}
-check::that settle_last_driver {[regexp {\.subckt settle_unit_last [^\n]*\nNline in line_out [^\n]*\n[^\n]*\nXdrv line_out out tap VDD VSS dly_drv\n\.ends} $line]}
+check::that settle_last_driver {[regexp {\.subckt settle_unit_last [^\n]*\nNline in line_out [^\n]*\nXdrv line_out out tap VDD VSS dly_drv\n\.ends} $line]}
 
 set core [loopdeck::settle_core [file join $here .. circuits dll_core.sp]]
 check::that core_name {[regexp -line {^\.subckt settle_core ck dqs dqs90 rst_n .* s_apply VDD VSS$} $core]}
 check::that core_units {[regexp -line {^Xu1 u1_in u2_in tap1 .* settle_unit_first$} $core] && [regexp -line {^Xu3 .* settle_unit_middle$} $core] && [regexp -line {^Xu4 u4_in line_out .* settle_unit_last$} $core]}
-check::that core_no_slave {![regexp -line {^Xu5 } $core] && ![regexp {u5_in|s_out|XMtap5} $core]}
+check::that core_no_slave {![regexp -line {^Xu5 } $core] && ![regexp {u5_in|s_out|Xtap5|tap5_local} $core]}
 check::that core_slave_clock {[regexp -line {^Xrt5_clock ck_r \S+ VDD VSS retime_clock$} $core] && ![regexp -line {^Xrt5 } $core]}
 check::that core_dqs90_held {[regexp -line {^Xob_slave VSS dqs90 dqs90_b VDD VSS obuf$} $core]}
 check::that core_master_retimes {[llength [regexp -all -inline -line {^Xrt[1-4] .* retime$} $core]] == 4}

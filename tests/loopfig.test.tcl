@@ -94,6 +94,34 @@ check::that largest_order {[loopfig::largest {2 -1}] == 2 && [loopfig::largest {
 check::fails largest_empty {loopfig::largest {}} {*no values*}
 
 # -----------------------------------------------------------------------------
+# Unit fixture against the line
+# -----------------------------------------------------------------------------
+# Four units of 366 ps against a line of 1463.2 ps, and of 547.4 ps against
+# 2187.8 ps: -0.8 ps and -1.8 ps, so the second is the figure in either order
+
+set codes  {{0 0} {1 16}}
+set units  [dict create {0 0} 366e-12 {1 16} 547.4e-12]
+set lines  [dict create {0 0} 1463.2e-12 {1 16} 2187.8e-12]
+lassign [loopfig::fixture_line $lines $units $codes] worst each
+check::near fixture_worst $worst -1.8e-12 1e-16
+check::near fixture_first [dict get $each {0 0}] -0.8e-12 1e-16
+lassign [loopfig::fixture_line $lines $units [lreverse $codes]] worst
+check::near fixture_order $worst -1.8e-12 1e-16
+# a unit read half as long leaves a line twice four units' length short
+lassign [loopfig::fixture_line $lines [dict create {0 0} 183e-12 {1 16} 273.7e-12] $codes] worst
+check::near fixture_factor $worst 1093e-12 1e-16
+# the line's sign: a line 3 ps longer than four units is +3 ps, not -3
+lassign [loopfig::fixture_line [dict create {0 0} 1467e-12] $units {{0 0}}] worst
+check::near fixture_sign $worst 3e-12 1e-16
+lassign [loopfig::fixture_line [dict create {0 0} 1467e-12 {1 16} 2188.9e-12] $units $codes] worst
+check::near fixture_larger_positive $worst 3e-12 1e-16
+check::fails fixture_no_line {loopfig::fixture_line [dict create {0 0} 1463.2e-12] $units $codes} {*line pass has no delay at coarse 1, fine 16*}
+check::fails fixture_no_unit {loopfig::fixture_line $lines [dict create {1 16} 547.4e-12] $codes} {*fixture has no delay at coarse 0, fine 0*}
+check::fails fixture_garbled {loopfig::fixture_line $lines [dict create {0 0} x {1 16} 547.4e-12] $codes} {*fixture delay at coarse 0, fine 0 is 'x'*}
+check::fails fixture_negative {loopfig::fixture_line [dict create {0 0} -1e-12 {1 16} 2187.8e-12] $units $codes} {*line pass delay*}
+check::fails fixture_no_codes {loopfig::fixture_line $lines $units {}} {*no shared codes*}
+
+# -----------------------------------------------------------------------------
 # Samples
 # -----------------------------------------------------------------------------
 

@@ -140,8 +140,17 @@ class ParseTest(unittest.TestCase):
     log = ("rise_11_31 = 1.150119e-09 targ= 2.2e-09 trig= 1.08e-09\n"
            "fall_11_31 = 1.150133e-09 targ= 3.1e-09 trig= 2.0e-09\n")
 
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.netlist = os.path.join(self.folder.name, "netlist.spice")
+        with open(self.netlist, "w") as out:
+            out.write(".include %s\n" % os.path.join(ROOT, "circuits", "dly_unit.sp"))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
     def test_model_table(self):
-        table = model.unit_table(CannedRunner(self.log), "h", "n", 1.8, [(11, 31)], "unit_table")
+        table = model.unit_table(CannedRunner(self.log), "h", self.netlist, 1.8, [(11, 31)], "unit_table")
         self.assertAlmostEqual(table[(11, 31)][0] / PS, 1150.119, places=6)
         self.assertAlmostEqual(table[(11, 31)][1] / PS, 1150.133, places=6)
 
@@ -150,7 +159,12 @@ class ParseTest(unittest.TestCase):
                      self.log.replace("fall_11_31 = 1.150133e-09", "fall_11_31 = failed"),
                      self.log + "rise_11_31 = 1.2e-09\n"):
             with self.assertRaises(model.ModelError):
-                model.unit_table(CannedRunner(text), "h", "n", 1.8, [(11, 31)], "unit_table")
+                model.unit_table(CannedRunner(text), "h", self.netlist, 1.8, [(11, 31)], "unit_table")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.unit_table(CannedRunner(self.log), "h", os.path.join(self.folder.name, "none.spice"), 1.8,
+                             [(11, 31)], "unit_table")
 
     def test_bench_table(self):
         table = bench_table("noise\ntable 11 31 1150.1200 1150.1300\ntable 0 31 390.4 392.0\n", CODES)

@@ -24,11 +24,13 @@ check::that "rising edge first" {[lsearch -exact $lines "meas tran rise trig v(i
 check::that "falling edge half a period later" {[lsearch -exact $lines "meas tran fall trig v(in) val=0.9 fall=2 targ v(out) val=0.9 fall=2"] >= 0}
 check::that "10 ps step" {[lsearch -exact $lines "tran 2p 4.50n 0 10p"] >= 0}
 
-# 2.3 ns plus 1.15 of the estimate: 400 ps at coarse 0 fine 0, 1400 ps at
-# coarse 11 fine 31 and 900 ps halfway
-check::near "stop at the short end" [unitdeck::stop_time 0 0 400.0 1400.0] 2.76 1e-9
-check::near "stop at the long end" [unitdeck::stop_time 11 31 400.0 1400.0] 3.91 1e-9
-check::near "stop halfway" [unitdeck::stop_time 6.2 0 400.0 1400.0] 3.335 1e-9
+# 2.1 ns, one previous unit at coarse 0 and the same fine code, and 1.15 of
+# the estimate: 400 ps at coarse 0 fine 0, 1400 ps at coarse 11 fine 31
+# (the previous unit 512.9 ps) and 900 ps halfway
+check::near "stop at the short end" [unitdeck::stop_time 0 0 400.0 1400.0] 2.96 1e-9
+check::near "stop at the long end" [unitdeck::stop_time 11 31 400.0 1400.0] [expr {2.1 + (400 + 1000 * 1.4 / 12.4 + 1610) / 1000.0}] 1e-9
+check::near "stop halfway" [unitdeck::stop_time 6.2 0 400.0 1400.0] 3.535 1e-9
+check::near "previous unit at fine 31" [unitdeck::estimate 0 31 400.0 1400.0] [expr {400 + 1000 * 1.4 / 12.4}] 1e-9
 
 # -----------------------------------------------------------------------------
 # Fixture
@@ -39,8 +41,13 @@ check::that "fixture present" {[file readable $fixture]}
 set file [open $fixture]
 set text [read $file]
 close $file
-check::that "533 MHz source, edges T/2 apart" {[regexp -line {^Vsrc src 0 pulse\(0 \{vdd\} 100p 80p 80p 0\.86n 1\.876n\)$} $text]}
-check::that "unit under test" {[regexp -line {^Xdut in out tap( t\d+){11}( f\d){5} VDD VSS dly_unit$} $text]}
+check::that "533 MHz source, edges T/2 apart" {[regexp -line {^Vsrc src 0 pulse\(\{vdd\} 0 0 80p 80p 0\.86n 1\.876n\)$} $text]}
+check::that "unit under test" {[regexp -line {^Xdut +in out tap( t\d+){11}( f\d){5} VDD VSS dly_unit$} $text]}
+check::that "previous unit at the fine code" {[regexp -line {^Xprev src in tap_prev f0 f1 f2 f3 f4 VDD VSS dly_unit_back$} $text]}
+check::that "next unit's cell 0 at the select" {[regexp -line {^Xnext out t0 VDD VSS dly_unit_front$} $text]}
+check::that "links at the core's estimate" {[regexp -line {^Cwin +in +VSS \{cw_link\}$} $text] && [regexp -line {^Cwout +out +VSS \{cw_link\}$} $text]}
+check::that "retime clock stage on both taps" {[regexp -line {^Xclock_prev +tap_prev clk_prev VDD VSS rt_clock$} $text] && [regexp -line {^Xclock +tap +clk +VDD VSS rt_clock$} $text]}
+check::that "no ideal load" {![regexp -line {^C\S* \S+ \S+ [0-9.]+[fp]?$} $text]}
 check::that "every code source" {[llength [regexp -all -inline -line {^V[tf]\d+ [tf]\d+ 0 0$} $text]] == 16}
 
 set header [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unitdeck_test_[pid].spice]
@@ -59,6 +66,8 @@ set circuit [unitdeck::circuit "* title"]
 check::that "title first" {[lindex [split $circuit \n] 0] eq "* title"}
 check::that "fixture last" {[lindex [split $circuit \n] end] eq ".include $fixture"}
 check::that "drivers and cells included" {[string match "*circuits/dly_drv.sp*" $circuit] && [string match "*circuits/dly_cell.sp*" $circuit]}
+check::that "fine stage and clock stage included" {[string match "*circuits/dly_fine.sp*" $circuit] && [string match "*circuits/rt_clock.sp*" $circuit]}
+check::that "parts ahead of the fixture" {[regexp -line {^\.subckt dly_unit_back in out tap f0 f1 f2 f3 f4 VDD VSS$} $circuit] && [regexp -line {^\.subckt dly_unit_front in t0 VDD VSS$} $circuit]}
 set deck [unitdeck::deck $circuit {tran}]
 check::that "control block ends the deck" {[lrange [split $deck \n] end-3 end] eq {tran quit .endc .end}}
 

@@ -10,7 +10,9 @@ namespace eval loopdeck {}
 # Cell 0 on transistors loads the input as in the unit, and dly_drv on
 # transistors drives the output and tap, so the neighbours see their real
 # load and edge. The Verilog-A unit stands in for the coarse line and the
-# fine stage between them, with one weight for each fine bit.
+# fine stage between them, with one weight for each fine bit. Its output is
+# a voltage source, so the node into dly_drv, whose wiring the extraction
+# holds, carries no wire estimate.
 
 proc loopdeck::line_model {name d0 s weights} {
     if {[llength $weights] != 5} {
@@ -40,7 +42,6 @@ proc loopdeck::fitted_unit {name d0 s weights} {
         ".subckt $name in out tap [join $codes { }] VDD VSS" \
         [loopdeck::front_load] \
         "Nline in line_out line_tap [join $codes { }] VDD VSS ${name}_line" \
-        "Cwline line_out VSS {cw_link}" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
         [loopdeck::line_model ${name}_line $d0 $s $weights] \
         ".ends"] "\n"]
@@ -68,7 +69,6 @@ proc loopdeck::settle_units {d0 s weights drive} {
         ".ends" \
         ".subckt settle_unit_last in out tap $codes VDD VSS" \
         "Nline in line_out line_tap $codes VDD VSS settle_line_last" \
-        "Cwline line_out VSS {cw_link}" \
         "Xdrv line_out out tap VDD VSS dly_drv" \
         ".ends" \
         [loopdeck::line_model settle_line_inner $inner $s $weights] \
@@ -89,7 +89,7 @@ proc loopdeck::settle_core {path} {
     regsub -all {\n\+} $text { } text
 
     set units   {Xu1 settle_unit_first Xu2 settle_unit_middle Xu3 settle_unit_middle Xu4 settle_unit_last}
-    set dropped {Xrx_dqs Xrx_slave Xu5 XMtap5n XMtap5p Ctap5_b Cw_dqs_r Cw_u5 Cw_s Cw_tap5 Xrt5}
+    set dropped {Xrx_dqs Xrx_slave Xu5 Xtap5 Cw_dqs_r Cw_u5 Cw_s Cw_tap5 Xrt5}
     set idle    {Xob_slave}
     set seen {}
     set lines {}
@@ -147,19 +147,17 @@ proc loopdeck::settle_core {path} {
 # -----------------------------------------------------------------------------
 # Retime clock input on transistors
 # -----------------------------------------------------------------------------
-# The block's two clock stages as drawn, with the flops' clock pins as a
-# capacitor, so a tap sees its real load and the local clock its real edge.
+# The block's clock stage (circuits/rt_clock.sp, which the deck includes)
+# and its wire, with the clock pins of the flops that the XSPICE register
+# stands for as a capacitor, so a tap sees its real load and the local clock
+# its real edge.
 
 proc loopdeck::retime_clock {} {
     return [join {
         ".subckt retime_clock clk clk_local VDD VSS"
-        "XMN1 clk_b clk VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
-        "XMP1 clk_b clk VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-        "XMN2 clk_local clk_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"
-        "XMP2 clk_local clk_b VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9"
-        "* clock wire along the flops"
+        "Xstage clk clk_local VDD VSS rt_clock"
         "Cwclk clk_local VSS {cw_rt_clk}"
-        "* clock pins of 18 rt_ff, about 115 fF with the wire"
+        "* clock pins of 18 rt_ff"
         "Cflops clk_local VSS 103f"
         ".ends"
     } "\n"]
@@ -190,7 +188,7 @@ proc loopdeck::fitted_retime {rise fall} {
 
 proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi {probe {}}} {
     set half [expr {$vdd / 2.0}]
-    set lines [list [deck::head $title {dly_cell dly_drv} {} {klu}]]
+    set lines [list [deck::head $title {dly_cell dly_drv rt_clock} {} {klu}]]
     lappend lines {*}$extra
     lappend lines [loopdeck::retime_clock]
     lappend lines "Vdd vdd 0 {vdd}"

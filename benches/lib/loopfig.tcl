@@ -397,6 +397,33 @@ proc loopfig::largest {values} {
 }
 
 # -----------------------------------------------------------------------------
+# Unit fixture against the line: line delay less four fixture units
+# -----------------------------------------------------------------------------
+# lines and units map a code {coarse fine} to the rising delay of the line
+# of four and of the fixture's unit, in seconds. Returns the difference
+# farthest from zero and the difference at each code.
+
+proc loopfig::fixture_line {lines units codes} {
+    if {![llength $codes]} {
+        error "no shared codes"
+    }
+    set each [dict create]
+    foreach code $codes {
+        foreach {what table} [list "line pass" $lines "fixture" $units] {
+            if {![dict exists $table $code]} {
+                error "the $what has no delay at coarse [lindex $code 0], fine [lindex $code 1]"
+            }
+            set value [dict get $table $code]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the $what delay at coarse [lindex $code 0], fine [lindex $code 1] is '$value'"
+            }
+        }
+        dict set each $code [expr {[dict get $lines $code] - 4 * [dict get $units $code]}]
+    }
+    return [list [loopfig::largest [dict values $each]] $each]
+}
+
+# -----------------------------------------------------------------------------
 # Linear unit fitted at one coarse code: exact there, local slopes
 # -----------------------------------------------------------------------------
 

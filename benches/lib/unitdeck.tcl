@@ -2,16 +2,26 @@
 # unitdeck.tcl   Delay unit deck of the unit bench
 # =============================================================================
 
+source [file join [file dirname [file normalize [info script]]] unitparts.tcl]
+
 namespace eval unitdeck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# Corner header and levels from deck::head, then the unit fixture that the
-# model bench's unit table shares
+# Corner header and levels from deck::head, the neighbour parts cut from the
+# scaled netlist, then the unit fixture that the model bench's unit table
+# shares
 proc unitdeck::circuit {title} {
     variable root
-    set head [deck::head $title {dly_cell dly_drv} {}]
-    return [join [list $head ".include [file join $root benches unit_fixture.sp]"] \n]
+    set head [deck::head $title {dly_cell dly_fine dly_drv rt_clock} {}]
+    set path [deck::netlist]
+    if {[catch {open $path} file]} {
+        error "no scaled netlist at $path"
+    }
+    set netlist [read $file]
+    close $file
+    set parts [unitparts::text $netlist]
+    return [join [list $head $parts ".include [file join $root benches unit_fixture.sp]"] \n]
 }
 
 proc unitdeck::code_lines {coarse fine high} {
@@ -42,13 +52,19 @@ proc unitdeck::run_lines {tag coarse fine supply stop} {
     return $lines
 }
 
-# Stop time in ns: the measured falling edge enters near 2.1 ns, and the
-# unit delay is estimated from the two ends of the code range with 15 % to
-# spare.
+# Stop time in ns. The measured falling edge enters about 2 ns plus one
+# delay of the previous unit, which runs at coarse 0 and the same fine code.
+# Each delay is estimated from the two ends of the code range, and the unit
+# under test's with 15 % to spare.
 proc unitdeck::stop_time {coarse fine shortest longest} {
+    set previous [unitdeck::estimate 0 $fine $shortest $longest]
+    set estimate [unitdeck::estimate $coarse $fine $shortest $longest]
+    return [expr {2.1 + ($previous + 1.15 * $estimate) / 1000.0}]
+}
+
+proc unitdeck::estimate {coarse fine shortest longest} {
     set share [expr {($coarse + 1.4 * $fine / 31.0) / 12.4}]
-    set estimate [expr {$shortest + ($longest - $shortest) * $share}]
-    return [expr {2.3 + 1.15 * $estimate / 1000.0}]
+    return [expr {$shortest + ($longest - $shortest) * $share}]
 }
 
 # Deck text: the circuit, then a control block holding body

@@ -313,13 +313,17 @@ ss and ff at both temperatures, and its tap 0.11 ps (tt), 0.10 / 0.27 ps
 
 The model bench measures the blocks on transistors at the corner and fits
 the behavioural loop to them. The unit table holds one unit in the unit
-bench's own fixture (`benches/unit_fixture.sp`): a 533 MHz clock through a
-receiver inverter and a unit's driver, the next unit's first cell as load,
-each tap loaded by a retime clock inverter. The rising edge is timed first
-and the falling edge half a period later, so each edge enters the unit T/2
-after the other, as in a running clock. The table holds coarse 0 to 11 at
-fine 0 and nine fine codes of one coarse code, on both edges, and is made at
-the run's temperature and 20 C further inside the range. The receiver and
+bench's own fixture (`benches/unit_fixture.sp`), which carries what sets a
+unit's edges and load in the core: a 533 MHz clock through the previous
+unit's cell 0, fine stage and driver, the next unit's cell 0 as load, both
+cut from the extracted unit, the retime's clock stage on each tap and the
+core's links. Four times its rising delay must agree with a line of four
+transistor units within 2 ps (`fixture_line`, in the loop bench). The rising
+edge is timed first and the falling edge half a period later, so each edge
+enters the unit T/2 after the other, as in a running clock. The table holds
+coarse 0 to 11 at fine 0 and nine fine codes of one coarse code, on both
+edges, and is made at the run's temperature and 20 C further inside the
+range. The receiver and
 obuf delays are taken in their core loads, and the detector's decision
 midpoint by bisection through matched receivers and obufs. The Verilog-A
 unit takes each coarse cell's step and each fine bit's weight from the
@@ -381,7 +385,7 @@ judged on.
 
 The mismatch bench measures the quarter-cycle error on the four master units
 and the slave in their dll_core positions, with static code levels and every
-tap loaded by a copy of the retime's first clock inverter and 28 fF. The
+tap loaded by the retime's clock stage, as the slave's tap dummy is. The
 master code is searched to T on the rising edge, coarse at fine 0 as the
 controller does and then fine to the code nearest T, and the slave runs at
 the same code. The figure is the worse of the slave's rising and falling
@@ -572,6 +576,13 @@ devices, which the detector's identical paths cancel. The coarse line keeps
 regular pull-ups, because LVT pull-ups raise the ss coarse step and minimum
 delay past the range rows, and it sets most of the unit's supply
 sensitivity.
+
+The five units stand in one column, each with its retime in the strip
+under it, and every wire between blocks is estimated from that floorplan at
+the capacitance a micron of Magic's extraction, in `circuits/wires.sp` and
+`doc/floorplan.md`. Unit 1, unit 5 and the three obufs are reached on a link's
+route, so every unit sees the same drive and load. The slave's tap carries
+a copy of the retime's clock stage.
 
 The slave retime runs on the reference clock and first registers upd_ok in a
 flop of its own. Only that registered level gates the load request and the

@@ -602,6 +602,65 @@ the idle; it was not traced to a node. The receiver's output stage, resized
 for the slave's position, gives the unit a faster input edge and took the
 figure to 2.75 ps at ss, 125 C.
 
+## Core loads
+
+**Light fixture against the transistor line.** The unit bench's fixture
+drove the unit from an inverter and a schematic driver and loaded it with a
+schematic cell 0, 3 fF links and a minimum inverter on the tap. Four times
+its table ran 21.1 to 21.8 ps shorter than the line of four transistor units
+at tt (coarse 0, fine 0 and coarse 1, fine 16) and 33.5 to 34.4 ps at ss,
+125 C, the gap left untraced under "Loop bench cannot set up ss hot", and
+the model judged its locks on that table. The fixture now carries the
+core's neighbours, tap loads and links, and the loop bench holds it to the
+line (`fixture_line`).
+
+**Schematic neighbours.** With dly_cell, dly_fine and dly_drv from
+circuits/ as the previous and next units, the fixture gave 361.1 ps at tt,
+coarse 0, fine 0, against 366.1 ps with whole extracted units on both sides.
+The drawn unit's own wiring on the two link nodes was missing: 7.5 fF on the
+previous unit's out net and 4.0 fF on the next unit's in net. The neighbours
+are now cut from the netlist's extracted unit (the previous unit's cell 0,
+fine stage and driver, the next unit's cell 0), 82 devices against 508,
+which gives 366.0 ps. Adding the next unit's cell 1, or the flops' clock
+pins behind both tap stages, moved it by less than 0.1 ps.
+
+**Unit 1 driven more lightly than the others.** With the second receiver
+19 um from unit 1, unit 1 of the line ran 3.0 ps shorter than units 2 and 3
+at tt and 3.1 ps at ss, 125 C, so no fixture of an inner unit could hold four
+units to the line within 2 ps (-2.2 and -3.1 ps). The second receivers now
+reach unit 1, unit 5 and the reference obuf on a link's route, so each of
+them sees a unit input's wire, and unit 1 lies within 0.9 ps of units 2 and
+3.
+
+**Measured edges after the stop.** With the previous unit ahead, the
+measured edges enter the unit one unit delay later, and at ss, 125 C the
+falling edge at coarse 0, fine 0 had not left the unit when the run stopped,
+so its measure failed. Each stop time now adds the previous unit's delay at
+the same fine code, the range-end run lasts 6 ns, and the model's table adds
+the same.
+
+**Edge balance in the core's loads.** With the links at 13.1 fF instead of
+3 fF, the unit's falling edge at ss, -40 C gains about 10 ps on its rising
+edge at every coarse code (it leads by 10.5 ps at coarse 0, fine 0, against
+0.8 ps in the light fixture), and edge_balance rose from 5.95 to 17.29 ps
+there and from 8.07 to 13.23 ps at tt, -40 C (at 125 C it fell, from 21.35
+to 19.1 ps at ss and from 7.57 to 5.64 ps at tt). The driver's output stage,
+a 7.4 um regular pull-up against a 4.55 um LVT pull-down, was balanced in
+the light fixture, and its rising edge slows more with the heavier link where
+the regular pull-up is weakest, cold. The driver is to be balanced again in
+the core's loads with the unit's redesign.
+
+**Budget kick run ended before the last strobe edge.** At ss, 125 C the
+budget bench stopped with "no dqs90 edge follows the source edge of cycle
+79", before these loads as well: its kick run ended at the next rising
+source edge, half a period (1.25 ns) after the last falling one, and the
+falling delay from the source edge to dqs90 there is 1.251 ns before the
+loads and 1.260 ns with them. The run now ends a period after the last
+falling source edge. The bench then stops at its own kick window check: the
+first kick on the fine stage's first node, in the tail ahead of its rising
+edge, still moves the edge by 0.37 of the peak (0.43 before the loads),
+against a limit of 0.35.
+
 ## CI time
 
 **CI over 200 CPU-minutes.** The CI run of c48c372 took 328 minutes of CPU
