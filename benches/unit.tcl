@@ -59,15 +59,8 @@ proc figures_or_exit {script} {
 # -----------------------------------------------------------------------------
 
 # A long run at each end sets the stop time of every code
-set body {}
-foreach {coarse fine} {0 0 11 31} {
-    lappend body {*}[unitdeck::run_lines delay $coarse $fine $vdd 5.0]
-}
-set log [simulate unit_ends $body]
 figures_or_exit {
-    set ends [unitfig::parse_delays $log delay]
-    set shortest [tcl::mathfunc::max {*}[unitfig::edges $ends 0 0]]
-    set longest  [tcl::mathfunc::max {*}[unitfig::edges $ends 11 31]]
+    lassign [unitdeck::range_ends $circuit $dir $vdd] shortest longest
 }
 
 # -----------------------------------------------------------------------------

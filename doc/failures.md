@@ -633,7 +633,8 @@ falling source edge, the end of the window in which each edge is sought.
 budget at ss, 125 C and wire_cap 1.225 stops on its own check that each kick
 window starts where the sensitivity has fallen below 0.35 of its peak: on
 the first fine inverter's rising edge the first kick, 933 ps before the
-crossing, still moves the edge by 0.43 of the peak. The node's falling edge
+crossing, still moves the edge by 0.43 of the peak (0.37 once the unit
+sits in the core's loads, below). The node's falling edge
 half a period earlier has not settled when the window opens, so the kicks
 there act on the previous edge's tail, which belongs to neither window. The
 estimate of that run, 0.2275 ps rms, is not given as a figure. At -40 C the
@@ -641,6 +642,54 @@ check holds (0.208) and the estimate is 0.183 ps rms, with the slave path's
 supply sensitivity 1.00 ps/mV (0.83 ps/mV at 125 C). The window start is not
 moved later, because that would leave out sensitivity that is there. The
 unit's redesign for the slow corner makes that node faster.
+
+## Core loads
+
+**Light fixture against the transistor line.** The unit bench's fixture
+drove the unit from an inverter and a schematic driver and loaded it with a
+schematic cell 0, 3 fF links and a minimum inverter on the tap. Four times
+its table ran 21.1 to 21.8 ps shorter than the line of four transistor units
+at tt (coarse 0, fine 0 and coarse 1, fine 16) and 33.5 to 34.4 ps at ss,
+125 C, the gap left untraced under "Loop bench cannot set up ss hot", and
+the model judged its locks on that table. The fixture now carries the
+core's neighbours, tap loads and links, and the loop bench holds it to the
+line (`fixture_line`).
+
+**Schematic neighbours.** With dly_cell, dly_fine and dly_drv from
+circuits/ as the previous and next units, the fixture gave 361.1 ps at tt,
+coarse 0, fine 0, against 366.1 ps with whole extracted units on both sides.
+The drawn unit's own wiring on the two link nodes was missing: 7.5 fF on the
+previous unit's out net and 4.0 fF on the next unit's in net. The neighbours
+are now cut from the netlist's extracted unit (the previous unit's cell 0,
+fine stage and driver, the next unit's cell 0), 82 devices against 508,
+which gives 366.0 ps. Adding the next unit's cell 1, or the flops' clock
+pins behind both tap stages, moved it by less than 0.1 ps.
+
+**Unit 1 driven more lightly than the others.** With the second receiver
+19 um from unit 1, unit 1 of the line ran 3.0 ps shorter than units 2 and 3
+at tt and 3.1 ps at ss, 125 C, so no fixture of an inner unit could hold four
+units to the line within 2 ps (-2.2 and -3.1 ps). The second receivers now
+reach unit 1, unit 5 and the reference obuf on a link's route, so each of
+them sees a unit input's wire, and unit 1 lies within 0.9 ps of units 2 and
+3.
+
+**Measured edges after the stop.** With the previous unit ahead, the
+measured edges enter the unit one unit delay later, and at ss, 125 C the
+falling edge at coarse 0, fine 0 had not left the unit when the run stopped,
+so its measure failed. Each stop time now adds the previous unit's delay at
+the same fine code, the range-end run lasts 6 ns, and the model's table adds
+the same.
+
+**Edge balance in the core's loads.** With the links at 13.1 fF instead of
+3 fF, the unit's falling edge at ss, -40 C gains about 10 ps on its rising
+edge at every coarse code (it leads by 10.5 ps at coarse 0, fine 0, against
+0.8 ps in the light fixture), and edge_balance rose from 5.95 to 17.29 ps
+there and from 8.07 to 13.23 ps at tt, -40 C (at 125 C it fell, from 21.35
+to 19.1 ps at ss and from 7.57 to 5.64 ps at tt). The driver's output stage,
+a 7.4 um regular pull-up against a 4.55 um LVT pull-down, was balanced in
+the light fixture, and its rising edge slows more with the heavier link where
+the regular pull-up is weakest, cold. The driver is to be balanced again in
+the core's loads with the unit's redesign.
 
 ## CI time
 
