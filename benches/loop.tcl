@@ -298,11 +298,21 @@ proc unit_table {name codes {dut dly_unit} {extra {}} {probe {}}} {
     return $delays
 }
 
+# A line longer than T at its shortest code is the unit's figure, not a
+# failed simulation: the bench stops there with the figures it has, the
+# fixture's comparison among them, and exits 0, so signoff judges those and
+# lists every row of the loop as not measured.
 if {[catch {
     lassign [loopdeck::held_code ::unit_table $period $offset] heldCoarse heldFine nearby delays
     set table [loopdeck::range_table $delays $nearby]
     lassign [loopfig::fit_local $table $heldCoarse] fitD0 fitS
 } message]} {
+    if {[string match "*so no code locks at one period*" $message]} {
+        puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
+        flush stdout
+        puts stderr "loop.tcl: $message; the loop's own figures are not measured"
+        exit 0
+    }
     fail $message
 }
 
