@@ -584,3 +584,106 @@ they do not follow on from section 5.
      - Stated as the condition that ``lock_range_low`` guarantees, with the
        period check of D15 as the guard until the unit is redrawn.
      - D15's tests and the ss hot runs of the model and loop benches.
+
+
+7 Review of the flow, the budget, the crossings and the wiring
+==============================================================
+
+The landed project was read again with short decks, the model at 466 MHz
+and a trial flow. The table lists the findings on the wiring corner, the
+unit's loads, the model's carry case, the budget and the measurement tests.
+The controller's findings of that review (E3, E5, E6) and the README's (E8)
+are covered with the controller and the documents, and are listed in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The kit's cap setting reaches only its own capacitors, and the
+       design has none: its passives are the extracted unit's 456.5 fF of
+       signal capacitance and the wire estimates. So ss and ff ran at
+       nominal wiring, and the passives' crossings repeated ss and ff.
+     - high
+     - Every corner carries wire_cap (1.0, 1.225, 0.899). The deck library
+       scales every extracted capacitor but the VDD to VSS ones
+       (``benches/lib/wirecap.tcl``, also called by the Python benches),
+       every wire estimate is a parameter of ``circuits/wires.sp`` that
+       carries the factor, and the decks that hold the extracted unit run
+       as command benches (``benches/deckrun.tcl``). A bench without
+       wire_cap, or whose header disagrees with SIGNOFF_WIRE_CAP, fails.
+       The crossings take the opposite factor to their transistors.
+     - Tests ``tests/wirecap.test.tcl``, ``tests/wire_cap_test.py``,
+       ``tests/deck.test.tcl`` and ``tests/deckrun.test.tcl``. ``make
+       extract-corners`` (part of the build, printed by CI): Magic's
+       high-cap and low-cap styles give the drawn unit 559.4 and 410.6 fF,
+       ratios 1.225 and 0.899, on commit c569354. Every row at ss and ff
+       in README section 2; ``make crossings``.
+   * - E2
+     - The unit bench and the model's table loaded the unit more lightly
+       than the core. On the same comparison, four times the old fixture's
+       table ran 21.1 to 21.8 ps short of four extracted units in the core
+       at tt and 33.5 to 34.4 ps at ss, 125 C, and the model judged its
+       locks on that table, reporting a lock at ss, 125 C, 533 MHz where no
+       code holds T on transistors.
+     - high
+     - One fixture for the unit bench and the model's table, with the
+       previous unit's cell 0, fine stage and driver and the next unit's
+       cell 0 cut from the extracted unit, the retime's clock stage on each
+       tap and the links at the floorplan's estimates (``doc/floorplan.md``).
+       The slave's tap dummy is a copy of the retime's clock stage
+       (``circuits/rt_clock.sp``), not an ideal 28 fF.
+     - Row ``fixture_line`` (bench ``loop``, tt and ss): four times the
+       fixture's table against the transistor line at coarse 0, fine 0 and
+       coarse 1, fine 16, within 2 ps; -0.91 ps at tt (loop bench on
+       commit b1e581d) and +1.76 ps at ss, 125 C (loop bench on commit
+       fca3ba3 with the stop at the shortest line), extracted unit, wiring
+       at the corner's factor. ``lock_range_low`` and ``cold_lock`` at ss,
+       125 C.
+   * - E4
+     - The model's carry case went up from fine 28 only. At ss, 125 C no
+       code needed a carry up, so the bench exited and signoff took neither
+       cold lock nor relock there.
+     - medium
+     - The carry case goes up from fine 28 where the table allows it and
+       down from fine 3 otherwise, and checks that the coarse code moved
+       in that direction; the bench fails only when neither can be set up.
+       A lock away from one period, or a failed search, is a figure (the
+       cycle bound, with the line delay), not a crash.
+     - Tests in ``tests/dll_model_test.py`` (up only, down only, both,
+       neither, a carry the wrong way, failed cold locks). The model bench
+       at ss, 125 C (README section 2).
+   * - E7
+     - The budget quoted the slave path's supply sensitivity at ss, 125 C
+       only, where the ripple bench shows it larger cold.
+     - medium
+     - The budget runs at ss at both temperature ends (the lock's at on
+       ``random_jitter``), and the worse supply sensitivity is quoted.
+     - Row ``random_jitter`` at ss, -40 C and 125 C (README section 2).
+   * - E9
+     - Taking the first edges of each update window instead of the last
+       passed every window test in the model and the loop bench, and the
+       line pass's error sign had no test. Section 6 gave figures without
+       their runs.
+     - low
+     - One rule in both files: the mean of the last four edges before the
+       next code change. Test signals whose first three edges after an
+       apply still carry the old error, and sign tests of the line pass.
+       Every figure of section 6 names its run and netlists.
+     - ``tests/dll_model_test.py`` and ``tests/loopfig.test.tcl``: a
+       first-edge rule fails both (tried with the rule changed).
+   * - P14
+     - A fixture of whole units on both sides would cost about 2.7 times
+       the unit bench's devices.
+     - medium
+     - Only the parts that set the unit's edges and load are kept: 82
+       devices against 508 for two whole units. Adding the next unit's
+       cell 1 or the flops' clock pins moved the delay by under 0.1 ps.
+     - Row ``fixture_line``; the unit bench's CPU printed by CI (about 1.5
+       times the light fixture's).
