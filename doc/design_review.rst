@@ -592,9 +592,8 @@ they do not follow on from section 5.
 The landed project was read again with short decks, the model at 466 MHz
 and a trial flow. The table lists the findings on the wiring corner, the
 unit's loads, the model's carry case, the budget and the measurement tests.
-The controller's findings of that review (E3, E5, E6) and the README's (E8)
-are covered with the controller and the documents, and are listed in
-``signoff/pending`` until then.
+The same review's findings on the controller (E3, E5, E6) and on the
+README (E8) have no fix or cover yet, and are not in the table.
 
 .. list-table::
    :header-rows: 1
