@@ -41,14 +41,7 @@ if {[catch {
 # Table and figures
 # -----------------------------------------------------------------------------
 
-set out [open [file join $dir fine_delays.csv] w]
-puts $out "coarse,fine,rise_ps,fall_ps"
-foreach code [lsort -command unitfig::order [dict keys $table]] {
-    lassign [split $code ,] c f
-    lassign [dict get $table $code] rise fall
-    puts $out [format "%d,%d,%.2f,%.2f" $c $f $rise $fall]
-}
-close $out
+unitdeck::write_table [file join $dir fine_delays.csv] $table
 
 puts "coarse_code = $coarse"
 foreach name {fine_over_coarse fine_min_step_ps

@@ -40,14 +40,7 @@ if {[catch {
 # Table and figures
 # -----------------------------------------------------------------------------
 
-set out [open [file join $dir coarse_delays.csv] w]
-puts $out "coarse,fine,rise_ps,fall_ps"
-foreach code [lsort -command unitfig::order [dict keys $table]] {
-    lassign [split $code ,] c f
-    lassign [dict get $table $code] rise fall
-    puts $out [format "%d,%d,%.2f,%.2f" $c $f $rise $fall]
-}
-close $out
+unitdeck::write_table [file join $dir coarse_delays.csv] $table
 
 foreach name {end_margin_steps min_delay_ps max_delay_ps
               end_margin_rise_steps end_margin_fall_steps

@@ -139,4 +139,14 @@ check::fails "a code with no delay" {unitdeck::sweep circuit folder probe {0,0 0
 set dropCode 11,31
 check::fails "an end with no delay" {unitdeck::range_ends circuit folder 1.8} "*coarse 11 fine 31 is missing*"
 
+# table file: code order, both edges
+set csv [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unitdeck_table_[pid].csv]
+unitdeck::write_table $csv [dict create 1,0 {512.5 520.25} 0,31 {480.0 470.0} 0,0 {400.0 410.0}]
+set file [open $csv]
+set rows [split [string trim [read $file]] \n]
+close $file
+file delete $csv
+check::that "table header" {[lindex $rows 0] eq "coarse,fine,rise_ps,fall_ps"}
+check::that "table in code order" {[lrange $rows 1 end] eq {0,0,400.00,410.00 0,31,480.00,470.00 1,0,512.50,520.25}}
+
 check::done

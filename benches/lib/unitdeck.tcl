@@ -116,3 +116,15 @@ proc unitdeck::sweep {circuit folder name codes supply shortest longest} {
     }
     return $table
 }
+
+# Both edges of every code of a table, in code order, as CSV
+proc unitdeck::write_table {path table} {
+    set out [open $path w]
+    puts $out "coarse,fine,rise_ps,fall_ps"
+    foreach code [lsort -command unitfig::order [dict keys $table]] {
+        lassign [split $code ,] c f
+        lassign [dict get $table $code] rise fall
+        puts $out [format "%d,%d,%.2f,%.2f" $c $f $rise $fall]
+    }
+    close $out
+}
