@@ -12,7 +12,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib deck.tcl]
 source [file join $root benches lib mismatchfig.tcl]
 
+# A sample that stops still reports its CPU, which CI sums by bench
 proc fail {message} {
+    puts [format "process_cpu_s = %.1f" [deck::process_cpu]]
+    flush stdout
     puts stderr "mismatch.tcl: $message"
     exit 1
 }

@@ -552,6 +552,20 @@ the step collapsed to femtoseconds. The stage uses a fixed capacitor,
 **Edge-spreading correction half its size.** A sliced edge is skewed by the
 RC curve before it as much again, so the correction is pi^2 tau/(3 g^2).
 
+**The model's detector resolves phase to its time step.** At tt, -40 C and
+533 MHz the model's cold lock dithered between fine 3 and 4, 22.9 ps short
+of T over the dither, and failed its lock check, although fine 4 and 5 lie
+-10.2 and +4.8 ps from T on the model's own line (`signoff run` on commit
+8fafac5; the line measured in the model's run agrees with four times its
+table to 0.1 ps). The behavioural detector's bridges see clk and d only at
+time points, so each edge is timed up to one 10 ps step late, and at fine
+4 between 10 and 15 of 64 detector samples read 0; when the controller's
+eight samples of an update take enough of them, it steps down to fine 3. A
+step of 5 ps would halve the error and about double the model's CPU. The
+row is listed with this cause; the fix (the detector's edges timed between
+time points, or a bounded step where the bridges time an edge) is not
+made.
+
 ## Corners
 
 **Slow corner taken cold.** The first locked corners followed the kit's
@@ -601,6 +615,13 @@ load switched on, so it comes from nodes inside the unit that settle over
 the idle; it was not traced to a node. The receiver's output stage, resized
 for the slave's position, gives the unit a faster input edge and took the
 figure to 2.75 ps at ss, 125 C.
+
+With the wiring at 1.225 and the core's loads (13.1 fF links, the retime's
+clock stage as the slave's tap dummy) the same bench reads 4.858 ps at ss,
+125 C, and 3.059 ps at ss with the wiring at 0.899 (`signoff run` and `make
+crossings` on commit 8fafac5). tt and ff read 1.18 and 0.54 ps. The shift
+grows with the unit's own wiring, which again points at nodes inside the
+unit; it is listed until the unit is redrawn.
 
 ## Wiring corner
 
@@ -690,6 +711,18 @@ a 7.4 um regular pull-up against a 4.55 um LVT pull-down, was balanced in
 the light fixture, and its rising edge slows more with the heavier link where
 the regular pull-up is weakest, cold. The driver is to be balanced again in
 the core's loads with the unit's redesign.
+
+**Fine range at ss cold in the core's loads.** With the links at 13.1 fF
+and the wiring at 1.225, the coarse step at ss, -40 C grows more than the
+fine range, and fine_overlap fell from 1.281 (nominal wiring, light fixture)
+to 1.164 on the rising edge (1.256 at 125 C), against 1.25. It is listed
+until the unit's redesign for the slow corner, whose window sets the fine
+range at 1.4 steps.
+
+**Mismatch at ss hot.** In the core's loads four units at coarse 0, fine 0
+are 2,078 ps at ss, 125 C, longer than T at 533 MHz, so the mismatch bench
+cannot set the master line to one period in any sample and the row has no
+figure there. At ss, -40 C the 30 samples give at most 16.5 ps.
 
 ## CI time
 
@@ -808,3 +841,16 @@ CPU-minutes, and about 262 with the loop's ss run, which is still about 80
 minutes over the aim. The rest lies in the loop bench, mismatch, the model,
 the unit bench of the loop's configuration and upd_ok_fall, whose corners,
 temperatures and samples are set by the lock.
+
+A whole `signoff run` of both configurations on commit 8fafac5, on this
+machine with `make crossings` running beside it, took 200 CPU-minutes
+(user; 3 system) with the build, and 2,071 s of wall time. By bench:
+loop 3,238 s (ss stopping after the fixture comparison, 73 s), model
+2,268, unit 1,383 in the loop's configuration and 302 in the drawn unit's,
+mismatch 1,161 (the 30 samples at 125 C stop at once), upd_ok_fall 834,
+burst 556, power 467, budget 417 (both temperatures), retime 284, the two
+fine faults 147 and 152, pd_offset 210, fine 197, jitter 135. The core's
+loads made the unit bench about 1.5 times as long. Counting the ss loop at
+its tt cost (1,489 s) and the mismatch samples at 125 C at the cost of
+those at -40 C (1,161 s), CI would take about 243 CPU-minutes, still over
+the 180-minute aim; the bench CPU that CI prints is the record.
