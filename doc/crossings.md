@@ -1,23 +1,26 @@
 # Crossings
 
 The locked corners pair each process end with one end of the supply and
-temperature ranges: ss at 1.71 V and 125 C with res and cap high, ff at
-1.89 V and -40 C with res and cap low. Each block's shortest bench was also
-run once, outside CI, at the crossings of those ranges that no locked corner
-reaches. The rows were judged by `signoff sim` at each crossing.
+temperature ranges: ss at 1.71 V and 125 C with res and cap high and the
+wiring at 1.225 times nominal, ff at 1.89 V and -40 C with res and cap low
+and the wiring at 0.899. Each block's shortest bench was also run once,
+outside CI, at the crossings of those ranges that no locked corner reaches.
+The rows were judged by `signoff sim` at each crossing.
 
 ## 1 Crossings
 
 The crossings are corners of `benches/crossings.toml`, which includes the
 loop's configuration and adds them. They are listed in the table below.
+wire_cap scales the drawn unit's extracted capacitance and every wire
+estimate, and follows the passives' corner.
 
-| Corner     | Process | Supply (V) | Temperature (C) | res and cap | Crossing                        |
-|------------|---------|------------|-----------------|-------------|---------------------------------|
-| ss_cold    | ss      | 1.71       | -40             | high        | slow and cold                   |
-| ff_hot     | ff      | 1.89       | 125             | low         | fast and hot                    |
-| ff_hot_low | ff      | 1.71       | 125             | low         | fast and hot at low supply      |
-| ss_rc_low  | ss      | 1.71       | 125             | low         | slow transistors, fast passives |
-| ff_rc_high | ff      | 1.89       | -40             | high        | fast transistors, slow passives |
+| Corner     | Process | Supply (V) | Temperature (C) | res and cap | wire_cap | Crossing                        |
+|------------|---------|------------|-----------------|-------------|----------|---------------------------------|
+| ss_cold    | ss      | 1.71       | -40             | high        | 1.225    | slow and cold                   |
+| ff_hot     | ff      | 1.89       | 125             | low         | 0.899    | fast and hot                    |
+| ff_hot_low | ff      | 1.71       | 125             | low         | 0.899    | fast and hot at low supply      |
+| ss_rc_low  | ss      | 1.71       | 125             | low         | 0.899    | slow transistors, fast passives |
+| ff_rc_high | ff      | 1.89       | -40             | high        | 1.225    | fast transistors, slow passives |
 
 The unit and jitter rows already run at ss and ff at both ends of the
 temperature range, so at ss_cold and ff_hot they repeat those runs and gave
@@ -49,84 +52,87 @@ blocks are schematics, because only the unit is drawn.
 ## 3 Passive devices
 
 No circuit of the design holds a kit resistor or capacitor. The blocks use
-nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt alone, the fine loads
-are MOS capacitors, and the extracted unit's capacitances and the benches'
-wire loads are plain capacitors, which no model corner scales. Among the
-transistors, the kit's res and cap parameters reach only the 20 V and
-g5v0d16v0 devices. The corner header of ss_rc_low and ff_rc_high loads the
-low and high passive parameters as asked, and both crossings gave exactly
-the figures of ss and ff in the CI run of 18ef4e2, in every row.
+nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt alone, and the fine
+loads are MOS capacitors. The passives are the drawn unit's extracted
+capacitance and the wire estimates between blocks (`circuits/wires.sp`),
+which the kit's res and cap settings never reach, so each corner scales
+them by its wire_cap. Magic's ngspice(hrhc) and ngspice(lrlc) styles give
+the drawn unit 1.225 and 0.899 times its nominal signal capacitance (`make
+extract-corners`). ss_rc_low and ff_rc_high therefore differ from ss and ff
+in their wiring alone, and give figures of their own.
 
 ## 4 Results
 
 The figures and verdicts of every row at each crossing are given in the
 table below. A missed row is marked "missed", and every other row was met.
+Every unit sits in the core's loads (the unit bench's fixture and the
+core's wire estimates).
 
-| Row               | Limit         | Unit         | Bench        | ss_cold        | ff_hot    | ff_hot_low    | ss_rc_low       | ff_rc_high     |
-|-------------------|---------------|--------------|--------------|----------------|-----------|---------------|-----------------|----------------|
-| lock_range_low    | at most 440   | ps           | unit         | 425.1          | 315.1     | 352.3         | 472.5 missed    | 266.6          |
-| lock_range_high   | at least 660  | ps           | unit         | 1996           | 1393      | 1561          | 2145            | 1211           |
-| lock_range_overlap| at least 1    | coarse steps | unit         | 0.1159 missed  | 1.417     | 0.8722 missed | -0.2341 missed  | 2.252          |
-| fine_overlap      | at least 1.25 | ratio        | unit         | 1.281          | 1.543     | 1.452         | 1.366           | 1.432          |
-| fine_monotonic    | at least 0    | ps           | unit         | 4.5            | 3.741     | 3.941         | 4.663           | 3.019          |
-| edge_balance      | at most 5     | ps           | unit         | 4.18           | 4.26      | 8.06 missed   | 20.64 missed    | 7.878 missed   |
-| coarse_step_quiet | at most 0.2   | V            | coarse_step  | 2.39e-07       | 2.04e-04  | 1.49e-04      | 3.30e-06        | 4.69e-07       |
-| pd_midpoint       | -5 to 5       | ps           | pd_offset    | -2.83          | 2.05      | 1.07          | -2.64           | 1.27           |
-| retime_settle     | at most 250   | ps           | retime       | 208.18         | 130.79    | 149.45        | 213.47          | 117.04         |
-| retime_quiet      | at most 469   | ps           | retime       | 304.87         | 201.84    | 227.91        | 315.1           | 184.75         |
-| retime_upd_ok     | at least 1    | flag         | retime       | 1              | 1         | 1             | 1               | 1              |
-| reset_restart     | at most 4     | input cycles | retime_reset | 1              | 1         | 1             | 1               | 1              |
-| divide_by_eight   | 7.99 to 8.01  | ratio        | div8         | 8              | 8         | 8             | 8               | 8              |
-| burst_first_edge  | -3 to 3       | ps           | burst        | 1.213          | 0.6861    | 1.023         | 2.749           | 0.5155         |
-| supply_jitter     | at most 25    | ps           | jitter       | 29.21 missed   | 15.23     | 20.38         | 25.96 missed    | 16.72          |
+| Row               | Limit         | Unit         | Bench        | ss_cold        | ff_hot        | ff_hot_low    | ss_rc_low       | ff_rc_high     |
+|-------------------|---------------|--------------|--------------|----------------|---------------|---------------|-----------------|----------------|
+| lock_range_low    | at most 440   | ps           | unit         | 484.3 missed   | 315.9         | 353.2         | 473.6 missed    | 301.4          |
+| lock_range_high   | at least 660  | ps           | unit         | 2157           | 1366          | 1532          | 2103            | 1302           |
+| lock_range_overlap| at least 1    | coarse steps | unit         | -0.308 missed  | 1.451         | 0.8904 missed | -0.2501 missed  | 1.679          |
+| fine_overlap      | at least 1.25 | ratio        | unit         | 1.164 missed   | 1.595         | 1.496         | 1.391           | 1.333          |
+| fine_monotonic    | at least 0    | ps           | unit         | 4.33           | 3.667         | 3.979         | 4.507           | 2.67           |
+| edge_balance      | at most 5     | ps           | unit         | 17.29 missed   | 6.493 missed  | 5.43 missed   | 17.86 missed    | 12.64 missed   |
+| coarse_step_quiet | at most 0.2   | V            | coarse_step  | 2.35e-07       | 2.04e-04      | 1.49e-04      | 3.31e-06        | 3.94e-07       |
+| pd_midpoint       | -5 to 5       | ps           | pd_offset    | -2.83          | 2.05          | 1.07          | -2.64           | 1.27           |
+| retime_settle     | at most 250   | ps           | retime       | 241            | 143.8         | 163.8         | 234             | 140.8          |
+| retime_quiet      | at most 469   | ps           | retime       | 363.2          | 226.4         | 255           | 350.9           | 226.2          |
+| retime_upd_ok     | at least 1    | flag         | retime       | 1              | 1             | 1             | 1               | 1              |
+| reset_restart     | at most 4     | input cycles | retime_reset | 1              | 1             | 1             | 1               | 1              |
+| divide_by_eight   | 7.99 to 8.01  | ratio        | div8         | 8              | 8             | 8             | 8               | 8              |
+| burst_first_edge  | -3 to 3       | ps           | burst        | 2.67           | 0.7414        | 1.042         | 3.059 missed    | 0.5873         |
+| supply_jitter     | at most 25    | ps           | jitter       | 31.08 missed   | 15.39         | 20.33         | 26.29 missed    | 16.85          |
 
 The unit figures behind the misses are given in the next table, each on the
 worse edge where the bench prints one.
 
 | Figure                        | Unit  | ss_cold | ff_hot | ff_hot_low | ss_rc_low | ff_rc_high |
 |-------------------------------|-------|---------|--------|------------|-----------|------------|
-| minimum delay, rising         | ps    | 423.8   | 311.8  | 347.0      | 462.0     | 266.6      |
-| minimum delay, falling        | ps    | 425.1   | 315.1  | 352.3      | 472.5     | 266.6      |
-| coarse step, rising           | ps    | 131.5   | 87.89  | 100.0      | 138.4     | 76.63      |
-| coarse step, falling          | ps    | 128.6   | 88.16  | 100.6      | 138.8     | 77.01      |
-| supply sensitivity            | ps/mV | 0.6805  | 0.3397 | 0.4428     | 0.5022    | 0.427      |
-| carry step K allowed          | codes | 21      | 17     | 18         | 19        | 18         |
+| minimum delay, rising         | ps    | 484.3   | 315.0  | 350.8      | 466.9     | 301.4      |
+| minimum delay, falling        | ps    | 473.8   | 315.9  | 353.2      | 473.6     | 296.9      |
+| coarse step, rising           | ps    | 143.9   | 85.57  | 96.87      | 135.1     | 82.58      |
+| coarse step, falling          | ps    | 143.5   | 85.51  | 97.49      | 134.4     | 82.76      |
+| supply sensitivity            | ps/mV | 0.6396  | 0.3431 | 0.4405     | 0.4997    | 0.4308     |
+| carry step K allowed          | codes | 22      | 16     | 17         | 18        | 20         |
 
 ## 5 Misses
 
-Every miss lies in the delay unit's range, its edge balance or its supply
-jitter, and the unit's redesign for the slow corner is still open. No other
-block missed a row or stopped working at any crossing, so nothing was
-mended.
+Every miss lies in the delay unit's range, fine range and edge balance, its
+supply jitter, or the strobe's first edge after idle, and the unit's
+redesign for the slow corner is still open. No other block missed a row or
+stopped working at any crossing, so nothing was mended.
 
-At ss_cold the misses are the ss rows at -40 C, which the configuration
-already runs, and they stand in the pending list under those rows. The
-misses at ss_rc_low and ff_rc_high are the figures of ss and ff, for the
-reason given in section 3, and stand under the same rows. The two misses at
-ff_hot_low, which no configured corner reaches, are listed in the pending
-list under their own keys.
+At ss_cold and ff_hot the misses are the ss rows at -40 C and the ff rows at
+125 C, which the configuration already runs, and they stand in the pending
+list under those rows. The misses at ff_hot_low, ss_rc_low and ff_rc_high,
+which no configured corner reaches, are listed in the pending list under
+their own keys. With its wiring at 0.899, ss_rc_low gains about 50 ps of
+the minimum and 14 ps of the coarse step on ss, and still misses 440 ps by
+34 ps. ff_rc_high, with its wiring at 1.225, has the smallest fine step of
+any run (2.67 ps) and an edge balance of 12.64 ps.
 
-ff_hot_low is new. Its lowest code gives 352.3 ps on the falling edge, 37
-ps more than at 1.89 V, while the largest coarse step grows by only 12 ps
-to 100.6 ps, so the range below 440 ps is 0.87 of a step. The same figure
-feeds the drawn unit's lock_range_drawn row. The fall less rise delay at fine
-31 runs from -4.3 to 0.1 ps at 1.89 V and from 2.0 to 8.1 ps at 1.71 V (the
-worst at coarse 10), so the fine stage's edge balance moves by about 12 ps
-over the supply range at the fast corner.
+At ff_hot the carry step that the smallest s/L allows is 16, one below the
+controller's reset value of 17, so a carry there would shorten the line by
+about one fine step; the controller's carry is not changed here.
+
+The pd_offset bench holds no wire estimate on the detector's inputs, which
+the core loads with 33.2 fF each (`circuits/wires.sp`), so its figures are
+those of the earlier run.
 
 ## 6 Run
 
-The figures come from one run of `make crossings` on commit 379c540 with
-`benches/crossings.toml` added and the first form of the Makefile target,
-which named the crossings' temperatures itself. It ran the eight benches of
-section 2 at each crossing through `signoff sim -j 3`, one crossing after
-the other, and left each crossing's runs, `spec/table.md` and
-`spec/values.csv` under build/crossings. It took 2,671 s of CPU (2,633 s
-user) and 22.5 minutes of wall time. The longest benches were unit, at 118
-to 149 s of CPU a crossing, and burst, at 149 to 174 s of ngspice time.
+The figures come from one run of `make crossings` on commit 8fafac5, in a
+clean work tree of its own, with `signoff run` of both configurations
+running beside it on the same 8 cores. It ran the eight benches of section 2
+at each crossing through `signoff sim -j 3`, one crossing after the other,
+and left each crossing's runs, `spec/table.md` and `spec/values.csv` under
+build/crossings. It took 2,167 s of wall time and 56 minutes of CPU (55.7
+user). It exited non-zero, as every bench target does while a row that it
+feeds is missed.
 
-The target now reads the temperatures from the configuration. A second run
-of `make crossings`, on a fresh clone of commit 743d1d5 with an empty HOME,
-printed the same figure in every row of every crossing in 25.7 minutes of
-wall time and 53 minutes of CPU. It exited non-zero, as every bench target
-does while a row that it feeds is missed.
+Earlier runs, on commit 379c540 and on a fresh clone of 743d1d5, were made
+at nominal wiring with the unit in the light fixture of that time; their
+figures are replaced by the table above.
