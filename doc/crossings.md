@@ -114,9 +114,9 @@ the minimum and 14 ps of the coarse step on ss, and still misses 440 ps by
 34 ps. ff_rc_high, with its wiring at 1.225, has the smallest fine step of
 any run (2.67 ps) and an edge balance of 12.64 ps.
 
-At ff_hot the carry step that the smallest s/L allows is 16, one below the
-controller's reset value of 17, so a carry there would shorten the line by
-about one fine step; the controller's carry is not changed here.
+At ff_hot the carry step that the unit bench allows is 16, one below the
+controller's reset value of 17. fine_monotonic, which takes the carry codes
+at K = 17, is still met there (3.667 ps).
 
 The pd_offset bench holds no wire estimate on the detector's inputs, which
 the core loads with 33.2 fF each (`circuits/wires.sp`), so its figures are
