@@ -160,36 +160,44 @@ The whole transistor core holds about 4,200 kit transistors and costs 20 to
 updates takes about 1,100 cycles. The sign-off bench therefore runs in the
 split form, in these steps at the corner it is given (533 MHz):
 
-1. The unit table: one delay unit on transistors, driven and loaded by units
+1. The fixture's comparison: the unit bench's fixture (section 5) at coarse
+   0, fine 0 and coarse 1, fine 16, against a line pass (step 6) at the same
+   codes. `fixture_line_difference_ps` is the line's rising delay less four
+   times the fixture's, the worse of the two codes, and row `fixture_line`
+   holds it within 2 ps at tt and ss. It runs first, because at ss the bench
+   may stop at the next step.
+2. The unit table: one delay unit on transistors, driven and loaded by units
    as in the core, at the coarse codes around the target on each edge, and
    at the fine bits of the held coarse code (1, 2, 4, 8, 16 and the runs 3,
    7, 15). The held code puts four table units 50 ps longer than T. Where
    four units at coarse 0, fine 0 are already longer than T, no code locks
-   at one period, and the bench stops there with that message.
-2. The stand-in fit: the unit's coarse line and fine stage are a Verilog-A
+   at one period: the bench stops there with that message and exit status
+   0, having printed the fixture's comparison, and every row of the loop
+   reads "not measured" at that corner.
+3. The stand-in fit: the unit's coarse line and fine stage are a Verilog-A
    core that takes d0, the coarse step and the five fine bit weights, fitted
    to the table by least squares and refitted twice in the table's own
    bench and step limit, at trtol 1 as in the settling run (ngspice cuts
    trtol to 1 wherever XSPICE devices are present). The drawn fine curve
    steps 6 to 7 ps wherever a four-unit capacitor switches, which a straight
    line would miss.
-3. The retime clock: rt_ff's clock-to-code, measured on transistors for the
+4. The retime clock: rt_ff's clock-to-code, measured on transistors for the
    behavioural retimes.
-4. The settling run: the controller through d_cosim and Verilator, preset to
+5. The settling run: the controller through d_cosim and Verilator, preset to
    the held code, held in standby while the clock runs, resumed at standby
    exit and run until lock has held for eight updates. Unit 1's input stage
    and unit 4's driver stay on transistors, so the receiver and the line
    obuf see their real load and edge; the slave path is left out, because no
    row of this run reads it. It runs in the background while the steps
    below take the foreground.
-5. The line pass: four transistor units with their retimes' loads, the
+6. The line pass: four transistor units with their retimes' loads, the
    reference receiver, both obufs and the detector, at given codes, each met
    from a shorter line. The first pass takes the held code and the codes
    around the expected lock. Any code that a later step needs and no pass
    has met yet gets a pass of its own.
-6. The model: the behavioural loop (section 5) from the held code, started
+7. The model: the behavioural loop (section 5) from the held code, started
    from the transistor line's error there, beside the settling run.
-7. The transistor run: the whole core on transistors for 21.5 input cycles
+8. The transistor run: the whole core on transistors for 21.5 input cycles
    from the code of the pair across the detector's decision that is nearer
    T, with one fine step to the other through the retimes. It prints the
    line's delay and error at the code, the detector samples on each side of
@@ -669,23 +677,37 @@ current from .noise at the bias of the kick instants, with the path's
 nodes pinned to their transient voltages. Each stage's jitter variance is
 the integral of half the noise density times the squared sensitivity, and
 the stages add as uncorrelated sources. The stages' supply sensitivities,
-from transients at the corner supply ±10 mV, add as correlated. With
-`make budget` on commit 301f059 and in the CI run of d380e18 the estimate
-at ss, 125 C was 0.226 ps rms on the rising edge (0.208 ps falling), and the supply sensitivity 0.87 ps/mV,
-which over 30 mV agrees with the ripple bench's 25.96 ps. The largest
-thermal terms are the first obuf stage and the return NAND into the fine
-stage, the largest supply terms the fine stage and the last obuf stage
-(`doc/jitter_by_source.png`).
+from transients at the corner supply ±10 mV, add as correlated. The bench
+runs at ss at both ends of the temperature range, because the supply
+sensitivity is largest cold.
+
+At ss, -40 C the estimate is 0.183 ps rms on the rising edge (0.162 ps
+falling), and the slave path's supply sensitivity 1.04 ps/mV, the worse of
+the two temperatures; over 30 mV that is 31 ps, beside the ripple bench's
+31.08 ps. At ss, 125 C the bench stops on its own check that each kick
+window opens where the sensitivity has fallen below 0.35 of its peak: on
+the first fine inverter's rising edge it is still 0.37, because that node
+has not settled from its previous edge, so the 125 C estimate (0.228 ps
+rms) is not given as a figure and the stretch row reads "not measured"
+there. The supply sensitivity at 125 C is 0.85 ps/mV. These figures come
+from `signoff run` on commit 8fafac5 and the CI run named in section 2. The
+largest thermal terms are the first obuf stage and the return NAND into the
+fine stage, the largest supply terms the fine stage and the last obuf stage
+(`doc/jitter_by_source.png`, from `make budget` on commit 301f059 at ss,
+125 C, nominal wiring).
 
 ## 12 Crossings
 
 Each block's shortest bench also ran once, outside CI, at the crossings of
 the ranges that no sign-off corner reaches: ss at 1.71 V and -40 C, ff at
 1.89 V and 125 C, ff at 1.71 V and 125 C, and each process corner with the
-passives' opposite corner (`make crossings`, `benches/crossings.toml`). The
-results are in `doc/crossings.md`. No block other than the delay unit missed
-a row or stopped working. The unit misses lock_range_overlap (0.87 steps)
-and edge_balance (8.06 ps) at ff, 1.71 V, 125 C, which are listed in
-`signoff/pending`, and its misses at ss cold are those of the ss rows at
--40 C. No circuit holds a kit resistor or capacitor, so the passives'
-crossings gave the figures of ss and ff.
+passives' opposite wiring, ss with wire_cap 0.899 and ff with 1.225 (`make
+crossings`, `benches/crossings.toml`). The results are in
+`doc/crossings.md`. No block other than the delay unit missed a row or
+stopped working. The unit's misses at ss cold and ff hot are those of the
+ss rows at -40 C and the ff rows at 125 C. At ff, 1.71 V, 125 C it misses
+lock_range_overlap (0.89 steps) and edge_balance (5.43 ps), at ss with the
+wiring at 0.899 lock_range_low (473.6 ps), lock_range_overlap,
+edge_balance, supply_jitter (26.29 ps) and the strobe's first edge (3.06 ps),
+and at ff with the wiring at 1.225 edge_balance (12.64 ps). Each is listed in
+`signoff/pending` under its crossing.
