@@ -138,7 +138,9 @@ if {[info exists worst]} {
 }
 
 # signoff writes no value of a row whose bench stopped at one place, so the
-# other places' figures are read from the bench's own logs there
+# other places' figures are read from the bench's own logs there. A log
+# that ends in the bench's own stop message ("budget.py: ...") is the run
+# that stopped, and its figures are not taken.
 set specs [lmap csv [lrange $argv 1 end] {file dirname $csv}]
 proc logged {specs figure place} {
     lassign [split $figure .] bench name
@@ -151,6 +153,9 @@ proc logged {specs figure place} {
         }
         set text [read $file]
         close $file
+        if {[regexp -line {^\w+\.(tcl|py): } $text]} {
+            continue
+        }
         if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
             return $value
         }

@@ -48,72 +48,82 @@ and from the bench's own log where signoff wrote no value because the bench
 stopped at another corner. A mismatch row shows the sample farthest from
 zero with the number of samples.
 
-The run named "CI run of d380e18" is `.ci/run` on a clean clone of commit
-d380e18 on 2026-12-22, with an empty HOME and a read-only copy of shared/
-beside it. It built the unit's layout and the controller's flow, ran 672
-Tcl and 122 Python measurement tests with no failure, passed the four
+The run named "CI run of 6a37682" is `.ci/run` on a clean clone of commit
+6a37682 on 2026-12-22, with an empty HOME and a read-only copy of shared/
+beside it. It built the unit's layout, printed the drawn unit's signal
+capacitance under Magic's three styles (456.5, 559.4 and 410.6 fF, ratios
+1.225 and 0.899, the lock's wire_cap), built the controller's flow, ran 856
+Tcl and 145 Python measurement tests with no failure, passed the four
 planted faults of both configurations and ended SIGNOFF OPEN for both. It
-took 2,388 s of wall time and 236 minutes of CPU (user; 4 minutes system)
-on 8 cores, over the specification's aim of 30 minutes and the 200-minute
-aim that a 2-core machine needs to finish inside CI's two hours
-(`doc/failures.md`, CI time). Every row printed the figure of the CI runs of
-18ef4e2 and 36f55f3 except the controller's rows, which the flow and the
-budget now feed, and standby power, whose controller leakage now comes from
-the routed netlist. Two earlier CI runs on clean clones, of 2107391 (2,479 s,
-256 CPU-minutes) and 24f584f (2,355 s, 234 CPU-minutes), printed the same
-spec/values.csv for both configurations. The commits after d380e18 change
-only the README and the datasheet's copy of this run.
+took 1,751 s of wall time and 178 minutes of CPU (user; 3 minutes system) on
+8 cores. That is over the specification's aim of 30 minutes, and with the
+loop bench's ss run and the mismatch samples at 125 C counted at their tt
+and -40 C cost it would be about 210 minutes, over the 180-minute aim that
+a 2-core machine needs to finish inside CI's two hours (`doc/failures.md`,
+CI time). Every corner now carries its wire_cap and every unit sits in the
+core's loads, so every figure of a bench that holds the unit or a wire
+estimate moved from the CI run of d380e18. The commits after 6a37682
+change only the README and the datasheet's copy of this run.
 
 The rows still missed are those of the delay unit at the slow corner
-(lock_range_low, lock_range_overlap, lock_range_drawn, edge_balance,
-supply_jitter) and the rows that the loop bench and the model cannot
-measure at ss, 125 C because of them (lock, static_phase_error,
-model_agreement, the four loop_transistor rows, cold_lock and relock).
-Each stays in `signoff/pending` with its best figure, and
-`doc/failures.md` records the three attempts on the range, the edge
-balance and the supply jitter. They wait on the unit's redesign for the
-slow corner.
+(lock_range_low, lock_range_overlap, lock_range_drawn, fine_overlap at ss
+cold, edge_balance, supply_jitter), the strobe's first edge after idle at
+ss (burst_first_edge, 4.86 ps), the rows that the loop bench and the
+mismatch bench cannot measure at ss because four units at the shortest
+code are longer than T (lock, static_phase_error, model_agreement, the four
+loop_transistor rows, quarter_cycle_error at 125 C), and cold_lock and
+relock, which the model fails at ss at 533 MHz (its search ends at 2T) and
+at tt, -40 C (its detector's 10 ps timing lets it dither one fine code
+short). Each stays in `signoff/pending` with its figure, and
+`doc/failures.md` records the attempts and causes. At ss, -40 C the
+quarter-cycle error's 30 samples run from -16.51 to -3.70 ps, all at coarse
+0, fine 0, where the master line is already longer than T, so they are the
+matching at the shortest code; signoff writes no value of the row while
+its 125 C samples stop, so the table shows none there.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_range_low | at most 440 | ps | 332.4 / 382.1 | 425.1 / 472.5 | 266.6 / 315.1 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| lock_range_high | at least 660 | ps | 1537 / 1715 | 1996 / 2145 | 1211 / 1393 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| lock_range_overlap | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| fine_overlap | at least 1.25 | ratio | 1.364 / 1.489 | 1.281 / 1.366 | 1.432 / 1.543 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| fine_monotonic | at least 0 | ps | 3.7 / 4.282 | 4.5 / 4.663 | 3.019 / 3.741 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of d380e18 |
-| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of d380e18 |
-| static_phase_error | -20 to 20 | ps | 6.36 | none | 4.49 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of d380e18 |
-| model_agreement | at most 20 | % | 3.5 | none | 3.23 | model against the transistor line pass: extracted unit, schematic blocks | CI run of d380e18 |
-| quarter_cycle_error | -30 to 30 | ps | - | -11.74 (30 samples) / 16.61 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| supply_jitter | at most 25 | ps | - | 29.21 / 25.96 | - | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| active_power | at most 8 | mW | 6.9097 | - | - | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| standby_power | at most 10 | uW | 0.62027 | - | - | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| cold_lock | at most 2048 | input cycles | 828 / 828 | 764 / 764 | 1084 / 956 | model fitted to the extracted unit | CI run of d380e18 |
-| relock | at most 1024 | input cycles | 723 / 659 | 787 / 4096 | 723 / 467 | model fitted to the extracted unit | CI run of d380e18 |
-| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of d380e18 |
-| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of d380e18 |
-| slack_slow | at least 0 | ns | 0.422 | - | - | routed netlist | CI run of d380e18 |
-| slack_fast | at least 0 | ns | 0.079 | - | - | routed netlist | CI run of d380e18 |
-| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of d380e18 |
-| random_jitter (stretch) | at most 1 | ps rms | - | 0.22614 | - | estimate | CI run of d380e18 |
-| edge_balance | at most 5 | ps | 7.56 / 7.991 | 4.18 / 20.64 | 7.878 / 4.26 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| pd_midpoint | -5 to 5 | ps | 0.29 | -2.64 | 1.27 | bench: schematic | CI run of d380e18 |
-| retime_settle | at most 250 | ps | 156.86 | 213.47 | 117.04 | bench: schematic | CI run of d380e18 |
-| retime_quiet | at most 469 | ps | 236.49 | 315.1 | 184.75 | bench: schematic | CI run of d380e18 |
-| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of d380e18 |
-| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of d380e18 |
-| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of d380e18 |
-| retime_last_load | at most 2 | clock edges | 1 | 2 | 1 | bench: schematic | CI run of d380e18 |
-| coarse_step_quiet | at most 0.2 | V | 4.62634e-07 | 3.30077e-06 | 4.68813e-07 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| burst_first_edge | -3 to 3 | ps | 1.078 | 2.749 | 0.5155 | bench: extracted unit, schematic blocks | CI run of d380e18 |
-| loop_transistor_lock | -20 to 20 | ps | -6.95 | none | 4.28 | transistor run: extracted unit, schematic blocks | CI run of d380e18 |
-| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of d380e18 |
-| loop_transistor_unit_step | at most 30 | % | 2.7 | none | 1.8 | transistor run: extracted unit, schematic blocks | CI run of d380e18 |
-| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of d380e18 |
-| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of d380e18 |
-| lock_range_drawn | at least 1 | coarse steps | 1.094 / 0.53 | 0.1159 / -0.2341 | 2.252 / 1.417 | bench: extracted unit | CI run of d380e18 |
+| lock_range_low | at most 440 | ps | 350.4 / 395.8 | 484.3 / 524.4 | 270.6 / 315.9 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| lock_range_high | at least 660 | ps | 1550 / 1732 | 2157 / 2306 | 1186 / 1366 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| lock_range_overlap | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| fine_overlap | at least 1.25 | ratio | 1.363 / 1.48 | 1.164 / 1.256 | 1.484 / 1.595 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| fine_monotonic | at least 0 | ps | 3.639 / 4.3 | 4.33 / 4.397 | 2.84 / 3.667 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of 6a37682 |
+| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of 6a37682 |
+| static_phase_error | -20 to 20 | ps | 1.56 | none | -2.21 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of 6a37682 |
+| model_agreement | at most 20 | % | 10.44 | none | 9.46 | model against the transistor line pass: extracted unit, schematic blocks | CI run of 6a37682 |
+| quarter_cycle_error | -30 to 30 | ps | - | none / none | - | - | - |
+| supply_jitter | at most 25 | ps | - | 31.08 / 25.5 | - | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| active_power | at most 8 | mW | 7.5498 | - | - | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| standby_power | at most 10 | uW | 0.63129 | - | - | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| cold_lock | at most 2048 | input cycles | 4096 / 828 | 4096 / 4096 | 956 / 892 | model fitted to the extracted unit | CI run of 6a37682 |
+| relock | at most 1024 | input cycles | 4096 / 659 | 4096 / 4096 | 467 / 467 | model fitted to the extracted unit | CI run of 6a37682 |
+| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of 6a37682 |
+| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of 6a37682 |
+| slack_slow | at least 0 | ns | 0.422 | - | - | routed netlist | CI run of 6a37682 |
+| slack_fast | at least 0 | ns | 0.079 | - | - | routed netlist | CI run of 6a37682 |
+| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of 6a37682 |
+| random_jitter (stretch) | at most 1 | ps rms | - | 0.18346 / none | - | estimate | CI run of 6a37682 |
+| fine_monotonic_coarse_0 | at least 0 | ps | 3.977 | 4.397 | 2.857 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.463 | 1.26 | 1.519 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| edge_balance | at most 5 | ps | 13.23 / 5.639 | 17.29 / 19.1 | 10.85 / 6.493 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| pd_midpoint | -5 to 5 | ps | 0.29 | -2.64 | 1.27 | bench: schematic | CI run of 6a37682 |
+| retime_settle | at most 250 | ps | 175.32 | 246.41 | 131.2 | bench: schematic | CI run of 6a37682 |
+| retime_quiet | at most 469 | ps | 270.09 | 370.42 | 210.99 | bench: schematic | CI run of 6a37682 |
+| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of 6a37682 |
+| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of 6a37682 |
+| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of 6a37682 |
+| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of 6a37682 |
+| coarse_step_quiet | at most 0.2 | V | 4.21936e-07 | 3.30035e-06 | 3.7046e-07 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| burst_first_edge | -3 to 3 | ps | 1.184 | 4.858 | 0.5429 | bench: extracted unit, schematic blocks | CI run of 6a37682 |
+| fixture_line | -2 to 2 | ps | -0.91 | 1.76 | - | settling run, stand-ins fitted to the extracted unit | CI run of 6a37682 |
+| loop_transistor_lock | -20 to 20 | ps | -0.59 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 6a37682 |
+| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 6a37682 |
+| loop_transistor_unit_step | at most 30 | % | 3.7 | none | 7.1 | transistor run: extracted unit, schematic blocks | CI run of 6a37682 |
+| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of 6a37682 |
+| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of 6a37682 |
+| lock_range_drawn | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit | CI run of 6a37682 |
 
 ## 3 Commands
 
@@ -230,33 +240,33 @@ on transistors.
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of d380e18. The table is generated
+The loop bench printed the figures below in the CI run of 6a37682. The table is generated
 by `doc/looptable.tcl` from the bench's logs in that run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Held code (coarse, fine) | 0, 26 | - | 2, 15 |
-| Stand-in d0, s (ps) | 305.88, 100.61 | - | 232.26, 75.99 |
-| Stand-in fine bit weights (ps) | 4.212, 8.600, 19.366, 39.055, 78.113 | - | 3.240, 6.764, 15.040, 30.263, 61.130 |
-| Retime clock to code, rising / falling (ps) | 83.8 / 118.3 | - | 63.8 / 86.8 |
-| Line pass: error at the held code (ps) | 53.83 | - | 43.97 |
-| Settling run: error after updates 0 to 4 (ps) | 55.00, 36.87, 19.87, -8.03, 20.56 | - | 45.36, 32.86, 18.06, 5.37, -14.68 |
+| Held code (coarse, fine) | 0, 24 | - | 2, 17 |
+| Stand-in d0, s (ps) | 308.51, 101.38 | - | 226.02, 73.55 |
+| Stand-in fine bit weights (ps) | 4.209, 8.642, 19.385, 39.120, 78.241 | - | 3.299, 6.646, 14.881, 30.092, 60.768 |
+| Retime clock to code, rising / falling (ps) | 89.8 / 126.5 | - | 67.6 / 92.8 |
+| Line pass: error at the held code (ps) | 60.40 | - | 55.27 |
+| Settling run: error after updates 0 to 4 (ps) | 61.07, 34.82, 16.85, 0.02, 17.58 | - | 58.59, 44.30, 20.94, 7.51, -5.39 |
 | Settling run: updates, of them locked at the end | 13, 9 | - | 14, 9 |
-| Settling run: line delay over the lock window (ps) | 1881.97 | - | 1881.21 |
-| Settling run: lock code | 0, 23 | - | 2, 12 |
-| Static phase error: transistor line / stand-in line (ps) | 6.36 / 5.78 | - | 4.49 / 6.18 |
-| Transistor run: fine codes stepped | 23 to 24 | - | 12 to 11 |
-| Transistor run: line delay at the code (ps) | 1869.05 | - | 1880.28 |
-| Transistor run: line error at the code, rising / falling (ps) | -6.95 / -10.07 | - | 4.28 / -12.54 |
+| Settling run: line delay over the lock window (ps) | 1878.11 | - | 1876.88 |
+| Settling run: lock code | 0, 21 | - | 2, 13 |
+| Static phase error: transistor line / stand-in line (ps) | 1.56 / 2.10 | - | -2.21 / 0.89 |
+| Transistor run: fine codes stepped | 21 to 20 | - | 14 to 13 |
+| Transistor run: line delay at the code (ps) | 1875.41 | - | 1882.00 |
+| Transistor run: line error at the code, rising / falling (ps) | -0.59 / -14.31 | - | 6.00 / -20.09 |
 | Transistor run: right samples on the poorer side | 6 | - | 6 |
-| Transistor run: worst unit step against the table (%) | 2.7 | - | 1.8 |
+| Transistor run: worst unit step against the table (%) | 3.7 | - | 7.1 |
 | Transistor run: divider period ratio | 7.9987 | - | 7.9994 |
-| Model against transistor line (% of 50 ps), updates compared | 3.50, 4 | - | 3.23, 5 |
-| One fine step at the lock pair, model / transistor run (ps) | 27.70 / 26.65 | - | 20.20 / 20.18 |
-| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 148.7, 834.8, 259.0, 553.4, 87.7, 1891.0 | - | 182.3, 854.5, 251.7, 605.5, 96.3, 2002.4 |
-| Bench CPU, every child included (s) | 1376.4 | - | 1510.2 |
+| Model against transistor line (% of 50 ps), updates compared | 10.44, 4 | - | 9.46, 5 |
+| One fine step at the lock pair, model / transistor run (ps) | 16.80 / 17.01 | - | 13.60 / 13.76 |
+| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 110.6, 715.1, 190.3, 473.1, 90.5, 1668.0 | - | 149.9, 863.9, 206.3, 523.4, 115.1, 1933.5 |
+| Bench CPU, every child included (s) | 1240.2 | - | 1448.9 |
 
-At ss the bench stopped: four units at coarse 0, fine 0 are 1884.9 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period.
+At ss the bench stopped: four units at coarse 0, fine 0 are 2078.0 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period; the loop's own figures are not measured.
 
 Errors are the line delay less T at the unit ports. The detector decides a
 few picoseconds from zero port error (its offset, the obufs' mismatch and a
@@ -375,25 +385,31 @@ is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
 at the other ends.
 
 The bench printed the counts below, each with the mean line over the dither
-less T in ps, in the CI run of d380e18. The table is generated by `doc/modeltable.tcl`.
+less T in ps, in the CI run of 6a37682. The table is generated by `doc/modeltable.tcl`.
 
 | Run | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| cold lock, 400 MHz | 828 (-12.1) | 828 (-8.4) | 764 (+0.4) | 764 (-16.2) | 1084 (-14.2) | 956 (-6.1) |
-| cold lock, 533 MHz | 764 (-2.8) | 700 (-2.2) | 700 (-17.4) | 764 (+4.8) | 1020 (-11.0) | 764 (+1.3) |
-| relock, corner to inner, 400 MHz | 339 (+1.8) | 403 (-19.7) | 403 (-18.1) | 275 (-16.1) | 403 (-4.3) | 403 (-2.5) |
-| relock, inner to corner, 400 MHz | 339 (-12.1) | 339 (-8.4) | 403 (+0.4) | 339 (-16.2) | 403 (-14.2) | 467 (-6.1) |
-| relock, corner to inner, 533 MHz | 339 (+3.1) | 275 (-13.5) | 275 (+1.7) | 275 (+5.6) | 339 (+3.3) | 403 (-1.5) |
-| relock, inner to corner, 533 MHz | 339 (-2.8) | 339 (-2.2) | 467 (-17.4) | 339 (+4.8) | 723 (+2.7) | 403 (+1.3) |
-| relock with a carry | 723 (-11.1) at 400 MHz | 659 (-10.5) at 400 MHz | 787 (+0.6) at 400 MHz | 4096, not set up | 723 (+1.4) at 533 MHz | 467 (+7.3) at 533 MHz |
-| `model.cold_lock_cycles` | 828 | 828 | 764 | 764 | 1084 | 956 |
-| `model.relock_cycles` | 723 | 659 | 787 | 4096 | 723 | 467 |
+| cold lock, 400 MHz | 828 (-12.2) | 828 (-1.1) | 764 (-3.3) | 700 (-14.7) | 956 (-4.5) | 892 (-2.9) |
+| cold lock, 533 MHz | 4096 (-22.9) | 700 (-4.4) | 4096 (+1876.4) | 4096 (+1877.9) | 828 (+0.6) | 764 (+5.5) |
+| relock, corner to inner, 400 MHz | 339 (+0.4) | 275 (-12.3) | 851 (-19.7) | 403 (-16.7) | 403 (+4.8) | 403 (+0.3) |
+| relock, inner to corner, 400 MHz | 339 (-12.2) | 339 (-1.1) | 339 (+2.8) | 403 (+7.7) | 403 (-4.5) | 467 (-2.9) |
+| relock, corner to inner, 533 MHz | 4096 | 275 (-8.3) | 4096 | 4096 | 403 (+1.6) | 339 (+2.6) |
+| relock, inner to corner, 533 MHz | 4096 | 339 (-4.4) | 4096 | 4096 | 403 (+0.6) | 403 (+5.5) |
+| relock with a carry | 723 (-9.1) at 400 MHz | 659 (-8.2) at 400 MHz | 915 (-2.3) at 400 MHz | 851 (-2.7) at 400 MHz | 467 (+4.4) at 400 MHz | 467 (-0.6) at 533 MHz |
+| `model.cold_lock_cycles` | 4096 | 828 | 4096 | 4096 | 956 | 892 |
+| `model.relock_cycles` | 4096 | 659 | 4096 | 4096 | 467 | 467 |
 
-lost stayed low in every relock run. At ss, 125 C the line at coarse 0,
-fine 31 is longer than T/4 less two line LSBs at both rates, so no tracking
-from fine 28 needs a carry, the carry case cannot be set up and `relock`
-stays open there until the unit is redrawn for the slow corner. The model
-locks there at coarse 0, fine 2, with no lock at 2T. With the planted fault
+lost stayed low in every relock run. At ss, 533 MHz four units at the
+shortest code are 61 ps (-40 C) and 199 ps (125 C) longer than T in the
+model's table, so the coarse ramp reads the line modulo T and the search
+ends at 2T; the model reports those runs as failed, with the locked line
+(3,767.9 and 3,764.5 ps), and the relocks that start from them as failed
+too. At ss the carry case goes down, from coarse 2, fine 3 at 400 MHz. At
+tt, -40 C, 533 MHz the model dithers between fine 3 and 4, 22.9 ps short
+over the dither, where its own line at fine 4 and 5 lies -10.2 and +4.8 ps
+from T: its detector's bridges time each edge only to the 10 ps step, so at
+fine 4 some of its samples read 0 (`doc/failures.md`, behavioural
+stand-ins). With the planted fault
 `tests/faults/fine_msb_half_load.patch` (two of the four capacitors of the
 first fine stage's largest load missing) the fine bench gives a fine range
 at coarse 0 of 1.172, 1.054 and 1.237 coarse steps at tt, ss and ff, which
@@ -414,17 +430,16 @@ delays less the mean master unit rising delay, with its sign. signoff runs
 the bench once for each of 30 seeds at ss with the kit's mismatch models, and
 each sample runs its searches in one ngspice process, because the kit draws
 each device's mismatch when the netlist is expanded. The row runs at ss at
--40 C and at 125 C. In the CI run of d380e18 the 30 samples at -40 C, on the
-extracted unit, ran from -11.74 to +9.46 ps, all at coarse 0 (fine 6 or 7).
-At 125 C they ran from +4.44 to +16.61 ps, all at coarse 0, fine 0, where
-the master line is 0.6 to 17.2 ps longer than T in every sample: the search
-cannot reach T there, and the figure is the matching at the shortest code.
-The loop itself would lock at 2T in such a sample, which `lock_range_low` is
-meant to rule out and which misses at ss hot until the unit is redrawn.
-Before the receivers' output stage was resized so that unit 1 and the slave
-see the edge that units 2 to 4 see (section 4, positions), the same samples
-ran from -9.63 to +13.02 ps and from +11.42 to +23.54 ps (CI run of
-c48c372).
+-40 C and at 125 C. In the CI run of 6a37682, with the unit in the core's
+loads and the wiring at 1.225, four units at coarse 0, fine 0 are longer
+than T at both temperatures. At -40 C every sample stays at coarse 0, fine
+0 and the 30 figures run from -16.51 to -3.70 ps, the matching at the
+shortest code. At 125 C the line is longer than the bench's run, so every
+sample stops with no figure. The loop itself would lock at 2T there, which
+`lock_range_low` is meant to rule out and which misses at ss until the unit
+is redrawn. In the CI run of d380e18, at nominal wiring in the light
+fixture, the samples at -40 C ran from -11.74 to +9.46 ps at coarse 0, fine
+6 or 7.
 
 The jitter bench drives the slave path of dll_core at 400 MHz with the slave
 at the code nearest T/4 (rising edge, ripple off). The supply is the corner
@@ -432,16 +447,14 @@ voltage with 30 mV peak-to-peak at 20 MHz behind 2 ohm, and three 20-cycle
 runs (ripple off, ripple from 0 and from 9 degrees) give each edge 40 ripple
 phases. `supply_pp_ps` is the peak-to-peak of the dqs90 edge time less the
 dqs edge time on the worse edge. The row runs at ss at -40 C and at 125 C.
-In the CI run of d380e18 it was 29.21 ps rising and 27.61 ps falling at
--40 C, with the slave at coarse 1, fine 12, and 25.96 ps rising and 25.40 ps
-falling at 125 C, with the slave at coarse 1, fine 2. Of the rising figure
-the unit gives 20.2 and 15.5 ps, the receivers 2.3 and 2.8 ps and the obuf
-6.7 and 7.7 ps (runs on commit 29f3228), so the row stays open until the
-coarse line's supply sensitivity
-falls. The bench takes the highest coarse code at fine 0 and
+In the CI run of 6a37682 it was 31.08 ps rising and 28.56 ps falling at
+-40 C, with the slave at coarse 1, fine 2, and 25.50 ps rising and 25.13 ps
+falling at 125 C, with the slave at coarse 0, fine 16. Of the rising figure
+the unit gives 21.5 and 14.5 ps, the receivers 2.7 and 3.1 ps and the obuf
+6.9 and 7.8 ps, so the row stays open until the coarse line's supply
+sensitivity falls. The bench takes the highest coarse code at fine 0 and
 then the fine code, where the controller's search ends one coarse code lower
-with a high fine code, which the unit bench's 0.68 ps/mV at coarse 1, fine
-14 describes.
+with a high fine code.
 
 The power bench picks the code at which four units equal the period, starts
 the whole transistor core in standby with ck and dqs low and the codes held,
@@ -450,15 +463,13 @@ The core is then reset, the code loads through the retimes, and ck and dqs
 run at 533 MHz. Active power is the supply's mean over 16 whole input cycles.
 The controller's leakage is OpenSTA's report_power on its routed netlist
 from the flow (`make flow`, build/flow), with the kit's tt Liberty. A short run with each block group on its own
-supply gives the breakdown. In the CI run of d380e18 the bench printed 6.91
-mW active at tt (held code coarse 0, fine 23) and 0.620 µW standby, of which
-the routed controller's 716 cells leak 0.0029 µW (0.0017 µW for the 497
-cells of a plain synthesis in the CI run of 18ef4e2), and the breakdown:
-receivers 0.59 mW,
-units 3.26 mW, retimes 1.46 mW, obufs 1.30 mW (dqs90 0.60 mW), detector 0.06
-mW and divider 0.08 mW. The units take 1.2 mW more than before the layout,
-because the drawn unit's coarse cells are twice as wide, and the resized
-receivers 0.09 mW more.
+supply gives the breakdown. In the CI run of 6a37682 the bench printed 7.55
+mW active at tt (held code coarse 0, fine 21) and 0.631 µW standby, and the
+breakdown: receivers 0.67 mW, units 3.27 mW, retimes 1.83 mW, obufs 1.47
+mW, detector 0.06 mW. Against the CI run of d380e18 (6.91 mW) the retimes
+take 0.37 mW more for the clock and enable wires of the floorplan (54 and
+49 fF against 12 fF), and the obufs and receivers 0.25 mW more for the
+longer links and detector wires.
 
 ## 7 Drawn delay unit
 
@@ -482,7 +493,7 @@ bottom edge.
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
-which ended SIGNOFF OPEN in the CI run of d380e18 because `lock_range_drawn`
+which ended SIGNOFF OPEN in the CI run of 6a37682 because `lock_range_drawn`
 is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match in netgen, an area of 8,308 µm²
 (198.1 by 41.1 µm), and the planted fault of
@@ -507,22 +518,22 @@ floorplan (`doc/floorplan.md`), and a bench that finds no wire_cap fails.
 The unit bench and the model's table hold the unit in the core's loads
 (section 5).
 
-The unit bench on the extracted unit gave the figures below in the CI run
-of d380e18. Every row of the unit bench runs at each corner at -40 C and at
-125 C. The table is generated by `doc/unittable.tcl`.
+The unit bench on the extracted unit, in the core's loads and at each
+corner's wiring, gave the figures below in the CI run of 6a37682. Every
+row of the unit bench runs at each corner at -40 C and at 125 C. The table is generated by `doc/unittable.tcl`.
 
 | Figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| Minimum delay, worse edge (ps) | 332.4 | 382.1 | 425.1 | 472.5 | 266.6 | 315.1 |
-| Maximum delay, worse edge (ps) | 1537 | 1715 | 1996 | 2145 | 1211 | 1393 |
-| Largest coarse step, rise / fall (ps) | 98.35 / 98.81 | 108.9 / 109.2 | 131.5 / 128.6 | 138.4 / 138.8 | 76.63 / 77.01 | 87.89 / 88.16 |
-| Fine LSB, rise / fall (ps) | 4.54 / 4.362 | 5.246 / 5.298 | 5.46 / 5.479 | 6.116 / 6.449 | 3.762 / 3.564 | 4.501 / 4.402 |
-| Fine range over coarse step | 1.364 | 1.489 | 1.281 | 1.366 | 1.432 | 1.543 |
-| End margin (coarse steps) | 1.094 | 0.53 | 0.1159 | -0.2341 | 2.252 | 1.417 |
-| Edge balance (ps) | 7.56 | 7.991 | 4.18 | 20.64 | 7.878 | 4.26 |
-| s/L, rise / fall | 21.02 / 22.04 | 19.72 / 19.59 | 22.64 / 22.98 | 21.44 / 20.39 | 19.94 / 20.93 | 18.42 / 18.91 |
-| K allowed | 20 | 18 | 21 | 19 | 18 | 17 |
-| Supply sensitivity (ps/mV) | 0.5426 | 0.4037 | 0.6805 | 0.5022 | 0.427 | 0.3397 |
+| Minimum delay, worse edge (ps) | 350.4 | 395.8 | 484.3 | 524.4 | 270.6 | 315.9 |
+| Maximum delay, worse edge (ps) | 1550 | 1732 | 2157 | 2306 | 1186 | 1366 |
+| Largest coarse step, rise / fall (ps) | 99.23 / 98.9 | 109.3 / 109.2 | 143.9 / 143.5 | 148.9 / 148.6 | 74.46 / 74.24 | 85.57 / 85.51 |
+| Fine LSB, rise / fall (ps) | 4.537 / 4.368 | 5.245 / 5.315 | 5.458 / 5.509 | 6.065 / 6.506 | 3.751 / 3.562 | 4.494 / 4.404 |
+| Fine range over coarse step | 1.363 | 1.48 | 1.164 | 1.256 | 1.484 | 1.595 |
+| End margin (coarse steps) | 0.9033 | 0.4051 | -0.308 | -0.5682 | 2.275 | 1.451 |
+| Edge balance (ps) | 13.23 | 5.639 | 17.29 | 19.1 | 10.85 | 6.493 |
+| s/L, rise / fall | 21.08 / 21.95 | 19.77 / 19.66 | 24.06 / 23.86 | 23.27 / 21.68 | 19.4 / 20.4 | 17.96 / 18.45 |
+| K allowed | 20 | 18 | 22 | 20 | 18 | 16 |
+| Supply sensitivity (ps/mV) | 0.5332 | 0.4083 | 0.6396 | 0.5103 | 0.4361 | 0.3431 |
 
 Extraction put 8 to 9 fF of wiring on each coarse forward and return net,
 against the 0.5 fF that the schematic had estimated, and the first drawn unit
@@ -533,14 +544,16 @@ four units wide, bits 4, 3 and 1 mirrored about the array's centre) in one
 row beside its inverter; the capacitors are 18 % longer, which keeps the
 fine range above 1.25 coarse steps at ss; and the fine pull-ups and the
 driver set the edge balance again. Every obuf carries an input dummy, so
-that it loads a receiver or a unit's driver as a unit input does. The end
-margin misses one step at tt hot and at ss (`doc/failures.md`, three
-attempts made at ss cold), and at ss hot the minimum itself lies above
-440 ps, and the edge balance, set at 27 C, misses 5 ps at both ends of the
-range at tt and at ss hot and ff cold. These rows stay open until the unit
-is redesigned for the slow corner. K resets to 17, one below the smallest
-single-edge s/L (18.42 at ff, 125 C), so every carry still lengthens the
-line on both edges.
+that it loads a receiver or a unit's driver as a unit input does. In the
+core's loads and at each corner's wiring the end margin misses one step at
+tt and ss, the minimum at ss lies above 440 ps at both temperatures, the
+fine range at ss cold falls to 1.164 steps, and the edge balance, set at
+27 C in a light fixture, misses 5 ps at every corner and temperature (5.6
+to 19.1 ps). These
+rows stay open until the unit is redesigned for the slow corner. K resets
+to 17; the smallest single-edge s/L is now 17.96 (ff, 125 C), where the
+bench allows 16, and fine_monotonic, which takes the carry codes at K = 17,
+is still met there (3.667 ps).
 
 ## 8 Ports and registers
 
