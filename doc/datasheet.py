@@ -390,11 +390,19 @@ def result_line(row, found, reason, run, corners):
 # Copy of a run beside the generator
 # =============================================================================
 
+# A bench's own stop message ("budget.py: ..."); its run gives no figure
+STOP_LINE = re.compile(r"^\w+\.(tcl|py): ")
+
+
 def log_figures(path):
+    """A bench log's figures, or None where the log is missing or ends in
+    the bench's own stop message."""
     figures = {}
     try:
         with open(path) as file:
             for line in file:
+                if STOP_LINE.match(line):
+                    return None
                 match = LOG_LINE.match(line.strip())
                 if match:
                     figures[match.group(1)] = match.group(2)
@@ -471,6 +479,19 @@ def copy_run(run_dir, run_name, out_dir, signoff_dir, root=ROOT):
                     if figure.endswith("cpu_s"):
                         continue
                     entry = (f"power.{figure}", where_text(corner, temp), value)
+                    if entry not in figures:
+                        figures.append(entry)
+
+        # The slave path's supply sensitivity from the noise budget, at each
+        # place where the budget did not stop
+        for row in rows:
+            if not row["figure"].startswith("budget."):
+                continue
+            for corner, temp in places(row):
+                folder = run_folder(spec_dir, "budget", corner, temp)
+                logged = log_figures(os.path.join(folder, "command.log")) if folder else None
+                if logged and "supply_ps_per_mv" in logged:
+                    entry = ("budget.supply_ps_per_mv", where_text(corner, temp), logged["supply_ps_per_mv"])
                     if entry not in figures:
                         figures.append(entry)
 
@@ -869,6 +890,14 @@ def render(configs, pending, run, values, figures, rtl, captions, plot_prefix, s
         add("signoff records no figure of a row whose bench exits with an error at one of the "
             "row's places. The figures of " + words(logged) + " are therefore read from the "
             "bench's own log at each place where the bench printed them.")
+        add("")
+    supplies = sorted((abs(value), (corner, temp)) for (figure, corner, temp), value in figures.items()
+                      if figure == "budget.supply_ps_per_mv")
+    if supplies:
+        value, (corner, temp) = supplies[-1]
+        add(f"The slave path's supply sensitivity, from the noise budget, is {value:.2f} ps/mV at its worse "
+            f"place ({place_text(corner, temp)}), about {30 * value:.0f} ps over the 30 mV of the supply "
+            "jitter row.")
         add("")
     add("model_agreement is judged at the three corners only (tt at 27 C, ss at 125 C and ff "
         "at -40 C), while cold_lock and relock run at both ends of the temperature range at "

@@ -18,7 +18,8 @@ DPI = 100
 COLOURS = 64
 
 UNIT_HEADER = ["coarse", "fine", "rise_ps", "fall_ps", "fall_less_rise_ps"]
-UPDATE_LINE = re.compile(r"^update (\d+) state (\d+) coarse (\d+) fine (\d+) pd ([01]) lock ([01])$")
+# pd is the controller's decision, "-" where its samples tied and it held
+UPDATE_LINE = re.compile(r"^update (\d+) state (\d+) coarse (\d+) fine (\d+) pd ([01-]) lock ([01])$")
 LOG_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -104,7 +105,7 @@ def settling_run(folder):
     for line in read_log(os.path.join(folder, "settle.log")):
         match = UPDATE_LINE.match(line.strip())
         if match:
-            index, _, coarse, fine, _, lock = (int(word) for word in match.groups())
+            index, _, coarse, fine, lock = (int(word) for word in match.group(1, 2, 3, 4, 6))
             if index in updates:
                 raise PlotError(f"{folder}: update {index} logged twice")
             updates[index] = (coarse, fine, lock)

@@ -233,6 +233,20 @@ class Copy(unittest.TestCase):
                                      "model.relock_cycles,tt temp=-40,723",
                                      "dly_unit.area_um2,run,8308.0102"])
 
+    def test_a_stopped_run_gives_no_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good = os.path.join(folder, "good.log")
+            stopped = os.path.join(folder, "stopped.log")
+            with open(good, "w") as out:
+                out.write("random_jitter_rms_ps = 0.18346\nsupply_ps_per_mv = -1.0377\n")
+            with open(stopped, "w") as out:
+                out.write("random_jitter_rms_ps = 0.22777\nbudget.py: a kick window ends where the "
+                          "sensitivity is still 0.37 of its peak\n")
+            self.assertEqual(datasheet.log_figures(good),
+                             {"random_jitter_rms_ps": "0.18346", "supply_ps_per_mv": "-1.0377"})
+            self.assertIsNone(datasheet.log_figures(stopped))
+            self.assertIsNone(datasheet.log_figures(os.path.join(folder, "none.log")))
+
     def test_missing_report(self):
         with tempfile.TemporaryDirectory() as folder:
             shutil.copytree(case("signoff_run"), os.path.join(folder, "signoff_run"))

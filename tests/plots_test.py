@@ -60,6 +60,28 @@ class SettlingRun(unittest.TestCase):
         self.assertEqual(run["model"], [55.41, 37.35, 19.81, -8.72])
         self.assertEqual(run["phase_error"], 6.36)
 
+    def copy_with(self, folder, old, new):
+        for name in ("command.log", "settle.log"):
+            with open(os.path.join(case("loop"), name)) as source:
+                text = source.read()
+            if name == "settle.log":
+                self.assertIn(old, text)
+                text = text.replace(old, new)
+            with open(os.path.join(folder, name), "w") as out:
+                out.write(text)
+
+    def test_held_decision(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.copy_with(folder, "update 5 state 3 coarse 0 fine 23 pd 0 lock 1", "update 5 state 3 coarse 0 fine 23 pd - lock 1")
+            steps = plots.settling_run(folder)["steps"]
+            self.assertEqual((steps[5]["fine"], steps[5]["lock"]), (23, 1))
+
+    def test_garbled_decision(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.copy_with(folder, "update 5 state 3 coarse 0 fine 23 pd 0 lock 1", "update 5 state 3 coarse 0 fine 23 pd x lock 1")
+            with self.assertRaisesRegex(plots.PlotError, "garbled update line"):
+                plots.settling_run(folder)
+
     def test_missing_update(self):
         with self.assertRaisesRegex(plots.PlotError, "not 1 to 13"):
             plots.settling_run(case("loop_missing_update"))
