@@ -63,7 +63,13 @@ a 2-core machine needs to finish inside CI's two hours (`doc/failures.md`,
 CI time). Every corner now carries its wire_cap and every unit sits in the
 core's loads, so every figure of a bench that holds the unit or a wire
 estimate moved from the CI run of d380e18. The commits after 6a37682
-change only the README and the datasheet's copy of this run.
+change the documents, their generators (`doc/results.tcl`,
+`doc/datasheet.py`, `doc/plots.py`, with tests) and the wording of the
+pending list. `.ci/run` on a clean clone of 6f0f0e5, the last of them
+before this README's own update, printed the same spec/values.csv for both
+configurations, passed 856 Tcl and 148 Python tests, caught every planted
+fault, ended SIGNOFF OPEN for both configurations, and took 1,750 s of wall
+time and 178 minutes of CPU (user; 3 minutes system).
 
 The rows still missed are those of the delay unit at the slow corner
 (lock_range_low, lock_range_overlap, lock_range_drawn, fine_overlap at ss
