@@ -31,6 +31,9 @@ module dly_unit(in, out, tap, t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10,
     parameter real s    = 75e-12  from [0:inf);
     parameter real L    = 3.9e-12 from [0:inf);
     parameter real gain = 20      from [10:inf);
+    // 0 for a fixed delay (receiver, output buffer): the code pins are
+    // not read, which spares their slicers in every evaluation.
+    parameter integer coded = 1   from [0:1];
 
     // Fitted tables: the step of each coarse cell and the weight of each
     // fine bit. Left out, they follow s and L. They take any sign, because a
@@ -73,24 +76,28 @@ module dly_unit(in, out, tap, t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, t10,
         // --------------------------------------------------------------------
         supply = max(V(VDD, VSS), 0.1);
 
-        // Thermometer up to its first zero
-        run    = `sense(V(t0, VSS), code_gain);            coarse = run * s1;
-        run    = run * `sense(V(t1, VSS), code_gain);      coarse = coarse + run * s2;
-        run    = run * `sense(V(t2, VSS), code_gain);      coarse = coarse + run * s3;
-        run    = run * `sense(V(t3, VSS), code_gain);      coarse = coarse + run * s4;
-        run    = run * `sense(V(t4, VSS), code_gain);      coarse = coarse + run * s5;
-        run    = run * `sense(V(t5, VSS), code_gain);      coarse = coarse + run * s6;
-        run    = run * `sense(V(t6, VSS), code_gain);      coarse = coarse + run * s7;
-        run    = run * `sense(V(t7, VSS), code_gain);      coarse = coarse + run * s8;
-        run    = run * `sense(V(t8, VSS), code_gain);      coarse = coarse + run * s9;
-        run    = run * `sense(V(t9, VSS), code_gain);      coarse = coarse + run * s10;
-        run    = run * `sense(V(t10, VSS), code_gain);     coarse = coarse + run * s11;
+        coarse = 0.0;
+        fine   = 0.0;
+        if (coded) begin
+            // Thermometer up to its first zero
+            run    = `sense(V(t0, VSS), code_gain);            coarse = run * s1;
+            run    = run * `sense(V(t1, VSS), code_gain);      coarse = coarse + run * s2;
+            run    = run * `sense(V(t2, VSS), code_gain);      coarse = coarse + run * s3;
+            run    = run * `sense(V(t3, VSS), code_gain);      coarse = coarse + run * s4;
+            run    = run * `sense(V(t4, VSS), code_gain);      coarse = coarse + run * s5;
+            run    = run * `sense(V(t5, VSS), code_gain);      coarse = coarse + run * s6;
+            run    = run * `sense(V(t6, VSS), code_gain);      coarse = coarse + run * s7;
+            run    = run * `sense(V(t7, VSS), code_gain);      coarse = coarse + run * s8;
+            run    = run * `sense(V(t8, VSS), code_gain);      coarse = coarse + run * s9;
+            run    = run * `sense(V(t9, VSS), code_gain);      coarse = coarse + run * s10;
+            run    = run * `sense(V(t10, VSS), code_gain);     coarse = coarse + run * s11;
 
-        fine = `sense(V(f0, VSS), code_gain) * w0
-             + `sense(V(f1, VSS), code_gain) * w1
-             + `sense(V(f2, VSS), code_gain) * w2
-             + `sense(V(f3, VSS), code_gain) * w3
-             + `sense(V(f4, VSS), code_gain) * w4;
+            fine = `sense(V(f0, VSS), code_gain) * w0
+                 + `sense(V(f1, VSS), code_gain) * w1
+                 + `sense(V(f2, VSS), code_gain) * w2
+                 + `sense(V(f3, VSS), code_gain) * w3
+                 + `sense(V(f4, VSS), code_gain) * w4;
+        end
 
         delay = max(d0 + coarse + fine, 1e-12);
 

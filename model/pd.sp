@@ -12,11 +12,22 @@
 
 .subckt pd clk d db q VDD VSS offset=0
 
-* The bridges see clk and d only at time points, so an edge is timed up to
-* one time step late. Bound the step in a deck that resolves the phase.
-* db is not used because d alone is sampled.
-Aclock   [clk]  [clk_digital]  pd_clock
-Adata    [d]    [d_digital]    pd_data
+* The bridges see their inputs only at time points, so an edge is timed up
+* to one time step late; at the loop's 10 ps step the model read a line
+* 10 ps short of T as long in some of its samples. Each input therefore
+* passes a steep slicer into a 1 ps RC of 1 pF, whose charge is large enough
+* for the step control to place time points at every crossing: the
+* decision is right for an edge 2 ps either side of the clock at a 10 ps
+* step (tests/cases/pd_resolution.sp). db is not used because d alone is
+* sampled.
+Bclock_s  clock_s  VSS  V = {vdd} * 0.5 * (1 + tanh(100 * (v(clk, VSS) / {vdd} - 0.5)))
+Rclock_s  clock_s  clock_f  1
+Cclock_s  clock_f  VSS  1p
+Bdata_s   data_s   VSS  V = {vdd} * 0.5 * (1 + tanh(100 * (v(d, VSS) / {vdd} - 0.5)))
+Rdata_s   data_s   data_f  1
+Cdata_s   data_f   VSS  1p
+Aclock   [clock_f]  [clk_digital]  pd_clock
+Adata    [data_f]   [d_digital]    pd_data
 Aflop    d_digital  clk_digital  NULL  NULL  q_digital  NULL  pd_flop
 Aoutput  [q_digital]  [q]  pd_output
 

@@ -3,10 +3,9 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set log  [file join $root build model model_stand_ins.log]
 
 # ----------------------------------------------------------------------------
-# Expected figures
+# Expected figures of tests/model_stand_ins.sp
 # ----------------------------------------------------------------------------
 # name                        low       high
 set expected {
@@ -42,6 +41,17 @@ set expected {
     retime_blocked               1         1
 }
 
+# tests/cases/pd_resolution.sp: the detector at the model loop's 10 ps step,
+# data 2 ps before and after its clock for 38 cycles. A detector whose
+# inputs are timed only to the step reads the late data as early in every
+# cycle; one with its sign swapped reads both wrong.
+set resolution {
+    early_lead_ps      1.5       3.0
+    late_lag_ps        1.5       3.0
+    early_ones        38        38
+    late_zeros        38        38
+}
+
 set passed 0
 set failed 0
 
@@ -70,41 +80,46 @@ if {[catch {exec make -s -C [file join $root model] 2>@1} message]} {
     finish
 }
 
-cd $root
-set status [catch {exec ngspice -b tests/model_stand_ins.sp 2>@1} output]
-set channel [open $log w]
-puts $channel $output
-close $channel
+proc check_deck {folder deck name expected} {
+    global root
+    set log [file join $root build model $name.log]
+    cd [file join $root $folder]
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    file mkdir [file dirname $log]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
 
-report [expr {$status == 0}] "ngspice run (log in [file join build model model_stand_ins.log])"
-if {[regexp -nocase -line {^.*error.*$} $output line]} {
-    report 0 "ngspice log: $line"
-} else {
-    report 1 "no error in the ngspice log"
-}
+    report [expr {$status == 0}] "$deck: ngspice run (log in [file join build model $name.log])"
+    if {[regexp -nocase -line {^.*error.*$} $output line]} {
+        report 0 "$deck: ngspice log: $line"
+    } else {
+        report 1 "$deck: no error in the ngspice log"
+    }
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-set figures [dict create]
-foreach text [split $output \n] {
-    if {[regexp {^\s*(\w+) = ([-+0-9.eE]+)\s*$} $text -> name value] && [string is double -strict $value]} {
-        dict lappend figures $name $value
+    set figures [dict create]
+    foreach text [split $output \n] {
+        if {[regexp {^\s*(\w+) = ([-+0-9.eE]+)\s*$} $text -> figure value] && [string is double -strict $value]} {
+            dict lappend figures $figure $value
+        }
+    }
+
+    foreach {figure low high} $expected {
+        if {![dict exists $figures $figure]} {
+            report 0 "$deck: $figure missing"
+            continue
+        }
+        set values [dict get $figures $figure]
+        if {[llength $values] != 1} {
+            report 0 "$deck: $figure printed [llength $values] times"
+            continue
+        }
+        set value [lindex $values 0]
+        report [expr {$value >= $low && $value <= $high}] "$deck: $figure = $value (expected $low to $high)"
     }
 }
 
-foreach {name low high} $expected {
-    if {![dict exists $figures $name]} {
-        report 0 "$name missing"
-        continue
-    }
-    set values [dict get $figures $name]
-    if {[llength $values] != 1} {
-        report 0 "$name printed [llength $values] times"
-        continue
-    }
-    set value [lindex $values 0]
-    report [expr {$value >= $low && $value <= $high}] "$name = $value (expected $low to $high)"
-}
+check_deck . tests/model_stand_ins.sp model_stand_ins $expected
+check_deck tests/cases pd_resolution.sp pd_resolution $resolution
 
 finish
