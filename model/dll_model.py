@@ -438,7 +438,7 @@ def unit_deck(header, netlist, vdd, codes, title):
     lines = [title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES]
     lines += [".include %s" % os.path.join(ROOT, "circuits", block + ".sp")
               for block in ("dly_cell", "dly_fine", "dly_drv", "rt_clock")]
-    lines += [".option method=trap noinit", ".option klu", done.stdout.rstrip("\n"),
+    lines += [".option method=trap noinit", ".option klu noopiter", done.stdout.rstrip("\n"),
               ".include %s" % FIXTURE, "",
               ".control", "set num_threads=1"]
     for coarse, fine in codes:

@@ -8,13 +8,14 @@ namespace eval unitdeck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# Corner header and levels from deck::head with KLU (a fifth less CPU than
-# Sparse, and the same delays to the printed digit on 20 codes at tt,
-# -40 C), the neighbour parts cut from the scaled netlist, then the unit
-# fixture that the model bench's unit table shares
+# Corner header and levels from deck::head with KLU and without the plain
+# Newton start, which fails at every code before gmin stepping (together a
+# quarter less CPU than Sparse with it, and the same delays to the printed
+# digit on 20 codes at tt, -40 C), the neighbour parts cut from the scaled
+# netlist, then the unit fixture that the model bench's unit table shares
 proc unitdeck::circuit {title} {
     variable root
-    set head [deck::head $title {dly_cell dly_fine dly_drv rt_clock} {} {klu}]
+    set head [deck::head $title {dly_cell dly_fine dly_drv rt_clock} {} {klu noopiter}]
     set path [deck::netlist]
     if {[catch {open $path} file]} {
         error "no scaled netlist at $path"
