@@ -561,10 +561,25 @@ table to 0.1 ps). The behavioural detector's bridges see clk and d only at
 time points, so each edge is timed up to one 10 ps step late, and at fine
 4 between 10 and 15 of 64 detector samples read 0; when the controller's
 eight samples of an update take enough of them, it steps down to fine 3. A
-step of 5 ps would halve the error and about double the model's CPU. The
-row is listed with this cause; the fix (the detector's edges timed between
-time points, or a bounded step where the bridges time an edge) is not
-made.
+step of 5 ps would halve the error and about double the model's CPU.
+
+Fix: each detector input passes a steep slicer into an RC of 1 ohm and
+1 pF before its bridge. The node's charge swing (1.8 pC) is far above the
+step control's charge tolerance, so ngspice places time points at every
+crossing, and the bridges time each edge to a fraction of a picosecond.
+With 0.5 fF (0.9 fC, under the 10 fC tolerance) the step control ignored
+the node and nothing changed. tests/cases/pd_resolution.sp drives the
+detector through matched behavioural obufs with data 2 ps before and 2 ps
+after its clock at the loop's 10 ps step: the fixed detector reads 38 of
+38 cycles right on both sides, the old one read the late data as early in
+all 38. With `signoff sim` of the model bench at tt on commit cc313b1, the
+cold lock at -40 C locks in 1,020 cycles at 400 MHz and 764 at 533 MHz
+(line 1880.9 ps, dither 1873.4 ps), every relock ends (at most 723
+cycles), and every figure at 125 C equals the CI run of 6a37682. The
+loop's runs took about 5 % more CPU at 125 C for the same locks, with
+the receivers and obufs, whose code pins are tied low, no longer reading
+them (`coded = 0`): in a paired run of the 533 MHz cold lock that took
+11 % off the run's CPU.
 
 ## Corners
 
