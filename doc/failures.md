@@ -572,14 +572,15 @@ the node and nothing changed. tests/cases/pd_resolution.sp drives the
 detector through matched behavioural obufs with data 2 ps before and 2 ps
 after its clock at the loop's 10 ps step: the fixed detector reads 38 of
 38 cycles right on both sides, the old one read the late data as early in
-all 38. With `signoff sim` of the model bench at tt on commit cc313b1, the
-cold lock at -40 C locks in 1,020 cycles at 400 MHz and 764 at 533 MHz
-(line 1880.9 ps, dither 1873.4 ps), every relock ends (at most 723
-cycles), and every figure at 125 C equals the CI run of 6a37682. The
-loop's runs took about 5 % more CPU at 125 C for the same locks, with
-the receivers and obufs, whose code pins are tied low, no longer reading
-them (`coded = 0`): in a paired run of the 533 MHz cold lock that took
-11 % off the run's CPU.
+all 38. In the CI run of 2bd32e7 the cold lock at tt, -40 C locks in
+1,020 cycles at 400 MHz and 764 at 533 MHz (line 1880.9 ps, dither 1873.4
+ps), every relock ends (at most 723 cycles), and every model figure at
+tt, 125 C equals the CI run of 6a37682; elsewhere the counts moved by one
+or two updates. In `signoff sim` of the model bench at tt the loop's runs
+took about 5 % more CPU at 125 C for the same locks, with the receivers
+and obufs, whose code pins are tied low, no longer reading them
+(`coded = 0`): in a paired run of the 533 MHz cold lock that took 11 %
+off the run's CPU.
 
 ## Corners
 
@@ -869,3 +870,34 @@ loads made the unit bench about 1.5 times as long. Counting the ss loop at
 its tt cost (1,489 s) and the mismatch samples at 125 C at the cost of
 those at -40 C (1,161 s), CI would take about 243 CPU-minutes, still over
 the 180-minute aim; the bench CPU that CI prints is the record.
+
+**Solver choices.** The unit decks re-ran an operating point at every code,
+and at every code the plain Newton start failed before gmin stepping found
+it. The table lists the solver changes tried, each on one deck at tt, the
+two versions run side by side.
+
+| Change | CPU before / after | Figures | Taken |
+|---|---|---|---|
+| KLU in the unit decks (unit bench of both configurations, fine bench and its faults, the loop bench's fixture, the model's unit table) | 26.6 / 20.8 s on 20 codes at tt, -40 C | the 40 delays identical to the printed digit | yes |
+| No plain Newton start in the same decks (`noopiter`) | 21.5 / 20.3 s with KLU | identical | yes |
+| gmin stepping off (`gminsteps=0`) | 24.3 / 25.5 s | identical | no |
+| More Newton iterations (`itl1=500`) | 20.8 / 24.6 s with KLU | identical | no |
+| KLU in the upd_ok fall sweep | 206 / 189 s (21 runs) | every measure identical | yes |
+| KLU in the burst deck | 138 / 124 s | every measure identical | yes |
+| Settling run with a 30 ps step limit, not 9.38 ps | none: 343,456 accepted time points against 337,838, because the stand-in units' edges set the step, not the limit | the 14 updates identical | no |
+
+The CI run of 2bd32e7 took 173 minutes of CPU (user; 3 system) and 1,699 s
+of wall time, against 178 and 1,751 s in the CI run of 6a37682. By bench
+(s, 6a37682 / 2bd32e7): unit 1,331 / 903, the drawn unit's 322 / 228,
+upd_ok_fall 691 / 619, burst 449 / 387, fine 158 / 143, each fine fault
+142 / 132, model 2,025 / 2,264, loop 2,838 / 2,890, mismatch 1,029 / 1,046.
+The model took more because its detector now resolves each edge (section
+Behavioural stand-ins) and because the runs at tt, -40 C, 533 MHz now lock
+and its relocks run, where before they stopped at the bound or did not run.
+The loop bench's tt run took 1,879 s with every child counted and its ss
+run 75 s, so with the ss run at the tt cost CI would take about 206
+CPU-minutes, still 26 over the aim. What remains lies in the loop bench
+(1,879 and 1,961 s a corner at tt and ff, of which the settling run 832
+and 850 s and the whole-core transistor run 535 and 504 s), the model's six
+temperature runs and the 60 mismatch samples, whose corners, temperatures,
+samples and step limits the lock and the figures set.
