@@ -166,8 +166,11 @@ proc pdmid::deck {skew vdd} {
     lappend lines "xbuffer_clock clock_in clk clk_b VDD 0 obuf"
     lappend lines "xbuffer_data data_in d db VDD 0 obuf"
     lappend lines "xdetector clk d db q VDD 0 pd"
-    lappend lines "cq q 0 5f"
     lappend lines "xdummy 0 0 clk_b dummy_q VDD 0 pd"
+    lappend lines ""
+    lappend lines "* wires of the core's floorplan"
+    lappend lines "cw_clk clk 0 {cw_pd}" "cw_clk_b clk_b 0 {cw_pd}" "cw_d d 0 {cw_pd}" "cw_db db 0 {cw_pd}"
+    lappend lines "cw_q q 0 {cw_pdq}"
     lappend lines ""
     lappend lines ".control" "set num_threads=1" "tran @MAXSTEP@ [format %.6e $stop]"
 

@@ -393,6 +393,19 @@ nodes (5.4 ps at ss). Two inverters a side now separate them (1.95 ps).
 **Kickback on db.** The pair's kickback pulled the weakly driven complement
 across mid-rail at the clock edge. The detector's input inverters fixed it.
 
+**Detector's midpoint measured without its wires.** The pd_offset bench
+drove the detector from the obufs with no wire on the four detector inputs
+and 5 fF on q, while the core carries the floorplan's 149 um (33.2 fF at
+tt, times the corner's wire_cap) on each input and 5.8 fF on q. With those
+wires the bench gives -2.25, -7.52 and 0.30 ps at tt, ss and ff
+(`signoff sim` of pd_offset at each corner), against 0.29, -2.64 and
+1.27 ps without them (CI run of 2bd32e7), so pd_midpoint is missed at ss.
+The model bench's detector deck already held the wires and read -7.38 ps
+at ss, 125 C. The slower obuf edges into the wired inputs move the
+decision, and the static phase error, which the line pass measures on the
+core's own detector, already contains it. The obuf and the detector are
+not resized yet.
+
 **Divider's state on ck_r.** Stage 1 of the divider took its clock gates
 straight from ck_r, and their load follows the stage's state, which toggles
 every cycle. In the whole core ck_r's period alternated by +-0.65 ps at tt
