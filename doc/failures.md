@@ -375,6 +375,56 @@ empties build/layout first.
 via1 fails Magic's rule against contacts that partly overlap between cells.
 Pins take a clear metal3 column inside their block, with their vias there.
 
+## Unit for the slow corner
+
+The redesign starts from a sizing study on the unit bench. Each candidate
+is the extracted unit with its devices edited by role (width, length,
+flavour, removal) and the coarse nets' extracted capacitance scaled for a
+shorter tile, so its wiring is an estimate, not a drawn layout. The edit
+lists and the editor (`benches/lib/unitedit.tcl`, with its tests) are on
+branch unit22 at commit 47ca1bb; the runs were made with signoff's
+.spiceinit, and the unmodified netlist reproduced the CI run's figures.
+All candidates but c01 to c03 keep c03's coarse line: every coarse device
+twice as wide except the static pull-ups, a tile half as long, and the
+driver merged into the fine stage (its second inverter drives the unit
+output, a 0.84 / 0.42 um inverter drives the tap). The table gives the
+worse edge at ss, 125 C and ff, -40 C (margins at the low and the high
+end in coarse steps, edge balance and supply sensitivity).
+
+| Candidate | Change | ss 125 C: min, step (ps), fine/step, low margin, edge (ps), ps/mV | ff -40 C: min, step, fine/step, high margin, edge, ps/mV |
+|---|---|---|---|
+| today | drawn unit | 524.4, 148.9, 1.256, -0.57, 19.1, 0.51 | 270.6, 74.5, 1.484, 7.09, 10.85, 0.44 |
+| c01 | driver merged, coarse 1.5 times, tile 0.6 | 358.1, 115.7, 1.344, 0.71, 67.9, 0.49 | 193.9, 62.4, 1.261, 4.00, 74.9, 0.43 |
+| c02 | c01, fine inverter 1 with a regular pull-up | 339.6, 115.6, 1.156, 0.87, 112, 0.50 | 181.5, 62.5, 1.28, 3.95, 65.0, 0.43 |
+| c03 | c01, coarse 2 times, tile 0.5 | 344.6, 107.1, 1.464, 0.89, 65.3, 0.48 | 188.8, 58.3, 1.319, 3.41, 70.9, 0.40 |
+| c04 | c03, regular fine pull-ups, inverter 2 loads at L 1.0 | 351.9, 107.5, 1.817, 0.85, 54.7, 0.61 | 200.7, 59.2, 2.154, 4.38, 43.1, 0.50 |
+| c05 | c04, inverter 2 loads at L 0.5 | 346.3, 106.7, 1.667, 0.90, 37.5, 0.61 | 197.2, 59.1, 1.883, 4.18, 31.6, 0.47 |
+| c06 | c04, LVT pull-up in inverter 1 | 347.1, 107.4, 1.858, 0.89, 12.3, 0.51 | 184.5, 58.7, 1.915, 4.29, 21.1, 0.40 |
+| c07 | c05, inverters 7.6 / 3.8 and 9.8 / 3.9 um, loads at L 2.3 and 0.25 | 309.9, 106.5, 1.437, 1.25, 24.2, 0.59 | 173.1, 59.2, 1.588, 3.68, 17.2, 0.49 |
+| c08 | c07, inverter 1 at 8.7 / 4.55 um, loads at L 2.5, cell 0's return pull-down twice as wide | 302.0, 104.1, 1.354, 1.33, 20.7, 0.56 | 170.0, 58.3, 1.524, 3.69, 6.65, 0.45 |
+| c09 | between c07 and c08: inverter 1 at 8.3 / 4.25 um, loads at L 2.42, cell 0's return pull-down 1.62 times | 295.7, 104.3, 1.394, 1.38, 9.2, 0.56 | 165.7, 58.2, 1.574, 3.69, 3.30, 0.49 |
+| c10 | c09, inverter 1 with its loads and switches 1.5 times, cell 0 as the others | 300.5, 106.3, 1.357, 1.34, 25.5, 0.59 | 167.5, 59.1, 1.533, 3.50, 19.3, 0.49 |
+
+c09 holds the range rows at every corner and temperature: at least 1.38
+steps at the low end, 3.69 at the high end, fine_overlap 1.297 at ss,
+-40 C, every fine step positive (1.97 ps at least), and s/L from 17.8 to
+22.8, so s/L less K stays at 5.8 or fewer with K = 17. Its edge balance
+misses at four of the six runs: 9.2 ps at ss, 125 C, 38.5 ps at ss, -40 C,
+13.95 and 9.9 ps at tt, and 3.3 and 4.4 ps at ff. At ss, -40 C the fall
+LSB is 5.20 ps against 4.07 ps rising, and the regular pull-ups of the
+fine inverters go fall-heavy when cold, the drift that the LVT pull-ups of
+the drawn fine stage were chosen to avoid. Its supply sensitivity is 0.56
+and 0.84 ps/mV at ss hot and cold, against 0.51 and 0.64 today, because
+the regular pull-ups and the extra coarse cells inside 625 ps have a
+larger S. Every sizing change moved the edge offset about twice as much at
+ss hot as at ff cold, so no candidate held both ends within 5 ps. None is
+taken: the coarse line, the merged driver, the tap inverter and cell 0's
+return gate of c09 are the base for the next candidates, whose fine stage
+goes back to LVT pull-ups and is balanced at ss cold, ss hot and ff cold
+together. A tile of half the length with devices twice as wide, the fine
+array's wiring kept at its extracted value, and cell 0 as a tile of its own
+are assumptions that only the drawn unit can confirm.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
