@@ -382,8 +382,11 @@ is the extracted unit with its devices edited by role (width, length,
 flavour, removal) and the coarse nets' extracted capacitance scaled for a
 shorter tile, so its wiring is an estimate, not a drawn layout. The edit
 lists and the editor (`benches/lib/unitedit.tcl`, with its tests) are on
-branch unit22 at commit 47ca1bb; the runs were made with signoff's
+branch unit22 at commit 6fd841d; the runs were made with signoff's
 .spiceinit, and the unmodified netlist reproduced the CI run's figures.
+The editor divided two whole-number widths as integers, so in c01 to c06
+the changed pull-up of fine inverter 2 kept the drawn device's diffusion
+areas; c07 onwards are not affected.
 All candidates but c01 to c03 keep c03's coarse line: every coarse device
 twice as wide except the static pull-ups, a tile half as long, and the
 driver merged into the fine stage (its second inverter drives the unit
@@ -404,6 +407,8 @@ end in coarse steps, edge balance and supply sensitivity).
 | c08 | c07, inverter 1 at 8.7 / 4.55 um, loads at L 2.5, cell 0's return pull-down twice as wide | 302.0, 104.1, 1.354, 1.33, 20.7, 0.56 | 170.0, 58.3, 1.524, 3.69, 6.65, 0.45 |
 | c09 | between c07 and c08: inverter 1 at 8.3 / 4.25 um, loads at L 2.42, cell 0's return pull-down 1.62 times | 295.7, 104.3, 1.394, 1.38, 9.2, 0.56 | 165.7, 58.2, 1.574, 3.69, 3.30, 0.49 |
 | c10 | c09, inverter 1 with its loads and switches 1.5 times, cell 0 as the others | 300.5, 106.3, 1.357, 1.34, 25.5, 0.59 | 167.5, 59.1, 1.533, 3.50, 19.3, 0.49 |
+| c11 | c09 with LVT pull-ups at L 0.35: 11 / 4.25 and 15 / 4.6 um, loads at L 2.6 and 0.25, cell 0's return pull-down 1.5 times | 325.3, 104.7, 1.268, 1.10, 14.5, 0.51 | 176.1, 58.3, 1.381, 3.69, 8.1, 0.40 |
+| c12 | c11, inverter 2 pull-down 4.95 um, loads at L 2.7 and 0.28, cell 0's return pull-down 1.35 times | 325.4, 105.3, 1.307, 1.10, 14.2, 0.51 | 175.3, 58.1, 1.417, 3.72, 8.8, 0.41 |
 
 c09 holds the range rows at every corner and temperature: at least 1.38
 steps at the low end, 3.69 at the high end, fine_overlap 1.297 at ss,
@@ -417,11 +422,22 @@ the drawn fine stage were chosen to avoid. Its supply sensitivity is 0.56
 and 0.84 ps/mV at ss hot and cold, against 0.51 and 0.64 today, because
 the regular pull-ups and the extra coarse cells inside 625 ps have a
 larger S. Every sizing change moved the edge offset about twice as much at
-ss hot as at ff cold, so no candidate held both ends within 5 ps. None is
-taken: the coarse line, the merged driver, the tap inverter and cell 0's
-return gate of c09 are the base for the next candidates, whose fine stage
-goes back to LVT pull-ups and is balanced at ss cold, ss hot and ff cold
-together. A tile of half the length with devices twice as wide, the fine
+ss hot as at ff cold, so no candidate held both ends within 5 ps.
+
+c11 and c12 put LVT pull-ups back in both fine inverters on c09's coarse
+line. At ss, -40 C c12's fine range is balanced (fall less rise over the
+fine sweep 0.0 ps against +34.2 ps in c09), its edge balance is 5.18 ps
+there and its supply sensitivity 0.51 and 0.68 ps/mV at ss hot and cold.
+Its edge balance is still 14.2 ps at ss, 125 C and 8.8 ps at ff, -40 C,
+where the fine range's difference now goes the other way (about +9 ps and
+-6.5 ps): the slowly rising first-inverter node at fine 31 holds the
+second inverter's LVT pull-up on through much of its swing, most of all
+when hot. Its low margin is 1.10 steps, since the L = 0.35 um pull-ups add
+about 25 ps to the minimum at ss, 125 C. c11 misses fine_overlap at ss,
+-40 C (1.247). None is taken. The next candidates keep c12's coarse line,
+merged driver, tap inverter and cell 0, and need a second-inverter pull-up
+whose strength moves less between ss hot and ff cold (a mixed-flavour or a
+longer-channel device was not tried). A tile of half the length with devices twice as wide, the fine
 array's wiring kept at its extracted value, and cell 0 as a tile of its own
 are assumptions that only the drawn unit can confirm.
 
