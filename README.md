@@ -48,28 +48,36 @@ and from the bench's own log where signoff wrote no value because the bench
 stopped at another corner. A mismatch row shows the sample farthest from
 zero with the number of samples.
 
-The run named "CI run of 2bd32e7" is `.ci/run` on a clean clone of commit
-2bd32e7 on 2026-12-22, with an empty HOME and a read-only copy of shared/
+The run named "CI run of 0ea7b88" is `.ci/run` on a clean clone of commit
+0ea7b88 on 2026-12-22, with an empty HOME and a read-only copy of shared/
 beside it. It built the unit's layout, printed the drawn unit's signal
 capacitance under Magic's three styles (456.5, 559.4 and 410.6 fF, ratios
 1.225 and 0.899, the lock's wire_cap), built the controller's flow, ran 862
 Tcl and 148 Python measurement tests with no failure, passed the four
-planted faults of both configurations and ended SIGNOFF OPEN for both. It
-took 1,699 s of wall time and 173 minutes of CPU (user; 3 minutes system) on
-8 cores. With the loop bench's ss run counted at its tt cost (1,879 s
-against 75 s) that is about 206 minutes, over the 180-minute aim that a
-2-core machine needs to finish inside CI's two hours (`doc/failures.md`, CI
-time). Against the CI run of 6a37682 the model's detector now times its
-edges between time points, so the model locks at tt, -40 C (cold_lock 1,020
+planted faults of both configurations and ended SIGNOFF OPEN for both, in
+2,069 s of wall time. A sizing study of the delay unit ran beside it, so
+its CPU (184 minutes user, 3 system) is not a measurement of CI. The
+measurement is the CI run of 2bd32e7, two commits earlier (the commit
+between changes documents and the pending list's reasons), with the machine otherwise idle: 1,699 s of wall time and 173 minutes of CPU (user;
+3 minutes system) on 8 cores. With the loop bench's ss run counted at its
+tt cost (1,879 s against 75 s) that is about 206 minutes, over the
+180-minute aim that a 2-core machine needs to finish inside CI's two hours
+(`doc/failures.md`, CI time). The two runs printed the same spec/values.csv
+but for pd_midpoint, whose bench now loads the detector with the core's
+wires (-7.52 ps at ss, against -2.64 ps without them).
+
+Against the CI run of 6a37682 the model's detector now times its edges
+between time points, so the model locks at tt, -40 C (cold_lock 1,020
 cycles, relock 723). The new detector and the rebuilt delay-unit model
 also moved the settling run's per-update errors by up to 0.7 ps, its lock
 window at ff by one fine code (static phase error -0.50 ps against -2.21
 ps) and model_agreement to 8.78 and 9.86 % at tt and ff (10.44 and 9.46 %
-before). The other figures of both spec/values.csv files are unchanged.
+before).
 
 The rows still missed are those of the delay unit at the slow corner
 (lock_range_low, lock_range_overlap, lock_range_drawn, fine_overlap at ss
-cold, edge_balance, supply_jitter), the strobe's first edge after idle at
+cold, edge_balance, supply_jitter), the detector's midpoint at ss
+(pd_midpoint, -7.52 ps), the strobe's first edge after idle at
 ss (burst_first_edge, 4.86 ps), the rows that the loop bench and the
 mismatch bench cannot measure at ss because four units at the shortest
 code are longer than T (lock, static_phase_error, model_agreement, the four
@@ -84,47 +92,47 @@ its 125 C samples stop, so the table shows none there.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_range_low | at most 440 | ps | 350.4 / 395.8 | 484.3 / 524.4 | 270.6 / 315.9 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| lock_range_high | at least 660 | ps | 1550 / 1732 | 2157 / 2306 | 1186 / 1366 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| lock_range_overlap | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| fine_overlap | at least 1.25 | ratio | 1.363 / 1.48 | 1.164 / 1.256 | 1.484 / 1.595 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| fine_monotonic | at least 0 | ps | 3.639 / 4.3 | 4.33 / 4.397 | 2.84 / 3.667 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of 2bd32e7 |
-| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of 2bd32e7 |
-| static_phase_error | -20 to 20 | ps | 1.56 | none | -0.5 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| model_agreement | at most 20 | % | 8.78 | none | 9.86 | model against the transistor line pass: extracted unit, schematic blocks | CI run of 2bd32e7 |
+| lock_range_low | at most 440 | ps | 350.4 / 395.8 | 484.3 / 524.4 | 270.6 / 315.9 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| lock_range_high | at least 660 | ps | 1550 / 1732 | 2157 / 2306 | 1186 / 1366 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| lock_range_overlap | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| fine_overlap | at least 1.25 | ratio | 1.363 / 1.48 | 1.164 / 1.256 | 1.484 / 1.595 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| fine_monotonic | at least 0 | ps | 3.639 / 4.3 | 4.33 / 4.397 | 2.84 / 3.667 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
+| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
+| static_phase_error | -20 to 20 | ps | 1.56 | none | -0.5 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| model_agreement | at most 20 | % | 8.78 | none | 9.86 | model against the transistor line pass: extracted unit, schematic blocks | CI run of 0ea7b88 |
 | quarter_cycle_error | -30 to 30 | ps | - | none / none | - | - | - |
-| supply_jitter | at most 25 | ps | - | 31.08 / 25.5 | - | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| active_power | at most 8 | mW | 7.5498 | - | - | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| standby_power | at most 10 | uW | 0.63129 | - | - | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| cold_lock | at most 2048 | input cycles | 1020 / 828 | 4096 / 4096 | 956 / 892 | model fitted to the extracted unit | CI run of 2bd32e7 |
-| relock | at most 1024 | input cycles | 723 / 659 | 4096 / 4096 | 531 / 467 | model fitted to the extracted unit | CI run of 2bd32e7 |
-| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of 2bd32e7 |
-| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of 2bd32e7 |
-| slack_slow | at least 0 | ns | 0.422 | - | - | routed netlist | CI run of 2bd32e7 |
-| slack_fast | at least 0 | ns | 0.079 | - | - | routed netlist | CI run of 2bd32e7 |
-| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of 2bd32e7 |
-| random_jitter (stretch) | at most 1 | ps rms | - | 0.18346 / none | - | estimate | CI run of 2bd32e7 |
-| fine_monotonic_coarse_0 | at least 0 | ps | 3.977 | 4.397 | 2.857 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.463 | 1.26 | 1.519 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| edge_balance | at most 5 | ps | 13.23 / 5.639 | 17.29 / 19.1 | 10.85 / 6.493 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| pd_midpoint | -5 to 5 | ps | 0.29 | -2.64 | 1.27 | bench: schematic | CI run of 2bd32e7 |
-| retime_settle | at most 250 | ps | 175.32 | 246.41 | 131.2 | bench: schematic | CI run of 2bd32e7 |
-| retime_quiet | at most 469 | ps | 270.09 | 370.42 | 210.99 | bench: schematic | CI run of 2bd32e7 |
-| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of 2bd32e7 |
-| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of 2bd32e7 |
-| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of 2bd32e7 |
-| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of 2bd32e7 |
-| coarse_step_quiet | at most 0.2 | V | 4.21936e-07 | 3.30035e-06 | 3.7046e-07 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| burst_first_edge | -3 to 3 | ps | 1.184 | 4.858 | 0.5429 | bench: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| fixture_line | -2 to 2 | ps | -0.91 | 1.76 | - | settling run, stand-ins fitted to the extracted unit | CI run of 2bd32e7 |
-| loop_transistor_lock | -20 to 20 | ps | -0.59 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| loop_transistor_unit_step | at most 30 | % | 3.7 | none | 7.1 | transistor run: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of 2bd32e7 |
-| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of 2bd32e7 |
-| lock_range_drawn | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit | CI run of 2bd32e7 |
+| supply_jitter | at most 25 | ps | - | 31.08 / 25.5 | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| active_power | at most 8 | mW | 7.5498 | - | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| standby_power | at most 10 | uW | 0.63129 | - | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| cold_lock | at most 2048 | input cycles | 1020 / 828 | 4096 / 4096 | 956 / 892 | model fitted to the extracted unit | CI run of 0ea7b88 |
+| relock | at most 1024 | input cycles | 723 / 659 | 4096 / 4096 | 531 / 467 | model fitted to the extracted unit | CI run of 0ea7b88 |
+| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of 0ea7b88 |
+| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of 0ea7b88 |
+| slack_slow | at least 0 | ns | 0.422 | - | - | routed netlist | CI run of 0ea7b88 |
+| slack_fast | at least 0 | ns | 0.079 | - | - | routed netlist | CI run of 0ea7b88 |
+| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of 0ea7b88 |
+| random_jitter (stretch) | at most 1 | ps rms | - | 0.18346 / none | - | estimate | CI run of 0ea7b88 |
+| fine_monotonic_coarse_0 | at least 0 | ps | 3.977 | 4.397 | 2.857 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.463 | 1.26 | 1.519 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| edge_balance | at most 5 | ps | 13.23 / 5.639 | 17.29 / 19.1 | 10.85 / 6.493 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| pd_midpoint | -5 to 5 | ps | -2.25 | -7.52 | 0.3 | bench: schematic | CI run of 0ea7b88 |
+| retime_settle | at most 250 | ps | 175.32 | 246.41 | 131.2 | bench: schematic | CI run of 0ea7b88 |
+| retime_quiet | at most 469 | ps | 270.09 | 370.42 | 210.99 | bench: schematic | CI run of 0ea7b88 |
+| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of 0ea7b88 |
+| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of 0ea7b88 |
+| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of 0ea7b88 |
+| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of 0ea7b88 |
+| coarse_step_quiet | at most 0.2 | V | 4.21936e-07 | 3.30035e-06 | 3.7046e-07 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| burst_first_edge | -3 to 3 | ps | 1.184 | 4.858 | 0.5429 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| fixture_line | -2 to 2 | ps | -0.91 | 1.76 | - | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
+| loop_transistor_lock | -20 to 20 | ps | -0.59 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| loop_transistor_unit_step | at most 30 | % | 3.7 | none | 7.1 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
+| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of 0ea7b88 |
+| lock_range_drawn | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit | CI run of 0ea7b88 |
 
 ## 3 Commands
 
@@ -241,7 +249,7 @@ on transistors.
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of 2bd32e7. The table is generated
+The loop bench printed the figures below in the CI run of 0ea7b88. The table is generated
 by `doc/looptable.tcl` from the bench's logs in that run.
 
 | Figure | tt | ss | ff |
@@ -264,10 +272,8 @@ by `doc/looptable.tcl` from the bench's logs in that run.
 | Transistor run: divider period ratio | 7.9987 | - | 7.9994 |
 | Model against transistor line (% of 50 ps), updates compared | 8.78, 4 | - | 9.86, 5 |
 | One fine step at the lock pair, model / transistor run (ps) | 16.80 / 17.01 | - | 13.60 / 13.76 |
-| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 115.0, 832.4, 220.4, 534.8, 101.8, 1879.1 | - | 164.7, 850.0, 246.3, 504.0, 119.6, 1960.9 |
-| Bench CPU, every child included (s) | 1337.7 | - | 1477.7 |
-
-At ss the bench stopped: four units at coarse 0, fine 0 are 2078.0 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period; the loop's own figures are not measured.
+| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 124.8, 1014.1, 215.9, 703.3, 96.0, 2278.9 | - | 195.2, 1129.3, 274.1, 600.7, 116.6, 2390.0 |
+| Bench CPU, every child included (s) | 1356.6 | - | 1562.8 |
 
 At ss the bench stopped: four units at coarse 0, fine 0 are 2078.0 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period; the loop's own figures are not measured.
 
@@ -388,7 +394,7 @@ is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
 at the other ends.
 
 The bench printed the counts below, each with the mean line over the dither
-less T in ps, in the CI run of 2bd32e7. The table is generated by `doc/modeltable.tcl`.
+less T in ps, in the CI run of 0ea7b88. The table is generated by `doc/modeltable.tcl`.
 
 | Run | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
@@ -435,7 +441,7 @@ delays less the mean master unit rising delay, with its sign. signoff runs
 the bench once for each of 30 seeds at ss with the kit's mismatch models, and
 each sample runs its searches in one ngspice process, because the kit draws
 each device's mismatch when the netlist is expanded. The row runs at ss at
--40 C and at 125 C. In the CI run of 2bd32e7, with the unit in the core's
+-40 C and at 125 C. In the CI run of 0ea7b88, with the unit in the core's
 loads and the wiring at 1.225, four units at coarse 0, fine 0 are longer
 than T at both temperatures. At -40 C every sample stays at coarse 0, fine
 0 and the 30 figures run from -16.51 to -3.70 ps, the matching at the
@@ -452,7 +458,7 @@ voltage with 30 mV peak-to-peak at 20 MHz behind 2 ohm, and three 20-cycle
 runs (ripple off, ripple from 0 and from 9 degrees) give each edge 40 ripple
 phases. `supply_pp_ps` is the peak-to-peak of the dqs90 edge time less the
 dqs edge time on the worse edge. The row runs at ss at -40 C and at 125 C.
-In the CI run of 2bd32e7 it was 31.08 ps rising and 28.56 ps falling at
+In the CI run of 0ea7b88 it was 31.08 ps rising and 28.56 ps falling at
 -40 C, with the slave at coarse 1, fine 2, and 25.50 ps rising and 25.13 ps
 falling at 125 C, with the slave at coarse 0, fine 16. Of the rising figure
 the unit gives 21.5 and 14.5 ps, the receivers 2.7 and 3.1 ps and the obuf
@@ -468,7 +474,7 @@ The core is then reset, the code loads through the retimes, and ck and dqs
 run at 533 MHz. Active power is the supply's mean over 16 whole input cycles.
 The controller's leakage is OpenSTA's report_power on its routed netlist
 from the flow (`make flow`, build/flow), with the kit's tt Liberty. A short run with each block group on its own
-supply gives the breakdown. In the CI run of 2bd32e7 the bench printed 7.55
+supply gives the breakdown. In the CI run of 0ea7b88 the bench printed 7.55
 mW active at tt (held code coarse 0, fine 21) and 0.631 µW standby, and the
 breakdown: receivers 0.67 mW, units 3.27 mW, retimes 1.83 mW, obufs 1.47
 mW, detector 0.06 mW. Against the CI run of d380e18 (6.91 mW) the retimes
@@ -498,7 +504,7 @@ bottom edge.
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
-which ended SIGNOFF OPEN in the CI run of 2bd32e7 because `lock_range_drawn`
+which ended SIGNOFF OPEN in the CI run of 0ea7b88 because `lock_range_drawn`
 is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match in netgen, an area of 8,308 µm²
 (198.1 by 41.1 µm), and the planted fault of
@@ -524,7 +530,7 @@ The unit bench and the model's table hold the unit in the core's loads
 (section 5).
 
 The unit bench on the extracted unit, in the core's loads and at each
-corner's wiring, gave the figures below in the CI run of 2bd32e7. Every
+corner's wiring, gave the figures below in the CI run of 0ea7b88. Every
 row of the unit bench runs at each corner at -40 C and at 125 C. The table is generated by `doc/unittable.tcl`.
 
 | Figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
