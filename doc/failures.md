@@ -382,7 +382,7 @@ is the extracted unit with its devices edited by role (width, length,
 flavour, removal) and the coarse nets' extracted capacitance scaled for a
 shorter tile, so its wiring is an estimate, not a drawn layout. The edit
 lists and the editor (`benches/lib/unitedit.tcl`, with its tests) are on
-branch unit22 at commit 6fd841d; the runs were made with signoff's
+branch unit22; the runs were made with signoff's
 .spiceinit, and the unmodified netlist reproduced the CI run's figures.
 The editor divided two whole-number widths as integers, so in c01 to c06
 the changed pull-up of fine inverter 2 kept the drawn device's diffusion
@@ -409,6 +409,7 @@ end in coarse steps, edge balance and supply sensitivity).
 | c10 | c09, inverter 1 with its loads and switches 1.5 times, cell 0 as the others | 300.5, 106.3, 1.357, 1.34, 25.5, 0.59 | 167.5, 59.1, 1.533, 3.50, 19.3, 0.49 |
 | c11 | c09 with LVT pull-ups at L 0.35: 11 / 4.25 and 15 / 4.6 um, loads at L 2.6 and 0.25, cell 0's return pull-down 1.5 times | 325.3, 104.7, 1.268, 1.10, 14.5, 0.51 | 176.1, 58.3, 1.381, 3.69, 8.1, 0.40 |
 | c12 | c11, inverter 2 pull-down 4.95 um, loads at L 2.7 and 0.28, cell 0's return pull-down 1.35 times | 325.4, 105.3, 1.307, 1.10, 14.2, 0.51 | 175.3, 58.1, 1.417, 3.72, 8.8, 0.41 |
+| c13 | c12 with mixed pull-ups: inverter 1 LVT 6.694 um at L 0.35 beside regular 2.577 um, pull-downs LVT 3.01 and regular 0.604 um; inverter 2 regular 9.6 um beside LVT 6.171 um at L 0.35, pull-down 4.67 um; loads at L 1.904 and 0.508 | 309.1, 104.9, 1.354, 1.26, 4.79, 0.52 | 167.7, 58.2, 1.441, 3.61, 4.08, 0.43 |
 
 c09 holds the range rows at every corner and temperature: at least 1.38
 steps at the low end, 3.69 at the high end, fine_overlap 1.297 at ss,
@@ -437,7 +438,19 @@ about 25 ps to the minimum at ss, 125 C. c11 misses fine_overlap at ss,
 -40 C (1.247). None is taken. The next candidates keep c12's coarse line,
 merged driver, tap inverter and cell 0, and need a second-inverter pull-up
 whose strength moves less between ss hot and ff cold (a mixed-flavour or a
-longer-channel device was not tried). A tile of half the length with devices twice as wide, the fine
+longer-channel device was not tried).
+
+c13 puts a regular and an LVT pull-up in parallel in each fine inverter and
+moves part of the first inverter's load to the second. Its edge balance is
+4.79, 4.35 and 4.08 ps at ss 125 C, ss -40 C and ff -40 C, but 6.92 ps at
+tt, -40 C and 5.15 ps at ff, 125 C (3.54 ps at tt, 125 C), and at ss it
+holds the limit by only 0.2 to 0.65 ps. It keeps every range row at all six
+runs (low margin 1.26 steps at ss, 125 C, high margin 3.61 at ff, -40 C,
+fine_overlap 1.32 at ss, -40 C, s/L 19.4 to 22.4), and its supply
+sensitivity is 0.52 and 0.72 ps/mV at ss hot and cold. Its widths come from
+a finite-difference search over a short per-stage probe and are not on the
+layout grid yet. It is the nearest candidate so far and is not taken, since
+its edge balance misses at two runs. A tile of half the length with devices twice as wide, the fine
 array's wiring kept at its extracted value, and cell 0 as a tile of its own
 are assumptions that only the drawn unit can confirm.
 
