@@ -64,7 +64,10 @@ tt cost (1,879 s against 75 s) that is about 206 minutes, over the
 180-minute aim that a 2-core machine needs to finish inside CI's two hours
 (`doc/failures.md`, CI time). The two runs printed the same spec/values.csv
 but for pd_midpoint, whose bench now loads the detector with the core's
-wires (-7.52 ps at ss, against -2.64 ps without them).
+wires (-7.52 ps at ss, against -2.64 ps without them). `.ci/run` on a clean clone of 1e7c22c, which adds only documents to
+0ea7b88, printed the same spec/values.csv for both configurations, passed
+the same tests and faults, ended SIGNOFF OPEN for both and took 2,018 s of
+wall time, again beside the sizing study.
 
 Against the CI run of 6a37682 the model's detector now times its edges
 between time points, so the model locks at tt, -40 C (cold_lock 1,020
