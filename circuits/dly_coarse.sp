@@ -2,15 +2,17 @@
 * dly_coarse.sp   Coarse line of twelve delay cells
 * ============================================================================
 .include dly_cell.sp
+.include dly_cell0.sp
 
 .subckt dly_coarse in out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 VDD VSS
 
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
-* Cell 11 always turns the edge, so every select pattern returns it. Its
-* forward output f12 is left open.
-Xcell0   in   f1   r1   out  t0   VDD VSS dly_cell
+* Cell 0 drives the fine stage (dly_cell0.sp). Cell 11 always turns the
+* edge, so every select pattern returns it. Its forward output f12 is left
+* open.
+Xcell0   in   f1   r1   out  t0   VDD VSS dly_cell0
 Xcell1   f1   f2   r2   r1   t1   VDD VSS dly_cell
 Xcell2   f2   f3   r3   r2   t2   VDD VSS dly_cell
 Xcell3   f3   f4   r4   r3   t3   VDD VSS dly_cell

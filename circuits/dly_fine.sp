@@ -1,14 +1,19 @@
 * ============================================================================
-* dly_fine.sp     Fine delay, two shunt-capacitor inverters
+* dly_fine.sp     Fine delay and unit output: two shunt-capacitor inverters
 * ============================================================================
-.subckt dly_fine in out f0 f1 f2 f3 f4 VDD VSS
+.subckt dly_fine in out tap f0 f1 f2 f3 f4 VDD VSS
 
+* The second inverter drives the unit output: the next unit's cell 0 or an
+* obuf input, and the link. A separate small inverter on the first
+* inverter's node feeds the retime clock, so the tap wire stays off the
+* delay path. There is no driver stage after the fine stage: it took about
+* 110 ps of the minimum at ss, 125 C.
+*
 * Each load is a MOS capacitor (gate on the signal node) whose channel is
 * switched to VSS by an nfet_01v8 gated by f[i]. Weights 1, 2, 4, 8 and 16
 * are that many unit capacitors, and each switch is that many unit switches
-* wide.
-* The capacitors are LVT devices, which for the same fine range gave about
-* 16 ps less minimum delay at ss and 9 ps less at ff than regular ones.
+* wide. The capacitors are LVT devices, which for the same fine range gave
+* less minimum delay than regular ones.
 *
 * A minimum pfet on the same bit parks the channel of an off load at VDD, so
 * the capacitor cannot invert. This roughly halves the off-state load, which
@@ -17,62 +22,65 @@
 * and kicks the signal node through the capacitor. Code changes land in the
 * quiet time, and coarse_step.sp measures the kick.
 *
-* A loaded node falls more slowly than it rises, because an inverted MOS
-* capacitor keeps its full value down to its threshold, and the slow top of
-* a rising node delays the next inverter's fall as well. The first inverter
-* carries most of the load and both inverters are sized so that the two
-* unit edges gain the same fine range. Both are LVT on both sides, because
-* with a regular pfet the balance moved by about 20 ps from ss to tt.
-*
-* Both pull-ups are strong for their pull-downs. With 4.4 um pull-ups and
-* regular capacitors the fine range added +4.6 ps of fall less rise at ss and
-* -5.4 ps at ff, most likely because the capacitor threshold moves with
-* corner against the inverters' switching points. Stronger pull-ups in both
-* inverters took that spread to about 2 ps, and the inverter 2 pull-down and
-* the driver then set its level.
+* Edge balance. A loaded node falls more slowly than it rises, because an
+* inverted MOS capacitor keeps its full value down to its threshold. LVT
+* and regular devices part with temperature and corner: regular pull-ups
+* run faster hot than cold, LVT ones slower. Each inverter therefore pulls
+* up through an LVT and a regular pfet in parallel, so that its rising
+* edge follows its falling one from ss, 125 C to ff, -40 C; the widths of
+* each pair set the fall less rise of the fine range at the two ends.
 
 * ----------------------------------------------------------------------------
 * Inverter 1
 * ----------------------------------------------------------------------------
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=5.6   L=0.35 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
-XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=2.1   L=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* LVT pull-up at L 0.35: its strength moves little with temperature
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.7   L=0.35 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
+* regular pull-up beside it: faster hot, takes the hot rising edge's lag
+XP1R    mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8       W=2.6   L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* LVT pull-down, with a small regular one that sets the cold falling edge
+XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1R    mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* unit capacitor W=0.42 L=1.5: L sets this stage's share of the LSB. Bits
+* unit capacitor W=0.42 L=1.9: L sets this stage's share of the LSB. Bits
 * 2 to 4 use capacitors four units wide, which keeps the array to ten
 * devices and its wiring off the node.
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS10    c10   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK10    c10   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS11    c11   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK11    c11   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
-XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS12    c12   f2    VSS   VSS  sky130_fd_pr__nfet_01v8       W=1.68  L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XK12    c12   f2    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 3, 8 units
-XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS13    c13   f3    VSS   VSS  sky130_fd_pr__nfet_01v8       W=3.36  L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK13    c13   f3    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 4, 16 units
-XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS14    c14   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Inverter 2
+* Inverter 2, the unit output
 * ----------------------------------------------------------------------------
-XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=8     L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3.15  L=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+* Drives the next unit's cell 0 (about 28 um of gate), or an obuf input, and
+* the link. Regular pull-up for drive, an LVT one at L 0.35 beside it for the
+* cold end; the LVT pull-down sets the unit's fixed fall less rise.
+XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=9.6   L=0.15 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.2   L=0.35 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=4.65  L=0.15 nf=1 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
 
 * unit capacitor W=0.42 L=0.5: L sets this stage's share of the LSB, bits
 * 2 to 4 in capacitors four units wide
@@ -103,5 +111,13 @@ XC2402  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1
 XC2403  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS24    c24   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK24    c24   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Tap inverter
+* ----------------------------------------------------------------------------
+* Minimum size on the first inverter's node: the retime block buffers its
+* clock, and the tap then has the unit output's polarity.
+XP3     tap   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3     tap   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
