@@ -2,9 +2,9 @@
 # unitparts.tcl   Neighbour parts of the unit fixture, cut from the unit
 # =============================================================================
 # The unit fixture drives the unit under test from the previous unit's cell 0,
-# fine stage and driver (dly_unit_back) and loads it with the next unit's
-# cell 0 (dly_unit_front). Both are cut from the netlist's own dly_unit, so
-# they carry its extracted wiring. Run as a script, it prints both parts for
+# fine stage and driver, if it has one (dly_unit_back), and loads it with the
+# next unit's cell 0 (dly_unit_front). Both are cut from the netlist's own
+# dly_unit, so they carry its extracted wiring. Run as a script, it prints both parts for
 # the Python benches:
 #   tclsh benches/lib/unitparts.tcl NETLIST
 
@@ -37,12 +37,10 @@ proc unitparts::text {netlist} {
         return [unitparts::schematic]
     }
     set cell  [unitparts::device_count dly_cell]
-    set fine  [unitparts::device_count dly_fine]
-    set drive [unitparts::device_count dly_drv]
     set front [unitparts::cut $body dly_unit_front {in t0 VDD VSS} \
         [concat [unitparts::cell0_nets] t0] {xcoarse_r1 VDD} $cell]
     set back  [unitparts::cut $body dly_unit_back {in out tap f0 f1 f2 f3 f4 VDD VSS} \
-        [unitparts::back_nets] {xcoarse_r1 VDD t0 VSS} [expr {$cell + $fine + $drive}]]
+        [unitparts::back_nets] {xcoarse_r1 VDD t0 VSS} [expr {[unitparts::active_count $body] - 11 * $cell}]]
     return [join [list $back $front] "\n"]
 }
 
@@ -71,8 +69,9 @@ proc unitparts::unit_body {netlist} {
 
 # A part: every device whose terminals all lie on kept nets or the rails,
 # and the wire capacitance of its kept nets, merged by node pair. renames
-# ties cut nets to a level. The device count must be the schematic's, or
-# the unit's net names have moved and the part would be wrong.
+# ties cut nets to a level. The device count must be the one expected from
+# the schematic, or the unit's net names have moved and the part would be
+# wrong.
 proc unitparts::cut {body name ports keep renames expected} {
     set devices {}
     set pairs [dict create]
@@ -126,6 +125,21 @@ proc unitparts::net {net keep renames} {
         }
     }
     return {}
+}
+
+# Devices of the unit off the rails. The back part holds all of them but
+# cells 1 to 11, so a unit whose driver is merged into its fine stage is
+# still cut whole.
+proc unitparts::active_count {body} {
+    set count 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]]
+                && [lsort -unique [lrange $words 1 4]] ni {VDD VSS {VDD VSS}}} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Kit devices in one of circuits/, the count that a cut must reach
