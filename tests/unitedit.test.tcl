@@ -88,6 +88,10 @@ check::that wire_across {[lindex $capacitors 2] eq {Cw2 xcoarse_f3 xfine_mid 5e-
 check::that wire_elsewhere {[lindex $capacitors 3] eq {Cw3 fout VSS 16.5f}}
 check::that summary {$summary eq "243 devices, 7 capacitors (2 scaled, 0 dropped)"}
 
+# whole widths: the drawn 8 um pull-up set to 15 um
+lassign [unitedit::apply $unit "width fine.XP2 15"] whole
+check::near whole_width_area [dict get [device $whole fine.XP2] params ad] [expr {0.29 * 15}] 1e-6
+
 # driver merged: the fine stage drives out, the driver's wiring goes with it
 set merge [join {
     "remove drv.*"

@@ -191,7 +191,8 @@ proc unitedit::roles {unit} {
 # those of a single-finger device (0.29 um of diffusion each side).
 proc unitedit::resize {device w l} {
     set params [dict get $device params]
-    set ratio [expr {$w / [dict get $params w]}]
+    # Whole widths such as 15 over 8 would divide as integers.
+    set ratio [expr {double($w) / [dict get $params w]}]
     foreach key {ad as pd ps} {
         if {[dict exists $params $key]} {
             dict set params $key [format %.6g [expr {[dict get $params $key] * $ratio}]]
