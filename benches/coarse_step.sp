@@ -7,8 +7,8 @@
 * first with the input low and again after the input has risen. The unit
 * output must hold its level throughout.
 
-.include ../circuits/dly_cell.sp
-.include ../circuits/dly_drv.sp
+.include ../circuits/dly_cell0.sp
+.include ../circuits/dly_fine.sp
 .option method=trap
 
 * ----------------------------------------------------------------------------
@@ -18,14 +18,14 @@
 Vdd  VDD 0 {vdd}
 Vss  VSS 0 0
 Vsrc src 0 pwl(0 0 40n 0 40.1n {vdd})
-Xprev src in tap_prev VDD VSS dly_drv
+Xprev src in tap_prev VSS VSS VSS VSS VSS VDD VSS dly_fine
 Cwin  in VSS {cw_link}
 
 * ----------------------------------------------------------------------------
 * Unit under test and its load
 * ----------------------------------------------------------------------------
 Xdut  in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 VDD VSS dly_unit
-Xnext out next_f VDD next_r VSS VDD VSS dly_cell
+Xnext out next_f VDD next_r VSS VDD VSS dly_cell0
 Cwout out VSS {cw_link}
 Cwtap tap VSS {cw_tap}
 

@@ -5,7 +5,7 @@
 # resume takes about 1,000 cycles, so this bench splits the loop:
 #   settle      the controller through d_cosim on a line fitted to this
 #               corner's unit table (unit 1's input stage and unit 4's
-#               driver on transistors), retimes as XSPICE registers behind
+#               output stage on transistors), retimes as XSPICE registers behind
 #               their transistor clock stages, divider behavioural,
 #               receivers, obufs and detector on transistors. From held
 #               codes through standby exit until lock has held for eight
@@ -336,7 +336,7 @@ lassign $fitted bitWeights bitResidual
 # -----------------------------------------------------------------------------
 # The stand-in takes d0 + c s + the weights of the fine bits that are set,
 # fitted where the loop works, then run in the table's own bench at the
-# same step limit and corrected for cell 0, dly_drv and the step. ngspice
+# same step limit and corrected for cell 0, the output stage and the step. ngspice
 # cuts trtol from 7 to 1 wherever an XSPICE device is present, as in the
 # settling run, and the stand-in's delay moves with it (a line about 9 ps
 # shorter at trtol 7 and the 10 ps step), so the stand-in is fitted under
@@ -376,10 +376,10 @@ puts "loop bench: $rate MHz, held codes coarse $heldCoarse fine $heldFine; stand
 set rtStart 0.5e-9
 set rtPath [file join $folder retime_clock.sp]
 set file [open $rtPath w]
-puts $file [deck::head "loop bench: retime clock to code" {retime dly_drv} {} {klu}]
+puts $file [deck::head "loop bench: retime clock to code" {retime dly_fine} {} {klu}]
 puts $file "Vdd vdd 0 {vdd}"
 puts $file "Vsrc src 0 pulse(0 {vdd} [format %.6g $rtStart] $edge $edge [format %.6g [expr {$period / 2 - $edge}]] [format %.6g $period])"
-puts $file "Xdrv src drv_out tap vdd 0 dly_drv\nCdrv drv_out 0 10f\nCwtap tap 0 {cw_tap}"
+puts $file "Xout src stage_out tap 0 0 0 0 0 vdd 0 dly_fine\nCout stage_out 0 10f\nCwtap tap 0 {cw_tap}"
 set pattern {1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1}
 set flip [expr {$rtStart + 2.5 * $period}]
 for {set k 0} {$k < 16} {incr k} {
@@ -441,7 +441,7 @@ set setup [dict create \
         ".include [file join $root model retime.sp]" \
         ".include [file join $root model div8.sp]" \
         $settleCore] \
-    circuits {dly_cell dly_drv rt_clock} \
+    circuits {dly_cell0 dly_fine rt_clock} \
     core     settle_core \
     osdi     $osdi \
     cosim    $cosim \

@@ -5,7 +5,7 @@ slave tap dummy against a master's retime clock input
 * Two units at one code from one driver. The master's tap clocks a retime
 * block, the slave's drives the core's tap dummy, each output an obuf.
 .include ../circuits/retime.sp
-.include ../circuits/dly_drv.sp
+.include ../circuits/dly_fine.sp
 .option method=trap
 
 * ----------------------------------------------------------------------------
@@ -13,7 +13,7 @@ slave tap dummy against a master's retime clock input
 * ----------------------------------------------------------------------------
 Vdd  vdd 0 {vdd}
 Vsrc src 0 pulse(0 {vdd} 0.2n 60p 60p 0.88n 1.876n)
-Xsrc src drive drive_tap vdd 0 dly_drv
+Xsrc src drive drive_tap 0 0 0 0 0 vdd 0 dly_fine
 
 * coarse 2, fine 10
 Vh   high 0 {vdd}

@@ -2,7 +2,7 @@
 * unit_fixture.sp   Stimulus and loads of one delay unit, as in the core
 * ============================================================================
 * Included by the unit bench and by the model bench's unit table, after the
-* corner header, the netlist, dly_cell, dly_fine, dly_drv, rt_clock and the
+* corner header, the netlist, dly_cell0, dly_fine, rt_clock and the
 * neighbour parts that benches/lib/unitparts.tcl cuts from the netlist's
 * unit. The source is a 533 MHz clock that falls at once, so the unit input
 * starts with a falling edge about one unit delay later. Measure the first
@@ -19,8 +19,8 @@ Vsrc src 0 pulse({vdd} 0 0 80p 80p 0.86n 1.876n)
 
 * previous unit, unit under test, next unit
 * The previous unit's cell 0 turns the edge into its fine stage, which runs
-* at the fine code under test as in the core, and its driver gives the unit
-* a real driver edge. The next unit's cell 0 takes the same select as the
+* at the fine code under test as in the core and gives the unit its real
+* input edge. The next unit's cell 0 takes the same select as the
 * unit's own.
 Xprev src in tap_prev f0 f1 f2 f3 f4 VDD VSS dly_unit_back
 Xdut  in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 VDD VSS dly_unit

@@ -319,13 +319,12 @@ def opened(text, name, nodes):
 def unit_nodes(coarse):
     """Stages and inner nodes of the unit's edge path at a coarse code: the
     forward NANDs up to the turning cell, its turnaround NAND, the return
-    NANDs back to cell 0, the fine inverters and the driver's first stage.
-    The driver's output is the unit's port out."""
+    NANDs back to cell 0 and the first fine inverter. The second fine
+    inverter's output is the unit's port out."""
     stages = [("unit_fwd%d" % cell, "xcoarse_f%d" % (cell + 1)) for cell in range(coarse)]
     stages.append(("unit_turn%d" % coarse, "xcoarse_xcell%d_turn" % coarse))
     stages += [("unit_ret%d" % cell, "xcoarse_r%d" % cell) for cell in range(coarse, 0, -1)]
-    stages += [("unit_ret0", "cout"), ("unit_fine1", "xfine_mid"), ("unit_fine2", "fout"),
-               ("unit_drv1", "xdrv_mid")]
+    stages += [("unit_ret0", "cout"), ("unit_fine1", "xfine_mid")]
     return stages
 
 
@@ -334,7 +333,7 @@ def path_stages(coarse):
     stages = [("rx_dqs1", "rx_dqs_mid"), ("rx_dqs2", "dqs_r"),
               ("rx_slave1", "rx_slave_mid"), ("rx_slave2", "u5_in")]
     stages += [(name, "u5_" + node) for name, node in unit_nodes(coarse)]
-    stages += [("unit_drv2", "s_out"), ("obuf1", "ob_stage1"), ("obuf2", "ob_stage2"),
+    stages += [("unit_fine2", "s_out"), ("obuf1", "ob_stage1"), ("obuf2", "ob_stage2"),
                ("obuf3", "ob_stage3"), ("obuf4", "dqs90")]
     return stages
 

@@ -437,7 +437,7 @@ def unit_deck(header, netlist, vdd, codes, title):
     half = vdd / 2
     lines = [title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES]
     lines += [".include %s" % os.path.join(ROOT, "circuits", block + ".sp")
-              for block in ("dly_cell", "dly_fine", "dly_drv", "rt_clock")]
+              for block in ("dly_cell0", "dly_fine", "rt_clock")]
     lines += [".option method=trap noinit", ".option klu noopiter", done.stdout.rstrip("\n"),
               ".include %s" % FIXTURE, "",
               ".control", "set num_threads=1"]
@@ -476,8 +476,6 @@ def block_deck(header, netlist, vdd):
     half = vdd / 2
     lines = ["model bench: receiver and obuf delays", ".include %s" % header, ".include %s" % netlist,
              ".include %s" % WIRES,
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_cell.sp"),
-             ".include %s" % os.path.join(ROOT, "circuits", "dly_drv.sp"),
              ".option method=trap noinit", "",
              "Vdd vdd 0 {vdd}",
              "Vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 0.9n 1.876n)",

@@ -168,17 +168,17 @@ set weights {3e-12 6.5e-12 1.3e-11 2.7e-11 5.4e-11}
 set unit [loopdeck::fitted_unit dly_unit 2e-10 7e-11 $weights]
 check::that unit_model {[regexp -line {^\.model dly_unit_line dly_unit \(d0=2e-10 s=7e-11 w0=3e-12 w1=6.5e-12 w2=1.3e-11 w3=2.7e-11 w4=5.4e-11\)$} $unit]}
 check::that unit_line {[regexp -line {^Nline in line_out line_tap t0 .* f4 VDD VSS dly_unit_line$} $unit]}
-check::that unit_front {[regexp -line {^Xcell0 in \S+ VDD \S+ t0 VDD VSS dly_cell$} $unit]}
-check::that unit_driver {[regexp -line {^Xdrv \S+ out tap VDD VSS dly_drv$} $unit]}
+check::that unit_front {[regexp -line {^Xcell0 in \S+ VDD \S+ t0 VDD VSS dly_cell0$} $unit]}
+check::that unit_output {[regexp -line {^Xout line_out out tap VSS VSS VSS VSS VSS VDD VSS dly_fine$} $unit]}
 check::fails unit_weights {loopdeck::fitted_unit dly_unit 2e-10 7e-11 {3e-12}} {*five fine weights*}
 
-# Settling run's line: inner units take the driver's delay in d0
+# Settling run's line: inner units take the output stage's delay in d0
 set line [loopdeck::settle_units 2e-10 7e-11 $weights 5e-11]
 check::that settle_inner {[regexp -line {^\.model settle_line_inner dly_unit \(d0=2.5e-10 } $line]}
 check::that settle_last {[regexp -line {^\.model settle_line_last dly_unit \(d0=2e-10 } $line]}
 check::that settle_first_front {[regexp {\.subckt settle_unit_first [^\n]*\nXcell0 in } $line]}
 check::that settle_middle_alone {[regexp {\.subckt settle_unit_middle [^\n]*\nNline in out tap [^\n]*settle_line_inner\n\.ends} $line]}
-check::that settle_last_driver {[regexp {\.subckt settle_unit_last [^\n]*\nNline in line_out [^\n]*\nXdrv line_out out tap VDD VSS dly_drv\n\.ends} $line]}
+check::that settle_last_output {[regexp {\.subckt settle_unit_last [^\n]*\nNline in line_out [^\n]*\nXout line_out out tap VSS VSS VSS VSS VSS VDD VSS dly_fine\n\.ends} $line]}
 
 set core [loopdeck::settle_core [file join $here .. circuits dll_core.sp]]
 check::that core_name {[regexp -line {^\.subckt settle_core ck dqs dqs90 rst_n .* s_apply VDD VSS$} $core]}

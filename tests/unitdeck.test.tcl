@@ -66,7 +66,7 @@ set env(SIGNOFF_TEMP) 27
 set circuit [unitdeck::circuit "* title"]
 check::that "title first" {[lindex [split $circuit \n] 0] eq "* title"}
 check::that "fixture last" {[lindex [split $circuit \n] end] eq ".include $fixture"}
-check::that "drivers and cells included" {[string match "*circuits/dly_drv.sp*" $circuit] && [string match "*circuits/dly_cell.sp*" $circuit]}
+check::that "first cell included" {[string match "*circuits/dly_cell0.sp*" $circuit] && ![string match "*circuits/dly_drv.sp*" $circuit]}
 check::that "fine stage and clock stage included" {[string match "*circuits/dly_fine.sp*" $circuit] && [string match "*circuits/rt_clock.sp*" $circuit]}
 check::that "parts ahead of the fixture" {[regexp -line {^\.subckt dly_unit_back in out tap f0 f1 f2 f3 f4 VDD VSS$} $circuit] && [regexp -line {^\.subckt dly_unit_front in t0 VDD VSS$} $circuit]}
 set deck [unitdeck::deck $circuit {tran}]

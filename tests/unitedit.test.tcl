@@ -38,23 +38,24 @@ proc flat_unit {} {
               ".subckt dly_unit in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 VDD VSS"] \
         [lreverse $lines] \
         [list "Cw0 VDD VSS 2.5e-13" "Cw1 xcoarse_f3 VSS 9e-15" "Cw2 xcoarse_f3 xfine_mid 1e-15" \
-              "Cw3 fout VSS 16.5f" "Cw4 fout out 2e-16" "Cw5 xdrv_mid VSS 9.9e-15" "Cw6 cout VSS 10e-15" \
+              "Cw3 out VSS 16.5f" "Cw4 xfine_c14 xfine_mid 2e-16" "Cw5 xfine_c14 VSS 9.9e-15" "Cw6 cout VSS 10e-15" \
               ".ends dly_unit"]] "\n"]
 }
 
 set netlist [flat_unit]
 set unit [unitedit::parse $netlist]
-check::that device_count {[llength [dict get $unit devices]] == 12 * 16 + 44 + 6 + 1}
+check::that device_count {[llength [dict get $unit devices]] == 12 * 16 + 49 + 1}
 check::that capacitor_count {[llength [dict get $unit capacitors]] == 7}
 check::that round_trip {[lrange [split [unitedit::text $unit title] "\n"] 1 end] eq [lrange [split $netlist "\n"] 1 end]}
 
 set roles [unitedit::roles $unit]
 check::that role_count {[llength [lsort -unique $roles]] == [llength $roles]}
-check::that role_dummy {[lindex $roles 0] eq "dummy.X242"}
+check::that role_dummy {[lindex $roles 0] eq "dummy.X241"}
 check::that role_last {[lindex $roles end] eq "cell0.XPS"}
 check::that role_cell11 {"cell11.XNR4" in $roles}
-check::that role_fine {"fine.XC1403" in $roles && "fine.XK24" in $roles}
-check::that role_drv {"drv.XN3" in $roles}
+check::that role_fine {"fine.XC1403" in $roles && "fine.XK24" in $roles && "fine.XP2L" in $roles}
+check::that role_first_cell {"cell0.XNR4" in $roles}
+check::that role_tap {"fine.XN3" in $roles}
 
 # -----------------------------------------------------------------------------
 # Edits
@@ -70,51 +71,55 @@ set edits [join {
     "scale  cell*.XPF1 1.5"
     "width  fine.XN2   6.7   # output pull-down"
     "length fine.XP2   0.15"
-    "model  fine.XP2   sky130_fd_pr__pfet_01v8"
+    "model  fine.XP2   sky130_fd_pr__pfet_01v8_lvt"
     "wire   xcoarse_*  0.5"
 } "\n"]
 lassign [unitedit::apply $unit $edits] edited summary
 set forward [device $edited cell3.XPF1]
-check::near scaled_width [dict get $forward params w] 8.4 1e-9
-check::near scaled_area [dict get $forward params ad] [expr {0.29 * 8.4}] 1e-6
+check::near scaled_width [dict get $forward params w] 16.8 1e-9
+check::near scaled_area [dict get $forward params ad] [expr {0.29 * 16.8}] 1e-6
 check::near scaled_perimeter [dict get $forward params pd] 1.5 1e-9
 check::near set_width [dict get [device $edited fine.XN2] params w] 6.7 1e-9
 check::near set_length [dict get [device $edited fine.XP2] params l] 0.15 1e-9
-check::that set_model {[dict get [device $edited fine.XP2] model] eq "sky130_fd_pr__pfet_01v8"}
+check::that set_model {[dict get [device $edited fine.XP2] model] eq "sky130_fd_pr__pfet_01v8_lvt"}
 check::that other_cell_device {[dict get [device $edited cell3.XPF2] params w] == 0.84}
 set capacitors [dict get $edited capacitors]
 check::that wire_to_rail {[lindex $capacitors 1] eq {Cw1 xcoarse_f3 VSS 4.5e-15}}
 check::that wire_across {[lindex $capacitors 2] eq {Cw2 xcoarse_f3 xfine_mid 5e-16}}
-check::that wire_elsewhere {[lindex $capacitors 3] eq {Cw3 fout VSS 16.5f}}
-check::that summary {$summary eq "243 devices, 7 capacitors (2 scaled, 0 dropped)"}
+check::that wire_elsewhere {[lindex $capacitors 3] eq {Cw3 out VSS 16.5f}}
+check::that summary {$summary eq "242 devices, 7 capacitors (2 scaled, 0 dropped)"}
 
-# whole widths: the drawn 8 um pull-up set to 15 um
-lassign [unitedit::apply $unit "width fine.XP2 15"] whole
-check::near whole_width_area [dict get [device $whole fine.XP2] params ad] [expr {0.29 * 15}] 1e-6
+# whole widths: the drawn 3 um pull-down set to 5 um
+lassign [unitedit::apply $unit "width fine.XN1 5"] whole
+check::near whole_width_area [dict get [device $whole fine.XN1] params ad] [expr {0.29 * 5}] 1e-6
 
-# driver merged: the fine stage drives out, the driver's wiring goes with it
-set merge [join {
-    "remove drv.*"
-    "rename fout out"
+# the largest first-stage load gone, its wiring with it, and a device added
+set trim [join {
+    "remove fine.XC14*"
+    "remove fine.XS14"
+    "remove fine.XK14"
     "add tapP tap xfine_mid VDD VDD sky130_fd_pr__pfet_01v8 0.84 0.15"
 } "\n"]
-lassign [unitedit::apply $unit $merge] merged summary
-set names [lmap capacitor [dict get $merged capacitors] {lindex $capacitor 0}]
-check::that merged_summary {$summary eq "238 devices, 5 capacitors (0 scaled, 2 dropped)"}
-check::that merged_wire {$names eq {Cw0 Cw1 Cw2 Cw3 Cw6} && [lindex [dict get $merged capacitors] 3] eq {Cw3 out VSS 16.5f}}
-set tap [lindex [dict get $merged devices] end]
+lassign [unitedit::apply $unit $trim] trimmed summary
+set names [lmap capacitor [dict get $trimmed capacitors] {lindex $capacitor 0}]
+check::that trimmed_summary {$summary eq "237 devices, 5 capacitors (0 scaled, 2 dropped)"}
+check::that trimmed_wire {$names eq {Cw0 Cw1 Cw2 Cw3 Cw6}}
+set tap [lindex [dict get $trimmed devices] end]
 check::that added_nets {[dict get $tap nets] eq {tap xfine_mid VDD VDD} && [dict get $tap name] eq "XtapP"}
 check::near added_area [dict get $tap params ad] 0.2436 1e-9
 check::near added_perimeter [dict get $tap params ps] 2.26 1e-9
-set name [dict get [device $unit fine.XN2] name]
-set inverter [lsearch -inline -index 1 [dict get $merged devices] $name]
-check::that renamed_terminal {"out" in [dict get $inverter nets] && "fout" ni [dict get $inverter nets]}
 
-# the merged unit still gives both neighbour parts, the back one with the tap
-set parts [unitparts::text [unitedit::text $merged merged]]
-check::that parts_back_tap {[regexp -line {^XtapP tap xfine_mid VDD VDD } $parts]}
-check::that parts_no_driver {![regexp {xdrv_} $parts]}
-check::that active_count {[unitparts::active_count [unitparts::unit_body [unitedit::text $merged merged]]] == 237}
+# a rename moves every terminal
+lassign [unitedit::apply $unit "rename out unit_out"] renamed
+set name [dict get [device $unit fine.XN2] name]
+set inverter [lsearch -inline -index 1 [dict get $renamed devices] $name]
+check::that renamed_terminal {"unit_out" in [dict get $inverter nets] && "out" ni [dict get $inverter nets]}
+
+# the unit as written gives both neighbour parts, the back one with the tap
+# inverter; a unit with devices gone no longer matches the schematic
+set parts [unitparts::text [unitedit::text $unit unit]]
+check::that parts_back_tap {[regexp -line {^X\d+ tap xfine_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt } $parts]}
+check::fails parts_trimmed {unitparts::text [unitedit::text $trimmed trimmed]} {*where the schematic holds*}
 
 # -----------------------------------------------------------------------------
 # Faults

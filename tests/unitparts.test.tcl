@@ -63,13 +63,13 @@ check::fails count_moved {unitparts::cut $body dly_unit_front {in t0 VDD VSS} [c
 # -----------------------------------------------------------------------------
 
 check::that cell_count {[unitparts::device_count dly_cell] == 16}
-check::that fine_count {[unitparts::device_count dly_fine] == 44}
-check::that driver_count {[unitparts::device_count dly_drv] == 6}
+check::that first_cell_count {[unitparts::device_count dly_cell0] == 16}
+check::that fine_count {[unitparts::device_count dly_fine] == 49}
 check::fails no_block {unitparts::device_count nokit_block} {*no schematic*}
 
 set parts [unitparts::text ".subckt ckrx in out VDD VSS\n.ends"]
-check::that schematic_back {[regexp -line {^Xfine return fine f0 f1 f2 f3 f4 VDD VSS dly_fine$} $parts]}
-check::that schematic_front {[regexp -line {^Xcell0 in forward VDD return t0 VDD VSS dly_cell$} $parts]}
+check::that schematic_back {[regexp -line {^Xfine return out tap f0 f1 f2 f3 f4 VDD VSS dly_fine$} $parts]}
+check::that schematic_front {[regexp -line {^Xcell0 in forward VDD return t0 VDD VSS dly_cell0$} $parts]}
 check::that schematic_unit {[unitparts::text ".subckt dly_unit in out tap VDD VSS\nXcoarse in cout VDD VSS dly_coarse\n.ends"] eq $parts}
 check::fails renamed_nets {unitparts::text $netlist} {*where the schematic holds 16*}
 check::fails no_ends {unitparts::unit_body [string map {.ends {}} $netlist]} {*no .ends*}

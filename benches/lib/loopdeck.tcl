@@ -7,12 +7,12 @@ namespace eval loopdeck {}
 # -----------------------------------------------------------------------------
 # Fitted delay unit
 # -----------------------------------------------------------------------------
-# Cell 0 on transistors loads the input as in the unit, and dly_drv on
-# transistors drives the output and tap, so the neighbours see their real
-# load and edge. The Verilog-A unit stands in for the coarse line and the
-# fine stage between them, with one weight for each fine bit. Its output is
-# a voltage source, so the node into dly_drv, whose wiring the extraction
-# holds, carries no wire estimate.
+# Cell 0 on transistors loads the input as in the unit, and the fine stage
+# on transistors at fine code 0 drives the output and tap, so the
+# neighbours see their real load and edge. The Verilog-A unit stands in for
+# the coarse line and the fine code's delay between them, with one weight
+# for each fine bit. Its output is a voltage source, so the node into the
+# fine stage, whose wiring the extraction holds, carries no wire estimate.
 
 proc loopdeck::line_model {name d0 s weights} {
     if {[llength $weights] != 5} {
@@ -29,11 +29,16 @@ proc loopdeck::line_model {name d0 s weights} {
 
 proc loopdeck::front_load {} {
     return [join [list \
-        "Xcell0 in front_forward VDD front_return t0 VDD VSS dly_cell" \
-        "* cell 1's forward and turnaround inputs, about 14 um of gate, and its wire" \
-        "Cforward front_forward VSS 29f" \
-        "* fine stage input, 5.6 um of 0.35 um pfet gate and its nfet, and the wire" \
-        "Creturn front_return VSS 33f"] "\n"]
+        "Xcell0 in front_forward VDD front_return t0 VDD VSS dly_cell0" \
+        "* cell 1's forward and turnaround inputs, about 28 um of gate, and its wire" \
+        "Cforward front_forward VSS 55f" \
+        "* fine stage input, 3.3 um2 of gate, and the wire" \
+        "Creturn front_return VSS 40f"] "\n"]
+}
+
+# The unit's output stage: its fine stage with every load parked (code 0)
+proc loopdeck::output_stage {in out tap} {
+    return "Xout $in $out $tap VSS VSS VSS VSS VSS VDD VSS dly_fine"
 }
 
 proc loopdeck::fitted_unit {name d0 s weights} {
@@ -42,7 +47,7 @@ proc loopdeck::fitted_unit {name d0 s weights} {
         ".subckt $name in out tap [join $codes { }] VDD VSS" \
         [loopdeck::front_load] \
         "Nline in line_out line_tap [join $codes { }] VDD VSS ${name}_line" \
-        "Xdrv line_out out tap VDD VSS dly_drv" \
+        [loopdeck::output_stage line_out out tap] \
         [loopdeck::line_model ${name}_line $d0 $s $weights] \
         ".ends"] "\n"]
 }
@@ -50,11 +55,11 @@ proc loopdeck::fitted_unit {name d0 s weights} {
 # -----------------------------------------------------------------------------
 # Line of the settling run
 # -----------------------------------------------------------------------------
-# Only unit 1's input stage, which loads its receiver, and unit 4's driver,
-# which drives the line's obuf, stay on transistors. Units 1 to 3 are
-# Verilog-A alone from input to output and tap, and take in d0 the driver's
-# delay (drive) that the fitted unit measured in the table's bench, so the
-# line of four keeps the fitted unit's delay.
+# Only unit 1's input stage, which loads its receiver, and unit 4's output
+# stage, which drives the line's obuf, stay on transistors. Units 1 to 3 are
+# Verilog-A alone from input to output and tap, and take in d0 the output
+# stage's delay (drive) that the fitted unit measured in the table's bench,
+# so the line of four keeps the fitted unit's delay.
 
 proc loopdeck::settle_units {d0 s weights drive} {
     set codes [join [deck::code_nodes {}] { }]
@@ -69,7 +74,7 @@ proc loopdeck::settle_units {d0 s weights drive} {
         ".ends" \
         ".subckt settle_unit_last in out tap $codes VDD VSS" \
         "Nline in line_out line_tap $codes VDD VSS settle_line_last" \
-        "Xdrv line_out out tap VDD VSS dly_drv" \
+        [loopdeck::output_stage line_out out tap] \
         ".ends" \
         [loopdeck::line_model settle_line_inner $inner $s $weights] \
         [loopdeck::line_model settle_line_last $d0 $s $weights]] "\n"]
@@ -188,7 +193,7 @@ proc loopdeck::fitted_retime {rise fall} {
 
 proc loopdeck::unit_table {path title codes dut extra vdd edge width stop osdi {probe {}}} {
     set half [expr {$vdd / 2.0}]
-    set lines [list [deck::head $title {dly_cell dly_drv rt_clock} {} {klu}]]
+    set lines [list [deck::head $title {dly_cell0 dly_fine rt_clock} {} {klu}]]
     lappend lines {*}$extra
     lappend lines [loopdeck::retime_clock]
     lappend lines "Vdd vdd 0 {vdd}"

@@ -15,7 +15,7 @@ namespace eval unitdeck {
 # netlist, then the unit fixture that the model bench's unit table shares
 proc unitdeck::circuit {title} {
     variable root
-    set head [deck::head $title {dly_cell dly_fine dly_drv rt_clock} {} {klu noopiter}]
+    set head [deck::head $title {dly_cell0 dly_fine rt_clock} {} {klu noopiter}]
     set path [deck::netlist]
     if {[catch {open $path} file]} {
         error "no scaled netlist at $path"

@@ -2,7 +2,7 @@
 # unitedit.tcl   Candidate delay units edited from the extracted unit
 # =============================================================================
 # Each extracted device is named by its schematic role (cell3.XPF1,
-# fine.XC1101, drv.XN2) from its nets, flavour and size, and a list of edits
+# fine.XC1101, fine.XP2L) from its nets, flavour and size, and a list of edits
 # then works on those roles. Run as a script, it writes one candidate:
 #   tclsh benches/lib/unitedit.tcl NETLIST EDITS OUT
 
@@ -121,14 +121,13 @@ proc unitedit::instances {} {
             rin  [expr {$k == 11 ? "VDD" : "xcoarse_r[expr {$k + 1}]"}] \
             rout [expr {$k == 0 ? "cout" : "xcoarse_r$k"}] \
             sel  [expr {$k == 11 ? "VSS" : "t$k"}]]
-        lappend list cell$k dly_cell xcoarse_xcell${k}_ $map
+        lappend list cell$k [expr {$k == 0 ? "dly_cell0" : "dly_cell"}] xcoarse_xcell${k}_ $map
     }
-    set fine [dict create in cout out fout]
+    set fine [dict create in cout out out tap tap]
     foreach bit {0 1 2 3 4} {
         dict set fine f$bit f$bit
     }
     lappend list fine dly_fine xfine_ $fine
-    lappend list drv dly_drv xdrv_ [dict create in fout out out tap tap]
     return $list
 }
 

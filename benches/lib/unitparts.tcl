@@ -1,11 +1,11 @@
 # =============================================================================
 # unitparts.tcl   Neighbour parts of the unit fixture, cut from the unit
 # =============================================================================
-# The unit fixture drives the unit under test from the previous unit's cell 0,
-# fine stage and driver, if it has one (dly_unit_back), and loads it with the
-# next unit's cell 0 (dly_unit_front). Both are cut from the netlist's own
-# dly_unit, so they carry its extracted wiring. Run as a script, it prints both parts for
-# the Python benches:
+# The unit fixture drives the unit under test from the previous unit's cell 0
+# and fine stage (dly_unit_back), and loads it with the next unit's cell 0
+# (dly_unit_front). Both are cut from the netlist's own dly_unit, so they
+# carry its extracted wiring. Run as a script, it prints both parts for the
+# Python benches:
 #   tclsh benches/lib/unitparts.tcl NETLIST
 
 namespace eval unitparts {
@@ -26,7 +26,7 @@ proc unitparts::cell0_nets {} {
 }
 
 proc unitparts::back_nets {} {
-    return [concat [unitparts::cell0_nets] {xfine_* fout xdrv_mid out tap f0 f1 f2 f3 f4}]
+    return [concat [unitparts::cell0_nets] {xfine_* out tap f0 f1 f2 f3 f4}]
 }
 
 # Parts text from a netlist's text. A netlist whose dly_unit holds no kit
@@ -36,11 +36,11 @@ proc unitparts::text {netlist} {
     if {[lsearch -glob $body {*sky130_fd_pr__*}] < 0} {
         return [unitparts::schematic]
     }
-    set cell  [unitparts::device_count dly_cell]
+    set cell  [unitparts::device_count dly_cell0]
     set front [unitparts::cut $body dly_unit_front {in t0 VDD VSS} \
         [concat [unitparts::cell0_nets] t0] {xcoarse_r1 VDD} $cell]
     set back  [unitparts::cut $body dly_unit_back {in out tap f0 f1 f2 f3 f4 VDD VSS} \
-        [unitparts::back_nets] {xcoarse_r1 VDD t0 VSS} [expr {[unitparts::active_count $body] - 11 * $cell}]]
+        [unitparts::back_nets] {xcoarse_r1 VDD t0 VSS} [expr {$cell + [unitparts::device_count dly_fine]}]]
     return [join [list $back $front] "\n"]
 }
 
@@ -127,21 +127,6 @@ proc unitparts::net {net keep renames} {
     return {}
 }
 
-# Devices of the unit off the rails. The back part holds all of them but
-# cells 1 to 11, so a unit whose driver is merged into its fine stage is
-# still cut whole.
-proc unitparts::active_count {body} {
-    set count 0
-    foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]]
-                && [lsort -unique [lrange $words 1 4]] ni {VDD VSS {VDD VSS}}} {
-            incr count
-        }
-    }
-    return $count
-}
-
 # Kit devices in one of circuits/, the count that a cut must reach
 proc unitparts::device_count {block} {
     variable root
@@ -158,12 +143,11 @@ proc unitparts::device_count {block} {
 proc unitparts::schematic {} {
     return [join {
         ".subckt dly_unit_back in out tap f0 f1 f2 f3 f4 VDD VSS"
-        "Xcell0 in forward VDD return VSS VDD VSS dly_cell"
-        "Xfine return fine f0 f1 f2 f3 f4 VDD VSS dly_fine"
-        "Xdrv fine out tap VDD VSS dly_drv"
+        "Xcell0 in forward VDD return VSS VDD VSS dly_cell0"
+        "Xfine return out tap f0 f1 f2 f3 f4 VDD VSS dly_fine"
         ".ends"
         ".subckt dly_unit_front in t0 VDD VSS"
-        "Xcell0 in forward VDD return t0 VDD VSS dly_cell"
+        "Xcell0 in forward VDD return t0 VDD VSS dly_cell0"
         ".ends"
     } "\n"]
 }
