@@ -913,8 +913,9 @@ def main():
         tag = "rise" if rising else "fall"
         path = data["found"][rising]
         print("path_delay_%s_ps = %.2f" % (tag, (path[-1]["crossing"] - path[0]["crossing"]) * 1e12))
-        for stage in names:
+        for stage, before, after in zip(names, path[:-1], path[1:]):
             key = (stage, rising)
+            print("delay_%s_%s_ps = %.2f" % (stage, tag, (after["crossing"] - before["crossing"]) * 1e12))
             print("thermal_%s_%s_ps = %.5f" % (stage, tag, thermal[key] * 1e12))
             print("frozen_%s_%s_ps = %.5f" % (stage, tag, frozen_jitter[key] * 1e12))
             print("supply_%s_%s_ps_per_mv = %.5f" % (stage, tag, data["supply"][key] * 1e12))
