@@ -5,43 +5,40 @@
 # kit's generators; the wiring below is drawn by coordinates in um.
 
 snap internal
-set out [pwd]
 
 # -----------------------------------------------------------------------------
 # Drawing primitives
 # -----------------------------------------------------------------------------
+# metal3 is also listed, for clear_column
 
 proc i {x} {return [expr {int(round($x * 200.0))}]}
 
 proc rect {layer x1 y1 x2 y2} {
-    global metal3
-    if {$layer eq "metal3"} {
-        lappend metal3 [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    }
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-               [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    if {$layer eq "metal3"} {lappend ::metal3 $box}
+    box values {*}[lmap value $box {i $value}]
     paint $layer
 }
 
-# Via1 and via2 with their metal pads, centred on x y
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc pad {layer x y dx dy} {rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]}
+proc hwire {layer y x1 x2 {half 0.13}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+proc vwire {layer x y1 y2 {half 0.17}} {rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+
+# via cuts with their metal pads (layer, half width, half height)
+set vias {
+    via1 {metal1 0.16  0.13  metal2 0.16 0.13  via1 0.13 0.13}
+    via2 {metal2 0.185 0.14  metal3 0.17 0.17  via2 0.14 0.14}
+    via3 {metal3 0.25  0.25  metal4 0.2  0.2   via3 0.16 0.16}
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
+proc via {x y args} {
+    foreach cut $args {
+        foreach {layer dx dy} [dict get $::vias $cut] {pad $layer $x $y $dx $dy}
+    }
 }
 
 proc pin {net layer x y} {
+    pad $layer $x $y 0.17 0.17
     box values [i $x] [i $y] [i $x] [i $y]
     label $net c $layer
     port make
@@ -50,10 +47,9 @@ proc pin {net layer x y} {
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
-# One cell a size, from the kit's generator with no guard ring. Lower-row
-# devices (gate contact on top) face the channel above them, upper-row ones
-# (gate contact below) the channel beneath. Pads are read back from the
-# saved cell: a and b are the left and right diffusion contacts.
+# One cell a size from the kit's generator, gate contact towards the channel.
+# Pads are read back from the saved cell: a and b are the left and right
+# diffusion contacts.
 
 set models {n  sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
             p  sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
@@ -61,654 +57,544 @@ set models {n  sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
 proc device {kind w l side} {
     global models geometry
     set name [string map {. p} "${kind}_w${w}_l${l}_$side"]
-    if {[info exists geometry($name)]} {
-        return $name
-    }
+    if {[info exists geometry($name)]} {return $name}
     set type [dict get $models $kind]
     set contacts [expr {$side eq "lower" ? {topc 1 botc 0} : {topc 0 botc 1}}]
     load $name -silent
-    set parameters [dict merge [sky130::${type}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
-    sky130::${type}_draw $parameters
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
     save $name
 
     set file [open $name.mag]
-    set text [read $file]
-    close $file
     set cuts {}
-    set gate {}
-    set layer {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    foreach line [split [read $file] "\n"] {
+        regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            set box [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            set box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
             if {$layer eq "viali"} {lappend cuts $box}
             if {$layer eq "polycont"} {set gate $box}
         }
     }
-    set diffusion [lsearch -all -inline -not -exact $cuts $gate]
-    set diffusion [lsort -real -index 0 $diffusion]
-    set a [lindex $diffusion 0]
-    set b [lindex $diffusion end]
-    set geometry($name) [dict create \
-        a $a b $b gate $gate \
-        bottom [expr {[lindex $a 1] - 0.06}] top [expr {[lindex $a 3] + 0.06}] \
-        left [lindex $a 0] right [lindex $b 2]]
+    close $file
+    set diffusion [lsort -real -index 0 [lsearch -all -inline -not -exact $cuts $gate]]
+    lassign [list [lindex $diffusion 0] [lindex $diffusion end]] a b
+    set geometry($name) [dict create a $a b $b gate $gate left [lindex $a 0] right [lindex $b 2] \
+        bottom [expr {[lindex $a 1] - 0.06}] top [expr {[lindex $a 3] + 0.06}]]
     return $name
 }
 
-proc place {cell x y} {
+# a cell with its origin at x y, mirrored top to bottom on request
+proc place {cell x y {flip 0}} {
     box values [i $x] [i $y] [i $x] [i $y]
-    getcell $cell child 0 0
+    getcell $cell {*}[expr {$flip ? "v" : ""}] child 0 0
 }
+
+# x and both ends of the first gate (g) or pad (a, b) on a net in a row
+proc terminal {geo side which net} {
+    foreach place [dict get $geo places] {
+        lassign $place row x y cell entry
+        if {$row eq $side && [lindex $entry [dict get {a 3 g 4 b 5} $which]] eq $net} {
+            lassign [dict get $::geometry($cell) [string map {g gate} $which]] x1 y1 x2 y2
+            return [list [expr {$x + ($x1 + $x2) / 2}] [expr {$y + $y1}] [expr {$y + $y2}]]
+        }
+    }
+    error "no $side $which on $net"
+}
+
+proc span {geo net which} {return [tcl::mathfunc::$which {*}[dict get $geo spans $net]]}
 
 # -----------------------------------------------------------------------------
 # Row block
 # -----------------------------------------------------------------------------
-# A lower row of nfets on a VSS rail and an upper row under its own rail
-# (pfets under VDD, or nfets under VSS), with a channel of metal2 tracks
-# between them. Lower-row pads reach the channel on metal1; upper-row pads
-# reach it through via stacks and metal3, so the two sides never meet on
-# one layer. A net on no track and no rail joins two neighbouring
-# lower-row pads by a metal1 jumper.
-#
-# Neighbours whose facing pads share a net sit close and share one stub or
-# stack. Device entries are kind w l a gate b; {skip X} moves the row on to
-# x = X, and {skip @k} to just left of lower device k. A track entry may name several nets whose spans do not meet, or
-# "-" for a track left free. Options: lowerHeight (at least this tall a
-# lower row), lowerStart, upperStart, ends (upper rail stops short),
-# trackPitch, slot (one device pitch for both rows, for arrays).
+# nfets on a VSS rail, pfets under a VDD rail, and metal2 tracks between.
+# Lower-row pads reach the tracks on metal1, upper-row pads through via
+# stacks and metal3, so the two never meet on one layer. Neighbouring pads
+# on one net share a stub or stack; a net with no track and no rail joins
+# two neighbouring lower-row pads by a metal1 jumper. Devices are kind w l
+# a gate b; {skip X} moves the row on to x = X, {skip @k} to just left of
+# lower device k. A track may hold nets whose spans do not meet. upperTap 0
+# leaves the VDD tap to the block that shares the rail.
 
-set rail   0.48
-set pitch  0.42
-set gap    0.14
+set rail 0.48
+set gap  0.14
 
 proc row_block {name lower upper tracks {options {}}} {
-    global geometry rail pitch gap
-    set lowerStart  0.9
-    set upperStart  0.9
-    set lowerHeight 0
-    set ends        0
-    set trackPitch  $pitch
-    set slot        0
+    global geometry rail gap metal3
+    set options [dict merge {lowerStart 0.9 upperStart 0.9 lowerHeight 0 margin 0.6 width 0
+                             trackPitch 0.42 upperTap 1} $options]
     dict with options {}
 
+    set tallest [dict create lower $lowerHeight upper 0]
     foreach side {lower upper} devices [list $lower $upper] {
-        foreach entry $devices {
-            if {[lindex $entry 0] ne "skip"} {
-                device {*}[lrange $entry 0 2] $side
-            }
-        }
-    }
-    set upperNet VSS
-    foreach entry $upper {
-        if {[string index [lindex $entry 0] 0] eq "p"} {
-            set upperNet VDD
+        foreach entry [lsearch -all -inline -not -index 0 $devices skip] {
+            device {*}[lrange $entry 0 2] $side
+            dict set tallest $side [expr {max([dict get $tallest $side], [lindex $entry 1])}]
         }
     }
     load $name -silent
-    global metal3
     set metal3 {}
 
-    # lower row: diffusion tops aligned under the channel
-    set tallest $lowerHeight
-    foreach entry $lower {
-        if {[lindex $entry 0] ne "skip"} {
-            set tallest [expr {max($tallest, [lindex $entry 1])}]
-        }
-    }
-    set lowerTop [expr {$rail + 0.3 + $tallest}]
-    set gateTop  [expr {$lowerTop + 0.39}]
-
-    # channel
+    # lower row, channel, upper row
+    set lowerTop [expr {$rail + 0.3 + [dict get $tallest lower]}]
+    set y [expr {$lowerTop + 0.39 + $gap + 0.13}]
     set trackY {}
-    set y [expr {$gateTop + $gap + 0.13}]
     foreach entry $tracks {
-        foreach net $entry {
-            if {$net ne "-"} {
-                dict set trackY $net $y
-            }
-        }
+        foreach net $entry {dict set trackY $net $y}
         set y [expr {$y + $trackPitch}]
     }
-    set channelTop [expr {$y - $trackPitch + 0.13}]
-
-    # upper row: diffusion bottoms aligned, gate stacks clear of the channel
-    set upperBottom [expr {$channelTop + $gap + 0.16 + 0.275 + 0.3}]
-    set tallest 0
-    foreach entry $upper {
-        if {[lindex $entry 0] ne "skip"} {
-            set tallest [expr {max($tallest, [lindex $entry 1])}]
-        }
-    }
-    set upperTop  [expr {$upperBottom + $tallest}]
-    set railLow   [expr {$upperTop + 0.45}]
-    set height    [expr {$railLow + $rail + 0.3}]
+    set upperBottom [expr {$y - $trackPitch + 0.13 + $gap + 0.735}]
+    set railLow     [expr {$upperBottom + [dict get $tallest upper] + 0.45}]
+    set height      [expr {$railLow + $rail + 0.3}]
 
     # rows, left to right
-    set pads {}
-    set places {}
-    set lowerCenters {}
-    foreach side {lower upper} devices [list $lower $upper] start [list $lowerStart $upperStart] \
-            reach {0.44 0.69} {
-        set x $start
+    lassign {} pads places lowerCenters
+    foreach side {lower upper} devices [list $lower $upper] x [list $lowerStart $upperStart] \
+            reach {0.44 0.69} rails {VSS VDD} {
         set previous {}
         foreach entry $devices {
             lassign $entry kind w l a g b
             if {$kind eq "skip"} {
-                if {[string index $w 0] eq "@"} {
-                    set w [expr {[lindex $lowerCenters [string range $w 1 end]] - 1.0}]
-                }
+                if {[string match @* $w]} {set w [expr {[lindex $lowerCenters [string range $w 1 end]] - 1.0}]}
                 set x [expr {max($x, $w)}]
                 set previous {}
                 continue
             }
             set cell [device $kind $w $l $side]
             set geo $geometry($cell)
-            set shared 0
-            if {$slot > 0} {
-                set x [expr {$start + $slot * ([llength [lsearch -all -index 0 $places $side]] + 0.5)}]
-            } elseif {[llength $previous] && [lindex $previous 0] eq $a} {
+            set join 0
+            if {[llength $previous] && [lindex $previous 0] eq $a} {
                 # facing pads on one net: one stub (0.39 keeps diffusion
-                # spacing), or one stack clear of both gate stacks
-                set shared 1
-                set rails [expr {$side eq "lower" ? "VSS" : $upperNet}]
+                # spacing), or one stack 0.64 from both gate stacks
                 set join 0.39
                 if {$side eq "upper" && $a ne $rails} {
-                    set join [expr {max(0.39, 2 * (0.64 - [lindex $previous 2]))}]
+                    set join [expr {max(0.39, 2 * (0.64 - min([lindex $previous 2], -[dict get $geo left])))}]
                 }
                 set x [expr {[lindex $previous 1] + $join - [dict get $geo left]}]
                 lset pads end end $join
             } else {
                 set x [expr {$x - [dict get $geo left] + $reach}]
             }
-            if {$side eq "lower"} {
-                set y [expr {$lowerTop - [dict get $geo top]}]
-            } else {
-                set y [expr {$upperBottom - [dict get $geo bottom]}]
-            }
+            set y [expr {$side eq "lower" ? $lowerTop - [dict get $geo top] : $upperBottom - [dict get $geo bottom]}]
+            if {$side eq "lower"} {lappend lowerCenters $x}
             place $cell $x $y
-            if {$side eq "lower"} {
-                lappend lowerCenters $x
-            }
             lappend places [list $side $x $y $cell $entry]
-            lappend pads [list $side g $g $x $y $cell 0]
-            lappend pads [list $side a $a $x $y $cell [expr {$shared ? $join : 0}]]
-            lappend pads [list $side b $b $x $y $cell 0]
-            set previous [list $b [expr {$x + [dict get $geo right]}] [dict get $geo right]]
-            if {$slot > 0} {
-                set x [expr {$x + $slot / 2}]
-            } else {
-                set x [expr {$x + [dict get $geo right] + $reach}]
+            foreach which {g a b} net [list $g $a $b] share [list 0 $join 0] {
+                lappend pads [list $side $which $net $x $y $cell $share]
             }
+            set previous [list $b [expr {$x + [dict get $geo right]}] [dict get $geo right]]
+            set x [expr {$x + [dict get $geo right] + $reach}]
         }
         set ${side}End $x
     }
-    set width [expr {max($lowerEnd, $upperEnd) + 0.6}]
+    set width [expr {max($width, max($lowerEnd, $upperEnd) + $margin)}]
 
-    # rails, taps and wells
-    set tapLow  [expr {$rail / 2}]
-    set tapHigh [expr {$railLow + $rail / 2}]
+    # rails, taps and well
     rect metal1 0 0 $width $rail
-    rect psd    0.2 [expr {$tapLow - 0.205}] [expr {$width - 0.2}] [expr {$tapLow + 0.205}]
-    rect locali 0.2 [expr {$tapLow - 0.085}] [expr {$width - 0.2}] [expr {$tapLow + 0.085}]
-    rect psc    0.3 [expr {$tapLow - 0.085}] [expr {$width - 0.3}] [expr {$tapLow + 0.085}]
-    rect mcon   0.4 [expr {$tapLow - 0.085}] [expr {$width - 0.4}] [expr {$tapLow + 0.085}]
-    set left  $ends
-    set right [expr {$width - $ends}]
-    rect metal1 $left $railLow $right [expr {$railLow + $rail}]
-    if {$upperNet eq "VDD"} {
-        rect nwell $left [expr {$upperBottom - 0.7}] $right $height
-        set diffusion nsd
-        set contact   nsc
-    } else {
-        set diffusion psd
-        set contact   psc
+    rect metal1 0 $railLow $width [expr {$railLow + $rail}]
+    rect nwell 0 [expr {$upperBottom - 0.7}] $width $height
+    set taps [list [expr {$rail / 2}] {psd psc}]
+    if {$upperTap} {lappend taps [expr {$railLow + $rail / 2}] {nsd nsc}}
+    foreach {y layers} $taps {
+        foreach layer [linsert $layers 1 locali] inset {0.2 0.2 0.3} half {0.205 0.085 0.085} {
+            rect $layer $inset [expr {$y - $half}] [expr {$width - $inset}] [expr {$y + $half}]
+        }
+        rect mcon 0.4 [expr {$y - 0.085}] [expr {$width - 0.4}] [expr {$y + 0.085}]
     }
-    rect $diffusion [expr {$left + 0.2}] [expr {$tapHigh - 0.205}] [expr {$right - 0.2}] [expr {$tapHigh + 0.205}]
-    rect locali     [expr {$left + 0.2}] [expr {$tapHigh - 0.085}] [expr {$right - 0.2}] [expr {$tapHigh + 0.085}]
-    rect $contact   [expr {$left + 0.3}] [expr {$tapHigh - 0.085}] [expr {$right - 0.3}] [expr {$tapHigh + 0.085}]
-    rect mcon       [expr {$left + 0.4}] [expr {$tapHigh - 0.085}] [expr {$right - 0.4}] [expr {$tapHigh + 0.085}]
 
     # dummies: one metal1 slab from the rail over every contact
     foreach place $places {
         lassign $place side x y cell entry
-        lassign $entry kind w l a g b
-        set rails [expr {$side eq "lower" ? "VSS" : $upperNet}]
-        if {$a ne $rails || $g ne $rails || $b ne $rails} continue
+        if {[lsort -unique [lrange $entry 3 5]] ni {VSS VDD}} continue
         set geo $geometry($cell)
-        set x1 [expr {$x + [dict get $geo left] - 0.03}]
-        set x2 [expr {$x + [dict get $geo right] + 0.03}]
         lassign [dict get $geo gate] gx1 gy1 gx2 gy2
-        if {$side eq "lower"} {
-            rect metal1 $x1 $rail $x2 [expr {$y + $gy2 + 0.03}]
-        } else {
-            rect metal1 $x1 [expr {$y + $gy1 - 0.03}] $x2 $railLow
-        }
+        set y [expr {$side eq "lower" ? $y + $gy2 + 0.03 : $y + $gy1 - 0.03}]
+        rect metal1 [expr {$x + [dict get $geo left] - 0.03}] [expr {$side eq "lower" ? $rail : $railLow}] \
+                    [expr {$x + [dict get $geo right] + 0.03}] $y
     }
 
     # pads to rails, tracks and jumpers
-    set spans {}
-    set jumpers {}
+    lassign {} spans jumpers
     foreach pad $pads {
         lassign $pad side which net x y cell join
-        set geo $geometry($cell)
-        set cut [dict get $geo [expr {$which eq "g" ? "gate" : $which}]]
-        lassign $cut x1 y1 x2 y2
-        set x1 [expr {$x + $x1}]
-        set x2 [expr {$x + $x2}]
-        set y1 [expr {$y + $y1}]
-        set y2 [expr {$y + $y2}]
-        set rails [expr {$side eq "lower" ? "VSS" : $upperNet}]
+        set rails [expr {$side eq "lower" ? "VSS" : "VDD"}]
+        lassign [dict get $geometry($cell) [string map {g gate} $which]] x1 y1 x2 y2
+        lassign [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]] x1 y1 x2 y2
         if {$which eq "g"} {
+            if {$net eq $rails} continue
             set xc [expr {($x1 + $x2) / 2}]
-            if {$net eq $rails} {
-                continue
-            }
             set ty [dict get $trackY $net]
             if {$side eq "lower"} {
                 rect metal1 [expr {$xc - 0.145}] [expr {$y1 - 0.03}] [expr {$xc + 0.145}] [expr {$ty + 0.13}]
-                via1 $xc $ty
+                via $xc $ty via1
             } else {
                 # stack drops 0.05 to stay clear of the diffusion pads
                 set yc [expr {($y1 + $y2) / 2 - 0.05}]
-                via12 $xc $yc
-                rect metal3 [expr {$xc - 0.17}] [expr {$ty - 0.17}] [expr {$xc + 0.17}] [expr {$yc + 0.17}]
-                via2 $xc $ty
+                via $xc $yc via1 via2
+                vwire metal3 $xc [expr {$ty - 0.17}] [expr {$yc + 0.17}]
+                via $xc $ty via2
             }
             dict lappend spans $net $xc
             continue
         }
 
         # diffusion pad and its stub, outside the gate pad or shared
-        set padX1 [expr {$x1 - 0.03}]
-        set padX2 [expr {$x2 + 0.03}]
-        set padY1 [expr {$y1 - 0.06}]
-        set padY2 [expr {$y2 + 0.06}]
-        set span [expr {$join > 0 ? $join - 0.06 : 0.26}]
-        if {$which eq "a"} {
-            set stubX1 [expr {$padX1 - $span}]
-            set stubX2 $padX1
-        } else {
-            set stubX1 $padX2
-            set stubX2 [expr {$padX2 + $span}]
-        }
-        set stubC [expr {($stubX1 + $stubX2) / 2}]
+        lassign [list [expr {$x1 - 0.03}] [expr {$y1 - 0.06}]] padX1 padY1
+        lassign [list [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]] padX2 padY2
+        set reach [expr {$join > 0 ? $join - 0.06 : 0.26}]
+        set stubX1 [expr {$which eq "a" ? $padX1 - $reach : $padX2}]
+        set stubX2 [expr {$which eq "a" ? $padX1 : $padX2 + $reach}]
+        set stubC  [expr {($stubX1 + $stubX2) / 2}]
         if {$net eq $rails} {
-            if {$side eq "lower"} {
-                rect metal1 $stubX1 $rail $stubX2 $padY2
-            } else {
-                rect metal1 $stubX1 $padY1 $stubX2 $railLow
-            }
+            rect metal1 $stubX1 {*}[expr {$side eq "lower" ? [list $rail $stubX2 $padY2] : [list $padY1 $stubX2 $railLow]}]
             rect metal1 $padX1 $padY1 $padX2 $padY2
-            continue
-        }
-        if {![dict exists $trackY $net]} {
-            dict lappend jumpers $net [list $padX1 $padX2 $padY1 $padY2]
-            continue
-        }
-        set ty [dict get $trackY $net]
-        if {$side eq "lower"} {
-            rect metal1 $stubX1 [expr {$padY2 - 0.26}] $stubX2 [expr {$ty + 0.13}]
+        } elseif {![dict exists $trackY $net]} {
+            dict lappend jumpers $net [list $padX1 $padX2 $padY2]
+        } elseif {$side eq "lower"} {
+            rect metal1 $stubX1 [expr {$padY2 - 0.26}] $stubX2 [expr {[dict get $trackY $net] + 0.13}]
             rect metal1 $padX1 [expr {$padY2 - 0.26}] $padX2 $padY2
-            via1 $stubC $ty
+            via $stubC [dict get $trackY $net] via1
             dict lappend spans $net $stubC
         } else {
-            if {$join > 0} {
-                set stackX $stubC
-            } else {
-                set stackX [expr {$which eq "a" ? $padX1 - 0.325 : $padX2 + 0.325}]
-            }
+            set stackX [expr {$join > 0 ? $stubC : ($which eq "a" ? $padX1 - 0.325 : $padX2 + 0.325)}]
             set yc [expr {$padY1 + 0.16}]
-            rect metal1 [expr {min($stackX - 0.16, $padX1)}] [expr {$yc - 0.16}] [expr {max($stackX + 0.16, $padX2)}] [expr {$yc + 0.16}]
-            via12 $stackX $yc
-            rect metal3 [expr {$stackX - 0.17}] [expr {$ty - 0.17}] [expr {$stackX + 0.17}] [expr {$yc + 0.17}]
-            via2 $stackX $ty
+            rect metal1 [expr {min($stackX - 0.16, $padX1)}] [expr {$yc - 0.16}] \
+                        [expr {max($stackX + 0.16, $padX2)}] [expr {$yc + 0.16}]
+            via $stackX $yc via1 via2
+            vwire metal3 $stackX [expr {[dict get $trackY $net] - 0.17}] [expr {$yc + 0.17}]
+            via $stackX [dict get $trackY $net] via2
             dict lappend spans $net $stackX
         }
     }
     dict for {net boxes} $jumpers {
-        if {[llength $boxes] != 2} {
-            error "$name: net $net has [llength $boxes] pads and no track"
-        }
-        lassign [lindex $boxes 0] ax1 ax2 ay1 ay2
-        lassign [lindex $boxes 1] bx1 bx2 by1 by2
-        set top [expr {min($ay2, $by2)}]
+        if {[llength $boxes] != 2} {error "$name: net $net has [llength $boxes] pads and no track"}
+        lassign [concat {*}$boxes] ax1 ax2 ay bx1 bx2 by
+        set top [expr {min($ay, $by)}]
         rect metal1 [expr {min($ax1, $bx1)}] [expr {$top - 0.26}] [expr {max($ax2, $bx2)}] $top
     }
     dict for {net xs} $spans {
-        set ty [dict get $trackY $net]
-        set xs [lsort -real $xs]
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$ty - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$ty + 0.13}]
+        hwire metal2 [dict get $trackY $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] \
+                                             [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     }
-    return [dict create width $width height $height tracks $trackY places $places spans $spans \
-                 vdd $railLow lowerTop $lowerTop upperBottom $upperBottom]
+    return [dict create name $name width $width height $height tracks $trackY places $places \
+                 spans $spans vdd $railLow upper $upperBottom metal3 $metal3]
 }
 
-# -----------------------------------------------------------------------------
-# Coarse cell tile
-# -----------------------------------------------------------------------------
-# Series pairs sit side by side so their middle nodes are jumpers. fin and
-# fout share the bottom track across the tile edge, as do rin and rout the
-# top one, so tiles abut with no wiring between them.
-
-proc draw_tile {} {
-    set lower {
-        {n  0.84 1    selb sel  VSS}
-        {nl 2.88 0.15 VSS  sel  nf}
-        {nl 2.88 0.15 nf   fin  fout}
-        {nl 2.1  0.15 turn fin  nt}
-        {nl 2.1  0.15 nt   selb VSS}
-        {nl 1.2  0.15 VSS  turn nr1}
-        {nl 1.2  0.15 nr1  rin  rout}
-        {nl 1.2  0.15 rout turn nr2}
-        {nl 1.2  0.15 nr2  rin  VSS}
-    }
-    set upper {
-        {p  2.52 0.15 selb sel  VDD}
-        {p  0.84 0.15 VDD  sel  fout}
-        {p  5.6  0.15 fout fin  VDD}
-        {p  3.52 0.15 VDD  fin  turn}
-        {p  0.84 0.15 turn selb VDD}
-        {p  3.8  0.15 VDD  turn rout}
-        {p  3.8  0.15 rout rin  VDD}
-    }
-    set geo [row_block dly_tile $lower $upper {fin sel selb turn fout rout rin}]
-    set width  [dict get $geo width]
-    set height [dict get $geo height]
-    set tracks [dict get $geo tracks]
-    set spans  [dict get $geo spans]
-
-    # fout down to the next tile's fin track
-    set jog [expr {$width - 0.35}]
-    set low  [dict get $tracks fin]
-    set high [dict get $tracks fout]
-    rect metal2 [lindex [lsort -real [dict get $spans fout]] end] [expr {$high - 0.13}] $jog [expr {$high + 0.13}]
-    via1 $jog $high
-    via1 $jog $low
-    rect metal1 [expr {$jog - 0.13}] $low [expr {$jog + 0.13}] $high
-    rect metal2 $jog [expr {$low - 0.13}] $width [expr {$low + 0.13}]
-    rect metal2 0 [expr {$low - 0.13}] [lindex [lsort -real [dict get $spans fin]] 0] [expr {$low + 0.13}]
-
-    # rout up to the previous tile's rin track
-    set jog 0.35
-    set low  [dict get $tracks rout]
-    set high [dict get $tracks rin]
-    rect metal2 $jog [expr {$low - 0.13}] [lindex [lsort -real [dict get $spans rout]] 0] [expr {$low + 0.13}]
-    via1 $jog $low
-    via1 $jog $high
-    rect metal1 [expr {$jog - 0.13}] $low [expr {$jog + 0.13}] $high
-    rect metal2 0 [expr {$high - 0.13}] $jog [expr {$high + 0.13}]
-    rect metal2 [lindex [lsort -real [dict get $spans rin]] end] [expr {$high - 0.13}] $width [expr {$high + 0.13}]
-
-    # sel leaves on metal3 at the top, over the pfet it drives
-    global geometry
-    lassign [lindex [dict get $geo places] [expr {[llength $lower] + 1}]] side x y cell
-    lassign [dict get $geometry($cell) gate] x1 y1 x2 y2
-    set select [expr {$x + ($x1 + $x2) / 2}]
-    rect metal3 [expr {$select - 0.17}] [dict get $tracks sel] [expr {$select + 0.17}] $height
-    dict set geo select $select
-    return $geo
-}
-
-proc label_tile {geo} {
-    set width  [dict get $geo width]
-    set height [dict get $geo height]
-    set tracks [dict get $geo tracks]
-    pin fin  metal2 0.05 [dict get $tracks fin]
-    pin fout metal2 [expr {$width - 0.05}] [dict get $tracks fin]
-    pin rout metal2 0.05 [dict get $tracks rin]
-    pin rin  metal2 [expr {$width - 0.05}] [dict get $tracks rin]
-    pin sel  metal3 [dict get $geo select] [expr {$height - 0.05}]
-    pin VSS  metal1 [expr {$width / 2}] 0.24
-    pin VDD  metal1 [expr {$width / 2}] [expr {[dict get $geo vdd] + 0.24}]
-}
-
-# -----------------------------------------------------------------------------
-# Fine stage and driver
-# -----------------------------------------------------------------------------
-# Each load array is one row of ten capacitors between dummies, bits 4, 3
-# and 1 mirrored about its centre and bits 2 and 0 in the middle. Switches
-# sit beside their array and the park pfets above them. The first stage's
-# and second stage's switched nodes share tracks, one to each side.
-
-proc load_row {stage node l} {
-    set row [list [list nl 1.68 $l VSS VSS VSS]]
-    foreach bit {4 3 4 1 2 0 1 4 3 4} {
-        set w [expr {$bit >= 2 ? 1.68 : 0.42}]
-        lappend row [list nl $w $l c$stage$bit $node c$stage$bit]
-    }
-    lappend row [list nl 1.68 $l VSS VSS VSS]
-    return $row
-}
-
-proc draw_fine {} {
-    set lower {
-        {n  0.42 0.15 VSS  f0   c10}
-        {n  0.84 0.15 c11  f1   VSS}
-        {n  1.68 0.15 VSS  f2   c12}
-        {n  3.36 0.15 c13  f3   VSS}
-        {n  6.72 0.15 VSS  f4   c14}
-    }
-    lappend lower {*}[load_row 1 mid 1.5]
-    lappend lower {nl 2.1 0.15 mid in VSS} {nl 3.15 0.15 VSS mid fine}
-    lappend lower {*}[load_row 2 fine 0.5]
-    lappend lower {n  0.42 0.15 c20  f0   VSS} {n  0.84 0.15 VSS  f1   c21} {n  1.68 0.15 c22  f2   VSS} \
-                  {n  3.36 0.15 VSS  f3   c23} {n  6.72 0.15 c24  f4   VSS}
-    lappend lower {nl 3 0.15 VSS fine drive} {nl 4.55 0.15 out drive VSS} {nl 0.42 0.15 VSS drive tap}
-
-    set upper {
-        {p  0.42 0.15 c10  f0   VDD}
-        {p  0.42 0.15 VDD  f1   c11}
-        {p  0.42 0.15 c12  f2   VDD}
-        {p  0.42 0.15 VDD  f3   c13}
-        {p  0.42 0.15 c14  f4   VDD}
-        {skip @17}
-        {pl 5.6  0.35 VDD  in   mid}
-        {pl 8.0  0.35 fine mid  VDD}
-        {skip @31}
-        {p  0.42 0.15 VDD  f0   c20}
-        {p  0.42 0.15 c21  f1   VDD}
-        {p  0.42 0.15 VDD  f2   c22}
-        {p  0.42 0.15 c23  f3   VDD}
-        {p  0.42 0.15 VDD  f4   c24}
-        {p  5.6  0.15 drive fine VDD}
-        {p  7.4  0.15 VDD  drive out}
-        {p  0.84 0.15 tap  drive VDD}
-    }
-    set tracks {mid fine in drive out tap {c10 c20} {c11 c21} {c12 c22} {c13 c23} {c14 c24} f0 f1 f2 f3 f4}
-    set geo [row_block fine_core $lower $upper $tracks {trackPitch 0.5}]
-    set tracks [dict get $geo tracks]
-    set spans  [dict get $geo spans]
-    set width  [dict get $geo width]
-
-    # codes and outputs leave at the bottom on metal3, each where its
-    # track has a clear column
-    foreach net {f0 f1 f2 f3 f4 out tap} {
-        set y [dict get $tracks $net]
-        set xs [lsort -real [dict get $spans $net]]
-        set x [clear_column [lindex $xs 0] [lindex $xs end] 0 [expr {$y + 0.17}] $width]
-        rect metal2 [expr {min($x, [lindex $xs 0]) - 0.185}] [expr {$y - 0.13}] [expr {max($x, [lindex $xs end]) + 0.185}] [expr {$y + 0.13}]
-        via2 $x $y
-        rect metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] [expr {$y + 0.17}]
-        dict set geo pins $net $x
-    }
-
-    # column for the coarse line's return, from the input track up
-    set y [dict get $tracks in]
-    set xs [lsort -real [dict get $spans in]]
-    set x [clear_column [lindex $xs 0] [lindex $xs end] [expr {$y - 0.17}] [dict get $geo height] $width]
-    rect metal2 [expr {min($x, [lindex $xs 0]) - 0.185}] [expr {$y - 0.13}] [expr {max($x, [lindex $xs end]) + 0.185}] [expr {$y + 0.13}]
-    via2 $x $y
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [dict get $geo height]
-    dict set geo input $x
-    return $geo
-}
-
-# The x nearest the span x1 to x2 where a metal3 column from bottom to top
-# keeps its spacing to all metal3 drawn so far in this block
-proc clear_column {x1 x2 bottom top width} {
-    global metal3
+# The x nearest the span x1 to x2 where a metal3 column (half as wide as
+# given) from bottom to top keeps its spacing to all metal3 drawn so far
+proc clear_column {x1 x2 bottom top width {half 0.17}} {
     set candidates {}
     for {set x 0.5} {$x <= $width - 0.5} {set x [expr {$x + 0.05}]} {
-        lappend candidates [list $x [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0)}]]
+        lappend candidates [list $x [expr {max(0, $x1 - $x, $x - $x2)}]]
     }
     foreach candidate [lsort -real -index 1 $candidates] {
         set x [lindex $candidate 0]
-        set clear 1
-        foreach shape $metal3 {
+        set blocked 0
+        foreach shape $::metal3 {
             lassign $shape sx1 sy1 sx2 sy2
-            if {$sy1 < $top + 0.3 && $sy2 > $bottom - 0.3 && $sx1 < $x + 0.47 && $sx2 > $x - 0.47} {
-                set clear 0
-                break
-            }
+            incr blocked [expr {$sy1 < $top + 0.3 && $sy2 > $bottom - 0.3 && $sx1 < $x + $half + 0.3 && $sx2 > $x - $half - 0.3}]
         }
-        if {$clear} {
-            return $x
-        }
+        if {!$blocked} {return $x}
     }
     error "no clear metal3 column near $x1 to $x2"
 }
 
 # -----------------------------------------------------------------------------
-# Line ends
+# Coarse cell tile
 # -----------------------------------------------------------------------------
-# Dummy nfets and pfets as tall as the tile's tallest, on the tile's tracks,
-# so the first and last cells see a neighbour on both sides.
+# The forward block (select inverter, forward and turnaround NANDs) sits on
+# the return block, which is mirrored so that the nfet rows share the VSS
+# rail. turn crosses the forward nfet row on its own nfet's drain strip and
+# drops from its foot to the return block's first track. fin and fout share
+# a track across the tile edge, fout stepping down on its nfet's stub. rout
+# steps up to rin at the left edge, where the return block leaves room.
 
-proc draw_end {} {
-    set lower {{nl 2.88 0.15 VSS VSS VSS} {nl 2.88 0.15 VSS VSS VSS}}
-    set upper {{p 5.6 0.15 VDD VDD VDD} {p 5.6 0.15 VDD VDD VDD}}
-    return [row_block dly_end $lower $upper {fin sel selb turn fout rout rin}]
+set forward {
+    {n  1.68 1    selb sel  VSS}
+    {nl 4.2  0.15 VSS  selb nt}
+    {nl 4.2  0.15 nt   fin  turn}
+    {nl 5.76 0.15 VSS  sel  nf}
+    {nl 5.76 0.15 nf   fin  fout}
+}
+set forwardUp {
+    {p  5.04 0.15 selb sel  VDD}
+    {p  0.84 0.15 VDD  selb turn}
+    {p  7.04 0.15 turn fin  VDD}
+    {p  11.2 0.15 VDD  fin  fout}
+    {p  0.84 0.15 fout sel  VDD}
+}
+set returnUp {
+    {p  7.6  0.15 VDD  rin  rout}
+    {p  7.6  0.15 rout turn VDD}
+}
+set forwardTracks {fin turn fout selb sel}
+set returnTracks  {turn rout rin}
+
+proc return_row {w} {
+    return [list [list nl $w 0.15 VSS turn nr1] [list nl $w 0.15 nr1 rin rout] \
+                 [list nl $w 0.15 rout turn nr2] [list nl $w 0.15 nr2 rin VSS]]
+}
+
+# forward block a on the mirrored return block b, tracks in the tile's y
+proc stack {name a b} {
+    load $name -silent
+    set low  [dict get $b height]
+    set base [expr {$low - $::rail}]
+    place [dict get $a name] 0 $base
+    place [dict get $b name] 0 $low 1
+    set tracks [dict map {net y} [dict get $b tracks] {expr {$low - $y}}]
+    dict for {net y} [dict get $a tracks] {dict set tracks $net [expr {$base + $y}]}
+    return [dict create width [dict get $a width] height [expr {$base + [dict get $a height]}] \
+                 tracks $tracks base $base low $low vdd [expr {$low - [dict get $b vdd] - $::rail}] \
+                 top [expr {$base + [dict get $a vdd]}]]
+}
+
+# The first tile's rout leaves from the far end of its pull-up's drain
+proc draw_tile {name a b first} {
+    set tile [stack $name $a $b]
+    dict with tile {}
+    dict with tracks {}
+
+    # fout down to the next tile's fin on its last stub
+    set jog [span $a fout max]
+    via $jog $fin via1
+    hwire metal2 $fin [expr {$jog - 0.16}] $width
+    hwire metal2 $fin 0 [span $a fin min]
+
+    # turn from its nfet's drain to the return block's first track
+    lassign [terminal $a lower b turn] column foot
+    set high [expr {$base + $foot + 0.16}]
+    set deep [expr {$low - [dict get $b tracks turn]}]
+    via $column $high via1 via2
+    via $column $deep via2
+    vwire metal3 $column $deep $high
+    hwire metal2 $deep [expr {min($column, [span $b turn min])}] [expr {max($column, [span $b turn max])}]
+
+    # rout up to the previous tile's rin, or down to the fine stage
+    hwire metal2 $rin [span $b rin max] $width
+    if {$first} {
+        lassign [terminal $b upper b rout] x foot end
+        dict set tile drop [expr {$low - $end + 0.16}]
+        via $x [dict get $tile drop] via1 via2
+    } else {
+        set jog 0.35
+        hwire metal2 $rout $jog [span $b rout min]
+        via $jog $rout via1
+        via $jog $rin via1
+        vwire metal1 $jog $rin $rout 0.13
+        hwire metal2 $rin 0 $jog
+    }
+
+    # sel leaves on metal3 at the top, over the pfet it drives
+    set select [lindex [terminal $a upper g sel] 0]
+    vwire metal3 $select $sel $height
+    return [dict merge $tile [dict create select $select sel [span $a sel max]]]
+}
+
+# -----------------------------------------------------------------------------
+# Fine stage
+# -----------------------------------------------------------------------------
+# Switches, inverter 1 and its loads, inverter 2 and the tap inverter, the
+# loads of inverter 2 and its switches. Each array is ten capacitors between
+# dummies, bits 4, 3 and 1 mirrored about its centre. The two switch groups'
+# codes (f and g) share tracks and meet on metal2 over the arrays, where the
+# upper row is empty, which keeps the channel and the pull-ups' stacks short.
+
+proc load_row {stage node l} {
+    set row [list [list nl 1.68 $l VSS VSS VSS]]
+    foreach bit {4 3 4 1 2 0 1 4 3 4} {
+        lappend row [list nl [expr {$bit >= 2 ? 1.68 : 0.42}] $l c$stage$bit $node c$stage$bit]
+    }
+    return [lappend row [list nl 1.68 $l VSS VSS VSS]]
+}
+
+# switches (bit k of 2^k units) or park pfets, neighbours sharing rail pads
+proc switches {stage code side} {
+    lmap bit {0 1 2 3 4} {
+        set pads [expr {$side eq "lower" ? [list VSS $code$bit c$stage$bit] : [list c$stage$bit $code$bit VDD]}]
+        set pads [expr {($bit + $stage) % 2 ? $pads : [lreverse $pads]}]
+        expr {$side eq "lower" ? [list n [expr {0.42 * 2 ** $bit}] 0.15 {*}$pads] : [list p 0.42 0.15 {*}$pads]}
+    }
+}
+
+proc draw_fine {} {
+    # inverter 1 keeps apart from the array's dummy: a shared VSS stub
+    # would make the dummy's slab wide metal1, with its wider spacing
+    set lower [concat [switches 1 f lower] {
+        {nl 3    0.15 VSS  cout mid}
+        {n  0.6  0.15 mid  cout VSS}
+        {skip 0}
+    } [load_row 1 mid 1.9] {
+        {nl 0.42 0.15 tap  mid  VSS}
+        {nl 4.65 0.15 VSS  mid  out}
+    } [load_row 2 out 0.5] [switches 2 g lower]]
+    # inverter 2's and the tap's pull-up gates drop to mid once
+    set upper [concat [switches 1 f upper] {
+        {skip @5}
+        {pl 6.7  0.35 VDD  cout  mid}
+        {p  2.6  0.15 mid  cout  VDD}
+        {skip @19}
+        {p  0.84 0.15 tap  gates VDD}
+        {p  9.6  0.15 VDD  gates out}
+        {pl 6.2  0.35 out  gates VDD}
+        {skip @33}
+    } [switches 2 g upper]]
+    set tracks {{mid f0 g0} {out f1 g1} {tap f2 g2} {f3 g3} {f4 g4}
+                {c10 c20} {c11 c21} {c12 c22} {c13 c23} {c14 c24} {cout gates}}
+    set geo [row_block fine_core $lower $upper $tracks {upperTap 0}]
+    set tracks [dict get $geo tracks]
+
+    set x [lindex [terminal $geo upper g gates] 0]
+    vwire metal3 $x [expr {[dict get $tracks mid] - 0.17}] [dict get $tracks gates]
+    via $x [dict get $tracks mid] via2
+    hwire metal2 [dict get $tracks mid] [span $geo mid max] [expr {$x + 0.185}]
+
+    # coarse line's return, over the LVT pull-up to its gate
+    set x [lindex [terminal $geo upper g cout] 0]
+    vwire metal3 $x [dict get $tracks cout] [dict get $geo height]
+    dict set geo pins cout $x
+
+    # codes and outputs out at the bottom
+    foreach net {out tap f0 f1 f2 f3 f4} {
+        set y  [dict get $tracks $net]
+        set x1 [span $geo $net min]
+        set x2 [span $geo $net max]
+        set x  [clear_column $x1 $x2 0 [expr {$y + 0.17}] [dict get $geo width]]
+        vwire metal3 $x 0 [expr {$y + 0.17}]
+        hwire metal2 $y [expr {min($x, $x1) - 0.185}] [expr {max($x, $x2) + 0.185}]
+        via $x $y via2
+        dict set geo pins $net $x
+    }
+
+    # code lines over the arrays, the park gates rising to them
+    foreach place [dict get $geo places] {
+        lassign $place side x y cell entry
+        if {$side ne "upper" || ![regexp {^[fg]([0-4])$} [lindex $entry 4] -> bit]} continue
+        lassign [dict get $::geometry($cell) gate] x1 y1 x2 y2
+        set x [expr {$x + ($x1 + $x2) / 2}]
+        set line [expr {[dict get $geo upper] + 1.0 + $bit * 0.42}]
+        vwire metal3 $x [expr {$y + ($y1 + $y2) / 2 - 0.05}] $line
+        via $x $line via2
+        dict lappend lines $line $x
+    }
+    dict for {y xs} $lines {
+        hwire metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.185}] [expr {[tcl::mathfunc::max {*}$xs] + 0.185}]
+    }
+    return [dict replace $geo metal3 $::metal3]
 }
 
 # -----------------------------------------------------------------------------
 # Unit
 # -----------------------------------------------------------------------------
-# The fine stage and driver sit under the coarse line, input ends together.
-# Metal4 straps tie the two rows' rails at both ends.
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+# The fine stage sits under the coarse line and shares its VDD rail, cell
+# 0's return dropping onto the first inverter. Dummy blocks at both ends of
+# the line give the first and last cells the surroundings of the others.
 
 proc strap {x y1 y2} {
-    foreach y [list $y1 $y2] {
-        via12 $x $y
-        via3 $x $y
-    }
-    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    foreach y [list $y1 $y2] {via $x $y via1 via2 via3}
+    rect metal4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
 proc draw_unit {} {
-    set tile [draw_tile]
-    set end  [draw_end]
+    global forward forwardUp returnUp forwardTracks returnTracks rail metal3
     set fine [draw_fine]
+
+    # blocks: forward, return (cell 0's wider) and the dummy ends
+    set ends {lowerStart 0.3 upperStart 0.3 margin 0.3}
+    set a [row_block dly_fwd $forward $forwardUp $forwardTracks {lowerStart 0 upperStart 0.1 margin 0}]
+    set options [list lowerStart 1.1 upperStart 1.54 lowerHeight 3.24 width [dict get $a width] margin 0]
+    set b  [row_block dly_ret  [return_row 2.4]  $returnUp $returnTracks $options]
+    set b0 [row_block dly_ret0 [return_row 3.24] $returnUp $returnTracks $options]
+    set endA [row_block dly_end_fwd [lrepeat 2 {nl 5.76 0.15 VSS VSS VSS}] \
+                  [lrepeat 2 {p 11.2 0.15 VDD VDD VDD}] $forwardTracks $ends]
+    set endWidth [dict get $endA width]
+    set endB [row_block dly_end_ret [lrepeat 2 {nl 3.24 0.15 VSS VSS VSS}] \
+                  [lrepeat 2 {p 7.6 0.15 VDD VDD VDD}] $returnTracks \
+                  [dict merge $ends [list lowerHeight 3.24 width $endWidth]]]
+
+    # cell 0's return over the fine stage's input
+    set shift [expr {[dict get $fine pins cout] - $endWidth - [lindex [terminal $b0 upper b rout] 0]}]
+    set fineX [expr {max(0, -$shift)}]
+    set x0    [expr {max(0, $shift)}]
+    set tile0 [draw_tile dly_tile0 $a $b0 1]
+    set tile  [draw_tile dly_tile  $a $b 0]
+    stack dly_end $endA $endB
+
     load dly_unit -silent
-
-    set fineWidth [dict get $fine width]
+    set metal3 {}
     set tileWidth [dict get $tile width]
-    set endWidth  [dict get $end width]
-    set height    [dict get $tile height]
     set tracks    [dict get $tile tracks]
-    set base      [expr {[dict get $fine height] + 0.5}]
-
-    # fine row, and the coarse line above it from the fine stage's input
-    place fine_core 0 0
-    set x0 [expr {[dict get $fine input] - 0.45}]
+    set base      [expr {[dict get $fine vdd] - [dict get $tile vdd]}]
+    set lineEnd   [expr {$x0 + $endWidth + 12 * $tileWidth}]
+    set width     [expr {max($lineEnd + $endWidth, $fineX + [dict get $fine width])}]
+    place fine_core $fineX 0
     place dly_end $x0 $base
     for {set k 0} {$k < 12} {incr k} {
-        place dly_tile [expr {$x0 + $endWidth + $k * $tileWidth}] $base
+        place [expr {$k ? "dly_tile" : "dly_tile0"}] [expr {$x0 + $endWidth + $k * $tileWidth}] $base
     }
-    set lineEnd [expr {$x0 + $endWidth + 12 * $tileWidth}]
     place dly_end $lineEnd $base
-    set width [expr {max($lineEnd + $endWidth, $fineWidth)}]
 
-    # input to cell 0
+    # input to cell 0, and cell 0's return down to the fine stage
     set y [expr {$base + [dict get $tracks fin]}]
-    rect metal2 $x0 [expr {$y - 0.13}] [expr {$x0 + $endWidth + 0.1}] [expr {$y + 0.13}]
+    hwire metal2 $y $x0 [expr {$x0 + $endWidth + 0.1}]
     pin in metal2 [expr {$x0 + 0.05}] $y
-
-    # cell 0's return down to the fine stage's column
-    set x [dict get $fine input]
-    set high [expr {$base + [dict get $tracks rin]}]
-    rect metal2 [expr {$x - 0.185}] [expr {$high - 0.13}] [expr {$x0 + $endWidth + 0.1}] [expr {$high + 0.13}]
-    via2 $x $high
-    rect metal3 [expr {$x - 0.17}] [expr {[dict get $fine height] - 0.2}] [expr {$x + 0.17}] $high
+    set x [expr {$fineX + [dict get $fine pins cout]}]
+    vwire metal3 $x [expr {[dict get $fine height] - 0.2}] [expr {$base + [dict get $tile0 drop]}]
 
     # cell 11 returns from VDD and always turns (sel at VSS)
     set x [expr {$lineEnd + 0.6}]
-    rect metal2 [expr {$lineEnd - 0.1}] [expr {$high - 0.13}] [expr {$x + 0.16}] [expr {$high + 0.13}]
-    via1 $x $high
-    rect metal1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] [expr {$base + [dict get $tile vdd] + 0.2}]
-    set select [expr {$lineEnd - $tileWidth + [dict get $tile select]}]
-    set top [expr {$base + $height + 0.6}]
-    set x [expr {$lineEnd + $endWidth - 0.9}]
-    rect metal3 [expr {$select - 0.17}] [expr {$base + $height - 0.2}] [expr {$select + 0.17}] [expr {$top + 0.17}]
-    rect metal3 [expr {$select - 0.17}] [expr {$top - 0.17}] [expr {$x + 0.17}] [expr {$top + 0.17}]
-    rect metal3 [expr {$x - 0.17}] [expr {$base + 0.24}] [expr {$x + 0.17}] [expr {$top + 0.17}]
-    via12 $x [expr {$base + 0.24}]
+    foreach net {rin sel} rails [list [dict get $tile vdd] [dict get $tile base]] {
+        set y [expr {$base + [dict get $tracks $net]}]
+        hwire metal2 $y [expr {$net eq "sel" ? $lineEnd - $tileWidth + [dict get $tile sel] : $lineEnd - 0.1}] [expr {$x + 0.16}]
+        via $x $y via1
+        vwire metal1 $x $y [expr {$base + $rails + $rail / 2}] 0.13
+    }
 
-    # coarse codes leave at the top
+    # coarse codes leave at the top, fine codes and outputs at the bottom
     for {set k 0} {$k < 11} {incr k} {
-        set x [expr {$x0 + $endWidth + $k * $tileWidth + [dict get $tile select]}]
-        rect metal3 [expr {$x - 0.17}] [expr {$base + $height - 0.4}] [expr {$x + 0.17}] [expr {$base + $height}]
-        pin t$k metal3 $x [expr {$base + $height - 0.1}]
+        pin t$k metal3 [expr {$x0 + $endWidth + $k * $tileWidth + [dict get $tile select]}] \
+            [expr {$base + [dict get $tile height] - 0.17}]
+    }
+    dict for {net x} [dict remove [dict get $fine pins] cout] {
+        pin $net metal3 [expr {$fineX + $x}] 0.17
     }
 
-    # fine codes and outputs leave at the bottom
-    dict for {net x} [dict get $fine pins] {
-        rect metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.5
-        pin $net metal3 $x 0.1
+    # supply rails and metal4 straps at both ends
+    rect metal1 0 0 $width $rail
+    foreach box [dict get $fine metal3] {
+        lappend metal3 [lmap value $box offset [list $fineX 0 $fineX 0] {expr {$value + $offset}}]
     }
-
-    # supplies: metal4 straps between the rows at both ends of the overlap
-    set fineVdd [expr {[dict get $fine vdd] + 0.24}]
-    set lineVdd [expr {$base + [dict get $tile vdd] + 0.24}]
-    set right [expr {min($fineWidth, $lineEnd + $endWidth)}]
-    foreach x [list [expr {$x0 + 1.2}] [expr {$right - 2.0}]] {
-        strap $x 0.24 [expr {$base + 0.24}]
-        strap [expr {$x + 0.8}] $fineVdd $lineVdd
+    set vss [list [expr {$rail / 2}] [expr {$base + [dict get $tile base] + $rail / 2}]]
+    set vdd [list [expr {$base + [dict get $tile vdd] + $rail / 2}] [expr {$base + [dict get $tile top] + $rail / 2}]]
+    foreach x [list [expr {$x0 + 0.8}] [expr {$lineEnd + $endWidth - 0.8}]] step {0.9 -0.9} {
+        set x [clear_column $x $x 0 0.6 $width 0.25]
+        strap $x {*}$vss
+        set x [expr {$x + $step}]
+        strap [clear_column $x $x [expr {[lindex $vdd 0] - 0.3}] [expr {[lindex $vdd 0] + 0.3}] $width 0.25] {*}$vdd
     }
-    foreach net {VSS VDD} y [list [expr {$base + 0.24}] $lineVdd] {
-        set x [expr {$x0 + $endWidth + 0.5 * $tileWidth}]
-        rect metal1 [expr {$x - 0.5}] [expr {$y - 0.24}] [expr {$x + 0.5}] [expr {$y + 0.24}]
-        pin $net metal1 $x $y
-    }
-    return [dict create width $width height [expr {$base + $height}] tile $tileWidth \
-                 line $x0 fine $fineWidth]
+    pin VSS metal1 [expr {$x0 + $endWidth + 0.5 * $tileWidth}] [lindex $vss 1]
+    pin VDD metal1 [expr {$x0 + $endWidth + 0.5 * $tileWidth}] [lindex $vdd 1]
+    return [list $width [expr {$base + [dict get $tile height]}] $tileWidth $x0 $fineX]
 }
 
 # -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
-# Magic's own rules run here so that a drawing error stops the build; the
-# sign-off checks run the kit's full decks on the result.
-
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc check
-    drc catchup
-    set total 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc $cell: [llength $boxes] x $why, first at [lindex $boxes 0]"
-        incr total [llength $boxes]
-    }
-    return $total
-}
+# Magic's own rules stop the build; sign-off runs the kit's full decks.
 
 set unit [draw_unit]
 # Magic's empty start-up cell has no name and is not written
 writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
 gds write dly_unit.gds
-puts [format "dly_unit: %.2f x %.2f um, tile %.2f um, fine row %.2f um, coarse line from %.2f um" \
-          [dict get $unit width] [dict get $unit height] [dict get $unit tile] [dict get $unit fine] \
-          [dict get $unit line]]
-set errors [drc_errors dly_unit]
-puts "dly_unit: $errors drc errors"
-if {$errors > 0} {
-    exit 1
+puts [format "dly_unit: %.2f x %.2f um, tile %.2f um, coarse line from %.2f um, fine row from %.2f um" {*}$unit]
+
+load dly_unit
+select top cell
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "drc dly_unit: [llength $boxes] x $why, first at [lindex $boxes 0]"
+    incr errors [llength $boxes]
 }
+puts "dly_unit: $errors drc errors"
+if {$errors > 0} {exit 1}
 quit -noprompt

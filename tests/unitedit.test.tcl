@@ -137,6 +137,9 @@ check::fails moved_net {unitedit::roles [unitedit::parse [string map {xfine_mid 
 check::fails missing_device {unitedit::roles [unitedit::parse [join [lreplace [split $netlist "\n"] 5 5] "\n"]]} {*has no extracted device*}
 check::fails no_unit {unitedit::parse ".subckt ckrx in out VDD VSS\n.ends"} {*holds no dly_unit*}
 check::fails no_ends {unitedit::parse [string map {{.ends dly_unit} {}} $netlist]} {*no .ends*}
+set large [unitedit::parse ".subckt dly_unit in VDD VSS\nX1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=2.2 as=192.1 pd=15.78 ps=1.39162k w=7.6 l=0.15\n.ends"]
+check::near suffixed_perimeter [dict get [lindex [dict get $large devices] 0] params ps] 1391.62 1e-6
+check::fails garbled_suffix {unitedit::parse ".subckt dly_unit in VDD VSS\nX1 a b c d sky130_fd_pr__pfet_01v8 w=1x l=0.15 ad=1\n.ends"} {*not KEY=NUMBER*}
 check::fails garbled_device {unitedit::parse ".subckt dly_unit in VDD VSS\nX1 a b c d sky130_fd_pr__pfet_01v8 w=one l=0.15 ad=1\n.ends"} {*not KEY=NUMBER*}
 check::fails garbled_cap {unitedit::parse ".subckt dly_unit in VDD VSS\nC1 a b\n.ends"} {*NAME NODE NODE VALUE*}
 check::fails garbled_line {unitedit::parse ".subckt dly_unit in VDD VSS\nR1 a b 10\n.ends"} {*unexpected line*}

@@ -15,6 +15,20 @@ namespace eval unitedit {
 # Netlist
 # -----------------------------------------------------------------------------
 
+# A device parameter's value. Magic writes the areas and perimeters of a
+# large shared diffusion with a SPICE scale suffix (ps=1.39162k).
+proc unitedit::number {text} {
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[kmunpf])$} $text -> number suffix]
+            && [string is double -strict $number]} {
+        return [format %.6g [expr {$number * [dict get $scales [string tolower $suffix]]}]]
+    }
+    error "'$text' is not a number"
+}
+
 # The netlist's dly_unit as a dict: ports, devices (dicts of name, nets,
 # model, params) and capacitors (lists of name, node, node, value)
 proc unitedit::parse {text} {
@@ -42,7 +56,7 @@ proc unitedit::parse {text} {
                 set params [dict create]
                 foreach word [lrange $words 6 end] {
                     if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]
-                            || ![string is double -strict $value]} {
+                            || [catch {unitedit::number $value} value]} {
                         error "device parameter '$word' is not KEY=NUMBER: '$line'"
                     }
                     dict set params [string tolower $key] $value
