@@ -1,45 +1,64 @@
 # Core floorplan
 
-The five delay units are stacked in one column, all in the drawn unit's
-orientation: the slave unit at the top, then the ck receivers and the
-divider, then master units 1 to 4. Each unit's retime lies in the strip
-under the unit, at the unit's bottom edge, which holds the unit's out, tap
-and fine code pins. The detector sits beside the column halfway down, and
-the controller's standard cells lie to its left. Only the unit is drawn,
-at 198.14 by 41.07 um, and the other blocks are sized from their device
-counts.
+The five delay units stand in a staircase, all in the drawn unit's
+orientation. Each unit sits 48.13 um right of and 86.3 um below the unit
+that drives it, so every out pin lies straight above the next unit's in
+pin. Master units 1 to 4 run from the top left to the bottom right. The ck
+receivers, the slave obuf and the divider take the place of a unit above
+unit 1, and the slave unit sits one step above them, under its dqs
+receivers. Each unit's retime is split in two. Its coarse code flops lie in
+two rows over the unit, at their select pins, and its fine code flops and
+clock stage lie in a row under the unit's left half, at the fine code pins
+and the tap. The detector and the controller lie left of the staircase.
+Only the unit is drawn, at 92.76 by 60.30 um. The other blocks are sized
+from their device counts, and the controller from the flow's routed core.
 
 ## 1 Placement
 
-The drawn unit has its in pin on metal2 at (41.25, 30.72) um, at the left
-end of the coarse line and 10.4 um under the unit's top edge, and its out
-and tap pins on metal3 at (73.40, 0) and (78.40, 0). The coarse select pins
-t0 to t10 leave at the top edge above their cells (x = 48.59 + 12.33 k),
-the fine code pins f0 to f4 at the bottom edge at x = 4.9 to 9.2. The area
-left of the coarse line above the fine row (x < 41.2, y > 26.4) is empty, so
-a link reaches the in pin from above. Mirroring alternate units would move
-the in pin 30.7 um from the facing edge, so every unit keeps the drawn
-orientation and each out pin faces the next unit's in pin across one strip.
+The drawn unit has its in pin on metal2 at (3.67, 45.19) um, at the left
+end of the coarse line and 15.1 um under the unit's top edge, and its out
+and tap pins on metal3 at (51.80, 0) and (48.15, 0). The coarse select pins
+t0 to t10 leave at the top edge (x = 8.305 + 6.83 k), the fine code pins f0
+to f4 at the bottom edge at x = 1.25 to 7.2. The strip left of the coarse
+line above the fine row (x < 3.6, y > 24.2) is empty, so a link reaches the
+in pin from above. In one column every link would also run the 48.13 um
+between the out pin and the in pin. The staircase moves each unit right by
+that distance instead, and a link becomes a straight drop of 41.1 um.
 
-The blocks are placed as the table gives, with y measured up from the
-bottom of unit 4 and x from the column's left edge.
+A retime flop of 28 devices is taken as 13.66 by 12 um, two tiles wide, so
+the eleven coarse flops need two rows over the unit. The five odd codes lie
+in the row next to the unit, each centred on its pin. The six even codes lie
+in the row above, 3 um right of their pins, so their wires run down the
+joins between the odd flops and the first 4.5 um of the rows stay clear for
+the link from the unit above. The update and sync flops and the load and
+enable gates end the two rows past the unit's right edge. The row under the
+unit holds the five fine flops and, under the tap, the clock stage, and it
+ends beside the next unit's coarse rows.
+
+The blocks are placed as the table gives, with x and y measured from the
+lower left corner of unit 4.
 
 | Block | Position (um) | Size (um) | Placement |
 |---|---|---|---|
-| dly_unit 4, 3, 2, 1 | x 0, y 0, 55.07, 110.14, 165.21 | 198.14 x 41.07 | drawn, at a pitch of 55.07 um |
-| retime 1 to 4 | under each master unit | 225 x 12 | 17 flops at the tile pitch, coarse flops under their cells, fine flops at the left, clock stage under the tap |
-| obuf (line) | x 16 to 41, y -29 | 25 x 10 | input where a fifth unit's in pin would be |
-| ckrx (line, ck, ref), obuf (ref), div8 | channel above unit 1, y 206 to 232 | two rows, 26 um high | second receiver's output where a unit's out pin would be |
-| retime 5 | over the ck channel, under unit 5 | 225 x 12 | clocked from the first ck receiver |
-| dly_unit 5 | y 244 | 198.14 x 41.07 | slave unit |
-| obuf (slave) | upper row of the ck channel | 25 x 10 | input where the next unit's in pin would be |
-| ckrx (dqs, slave) | channel above unit 5 | 12 um high | as the ck receivers |
-| pd | x -40 to -20, y 72 to 84 | 20 x 12 | halfway between the two obufs it compares |
-| controller | x -190 to -60, y 76 to 206 | 130 x 130 | standard cells, about 600 at 35 % utilisation |
+| dly_unit 4, 3, 2, 1 | x 0, -48.13, -96.26, -144.39 and y 0, 86.3, 172.6, 258.9 | 92.76 x 60.30 | drawn, each one step up and left of the next |
+| retime 1 to 4, coarse rows | x 4.5 to 100, y 61.3 to 85.3 from the unit's corner | 96 x 24 | odd codes next to the unit, even codes above, update and sync flops and gates at the right |
+| retime 1 to 4, fine row | x -30 to 48, y -13 to -1 from the unit's corner | 78 x 12 | fine flops at the left, clock stage under the tap |
+| obuf (line) | x 27 to 52, y -51 to -41 | 25 x 10 | input where a fifth unit's in pin would be |
+| ckrx (ck, line, ref), obuf (slave), div8, retime 5's clock stage | x -192.5 to -92.5, y 345.2 to 431.5 | 100 x 86 | in the place of a unit above unit 1 |
+| obuf (ref) | x -172 to -147, y 320 to 330 | 25 x 10 | left of unit 1's coarse rows, a link's route from its receiver |
+| dly_unit 5 | x -240.65, y 431.5 | 92.76 x 60.30 | slave unit, one step above the receivers |
+| retime 5 | at unit 5 | as the master retimes | clocked from the first ck receiver |
+| ckrx (dqs, slave) | x -267 to -227, y 518 to 530 | 40 x 12 | over unit 5's coarse rows, second receiver's output where a unit's out pin would be |
+| pd | x -138 to -118, y 84 to 96 | 20 x 12 | equally far from both obufs it compares |
+| controller | x -252 to -131, y 103 to 224 | 121 x 121 | standard cells, the flow's core of 14,534 um² |
 
-The second receivers, the reference obuf and the slave obuf sit where a
-neighbouring unit's pin would be, so unit 1, unit 5 and both obufs see a
-unit's input wire and every unit sees the same drive and load.
+The line and slave receivers' outputs and the line and slave obufs' inputs
+sit where a neighbouring unit's out or in pin would be, and the reference
+obuf lies a link's route from its receiver. Unit 1, unit 5 and all three
+obufs therefore see a unit's input wire, and every unit sees the same drive
+and load. The slave's tap drives a clock stage of its own under the tap, as
+in a master retime, while retime 5's clock stage sits in the receiver block
+beside the first ck receiver.
 
 ## 2 Wire capacitance
 
@@ -54,9 +73,9 @@ The table lists it by layer, beside an isolated wire of the same width.
 | metal3 | 0.30, 0.30 | 0.219 | 0.086 |
 | metal4 | 0.30, 0.30 | 0.221 | 0.076 |
 
-The drawn unit's own metal2 tracks agree: its fine code nets, which run
-along the 79.3 um fine row at 0.5 um pitch, extract 17.4 to 21.8 fF, about
-0.25 fF/um with their gate contacts.
+The drawn unit's own metal2 tracks agree. Its fine code nets, which run
+along the 81.6 um fine row at 0.42 um pitch, extract 16.3 to 23.5 fF, 0.20
+to 0.29 fF/um with their gate contacts.
 
 ## 3 Wires
 
@@ -65,25 +84,33 @@ corner's wire_cap. The table gives every wire at the nominal wiring.
 
 | Wire | From | To | Length (um) | Layer | fF/um | Estimate (fF) |
 |---|---|---|---|---|---|---|
-| cw_link | unit out | next unit's in, or an obuf's | 57.8 | metal3 24.4, metal2 33.4 | 0.219, 0.232 | 13.1 |
-| cw_rx | second receiver | unit 1, unit 5 or the reference obuf | 57.8 | as cw_link | 0.219, 0.232 | 13.1 |
+| cw_link | unit out | next unit's in, or an obuf's | 41.1 | metal3 | 0.219 | 9.0 |
+| cw_rx | second receiver | unit 1, unit 5 or the reference obuf | 41.1 | as cw_link | 0.219 | 9.0 |
 | cw_dqs_r | first dqs receiver | second dqs receiver | 12 | metal2 | 0.232 | 2.8 |
-| cw_ck_fanout | first ck receiver | second receivers, div8, retime 5's clock stage | 100 | metal2 | 0.232 | 23.2 |
+| cw_ck_fanout | first ck receiver | second receivers, div8, retime 5's clock stage | 150 | metal2 | 0.232 | 34.8 |
 | cw_tap | unit tap | its retime's clock stage | 4 | metal3 | 0.219 | 0.9 |
-| cw_pd | reference obuf (each output) | pd clk, clk_b | 149 | metal3 134, metal2 15 | 0.219, 0.232 | 32.8 |
-| cw_pd | line obuf (each output) | pd d, db | 149 | metal3 103, metal2 46 | 0.219, 0.232 | 33.2 |
-| cw_ctl | div8 | controller clock | 80 | metal2 | 0.232 | 18.6 |
+| cw_pd | reference obuf (each output) | pd clk, clk_b | 285 | metal3 229, metal2 56 | 0.219, 0.232 | 63.1 |
+| cw_pd | line obuf (each output) | pd d, db | 285 | metal3 130, metal2 155 | 0.219, 0.232 | 64.4 |
+| cw_ctl | div8 | controller clock | 132 | metal3 121, metal2 11 | 0.219, 0.232 | 29.1 |
 | cw_pdq | pd q | controller | 25 | metal2 | 0.232 | 5.8 |
-| cw_code | coarse code flop | select pin over the unit | 48 | metal4 | 0.221 | 10.6 |
-| cw_rt_clk | retime clock stage | 17 flop clock pins | 233 | metal2 | 0.232 | 54.1 |
-| cw_rt_update | upd_ok flop | load gate | 12 | metal2 | 0.232 | 2.8 |
-| cw_rt_load | load gate | enable buffer | 12 | metal2 | 0.232 | 2.8 |
-| cw_rt_enable | enable buffer | 16 code flop enables | 213 | metal2 | 0.232 | 49.4 |
+| cw_code | outermost fine code flop | its code pin under the unit | 31 | metal2 | 0.232 | 7.2 |
+| cw_rt_clk | retime clock stage | 18 flop clock pins | 323 | metal2 237, metal3 86 | 0.232, 0.219 | 73.8 |
+| cw_rt_update | upd_ok flop | load and enable gates | 12 | metal2 | 0.232 | 2.8 |
+| cw_rt_load | sync flop | enable gate | 12 | metal3 | 0.219 | 2.6 |
+| cw_rt_enable | enable buffer | 16 code flop enables | 312 | metal2 226, metal3 86 | 0.232, 0.219 | 71.3 |
 
-A link leaves the out pin on metal3 across the retime strip, runs along the
-channel on metal2 to x = 40.6 um and drops on metal3 through the next
-unit's empty corner to its in pin. The four detector inputs are matched, and
-cw_pd takes the larger of the two routes. The fine code wires are shorter
-than the coarse ones (at most 33 um), so cw_code holds the coarse wire.
+A link drops on metal3 from the out pin through the clear end of the next
+unit's coarse rows and the empty strip left of its coarse line onto the in
+pin. The reference route runs down the core's left side on metal3, steps
+right under unit 1 and drops beside the controller to the detector. The line
+route runs left under unit 4 on metal2 and rises to the detector. The two are
+equally long, so the four detector inputs are matched, and cw_pd takes the
+larger estimate. The coarse code wires are at most 22 um long, so cw_code
+holds the longest fine wire.
+
+The retime clock runs along the fine row, rises on metal3 1 um left of the
+unit's edge to the coarse rows and runs along both of them. The enable takes
+the same path back from the gates at the right end of the coarse rows. Both
+stay off the unit to keep the retime's switching away from the coarse line.
 Wiring inside the drawn unit is held by its extraction and carries no
 estimate.
