@@ -34,41 +34,41 @@
 * Inverter 1
 * ----------------------------------------------------------------------------
 * LVT pull-up at L 0.35: its strength moves little with temperature
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.7   L=0.35 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.35  L=0.35 nf=1 ad=1.8415 as=1.8415 pd=13.28 ps=13.28
 * regular pull-up beside it: faster hot, takes the hot rising edge's lag
-XP1R    mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8       W=2.6   L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XP1R    mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8       W=4.24  L=0.15 nf=1 ad=1.2296 as=1.2296 pd=9.06 ps=9.06
 * LVT pull-down, with a small regular one that sets the cold falling edge
-XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3     L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1R    mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.6   L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3.32  L=0.15 nf=1 ad=0.9628 as=0.9628 pd=7.22 ps=7.22
+XN1R    mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.67  L=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 
-* unit capacitor W=0.42 L=1.9: L sets this stage's share of the LSB. Bits
+* unit capacitor W=0.42 L=2.27: L sets this stage's share of the LSB. Bits
 * 2 to 4 use capacitors four units wide, which keeps the array to ten
 * devices and its wiring off the node.
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS10    c10   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK10    c10   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=1.9  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS11    c11   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK11    c11   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
-XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1200  c12   mid   c12   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS12    c12   f2    VSS   VSS  sky130_fd_pr__nfet_01v8       W=1.68  L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XK12    c12   f2    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 3, 8 units
-XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1300  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1301  c13   mid   c13   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS13    c13   f3    VSS   VSS  sky130_fd_pr__nfet_01v8       W=3.36  L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK13    c13   f3    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 4, 16 units
-XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=1.9  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1400  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1401  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1402  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC1403  c14   mid   c14   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=2.27 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS14    c14   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -78,37 +78,37 @@ XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1
 * Drives the next unit's cell 0 (about 28 um of gate), or an obuf input, and
 * the link. Regular pull-up for drive, an LVT one at L 0.35 beside it for the
 * cold end; the LVT pull-down sets the unit's fixed fall less rise.
-XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=9.6   L=0.15 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.2   L=0.35 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=4.65  L=0.15 nf=1 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
+XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=11.37 L=0.15 nf=1 ad=3.2973 as=3.2973 pd=23.32 ps=23.32
+XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.92  L=0.35 nf=1 ad=2.0068 as=2.0068 pd=14.42 ps=14.42
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.04  L=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 
-* unit capacitor W=0.42 L=0.5: L sets this stage's share of the LSB, bits
+* unit capacitor W=0.42 L=0.78: L sets this stage's share of the LSB, bits
 * 2 to 4 in capacitors four units wide
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS20    c20   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK20    c20   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS21    c21   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK21    c21   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
-XC2200  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2200  c22   out   c22   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS22    c22   f2    VSS   VSS  sky130_fd_pr__nfet_01v8       W=1.68  L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XK22    c22   f2    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 3, 8 units
-XC2300  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC2301  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2300  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2301  c23   out   c23   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS23    c23   f3    VSS   VSS  sky130_fd_pr__nfet_01v8       W=3.36  L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK23    c23   f3    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 4, 16 units
-XC2400  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC2401  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC2402  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XC2403  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.5  nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2400  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2401  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2402  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XC2403  c24   out   c24   VSS  sky130_fd_pr__nfet_01v8_lvt   W=1.68  L=0.78 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS24    c24   f4    VSS   VSS  sky130_fd_pr__nfet_01v8       W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XK24    c24   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -419,22 +419,22 @@ proc draw_fine {} {
     # inverter 1 keeps apart from the array's dummy: a shared VSS stub
     # would make the dummy's slab wide metal1, with its wider spacing
     set lower [concat [switches 1 f lower] {
-        {nl 3    0.15 VSS  cout mid}
-        {n  0.6  0.15 mid  cout VSS}
+        {nl 3.32 0.15 VSS  cout mid}
+        {n  0.67 0.15 mid  cout VSS}
         {skip 0}
-    } [load_row 1 mid 1.9] {
+    } [load_row 1 mid 2.27] {
         {nl 0.42 0.15 tap  mid  VSS}
-        {nl 4.65 0.15 VSS  mid  out}
-    } [load_row 2 out 0.5] [switches 2 g lower]]
+        {nl 5.04 0.15 VSS  mid  out}
+    } [load_row 2 out 0.78] [switches 2 g lower]]
     # inverter 2's and the tap's pull-up gates drop to mid once
     set upper [concat [switches 1 f upper] {
         {skip @5}
-        {pl 6.7  0.35 VDD  cout  mid}
-        {p  2.6  0.15 mid  cout  VDD}
+        {pl 6.35 0.35 VDD  cout  mid}
+        {p  4.24 0.15 mid  cout  VDD}
         {skip @19}
         {p  0.84 0.15 tap  gates VDD}
-        {p  9.6  0.15 VDD  gates out}
-        {pl 6.2  0.35 out  gates VDD}
+        {p  11.37 0.15 VDD  gates out}
+        {pl 6.92 0.35 out  gates VDD}
         {skip @33}
     } [switches 2 g upper]]
     set tracks {{mid f0 g0} {out f1 g1} {tap f2 g2} {f3 g3} {f4 g4}
