@@ -40,7 +40,7 @@ module dll_ctrl (
   localparam logic [3:0]  COARSE_MAX = 4'd11;
   localparam logic [4:0]  FINE_MAX   = 5'd31;
   localparam logic [4:0]  FINE_MSB   = 5'b10000;
-  localparam logic [4:0]  K_RESET    = 5'd17;
+  localparam logic [4:0]  K_RESET    = 5'd18;
   // run counts the updates after the first in one direction, so lock
   // clears on the third and lost rises on the sixteenth
   localparam logic [3:0]  RUN_UNLOCK = 4'd2;
