@@ -454,6 +454,57 @@ its edge balance misses at two runs. A tile of half the length with devices twic
 array's wiring kept at its extracted value, and cell 0 as a tile of its own
 are assumptions that only the drawn unit can confirm.
 
+**Half-length tile did not halve the coarse nets' capacitance.** The unit
+was drawn from c13 with every coarse tile in two row blocks (forward and
+turnaround NANDs over the return NAND), 6.83 um long against 12.33 um.
+Routing on the coarse nets fell to 0.25 to 0.7 of the old tile's, but the
+capacitance that Magic extracts inside the kit's device cells (the
+full-width contact straps along each diffusion) doubled with the device
+widths, so a mid-line forward net carries 9.60 fF against 9.46 fF and a
+return net 7.71 against 7.58. The drawn unit therefore behaves like c13
+with the coarse wiring at 1.0, not 0.5: in unit bench runs on its
+extraction the step at ss, 125 C was 117.4 ps against 104.9, the low
+margin 1.05 steps and fine_overlap 1.18 at ss, -40 C, under the row's
+1.25. The straps were kept, because thinner ones add source and drain
+resistance that a capacitance-only extraction does not show. The
+high-cap extraction gives the drawn unit 1.235 times its nominal signal
+capacitance (1.225 for the old unit and in the lock), and the low-cap one
+0.911.
+
+Fix: the fine stage was sized again on the drawn unit's extraction, in
+unit bench runs at all six corner and temperature runs with the unit
+editor (benches/lib/unitedit.tcl) on the extracted netlist. Seven
+variables were stepped one at a time (each fine load length, each
+inverter's width, each inverter's split between LVT and regular pull-up,
+and the output pull-down), the edge offsets at fine 0 and 31, the fine
+range over the step and the low margin were fitted linearly, and the
+candidates below were drawn from the fit and run. Cell 0's return
+pull-down stays at 1.35 times. The staircase floorplan shortened the
+links from 13.1 to 9.0 fF between the first and second rounds.
+
+| Candidate | ss 125 C: min (ps), low margin, edge (ps) | ss -40 C: fine/step, edge (ps) | tt -40 C: edge (ps) | worst edge (ps) |
+|---|---|---|---|---|
+| drawn from c13 | 317.1, 1.05, 5.49 | 1.180, 5.42 | 8.75 | 8.75 |
+| A (links 13.1 fF) | 313.0, 1.08, 2.23 | 1.299, 7.12 | 2.79 | 7.12 |
+| C (links 13.1 fF) | 314.8, 1.07, 4.83 | 1.368, 5.04 | 4.54 | 5.04 |
+| A | 308.8, 1.12, 3.08 | 1.300, 5.83 | 3.83 | 5.83 |
+| C | 310.7, 1.10, 6.09 | 1.369, 3.86 | 5.25 | 6.09 |
+| B1 | 308.9, 1.12, 4.22 | 1.334, 4.43 | 4.98 | 4.98 |
+| B2 | 306.7, 1.14, 9.47 | 1.304, 6.25 | 7.12 | 9.47 |
+| B3 | 306.7, 1.14, 4.17 | 1.270, 4.53 | 3.77 | 4.53 |
+| drawn, between B1 and B3 | 311.8, 1.09, 3.57 | 1.305, 4.96 | 4.42 | 4.96 |
+
+The drawn fine stage lies between B1 and B3: the first inverter's loads at
+L 2.27 um, the second's at 0.78, the first inverter with a 6.35 um LVT
+pull-up at L 0.35 beside a 4.24 um regular one and 3.32 plus 0.67 um
+pull-downs, the second with 11.37 um regular and 6.92 um LVT pull-ups and a
+5.04 um pull-down. Its edge balance holds 5 ps at all six runs, but at ss,
+-40 C by only 0.04 ps. Every edge offset lies within 3 ps of zero; the
+rest is the coarse line's alternation between even and odd codes, about
+2 ps at ss with opposite signs hot and cold, which a fine-stage change
+cannot move. The fit's steps are linear only to about 1 ps, so a
+further trim was not tried.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
@@ -993,3 +1044,15 @@ CPU-minutes, still 26 over the aim. What remains lies in the loop bench
 and 850 s and the whole-core transistor run 535 and 504 s), the model's six
 temperature runs and the 60 mismatch samples, whose corners, temperatures,
 samples and step limits the lock and the figures set.
+
+**CI on two cores.** CI was run on a clean clone of e26eec8 restricted to
+two of the machine's cores (`taskset -c 6,7`, so `nproc` and every job
+count saw two), with an empty HOME. It passed in 5,721 s of wall time (95
+minutes) and 177 CPU-minutes (174 user, 3 system), both configurations
+ending SIGNOFF OPEN as in the eight-core runs. Its loop bench stopped
+early at ss, as in every run before the unit's redesign; at the tt run's
+cost the ss run would add about 1,400 s of CPU, which on two cores is up
+to 12 minutes more, so CI would still end inside its two hours, with
+about 10 minutes to spare. The 180-minute CPU aim itself stays missed
+after the three rounds of cuts above (about 199 minutes with the ss loop
+at the tt cost) and is listed in signoff/pending.
