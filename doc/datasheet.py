@@ -66,7 +66,7 @@ SOURCES = [
 
 SOURCE_NOTES = [
     ("layout", "unit and fine benches",
-     "extracted layout of the unit under test, between the previous unit's cell 0, fine stage and driver and "
+     "extracted layout of the unit under test, between the previous unit's cell 0 and fine stage and "
      "the next unit's cell 0, both cut from the extracted layout, with the retime's clock stage on each tap"),
     ("layout and schematic", "burst, coarse_step, retime_reset, mismatch, jitter and power benches",
      "extracted layout in every unit position, every other block a schematic"),
@@ -75,7 +75,7 @@ SOURCE_NOTES = [
     ("stand-ins, settling run", "loop bench, settling run",
      "Verilog-A stand-in units fitted to the extracted layout, XSPICE retime registers and "
      "divider, the controller's RTL, and the receivers, obufs, detector, unit 1's input stage "
-     "and unit 4's driver as transistors"),
+     "and unit 4's fine stage at code 0 as transistors"),
     ("layout and schematic, line pass", "loop bench, line pass",
      "four extracted units with their retimes' loads, the receivers, obufs and detector as "
      "schematics, at the codes of the settling run"),
@@ -744,9 +744,10 @@ def render(configs, pending, run, values, figures, rtl, captions, plot_prefix, s
         "in the static retiming flops, so on exit tracking resumes from the held codes instead "
         "of searching again.")
     add("")
-    add("Each delay unit is a NAND-based coarse line of twelve cells, a fine stage of two "
-        "shunt-capacitor inverters with five binary-weighted MOS-capacitor loads, and a "
-        "two-inverter driver with a tap for its retime clock. The coarse code c (0 to 11) turns "
+    add("Each delay unit is a NAND-based coarse line of twelve cells and a fine stage of two "
+        "shunt-capacitor inverters with five binary-weighted MOS-capacitor loads each. The "
+        "second inverter drives the unit output, and a small inverter on the first one's node "
+        "drives the tap for the retime clock. The coarse code c (0 to 11) turns "
         "the edge in cell c and the fine code f (0 to 31) switches the loads, so a unit delays "
         "by about d0 + c s + f L. A carry replaces fine 31 by coarse c + 1 and fine 31 - K, and "
         "fine 0 by coarse c - 1 and fine K. A bang-bang phase detector (a sense-amplifier "
