@@ -16,13 +16,13 @@
 .param cw_tap       = {0.9e-15 * wire_cap}   ; 4 um: tap to its retime clock stage
 
 * detector and controller
-.param cw_pd        = {64.4e-15 * wire_cap}  ; 285 um: obuf to detector, all four matched
-.param cw_ctl       = {29.1e-15 * wire_cap}  ; 132 um: divider to controller
+.param cw_pd        = {67.2e-15 * wire_cap}  ; 297 um: obuf to detector, all four matched
+.param cw_ctl       = {31.0e-15 * wire_cap}  ; 141 um: divider to controller
 .param cw_pdq       = {5.8e-15 * wire_cap}   ; 25 um: detector to controller
 
 * retime block
 .param cw_code      = {7.2e-15 * wire_cap}   ; 31 um: code flop to its code pin, the longest (fine)
-.param cw_rt_clk    = {73.8e-15 * wire_cap}  ; 323 um: clock along the 18 flops
+.param cw_rt_clk    = {75.2e-15 * wire_cap}  ; 329 um: clock along the 18 flops
 .param cw_rt_update = {2.8e-15 * wire_cap}   ; 12 um: upd_ok flop to the load and enable gates
 .param cw_rt_load   = {2.6e-15 * wire_cap}   ; 12 um: sync flop to the enable gate
-.param cw_rt_enable = {71.3e-15 * wire_cap}  ; 312 um: enable along the 16 code flops
+.param cw_rt_enable = {71.7e-15 * wire_cap}  ; 314 um: enable along the 16 code flops

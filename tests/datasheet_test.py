@@ -190,8 +190,9 @@ class Datasheet(unittest.TestCase):
         self.assertIn("| ff_hot_low-edge_balance | 8.06 ps at ff, 1.71 V, 125 C |", text)
         self.assertNotIn("| crossings-ff_hot_low-edge_balance |", text)
         self.assertIn("| Area of one unit | 8,308 µm² |", text)
-        self.assertIn("| reg_k | 5 | %d |" % datasheet.rtl_constant(
-            open(os.path.join(ROOT, "rtl", "dll_ctrl.sv")).read(), "K_RESET", "dll_ctrl.sv"), text)
+        with open(os.path.join(ROOT, "rtl", "dll_ctrl.sv")) as handle:
+            k_reset = datasheet.rtl_constant(handle.read(), "K_RESET", "dll_ctrl.sv")
+        self.assertIn("| reg_k | 5 | %d |" % k_reset, text)
         self.assertIn("The figures of relock are therefore read from the bench's own log", text)
         self.assertIn("Figure 1. Code-to-delay curves of the extracted delay unit (case run).", text)
 

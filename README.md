@@ -509,8 +509,8 @@ The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
 which ended SIGNOFF OPEN in the CI run of 0ea7b88 because `lock_range_drawn`
 is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, an LVS match in netgen, an area of 5,602 µm²
-(92.8 by 60.3 µm), and the planted fault of
+and in Magic's full rules, an LVS match in netgen, an area of 5,766 µm²
+(92.8 by 62.1 µm), and the planted fault of
 `tests/faults/tile_jog_via.patch` (a missing via in the tile's forward jog)
 caught by LVS. Its bench, named unit like the row's figure
 (`benches/unit_margin.tcl`), runs only the coarse sweeps at fine 0 and 31,

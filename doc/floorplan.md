@@ -1,7 +1,7 @@
 # Core floorplan
 
 The five delay units stand in a staircase, all in the drawn unit's
-orientation. Each unit sits 48.13 um right of and 86.3 um below the unit
+orientation. Each unit sits 52.58 um right of and 88.07 um below the unit
 that drives it, so every out pin lies straight above the next unit's in
 pin. Master units 1 to 4 run from the top left to the bottom right. The ck
 receivers, the slave obuf and the divider take the place of a unit above
@@ -10,18 +10,18 @@ receivers. Each unit's retime is split in two. Its coarse code flops lie in
 two rows over the unit, at their select pins, and its fine code flops and
 clock stage lie in a row under the unit's left half, at the fine code pins
 and the tap. The detector and the controller lie left of the staircase.
-Only the unit is drawn, at 92.76 by 60.30 um. The other blocks are sized
+Only the unit is drawn, at 92.76 by 62.07 um. The other blocks are sized
 from their device counts, and the controller from the flow's routed core.
 
 ## 1 Placement
 
-The drawn unit has its in pin on metal2 at (3.67, 45.19) um, at the left
+The drawn unit has its in pin on metal2 at (3.67, 46.96) um, at the left
 end of the coarse line and 15.1 um under the unit's top edge, and its out
-and tap pins on metal3 at (51.80, 0) and (48.15, 0). The coarse select pins
+and tap pins on metal3 at (56.25, 0) and (52.60, 0). The coarse select pins
 t0 to t10 leave at the top edge (x = 8.305 + 6.83 k), the fine code pins f0
 to f4 at the bottom edge at x = 1.25 to 7.2. The strip left of the coarse
-line above the fine row (x < 3.6, y > 24.2) is empty, so a link reaches the
-in pin from above. In one column every link would also run the 48.13 um
+line above the fine row (x < 3.6, y > 26.0) is empty, so a link reaches the
+in pin from above. In one column every link would also run the 52.58 um
 between the out pin and the in pin. The staircase moves each unit right by
 that distance instead, and a link becomes a straight drop of 41.1 um.
 
@@ -32,25 +32,25 @@ in the row above, 3 um right of their pins, so their wires run down the
 joins between the odd flops and the first 4.5 um of the rows stay clear for
 the link from the unit above. The update and sync flops and the load and
 enable gates end the two rows past the unit's right edge. The row under the
-unit holds the five fine flops and, under the tap, the clock stage, and it
-ends beside the next unit's coarse rows.
+unit holds the five fine flops, centred on the fine code pins, and the clock
+stage under the tap, and it ends beside the next unit's coarse rows.
 
 The blocks are placed as the table gives, with x and y measured from the
 lower left corner of unit 4.
 
 | Block | Position (um) | Size (um) | Placement |
 |---|---|---|---|
-| dly_unit 4, 3, 2, 1 | x 0, -48.13, -96.26, -144.39 and y 0, 86.3, 172.6, 258.9 | 92.76 x 60.30 | drawn, each one step up and left of the next |
-| retime 1 to 4, coarse rows | x 4.5 to 100, y 61.3 to 85.3 from the unit's corner | 96 x 24 | odd codes next to the unit, even codes above, update and sync flops and gates at the right |
-| retime 1 to 4, fine row | x -30 to 48, y -13 to -1 from the unit's corner | 78 x 12 | fine flops at the left, clock stage under the tap |
-| obuf (line) | x 27 to 52, y -51 to -41 | 25 x 10 | input where a fifth unit's in pin would be |
-| ckrx (ck, line, ref), obuf (slave), div8, retime 5's clock stage | x -192.5 to -92.5, y 345.2 to 431.5 | 100 x 86 | in the place of a unit above unit 1 |
-| obuf (ref) | x -172 to -147, y 320 to 330 | 25 x 10 | left of unit 1's coarse rows, a link's route from its receiver |
-| dly_unit 5 | x -240.65, y 431.5 | 92.76 x 60.30 | slave unit, one step above the receivers |
+| dly_unit 4, 3, 2, 1 | x 0, -52.58, -105.16, -157.74 and y 0, 88.07, 176.14, 264.21 | 92.76 x 62.07 | drawn, each one step up and left of the next |
+| retime 1 to 4, coarse rows | x 4.5 to 100, y 63.07 to 87.07 from the unit's corner | 96 x 24 | odd codes next to the unit, even codes above, update and sync flops and gates at the right |
+| retime 1 to 4, fine row | x -30 to 52.5, y -13 to -1 from the unit's corner | 82.5 x 12 | fine flops at the left, clock stage under the tap |
+| obuf (line) | x 31.5 to 56.5, y -51 to -41 | 25 x 10 | input where a fifth unit's in pin would be |
+| ckrx (ck, line, ref), obuf (slave), div8, retime 5's clock stage | x -210.3 to -110.3, y 352.3 to 440.4 | 100 x 88 | in the place of a unit above unit 1 |
+| obuf (ref) | x -185.5 to -160.5, y 325.5 to 335.5 | 25 x 10 | left of unit 1's coarse rows, a link's route from its receiver |
+| dly_unit 5 | x -262.90, y 440.35 | 92.76 x 62.07 | slave unit, one step above the receivers |
 | retime 5 | at unit 5 | as the master retimes | clocked from the first ck receiver |
-| ckrx (dqs, slave) | x -267 to -227, y 518 to 530 | 40 x 12 | over unit 5's coarse rows, second receiver's output where a unit's out pin would be |
-| pd | x -138 to -118, y 84 to 96 | 20 x 12 | equally far from both obufs it compares |
-| controller | x -252 to -131, y 103 to 224 | 121 x 121 | standard cells, the flow's core of 14,534 um² |
+| ckrx (dqs, slave) | x -289 to -249, y 528.4 to 540.4 | 40 x 12 | over unit 5's coarse rows, second receiver's output where a unit's out pin would be |
+| pd | x -147.5 to -127.5, y 81.75 to 93.75 | 20 x 12 | equally far from both obufs it compares |
+| controller | x -261.5 to -140.5, y 101 to 222 | 121 x 121 | standard cells, the flow's core of 14,534 um² |
 
 The line and slave receivers' outputs and the line and slave obufs' inputs
 sit where a neighbouring unit's out or in pin would be, and the reference
@@ -74,8 +74,8 @@ The table lists it by layer, beside an isolated wire of the same width.
 | metal4 | 0.30, 0.30 | 0.221 | 0.076 |
 
 The drawn unit's own metal2 tracks agree. Its fine code nets, which run
-along the 81.6 um fine row at 0.42 um pitch, extract 16.3 to 23.5 fF, 0.20
-to 0.29 fF/um with their gate contacts.
+along the 89.4 um fine row at 0.42 um pitch, extract 17.5 to 25.3 fF, 0.20
+to 0.28 fF/um with their gate contacts.
 
 ## 3 Wires
 
@@ -89,15 +89,15 @@ corner's wire_cap. The table gives every wire at the nominal wiring.
 | cw_dqs_r | first dqs receiver | second dqs receiver | 12 | metal2 | 0.232 | 2.8 |
 | cw_ck_fanout | first ck receiver | second receivers, div8, retime 5's clock stage | 150 | metal2 | 0.232 | 34.8 |
 | cw_tap | unit tap | its retime's clock stage | 4 | metal3 | 0.219 | 0.9 |
-| cw_pd | reference obuf (each output) | pd clk, clk_b | 285 | metal3 229, metal2 56 | 0.219, 0.232 | 63.1 |
-| cw_pd | line obuf (each output) | pd d, db | 285 | metal3 130, metal2 155 | 0.219, 0.232 | 64.4 |
-| cw_ctl | div8 | controller clock | 132 | metal3 121, metal2 11 | 0.219, 0.232 | 29.1 |
+| cw_pd | reference obuf (each output) | pd clk, clk_b | 297 | metal3 237, metal2 60 | 0.219, 0.232 | 65.8 |
+| cw_pd | line obuf (each output) | pd d, db | 297 | metal3 128, metal2 169 | 0.219, 0.232 | 67.2 |
+| cw_ctl | div8 | controller clock | 141 | metal3 130, metal2 11 | 0.219, 0.232 | 31.0 |
 | cw_pdq | pd q | controller | 25 | metal2 | 0.232 | 5.8 |
 | cw_code | outermost fine code flop | its code pin under the unit | 31 | metal2 | 0.232 | 7.2 |
-| cw_rt_clk | retime clock stage | 18 flop clock pins | 323 | metal2 237, metal3 86 | 0.232, 0.219 | 73.8 |
+| cw_rt_clk | retime clock stage | 18 flop clock pins | 329 | metal2 241, metal3 88 | 0.232, 0.219 | 75.2 |
 | cw_rt_update | upd_ok flop | load and enable gates | 12 | metal2 | 0.232 | 2.8 |
 | cw_rt_load | sync flop | enable gate | 12 | metal3 | 0.219 | 2.6 |
-| cw_rt_enable | enable buffer | 16 code flop enables | 312 | metal2 226, metal3 86 | 0.232, 0.219 | 71.3 |
+| cw_rt_enable | enable buffer | 16 code flop enables | 314 | metal2 226, metal3 88 | 0.232, 0.219 | 71.7 |
 
 A link drops on metal3 from the out pin through the clear end of the next
 unit's coarse rows and the empty strip left of its coarse line onto the in
