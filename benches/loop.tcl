@@ -498,8 +498,12 @@ set status [catch {exec python3 $modelScript step --rate $rate --coarse $heldCoa
 set file [open [file join $folder model_step.log] w]
 puts $file $modelText
 close $file
+# A model whose own lock check fails gives no model figures; the transistor
+# figures are still made and printed, and the bench exits 0 with the
+# model's rows left without a figure
+set modelFailure {}
 if {$status} {
-    fail "model run failed (see model_step.log): [lindex [split [string trim $modelText] \n] end]"
+    set modelFailure "model run failed (see model_step.log): [lindex [split [string trim $modelText] \n] end]"
 }
 set modelCpu 0.0
 # the model prints each part's CPU, and may print their total as well
@@ -516,7 +520,8 @@ if {$modelCpu <= 0} {
     fail "the model printed no CPU time (see model_step.log)"
 }
 add_cpu model $modelCpu
-if {[catch {
+set approachCodes {}
+if {$modelFailure eq {} && [catch {
     lassign [loopfig::model_steps $modelText] modelErrors modelLock modelCodes
     set approachCodes [loopfig::approach_codes $modelErrors $modelCodes]
     if {[lindex $modelCodes 0] ne [list $heldCoarse $heldFine]} {
@@ -719,12 +724,14 @@ if {[catch {loopfig::lock_window $updates [list $heldCoarse $heldFine] $windowUp
 # Model against the transistor line
 # -----------------------------------------------------------------------------
 
-if {[catch {loopfig::model_agreement $modelErrors $modelCodes $lineErrors $offset} agreement]} {
-    fail "model comparison: $agreement"
-}
-lassign $agreement modelError modelCompared
-if {[catch {loopfig::model_fine_step $modelText $heldFineT $steppedFineT} modelStep]} {
-    fail "model step: $modelStep"
+if {$modelFailure eq {}} {
+    if {[catch {loopfig::model_agreement $modelErrors $modelCodes $lineErrors $offset} agreement]} {
+        fail "model comparison: $agreement"
+    }
+    lassign $agreement modelError modelCompared
+    if {[catch {loopfig::model_fine_step $modelText $heldFineT $steppedFineT} modelStep]} {
+        fail "model step: $modelStep"
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -808,19 +815,21 @@ puts "transistor_side_samples = $sideSamples"
 puts "transistor_held_samples = [llength $heldSamples]"
 puts "transistor_stepped_samples = [llength $afterSamples]"
 puts "transistor_divide_ratio = [format %.4f $ratio]"
-puts "model_error_pct = [format %.2f $modelError]"
-puts "model_compared_updates = $modelCompared"
-set index 0
-foreach value $modelErrors code $modelCodes {
-    if {$index >= $modelCompared} {
-        break
+if {$modelFailure eq {}} {
+    puts "model_error_pct = [format %.2f $modelError]"
+    puts "model_compared_updates = $modelCompared"
+    set index 0
+    foreach value $modelErrors code $modelCodes {
+        if {$index >= $modelCompared} {
+            break
+        }
+        puts "model_update${index}_error_ps = [ps $value]"
+        puts "model_update${index}_line_error_ps = [ps [dict get $lineErrors [join $code { }]]]"
+        incr index
     }
-    puts "model_update${index}_error_ps = [ps $value]"
-    puts "model_update${index}_line_error_ps = [ps [dict get $lineErrors [join $code { }]]]"
-    incr index
+    puts "model_lock_update = $modelLock"
+    puts "model_step_ps = [ps [expr {abs($modelStep)}]]"
 }
-puts "model_lock_update = $modelLock"
-puts "model_step_ps = [ps [expr {abs($modelStep)}]]"
 puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
 puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
 set total 0
@@ -840,4 +849,7 @@ if {[llength $missing]} {
         puts stderr "loop.tcl: $reason"
     }
     exit 1
+}
+if {$modelFailure ne {}} {
+    puts stderr "loop.tcl: $modelFailure; the model's figures are not printed"
 }

@@ -208,7 +208,7 @@ split form, in these steps at the corner it is given (533 MHz):
 5. The settling run: the controller through d_cosim and Verilator, preset to
    the held code, held in standby while the clock runs, resumed at standby
    exit and run until lock has held for eight updates. Unit 1's input stage
-   and unit 4's driver stay on transistors, so the receiver and the line
+   and unit 4's fine stage (at code 0) stay on transistors, so the receiver and the line
    obuf see their real load and edge; the slave path is left out, because no
    row of this run reads it. It runs in the background while the steps
    below take the foreground.
@@ -248,7 +248,7 @@ on transistors.
 |---|---|
 | Unit table, retime clock, line pass, transistor run | none (codes and apply from sources) |
 | Stand-in fit | the coarse line and fine stage of the unit under test (Verilog-A) |
-| Settling run | the four units' coarse lines, fine stages and inner links (Verilog-A, with unit 1's input stage and unit 4's driver on transistors); each retime's registers (XSPICE, behind its transistor clock stages, with the measured clock-to-code); the divider (XSPICE); the controller (SystemVerilog); no slave path |
+| Settling run | the four units' coarse lines, fine stages and inner links (Verilog-A, with unit 1's input stage and unit 4's fine stage at code 0 on transistors); each retime's registers (XSPICE, behind its transistor clock stages, with the measured clock-to-code); the divider (XSPICE); the controller (SystemVerilog); no slave path |
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
@@ -346,7 +346,7 @@ The model bench measures the blocks on transistors at the corner and fits
 the behavioural loop to them. The unit table holds one unit in the unit
 bench's own fixture (`benches/unit_fixture.sp`), which carries what sets a
 unit's edges and load in the core: a 533 MHz clock through the previous
-unit's cell 0, fine stage and driver, the next unit's cell 0 as load, both
+unit's cell 0 and fine stage, the next unit's cell 0 as load, both
 cut from the extracted unit, the retime's clock stage on each tap and the
 core's links. Four times its rising delay must agree with a line of four
 transistor units within 2 ps (`fixture_line`, in the loop bench). The rising
@@ -612,9 +612,10 @@ carry moves the line against the decision.
 
 ## 9 Design notes
 
-The delay unit is a coarse line of twelve NAND cells, a fine stage of two
-shunt-capacitor inverters with binary MOS-capacitor loads, and a two-inverter
-driver with a tap for its retime clock. The coarse code c turns the edge in
+The delay unit is a coarse line of twelve NAND cells and a fine stage of two
+shunt-capacitor inverters with binary MOS-capacitor loads. The second
+inverter drives the unit output, and a small inverter on the first one's
+node drives the tap for the retime clock. The coarse code c turns the edge in
 cell c, and cell 11 always turns it. A cell's select inverter rises fast and
 falls slowly, so a coarse step up keeps the old turnaround until the new path
 has settled (make-before-break), and an idle strobe sees no pulse. Each fine
@@ -625,11 +626,14 @@ the strobe idles.
 Both edges of a unit are delayed alike. The forward and return NANDs have
 equal fall less rise delays in their own loads, the turnaround NAND sits at
 their mean, and the return NAND is symmetric, so the coarse step is the same
-on both edges at even and odd codes. The fine stage is LVT on both sides,
-its capacitors are LVT devices and both its inverters have strong pull-ups,
-so the fall less rise that the fine range adds stays within about 2 ps from
-ss to ff. The driver's output pull-down trims the fixed fall less rise. The
-drawn unit and its extracted figures are in section 7. The unit bench prints each range figure on the worse edge, the edge balance, and the
+on both edges at even and odd codes. Each fine inverter pulls up through an
+LVT and a regular pfet in parallel. Regular pull-ups run faster hot than
+cold and LVT ones slower, so the pair's split sets how the fall less rise of
+the fine range moves between ss, 125 C and ff, -40 C, and the second
+inverter's pull-down trims the fixed fall less rise. Cell 0's return NAND,
+which drives the fine stage, has a pull-down 1.35 times as wide as the other
+cells'. The drawn unit and its extracted figures are in section 7. The unit
+bench prints each range figure on the worse edge, the edge balance, and the
 carry step K that the unit at that corner allows.
 
 The receivers and obufs use LVT devices, the pfets at L = 0.35 um. At ss
@@ -640,8 +644,10 @@ regular pull-ups, because LVT pull-ups raise the ss coarse step and minimum
 delay past the range rows, and it sets most of the unit's supply
 sensitivity.
 
-The five units stand in one column, each with its retime in the strip
-under it, and every wire between blocks is estimated from that floorplan at
+The five units stand in a staircase, each out pin straight above the next
+unit's in pin, with each retime's coarse flops in two rows over its unit and
+its fine flops and clock stage under it, and every wire between blocks is
+estimated from that floorplan at
 the capacitance a micron of Magic's extraction, in `circuits/wires.sp` and
 `doc/floorplan.md`. Unit 1, unit 5 and the three obufs are reached on a link's
 route, so every unit sees the same drive and load. The slave's tap carries

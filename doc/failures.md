@@ -505,6 +505,26 @@ rest is the coarse line's alternation between even and odd codes, about
 cannot move. The fit's steps are linear only to about 1 ps, so a
 further trim was not tried.
 
+**Merged driver makes the unit's output edge follow its fine code.** With
+the driver gone, the second fine inverter's loads hang on the unit output,
+so at fine 16 the next unit sees a slower input edge than at fine 0. The
+fixture drives the unit under test from a unit at the same fine code, as
+units 2 to 4 of the line are driven, while unit 1 of the core takes its
+edge from a receiver at every code. In the CI pre-run of ad3a0ad the line
+pass was shorter than four times the fixture by 2.98 ps at coarse 0, fine
+0 and by 10.39 ps at coarse 1, fine 16 at tt (ss: 2.14 and 12.56 ps; ff:
+3.00 and 8.29 ps), against the fixture_line row's 2 ps. Copies of the two
+decks at tt gave 4.47 ps at coarse 1, fine 0 and 8.04 ps at coarse 0, fine
+16, so the fine code sets most of it and the coarse code, through the next
+unit's cell 0, the rest. The obuf's input dummy also still stands for the
+old cell 0, which has half the gate of the new one.
+
+Not fixed yet. The receiver's output stage and the obuf's input dummy must
+be matched to the new unit's output edge and input again, and the model's
+line must then either take a first unit driven by a receiver or a unit
+output whose edge does not depend on the fine code. fixture_line is listed
+in signoff/pending with these figures.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
