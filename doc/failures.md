@@ -525,6 +525,26 @@ line must then either take a first unit driven by a receiver or a unit
 output whose edge does not depend on the fine code. fixture_line is listed
 in signoff/pending with these figures.
 
+**Supply jitter after the redesign.** The jitter bench gives 31.51 and
+26.87 ps peak to peak at ss, 400 MHz, -40 C and 125 C (CI pre-run of
+ad3a0ad), against 31.08 and 25.5 ps for the previous unit, and the budget
+bench's stage table (README section 7, `doc/supplytable.tcl`) shows why.
+At ss, -40 C the slave unit runs at coarse 3, fine 4: its ten stages take
+625.0 ps and move by 0.739 ps/mV, a relative sensitivity S of 2.02. The
+coarse NANDs, with their regular pull-ups, have S of 1.6 to 2.3, the
+first fine inverter 1.58 and the second, now the unit output, 2.00. The
+receivers add 0.07 ps/mV and the obuf 0.245, for 1.053 ps/mV along the
+path. The row's 25 ps at the same ripple needs at most about 0.83 ps/mV,
+so the unit may take at most 0.515 ps/mV over its 625 ps, an S of 1.41 at
+1.71 V. A unit of the specified topology (NAND coarse cells and a
+shunt-capacitor fine stage) reaches that only with LVT or long-channel
+pull-ups in every coarse cell, which lengthened the ss step and minimum
+past the range rows in every earlier attempt, or with a bias network,
+which the specification does not provide. At ss, 125 C the unit's S is
+1.45 to 1.67 in the coarse cells and 1.06 in the first fine inverter,
+where its LVT pull-up carries most of the load, and the row misses by 1.9
+ps. The row stays open with this attempt's figure.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
