@@ -545,6 +545,18 @@ which the specification does not provide. At ss, 125 C the unit's S is
 where its LVT pull-up carries most of the load, and the row misses by 1.9
 ps. The row stays open with this attempt's figure.
 
+**The loop locks at ss.** With the redrawn unit the loop bench at ss, 533
+MHz (`signoff sim` on commit 0df46b5) locks at coarse 1, fine 8 after 9
+updates, with a static phase error of -10.20 ps in the settling run and
+-10.79 ps on the whole transistor core, against the 20 ps limit. The
+model's step run from the same held code locks 27.0 ps short of T on its
+own line, outside its own 20 ps check, because its detector carries the
+transistor detector's midpoint, which the longer detector wires of the
+staircase floorplan moved to -12.6 ps at ss. The loop bench then stopped
+before its settling run. It now leaves only the model's figures out, so
+model_agreement has no figure at ss and every transistor row of the loop
+has one.
+
 ## Detector, receivers and divider
 
 **LVT output buffer out of balance.** The first LVT obuf fell 15 ps after it
