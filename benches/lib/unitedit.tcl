@@ -6,8 +6,9 @@
 # then works on those roles. Run as a script, it writes one candidate:
 #   tclsh benches/lib/unitedit.tcl NETLIST EDITS OUT
 
+source [file join [file dirname [file normalize [info script]]] unitparts.tcl]
+
 namespace eval unitedit {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable rails {VDD VSS}
 }
 
@@ -106,15 +107,8 @@ proc unitedit::text {unit title} {
 
 # Kit devices of one schematic block: name, d g s b, model, W, L
 proc unitedit::schematic {block} {
-    variable root
-    set path [file join $root circuits $block.sp]
-    if {[catch {open $path} file]} {
-        error "no schematic at $path"
-    }
-    set text [read $file]
-    close $file
     set devices {}
-    foreach line [split $text "\n"] {
+    foreach line [split [unitparts::schematic_text $block] "\n"] {
         if {![regexp {^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+W=(\S+)\s+L=(\S+)} \
                 $line -> name d g s b model w l]} {
             continue

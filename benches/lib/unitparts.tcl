@@ -127,8 +127,8 @@ proc unitparts::net {net keep renames} {
     return {}
 }
 
-# Kit devices in one of circuits/, the count that a cut must reach
-proc unitparts::device_count {block} {
+# Text of one block's schematic in circuits/
+proc unitparts::schematic_text {block} {
     variable root
     set path [file join $root circuits $block.sp]
     if {[catch {open $path} file]} {
@@ -136,7 +136,12 @@ proc unitparts::device_count {block} {
     }
     set text [read $file]
     close $file
-    return [llength [regexp -all -inline -line {^X\S*\s.*sky130_fd_pr__\S+} $text]]
+    return $text
+}
+
+# Kit devices in one of circuits/, the count that a cut must reach
+proc unitparts::device_count {block} {
+    return [llength [regexp -all -inline -line {^X\S*\s.*sky130_fd_pr__\S+} [unitparts::schematic_text $block]]]
 }
 
 # The same parts from the schematic blocks, for a netlist without dly_unit
