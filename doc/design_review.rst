@@ -686,3 +686,77 @@ README (E8) have no fix or cover yet, and are not in the table.
        cell 1 or the flops' clock pins moved the delay by under 0.1 ps.
      - Row ``fixture_line``; the unit bench's CPU printed by CI (about 1.5
        times the light fixture's).
+
+8 Review of the unit's range, balance and supply
+================================================
+
+The earlier reviews' findings on the drawn unit's range, edge balance and
+supply jitter (D10, D11, P8) and on the redesign window (P12, P13) are
+covered by the unit's redesign for the slow corner (``doc/failures.md``,
+Unit for the slow corner). The table gives each with its cover. Figures are
+from the CI run of @RUN@ on the extracted unit in the core's loads at each
+corner's wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - The drawn unit missed its range at tt and ss: end margin 0.865 and
+       0.116 steps against 1, and at the wiring corner its ss minimum lay
+       above 440 ps (484.3 and 524.4 ps at -40 C and 125 C).
+     - high
+     - Unit redesigned: the driver merged into the fine stage (its second
+       inverter drives the output, a small inverter on its first node the
+       tap), every coarse device but the static pull-ups twice as wide in
+       a tile of 6.83 um, cell 0 a tile of its own, and the fine stage
+       sized again on the drawn unit's extraction.
+     - Rows ``lock_range_low``, ``lock_range_overlap``,
+       ``lock_range_drawn`` (end margin 1.094 to 4.251 coarse steps
+       and the minimum 170.4 to 311.8 ps at every corner and
+       temperature, met).
+   * - D11
+     - Supply jitter 29.3 ps against 25 ps at ss.
+     - high
+     - One design attempt, on the unit: the fine stage's pull-ups split
+       between LVT and regular devices, and fewer stages in the fixed path.
+       The row still misses: the coarse NANDs' regular pull-ups give
+       the unit an S of about 2.0 at ss, -40 C, and 25 ps needs about
+       1.4 (``doc/failures.md``, Unit for the slow corner). It stays
+       open in ``signoff/pending``.
+     - Row ``supply_jitter`` (31.51 and 26.87 ps at ss, -40 C and 125
+       C, open); the stage table of README section
+       7 from the budget bench (``doc/supplytable.tcl``).
+   * - P8
+     - The quarter-cycle budget assumed 5 ps of edge balance, and the
+       drawn unit had 20.6 ps at ss, 125 C.
+     - medium
+     - The redesign balances the edges within 5 ps at every corner and
+       temperature.
+     - Rows ``edge_balance`` (4.96 ps at most, at ss, -40 C) and
+       ``quarter_cycle_error`` at ss at
+       both temperatures (worst of 30 samples -24.80 ps at -40 C and
+       -22.28 ps at 125 C, met).
+   * - P12
+     - The redesign window used the corner ratio at nominal wiring.
+     - high
+     - The window was taken again from unit bench runs at ss, 125 C with
+       wire_cap 1.225 and at ff, -40 C with 0.899 on every candidate, and
+       the drawn unit was sized on its own extraction at all six runs.
+     - The unit bench at ss, 125 C and ff, -40 C (low margin 1.094
+       steps at ss, 125 C and high margin 4.25 at ff, -40 C).
+   * - P13
+     - The wiring corner widened s/L, so K fell and the walk after a carry
+       grew to a relock bound of 1,088 cycles.
+     - medium
+     - The fine range in steps is held near 1.3 to 1.5 at every corner,
+       s/L is printed at each corner and temperature, and K resets to 18,
+       one below the smallest single-edge s/L.
+     - The unit bench's s/L (19.64 to 22.97, so s/L less K is at most
+       4.97) and the model's carry relock at each corner's wiring (467 to
+       851 cycles at every corner and temperature).

@@ -48,6 +48,17 @@ proc stopped {path} {
     return $reason
 }
 
+# The reason a bench that printed its figures left some out, or nothing
+proc left_out {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^loop\.tcl: (.+; the model's figures are not printed)$} $text -> reason]} {
+        return $reason
+    }
+    return {}
+}
+
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh doc/looptable.tcl SPEC_DIR"
     exit 2
@@ -55,13 +66,17 @@ if {[llength $argv] != 1} {
 set corners {tt ss ff}
 if {[catch {
     set logs [dict create]
+    set partial [dict create]
     set notes {}
     foreach corner $corners {
         set path [file join [lindex $argv 0] loop $corner command.log]
         set reason [stopped $path]
         dict set logs $corner [expr {$reason eq {} ? [runlog::figures $path] : {}}]
+        dict set partial $corner [expr {$reason eq {} ? [left_out $path] : {}}]
         if {$reason ne {}} {
             lappend notes "At $corner the bench stopped: $reason."
+        } elseif {[dict get $partial $corner] ne {}} {
+            lappend notes "At $corner [dict get $partial $corner]."
         }
     }
     set lines [list "| Figure | [join $corners { | }] |" "|---|---|---|---|"]
@@ -73,7 +88,13 @@ if {[catch {
                 lappend cells "-"
                 continue
             }
-            lappend cells [runlog::fill $form [dict get $logs $corner]]
+            if {[catch {runlog::fill $form [dict get $logs $corner]} cell]} {
+                if {[dict get $partial $corner] eq {}} {
+                    error $cell
+                }
+                set cell "none"
+            }
+            lappend cells $cell
         }
         lappend lines "| $label | [join $cells { | }] |"
     }
