@@ -516,7 +516,7 @@ foreach {- part value} [regexp -all -inline -line {^cpu_(\w+)_s\s*=\s*(\S+)\s*$}
     }
     set modelCpu [expr {$modelCpu + $value}]
 }
-if {$modelCpu <= 0} {
+if {$modelCpu <= 0 && $modelFailure eq {}} {
     fail "the model printed no CPU time (see model_step.log)"
 }
 add_cpu model $modelCpu

@@ -565,22 +565,21 @@ def decision(level, vdd):
 
 def midpoint(samples):
     """Skew halfway between the last 1 and the first 0; the decisions must
-    fall from 1 to 0 exactly once as skew grows."""
+    fall from 1 to 0 as skew grows. The measured skews carry the time
+    step's resolution, so a 1 and a 0 may swap within PD_FINEST of the
+    change; the midpoint is then the middle of that band."""
     if len(samples) < 2:
         raise ModelError("a midpoint needs two samples")
-    ordered = sorted(samples)
-    last_one = first_zero = None
-    for skew, value in ordered:
+    for _, value in samples:
         if value not in (0, 1):
             raise ModelError("garbled decision %r" % (value,))
-        if value == 1:
-            if first_zero is not None:
-                raise ModelError("decision 1 at %.4g above a 0 at %.4g" % (skew, first_zero))
-            last_one = skew
-        elif first_zero is None:
-            first_zero = skew
-    if last_one is None or first_zero is None:
+    ones = [skew for skew, value in samples if value == 1]
+    zeros = [skew for skew, value in samples if value == 0]
+    if not ones or not zeros:
         raise ModelError("no change of decision across the samples")
+    last_one, first_zero = max(ones), min(zeros)
+    if last_one - first_zero > PD_FINEST:
+        raise ModelError("decision 1 at %.4g above a 0 at %.4g" % (last_one, first_zero))
     return (last_one + first_zero) / 2, first_zero - last_one
 
 

@@ -646,9 +646,18 @@ class MidpointTest(unittest.TestCase):
             self.assertAlmostEqual(middle / PS, -0.5, places=6)
             self.assertAlmostEqual(width / PS, 3, places=6)
 
+    def test_swap_within_the_resolution_gives_the_band_middle(self):
+        samples = [(-2 * PS, 1), (-0.3 * PS, 0), (0.0, 1), (2 * PS, 0)]
+        for ordered in (samples, samples[::-1]):
+            middle, width = model.midpoint(ordered)
+            self.assertAlmostEqual(middle / PS, -0.15, places=6)
+            self.assertAlmostEqual(width / PS, -0.3, places=6)
+
     def test_swapped_sign_or_one_decision_fails(self):
         with self.assertRaises(model.ModelError):
             model.midpoint([(-10 * PS, 0), (10 * PS, 1)])
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-1 * PS, 0), (0.0, 1), (2 * PS, 0)])
         with self.assertRaises(model.ModelError):
             model.midpoint([(-10 * PS, 1), (10 * PS, 1)])
         with self.assertRaises(model.ModelError):
