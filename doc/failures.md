@@ -1108,3 +1108,15 @@ to 12 minutes more, so CI would still end inside its two hours, with
 about 10 minutes to spare. The 180-minute CPU aim itself stays missed
 after the three rounds of cuts above (about 199 minutes with the ss loop
 at the tt cost) and is listed in signoff/pending.
+
+**CI after the unit's redesign.** The CI run of afdedee, the first in
+which the loop bench runs its ss corner in full (1,618 s) and the 30
+mismatch samples at 125 C run instead of stopping (mismatch 2,929 s
+against 1,046), took 216 CPU-minutes (213 user, 3 system) and 1,962 s of
+wall time on 8 cores, with its ff loop run stopping after 549 s on a fault
+of the model's detector search that is now mended. With that run in full,
+CI comes to about 234 CPU-minutes. At the two-core run's rate that is
+about 126 minutes, over CI's two hours, so the redesign that let every
+bench run in full has pushed CI past the 2-core limit. The cost lies in the
+loop bench's three corners (about 1,650 s each), the mismatch samples and
+the model's six temperature runs; no cut has been tried on them since.
