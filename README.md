@@ -48,94 +48,83 @@ and from the bench's own log where signoff wrote no value because the bench
 stopped at another corner. A mismatch row shows the sample farthest from
 zero with the number of samples.
 
-The run named "CI run of 0ea7b88" is `.ci/run` on a clean clone of commit
-0ea7b88 on 2026-12-22, with an empty HOME and a read-only copy of shared/
-beside it. It built the unit's layout, printed the drawn unit's signal
-capacitance under Magic's three styles (456.5, 559.4 and 410.6 fF, ratios
-1.225 and 0.899, the lock's wire_cap), built the controller's flow, ran 862
-Tcl and 148 Python measurement tests with no failure, passed the four
-planted faults of both configurations and ended SIGNOFF OPEN for both, in
-2,069 s of wall time. A sizing study of the delay unit ran beside it, so
-its CPU (184 minutes user, 3 system) is not a measurement of CI. The
-measurement is the CI run of 2bd32e7, two commits earlier (the commit
-between changes documents and the pending list's reasons), with the machine otherwise idle: 1,699 s of wall time and 173 minutes of CPU (user;
-3 minutes system) on 8 cores. With the loop bench's ss run counted at its
-tt cost (1,879 s against 75 s) that is about 206 minutes, over the
-180-minute aim that a 2-core machine needs to finish inside CI's two hours
-(`doc/failures.md`, CI time). The two runs printed the same spec/values.csv
-but for pd_midpoint, whose bench now loads the detector with the core's
-wires (-7.52 ps at ss, against -2.64 ps without them). `.ci/run` on a clean clone of 1e7c22c, which adds only documents to
-0ea7b88, printed the same spec/values.csv for both configurations, passed
-the same tests and faults, ended SIGNOFF OPEN for both and took 2,018 s of
-wall time, again beside the sizing study.
+The run named "CI run of beb7c4a" is `.ci/run` on a clean clone of commit
+beb7c4a on 2026-12-23, with an empty HOME and a read-only copy of shared/
+beside it. It built the redrawn unit's layout, printed its signal
+capacitance under Magic's three styles (531.6, 656.6 and 485.1 fF, ratios
+1.235 and 0.913 against the lock's 1.225 and 0.899), built the
+controller's flow, ran 922 Tcl and 148 Python measurement tests with no
+failure and caught the four planted faults of both configurations, in 2,473
+s of wall time and 284 minutes of CPU (280 user, 4 system) on 8 cores,
+with the loop bench running in full at all three corners for the first
+time. The drawn unit's configuration ended SIGNOFF PASS. The loop's ended
+SIGNOFF FAIL on one row that was not yet listed, loop_transistor_sides at
+ff (0 samples), which now stands in `signoff/pending`; CI was not run again
+on the commit that lists it. CI was also run on a clean clone of e26eec8
+restricted to two cores: it passed in 95 minutes of wall time
+(`doc/failures.md`, CI time).
 
-Against the CI run of 6a37682 the model's detector now times its edges
-between time points, so the model locks at tt, -40 C (cold_lock 1,020
-cycles, relock 723). The new detector and the rebuilt delay-unit model
-also moved the settling run's per-update errors by up to 0.7 ps, its lock
-window at ff by one fine code (static phase error -0.50 ps against -2.21
-ps) and model_agreement to 8.78 and 9.86 % at tt and ff (10.44 and 9.46 %
-before).
-
-The rows still missed are those of the delay unit at the slow corner
-(lock_range_low, lock_range_overlap, lock_range_drawn, fine_overlap at ss
-cold, edge_balance, supply_jitter), the detector's midpoint at ss
-(pd_midpoint, -7.52 ps), the strobe's first edge after idle at
-ss (burst_first_edge, 4.86 ps), the rows that the loop bench and the
-mismatch bench cannot measure at ss because four units at the shortest
-code are longer than T (lock, static_phase_error, model_agreement, the four
-loop_transistor rows, quarter_cycle_error at 125 C), and cold_lock and
-relock, which the model fails at ss at 533 MHz (its search ends at 2T).
-Each stays in `signoff/pending` with its figure, and
-`doc/failures.md` records the attempts and causes. At ss, -40 C the
-quarter-cycle error's 30 samples run from -16.51 to -3.70 ps, all at coarse
-0, fine 0, where the master line is already longer than T, so they are the
-matching at the shortest code; signoff writes no value of the row while
-its 125 C samples stop, so the table shows none there.
+The delay unit was redesigned for the slow corner (section 7). Its range,
+fine overlap and edge balance rows, lock_range_drawn and quarter_cycle_error
+are now met at every corner and temperature, and the loop locks on
+transistors at ss, 533 MHz (lock, static_phase_error and the four
+loop_transistor rows at ss). The rows still missed are supply_jitter at ss,
+active_power (the coarse cells are twice as wide), the detector's midpoint
+at ss (pd_midpoint, which the staircase floorplan's longer detector wires
+moved), the strobe's first edge after idle (burst_first_edge at tt and
+ss), fixture_line (the redrawn unit's output edge follows its fine code,
+which the fixture does not see), model_agreement at ss, whose model run
+fails its own lock check on the detector's midpoint, and cold_lock and
+relock at ss, -40 C, where the model's cold lock at 533 MHz misses its
+lock check by 0.4 ps for the same reason, and loop_transistor_sides at ff,
+where the transistor run's two codes fall on the same side of the
+detector's decision. CI's 284 CPU-minutes would take about 150 minutes on a
+2-core machine, over its two hours. Each stays in `signoff/pending` with
+its figure, and `doc/failures.md` records the attempts and causes.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_range_low | at most 440 | ps | 350.4 / 395.8 | 484.3 / 524.4 | 270.6 / 315.9 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| lock_range_high | at least 660 | ps | 1550 / 1732 | 2157 / 2306 | 1186 / 1366 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| lock_range_overlap | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| fine_overlap | at least 1.25 | ratio | 1.363 / 1.48 | 1.164 / 1.256 | 1.484 / 1.595 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| fine_monotonic | at least 0 | ps | 3.639 / 4.3 | 4.33 / 4.397 | 2.84 / 3.667 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
-| lock | at least 8 | updates | 9 | none | 9 | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
-| static_phase_error | -20 to 20 | ps | 1.56 | none | -0.5 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| model_agreement | at most 20 | % | 8.78 | none | 9.86 | model against the transistor line pass: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| quarter_cycle_error | -30 to 30 | ps | - | none / none | - | - | - |
-| supply_jitter | at most 25 | ps | - | 31.08 / 25.5 | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| active_power | at most 8 | mW | 7.5498 | - | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| standby_power | at most 10 | uW | 0.63129 | - | - | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| cold_lock | at most 2048 | input cycles | 1020 / 828 | 4096 / 4096 | 956 / 892 | model fitted to the extracted unit | CI run of 0ea7b88 |
-| relock | at most 1024 | input cycles | 723 / 659 | 4096 / 4096 | 531 / 467 | model fitted to the extracted unit | CI run of 0ea7b88 |
-| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of 0ea7b88 |
-| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of 0ea7b88 |
-| slack_slow | at least 0 | ns | 0.422 | - | - | routed netlist | CI run of 0ea7b88 |
-| slack_fast | at least 0 | ns | 0.079 | - | - | routed netlist | CI run of 0ea7b88 |
-| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of 0ea7b88 |
-| random_jitter (stretch) | at most 1 | ps rms | - | 0.18346 / none | - | estimate | CI run of 0ea7b88 |
-| fine_monotonic_coarse_0 | at least 0 | ps | 3.977 | 4.397 | 2.857 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.463 | 1.26 | 1.519 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| edge_balance | at most 5 | ps | 13.23 / 5.639 | 17.29 / 19.1 | 10.85 / 6.493 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| pd_midpoint | -5 to 5 | ps | -2.25 | -7.52 | 0.3 | bench: schematic | CI run of 0ea7b88 |
-| retime_settle | at most 250 | ps | 175.32 | 246.41 | 131.2 | bench: schematic | CI run of 0ea7b88 |
-| retime_quiet | at most 469 | ps | 270.09 | 370.42 | 210.99 | bench: schematic | CI run of 0ea7b88 |
-| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of 0ea7b88 |
-| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of 0ea7b88 |
-| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of 0ea7b88 |
-| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of 0ea7b88 |
-| coarse_step_quiet | at most 0.2 | V | 4.21936e-07 | 3.30035e-06 | 3.7046e-07 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| burst_first_edge | -3 to 3 | ps | 1.184 | 4.858 | 0.5429 | bench: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| fixture_line | -2 to 2 | ps | -0.91 | 1.76 | - | settling run, stand-ins fitted to the extracted unit | CI run of 0ea7b88 |
-| loop_transistor_lock | -20 to 20 | ps | -0.59 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| loop_transistor_sides | at least 4 | samples | 6 | none | 6 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| loop_transistor_unit_step | at most 30 | % | 3.7 | none | 7.1 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | none | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of 0ea7b88 |
-| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of 0ea7b88 |
-| lock_range_drawn | at least 1 | coarse steps | 0.9033 / 0.4051 | -0.308 / -0.5682 | 2.275 / 1.451 | bench: extracted unit | CI run of 0ea7b88 |
+| lock_range_low | at most 440 | ps | 217.5 / 241.8 | 291.6 / 311.8 | 170.4 / 198 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| lock_range_high | at least 660 | ps | 1204 / 1348 | 1611 / 1734 | 941.7 / 1102 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| lock_range_overlap | at least 1 | coarse steps | 2.764 / 2.194 | 1.368 / 1.094 | 4.251 / 3.313 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| fine_overlap | at least 1.25 | ratio | 1.414 / 1.413 | 1.305 / 1.329 | 1.472 / 1.447 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| fine_monotonic | at least 0 | ps | 2.34 / 3.236 | 3.67 / 3.891 | 1.691 / 2.535 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
+| lock | at least 8 | updates | 9 | 9 | 9 | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
+| static_phase_error | -20 to 20 | ps | 2.24 | -10.2 | -4.78 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of beb7c4a |
+| model_agreement | at most 20 | % | 13.77 | none | 8.52 | model against the transistor line pass: extracted unit, schematic blocks | CI run of beb7c4a |
+| quarter_cycle_error | -30 to 30 | ps | - | -24.8 (30 samples) / -22.28 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| supply_jitter | at most 25 | ps | - | 31.51 / 26.87 | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| active_power | at most 8 | mW | 10.2254 | - | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| standby_power | at most 10 | uW | 0.68438 | - | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| cold_lock | at most 2048 | input cycles | 1020 / 956 | 4096 / 828 | 1148 / 1212 | model fitted to the extracted unit | CI run of beb7c4a |
+| relock | at most 1024 | input cycles | 531 / 723 | 4096 / 723 | 531 / 723 | model fitted to the extracted unit | CI run of beb7c4a |
+| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of beb7c4a |
+| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of beb7c4a |
+| slack_slow | at least 0 | ns | 0.426 | - | - | routed netlist | CI run of beb7c4a |
+| slack_fast | at least 0 | ns | 0.072 | - | - | routed netlist | CI run of beb7c4a |
+| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of beb7c4a |
+| random_jitter (stretch) | at most 1 | ps rms | - | 0.15649 / 0.19914 | - | estimate | CI run of beb7c4a |
+| fine_monotonic_coarse_0 | at least 0 | ps | 3.137 | 3.891 | 2.416 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.439 | 1.329 | 1.491 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| edge_balance | at most 5 | ps | 4.42 / 1.81 | 4.96 / 3.57 | 2.364 / 2.388 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| pd_midpoint | -5 to 5 | ps | -4.2 | -12.8 | -0.49 | bench: schematic | CI run of beb7c4a |
+| retime_settle | at most 250 | ps | 173.22 | 241.04 | 128.69 | bench: schematic | CI run of beb7c4a |
+| retime_quiet | at most 469 | ps | 275.27 | 375.19 | 211.62 | bench: schematic | CI run of beb7c4a |
+| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of beb7c4a |
+| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of beb7c4a |
+| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of beb7c4a |
+| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of beb7c4a |
+| coarse_step_quiet | at most 0.2 | V | 2.01041e-05 | 4.36387e-05 | 2.13468e-05 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| burst_first_edge | -3 to 3 | ps | 3.6681 | 9.604 | 1.2096 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
+| fixture_line | -2 to 2 | ps | -10.39 | -12.56 | - | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
+| loop_transistor_lock | -20 to 20 | ps | -19.69 | -10.79 | -1.02 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
+| loop_transistor_sides | at least 4 | samples | 6 | 6 | 0 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
+| loop_transistor_unit_step | at most 30 | % | 8.5 | 9.1 | 17.9 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
+| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | 7.9977 | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
+| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of beb7c4a |
+| lock_range_drawn | at least 1 | coarse steps | 2.764 / 2.194 | 1.368 / 1.094 | 4.251 / 3.313 | bench: extracted unit | CI run of beb7c4a |
 
 ## 3 Commands
 
@@ -252,33 +241,33 @@ on transistors.
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of 0ea7b88. The table is generated
+The loop bench printed the figures below in the CI run of beb7c4a. The table is generated
 by `doc/looptable.tcl` from the bench's logs in that run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Held code (coarse, fine) | 0, 24 | - | 2, 17 |
-| Stand-in d0, s (ps) | 308.51, 101.38 | - | 226.02, 73.55 |
-| Stand-in fine bit weights (ps) | 4.209, 8.642, 19.385, 39.120, 78.241 | - | 3.299, 6.646, 14.881, 30.092, 60.768 |
-| Retime clock to code, rising / falling (ps) | 89.8 / 126.5 | - | 67.6 / 92.8 |
-| Line pass: error at the held code (ps) | 60.40 | - | 55.27 |
-| Settling run: error after updates 0 to 4 (ps) | 60.51, 34.65, 17.14, -0.01, 17.74 | - | 57.96, 44.73, 21.47, 7.14, -5.48 |
-| Settling run: updates, of them locked at the end | 13, 9 | - | 14, 9 |
-| Settling run: line delay over the lock window (ps) | 1878.09 | - | 1877.27 |
-| Settling run: lock code | 0, 21 | - | 2, 14 |
-| Static phase error: transistor line / stand-in line (ps) | 1.56 / 2.07 | - | -0.50 / 2.52 |
-| Transistor run: fine codes stepped | 21 to 20 | - | 14 to 13 |
-| Transistor run: line delay at the code (ps) | 1875.41 | - | 1882.00 |
-| Transistor run: line error at the code, rising / falling (ps) | -0.59 / -14.31 | - | 6.00 / -20.09 |
-| Transistor run: right samples on the poorer side | 6 | - | 6 |
-| Transistor run: worst unit step against the table (%) | 3.7 | - | 7.1 |
-| Transistor run: divider period ratio | 7.9987 | - | 7.9994 |
-| Model against transistor line (% of 50 ps), updates compared | 8.78, 4 | - | 9.86, 5 |
-| One fine step at the lock pair, model / transistor run (ps) | 16.80 / 17.01 | - | 13.60 / 13.76 |
-| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 124.8, 1014.1, 215.9, 703.3, 96.0, 2278.9 | - | 195.2, 1129.3, 274.1, 600.7, 116.6, 2390.0 |
-| Bench CPU, every child included (s) | 1356.6 | - | 1562.8 |
+| Held code (coarse, fine) | 2, 24 | 1, 11 | 4, 22 |
+| Stand-in d0, s (ps) | 139.74, 82.28 | 196.35, 114.78 | 109.61, 59.65 |
+| Stand-in fine bit weights (ps) | 3.088, 6.312, 14.490, 29.601, 59.833 | 3.776, 7.858, 18.265, 37.593, 76.338 | 2.460, 5.014, 11.496, 23.253, 48.281 |
+| Retime clock to code, rising / falling (ps) | 92.4 / 130.2 | 128.0 / 179.2 | 69.2 / 95.6 |
+| Line pass: error at the held code (ps) | 65.22 | 40.39 | 53.86 |
+| Settling run: error after updates 0 to 4 (ps) | 52.48, 29.91, 15.98, 3.53, -9.36 | 30.09, 14.22, -2.32, -15.80, -1.13 | 51.97, 40.57, 30.58, 14.09, 4.87 |
+| Settling run: updates, of them locked at the end | 14, 9 | 13, 9 | 15, 9 |
+| Settling run: line delay over the lock window (ps) | 1867.76 | 1859.44 | 1871.73 |
+| Settling run: lock code | 2, 20 | 1, 8 | 4, 17 |
+| Static phase error: transistor line / stand-in line (ps) | 2.24 / -8.17 | -10.20 / -16.90 | -4.78 / -4.39 |
+| Transistor run: fine codes stepped | 19 to 18 | 8 to 7 | 17 to 16 |
+| Transistor run: line delay at the code (ps) | 1856.31 | 1865.21 | 1874.98 |
+| Transistor run: line error at the code, rising / falling (ps) | -19.69 / -38.69 | -10.79 / -32.48 | -1.02 / -16.09 |
+| Transistor run: right samples on the poorer side | 6 | 6 | 0 |
+| Transistor run: worst unit step against the table (%) | 8.5 | 9.1 | 17.9 |
+| Transistor run: divider period ratio | 7.9987 | 7.9977 | 7.9994 |
+| Model against transistor line (% of 50 ps), updates compared | 13.77, 5 | none | 8.52, 6 |
+| One fine step at the lock pair, model / transistor run (ps) | 13.34 / 13.77 | none | 10.36 / 11.05 |
+| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 132.9, 1277.1, 292.3, 602.3, 124.0, 2503.2 | 129.3, 1211.2, 250.6, 544.5, 113.3, 2315.5 | 239.9, 1480.3, 370.7, 747.3, 139.9, 3105.9 |
+| Bench CPU, every child included (s) | 1872.8 | 1711.3 | 2193.4 |
 
-At ss the bench stopped: four units at coarse 0, fine 0 are 2078.0 ps on the rising edge, longer than the period (1876.0 ps), so no code locks at one period; the loop's own figures are not measured.
+At ss model run failed (see model_step.log): child process exited abnormally; the model's figures are not printed.
 
 Errors are the line delay less T at the unit ports. The detector decides a
 few picoseconds from zero port error (its offset, the obufs' mismatch and a
@@ -397,26 +386,21 @@ is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
 at the other ends.
 
 The bench printed the counts below, each with the mean line over the dither
-less T in ps, in the CI run of 0ea7b88. The table is generated by `doc/modeltable.tcl`.
+less T in ps, in the CI run of beb7c4a. The table is generated by `doc/modeltable.tcl`.
 
 | Run | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| cold lock, 400 MHz | 1020 (+4.4) | 828 (-1.1) | 764 (-3.3) | 700 (-14.7) | 956 (-4.5) | 892 (-2.9) |
-| cold lock, 533 MHz | 764 (-2.6) | 700 (-4.4) | 4096 (+1876.4) | 4096 (+1877.9) | 956 (+0.6) | 764 (+5.5) |
-| relock, corner to inner, 400 MHz | 403 (+0.4) | 275 (-12.3) | 787 (-19.7) | 275 (-16.7) | 531 (+4.8) | 403 (+0.3) |
-| relock, inner to corner, 400 MHz | 467 (+4.4) | 339 (-1.1) | 403 (-17.3) | 339 (-14.7) | 403 (-4.5) | 467 (-2.9) |
-| relock, corner to inner, 533 MHz | 339 (+1.5) | 275 (-8.3) | 4096 | 4096 | 403 (+1.6) | 339 (+2.6) |
-| relock, inner to corner, 533 MHz | 339 (-2.6) | 339 (-4.4) | 4096 | 4096 | 403 (+0.6) | 403 (+5.5) |
-| relock with a carry | 723 (-9.1) at 400 MHz | 659 (-8.2) at 400 MHz | 915 (-2.3) at 400 MHz | 851 (-2.7) at 400 MHz | 531 (+4.4) at 400 MHz | 467 (-0.6) at 533 MHz |
-| `model.cold_lock_cycles` | 1020 | 828 | 4096 | 4096 | 956 | 892 |
-| `model.relock_cycles` | 723 | 659 | 4096 | 4096 | 531 | 467 |
+| cold lock, 400 MHz | 1020 (-11.7) | 956 (-8.3) | 892 (-6.9) | 828 (-18.5) | 1148 (-1.1) | 1212 (-10.8) |
+| cold lock, 533 MHz | 892 (-6.1) | 828 (-10.2) | 4096 (-20.4) | 764 (-15.2) | 1148 (-13.0) | 892 (+2.5) |
+| relock, corner to inner, 400 MHz | 339 (-5.1) | 339 (-3.3) | 339 (-4.4) | 275 (-14.2) | 531 (-6.6) | 531 (+0.2) |
+| relock, inner to corner, 400 MHz | 403 (-11.7) | 403 (-8.3) | 339 (-6.9) | 339 (-18.5) | 531 (-1.1) | 659 (+1.1) |
+| relock, corner to inner, 533 MHz | 339 (+1.0) | 339 (-2.9) | 4096 | 275 (-7.8) | 339 (+1.3) | 403 (+2.0) |
+| relock, inner to corner, 533 MHz | 339 (-6.1) | 403 (-10.2) | 4096 | 339 (-15.2) | 403 (+3.1) | 467 (+2.5) |
+| relock with a carry | 531 (+3.8) at 400 MHz | 723 (+5.4) at 533 MHz | 787 (-13.3) at 533 MHz | 723 (-11.2) at 400 MHz | 467 (+3.6) at 533 MHz | 723 (+6.1) at 533 MHz |
+| `model.cold_lock_cycles` | 1020 | 956 | 4096 | 828 | 1148 | 1212 |
+| `model.relock_cycles` | 531 | 723 | 4096 | 723 | 531 | 723 |
 
-lost stayed low in every relock run. At ss, 533 MHz four units at the
-shortest code are 61 ps (-40 C) and 199 ps (125 C) longer than T in the
-model's table, so the coarse ramp reads the line modulo T and the search
-ends at 2T; the model reports those runs as failed, with the locked line
-(3,767.9 and 3,764.5 ps), and the relocks that start from them as failed
-too. At ss the carry case goes down, from coarse 2, fine 3 at 400 MHz.
+lost stayed low in every relock run. At ss, -40 C the model's 533 MHz cold lock ends at coarse 1, fine 15 with its line 12.2 and 20.4 ps short of T over its dither, 0.4 ps outside its lock check, because the model's detector carries the transistor detector's midpoint (-8.4 ps there), so the 533 MHz relocks that start from it fail too. Everywhere else the model locks and relocks within its limits.
 The behavioural detector passes each input through a steep slicer into a
 1 ps RC, so the step control places time points at its crossings and its
 decision is right for data 2 ps either side of the clock at the loop's
@@ -444,16 +428,12 @@ delays less the mean master unit rising delay, with its sign. signoff runs
 the bench once for each of 30 seeds at ss with the kit's mismatch models, and
 each sample runs its searches in one ngspice process, because the kit draws
 each device's mismatch when the netlist is expanded. The row runs at ss at
--40 C and at 125 C. In the CI run of 0ea7b88, with the unit in the core's
-loads and the wiring at 1.225, four units at coarse 0, fine 0 are longer
-than T at both temperatures. At -40 C every sample stays at coarse 0, fine
-0 and the 30 figures run from -16.51 to -3.70 ps, the matching at the
-shortest code. At 125 C the line is longer than the bench's run, so every
-sample stops with no figure. The loop itself would lock at 2T there, which
-`lock_range_low` is meant to rule out and which misses at ss until the unit
-is redrawn. In the CI run of d380e18, at nominal wiring in the light
-fixture, the samples at -40 C ran from -11.74 to +9.46 ps at coarse 0, fine
-6 or 7.
+-40 C and at 125 C. In the CI run of beb7c4a, with the redrawn unit in the core's
+loads and the wiring at 1.225, the 30 samples run from -24.80 to -15.07 ps
+at -40 C (master code coarse 1, fine 16 without mismatch) and from -22.28
+to -15.12 ps at 125 C (coarse 1, fine 9), inside the row's 30 ps. Every
+sample is negative by about 19 ps, so most of the figure is systematic,
+not mismatch.
 
 The jitter bench drives the slave path of dll_core at 400 MHz with the slave
 at the code nearest T/4 (rising edge, ripple off). The supply is the corner
@@ -461,12 +441,13 @@ voltage with 30 mV peak-to-peak at 20 MHz behind 2 ohm, and three 20-cycle
 runs (ripple off, ripple from 0 and from 9 degrees) give each edge 40 ripple
 phases. `supply_pp_ps` is the peak-to-peak of the dqs90 edge time less the
 dqs edge time on the worse edge. The row runs at ss at -40 C and at 125 C.
-In the CI run of 0ea7b88 it was 31.08 ps rising and 28.56 ps falling at
--40 C, with the slave at coarse 1, fine 2, and 25.50 ps rising and 25.13 ps
-falling at 125 C, with the slave at coarse 0, fine 16. Of the rising figure
-the unit gives 21.5 and 14.5 ps, the receivers 2.7 and 3.1 ps and the obuf
-6.9 and 7.8 ps, so the row stays open until the coarse line's supply
-sensitivity falls. The bench takes the highest coarse code at fine 0 and
+In the CI run of beb7c4a it was 31.51 ps rising and 29.70 ps falling at
+-40 C, with the slave at coarse 3, fine 4, and 26.87 ps rising and 25.93 ps
+falling at 125 C, with the slave at coarse 2, fine 18. Of the rising figure
+the unit gives 22.05 and 15.88 ps, the receivers 2.92 and 3.44 ps and the
+obuf 6.55 and 7.55 ps, so the row stays open until the coarse line's supply
+sensitivity falls (section 7 gives it by stage). The bench takes the
+highest coarse code at fine 0 and
 then the fine code, where the controller's search ends one coarse code lower
 with a high fine code.
 
@@ -477,97 +458,144 @@ The core is then reset, the code loads through the retimes, and ck and dqs
 run at 533 MHz. Active power is the supply's mean over 16 whole input cycles.
 The controller's leakage is OpenSTA's report_power on its routed netlist
 from the flow (`make flow`, build/flow), with the kit's tt Liberty. A short run with each block group on its own
-supply gives the breakdown. In the CI run of 0ea7b88 the bench printed 7.55
-mW active at tt (held code coarse 0, fine 21) and 0.631 µW standby, and the
-breakdown: receivers 0.67 mW, units 3.27 mW, retimes 1.83 mW, obufs 1.47
-mW, detector 0.06 mW. Against the CI run of d380e18 (6.91 mW) the retimes
-take 0.37 mW more for the clock and enable wires of the floorplan (54 and
-49 fF against 12 fF), and the obufs and receivers 0.25 mW more for the
-longer links and detector wires.
+supply gives the breakdown. In the CI run of beb7c4a the bench printed 10.23
+mW active at tt (held code coarse 2, fine 20) and 0.684 µW standby, and the
+breakdown: receivers 0.73 mW, units 5.41 mW, retimes 2.02 mW, obufs 1.67
+mW, detector 0.07 mW. Against the CI run of 0ea7b88 (7.55 mW) the units
+take 2.14 mW more, because every coarse device but the static pull-ups is
+twice as wide, so `active_power` misses its 8 mW.
 
 ## 7 Drawn delay unit
 
 The delay unit is drawn in Magic by one script, `layout/dly_unit.tcl`, which
 places the kit's devices through Magic's sky130A generators and wires them
 by coordinates (`make layout` writes build/layout, with the GDS). The coarse
-line is twelve identical tiles in one orientation between two end blocks of
-dummy nfets and pfets, so every cell has a cell-like neighbour on each side.
-A tile has its nfets on a VSS rail, its pfets under a VDD rail and a channel
-of metal2 tracks between them, which the nfets reach on metal1 and the pfets
-through via stacks and metal3. A cell's forward output and return input
-leave at the tile's edges on the tracks of the next tile's forward input and
-the previous tile's return output, so the tiles abut. The fine stage and
-driver form one row under the coarse line, with each stage's load array
-between dummies beside its inverter. Every port is labelled on metal in the
-top cell: the input at the left end of the coarse line, the coarse codes on
-metal3 at the top edge, the fine codes and both outputs on metal3 at the
-bottom edge.
+line is twelve tiles of 6.83 um in one orientation between two end blocks of
+dummy devices, so every cell has a cell-like neighbour on each side. Cells
+1 to 11 share one tile, and cell 0, whose return NAND drives the fine
+stage, has a tile of its own with the same footprint. A tile holds two row
+blocks: the select inverter and the forward and turnaround NANDs, and
+under them, mirrored onto the shared VSS rail, the return NAND. Each block
+has its nfets and pfets on their rails with a channel of metal2 tracks
+between them. A cell's forward output and return input leave at the tile's
+edges on the tracks of the next tile's forward input and the previous
+tile's return output, so the tiles abut. The fine stage forms one row under
+the coarse line: its two inverters, each load array of ten devices between
+dummies, the switches and park pfets, and the tap inverter. Every port is
+labelled on metal in the top cell: the input at the left end of the coarse
+line, the coarse codes on metal3 at the top edge, the fine codes and both
+outputs on metal3 at the bottom edge.
 
 ![Drawn delay unit](doc/dly_unit_layout.png)
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
-which ended SIGNOFF OPEN in the CI run of 0ea7b88 because `lock_range_drawn`
-is open. Its other checks passed: zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, an LVS match in netgen, an area of 5,766 µm²
-(92.8 by 62.1 µm), and the planted fault of
-`tests/faults/tile_jog_via.patch` (a missing via in the tile's forward jog)
-caught by LVS. Its bench, named unit like the row's figure
+which ended SIGNOFF PASS in the CI run of beb7c4a. Its checks: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match in netgen, an
+area of 5,766 µm² (92.8 by 62.1 µm), and the planted fault of
+`tests/faults/tile_jog_via.patch` (a missing via in the tile's forward
+jog) caught by LVS. Its bench, named unit like the row's figure
 (`benches/unit_margin.tcl`), runs only the coarse sweeps at fine 0 and 31,
 from which the unit bench's own procedure gives the end margin of
-`lock_range_drawn`. `make extract` writes the extracted netlist, capacitance
-only, to build/extracted. Every bench of both configurations simulates that
-netlist in every unit position, and the unit's own wire estimates are gone
-from the schematic.
+`lock_range_drawn`. `make extract` writes the extracted netlist,
+capacitance only, to build/extracted. Every bench of both configurations
+simulates that netlist in every unit position.
 
 Each corner carries wire_cap, the factor on the drawn unit's extracted
 signal capacitance and on every wire estimate between blocks: 1.0 at tt,
-1.225 at ss and 0.899 at ff, the ratios that Magic's ngspice(hrhc) and
-ngspice(lrlc) styles give the drawn unit against its nominal style (559.4
-and 410.6 fF against 456.5 fF, printed by `make extract-corners`, which the
-build runs). The deck library writes signoff's netlist again with every
-capacitor but the VDD to VSS ones scaled (`benches/lib/wirecap.tcl`), the
-wire estimates are parameters of `circuits/wires.sp` taken from the core's
-floorplan (`doc/floorplan.md`), and a bench that finds no wire_cap fails.
-The unit bench and the model's table hold the unit in the core's loads
-(section 5).
+1.225 at ss and 0.899 at ff. Magic's ngspice(hrhc) and ngspice(lrlc)
+styles give the redrawn unit 656.6 and 485.1 fF against 531.6 fF in its
+nominal style (`make extract-corners`, which the build runs and CI prints),
+ratios of 1.235 and 0.913. The high-cap ratio lies 0.8 % above the lock's
+1.225, so the slow corner's wiring is that much light on this unit. The
+deck library writes signoff's netlist again with every capacitor but the
+VDD to VSS ones scaled (`benches/lib/wirecap.tcl`), the wire estimates are
+parameters of `circuits/wires.sp` taken from the core's floorplan
+(`doc/floorplan.md`), and a bench that finds no wire_cap fails. The unit
+bench and the model's table hold the unit in the core's loads (section 5).
 
 The unit bench on the extracted unit, in the core's loads and at each
-corner's wiring, gave the figures below in the CI run of 0ea7b88. Every
-row of the unit bench runs at each corner at -40 C and at 125 C. The table is generated by `doc/unittable.tcl`.
+corner's wiring, gave the figures below in the CI run of beb7c4a. Every row of the
+unit bench runs at each corner at -40 C and at 125 C. The table is
+generated by `doc/unittable.tcl`.
 
 | Figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| Minimum delay, worse edge (ps) | 350.4 | 395.8 | 484.3 | 524.4 | 270.6 | 315.9 |
-| Maximum delay, worse edge (ps) | 1550 | 1732 | 2157 | 2306 | 1186 | 1366 |
-| Largest coarse step, rise / fall (ps) | 99.23 / 98.9 | 109.3 / 109.2 | 143.9 / 143.5 | 148.9 / 148.6 | 74.46 / 74.24 | 85.57 / 85.51 |
-| Fine LSB, rise / fall (ps) | 4.537 / 4.368 | 5.245 / 5.315 | 5.458 / 5.509 | 6.065 / 6.506 | 3.751 / 3.562 | 4.494 / 4.404 |
-| Fine range over coarse step | 1.363 | 1.48 | 1.164 | 1.256 | 1.484 | 1.595 |
-| End margin (coarse steps) | 0.9033 | 0.4051 | -0.308 | -0.5682 | 2.275 | 1.451 |
-| Edge balance (ps) | 13.23 | 5.639 | 17.29 | 19.1 | 10.85 | 6.493 |
-| s/L, rise / fall | 21.08 / 21.95 | 19.77 / 19.66 | 24.06 / 23.86 | 23.27 / 21.68 | 19.4 / 20.4 | 17.96 / 18.45 |
-| K allowed | 20 | 18 | 22 | 20 | 18 | 16 |
-| Supply sensitivity (ps/mV) | 0.5332 | 0.4083 | 0.6396 | 0.5103 | 0.4361 | 0.3431 |
+| Minimum delay, worse edge (ps) | 217.5 | 241.8 | 291.6 | 311.8 | 170.4 | 198 |
+| Maximum delay, worse edge (ps) | 1204 | 1348 | 1611 | 1734 | 941.7 | 1102 |
+| Largest coarse step, rise / fall (ps) | 80.5 / 80.66 | 90.43 / 89.81 | 108.5 / 109.3 | 117.4 / 116.7 | 63.41 / 63.59 | 73.05 / 72.84 |
+| Fine LSB, rise / fall (ps) | 3.768 / 3.712 | 4.141 / 4.145 | 4.577 / 4.718 | 5.048 / 5.046 | 3.06 / 3.033 | 3.415 / 3.507 |
+| Fine range over coarse step | 1.414 | 1.413 | 1.305 | 1.329 | 1.472 | 1.447 |
+| End margin (coarse steps) | 2.764 | 2.194 | 1.368 | 1.094 | 4.251 | 3.313 |
+| Edge balance (ps) | 4.42 | 1.81 | 4.96 | 3.57 | 2.364 | 2.388 |
+| s/L, rise / fall | 20.79 / 20.98 | 21.22 / 21.23 | 22.97 / 22.23 | 22.36 / 22.43 | 19.64 / 19.82 | 21.16 / 20.56 |
+| K allowed | 19 | 20 | 21 | 21 | 18 | 19 |
+| Supply sensitivity (ps/mV) | 0.5454 | 0.4247 | 0.6975 | 0.5317 | 0.4524 | 0.3456 |
 
-Extraction put 8 to 9 fF of wiring on each coarse forward and return net,
-against the 0.5 fF that the schematic had estimated, and the first drawn unit
-ran at 0.6 of the schematic's speed. The unit was resized on its extracted
-curves: every coarse cell device is twice as wide, so the wiring loads it
-half as much; each fine load array is ten devices (bits 2 to 4 in capacitors
-four units wide, bits 4, 3 and 1 mirrored about the array's centre) in one
-row beside its inverter; the capacitors are 18 % longer, which keeps the
-fine range above 1.25 coarse steps at ss; and the fine pull-ups and the
-driver set the edge balance again. Every obuf carries an input dummy, so
-that it loads a receiver or a unit's driver as a unit input does. In the
-core's loads and at each corner's wiring the end margin misses one step at
-tt and ss, the minimum at ss lies above 440 ps at both temperatures, the
-fine range at ss cold falls to 1.164 steps, and the edge balance, set at
-27 C in a light fixture, misses 5 ps at every corner and temperature (5.6
-to 19.1 ps). These
-rows stay open until the unit is redesigned for the slow corner. K resets
-to 17; the smallest single-edge s/L is now 17.96 (ff, 125 C), where the
-bench allows 16, and fine_monotonic, which takes the carry codes at K = 17,
-is still met there (3.667 ps).
+The unit was redesigned for the slow corner (`doc/failures.md`, Unit for
+the slow corner). The driver after the fine stage is gone: the second fine
+inverter drives the unit output, and a small inverter on the first fine
+node drives the tap. Every coarse device but the two static pull-ups is
+twice as wide, in a tile half as long, and cell 0, which drives the fine
+stage, has a return pull-down 1.35 times as wide in a tile of its own. The
+fine stage was sized on the drawn unit's extraction at all six corner and
+temperature runs. The range, fine overlap and edge balance rows are met at
+every corner and temperature, the edge balance at ss, -40 C by 0.04 ps.
+The smallest single-edge s/L is 19.6 (ff, -40 C), so K resets to 18, and
+s/L less K stays at 5 or fewer. The half-length tile did not halve the
+coarse nets' capacitance, because the kit's devices carry their own
+contact straps, and the coarse step at ss, 125 C is 117 ps against the
+study's 105 ps.
+
+The slave path's supply sensitivity by stage, from the budget bench at ss,
+400 MHz (`doc/supplytable.tcl`, CI run of beb7c4a), is given below for the worse edge
+at each temperature. S is -d ln t / d ln VDD.
+
+At ss, -40 C (coarse 3, fine 4):
+
+| Stage | Delay (ps) | ps/mV | S |
+|---|---|---|---|
+| dqs receiver, stage 1 | 40.7 | 0.018 | -0.77 |
+| dqs receiver, stage 2 | 45.6 | -0.020 | 0.76 |
+| slave receiver, stage 1 | 42.3 | -0.024 | 0.95 |
+| slave receiver, stage 2 | 66.5 | -0.044 | 1.14 |
+| cell 0 forward NAND | 46.2 | -0.044 | 1.64 |
+| cell 1 forward NAND | 64.8 | -0.082 | 2.15 |
+| cell 2 forward NAND | 41.8 | -0.047 | 1.92 |
+| cell 3 turnaround NAND | 60.6 | -0.079 | 2.22 |
+| cell 3 return NAND | 42.8 | -0.050 | 2.00 |
+| cell 2 return NAND | 64.6 | -0.087 | 2.30 |
+| cell 1 return NAND | 46.1 | -0.055 | 2.02 |
+| cell 0 return NAND | 85.3 | -0.115 | 2.30 |
+| fine inverter 1 | 90.7 | -0.084 | 1.58 |
+| fine inverter 2, unit output | 82.1 | -0.096 | 2.00 |
+| obuf stage 1 | 56.0 | -0.045 | 1.37 |
+| obuf stage 2 | 82.6 | -0.058 | 1.20 |
+| obuf stage 3 | 57.5 | -0.029 | 0.87 |
+| obuf stage 4 | 93.7 | -0.113 | 2.06 |
+| slave path, rise | 1109.7 | -1.053 | 1.62 |
+
+At ss, 125 C (coarse 2, fine 18):
+
+| Stage | Delay (ps) | ps/mV | S |
+|---|---|---|---|
+| dqs receiver, stage 1 | 56.9 | 0.025 | -0.77 |
+| dqs receiver, stage 2 | 51.1 | -0.024 | 0.80 |
+| slave receiver, stage 1 | 65.9 | -0.036 | 0.95 |
+| slave receiver, stage 2 | 75.5 | -0.049 | 1.12 |
+| cell 0 forward NAND | 63.4 | -0.054 | 1.45 |
+| cell 1 forward NAND | 61.6 | -0.060 | 1.67 |
+| cell 2 turnaround NAND | 49.3 | -0.041 | 1.43 |
+| cell 2 return NAND | 60.5 | -0.057 | 1.61 |
+| cell 1 return NAND | 56.0 | -0.049 | 1.49 |
+| cell 0 return NAND | 79.7 | -0.074 | 1.58 |
+| fine inverter 1 | 154.5 | -0.096 | 1.06 |
+| fine inverter 2, unit output | 96.8 | -0.091 | 1.62 |
+| obuf stage 1 | 89.4 | -0.063 | 1.21 |
+| obuf stage 2 | 93.5 | -0.060 | 1.11 |
+| obuf stage 3 | 92.9 | -0.054 | 1.00 |
+| obuf stage 4 | 103.5 | -0.119 | 1.96 |
+| slave path, rise | 1250.5 | -0.902 | 1.23 |
 
 ## 8 Ports and registers
 
