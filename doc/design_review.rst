@@ -694,7 +694,7 @@ The earlier reviews' findings on the drawn unit's range, edge balance and
 supply jitter (D10, D11, P8) and on the redesign window (P12, P13) are
 covered by the unit's redesign for the slow corner (``doc/failures.md``,
 Unit for the slow corner). The table gives each with its cover. Figures are
-from the CI run of @RUN@ on the extracted unit in the core's loads at each
+from the CI run of beb7c4a on the extracted unit in the core's loads at each
 corner's wiring.
 
 .. list-table::
@@ -759,4 +759,4 @@ corner's wiring.
        one below the smallest single-edge s/L.
      - The unit bench's s/L (19.64 to 22.97, so s/L less K is at most
        4.97) and the model's carry relock at each corner's wiring (467 to
-       851 cycles at every corner and temperature).
+       787 cycles at every corner and temperature).
