@@ -1120,3 +1120,7 @@ about 126 minutes, over CI's two hours, so the redesign that let every
 bench run in full has pushed CI past the 2-core limit. The cost lies in the
 loop bench's three corners (about 1,650 s each), the mismatch samples and
 the model's six temperature runs; no cut has been tried on them since.
+The CI run of beb7c4a, with the detector search mended and every loop
+corner in full (loop 5,778 s over tt, ss and ff, mismatch 3,120 s, model
+2,909 s), took 284 CPU-minutes (280 user, 4 system) and 2,473 s of wall
+time, about 150 minutes at the two-core run's rate.
