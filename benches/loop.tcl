@@ -500,10 +500,15 @@ puts $file $modelText
 close $file
 # A model whose own lock check fails gives no model figures; the transistor
 # figures are still made and printed, and the bench exits 0 with the
-# model's rows left without a figure
+# model's rows left without a figure. Any other model failure stops the
+# bench.
 set modelFailure {}
 if {$status} {
-    set modelFailure "model run failed (see model_step.log): [lindex [split [string trim $modelText] \n] end]"
+    set reason "model run failed (see model_step.log): [lindex [split [string trim $modelText] \n] end]"
+    if {![regexp -line {^dll_model: step_\d+: lock at .* from T, outside \+-\d+ ps$} $modelText]} {
+        fail $reason
+    }
+    set modelFailure $reason
 }
 set modelCpu 0.0
 # the model prints each part's CPU, and may print their total as well
@@ -516,7 +521,7 @@ foreach {- part value} [regexp -all -inline -line {^cpu_(\w+)_s\s*=\s*(\S+)\s*$}
     }
     set modelCpu [expr {$modelCpu + $value}]
 }
-if {$modelCpu <= 0 && $modelFailure eq {}} {
+if {$modelCpu <= 0} {
     fail "the model printed no CPU time (see model_step.log)"
 }
 add_cpu model $modelCpu
