@@ -43,16 +43,18 @@ XN1R    mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.67  L=0.15 nf=1
 
 * unit capacitor W=0.42 L=2.27: L sets this stage's share of the LSB. Bits
 * 2 to 4 use capacitors four units wide, which keeps the array to ten
-* devices and its wiring off the node.
+* devices and its wiring off the node. Bits 0 and 1 are drawn 0.52 wide:
+* at 0.42 the narrow channel gave them 0.78 to 0.86 of their binary share,
+* and the steps into bits 2 to 4 reached 1.6 LSB.
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1000  c10   mid   c10   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=2.27 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XS10    c10   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK10    c10   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=2.27 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1100  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=2.27 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+XC1101  c11   mid   c11   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=2.27 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XS11    c11   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK11    c11   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units
@@ -83,16 +85,16 @@ XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.92  L=0.35 nf=1
 XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.04  L=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 
 * unit capacitor W=0.42 L=0.78: L sets this stage's share of the LSB, bits
-* 2 to 4 in capacitors four units wide
+* 2 to 4 in capacitors four units wide, bits 0 and 1 at W=0.52 as above
 * unit switch W=0.42: on-resistance times unit capacitance well under 10 ps
 * park pfet: minimum, it only holds the channel of an off load at VDD
 * load 0, 1 unit
-XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=0.78 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XS20    c20   f0    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK20    c20   f0    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 1, 2 units
-XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.42  L=0.78 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2100  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=0.78 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+XC2101  c21   out   c21   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=0.78 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XS21    c21   f1    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.84  L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK21    c21   f1    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load 2, 4 units

@@ -401,7 +401,7 @@ proc draw_tile {name a b first} {
 proc load_row {stage node l} {
     set row [list [list nl 1.68 $l VSS VSS VSS]]
     foreach bit {4 3 4 1 2 0 1 4 3 4} {
-        lappend row [list nl [expr {$bit >= 2 ? 1.68 : 0.42}] $l c$stage$bit $node c$stage$bit]
+        lappend row [list nl [expr {$bit >= 2 ? 1.68 : 0.52}] $l c$stage$bit $node c$stage$bit]
     }
     return [lappend row [list nl 1.68 $l VSS VSS VSS]]
 }
