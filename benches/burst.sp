@@ -27,7 +27,7 @@ Rdqs dqs_source dqs 50
 * Slave path as in the core
 * ----------------------------------------------------------------------------
 Xrx1  dqs   dqs_r vdd 0 ckrx
-Xrx2  dqs_r u5_in vdd 0 ckrx
+Xrx2  dqs_r u5_in f0 f1 f2 f3 f4 vdd 0 ckrx_fine
 Xunit u5_in s_out tap5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 vdd 0 dly_unit
 Xob   s_out dqs90 dqs90_b vdd 0 obuf
 Cdqs90   dqs90   0 200f

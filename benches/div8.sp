@@ -33,11 +33,12 @@ rreset reset_source rst_n 50
 * -----------------------------------------------------------------------------
 
 xreceiver      clock_pad clk     VDD 0 ckrx
-xreceiver_unit clk       unit_in VDD 0 ckrx
-xreceiver_ref  clk       ref_in  VDD 0 ckrx
+xreceiver_unit clk       unit_in 0 0 0 0 0 VDD 0 ckrx_fine
+xreceiver_ref  clk       ref_in  0 0 0 0 0 VDD 0 ckrx_fine
 cunit   unit_in 0 6f
 cref    ref_in  0 6f
 cretime clk     0 3f
+cfanout clk     0 {cw_ck_fanout}
 
 xdivider clk rst_n ctl_clk VDD 0 div8
 cbridge  ctl_clk 0 {cw_ctl}

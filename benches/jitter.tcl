@@ -72,7 +72,7 @@ proc path_deck {title coarse fine amplitude phase stop} {
     lappend lines "Cpad_dqs dqs VSS 200f" ""
     lappend lines "* receivers, slave unit and its obuf"
     lappend lines "Xrx_dqs   dqs   dqs_r VDD VSS ckrx"
-    lappend lines "Xrx_slave dqs_r u5_in VDD VSS ckrx"
+    lappend lines "Xrx_slave dqs_r u5_in [lrange $code 11 15] VDD VSS ckrx_fine"
     lappend lines "Xu5 u5_in s_out tap5 $code VDD VSS dly_unit"
     lappend lines "Xob_slave s_out dqs90 dqs90_b VDD VSS obuf"
     lappend lines "Cdqs90 dqs90 VSS 200f" ""

@@ -109,18 +109,22 @@ proc code_key {coarse fine} {
 # Line pass on transistors
 # -----------------------------------------------------------------------------
 # Four transistor units at given codes, with the receivers ahead, their
-# retime clock loads, both obufs and the detector. One transient steps
+# retime clock loads, both obufs and the detector, and the divider and the
+# slave retime's clock on the first receiver. One transient steps
 # through the codes in rising order, so the detector comes to each code from
 # a shorter line, as the transistor run comes to its held code: its latch
 # keeps a little of its last decision. Each code holds for six input cycles;
 # the first line edge after a change is left out, the next four are timed,
 # and the detector is read half a period after each reference edge that
-# meets one of them. Every error measured goes into lineErrors, by code.
+# meets one of them. Every error measured goes into lineErrors, by code,
+# and the skew at the detector's inputs (pd_d less pd_clk) into
+# detectorSkews.
 
 set lineErrors [dict create]
+set detectorSkews [dict create]
 
 proc line_pass {name codes {part line}} {
-    global folder period edge half maxima lineErrors
+    global folder period edge half maxima lineErrors detectorSkews
     set lead    4
     set segment 6
     set codes   [lsort -unique [lmap code $codes {format "%02d %02d" {*}$code}]]
@@ -133,7 +137,10 @@ proc line_pass {name codes {part line}} {
     puts $file [loopdeck::retime_clock]
     puts $file "Vdd vdd 0 {vdd}\nRck ck_source ck 50\nCpad_ck ck 0 200f"
     puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge 1e-9 $stop $stop $stop] { }])"
-    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in vdd 0 ckrx\nCw_ck_r ck_r 0 {cw_ck_fanout}"
+    puts $file "Xrx_ck ck ck_r vdd 0 ckrx\nXrx_line ck_r u1_in f0 f1 f2 f3 f4 vdd 0 ckrx_fine\nCw_ck_r ck_r 0 {cw_ck_fanout}"
+    puts $file "* the first receiver's other loads: divider and the slave retime's clock"
+    puts $file "Vrst rst_n 0 pwl(0 0 0.5n 0 0.56n {vdd})\nXdiv ck_r rst_n ctl_clk vdd 0 div8\nCw_ctl ctl_clk 0 {cw_ctl}"
+    puts $file "Xrt5 ck_r clk_local5 vdd 0 retime_clock"
     set chain {u1_in u2_in u3_in u4_in line_out}
     for {set k 1} {$k <= 4} {incr k} {
         puts $file "Xu$k [lindex $chain [expr {$k - 1}]] [lindex $chain $k] tap$k [deck::code_nodes {}] vdd 0 dly_unit"
@@ -145,7 +152,7 @@ proc line_pass {name codes {part line}} {
     }
     puts $file "Xob_line line_out pd_d pd_db vdd 0 obuf"
     puts $file "* reference path and detector as in the core, with its wires"
-    puts $file "Xrx_ref ck_r ref_in vdd 0 ckrx\nCw_ref ref_in 0 {cw_rx}"
+    puts $file "Xrx_ref ck_r ref_in f0 f1 f2 f3 f4 vdd 0 ckrx_fine\nCw_ref ref_in 0 {cw_rx}"
     puts $file "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf"
     puts $file "Cw_pdclk pd_clk 0 {cw_pd}\nCw_pdclkb pd_clk_b 0 {cw_pd}\nCw_pdd pd_d 0 {cw_pd}\nCw_pddb pd_db 0 {cw_pd}"
     puts $file "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd\nCw_pdq pd_q 0 {cw_pdq}"
@@ -178,6 +185,7 @@ proc line_pass {name codes {part line}} {
             puts $file "meas tran line_${coarse}_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
             # the reference edge one period later meets that line edge
             puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
+            puts $file "meas tran pdin_${coarse}_${fine}_$i trig v(pd_clk) val=$half rise=[expr {$rise + 1}] targ v(pd_d) val=$half rise=$rise"
         }
     }
     puts $file "rusage all\n.endc\n.end"
@@ -189,8 +197,9 @@ proc line_pass {name codes {part line}} {
         if {[catch {loopfig::line_pass_code $text $coarse $fine $period 4} result]} {
             fail "$result (see $name.log)"
         }
-        lassign $result lineError samples
+        lassign $result lineError samples skew
         dict set lineErrors [code_key $coarse $fine] $lineError
+        dict set detectorSkews [code_key $coarse $fine] $skew
         dict set decisions [code_key $coarse $fine] $samples
     }
     return $decisions
@@ -259,6 +268,7 @@ foreach code $fixtureCodes {
     dict set fixtureLines $code [expr {[dict get $lineErrors $key] + $period}]
 }
 set lineErrors [dict create]
+set detectorSkews [dict create]
 if {[catch {loopfig::fixture_line $fixtureLines $fixtureUnits $fixtureCodes} fixtureFigure]} {
     fail "fixture against the line: $fixtureFigure"
 }
@@ -398,12 +408,12 @@ foreach cycle {0 3} {
 puts $file [deck::pwl Vapply apply [concat 0 $applyTimes] [concat 0 $applyLevels]]
 puts $file [deck::pwl Vrst rst_n [list 0 0.2e-9 [expr {0.2e-9 + $edge}]] {0 0 {{vdd}}}]
 set bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-puts $file "Xrt [join [lmap k $bits {set x d$k}] { }] apply vdd tap rst_n [join [lmap k $bits {set x q$k}] { }] vdd 0 retime"
+puts $file "Xrt [join [lmap k $bits {set x d$k}] { }] apply vdd tap rst_n [join [lmap k $bits {set x q$k}] { }] clk_local enable vdd 0 retime"
 puts $file ".control\nset num_threads=1"
 puts $file "tran 10p [format %.6g [expr {$rtStart + 6.5 * $period}]] 0 @MAXSTEP@"
 set window [format %.6g [expr {$rtStart + 4.7 * $period}]]
 foreach {name bit direction} {rise_t q1 rise rise_f q14 rise fall_t q0 fall fall_f q15 fall} {
-    puts $file "meas tran $name trig v(xrt.clk_local) val=$half td=$window rise=1 targ v($bit) val=$half td=$window $direction=1"
+    puts $file "meas tran $name trig v(clk_local) val=$half td=$window rise=1 targ v($bit) val=$half td=$window $direction=1"
 }
 puts $file "rusage all\n.endc\n.end"
 close $file
@@ -560,6 +570,16 @@ if {$found} {
 }
 lassign $pair shortFine longFine heldFineT
 set steppedFineT [expr {$heldFineT == $shortFine ? $longFine : $shortFine}]
+
+# Static phase error: in lock the loop dithers on this pair, so the error
+# is the plain mean of its two codes' line errors, and beside it the mean
+# skew at the detector's inputs.
+if {[catch {
+    set phaseError [loopfig::pair_mean [by_fine $lineErrors $lockCoarse] $shortFine $longFine]
+    set phaseSkew  [loopfig::pair_mean [by_fine $detectorSkews $lockCoarse] $shortFine $longFine]
+} message]} {
+    fail "static phase error at coarse $lockCoarse: $message"
+}
 set stepDelays [unit_table step_table [list $lockCoarse $heldFineT $lockCoarse $steppedFineT]]
 set tableStep [expr {[dict get $stepDelays rise,$lockCoarse,$steppedFineT] - [dict get $stepDelays rise,$lockCoarse,$heldFineT]}]
 
@@ -707,20 +727,21 @@ if {$lockReason ne {}} {
     puts stderr "loop.tcl: settling run not locked at one period: $lockReason"
 }
 
-# Static error window: the last eight updates after the last carry, each
+# Settling run's window: the last eight updates after the last carry, each
 # code's transistor line error weighted by its share of the window. Codes
-# that no line pass has met yet are measured now.
+# that no line pass has met yet are measured now. It shows where the
+# stand-in loop settled against the core's own pair.
 set windowCodes {}
 if {[catch {loopfig::lock_window $updates [list $heldCoarse $heldFine] $windowUpdates} windowCodes]} {
-    lappend missing "phase_error_ps: $windowCodes"
+    lappend missing "settle_window_error_ps: $windowCodes"
     set windowCodes {}
 } else {
     set extra [unmeasured $windowCodes]
     if {[llength $extra]} {
         line_pass line_window $extra
     }
-    if {[catch {loopfig::code_mean $windowCodes $lineErrors} phaseError]} {
-        lappend missing "phase_error_ps: $phaseError"
+    if {[catch {loopfig::code_mean $windowCodes $lineErrors} windowError]} {
+        lappend missing "settle_window_error_ps: $windowError"
         set windowCodes {}
     }
 }
@@ -767,9 +788,14 @@ if {$lockedLine ne {}} {
     puts "settle_line_delay_ps = [ps [expr {$period + $lockedLine}]]"
     puts "settle_line_error_ps = [ps $lockedLine]"
 }
+puts "phase_error_ps = [ps $phaseError]"
+puts "phase_error_detector_ps = [ps $phaseSkew]"
+puts "phase_error_core_ps = [ps [expr {([lindex $held 0] + [lindex $stepped 0]) / 2.0}]]"
+puts "phase_error_fine_low = $shortFine"
+puts "phase_error_fine_high = $longFine"
 if {[llength $windowCodes]} {
-    puts "phase_error_ps = [ps $phaseError]"
-    puts "phase_error_standin_ps = [ps [loopfig::mean [lrange $stepErrors end-[expr {$windowUpdates - 1}] end]]]"
+    puts "settle_window_error_ps = [ps $windowError]"
+    puts "settle_window_standin_ps = [ps [loopfig::mean [lrange $stepErrors end-[expr {$windowUpdates - 1}] end]]]"
     set shares [dict create]
     foreach code $windowCodes {
         dict incr shares [join $code { }]
@@ -795,6 +821,7 @@ puts "line_start_error_ps = [ps $startError]"
 foreach key [lsort -dictionary [dict keys $lineErrors]] {
     lassign $key coarse fine
     puts "line_c${coarse}_f${fine}_error_ps = [ps [dict get $lineErrors $key]]"
+    puts "line_c${coarse}_f${fine}_detector_ps = [ps [dict get $detectorSkews $key]]"
 }
 dict for {key samples} $decisions {
     lassign $key coarse fine

@@ -41,7 +41,8 @@ proc pdmid::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# A level between 20 % and 80 % of the supply is an unresolved latch.
+# A level between 20 % and 80 % of the supply is a latch still resolving at
+# the next clock edge (u): the skew lies in the detector's metastable band.
 proc pdmid::decision {level vdd} {
     if {![string is double -strict $level] || ![string is double -strict $vdd] || $vdd <= 0} {
         error "garbled level '$level' or supply '$vdd'"
@@ -52,11 +53,13 @@ proc pdmid::decision {level vdd} {
     if {$level < 0.2 * $vdd} {
         return 0
     }
-    error "unresolved output at [format %.3f $level] V"
+    return u
 }
 
 # Samples are {skew decision} pairs. A data edge ahead of the clock (low skew)
 # must give 1, so the decisions fall from 1 to 0 exactly once as skew grows.
+# Unresolved samples (u) must lie between the two, and then mark the
+# midpoint themselves.
 proc pdmid::midpoint {samples} {
     if {[llength $samples] < 2} {
         error "midpoint needs at least two samples"
@@ -66,18 +69,27 @@ proc pdmid::midpoint {samples} {
             error "garbled sample '$sample'"
         }
         lassign $sample skew decision
-        if {![string is double -strict $skew] || $decision ni {0 1}} {
+        if {![string is double -strict $skew] || $decision ni {0 1 u}} {
             error "garbled sample '$sample'"
         }
     }
 
     set last_one   ""
     set first_zero ""
+    set open       {}
     foreach sample [lsort -real -index 0 $samples] {
         lassign $sample skew decision
-        if {$decision == 1} {
+        if {$decision eq "u"} {
+            if {$first_zero ne ""} {
+                error "unresolved decision at skew $skew above decision 0 at $first_zero"
+            }
+            lappend open $skew
+        } elseif {$decision == 1} {
             if {$first_zero ne ""} {
                 error "decision 1 at skew $skew above decision 0 at $first_zero"
+            }
+            if {[llength $open]} {
+                error "decision 1 at skew $skew above an unresolved decision at [lindex $open end]"
             }
             set last_one $skew
         } elseif {$first_zero eq ""} {
@@ -90,8 +102,8 @@ proc pdmid::midpoint {samples} {
     if {$first_zero <= $last_one} {
         error "decisions 1 and 0 at the same skew $first_zero"
     }
-    return [dict create midpoint [expr {($last_one + $first_zero) / 2.0}] \
-                        resolution [expr {$first_zero - $last_one}]]
+    set middle [expr {[llength $open] ? [tcl::mathop::+ {*}$open] / [llength $open] : ($last_one + $first_zero) / 2.0}]
+    return [dict create midpoint $middle resolution [expr {$first_zero - $last_one}]]
 }
 
 # Midpoint of larger magnitude, sign kept
@@ -161,8 +173,12 @@ proc pdmid::deck {skew vdd} {
     lappend lines "vdata data_source 0 [pwl [transitions $skew [data_shifts]] $vdd]"
     lappend lines "rclock clock_source clock_pad 50" "rdata data_source data_pad 50"
     lappend lines ""
-    lappend lines "xreceiver_clock clock_pad clock_in VDD 0 ckrx"
-    lappend lines "xreceiver_data data_pad data_in VDD 0 ckrx"
+    lappend lines "* receivers as in the core, the second ones at fine 16"
+    lappend lines "xreceiver_clock clock_pad clock_r VDD 0 ckrx"
+    lappend lines "xreceiver_data data_pad data_r VDD 0 ckrx"
+    lappend lines "xsecond_clock clock_r clock_in 0 0 0 0 VDD VDD 0 ckrx_fine"
+    lappend lines "xsecond_data data_r data_in 0 0 0 0 VDD VDD 0 ckrx_fine"
+    lappend lines "cw_clock_in clock_in 0 {cw_rx}" "cw_data_in data_in 0 {cw_rx}"
     lappend lines "xbuffer_clock clock_in clk clk_b VDD 0 obuf"
     lappend lines "xbuffer_data data_in d db VDD 0 obuf"
     lappend lines "xdetector clk d db q VDD 0 pd"
@@ -215,17 +231,17 @@ proc pdmid::run {skew} {
     foreach k {1 2 5 6} {
         set level($k) [decision [figure $figures q_edge$k] $vdd]
     }
-    if {$level(1) != 1 || $level(5) != 0} {
+    if {$level(1) ne "1" || $level(5) ne "0"} {
         error "latch not preset by the shifted data edges in $name"
     }
 
     set result [dict create skew $skew clock_to_q {}]
     dict set result sample1 [list [figure $figures skew_edge2] $level(2)]
     dict set result sample0 [list [figure $figures skew_edge6] $level(6)]
-    if {!$level(2)} {
+    if {$level(2) eq "0"} {
         dict lappend result clock_to_q [figure $figures q_fall]
     }
-    if {$level(6)} {
+    if {$level(6) eq "1"} {
         dict lappend result clock_to_q [figure $figures q_rise]
     }
     return $result
@@ -251,13 +267,21 @@ proc pdmid::next_skew {results} {
     foreach state {1 0} {
         set low  -1
         set high  1
+        set settled 0
         foreach result $results {
             set skew [dict get $result skew]
-            if {[lindex [dict get $result sample$state] 1]} {
+            set decision [lindex [dict get $result sample$state] 1]
+            if {$decision eq "u"} {
+                set settled 1
+            } elseif {$decision} {
                 set low [expr {max($low, $skew)}]
             } else {
                 set high [expr {min($high, $skew)}]
             }
+        }
+        # an unresolved sample has found this bracket's midpoint
+        if {$settled} {
+            continue
         }
         if {$high - $low > [lindex $widest 1] - [lindex $widest 0]} {
             set widest [list $low $high]

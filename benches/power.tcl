@@ -303,15 +303,20 @@ for {set k 0} {$k < 16} {incr k} {
     lappend q5 q5_$k
 }
 set codes [deck::code_nodes h]
+set fineCodes [lrange $codes 11 15]
 puts $file "Xrx_ck    ck     ck_r   vrx 0 ckrx"
-puts $file "Xrx_line  ck_r   u1_in  vrx 0 ckrx"
-puts $file "Xrx_ref   ck_r   ref_in vrx 0 ckrx"
+puts $file "Xrx_line  ck_r   u1_in  rl0 rl1 rl2 rl3 rl4 vrx 0 ckrx_fine"
+puts $file "Xrx_ref   ck_r   ref_in rr0 rr1 rr2 rr3 rr4 vrx 0 ckrx_fine"
 puts $file "Xrx_dqs   dqs    dqs_r  vrx 0 ckrx"
-puts $file "Xrx_slave dqs_r  u5_in  vrx 0 ckrx"
+puts $file "Xrx_slave dqs_r  u5_in  rs0 rs1 rs2 rs3 rs4 vrx 0 ckrx_fine"
+puts $file "* the receivers' code flops count with the receivers"
+puts $file "Xrc_line  $fineCodes clk1 en1 rst_n rl0 rl1 rl2 rl3 rl4 vrx 0 rx_code"
+puts $file "Xrc_ref   $fineCodes clk1 en1 rst_n rr0 rr1 rr2 rr3 rr4 vrx 0 rx_code"
+puts $file "Xrc_slave $fineCodes clk5 en5 rst_n rs0 rs1 rs2 rs3 rs4 vrx 0 rx_code"
 puts $file "Xu1 u1_in line_out tap1 $codes vmaster 0 dly_unit"
 puts $file "Xu5 u5_in s_out tap5 $codes vslave 0 dly_unit"
-puts $file "Xrt1 $codes apply vdd tap1 rst_n $q1 vrtmaster 0 retime"
-puts $file "Xrt5 $codes apply upd_ok ck_r rst_n $q5 vrtslave 0 retime"
+puts $file "Xrt1 $codes apply vdd tap1 rst_n $q1 clk1 en1 vrtmaster 0 retime"
+puts $file "Xrt5 $codes apply upd_ok ck_r rst_n $q5 clk5 en5 vrtslave 0 retime"
 puts $file "* slave tap dummy, as in the core"
 puts $file "Xtap5 tap5 tap5_local vdd 0 rt_clock"
 puts $file "Xob_ref   ref_in   pd_clk pd_clk_b vobpd  0 obuf"

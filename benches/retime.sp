@@ -72,7 +72,10 @@ Xcode15 one_source  d15 vdd 0 driver
 * Block under test
 * ----------------------------------------------------------------------------
 Xretime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
-+       q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 retime
++       q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_local enable vdd 0 retime
+* a second receiver's code flops on its clock and enable, as at units 1 and 4
+* and the slave
+Xreceiver d11 d12 d13 d14 d15 clk_local enable rst_n r0 r1 r2 r3 r4 vdd 0 rx_code
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -94,6 +97,12 @@ Cgate12 q12 0 2f
 Cgate13 q13 0 4f
 Cgate14 q14 0 8f
 Cgate15 q15 0 16.5f
+* the receiver's switch gates, as the unit's
+Crx0    r0  0 1f
+Crx1    r1  0 2f
+Crx2    r2  0 4f
+Crx3    r3  0 8f
+Crx4    r4  0 16.5f
 * about 40 um of metal from the register to the unit
 Cw0     q0  0 {cw_code}
 Cw1     q1  0 {cw_code}
@@ -182,7 +191,7 @@ foreach phase 1 2
   end
 
   let local_at = -1
-  meas tran local_at when v(xretime.clk_local)=$&half rise=1 td=$&load_edge
+  meas tran local_at when v(clk_local)=$&half rise=1 td=$&load_edge
   if local_at < 0
     let failed = 1
   end

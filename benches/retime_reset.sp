@@ -42,7 +42,7 @@ Xreset_driver reset_source rst_n vdd 0 driver
 * the register.
 Xunit   in out tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 vdd 0 dly_unit
 Xretime vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd tap rst_n
-+       t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 vdd 0 retime
++       t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 f0 f1 f2 f3 f4 clk_local enable vdd 0 retime
 
 * next unit input, two NAND2 inputs plus wire
 Cnext out 0 3f
@@ -69,7 +69,7 @@ Cw_next out 0 {cw_link}
 .ic v(xretime.xbit15.master)={vdd} v(xretime.xbit15.master_b)=0 v(xretime.xbit15.slave_b)=0 v(f4)={vdd}
 .ic v(xretime.xsync.master)={vdd} v(xretime.xsync.master_b)=0 v(xretime.xsync.slave_b)=0 v(xretime.load)={vdd}
 .ic v(xretime.xupdate.master)={vdd} v(xretime.xupdate.master_b)=0 v(xretime.xupdate.slave_b)=0 v(xretime.upd_ok_q)={vdd}
-.ic v(xretime.enable)={vdd}
+.ic v(enable)={vdd}
 
 * ----------------------------------------------------------------------------
 * Measurements

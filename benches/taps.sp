@@ -27,7 +27,7 @@ Xob_m m_out m_ob m_obb vdd 0 obuf
 Xob_s s_out s_ob s_obb vdd 0 obuf
 
 Xrt 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd m_tap vdd
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 retime
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_local enable vdd 0 retime
 
 * the core's slave tap dummy
 Xtap5 s_tap tap5_local vdd 0 rt_clock

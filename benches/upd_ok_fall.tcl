@@ -98,8 +98,8 @@ proc updfall::circuit {vdd} {
         "Rck ck_source ck 50" \
         "Cpad_ck ck 0 200f" \
         "Xrx_ck ck ck_r vdd 0 ckrx" \
-        "Xrx_line ck_r line_in vdd 0 ckrx" \
-        "Xrx_ref ck_r ref_in vdd 0 ckrx" \
+        "Xrx_line ck_r line_in 0 0 0 0 0 vdd 0 ckrx_fine" \
+        "Xrx_ref ck_r ref_in 0 0 0 0 0 vdd 0 ckrx_fine" \
         "Xdiv ck_r rst_n ctl_clk vdd 0 div8" \
         "Cw_ck_r ck_r 0 {cw_ck_fanout}" \
         "Cline line_in 0 9f" \
@@ -148,14 +148,18 @@ proc updfall::circuit {vdd} {
     for {set bit 0} {$bit < 16} {incr bit} {
         lappend outputs q$bit
     }
-    lappend lines "" "* slave retime" \
-        "Xretime [join $inputs] apply upd_ok ck_r rst_n [join $outputs] vdd 0 retime"
+    lappend lines "" "* slave retime and the slave receiver's code flops on its clock" \
+        "Xretime [join $inputs] apply upd_ok ck_r rst_n [join $outputs] clk_local enable vdd 0 retime" \
+        "Xreceiver [join [lrange $inputs 11 15]] clk_local enable rst_n r0 r1 r2 r3 r4 vdd 0 rx_code"
 
     # a coarse select, or both fine switches of one weight, and 40 um of wire
     set gates {5f 5f 5f 5f 5f 5f 5f 5f 5f 5f 5f 1f 2f 4f 8f 16.5f}
     lappend lines "" "* code loads"
     for {set bit 0} {$bit < 16} {incr bit} {
         lappend lines "Cgate$bit q$bit 0 [lindex $gates $bit]" "Cwire$bit q$bit 0 {cw_code}"
+    }
+    foreach bit {0 1 2 3 4} gate [lrange $gates 11 15] {
+        lappend lines "Creceiver$bit r$bit 0 $gate"
     }
     return [join $lines \n]
 }

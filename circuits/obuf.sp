@@ -14,11 +14,12 @@ XMN1  stage1 in     VSS    VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 nf=1 ad
 * 3.7x pfet: balanced edges
 XMP1  stage1 in     VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=2.8  L=0.35 nf=1 ad=0.812  as=0.812  pd=6.18  ps=6.18
 
-* Input dummy. The drawn unit's first cell and input wire draw about 20 fC
-* more than stage 1 on an edge, so these gates make the input load a
-* driver or receiver as a unit input does, within 1 fC at tt.
-XMDN  VSS    in     VSS    VSS sky130_fd_pr__nfet_01v8_lvt W=3.3  L=0.15 nf=1 ad=0.957  as=0.957  pd=7.18  ps=7.18
-XMDP  VDD    in     VDD    VDD sky130_fd_pr__pfet_01v8     W=6.6  L=0.15 nf=1 ad=1.914  as=1.914  pd=13.78 ps=13.78
+* Input dummy. Stage 1 and these gates load a receiver or a unit output as
+* the drawn unit's cell 0 and input wire do: a second receiver reaches an
+* obuf within 0.6 ps of its time into a unit, both edges, tt, ss and ff.
+* The reference and line paths into the detector rest on this match.
+XMDN  VSS    in     VSS    VSS sky130_fd_pr__nfet_01v8_lvt W=10.08 L=0.15 nf=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+XMDP  VDD    in     VDD    VDD sky130_fd_pr__pfet_01v8     W=13    L=0.15 nf=1 ad=3.77   as=3.77   pd=27.58 ps=27.58
 
 * stage 2, taper 1.8
 XMN2  stage2 stage1 VSS    VSS sky130_fd_pr__nfet_01v8_lvt W=1.45 L=0.15 nf=1 ad=0.4205 as=0.4205 pd=3.48  ps=3.48

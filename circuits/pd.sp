@@ -61,15 +61,27 @@ XMP9  set_n           left_buffer     VDD         VDD sky130_fd_pr__pfet_01v8   
 XMN11 reset_n         right_buffer    VSS         VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP10 reset_n         right_buffer    VDD         VDD sky130_fd_pr__pfet_01v8     W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* 0.84 um NAND: drives q into a 5 fF logic input
-XMP11 q               set_n           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP12 q               q_bar           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN12 q               q_bar           set_stack   VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84 um NANDs: each drives the other and one driver input
+XMP11 latch           set_n           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP12 latch           q_bar           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN12 latch           q_bar           set_stack   VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN13 set_stack       set_n           VSS         VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * same NAND on q_bar
 XMP13 q_bar           reset_n         VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP14 q_bar           q               VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN14 q_bar           q               reset_stack VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP14 q_bar           latch           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN14 q_bar           latch           reset_stack VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN15 reset_stack     reset_n         VSS         VSS sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* -----------------------------------------------------------------------------
+* Output driver
+* -----------------------------------------------------------------------------
+
+* The detector sits beside its obufs, so q crosses the core to the
+* controller. Two inverters keep that wire off the latch.
+XMN16 q_b             latch           VSS         VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP15 q_b             latch           VDD         VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.26 / 2.52: 80 fF of route in under 200 ps at ss
+XMN17 q               q_b             VSS         VSS sky130_fd_pr__nfet_01v8     W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMP16 q               q_b             VDD         VDD sky130_fd_pr__pfet_01v8     W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.56 ps=5.56
 
 .ends

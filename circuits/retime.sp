@@ -5,7 +5,10 @@
 .include rt_clock.sp
 
 .subckt retime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDD VSS
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_local enable VDD VSS
+
+* clk_local and enable leave the block for the code flops of a second
+* receiver beside it, which then load on the unit's own edge.
 
 * local clock buffer, beside the unit's tap
 Xclock clk clk_local VDD VSS rt_clock
@@ -65,5 +68,44 @@ Xbit12 d12 q12 clk_local enable rst_n VDD VSS rt_ff
 Xbit13 d13 q13 clk_local enable rst_n VDD VSS rt_ff
 Xbit14 d14 q14 clk_local enable rst_n VDD VSS rt_ff
 Xbit15 d15 q15 clk_local enable rst_n VDD VSS rt_ff
+
+.ends
+
+* ============================================================================
+* Receiver code: five flops for a second receiver's fine code
+* ============================================================================
+* They sample the fine code bits on the clock and enable of the retime
+* beside them, so the receiver's loads change one buffer after the unit's.
+.subckt rx_code d0 d1 d2 d3 d4 clk_local enable rst_n q0 q1 q2 q3 q4 VDD VSS
+
+* Buffers keep the five flops and their row off the retime's clock and
+* enable, whose settling time has under 10 ps to spare at ss.
+* clock: first stage minimum, second for five flop clocks and the row
+XMN1  clock_b  clk_local VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1  clock_b  clk_local VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2  clock    clock_b   VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMP2  clock    clock_b   VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.56 ps=5.56
+* enable: settles a cycle ahead of its clock edge, minimum
+XMN3  load_b   enable    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3  load_b   enable    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4  load     load_b    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4  load     load_b    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+Xbit0  d0  q0  clock load rst_n VDD VSS rt_ff
+Xbit1  d1  q1  clock load rst_n VDD VSS rt_ff
+Xbit2  d2  q2  clock load rst_n VDD VSS rt_ff
+Xbit3  d3  q3  clock load rst_n VDD VSS rt_ff
+Xbit4  d4  q4  clock load rst_n VDD VSS rt_ff
+
+* taps off the retime, the row, flop to receiver switch
+Cwtap    clk_local VSS {cw_rx_tap}
+Cwentap  enable    VSS {cw_rx_tap}
+Cwclk    clock     VSS {cw_rx_clock}
+Cwenable load      VSS {cw_rx_enable}
+Cwq0     q0        VSS {cw_code}
+Cwq1     q1        VSS {cw_code}
+Cwq2     q2        VSS {cw_code}
+Cwq3     q3        VSS {cw_code}
+Cwq4     q4        VSS {cw_code}
 
 .ends

@@ -7,7 +7,7 @@
 * metal3.
 
 * receivers and clock fan-out
-.param cw_ck_fanout = {34.8e-15 * wire_cap}  ; 150 um: first ck receiver to its four loads
+.param cw_ck_fanout = {160e-15 * wire_cap}   ; 720 um: first ck receiver to its four loads, two equal branches
 .param cw_rx        = {9.0e-15 * wire_cap}   ; 41 um: second receiver to unit 1, unit 5 or obuf, a link's route
 .param cw_dqs_r     = {2.8e-15 * wire_cap}   ; 12 um: first dqs receiver to the second
 
@@ -16,9 +16,9 @@
 .param cw_tap       = {0.9e-15 * wire_cap}   ; 4 um: tap to its retime clock stage
 
 * detector and controller
-.param cw_pd        = {67.2e-15 * wire_cap}  ; 297 um: obuf to detector, all four matched
+.param cw_pd        = {3.5e-15 * wire_cap}   ; 15 um: obuf to detector beside it, all four matched
 .param cw_ctl       = {31.0e-15 * wire_cap}  ; 141 um: divider to controller
-.param cw_pdq       = {5.8e-15 * wire_cap}   ; 25 um: detector to controller
+.param cw_pdq       = {78e-15 * wire_cap}    ; 358 um: detector's output driver to controller
 
 * retime block
 .param cw_code      = {7.2e-15 * wire_cap}   ; 31 um: code flop to its code pin, the longest (fine)
@@ -26,3 +26,8 @@
 .param cw_rt_update = {2.8e-15 * wire_cap}   ; 12 um: upd_ok flop to the load and enable gates
 .param cw_rt_load   = {2.6e-15 * wire_cap}   ; 12 um: sync flop to the enable gate
 .param cw_rt_enable = {71.7e-15 * wire_cap}  ; 314 um: enable along the 16 code flops
+
+* receiver code flops
+.param cw_rx_tap    = {2.3e-15 * wire_cap}   ; 10 um: retime clock or enable to the buffer
+.param cw_rx_clock  = {15.0e-15 * wire_cap}  ; 68 um: retime clock along the five flops
+.param cw_rx_enable = {15.0e-15 * wire_cap}  ; 68 um: retime enable along the five flops

@@ -344,6 +344,7 @@ def write_opened(folder, netlist, coarse):
     parts = ["* Written by model/budget.py from %s: the slave path's blocks with" % netlist,
              "* their inner path nodes as ports, for pins, kicks and noise inputs",
              opened(text, "ckrx", ["middle"]),
+             opened(text, "ckrx_fine", ["mid"]),
              opened(text, "dly_unit", [node for _, node in unit_nodes(coarse)]),
              opened(text, "obuf", ["stage1", "stage2", "stage3"])]
     path = os.path.join(folder, "path_open_c%d.sp" % coarse)
@@ -418,7 +419,7 @@ class Bench:
             "",
             "* receivers, slave unit and its obuf",
             "Xrx_dqs   dqs   dqs_r VDD VSS rx_dqs_mid ckrx_open",
-            "Xrx_slave dqs_r u5_in VDD VSS rx_slave_mid ckrx_open",
+            "Xrx_slave dqs_r u5_in %s VDD VSS rx_slave_mid ckrx_fine_open" % " ".join(pins.split()[11:16]),
             "Xu5 u5_in s_out tap5 %s VDD VSS %s dly_unit_open" % (pins, inner),
             "Xob_slave s_out dqs90 dqs90_b VDD VSS ob_stage1 ob_stage2 ob_stage3 obuf_open",
             "Cdqs90 dqs90 VSS 200f",

@@ -482,8 +482,8 @@ def block_deck(header, netlist, vdd):
              "Rsrc src ck 50",
              "Cpad ck 0 200f",
              "Xrx_ck ck ck_r vdd 0 ckrx",
-             "Xrx_line ck_r u1_in vdd 0 ckrx",
-             "Xrx_ref ck_r ref_in vdd 0 ckrx",
+             "Xrx_line ck_r u1_in 0 0 0 0 0 vdd 0 ckrx_fine",
+             "Xrx_ref ck_r ref_in 0 0 0 0 0 vdd 0 ckrx_fine",
              "Xu1 u1_in u1_out u1_tap %s vdd 0 dly_unit" % " ".join(["0"] * 16),
              "Xob_ref ref_in pd_clk pd_clk_b vdd 0 obuf",
              "Xpd pd_clk pd_d pd_db pd_q vdd 0 pd",
@@ -535,8 +535,11 @@ def pd_deck(header, netlist, vdd, skew):
              "Vclock clock_source 0 %s" % pd_pwl(0, [0] * 7, vdd),
              "Vdata data_source 0 %s" % pd_pwl(skew, PD_SHIFTS, vdd),
              "Rclock clock_source clock_pad 50", "Rdata data_source data_pad 50",
-             "Xrx_clock clock_pad clock_in vdd 0 ckrx",
-             "Xrx_data data_pad data_in vdd 0 ckrx",
+             "Xrx_clock clock_pad clock_r vdd 0 ckrx",
+             "Xrx_data data_pad data_r vdd 0 ckrx",
+             "Xsecond_clock clock_r clock_in 0 0 0 0 vdd vdd 0 ckrx_fine",
+             "Xsecond_data data_r data_in 0 0 0 0 vdd vdd 0 ckrx_fine",
+             "Cw_clock_in clock_in 0 {cw_rx}", "Cw_data_in data_in 0 {cw_rx}",
              "Xob_clock clock_in clk clk_b vdd 0 obuf",
              "Xob_data data_in d db vdd 0 obuf",
              "Xpd clk d db q vdd 0 pd",
@@ -556,30 +559,39 @@ def pd_deck(header, netlist, vdd, skew):
 
 
 def decision(level, vdd):
+    """1 or 0, or "u" for a latch still resolving at the next clock edge:
+    the skew then lies in the detector's metastable band."""
     if level > 0.8 * vdd:
         return 1
     if level < 0.2 * vdd:
         return 0
-    raise ModelError("detector output unresolved at %.3f V" % level)
+    return "u"
 
 
 def midpoint(samples):
     """Skew halfway between the last 1 and the first 0; the decisions must
     fall from 1 to 0 as skew grows. The measured skews carry the time
     step's resolution, so a 1 and a 0 may swap within PD_FINEST of the
-    change; the midpoint is then the middle of that band."""
+    change; the midpoint is then the middle of that band. Unresolved
+    samples (u) must lie in the band and then mark the midpoint."""
     if len(samples) < 2:
         raise ModelError("a midpoint needs two samples")
     for _, value in samples:
-        if value not in (0, 1):
+        if value not in (0, 1, "u"):
             raise ModelError("garbled decision %r" % (value,))
     ones = [skew for skew, value in samples if value == 1]
     zeros = [skew for skew, value in samples if value == 0]
+    unresolved = [skew for skew, value in samples if value == "u"]
     if not ones or not zeros:
         raise ModelError("no change of decision across the samples")
     last_one, first_zero = max(ones), min(zeros)
     if last_one - first_zero > PD_FINEST:
         raise ModelError("decision 1 at %.4g above a 0 at %.4g" % (last_one, first_zero))
+    for skew in unresolved:
+        if skew < last_one - PD_FINEST or skew > first_zero + PD_FINEST:
+            raise ModelError("unresolved decision at %.4g outside %.4g to %.4g" % (skew, last_one, first_zero))
+    if unresolved:
+        return sum(unresolved) / len(unresolved), first_zero - last_one
     return (last_one + first_zero) / 2, first_zero - last_one
 
 
@@ -605,9 +617,12 @@ def pd_midpoint(runner, header, netlist, vdd):
             high = min([r["skew"] for r in results if r[state][1] == 0], default=None)
             if low is None or high is None:
                 raise ModelError("the detector gives one decision across +-%g ps" % (PD_SPAN * 1e12))
+            # an unresolved sample has found this bracket's midpoint
+            if any(r[state][1] == "u" for r in results):
+                continue
             if widest is None or high - low > widest[1] - widest[0]:
                 widest = (low, high)
-        if widest[1] - widest[0] < PD_FINEST:
+        if widest is None or widest[1] - widest[0] < PD_FINEST:
             break
         sample(sum(widest) / 2)
     one, _ = midpoint([r["after_one"] for r in results])

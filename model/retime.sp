@@ -11,11 +11,15 @@
 .subckt retime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + apply upd_ok clk rst_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ VDD VSS
++ clk_local enable VDD VSS
 Xregister d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + apply upd_ok clk rst_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + VDD VSS retime_register
+* The clock passes through; enable carries no level, so a bench that runs
+* this stand-in leaves the receivers' code flops out.
+Rclock  clk    clk_local 1
+Renable enable VSS       1meg
 .ends
 
 .subckt retime_register d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

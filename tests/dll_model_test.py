@@ -666,8 +666,23 @@ class MidpointTest(unittest.TestCase):
     def test_decision_levels(self):
         self.assertEqual(model.decision(1.7, 1.8), 1)
         self.assertEqual(model.decision(0.1, 1.8), 0)
+        self.assertEqual(model.decision(0.9, 1.8), "u")
+        self.assertEqual(model.decision(0.37, 1.8), "u")
+
+    def test_unresolved_sample_marks_the_midpoint(self):
+        samples = [(-10 * PS, 1), (2.5 * PS, "u"), (4 * PS, 0), (20 * PS, 0)]
+        for ordered in (samples, samples[::-1]):
+            middle, width = model.midpoint(ordered)
+            self.assertAlmostEqual(middle / PS, 2.5, places=6)
+            self.assertAlmostEqual(width / PS, 14, places=6)
+
+    def test_unresolved_sample_outside_the_band_fails(self):
         with self.assertRaises(model.ModelError):
-            model.decision(0.9, 1.8)
+            model.midpoint([(-10 * PS, 1), (4 * PS, 0), (6 * PS, "u")])
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-10 * PS, "u"), (-2 * PS, 1), (4 * PS, 0)])
+        with self.assertRaises(model.ModelError):
+            model.midpoint([(-10 * PS, "u"), (-2 * PS, 0)])
 
 
 # -----------------------------------------------------------------------------

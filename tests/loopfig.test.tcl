@@ -346,18 +346,37 @@ check::fails chain_period {loopfig::chain_errors $ports 0 0 1} {*positive*}
 
 set period 1.876e-9
 set passText "noise\n"
-foreach delay {1.904e-9 1.906e-9 1.908e-9 1.906e-9} level {0.02 0.01 0.02 0.03} i {0 1 2 3} {
+foreach delay {1.904e-9 1.906e-9 1.908e-9 1.906e-9} level {0.02 0.01 0.02 0.03} skew {14e-12 16e-12 15e-12 15e-12} i {0 1 2 3} {
     append passText "line_3_12_$i          =  $delay targ=  4.1e-08 trig=  3.9e-08\n"
     append passText "pd_3_12_$i            =  $level\n"
+    append passText "pdin_3_12_$i          =  $skew targ=  4.2e-08 trig=  4.2e-08\n"
     append passText "line_13_12_$i         =  1.856e-09 targ=  6.1e-08 trig=  5.9e-08\n"
     append passText "pd_13_12_$i           =  1.79\n"
+    append passText "pdin_13_12_$i         =  -3.5e-11\n"
 }
-lassign [loopfig::line_pass_code $passText 3 12 $period 4] passError passSamples
+lassign [loopfig::line_pass_code $passText 3 12 $period 4] passError passSamples passSkew
 check::near pass_long $passError 30e-12 1e-16
 check::that pass_samples {$passSamples eq {0.02 0.01 0.02 0.03}}
-lassign [loopfig::line_pass_code $passText 13 12 $period 4] passError passSamples
+check::near pass_skew $passSkew 15e-12 1e-16
+lassign [loopfig::line_pass_code $passText 13 12 $period 4] passError passSamples passSkew
 check::near pass_short $passError -20e-12 1e-16
 check::that pass_short_samples {$passSamples eq {1.79 1.79 1.79 1.79}}
+check::near pass_short_skew $passSkew -35e-12 1e-16
+check::fails pass_no_skew {loopfig::line_pass_code [string map {pdin_3_12_2 pdin_x} $passText] 3 12 $period 4} {*no detector input skew*edge 2*}
+check::fails pass_garbled_skew {loopfig::line_pass_code [string map {-3.5e-11 failed} $passText] 13 12 $period 4} {*no detector input skew at coarse 13*}
+
+# -----------------------------------------------------------------------------
+# Mean over the dither pair: a 30 ps step across the decision, both orders
+# -----------------------------------------------------------------------------
+
+set pairErrors [dict create 7 -42.2e-12 8 -12.1e-12 9 20e-12]
+check::near pair_short [loopfig::pair_mean $pairErrors 7 8] -27.15e-12 1e-16
+check::near pair_long [loopfig::pair_mean $pairErrors 8 9] 3.95e-12 1e-16
+check::near pair_order [loopfig::pair_mean [dict create 8 -42.2e-12 9 -12.1e-12] 8 9] [loopfig::pair_mean [dict create 8 -12.1e-12 9 -42.2e-12] 8 9] 1e-18
+check::fails pair_not_adjacent {loopfig::pair_mean $pairErrors 7 9} {*not an adjacent pair*}
+check::fails pair_reversed {loopfig::pair_mean $pairErrors 8 7} {*not an adjacent pair*}
+check::fails pair_missing {loopfig::pair_mean $pairErrors 9 10} {*no value at fine 10*}
+check::fails pair_garbled {loopfig::pair_mean [dict create 7 x 8 1e-12] 7 8} {*no value at fine 7*}
 check::fails pass_missing_edge {loopfig::line_pass_code $passText 3 12 $period 5} {*no line delay at coarse 3, fine 12, edge 4*}
 check::fails pass_missing_code {loopfig::line_pass_code $passText 3 11 $period 4} {*no line delay at coarse 3, fine 11*}
 check::fails pass_garbled {loopfig::line_pass_code [string map {1.908e-9 failed} $passText] 3 12 $period 4} {*edge 2*}

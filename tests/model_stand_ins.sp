@@ -97,11 +97,11 @@ Vrt_one    rt_one    0  pwl(0 {vdd}  10n {vdd}  10.05n 0)
 Xretime  rt_one rt_one VSS VSS VSS VSS rt_one rt_one rt_one VSS rt_one VSS VSS rt_one VSS rt_one
 +        rt_apply VDD rt_clock rt_reset
 +        rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15
-+        VDD VSS  retime
++        rt_clock_local rt_enable VDD VSS  retime
 Xblocked rt_one rt_one VSS VSS VSS VSS rt_one rt_one rt_one VSS rt_one VSS VSS rt_one VSS rt_one
 +        rt_apply VSS rt_clock rt_reset
 +        bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15
-+        VDD VSS  retime
++        bq_clock_local bq_enable VDD VSS  retime
 
 Bretime_value  retime_value  0  V = (v(rq0) + 2*v(rq1) + 4*v(rq2) + 8*v(rq3) + 16*v(rq4)
 +  + 32*v(rq5) + 64*v(rq6) + 128*v(rq7) + 256*v(rq8) + 512*v(rq9) + 1024*v(rq10)

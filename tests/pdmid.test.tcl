@@ -66,6 +66,24 @@ check_near "midpoint independent of sample order" 1e-12 1e-16 {
 check_near "midpoint off zero" -27e-12 1e-16 {
     dict get [pdmid::midpoint {{-40e-12 1} {-30e-12 1} {-24e-12 0} {0 0}}] midpoint
 }
+check_near "unresolved sample marks the midpoint" 2.5e-12 1e-16 {
+    dict get [pdmid::midpoint {{-10e-12 1} {2.5e-12 u} {4e-12 0} {20e-12 0}}] midpoint
+}
+check_near "unresolved samples, their mean" 3e-12 1e-16 {
+    dict get [pdmid::midpoint {{3.5e-12 u} {-10e-12 1} {2.5e-12 u} {4e-12 0}}] midpoint
+}
+check_near "unresolved sample keeps the bracket's resolution" 14e-12 1e-16 {
+    dict get [pdmid::midpoint {{-10e-12 1} {2.5e-12 u} {4e-12 0}}] resolution
+}
+check_error "unresolved above decision 0" "*unresolved decision*above decision 0*" {
+    pdmid::midpoint {{-10e-12 1} {4e-12 0} {6e-12 u}}
+}
+check_error "decision 1 above unresolved" "*decision 1*above an unresolved*" {
+    pdmid::midpoint {{-10e-12 u} {-2e-12 1} {4e-12 0}}
+}
+check_error "unresolved alone" "*no change*" {
+    pdmid::midpoint {{-10e-12 u} {-2e-12 0}}
+}
 check_error "swapped decision sign" "*decision 1*above decision 0*" {
     pdmid::midpoint {{-10e-12 0} {-2e-12 0} {4e-12 1} {20e-12 1}}
 }
@@ -124,6 +142,12 @@ check_near "next skew, brackets in the other order" -5e-12 1e-16 {
 check "next skew stops at the finest step" "" {
     pdmid::next_skew [list [result 1.0e-12 1 1] [result 1.1e-12 0 0]]
 }
+check_near "next skew leaves an unresolved bracket" 7.5e-12 1e-16 {
+    pdmid::next_skew [list [result -10e-12 1 1] [result 0 u 1] [result 5e-12 0 1] [result 10e-12 0 0]]
+}
+check "next skew stops once both brackets are unresolved" "" {
+    pdmid::next_skew [list [result -10e-12 1 1] [result 0 u u] [result 10e-12 0 0]]
+}
 
 # -----------------------------------------------------------------------------
 # Levels, logs and stimulus
@@ -131,7 +155,8 @@ check "next skew stops at the finest step" "" {
 
 check "high level" 1 {pdmid::decision 1.62 1.71}
 check "low level"  0 {pdmid::decision 0.02 1.71}
-check_error "mid-rail level" "*unresolved*" {pdmid::decision 0.9 1.8}
+check "mid-rail level" u {pdmid::decision 0.9 1.8}
+check "just above the low band" u {pdmid::decision 0.37 1.8}
 check_error "garbled level" "*garbled*" {pdmid::decision high 1.8}
 
 set log "q_edge2             =  1.800000e+00\nskew_edge2          =  4.375002e-11 targ=  4.16e-09 trig=  4.12e-09\nskew_edge2 = 9\n"

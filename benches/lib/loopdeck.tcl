@@ -94,7 +94,9 @@ proc loopdeck::settle_core {path} {
     regsub -all {\n\+} $text { } text
 
     set units   {Xu1 settle_unit_first Xu2 settle_unit_middle Xu3 settle_unit_middle Xu4 settle_unit_last}
-    set dropped {Xrx_dqs Xrx_slave Xu5 Xtap5 Cw_dqs_r Cw_u5 Cw_s Cw_tap5 Xrt5}
+    set dropped {Xrx_dqs Xrx_slave Xu5 Xtap5 Cw_dqs_r Cw_u5 Cw_s Cw_tap5 Xrt5 Xrc_line Xrc_ref Xrc_slave}
+    # each master receiver takes its code straight from its unit's register
+    set receivers {Xrx_line 1 Xrx_ref 4}
     set idle    {Xob_slave}
     set seen {}
     set lines {}
@@ -134,6 +136,13 @@ proc loopdeck::settle_core {path} {
             lappend lines [join [lreplace $words 1 1 VSS] { }]
             continue
         }
+        if {[dict exists $receivers $name]} {
+            lappend seen $name
+            set unit [dict get $receivers $name]
+            set codes [lmap bit {11 12 13 14 15} {set x q${unit}_$bit}]
+            lappend lines [join [lreplace $words 3 7 {*}$codes] { }]
+            continue
+        }
         if {[dict exists $units $name]} {
             lappend seen $name
             lappend lines [join [lreplace $words end end [dict get $units $name]] { }]
@@ -141,7 +150,7 @@ proc loopdeck::settle_core {path} {
         }
         lappend lines [join $words { }]
     }
-    foreach name [concat [dict keys $units] $dropped $idle] {
+    foreach name [concat [dict keys $units] [dict keys $receivers] $dropped $idle] {
         if {$name ni $seen} {
             error "$path has no $name, so the settling run's core cannot be made from it"
         }
@@ -175,10 +184,13 @@ proc loopdeck::fitted_retime {rise fall} {
     set ports {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 apply upd_ok clk rst_n
                q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDD VSS}
     set inner [string map {" clk " " clk_local "} " [join $ports { }] "]
+    set outer [linsert $ports end-2 clk_local enable]
     return [join [list \
-        ".subckt retime [join $ports { }]" \
+        ".subckt retime [join $outer { }]" \
         "Xclock clk clk_local VDD VSS retime_clock" \
         "Xregister[string trimright $inner] retime_register rise=[format %.6g $rise] fall=[format %.6g $fall]" \
+        "* no level on enable: the settling core takes the receivers' codes from the units'" \
+        "Renable enable VSS 1meg" \
         ".ends"] "\n"]
 }
 

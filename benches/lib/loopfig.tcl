@@ -171,9 +171,11 @@ proc loopfig::pair_values {pairs} {
 # -----------------------------------------------------------------------------
 # Line pass results of one code
 # -----------------------------------------------------------------------------
-# The line pass prints "line_C_F_I = delay" (u1_in to line_out, rising) and
-# "pd_C_F_I = level" for edges I from 0 to count - 1 at coarse C, fine F.
-# Returns {mean line delay less the period, detector samples}.
+# The line pass prints "line_C_F_I = delay" (u1_in to line_out, rising),
+# "pd_C_F_I = level" and "pdin_C_F_I = skew" (that line edge at pd_d less
+# the next reference edge at pd_clk) for edges I from 0 to count - 1 at
+# coarse C, fine F. Returns {mean line delay less the period, detector
+# samples, mean detector input skew}.
 
 proc loopfig::line_pass_code {text coarse fine period count} {
     if {$period <= 0} {
@@ -181,6 +183,7 @@ proc loopfig::line_pass_code {text coarse fine period count} {
     }
     set errors {}
     set samples {}
+    set inputs {}
     for {set i 0} {$i < $count} {incr i} {
         if {![regexp -line "^line_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "no line delay at coarse $coarse, fine $fine, edge $i"
@@ -190,8 +193,31 @@ proc loopfig::line_pass_code {text coarse fine period count} {
             error "no detector sample at coarse $coarse, fine $fine, edge $i"
         }
         lappend samples $value
+        if {![regexp -line "^pdin_${coarse}_${fine}_$i\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "no detector input skew at coarse $coarse, fine $fine, edge $i"
+        }
+        lappend inputs $value
     }
-    return [list [loopfig::mean $errors] $samples]
+    return [list [loopfig::mean $errors] $samples [loopfig::mean $inputs]]
+}
+
+# -----------------------------------------------------------------------------
+# Static phase error over the dither pair
+# -----------------------------------------------------------------------------
+# In lock the controller alternates between the two adjacent fine codes
+# across the detector's decision, so the error over the dither is the plain
+# mean of the two codes' errors. values is keyed by fine code.
+
+proc loopfig::pair_mean {values low high} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high != $low + 1} {
+        error "fine codes $low and $high are not an adjacent pair"
+    }
+    foreach fine [list $low $high] {
+        if {![dict exists $values $fine] || ![string is double -strict [dict get $values $fine]]} {
+            error "no value at fine $fine"
+        }
+    }
+    return [expr {([dict get $values $low] + [dict get $values $high]) / 2.0}]
 }
 
 # -----------------------------------------------------------------------------
