@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 * Inverter 1
 * ----------------------------------------------------------------------------
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.35  L=0.35 nf=1 ad=1.8415 as=1.8415 pd=13.28 ps=13.28
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.45  L=0.35 nf=1 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
 XP1R    mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8       W=4.24  L=0.15 nf=1 ad=1.2296 as=1.2296 pd=9.06 ps=9.06
 XN1     mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=3.32  L=0.15 nf=1 ad=0.9628 as=0.9628 pd=7.22 ps=7.22
 XN1R    mid   in    VSS   VSS  sky130_fd_pr__nfet_01v8       W=0.67  L=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
@@ -46,7 +46,7 @@ XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1
 * ----------------------------------------------------------------------------
 XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=11.37 L=0.15 nf=1 ad=3.2973 as=3.2973 pd=23.32 ps=23.32
 XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.92  L=0.35 nf=1 ad=2.0068 as=2.0068 pd=14.42 ps=14.42
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.04  L=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.0  L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * loads 0 to 4
 XC2000  c20   out   c20   VSS  sky130_fd_pr__nfet_01v8_lvt   W=0.52  L=0.78 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62

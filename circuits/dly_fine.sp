@@ -34,7 +34,7 @@
 * Inverter 1
 * ----------------------------------------------------------------------------
 * LVT pull-up at L 0.35: its strength moves little with temperature
-XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.35  L=0.35 nf=1 ad=1.8415 as=1.8415 pd=13.28 ps=13.28
+XP1     mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.45  L=0.35 nf=1 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
 * regular pull-up beside it: faster hot, takes the hot rising edge's lag
 XP1R    mid   in    VDD   VDD  sky130_fd_pr__pfet_01v8       W=4.24  L=0.15 nf=1 ad=1.2296 as=1.2296 pd=9.06 ps=9.06
 * LVT pull-down, with a small regular one that sets the cold falling edge
@@ -82,7 +82,7 @@ XK14    c14   f4    VDD   VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=0.15 nf=1
 * cold end; the LVT pull-down sets the unit's fixed fall less rise.
 XP2     out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8       W=11.37 L=0.15 nf=1 ad=3.2973 as=3.2973 pd=23.32 ps=23.32
 XP2L    out   mid   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt   W=6.92  L=0.35 nf=1 ad=2.0068 as=2.0068 pd=14.42 ps=14.42
-XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.04  L=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XN2     out   mid   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt   W=5.0  L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * unit capacitor W=0.42 L=0.78: L sets this stage's share of the LSB, bits
 * 2 to 4 in capacitors four units wide, bits 0 and 1 at W=0.52 as above

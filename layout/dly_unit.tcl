@@ -424,12 +424,12 @@ proc draw_fine {} {
         {skip 0}
     } [load_row 1 mid 2.27] {
         {nl 0.42 0.15 tap  mid  VSS}
-        {nl 5.04 0.15 VSS  mid  out}
+        {nl 5.0 0.15 VSS  mid  out}
     } [load_row 2 out 0.78] [switches 2 g lower]]
     # inverter 2's and the tap's pull-up gates drop to mid once
     set upper [concat [switches 1 f upper] {
         {skip @5}
-        {pl 6.35 0.35 VDD  cout  mid}
+        {pl 6.45 0.35 VDD  cout  mid}
         {p  4.24 0.15 mid  cout  VDD}
         {skip @19}
         {p  0.84 0.15 tap  gates VDD}
