@@ -12,8 +12,9 @@
 #               updates.
 #   line        four transistor units with their retime clock loads, the
 #               receivers, obufs and detector, at given codes.
-#   transistor  the whole core on transistors for 21.5 input cycles, one
-#               fine step across the detector's decision point.
+#   transistor  the whole core on transistors for 31.5 input cycles at the
+#               line pass's lock code and the codes on either side, which
+#               give the core's own pair and the static phase error.
 #   model       the behavioural loop's step response from the held code.
 #   fixture     the unit bench's fixture at two codes against a line pass
 #               there, before anything else.
@@ -115,8 +116,8 @@ proc code_key {coarse fine} {
 # a shorter line, as the transistor run comes to its held code: its latch
 # keeps a little of its last decision. Each code holds for six input cycles;
 # the first line edge after a change is left out, the next four are timed,
-# and the detector is read half a period after each reference edge that
-# meets one of them. Every error measured goes into lineErrors, by code,
+# and the detector is read a period after each reference edge that meets
+# one of them. Every error measured goes into lineErrors, by code,
 # and the skew at the detector's inputs (pd_d less pd_clk) into
 # detectorSkews.
 
@@ -183,8 +184,11 @@ proc line_pass {name codes {part line}} {
         for {set i 0} {$i < 4} {incr i} {
             set rise [expr {$base + 2 + $i}]
             puts $file "meas tran line_${coarse}_${fine}_$i trig v(u1_in) val=$half rise=$rise targ v(line_out) val=$half rise=$rise"
-            # the reference edge one period later meets that line edge
-            puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half fall=[expr {$rise + 1}]"
+            # the reference edge one period later meets that line edge; its
+            # decision is read a period later still, at the next reference
+            # edge, because the detector's driver takes up to half a period
+            # at ss
+            puts $file "meas tran pd_${coarse}_${fine}_$i find v(pd_q) when v(ref_in)=$half rise=[expr {$rise + 2}]"
             puts $file "meas tran pdin_${coarse}_${fine}_$i trig v(pd_clk) val=$half rise=[expr {$rise + 1}] targ v(pd_d) val=$half rise=$rise"
         }
     }
@@ -553,9 +557,9 @@ if {[llength $extra]} {
 # -----------------------------------------------------------------------------
 # Pair of fine codes across the detector's decision
 # -----------------------------------------------------------------------------
-# The pair of adjacent fine codes on either side of the detector's decision
-# point (more delay asked at one, less at the next) is taken into the
-# whole-core run; the loop dithers between them.
+# The pair of adjacent fine codes on either side of the line pass's decision
+# point (more delay asked at one, less at the next). Its code nearer T
+# starts the whole-core run, which finds the core's own pair around it.
 
 set found [catch {loopfig::decision_straddle [by_fine $decisions $lockCoarse] [by_fine $lineErrors $lockCoarse] $half} pair]
 if {$found} {
@@ -569,42 +573,39 @@ if {$found} {
     }
 }
 lassign $pair shortFine longFine heldFineT
-set steppedFineT [expr {$heldFineT == $shortFine ? $longFine : $shortFine}]
-
-# Static phase error: in lock the loop dithers on this pair, so the error
-# is the plain mean of its two codes' line errors, and beside it the mean
-# skew at the detector's inputs.
-if {[catch {
-    set phaseError [loopfig::pair_mean [by_fine $lineErrors $lockCoarse] $shortFine $longFine]
-    set phaseSkew  [loopfig::pair_mean [by_fine $detectorSkews $lockCoarse] $shortFine $longFine]
-} message]} {
-    fail "static phase error at coarse $lockCoarse: $message"
-}
-set stepDelays [unit_table step_table [list $lockCoarse $heldFineT $lockCoarse $steppedFineT]]
-set tableStep [expr {[dict get $stepDelays rise,$lockCoarse,$steppedFineT] - [dict get $stepDelays rise,$lockCoarse,$heldFineT]}]
-
 # -----------------------------------------------------------------------------
-# Transistor run: the whole core across the lock point
+# Transistor run: the whole core around the lock point
 # -----------------------------------------------------------------------------
 # Codes and apply follow the controller's protocol: a code and its apply
 # change together and apply stays high for one controller cycle. The code
-# nearer T loads after reset; one fine step to the other side follows at
-# cycle 11. Six detector samples and six line edges are taken on each side.
-# A start from the operating point with the code set in the retime flops
-# was tried and saved nothing: the node sets cost gmin stepping, and the
-# units lost line edges for the first four cycles.
+# of the line pass's pair nearer T loads after reset, the code above it at
+# cycle 11 and the code below it at cycle 21, so the core's own detector
+# shows on which adjacent pair it changes its decision. Six detector
+# samples and six line edges are taken at each code. A start from the
+# operating point with the code set in the retime flops was tried and saved
+# nothing: the node sets cost gmin stepping, and the units lost line edges
+# for the first four cycles.
 
-set trStart   1e-9
-set trReset   [expr {$trStart + 0.8 * $period}]
-set loadAt    [expr {$trStart + 1.3 * $period}]
-set stepAt    [expr {$trStart + 11.3 * $period}]
-set trEnd     [expr {$trStart + 21.5 * $period}]
-set heldFrom  [expr {$trStart + 5 * $period}]
-set heldTo    [expr {$stepAt - 0.3 * $period}]
-set afterFrom [expr {$stepAt + 3.7 * $period}]
-set afterTo   [expr {$trEnd - 1.2 * $period}]
-set heldBits  [deck::code_bits $lockCoarse $heldFineT]
-set stepBits  [deck::code_bits $lockCoarse $steppedFineT]
+set runFines [list $heldFineT [expr {$heldFineT + 1}] [expr {$heldFineT - 1}]]
+if {$heldFineT < 1 || $heldFineT > 30} {
+    fail "the lock code's fine $heldFineT has no neighbour on one side at coarse $lockCoarse"
+}
+set stepDelays [unit_table step_table [list $lockCoarse $heldFineT $lockCoarse [expr {$heldFineT + 1}]]]
+set tableStep [expr {[dict get $stepDelays rise,$lockCoarse,[expr {$heldFineT + 1}]] - [dict get $stepDelays rise,$lockCoarse,$heldFineT]}]
+
+set trStart [expr {1e-9}]
+set trReset [expr {$trStart + 0.8 * $period}]
+set segment 10
+set trEnd   [expr {$trStart + (1.5 + [llength $runFines] * $segment) * $period}]
+set windows {}
+set changes {}
+for {set k 0} {$k < [llength $runFines]} {incr k} {
+    set change [expr {$trStart + (1.3 + $k * $segment) * $period}]
+    lappend changes $change
+    set from [expr {$change + 3.7 * $period}]
+    set to   [expr {$change + ($segment - 0.3) * $period}]
+    lappend windows [list $from $to]
+}
 
 set trPath [file join $folder transistor.sp]
 set file [open $trPath w]
@@ -613,15 +614,31 @@ puts $file [deck::core_sources]
 puts $file "Vdqs dqs_source 0 0\nCpd_q pd_q 0 {cw_pdq}\nCctl ctl_clk 0 {cw_ctl}"
 puts $file "Vck ck_source 0 pwl([join [deck::clock $period $edge $trStart $trEnd $trEnd $trEnd] { }])"
 puts $file [deck::pwl Vrst rst_n [list 0 $trReset [expr {$trReset + $edge}]] {0 0 {{vdd}}}]
-foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] held [concat $heldBits $heldBits] stepped [concat $stepBits $heldBits] {
-    puts $file [deck::pwl V$node $node [list 0 $loadAt [expr {$loadAt + $edge}] $stepAt [expr {$stepAt + $edge}]] \
-        [list 0 0 [deck::level $held] [deck::level $held] [deck::level $stepped]]]
+set heldBits [deck::code_bits $lockCoarse $heldFineT]
+set position 0
+foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] {
+    set times {0}
+    set levels {0}
+    set last 0
+    foreach change $changes fine $runFines {
+        set bits [expr {$position < 16 ? [deck::code_bits $lockCoarse $fine] : $heldBits}]
+        set level [deck::level [lindex $bits [expr {$position % 16}]]]
+        lappend times $change [expr {$change + $edge}]
+        lappend levels $last $level
+        set last $level
+    }
+    puts $file [deck::pwl V$node $node $times $levels]
+    incr position
 }
-set applyHigh  [expr {$loadAt + 8 * $period}]
-set applyAgain [expr {$stepAt + 8 * $period}]
-puts $file [deck::pwl Vm_apply m_apply [list 0 $loadAt [expr {$loadAt + $edge}] $applyHigh [expr {$applyHigh + $edge}] \
-    $stepAt [expr {$stepAt + $edge}] $applyAgain [expr {$applyAgain + $edge}]] {0 0 {{vdd}} {{vdd}} 0 0 {{vdd}} {{vdd}} 0}]
-puts $file [deck::pwl Vs_apply s_apply [list 0 $loadAt [expr {$loadAt + $edge}]] {0 0 {{vdd}}}]
+set times {0}
+set levels {0}
+foreach change $changes {
+    set close [expr {$change + 8 * $period}]
+    lappend times $change [expr {$change + $edge}] $close [expr {$close + $edge}]
+    lappend levels 0 {{vdd}} {{vdd}} 0
+}
+puts $file [deck::pwl Vm_apply m_apply $times $levels]
+puts $file [deck::pwl Vs_apply s_apply [list 0 [lindex $changes 0] [expr {[lindex $changes 0] + $edge}]] {0 0 {{vdd}}}]
 puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q [deck::code_nodes m] m_apply [deck::code_nodes s] s_apply vdd 0 dll_core"
 set vectors {v(xcore.u1_in) v(xcore.u2_in) v(xcore.u3_in) v(xcore.u4_in) v(xcore.line_out) v(pd_q) v(ctl_clk) v(xcore.ref_in)}
 puts $file ".control"
@@ -638,44 +655,51 @@ set text [run_deck transistor $trPath $maxima {} deck::run_core]
 if {[catch {
     set columns [loopfig::read_table [file join $folder transistor.txt]]
     set times   [dict get $columns time]
-    set held    {}
-    set stepped {}
+
+    # line errors at each code, both edges
+    set coreErrors [dict create]
+    set coreFallErrors [dict create]
     foreach direction {rise fall} {
         set edges [lmap node $ports {loopfig::crossings $times [dict get $columns v($node)] $half $direction}]
-        lappend held    [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period $heldFrom $heldTo]]]
-        lappend stepped [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period $afterFrom $afterTo]]]
+        foreach fine $runFines window $windows {
+            set value [loopfig::mean [loopfig::pair_values [loopfig::chain_errors $edges $period {*}$window]]]
+            dict set [expr {$direction eq "rise" ? "coreErrors" : "coreFallErrors"}] $fine $value
+        }
     }
 
-    # each unit's own step, rising edges
+    # each unit's own step from the held code to the one above, rising edges
     set unitSteps {}
     for {set k 0} {$k < 4} {incr k} {
         set in  [loopfig::crossings $times [dict get $columns v([lindex $ports $k])] $half rise]
         set out [loopfig::crossings $times [dict get $columns v([lindex $ports [expr {$k + 1}]])] $half rise]
-        set unitHeld    [loopfig::mean [loopfig::unit_delays $in $out $heldFrom $heldTo]]
-        set unitStepped [loopfig::mean [loopfig::unit_delays $in $out $afterFrom $afterTo]]
-        lappend unitSteps [expr {$unitStepped - $unitHeld}]
+        set unitHeld  [loopfig::mean [loopfig::unit_delays $in $out {*}[lindex $windows 0]]]
+        set unitAbove [loopfig::mean [loopfig::unit_delays $in $out {*}[lindex $windows 1]]]
+        lappend unitSteps [expr {$unitAbove - $unitHeld}]
     }
     set stepError [loopfig::step_error_pct $unitSteps [lrepeat 4 $tableStep]]
 
-    # detector samples half a period after each reference edge
-    set heldInstants {}
-    set afterInstants {}
-    foreach reference [loopfig::crossings $times [dict get $columns v(xcore.ref_in)] $half rise] {
-        set instant [expr {$reference + $period / 2}]
-        if {$instant > $heldFrom && $instant < $heldTo} {
-            lappend heldInstants $instant
-        } elseif {$instant > $afterFrom && $instant < $trEnd} {
-            lappend afterInstants $instant
+    # detector samples a period after each reference edge, at the next one
+    set references [loopfig::crossings $times [dict get $columns v(xcore.ref_in)] $half rise]
+    set coreSamples [dict create]
+    foreach fine $runFines window $windows {
+        lassign $window from to
+        set instants {}
+        foreach reference $references {
+            set instant [expr {$reference + $period}]
+            if {$instant > $from && $instant < $to + $period / 2} {
+                lappend instants $instant
+            }
         }
+        dict set coreSamples $fine [loopfig::samples $times [dict get $columns v(pd_q)] $instants]
     }
-    set heldSamples  [loopfig::samples $times [dict get $columns v(pd_q)] $heldInstants]
-    set afterSamples [loopfig::samples $times [dict get $columns v(pd_q)] $afterInstants]
-    # more delay wanted at the shorter code of the pair, less at the longer
-    set heldWant    [expr {$heldFineT == $shortFine ? "more" : "less"}]
-    set steppedWant [expr {$heldFineT == $shortFine ? "less" : "more"}]
-    set heldRight   [loopfig::right_samples $heldSamples $half $heldWant]
-    set afterRight  [loopfig::right_samples $afterSamples $half $steppedWant]
-    set sideSamples [expr {min($heldRight, $afterRight)}]
+
+    # the core's own pair: more delay asked at the shorter code, less at the
+    # longer, and its right samples on the poorer side
+    lassign [loopfig::decision_straddle $coreSamples $coreErrors $half] coreLow coreHigh
+    set lowRight  [loopfig::right_samples [dict get $coreSamples $coreLow] $half more]
+    set highRight [loopfig::right_samples [dict get $coreSamples $coreHigh] $half less]
+    set sideSamples [expr {min($lowRight, $highRight)}]
+    set phaseCore [loopfig::pair_mean $coreErrors $coreLow $coreHigh]
 
     set dividerEdges [loopfig::crossings $times [dict get $columns v(ctl_clk)] $half rise]
     if {[llength $dividerEdges] < 2} {
@@ -683,10 +707,25 @@ if {[catch {
     }
     set ratio [expr {([lindex $dividerEdges end] - [lindex $dividerEdges 0]) / (([llength $dividerEdges] - 1) * $period)}]
 } message]} {
-    fail $message
+    fail "transistor run: $message"
 }
-if {abs([lindex $held 0]) > $lockLimit} {
-    puts stderr "loop.tcl: the transistor line at its lock code is [format %.1f [expr {[lindex $held 0] * 1e12}]] ps from one period"
+set heldError [dict get $coreErrors $heldFineT]
+if {abs($heldError) > $lockLimit} {
+    puts stderr "loop.tcl: the transistor line at its lock code is [format %.1f [expr {$heldError * 1e12}]] ps from one period"
+}
+
+# Static phase error on the core's own pair: the whole core's line error
+# there, and beside it the line pass's error and detector skew at the same
+# codes.
+set extra [unmeasured [list [list $lockCoarse $coreLow] [list $lockCoarse $coreHigh]]]
+if {[llength $extra]} {
+    line_pass line_core $extra
+}
+if {[catch {
+    set phaseLine [loopfig::pair_mean [by_fine $lineErrors $lockCoarse] $coreLow $coreHigh]
+    set phaseSkew [loopfig::pair_mean [by_fine $detectorSkews $lockCoarse] $coreLow $coreHigh]
+} message]} {
+    fail "static phase error at coarse $lockCoarse: $message"
 }
 
 # -----------------------------------------------------------------------------
@@ -755,7 +794,7 @@ if {$modelFailure eq {}} {
         fail "model comparison: $agreement"
     }
     lassign $agreement modelError modelCompared
-    if {[catch {loopfig::model_fine_step $modelText $heldFineT $steppedFineT} modelStep]} {
+    if {[catch {loopfig::model_fine_step $modelText $heldFineT [expr {$heldFineT + 1}]} modelStep]} {
         fail "model step: $modelStep"
     }
 }
@@ -788,11 +827,13 @@ if {$lockedLine ne {}} {
     puts "settle_line_delay_ps = [ps [expr {$period + $lockedLine}]]"
     puts "settle_line_error_ps = [ps $lockedLine]"
 }
-puts "phase_error_ps = [ps $phaseError]"
+puts "phase_error_ps = [ps $phaseCore]"
+puts "phase_error_line_ps = [ps $phaseLine]"
 puts "phase_error_detector_ps = [ps $phaseSkew]"
-puts "phase_error_core_ps = [ps [expr {([lindex $held 0] + [lindex $stepped 0]) / 2.0}]]"
-puts "phase_error_fine_low = $shortFine"
-puts "phase_error_fine_high = $longFine"
+puts "phase_error_fine_low = $coreLow"
+puts "phase_error_fine_high = $coreHigh"
+puts "line_pass_fine_low = $shortFine"
+puts "line_pass_fine_high = $longFine"
 if {[llength $windowCodes]} {
     puts "settle_window_error_ps = [ps $windowError]"
     puts "settle_window_standin_ps = [ps [loopfig::mean [lrange $stepErrors end-[expr {$windowUpdates - 1}] end]]]"
@@ -832,20 +873,26 @@ dict for {key samples} $decisions {
     puts "line_c${coarse}_f${fine}_more_samples = $high"
 }
 puts "transistor_fine = $heldFineT"
-puts "transistor_step_fine = $steppedFineT"
-puts "transistor_line_delay_ps = [ps [expr {$period + [lindex $held 0]}]]"
-puts "transistor_lock_error_ps = [ps [lindex $held 0]]"
-puts "transistor_lock_error_fall_ps = [ps [lindex $held 1]]"
-puts "transistor_stepped_error_ps = [ps [lindex $stepped 0]]"
-puts "transistor_line_step_ps = [ps [expr {[lindex $stepped 0] - [lindex $held 0]}]]"
+puts "transistor_line_delay_ps = [ps [expr {$period + $heldError}]]"
+puts "transistor_lock_error_ps = [ps $heldError]"
+puts "transistor_lock_error_fall_ps = [ps [dict get $coreFallErrors $heldFineT]]"
+foreach fine [lsort -integer $runFines] {
+    puts "transistor_f${fine}_error_ps = [ps [dict get $coreErrors $fine]]"
+    puts "transistor_f${fine}_fall_error_ps = [ps [dict get $coreFallErrors $fine]]"
+    set high 0
+    foreach sample [dict get $coreSamples $fine] {
+        incr high [expr {$sample > $half}]
+    }
+    puts "transistor_f${fine}_more_samples = $high"
+    puts "transistor_f${fine}_samples = [llength [dict get $coreSamples $fine]]"
+}
+puts "transistor_line_step_ps = [ps [expr {[dict get $coreErrors [expr {$heldFineT + 1}]] - $heldError}]]"
 foreach step $unitSteps k {1 2 3 4} {
     puts "transistor_unit${k}_step_ps = [ps $step 3]"
 }
 puts "table_step_ps = [ps $tableStep 3]"
 puts "transistor_step_error_pct = [format %.1f $stepError]"
 puts "transistor_side_samples = $sideSamples"
-puts "transistor_held_samples = [llength $heldSamples]"
-puts "transistor_stepped_samples = [llength $afterSamples]"
 puts "transistor_divide_ratio = [format %.4f $ratio]"
 if {$modelFailure eq {}} {
     puts "model_error_pct = [format %.2f $modelError]"
@@ -862,7 +909,7 @@ if {$modelFailure eq {}} {
     puts "model_lock_update = $modelLock"
     puts "model_step_ps = [ps [expr {abs($modelStep)}]]"
 }
-puts "transistor_one_step_ps = [ps [expr {abs([lindex $stepped 0] - [lindex $held 0])}]]"
+puts "transistor_one_step_ps = [ps [expr {abs([dict get $coreErrors [expr {$heldFineT + 1}]] - $heldError)}]]"
 puts "settle_simulated_ns = [format %.1f [expr {$end * 1e9}]]"
 set total 0
 # the fixture's CPU was printed with its figure

@@ -43,7 +43,7 @@ class DatasheetError(Exception):
 
 SOURCES = [
     ("loop.transistor_", "layout and schematic, transistor run"),
-    ("loop.phase_error", "layout and schematic, line pass"),
+    ("loop.phase_error", "layout and schematic, transistor run"),
     ("loop.model_",      "model against line pass"),
     ("loop.",            "stand-ins, settling run"),
     ("model.",           "model"),

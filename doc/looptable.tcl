@@ -18,15 +18,18 @@ set table {
     {"Settling run: updates, of them locked at the end" "{updates}, {locked_updates}"}
     {"Settling run: line delay over the lock window (ps)" "{settle_line_delay_ps}"}
     {"Settling run: lock code" "{lock_coarse}, {lock_fine}"}
-    {"Static phase error: transistor line / stand-in line (ps)" "{phase_error_ps} / {phase_error_standin_ps}"}
-    {"Transistor run: fine codes stepped" "{transistor_fine} to {transistor_step_fine}"}
+    {"Settling run's window: transistor line / stand-in line (ps)" "{settle_window_error_ps} / {settle_window_standin_ps}"}
+    {"Line pass's pair (fine)" "{line_pass_fine_low}, {line_pass_fine_high}"}
+    {"Core's pair (fine), from the transistor run" "{phase_error_fine_low}, {phase_error_fine_high}"}
+    {"Static phase error on the core's pair: transistor run / line pass / detector inputs (ps)" "{phase_error_ps} / {phase_error_line_ps} / {phase_error_detector_ps}"}
+    {"Transistor run: lock code's fine" "{transistor_fine}"}
     {"Transistor run: line delay at the code (ps)" "{transistor_line_delay_ps}"}
     {"Transistor run: line error at the code, rising / falling (ps)" "{transistor_lock_error_ps} / {transistor_lock_error_fall_ps}"}
     {"Transistor run: right samples on the poorer side" "{transistor_side_samples}"}
     {"Transistor run: worst unit step against the table (%)" "{transistor_step_error_pct}"}
     {"Transistor run: divider period ratio" "{transistor_divide_ratio}"}
     {"Model against transistor line (% of 50 ps), updates compared" "{model_error_pct}, {model_compared_updates}"}
-    {"One fine step at the lock pair, model / transistor run (ps)" "{model_step_ps} / {transistor_one_step_ps}"}
+    {"One fine step above the lock code, model / transistor run (ps)" "{model_step_ps} / {transistor_one_step_ps}"}
     {"ngspice's own times (s): table, settling run, line pass, transistor run, model, sum" "{table_cpu_s}, {settle_cpu_s}, {line_cpu_s}, {transistor_cpu_s}, {model_cpu_s}, {bench_cpu_s}"}
     {"Bench CPU, every child included (s)" "{process_cpu_s}"}
 }

@@ -77,7 +77,7 @@ proc source {figure netlist} {
     switch -glob -- $figure {
         loop.transistor_*  { return "transistor run: $netlists" }
         loop.model_*       { return "model against the transistor line pass: $netlists" }
-        loop.phase_error_* { return "transistor line pass at the settling run's codes: $netlists" }
+        loop.phase_error_* { return "transistor run on the core's pair: $netlists" }
         loop.*             { return "settling run, stand-ins fitted to the extracted unit" }
         model.*            { return "model fitted to the extracted unit" }
         logic.*            { return "RTL simulation" }
