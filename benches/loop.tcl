@@ -580,7 +580,7 @@ lassign $pair shortFine longFine heldFineT
 # change together and apply stays high for one controller cycle. The code
 # of the line pass's pair nearer T loads after reset, the code above it at
 # cycle 11 and the code below it at cycle 21, so the core's own detector
-# shows on which adjacent pair it changes its decision. Six detector
+# shows on which adjacent pair it changes its decision. Five detector
 # samples and six line edges are taken at each code. A start from the
 # operating point with the code set in the retime flops was tried and saved
 # nothing: the node sets cost gmin stepping, and the units lost line edges
@@ -678,16 +678,17 @@ if {[catch {
     }
     set stepError [loopfig::step_error_pct $unitSteps [lrepeat 4 $tableStep]]
 
-    # detector samples a period after each reference edge, at the next one
+    # the decision on each reference edge of the window, read at the next
+    # one; the window starts half a period late, so that every line edge that
+    # meets a reference edge in it has passed all four units at the new code
     set references [loopfig::crossings $times [dict get $columns v(xcore.ref_in)] $half rise]
     set coreSamples [dict create]
     foreach fine $runFines window $windows {
         lassign $window from to
         set instants {}
         foreach reference $references {
-            set instant [expr {$reference + $period}]
-            if {$instant > $from && $instant < $to + $period / 2} {
-                lappend instants $instant
+            if {$reference > $from + $period / 2 && $reference < $to} {
+                lappend instants [expr {$reference + $period}]
             }
         }
         dict set coreSamples $fine [loopfig::samples $times [dict get $columns v(pd_q)] $instants]
