@@ -118,7 +118,7 @@ positions:
 # Crossings of the ranges, run once outside CI
 # -----------------------------------------------------------------------------
 
-CROSSING_BENCHES := unit coarse_step pd_offset retime retime_reset div8 burst jitter
+CROSSING_BENCHES := unit coarse_step pd_offset retime retime_reset div8 burst jitter loop
 CROSSINGS         = $(shell python3 -c 'import tomllib; print(" ".join("%s:%g" % (c["name"], c["temp"]) for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 
 # The unit and jitter rows sweep temperature through at, so each crossing is

@@ -40,15 +40,18 @@ set period    1.876e-9
 set edge      60e-12
 set start     50e-12
 set step      [expr {min(10e-12, $period / 200.0)}]
-set receivers 0.3e-9
+set receivers 0.6e-9
 set margin    100e-12
+set fineSpan  300e-12
 set maxRuns   24
 
 # The clock starts high and falls once before the measured rising edge, so
 # every unit has seen the falling edge that precedes a rising one at 533 MHz.
 # A run ends when a line of T plus the margin would have switched. The first
-# run allows 300 ps for the receivers, and later runs take u1_in's edge from
-# the first.
+# run allows 600 ps for the receivers. Later runs take u1_in's edge from the
+# first, which runs at fine 0, and allow it to come up to 300 ps later at a
+# higher fine code, because the line's second receiver is a replica of the
+# unit's fine stage at the master code.
 set measured [expr {$start + $period / 2.0}]
 set stop     [expr {$measured + $receivers + $period + $margin}]
 
@@ -201,7 +204,7 @@ proc code_levels {prefix coarse fine} {
 # in ps.
 set runs 0
 proc run_code {coarse fine {slaveFine {}}} {
-    global folder step stop half runs maxRuns period margin
+    global folder step stop half runs maxRuns period margin fineSpan
     if {[incr runs] > $maxRuns} {
         fail "the search took more than $maxRuns runs"
     }
@@ -220,7 +223,7 @@ proc run_code {coarse fine {slaveFine {}}} {
         set times [dict get $columns time]
         set edges [mismatchfig::crossings $times [dict get $columns v(u1_in)] $half rise]
         if {$runs == 1 && [llength $edges] == 1} {
-            set stop [expr {[lindex $edges 0] + $period + $margin}]
+            set stop [expr {[lindex $edges 0] + $period + $margin + $fineSpan}]
         }
         set results {}
         foreach {input output direction count} {

@@ -159,9 +159,9 @@ puts "power bench: held codes coarse $heldCoarse fine $heldFine"
 # -----------------------------------------------------------------------------
 # Every source starts in standby (ck and dqs low, reset released, codes held,
 # apply low), so the operating point at time zero gives the core's leakage.
-# Each retime's slave latch is bistable with the clock low and the operating
-# point needs gmin stepping, which drops nodesets, so the code nodes are held
-# by .ic while that point is found. The core then idles for a while, which
+# Each retime's and receiver code block's slave latch is bistable with the
+# clock low and the operating point needs gmin stepping, which drops
+# nodesets, so the code nodes are held by .ic while that point is found. The core then idles for a while, which
 # shows that the held state is its own, and both the codes and the supply
 # current are checked at the end of that time. The transient then resets the
 # core while ck is low and loads the held code through the retimes as the
@@ -187,6 +187,15 @@ for {set unit 1} {$unit <= 5} {incr unit} {
     for {set index 0} {$index < 16} {incr index} {
         set bit [lindex $heldBits $index]
         set node xcore.q${unit}_$index
+        lappend codeNodes $node $bit
+        lappend held "v($node)=[expr {$bit ? $vdd : 0}]"
+    }
+}
+# the second receivers' code flops hold the fine bits too
+foreach receiver {rl rr rs} {
+    for {set index 0} {$index < 5} {incr index} {
+        set bit [lindex $heldBits [expr {11 + $index}]]
+        set node xcore.$receiver$index
         lappend codeNodes $node $bit
         lappend held "v($node)=[expr {$bit ? $vdd : 0}]"
     }

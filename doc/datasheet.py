@@ -751,10 +751,24 @@ def render(configs, pending, run, values, figures, rtl, captions, plot_prefix, s
         "the edge in cell c and the fine code f (0 to 31) switches the loads, so a unit delays "
         "by about d0 + c s + f L. A carry replaces fine 31 by coarse c + 1 and fine 31 - K, and "
         "fine 0 by coarse c - 1 and fine K. A bang-bang phase detector (a sense-amplifier "
-        "flip-flop) compares the line with the reference through matched receivers and output "
-        "buffers, so at lock the four units alone equal one period. Retiming flops clocked by "
-        "each unit's tap load a new code in the unit's quiet time, and the slave loads only "
-        "while upd_ok is high.")
+        "flip-flop) beside its two output buffers compares the line with the reference. Each "
+        "second receiver is a replica of the unit's fine stage at the fine code of the unit "
+        "beside it, and each output buffer's input carries a unit's input load, so the "
+        "reference reaches its buffer as unit 1's input does and both buffers see a unit "
+        "output's edge at every fine code. Retiming flops clocked by each unit's tap load a "
+        "new code in the unit's quiet time, and the slave loads only while upd_ok is high.")
+    add("")
+    phase = [found[key] for key in found if key[1] == "static_phase_error"]
+    if len(phase) != 1:
+        raise DatasheetError("the configurations hold no single static_phase_error row")
+    phase = phase[0]
+    settled = words([number(phase[(corner, None)][0][0]) if (corner, None) in phase else "none"
+                     for corner in corner_names])
+    add("In lock the controller alternates between the two fine codes on either side of the "
+        "detector's decision, and the four units' delay, averaged over them, lies "
+        f"{settled} ps from one period at {words(corner_names)} in turn (533 MHz, whole transistor core, "
+        f"{run}). Half a fine step of the four units, up to about 11 ps at ss, is the largest "
+        "part of it.")
     add("")
     add("The block diagram is shown below.")
     add("")

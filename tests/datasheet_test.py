@@ -190,6 +190,7 @@ class Datasheet(unittest.TestCase):
         self.assertIn("| ff_hot_low-edge_balance | 8.06 ps at ff, 1.71 V, 125 C |", text)
         self.assertNotIn("| crossings-ff_hot_low-edge_balance |", text)
         self.assertIn("| Area of one unit | 8,308 µm² |", text)
+        self.assertIn("lies -4.31, -7.55 and 4.49 ps from one period at tt, ss and ff in turn", text)
         with open(os.path.join(ROOT, "rtl", "dll_ctrl.sv")) as handle:
             k_reset = datasheet.rtl_constant(handle.read(), "K_RESET", "dll_ctrl.sv")
         self.assertIn("| reg_k | 5 | %d |" % k_reset, text)

@@ -28,6 +28,14 @@ res     = "low"
 cap     = "low"
 
 [[spec]]
+name   = "static_phase_error"
+figure = "loop.phase_error_ps"
+min    = -20
+max    = 20
+unit   = "ps"
+about  = "mean phase error over the dither after lock, 533 MHz"
+
+[[spec]]
 name   = "lock_range_low"
 figure = "unit.min_delay_ps"
 max    = 440

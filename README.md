@@ -201,34 +201,45 @@ split form, in these steps at the corner it is given (533 MHz):
    obuf see their real load and edge; the slave path is left out, because no
    row of this run reads it. It runs in the background while the steps
    below take the foreground.
-6. The line pass: four transistor units with their retimes' loads, the
-   reference receiver, both obufs and the detector, at given codes, each met
-   from a shorter line. The first pass takes the held code and the codes
-   around the expected lock. Any code that a later step needs and no pass
-   has met yet gets a pass of its own.
+6. The line pass: four transistor units with their retimes' loads, both
+   second receivers at the units' fine code, both obufs, the detector, and
+   the divider and slave retime clock stage on ck_r, at given codes, each
+   met from a shorter line. The first pass takes the held code and the codes
+   around the expected lock, and gives the pair of codes across its
+   detector's decision. Any code that a later step needs and no pass has met
+   yet gets a pass of its own.
 7. The model: the behavioural loop (section 5) from the held code, started
    from the transistor line's error there, beside the settling run.
-8. The transistor run: the whole core on transistors for 21.5 input cycles
-   from the code of the pair across the detector's decision that is nearer
-   T, with one fine step to the other through the retimes. It prints the
-   line's delay and error at the code, the detector samples on each side of
-   the step (more delay asked at the shorter code, less at the longer), each
-   unit's step against the table, and the divider's period ratio.
+8. The transistor run: the whole core on transistors for 31.5 input cycles,
+   ten at each of three codes loaded through the retimes: the line pass's
+   code nearer T, the fine code above it and the one below it. It prints the
+   line's delay and error at each code, the core's detector samples there,
+   the pair on which the core changes its decision (more delay asked at the
+   shorter code, less at the longer), each unit's step from the lock code to
+   the one above against the table, and the divider's period ratio.
 
 The lock figures follow each line edge through the four unit ports, so a
 line of 2T reads 2T and not zero. `locked_updates` counts the locked updates
 at the end of the settling run and reads 0 where the line over those
 updates is more than 20 ps from T, or where the search failed.
-`phase_error_ps` is the transistor line's error (line pass) at the codes of
-the settling run's last eight updates after its last carry, weighted by the
-updates spent at each, and `phase_error_standin_ps` the stand-in line's
-error at the same codes. A code that no pass has met is measured, and a run
-that never holds eight locked updates after its last carry gives no figure
-and fails the bench. `model_error_pct` is the largest difference, after each
-update from the held code to the first reversal, between the model's error
-and the transistor line's error at the model's code, as a share of 50 ps.
-Beside it, `model_step_ps` and `transistor_one_step_ps` give one fine step
-at the transistor run's pair of codes, in the model and on transistors.
+In lock the controller alternates between the two codes on either side of
+the detector's decision, so `phase_error_ps`, the static phase error, is the
+plain mean of the whole core's line error (transistor run, rising edge)
+over the pair on which the core's own detector changes its decision. A run
+that finds no such pair among its three codes gives no figure and fails
+the bench. Beside it, `phase_error_line_ps` gives the line pass's error over
+the same pair and `phase_error_detector_ps` the mean skew at the detector's
+inputs there (pd_d less pd_clk). `settle_window_error_ps` is the transistor
+line's error at the codes of the settling run's last eight updates after
+its last carry, weighted by the updates spent at each, and
+`settle_window_standin_ps` the stand-in line's error at the same codes; a
+run that never holds eight locked updates after its last carry gives no
+figure and fails the bench. `model_error_pct` is the largest difference,
+after each update from the held code to the first reversal, between the
+model's error and the transistor line's error at the model's code, as a
+share of 50 ps. Beside it, `model_step_ps` and `transistor_one_step_ps`
+give one fine step from the lock code to the one above, in the model and
+on transistors.
 
 The behavioural blocks of each run are listed below. Blocks not listed are
 on transistors.

@@ -634,6 +634,84 @@ ps at -40 / 125 C.
 **Measures read as figures.** signoff reads every `name = number` line, so
 decks print their inner measures where they are not taken for figures.
 
+## Reference path and static phase error
+
+**The loop settled 27 ps short of T at ss.** The whole transistor core's
+detector changed its decision between fine 7 and 8 at ss, 533 MHz, where
+the line read 40.5 and 10.5 ps short of T (line pass on commit ef18d0a, the
+line from u1_in to line_out), so the dither's mean was -25.5 ps against the
+row's 20. At tt the pair was fine 18 and 19 (-26.7 ps). The row had been
+taken at the settling run's codes, whose stand-in line changes its
+decision elsewhere, so it read -10.2 ps. Four causes added up, each shown
+below with its fix.
+
+**Reference lighter than unit 1.** The reference's second receiver drove
+an obuf whose input dummy stood for the previous cell 0, about half the
+redrawn one's gate, so ref_in reached its obuf 15.6 ps ahead of u1_in at
+ss (11.3 at tt, 8.6 at ff). A sweep of the dummy's widths, each obuf behind
+a receiver of its own beside a receiver into the drawn unit, gave 10.08 um
+LVT nfet and 13 um pfet, within 0.6 ps of the unit on both edges at tt, ss
+and ff. Unit 4, which drives the line obuf, now also runs as units 2 and
+3 do, and fixture_line fell from -10.4 to -1.7 ps at tt.
+
+**Obuf input edge following the fine code.** The unit's output edge runs
+from 61 to 123 ps (20 to 80 %, ss, coarse 1, fine 0 to 31), and the line
+obuf's delay with it from 327 to 347 ps, while the reference obuf behind a
+receiver stayed at 332 ps: -5 to +15 ps across the fine range at ss, -3 to
++11 at tt. A receiver ending in a copy of the unit's output inverter and
+its switched loads, behind an unloaded copy of the first inverter, left 1
+to 7 ps at ss, because its input edge did not follow the first fine
+node's. A receiver that is a whole replica of the fine stage at the unit's
+code holds the two obufs within 0.5 ps rising and 2.2 ps falling at every
+fine code at tt and ss, and unit 1 within 1 ps of units 2 and 3. The
+second receivers of the line, the reference and the slave are now such
+replicas.
+
+**Receiver codes on the retime outputs.** The replicas' switches on unit
+1's fine code nets doubled their load, and the retime bench's flop settle
+at ss rose from 241 to 301 ps against 250; even 4 fF more on each fine net
+gave 251 ps. Five flops of their own on the retime's clock and enable took
+it to 247.4 ps, and behind a clock and an enable buffer to 241.9 ps.
+
+**Detector 297 um from its obufs.** The staircase floorplan left the
+detector's four inputs on 297 um of wire, which the obuf's complement pass
+gate could not drive at ss (pd_midpoint -12.8 ps). The detector now sits
+between the two obufs, 15 um from each, with an output driver for the
+route to the controller: -0.49, -4.69 and +1.08 ps at tt, ss and ff. The
+reference's second receiver moved beside it, and the first ck receiver
+feeds both second receivers through equal branches.
+
+**Detector read too early.** With the output driver and 78 fF of route on
+pd_q, a decision near the midpoint still resolves half a period after its
+clock edge at ss. The pd_offset bisection met such a latch at 0.2 ps from
+the midpoint and stopped on it, and the loop bench, which read the
+detector half a period after each reference edge, saw old decisions at
+the lock code. Both now take a latch still resolving at the next clock
+edge as the midpoint itself, and the loop bench reads each decision at the
+next reference edge.
+
+**Dither steps at the binary boundaries.** The steps into bits 2, 3 and 4
+were 1.5 to 1.6 fine LSBs (at ss 7.0, 7.6 and 8.3 ps a unit against a 5.1
+ps LSB), so four units stepped 30 ps from fine 7 to 8, and half of it
+counted in the mean. Bits 0 and 1 had 0.78 to 0.86 of their binary share,
+because a 0.42 um capacitor loses more of its width to the channel edge
+than the 1.68 um ones. At 0.48 and 0.52 um the largest step falls to 1.24
+and 1.07 LSB at ss (1.09 at tt); 0.52 um was drawn. It moved the edge
+balance at ss, -40 C from 4.96 to 5.72 ps, the fine end heavier on the
+falling edge, and inverter 1's LVT pull-up (6.35 to 6.45 um) and inverter
+2's pull-down (5.04 to 5.00 um) were taken from single-device sweeps of the
+six corner and temperature runs to bring it back: 4.50 ps at most (tt,
+-40 C). A wider output pull-down alone (5.30 um) moved every corner by -4
+to -7 ps.
+
+**Line pass's pair against the core's.** With the circuits mended, the
+line pass at ss gave fine 7 and 8 (-18.4 and +0.7 ps), while the whole
+core asked for more delay at fine 8 (+0.4 ps): the decision lay within a
+picosecond of that code, and the transistor run, which stepped only
+between the line pass's two codes, found no right sample on one side. The
+transistor run now visits the line pass's code nearer T and the codes on
+either side, and the row takes the core's own pair from it.
+
 ## Controller
 
 **Stuck detector flagged late at the wrong end.** With pd_q stuck at 0 the
