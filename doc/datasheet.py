@@ -674,15 +674,16 @@ def check_plots(plot_dir):
 # =============================================================================
 
 DIAGRAM = r"""
- ck ─►[ckrx]─┬─►[ckrx]──►[unit1]►[unit2]►[unit3]►[unit4]──►[obuf]──►[pd d, db]─┐
-             │             ▲        ▲        ▲        ▲   (each tap clocks its    │
-             │          [retime] [retime] [retime] [retime]   unit's retime)     │ pd_q
-             ├─►[ckrx]──►[obuf]──────────────────────────────────►[pd clk]       │
+ ck ─►[ckrx]─┬─►[rxf]──►[unit1]►[unit2]►[unit3]►[unit4]──►[obuf]──►[pd d, db]─┐
+             │    ▲        ▲        ▲        ▲        ▲   (each tap clocks its    │
+             │    └─────[retime] [retime] [retime] [retime]   unit's retime)     │ pd_q
+             ├─►[rxf]──►[obuf]─────────────────────────────────────►[pd clk]    │
+             │    ▲                                   └──── retime 4's clock      │
              ├─►[div8]── ctl_clk ──►[ controller (SystemVerilog) ]◄──────────────┘
              └─► slave retime clock                   │ master code, slave code, apply
- dqs ─►[ckrx]──►[ckrx]──►[unit5 slave]──►[obuf]──► dqs90
-                            ▲
-                         [retime] ◄── upd_ok
+ dqs ─►[ckrx]──►[rxf]──►[unit5 slave]──►[obuf]──► dqs90
+                  ▲        ▲
+                  └─────[retime] ◄── upd_ok
 """
 
 POWER_PARTS = [

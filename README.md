@@ -12,20 +12,27 @@ flops, and on exit tracking resumes from them instead of searching again.
 ## 1 Block diagram
 
 ```
- ck ─►[ckrx]─┬─►[ckrx]──►[unit1]►[unit2]►[unit3]►[unit4]──►[obuf]──►[pd d, db]─┐
-             │             ▲        ▲        ▲        ▲   (each tap clocks its    │
-             │          [retime] [retime] [retime] [retime]   unit's retime)     │ pd_q
-             ├─►[ckrx]──►[obuf]──────────────────────────────────►[pd clk]       │
+ ck ─►[ckrx]─┬─►[rxf]──►[unit1]►[unit2]►[unit3]►[unit4]──►[obuf]──►[pd d, db]─┐
+             │    ▲        ▲        ▲        ▲        ▲   (each tap clocks its    │
+             │    └─────[retime] [retime] [retime] [retime]   unit's retime)     │ pd_q
+             ├─►[rxf]──►[obuf]─────────────────────────────────────►[pd clk]    │
+             │    ▲                                   └──── retime 4's clock      │
              ├─►[div8]── ctl_clk ──►[ controller (SystemVerilog) ]◄──────────────┘
              └─► slave retime clock                   │ master code, slave code, apply
- dqs ─►[ckrx]──►[ckrx]──►[unit5 slave]──►[obuf]──► dqs90
-                            ▲
-                         [retime] ◄── upd_ok
+ dqs ─►[ckrx]──►[rxf]──►[unit5 slave]──►[obuf]──► dqs90
+                  ▲        ▲
+                  └─────[retime] ◄── upd_ok
 ```
 
-The reference reaches the detector through a second receiver and an obuf
-that match the master path's second receiver and obuf, so at lock the four
-units alone equal T.
+Each second receiver (rxf) is a replica of the unit's fine stage, its loads
+switched by the fine code of the unit that it feeds or stands beside, from
+five code flops on that unit's retime clock. Unit 1 and the slave therefore
+take a unit output's edge, and the reference obuf sees the line obuf's
+input edge at every fine code. Every obuf input carries a unit's input
+load, so the reference reaches its obuf as u1_in reaches unit 1. The
+detector sits between its two obufs. In lock the loop alternates between
+the two fine codes on either side of the detector's decision, and the
+mean line error over them is the static phase error (section 2).
 
 ## 2 Results
 
