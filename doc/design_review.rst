@@ -760,3 +760,9 @@ corner's wiring.
      - The unit bench's s/L (19.64 to 22.97, so s/L less K is at most
        4.97) and the model's carry relock at each corner's wiring (467 to
        787 cycles at every corner and temperature).
+   * - F1
+     - The core settled 26 ps short of T; the row read other codes.
+     - high
+     - Replica second receivers, obuf dummy at cell 0, detector beside its
+       obufs, wider fine bits 0 and 1.
+     - Row ``static_phase_error`` on the core's pair (CI run of d9e4106).

@@ -55,83 +55,70 @@ and from the bench's own log where signoff wrote no value because the bench
 stopped at another corner. A mismatch row shows the sample farthest from
 zero with the number of samples.
 
-The run named "CI run of beb7c4a" is `.ci/run` on a clean clone of commit
-beb7c4a on 2026-12-23, with an empty HOME and a read-only copy of shared/
-beside it. It built the redrawn unit's layout, printed its signal
-capacitance under Magic's three styles (531.6, 656.6 and 485.1 fF, ratios
-1.235 and 0.913 against the lock's 1.225 and 0.899), built the
-controller's flow, ran 922 Tcl and 148 Python measurement tests with no
-failure and caught the four planted faults of both configurations, in 2,473
-s of wall time and 284 minutes of CPU (280 user, 4 system) on 8 cores,
-with the loop bench running in full at all three corners for the first
-time. The drawn unit's configuration ended SIGNOFF PASS. The loop's ended
-SIGNOFF FAIL on one row that was not yet listed, loop_transistor_sides at
-ff (0 samples), which now stands in `signoff/pending`; CI was not run again
-on the commit that lists it. CI was also run on a clean clone of e26eec8
-restricted to two cores: it passed in 95 minutes of wall time
-(`doc/failures.md`, CI time).
+The run named "CI run of d9e4106" is `.ci/run` on a clean clone of commit
+d9e4106 on 2026-12-23, with an empty HOME and a read-only copy of shared/
+beside it. It built the unit's layout, printed its signal capacitance under
+Magic's three styles (531.8, 656.8 and 485.2 fF, ratios 1.235 and 0.913
+against the lock's 1.225 and 0.899), built the controller's flow, ran 942
+Tcl and 151 Python measurement tests with no failure and caught the four
+planted faults of both configurations. The drawn unit's configuration ended
+SIGNOFF PASS and the loop's SIGNOFF OPEN, every failed row on the pending
+list. It took 4,514 s of wall time and 342 minutes of CPU (337.5 user, 4.8
+system) on 8 cores, with the crossings' loop benches (section 12) running
+beside it for most of that time, so both times are high.
 
-The delay unit was redesigned for the slow corner (section 7). Its range,
-fine overlap and edge balance rows, lock_range_drawn and quarter_cycle_error
-are now met at every corner and temperature, and the loop locks on
-transistors at ss, 533 MHz (lock, static_phase_error and the four
-loop_transistor rows at ss). The rows still missed are supply_jitter at ss,
-active_power (the coarse cells are twice as wide), the detector's midpoint
-at ss (pd_midpoint, which the staircase floorplan's longer detector wires
-moved), the strobe's first edge after idle (burst_first_edge at tt and
-ss), fixture_line (the redrawn unit's output edge follows its fine code,
-which the fixture does not see), model_agreement at ss, whose model run
-fails its own lock check on the detector's midpoint, and cold_lock and
-relock at ss, -40 C, where the model's cold lock at 533 MHz misses its
-lock check by 0.4 ps for the same reason, and loop_transistor_sides at ff,
-where the transistor run's two codes fall on the same side of the
-detector's decision. CI's 284 CPU-minutes would take about 150 minutes on a
-2-core machine, over its two hours. Each stays in `signoff/pending` with
-its figure, and `doc/failures.md` records the attempts and causes.
+The loop settles within 7.6 ps of one period at every corner (static phase
+error on the whole transistor core's own dither pair, section 4). The
+second receivers are replicas of the unit's fine stage, the obufs' input
+dummies carry cell 0's load, the detector sits between its obufs, and fine
+bits 0 and 1 are drawn wider so that no fine step exceeds 1.1 LSB
+(`doc/failures.md`, Reference path and static phase error). The rows
+still missed are supply_jitter at ss and active_power at tt, and CI's CPU
+stays over its aim. Each stays in `signoff/pending` with its figure.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_range_low | at most 440 | ps | 217.5 / 241.8 | 291.6 / 311.8 | 170.4 / 198 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| lock_range_high | at least 660 | ps | 1204 / 1348 | 1611 / 1734 | 941.7 / 1102 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| lock_range_overlap | at least 1 | coarse steps | 2.764 / 2.194 | 1.368 / 1.094 | 4.251 / 3.313 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| fine_overlap | at least 1.25 | ratio | 1.414 / 1.413 | 1.305 / 1.329 | 1.472 / 1.447 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| fine_monotonic | at least 0 | ps | 2.34 / 3.236 | 3.67 / 3.891 | 1.691 / 2.535 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
-| lock | at least 8 | updates | 9 | 9 | 9 | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
-| static_phase_error | -20 to 20 | ps | 2.24 | -10.2 | -4.78 | transistor line pass at the settling run's codes: extracted unit, schematic blocks | CI run of beb7c4a |
-| model_agreement | at most 20 | % | 13.77 | none | 8.52 | model against the transistor line pass: extracted unit, schematic blocks | CI run of beb7c4a |
-| quarter_cycle_error | -30 to 30 | ps | - | -24.8 (30 samples) / -22.28 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| supply_jitter | at most 25 | ps | - | 31.51 / 26.87 | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| active_power | at most 8 | mW | 10.2254 | - | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| standby_power | at most 10 | uW | 0.68438 | - | - | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| cold_lock | at most 2048 | input cycles | 1020 / 956 | 4096 / 828 | 1148 / 1212 | model fitted to the extracted unit | CI run of beb7c4a |
-| relock | at most 1024 | input cycles | 531 / 723 | 4096 / 723 | 531 / 723 | model fitted to the extracted unit | CI run of beb7c4a |
-| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of beb7c4a |
-| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of beb7c4a |
-| slack_slow | at least 0 | ns | 0.426 | - | - | routed netlist | CI run of beb7c4a |
-| slack_fast | at least 0 | ns | 0.072 | - | - | routed netlist | CI run of beb7c4a |
-| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of beb7c4a |
-| random_jitter (stretch) | at most 1 | ps rms | - | 0.15649 / 0.19914 | - | estimate | CI run of beb7c4a |
-| fine_monotonic_coarse_0 | at least 0 | ps | 3.137 | 3.891 | 2.416 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.439 | 1.329 | 1.491 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| edge_balance | at most 5 | ps | 4.42 / 1.81 | 4.96 / 3.57 | 2.364 / 2.388 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| pd_midpoint | -5 to 5 | ps | -4.2 | -12.8 | -0.49 | bench: schematic | CI run of beb7c4a |
-| retime_settle | at most 250 | ps | 173.22 | 241.04 | 128.69 | bench: schematic | CI run of beb7c4a |
-| retime_quiet | at most 469 | ps | 275.27 | 375.19 | 211.62 | bench: schematic | CI run of beb7c4a |
-| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of beb7c4a |
-| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of beb7c4a |
-| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of beb7c4a |
-| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of beb7c4a |
-| coarse_step_quiet | at most 0.2 | V | 2.01041e-05 | 4.36387e-05 | 2.13468e-05 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| burst_first_edge | -3 to 3 | ps | 3.6681 | 9.604 | 1.2096 | bench: extracted unit, schematic blocks | CI run of beb7c4a |
-| fixture_line | -2 to 2 | ps | -10.39 | -12.56 | - | settling run, stand-ins fitted to the extracted unit | CI run of beb7c4a |
-| loop_transistor_lock | -20 to 20 | ps | -19.69 | -10.79 | -1.02 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
-| loop_transistor_sides | at least 4 | samples | 6 | 6 | 0 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
-| loop_transistor_unit_step | at most 30 | % | 8.5 | 9.1 | 17.9 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
-| loop_transistor_count | 7.99 to 8.01 | ratio | 7.9987 | 7.9977 | 7.9994 | transistor run: extracted unit, schematic blocks | CI run of beb7c4a |
-| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of beb7c4a |
-| lock_range_drawn | at least 1 | coarse steps | 2.764 / 2.194 | 1.368 / 1.094 | 4.251 / 3.313 | bench: extracted unit | CI run of beb7c4a |
+| lock_range_low | at most 440 | ps | 218.5 / 242.7 | 292.9 / 313 | 171.4 / 199 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| lock_range_high | at least 660 | ps | 1208 / 1352 | 1616 / 1737 | 945.5 / 1105 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| lock_range_overlap | at least 1 | coarse steps | 2.747 / 2.18 | 1.355 / 1.082 | 4.236 / 3.3 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| fine_overlap | at least 1.25 | ratio | 1.456 / 1.442 | 1.332 / 1.356 | 1.498 / 1.478 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| fine_monotonic | at least 0 | ps | 2.33 / 3.04 | 3.05 / 3.858 | 1.487 / 1.948 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| lock_tt | at least 8 | updates | 9 | - | - | settling run, stand-ins fitted to the extracted unit | CI run of d9e4106 |
+| lock | at least 8 | updates | 9 | 9 | 9 | settling run, stand-ins fitted to the extracted unit | CI run of d9e4106 |
+| static_phase_error | -20 to 20 | ps | -4.28 | -7.56 | 4.5 | transistor run on the core's pair: extracted unit, schematic blocks | CI run of d9e4106 |
+| model_agreement | at most 20 | % | 14.62 | 6.28 | 8.5 | model against the transistor line pass: extracted unit, schematic blocks | CI run of d9e4106 |
+| quarter_cycle_error | -30 to 30 | ps | - | -8.57 (30 samples) / -9.23 (30 samples) | - | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| supply_jitter | at most 25 | ps | - | 34.24 / 30.07 | - | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| active_power | at most 8 | mW | 11.8405 | - | - | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| standby_power | at most 10 | uW | 0.70866 | - | - | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| cold_lock | at most 2048 | input cycles | 1020 / 956 | 892 / 828 | 1212 / 1084 | model fitted to the extracted unit | CI run of d9e4106 |
+| relock | at most 1024 | input cycles | 531 / 659 | 723 / 659 | 531 / 595 | model fitted to the extracted unit | CI run of d9e4106 |
+| logic_failures | at most 0 | checks | 0 | - | - | RTL simulation | CI run of d9e4106 |
+| logic_cases | at least 6 | cases | 34 | - | - | RTL simulation | CI run of d9e4106 |
+| slack_slow | at least 0 | ns | 0.426 | - | - | routed netlist | CI run of d9e4106 |
+| slack_fast | at least 0 | ns | 0.072 | - | - | routed netlist | CI run of d9e4106 |
+| route_violations | at most 0 | violations | 0 | - | - | routed netlist | CI run of d9e4106 |
+| random_jitter (stretch) | at most 1 | ps rms | - | 0.15762 / 0.20411 | - | estimate | CI run of d9e4106 |
+| fine_monotonic_coarse_0 | at least 0 | ps | 2.757 | 3.858 | 1.938 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| fine_overlap_coarse_0 | at least 1.25 | ratio | 1.468 | 1.356 | 1.527 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| edge_balance | at most 5 | ps | 4.5 / 2.39 | 4.24 / 4.32 | 2.866 / 2.124 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| pd_midpoint | -5 to 5 | ps | -0.49 | -4.69 | 1.08 | bench: schematic | CI run of d9e4106 |
+| retime_settle | at most 250 | ps | 173.71 | 241.85 | 128.89 | bench: schematic | CI run of d9e4106 |
+| retime_quiet | at most 469 | ps | 277.1 | 377.64 | 212.87 | bench: schematic | CI run of d9e4106 |
+| retime_upd_ok | at least 1 | flag | 1 | 1 | 1 | bench: schematic | CI run of d9e4106 |
+| reset_restart | at most 4 | input cycles | 1 | 1 | 1 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| retime_no_tear | at most 0 | offsets | 0 | 0 | 0 | bench: schematic | CI run of d9e4106 |
+| retime_fall_offsets | 21 to 21 | offsets | 21 | 21 | 21 | bench: schematic | CI run of d9e4106 |
+| retime_last_load | at most 2 | clock edges | 1 | 1 | 1 | bench: schematic | CI run of d9e4106 |
+| coarse_step_quiet | at most 0.2 | V | 1.99597e-05 | 4.37451e-05 | 2.11531e-05 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| burst_first_edge | -3 to 3 | ps | 0.8885 | 1.665 | 0.3965 | bench: extracted unit, schematic blocks | CI run of d9e4106 |
+| fixture_line | -2 to 2 | ps | -1.7 | -1.83 | - | settling run, stand-ins fitted to the extracted unit | CI run of d9e4106 |
+| loop_transistor_lock | -20 to 20 | ps | 4.31 | 2 | 11.21 | transistor run: extracted unit, schematic blocks | CI run of d9e4106 |
+| loop_transistor_sides | at least 4 | samples | 5 | 5 | 5 | transistor run: extracted unit, schematic blocks | CI run of d9e4106 |
+| loop_transistor_unit_step | at most 30 | % | 4.5 | 10.2 | 7.1 | transistor run: extracted unit, schematic blocks | CI run of d9e4106 |
+| loop_transistor_count | 7.99 to 8.01 | ratio | 7.999 | 7.9984 | 7.9995 | transistor run: extracted unit, schematic blocks | CI run of d9e4106 |
+| divide_by_eight | 7.99 to 8.01 | ratio | 8 | 8 | 8 | bench: schematic | CI run of d9e4106 |
+| lock_range_drawn | at least 1 | coarse steps | 2.747 / 2.18 | 1.355 / 1.082 | 4.236 / 3.3 | bench: extracted unit | CI run of d9e4106 |
 
 ## 3 Commands
 
@@ -259,42 +246,48 @@ on transistors.
 | Whole form (`make loop`) | the controller (SystemVerilog) |
 | Model (section 5) | every block but the controller, which is the same SystemVerilog |
 
-The loop bench printed the figures below in the CI run of beb7c4a. The table is generated
-by `doc/looptable.tcl` from the bench's logs in that run.
+The loop bench printed the figures below in the CI run of d9e4106. The
+table is generated by `doc/looptable.tcl` from the bench's logs in that
+run, whose times were taken with other benches beside it on every core.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Held code (coarse, fine) | 2, 24 | 1, 11 | 4, 22 |
-| Stand-in d0, s (ps) | 139.74, 82.28 | 196.35, 114.78 | 109.61, 59.65 |
-| Stand-in fine bit weights (ps) | 3.088, 6.312, 14.490, 29.601, 59.833 | 3.776, 7.858, 18.265, 37.593, 76.338 | 2.460, 5.014, 11.496, 23.253, 48.281 |
-| Retime clock to code, rising / falling (ps) | 92.4 / 130.2 | 128.0 / 179.2 | 69.2 / 95.6 |
-| Line pass: error at the held code (ps) | 65.22 | 40.39 | 53.86 |
-| Settling run: error after updates 0 to 4 (ps) | 52.48, 29.91, 15.98, 3.53, -9.36 | 30.09, 14.22, -2.32, -15.80, -1.13 | 51.97, 40.57, 30.58, 14.09, 4.87 |
-| Settling run: updates, of them locked at the end | 14, 9 | 13, 9 | 15, 9 |
-| Settling run: line delay over the lock window (ps) | 1867.76 | 1859.44 | 1871.73 |
+| Held code (coarse, fine) | 2, 23 | 1, 11 | 4, 21 |
+| Stand-in d0, s (ps) | 139.79, 82.40 | 196.95, 114.88 | 109.65, 59.72 |
+| Stand-in fine bit weights (ps) | 3.743, 7.708, 14.605, 29.774, 59.964 | 4.578, 9.544, 18.355, 37.693, 76.349 | 2.985, 6.190, 11.577, 23.447, 48.453 |
+| Retime clock to code, rising / falling (ps) | 92.4 / 130.2 | 128.0 / 179.3 | 69.2 / 95.6 |
+| Line pass: error at the held code (ps) | 68.65 | 66.69 | 55.98 |
+| Settling run: error after updates 0 to 4 (ps) | 48.62, 33.92, 17.46, 2.30, 16.77 | 54.38, 36.68, 16.78, -2.71, 16.78 | 51.90, 40.45, 29.91, 18.40, 5.69 |
+| Settling run: updates, of them locked at the end | 13, 9 | 13, 9 | 14, 9 |
+| Settling run: line delay over the lock window (ps) | 1885.81 | 1883.10 | 1883.87 |
 | Settling run: lock code | 2, 20 | 1, 8 | 4, 17 |
-| Static phase error: transistor line / stand-in line (ps) | 2.24 / -8.17 | -10.20 / -16.90 | -4.78 / -4.39 |
-| Transistor run: fine codes stepped | 19 to 18 | 8 to 7 | 17 to 16 |
-| Transistor run: line delay at the code (ps) | 1856.31 | 1865.21 | 1874.98 |
-| Transistor run: line error at the code, rising / falling (ps) | -19.69 / -38.69 | -10.79 / -32.48 | -1.02 / -16.09 |
-| Transistor run: right samples on the poorer side | 6 | 6 | 0 |
-| Transistor run: worst unit step against the table (%) | 8.5 | 9.1 | 17.9 |
-| Transistor run: divider period ratio | 7.9987 | 7.9977 | 7.9994 |
-| Model against transistor line (% of 50 ps), updates compared | 13.77, 5 | none | 8.52, 6 |
-| One fine step at the lock pair, model / transistor run (ps) | 13.34 / 13.77 | none | 10.36 / 11.05 |
-| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 132.9, 1277.1, 292.3, 602.3, 124.0, 2503.2 | 129.3, 1211.2, 250.6, 544.5, 113.3, 2315.5 | 239.9, 1480.3, 370.7, 747.3, 139.9, 3105.9 |
-| Bench CPU, every child included (s) | 1872.8 | 1711.3 | 2193.4 |
+| Settling run's window: transistor line / stand-in line (ps) | 24.45 / 9.93 | 12.49 / 7.02 | 8.24 / 8.02 |
+| Line pass's pair (fine) | 18, 19 | 7, 8 | 16, 17 |
+| Core's pair (fine), from the transistor run | 18, 19 | 7, 8 | 16, 17 |
+| Static phase error on the core's pair: transistor run / line pass / detector inputs (ps) | -4.28 / -4.32 / -6.03 | -7.56 / -7.28 / -9.41 | 4.50 / -0.35 / -1.73 |
+| Transistor run: lock code's fine | 19 | 8 | 17 |
+| Transistor run: line delay at the code (ps) | 1880.31 | 1878.00 | 1887.21 |
+| Transistor run: line error at the code, rising / falling (ps) | 4.31 / -6.18 | 2.00 / -11.62 | 11.21 / 3.83 |
+| Transistor run: right samples on the poorer side | 5 | 5 | 5 |
+| Transistor run: worst unit step against the table (%) | 4.5 | 10.2 | 7.1 |
+| Transistor run: divider period ratio | 7.9990 | 7.9984 | 7.9995 |
+| Model against transistor line (% of 50 ps), updates compared | 14.62, 6 | 6.28, 5 | 8.50, 6 |
+| One fine step above the lock code, model / transistor run (ps) | 12.94 / 11.58 | 20.06 / 20.44 | 12.44 / 14.27 |
+| ngspice's own times (s): table, settling run, line pass, transistor run, model, sum | 362.4, 2971.2, 648.0, 1338.6, 143.5, 5725.1 | 359.6, 3007.7, 628.6, 1375.5, 125.1, 5756.2 | 566.7, 2809.4, 735.3, 1320.0, 165.4, 5873.4 |
+| Bench CPU, every child included (s) | 2542.5 | 2527.9 | 2915.5 |
 
-At ss model run failed (see model_step.log): child process exited abnormally; the model's figures are not printed.
-
-Errors are the line delay less T at the unit ports. The detector decides a
-few picoseconds from zero port error (its offset, the obufs' mismatch and a
-little memory of its last decision), so the loop dithers about that point,
-not about zero, and the transistor run steps across the detector's
-decision. The settling run's lock code and the line pass's pair agree at
-tt and ff. The stand-in line and the transistor line differ most where the
-dither straddles a four-unit capacitor: at tt the settling run dithers
-between fine 23 and 24, where the transistor line reads -6.97 and +19.69 ps.
+Errors are the line delay less T at the unit ports. The whole core's
+detector changes its decision within a few picoseconds of zero error (its
+midpoint, -0.5 to -4.7 ps on the pd_offset bench, and the obufs' residual
+mismatch), so the static phase error is set mostly by where that point
+falls inside the fine step of four units: -4.28 ps at tt (fine 18 and 19,
+-12.9 and +4.3 ps), -7.56 ps at ss (fine 7 and 8, -17.1 and +2.0 ps) and
++4.50 ps at ff (fine 16 and 17, -2.2 and +11.2 ps). The line pass finds
+the same pair at every corner, and its line agrees with the whole core's
+within 0.3 ps at tt and ss, while at ff the whole core's line is 4.8 ps
+longer at both codes; that difference is not traced. The settling run's
+stand-in line locks one or two codes above the core's pair, because it
+leaves out the detector's midpoint and the fine steps' shape.
 
 The whole form (`make loop`'s bench) ran on the extracted unit at tt, 533
 MHz, on one core, on commit 29f3228 with LOOP_CYCLES=430. That commit has
@@ -404,21 +397,25 @@ is compared with the transistors at tt 27 C, ss 125 C and ff -40 C and not
 at the other ends.
 
 The bench printed the counts below, each with the mean line over the dither
-less T in ps, in the CI run of beb7c4a. The table is generated by `doc/modeltable.tcl`.
+less T in ps, in the CI run of d9e4106. The table is generated by `doc/modeltable.tcl`.
 
 | Run | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| cold lock, 400 MHz | 1020 (-11.7) | 956 (-8.3) | 892 (-6.9) | 828 (-18.5) | 1148 (-1.1) | 1212 (-10.8) |
-| cold lock, 533 MHz | 892 (-6.1) | 828 (-10.2) | 4096 (-20.4) | 764 (-15.2) | 1148 (-13.0) | 892 (+2.5) |
-| relock, corner to inner, 400 MHz | 339 (-5.1) | 339 (-3.3) | 339 (-4.4) | 275 (-14.2) | 531 (-6.6) | 531 (+0.2) |
-| relock, inner to corner, 400 MHz | 403 (-11.7) | 403 (-8.3) | 339 (-6.9) | 339 (-18.5) | 531 (-1.1) | 659 (+1.1) |
-| relock, corner to inner, 533 MHz | 339 (+1.0) | 339 (-2.9) | 4096 | 275 (-7.8) | 339 (+1.3) | 403 (+2.0) |
-| relock, inner to corner, 533 MHz | 339 (-6.1) | 403 (-10.2) | 4096 | 339 (-15.2) | 403 (+3.1) | 467 (+2.5) |
-| relock with a carry | 531 (+3.8) at 400 MHz | 723 (+5.4) at 533 MHz | 787 (-13.3) at 533 MHz | 723 (-11.2) at 400 MHz | 467 (+3.6) at 533 MHz | 723 (+6.1) at 533 MHz |
-| `model.cold_lock_cycles` | 1020 | 956 | 4096 | 828 | 1148 | 1212 |
-| `model.relock_cycles` | 531 | 723 | 4096 | 723 | 531 | 723 |
+| cold lock, 400 MHz | 1020 (+0.2) | 956 (+4.2) | 892 (-11.9) | 828 (-6.6) | 1212 (-5.3) | 1020 (-2.8) |
+| cold lock, 533 MHz | 1020 (-11.0) | 828 (-0.3) | 764 (-4.4) | 764 (-3.4) | 1148 (-6.9) | 1084 (-2.8) |
+| relock, corner to inner, 400 MHz | 403 (+1.7) | 339 (+3.4) | 403 (+7.2) | 275 (-6.6) | 467 (+0.8) | 467 (-2.8) |
+| relock, inner to corner, 400 MHz | 403 (+0.2) | 403 (+4.2) | 275 (-11.9) | 339 (-6.6) | 467 (-5.3) | 531 (-2.8) |
+| relock, corner to inner, 533 MHz | 339 (-2.8) | 403 (-10.0) | 339 (-7.1) | 275 (+0.2) | 403 (-0.7) | 403 (-2.1) |
+| relock, inner to corner, 533 MHz | 403 (+2.8) | 339 (-0.3) | 339 (-4.4) | 339 (-3.4) | 531 (-6.9) | 467 (-2.8) |
+| relock with a carry | 531 (-1.3) at 400 MHz | 659 (-10.1) at 400 MHz | 723 (-4.2) at 533 MHz | 659 (+3.1) at 400 MHz | 467 (-1.5) at 533 MHz | 595 (+1.5) at 533 MHz |
+| `model.cold_lock_cycles` | 1020 | 956 | 892 | 828 | 1212 | 1084 |
+| `model.relock_cycles` | 531 | 659 | 723 | 659 | 531 | 595 |
 
-lost stayed low in every relock run. At ss, -40 C the model's 533 MHz cold lock ends at coarse 1, fine 15 with its line 12.2 and 20.4 ps short of T over its dither, 0.4 ps outside its lock check, because the model's detector carries the transistor detector's midpoint (-8.4 ps there), so the 533 MHz relocks that start from it fail too. Everywhere else the model locks and relocks within its limits.
+lost stayed low in every relock run (relock_lost 0 at every place), and
+the model locks and relocks within its limits at every corner and
+temperature, ss at -40 C included, where its detector now carries a
+midpoint of -2.2 ps.
+
 The behavioural detector passes each input through a steep slicer into a
 1 ps RC, so the step control places time points at its crossings and its
 decision is right for data 2 ps either side of the clock at the loop's
@@ -446,12 +443,13 @@ delays less the mean master unit rising delay, with its sign. signoff runs
 the bench once for each of 30 seeds at ss with the kit's mismatch models, and
 each sample runs its searches in one ngspice process, because the kit draws
 each device's mismatch when the netlist is expanded. The row runs at ss at
--40 C and at 125 C. In the CI run of beb7c4a, with the redrawn unit in the core's
-loads and the wiring at 1.225, the 30 samples run from -24.80 to -15.07 ps
-at -40 C (master code coarse 1, fine 16 without mismatch) and from -22.28
-to -15.12 ps at 125 C (coarse 1, fine 9), inside the row's 30 ps. Every
-sample is negative by about 19 ps, so most of the figure is systematic,
-not mismatch.
+-40 C and at 125 C. In the CI run of d9e4106 the 30 samples run from
+-8.57 to +3.27 ps at -40 C (master code coarse 1, fine 15 in sample 1) and
+from -9.23 to +2.39 ps at 125 C (coarse 1, fine 8), inside the row's 30
+ps. The slave and unit 1 now take their input edge from a replica of the
+unit's fine stage and the slave drives an obuf with a unit's input load,
+so the systematic part of about 19 ps that the earlier receivers and obuf
+dummy gave is gone (CI run of beb7c4a: -24.80 and -22.28 ps).
 
 The jitter bench drives the slave path of dll_core at 400 MHz with the slave
 at the code nearest T/4 (rising edge, ripple off). The supply is the corner
@@ -459,12 +457,15 @@ voltage with 30 mV peak-to-peak at 20 MHz behind 2 ohm, and three 20-cycle
 runs (ripple off, ripple from 0 and from 9 degrees) give each edge 40 ripple
 phases. `supply_pp_ps` is the peak-to-peak of the dqs90 edge time less the
 dqs edge time on the worse edge. The row runs at ss at -40 C and at 125 C.
-In the CI run of beb7c4a it was 31.51 ps rising and 29.70 ps falling at
--40 C, with the slave at coarse 3, fine 4, and 26.87 ps rising and 25.93 ps
-falling at 125 C, with the slave at coarse 2, fine 18. Of the rising figure
-the unit gives 22.05 and 15.88 ps, the receivers 2.92 and 3.44 ps and the
-obuf 6.55 and 7.55 ps, so the row stays open until the coarse line's supply
-sensitivity falls (section 7 gives it by stage). The bench takes the
+In the CI run of d9e4106 it was 34.24 ps rising and 33.07 ps falling at
+-40 C, with the slave at coarse 3, fine 2, and 30.07 ps rising and 29.98 ps
+falling at 125 C, with the slave at coarse 2, fine 16. Of the rising figure
+the unit gives 22.54 and 15.88 ps, the receivers 5.10 and 6.53 ps and the
+obuf 6.60 and 7.67 ps, so the row stays open until the coarse line's supply
+sensitivity falls (section 7 gives it by stage). The slave's second
+receiver, now a replica of the fine stage with its regular pull-ups, adds
+about 2 to 3 ps against the LVT inverter pair it replaced (CI run of
+beb7c4a: 31.51 and 26.87 ps). The bench takes the
 highest coarse code at fine 0 and
 then the fine code, where the controller's search ends one coarse code lower
 with a high fine code.
@@ -476,12 +477,14 @@ The core is then reset, the code loads through the retimes, and ck and dqs
 run at 533 MHz. Active power is the supply's mean over 16 whole input cycles.
 The controller's leakage is OpenSTA's report_power on its routed netlist
 from the flow (`make flow`, build/flow), with the kit's tt Liberty. A short run with each block group on its own
-supply gives the breakdown. In the CI run of beb7c4a the bench printed 10.23
-mW active at tt (held code coarse 2, fine 20) and 0.684 µW standby, and the
-breakdown: receivers 0.73 mW, units 5.41 mW, retimes 2.02 mW, obufs 1.67
-mW, detector 0.07 mW. Against the CI run of 0ea7b88 (7.55 mW) the units
-take 2.14 mW more, because every coarse device but the static pull-ups is
-twice as wide, so `active_power` misses its 8 mW.
+supply gives the breakdown. In the CI run of d9e4106 the bench printed
+11.84 mW active at tt (held code coarse 2, fine 20) and 0.709 µW standby,
+and the breakdown: receivers 2.62 mW, units 5.60 mW, retimes 2.09 mW, obufs
+1.27 mW, detector 0.06 mW. The three second receivers, each a replica of
+the fine stage with five code flops, take 1.9 mW more than the inverter
+pairs they replaced, and every coarse device but the static pull-ups is
+twice as wide as in the first drawn unit (7.55 mW in the CI run of
+0ea7b88), so `active_power` misses its 8 mW.
 
 ## 7 Drawn delay unit
 
@@ -508,7 +511,7 @@ outputs on metal3 at the bottom edge.
 
 The picture is made from the built GDS by `doc/layout_png.py` (`make
 layout-png`). The unit has its own configuration, `signoff/dly_unit.toml`,
-which ended SIGNOFF PASS in the CI run of beb7c4a. Its checks: zero DRC errors in the
+which ended SIGNOFF PASS in the CI run of d9e4106. Its checks: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match in netgen, an
 area of 5,766 µm² (92.8 by 62.1 µm), and the planted fault of
 `tests/faults/tile_jog_via.patch` (a missing via in the tile's forward
@@ -522,7 +525,7 @@ simulates that netlist in every unit position.
 Each corner carries wire_cap, the factor on the drawn unit's extracted
 signal capacitance and on every wire estimate between blocks: 1.0 at tt,
 1.225 at ss and 0.899 at ff. Magic's ngspice(hrhc) and ngspice(lrlc)
-styles give the redrawn unit 656.6 and 485.1 fF against 531.6 fF in its
+styles give the unit 656.8 and 485.2 fF against 531.8 fF in its
 nominal style (`make extract-corners`, which the build runs and CI prints),
 ratios of 1.235 and 0.913. The high-cap ratio lies 0.8 % above the lock's
 1.225, so the slow corner's wiring is that much light on this unit. The
@@ -533,22 +536,22 @@ parameters of `circuits/wires.sp` taken from the core's floorplan
 bench and the model's table hold the unit in the core's loads (section 5).
 
 The unit bench on the extracted unit, in the core's loads and at each
-corner's wiring, gave the figures below in the CI run of beb7c4a. Every row of the
+corner's wiring, gave the figures below in the CI run of d9e4106. Every row of the
 unit bench runs at each corner at -40 C and at 125 C. The table is
 generated by `doc/unittable.tcl`.
 
 | Figure | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
-| Minimum delay, worse edge (ps) | 217.5 | 241.8 | 291.6 | 311.8 | 170.4 | 198 |
-| Maximum delay, worse edge (ps) | 1204 | 1348 | 1611 | 1734 | 941.7 | 1102 |
-| Largest coarse step, rise / fall (ps) | 80.5 / 80.66 | 90.43 / 89.81 | 108.5 / 109.3 | 117.4 / 116.7 | 63.41 / 63.59 | 73.05 / 72.84 |
-| Fine LSB, rise / fall (ps) | 3.768 / 3.712 | 4.141 / 4.145 | 4.577 / 4.718 | 5.048 / 5.046 | 3.06 / 3.033 | 3.415 / 3.507 |
-| Fine range over coarse step | 1.414 | 1.413 | 1.305 | 1.329 | 1.472 | 1.447 |
-| End margin (coarse steps) | 2.764 | 2.194 | 1.368 | 1.094 | 4.251 | 3.313 |
-| Edge balance (ps) | 4.42 | 1.81 | 4.96 | 3.57 | 2.364 | 2.388 |
-| s/L, rise / fall | 20.79 / 20.98 | 21.22 / 21.23 | 22.97 / 22.23 | 22.36 / 22.43 | 19.64 / 19.82 | 21.16 / 20.56 |
-| K allowed | 19 | 20 | 21 | 21 | 18 | 19 |
-| Supply sensitivity (ps/mV) | 0.5454 | 0.4247 | 0.6975 | 0.5317 | 0.4524 | 0.3456 |
+| Minimum delay, worse edge (ps) | 218.5 | 242.7 | 292.9 | 313 | 171.4 | 199 |
+| Maximum delay, worse edge (ps) | 1208 | 1352 | 1616 | 1737 | 945.5 | 1105 |
+| Largest coarse step, rise / fall (ps) | 80.63 / 80.52 | 90.5 / 89.81 | 108.6 / 109.1 | 117.4 / 116.6 | 63.42 / 63.54 | 73.02 / 72.74 |
+| Fine LSB, rise / fall (ps) | 3.86 / 3.801 | 4.227 / 4.223 | 4.677 / 4.811 | 5.151 / 5.138 | 3.142 / 3.1 | 3.487 / 3.578 |
+| Fine range over coarse step | 1.456 | 1.442 | 1.332 | 1.356 | 1.498 | 1.478 |
+| End margin (coarse steps) | 2.747 | 2.18 | 1.355 | 1.082 | 4.236 | 3.3 |
+| Edge balance (ps) | 4.5 | 2.39 | 4.24 | 4.32 | 2.866 | 2.124 |
+| s/L, rise / fall | 20.29 / 20.6 | 20.78 / 20.84 | 22.41 / 21.83 | 21.91 / 22.03 | 19.12 / 19.4 | 20.71 / 20.16 |
+| K allowed | 19 | 19 | 20 | 20 | 18 | 19 |
+| Supply sensitivity (ps/mV) | 0.5556 | 0.4231 | 0.6884 | 0.5322 | 0.4547 | 0.3469 |
 
 The unit was redesigned for the slow corner (`doc/failures.md`, Unit for
 the slow corner). The driver after the fine stage is gone: the second fine
@@ -557,63 +560,68 @@ node drives the tap. Every coarse device but the two static pull-ups is
 twice as wide, in a tile half as long, and cell 0, which drives the fine
 stage, has a return pull-down 1.35 times as wide in a tile of its own. The
 fine stage was sized on the drawn unit's extraction at all six corner and
-temperature runs. The range, fine overlap and edge balance rows are met at
-every corner and temperature, the edge balance at ss, -40 C by 0.04 ps.
-The smallest single-edge s/L is 19.6 (ff, -40 C), so K resets to 18, and
-s/L less K stays at 5 or fewer. The half-length tile did not halve the
+temperature runs. Its bit 0 and bit 1 capacitors are 0.52 um wide, against
+0.42 um for a quarter of the 1.68 um ones, because a narrow channel loses
+more of its width: at 0.42 um they had 0.78 to 0.86 of their binary share
+and the steps into bits 2 to 4 reached 1.6 fine LSBs, now at most 1.1.
+Inverter 1's LVT pull-up (6.45 um) and inverter 2's pull-down (5.00 um)
+then set the edge balance again. The range, fine overlap and edge balance
+rows are met at every corner and temperature, the edge balance by 0.5 ps
+at tt, -40 C. The smallest single-edge s/L is 19.12 (ff, -40 C), so K
+resets to 18, and s/L less K stays at 5 or fewer. The half-length tile did not halve the
 coarse nets' capacitance, because the kit's devices carry their own
 contact straps, and the coarse step at ss, 125 C is 117 ps against the
 study's 105 ps.
 
 The slave path's supply sensitivity by stage, from the budget bench at ss,
-400 MHz (`doc/supplytable.tcl`, CI run of beb7c4a), is given below for the worse edge
+400 MHz (`doc/supplytable.tcl`, CI run of d9e4106), is given below for the worse edge
 at each temperature. S is -d ln t / d ln VDD.
 
-At ss, -40 C (coarse 3, fine 4):
+At ss, -40 C (coarse 3, fine 2):
 
 | Stage | Delay (ps) | ps/mV | S |
 |---|---|---|---|
 | dqs receiver, stage 1 | 40.7 | 0.018 | -0.77 |
-| dqs receiver, stage 2 | 45.6 | -0.020 | 0.76 |
-| slave receiver, stage 1 | 42.3 | -0.024 | 0.95 |
-| slave receiver, stage 2 | 66.5 | -0.044 | 1.14 |
-| cell 0 forward NAND | 46.2 | -0.044 | 1.64 |
-| cell 1 forward NAND | 64.8 | -0.082 | 2.15 |
-| cell 2 forward NAND | 41.8 | -0.047 | 1.92 |
-| cell 3 turnaround NAND | 60.6 | -0.079 | 2.22 |
-| cell 3 return NAND | 42.8 | -0.050 | 2.00 |
+| dqs receiver, stage 2 | 52.2 | -0.024 | 0.79 |
+| slave receiver, stage 1 | 72.1 | -0.047 | 1.11 |
+| slave receiver, stage 2 | 81.8 | -0.093 | 1.94 |
+| cell 0 forward NAND | 45.0 | -0.049 | 1.87 |
+| cell 1 forward NAND | 64.1 | -0.082 | 2.18 |
+| cell 2 forward NAND | 41.7 | -0.047 | 1.94 |
+| cell 3 turnaround NAND | 60.6 | -0.078 | 2.21 |
+| cell 3 return NAND | 42.7 | -0.050 | 2.00 |
 | cell 2 return NAND | 64.6 | -0.087 | 2.30 |
-| cell 1 return NAND | 46.1 | -0.055 | 2.02 |
-| cell 0 return NAND | 85.3 | -0.115 | 2.30 |
-| fine inverter 1 | 90.7 | -0.084 | 1.58 |
-| fine inverter 2, unit output | 82.1 | -0.096 | 2.00 |
-| obuf stage 1 | 56.0 | -0.045 | 1.37 |
-| obuf stage 2 | 82.6 | -0.058 | 1.20 |
-| obuf stage 3 | 57.5 | -0.029 | 0.87 |
+| cell 1 return NAND | 46.1 | -0.054 | 2.02 |
+| cell 0 return NAND | 85.5 | -0.115 | 2.29 |
+| fine inverter 1 | 86.8 | -0.082 | 1.61 |
+| fine inverter 2, unit output | 86.3 | -0.100 | 1.97 |
+| obuf stage 1 | 57.8 | -0.049 | 1.44 |
+| obuf stage 2 | 82.9 | -0.059 | 1.21 |
+| obuf stage 3 | 57.4 | -0.029 | 0.87 |
 | obuf stage 4 | 93.7 | -0.113 | 2.06 |
-| slave path, rise | 1109.7 | -1.053 | 1.62 |
+| slave path, rise | 1162.0 | -1.138 | 1.67 |
 
-At ss, 125 C (coarse 2, fine 18):
+At ss, 125 C (coarse 2, fine 16):
 
 | Stage | Delay (ps) | ps/mV | S |
 |---|---|---|---|
-| dqs receiver, stage 1 | 56.9 | 0.025 | -0.77 |
-| dqs receiver, stage 2 | 51.1 | -0.024 | 0.80 |
-| slave receiver, stage 1 | 65.9 | -0.036 | 0.95 |
-| slave receiver, stage 2 | 75.5 | -0.049 | 1.12 |
-| cell 0 forward NAND | 63.4 | -0.054 | 1.45 |
-| cell 1 forward NAND | 61.6 | -0.060 | 1.67 |
-| cell 2 turnaround NAND | 49.3 | -0.041 | 1.43 |
-| cell 2 return NAND | 60.5 | -0.057 | 1.61 |
-| cell 1 return NAND | 56.0 | -0.049 | 1.49 |
-| cell 0 return NAND | 79.7 | -0.074 | 1.58 |
-| fine inverter 1 | 154.5 | -0.096 | 1.06 |
-| fine inverter 2, unit output | 96.8 | -0.091 | 1.62 |
-| obuf stage 1 | 89.4 | -0.063 | 1.21 |
-| obuf stage 2 | 93.5 | -0.060 | 1.11 |
-| obuf stage 3 | 92.9 | -0.054 | 1.00 |
-| obuf stage 4 | 103.5 | -0.119 | 1.96 |
-| slave path, rise | 1250.5 | -0.902 | 1.23 |
+| dqs receiver, stage 1 | 50.5 | -0.035 | 1.17 |
+| dqs receiver, stage 2 | 57.5 | -0.036 | 1.06 |
+| slave receiver, stage 1 | 128.8 | -0.090 | 1.20 |
+| slave receiver, stage 2 | 126.6 | -0.109 | 1.47 |
+| cell 0 forward NAND | 73.7 | -0.072 | 1.67 |
+| cell 1 forward NAND | 54.7 | -0.044 | 1.39 |
+| cell 2 turnaround NAND | 57.8 | -0.056 | 1.65 |
+| cell 2 return NAND | 52.9 | -0.046 | 1.50 |
+| cell 1 return NAND | 62.7 | -0.060 | 1.62 |
+| cell 0 return NAND | 51.9 | -0.046 | 1.52 |
+| fine inverter 1 | 137.9 | -0.095 | 1.18 |
+| fine inverter 2, unit output | 131.8 | -0.114 | 1.48 |
+| obuf stage 1 | 87.1 | -0.058 | 1.14 |
+| obuf stage 2 | 88.8 | -0.053 | 1.02 |
+| obuf stage 3 | 92.2 | -0.061 | 1.13 |
+| obuf stage 4 | 117.2 | -0.033 | 0.49 |
+| slave path, fall | 1372.2 | -1.007 | 1.26 |
 
 ## 8 Ports and registers
 
@@ -682,10 +690,19 @@ cells'. The drawn unit and its extracted figures are in section 7. The unit
 bench prints each range figure on the worse edge, the edge balance, and the
 carry step K that the unit at that corner allows.
 
-The receivers and obufs use LVT devices, the pfets at L = 0.35 um. At ss
-their delay changes about half as much with the supply, in proportion, as
-that of regular devices. The obuf is about 75 ps slower than one of regular
-devices, which the detector's identical paths cancel. The coarse line keeps
+The first receivers and the obufs use LVT devices, the pfets at L = 0.35
+um. At ss their delay changes about half as much with the supply, in
+proportion, as that of regular devices. The obuf is about 75 ps slower than
+one of regular devices, which the detector's identical paths cancel. Each
+second receiver is a replica of the unit's fine stage, so unit 1 and the
+slave see the edge that units 2 to 4 get from the unit before them, and the
+reference obuf the edge that the line obuf gets from unit 4, at every fine
+code. Its five code flops sample the fine code on the clock and enable of
+the retime beside it, behind buffers, so the retime's own settling time is
+unchanged, and its loads change in the quiet time of the unit whose code it
+follows. Each obuf's input carries a dummy of 10.08 um LVT nfet and 13 um
+pfet beside its first stage, which loads a receiver or a unit output as
+cell 0 of the drawn unit does. The coarse line keeps
 regular pull-ups, because LVT pull-ups raise the ss coarse step and minimum
 delay past the range rows, and it sets most of the unit's supply
 sensitivity.
@@ -697,7 +714,10 @@ estimated from that floorplan at
 the capacitance a micron of Magic's extraction, in `circuits/wires.sp` and
 `doc/floorplan.md`. Unit 1, unit 5 and the three obufs are reached on a link's
 route, so every unit sees the same drive and load. The slave's tap carries
-a copy of the retime's clock stage.
+a copy of the retime's clock stage. The detector sits between its two
+obufs, 15 um from each, and drives pd_q across the core through an output
+driver. The first ck receiver reaches both second receivers through equal
+branches.
 
 The slave retime runs on the reference clock and first registers upd_ok in a
 flop of its own. Only that registered level gates the load request and the

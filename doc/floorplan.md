@@ -4,13 +4,13 @@ The five delay units stand in a staircase, all in the drawn unit's
 orientation. Each unit sits 52.58 um right of and 88.07 um below the unit
 that drives it, so every out pin lies straight above the next unit's in
 pin. Master units 1 to 4 run from the top left to the bottom right. The
-line's second receiver, the dqs receivers' neighbour blocks, the slave obuf
-and retime 5's clock stage take the place of a unit above unit 1, and the
-slave unit sits one step above them, under its dqs receivers. The
-detector lies between the two obufs that it compares, under unit 4's
-output, and the reference's second receiver stands right of unit 4. The
-first ck receiver and the divider sit between the two second receivers,
-where two equal branches reach both. Each unit's retime is split in two.
+line's second receiver, the first dqs receiver, the slave obuf and retime
+5's clock stage take the place of a unit above unit 1, and the slave unit
+sits one step above them, under its second receiver. The detector lies
+between the two obufs that it compares, under unit 4's output, and the
+reference's second receiver stands right of unit 4. The first ck receiver
+and the divider sit between the two second receivers, where two equal
+branches reach both. Each unit's retime is split in two.
 Its coarse code flops lie in two rows over the unit, at their select pins,
 and its fine code flops and clock stage lie in a row under the unit's left
 half, at the fine code pins and the tap. Each second receiver's five code
