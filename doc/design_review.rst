@@ -765,4 +765,4 @@ corner's wiring.
      - high
      - Replica second receivers, obuf dummy at cell 0, detector beside its
        obufs, wider fine bits 0 and 1.
-     - Row ``static_phase_error`` on the core's pair (CI run of d9e4106).
+     - Row ``static_phase_error`` (CI run of d9e4106).
