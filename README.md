@@ -648,7 +648,7 @@ controller. The registers and readback are listed below.
 | reg_ovr | 1 | 0 | while high both codes follow reg_coarse and reg_fine (state OVERRIDE); every release starts a new search at SETTLE, at standby exit if released in standby |
 | reg_coarse | 4 | 0 | override coarse code; 12 to 15 are clamped to 11 |
 | reg_fine | 5 | 0 | override fine code |
-| reg_k | 5 | 17 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners and temperatures (18.42 at ff, 125 C, extracted unit) |
+| reg_k | 5 | 18 | carry step K; legal from 1 to one below the smallest single-edge s/L of the corners and temperatures (19.12 at ff, -40 C, extracted unit) |
 | reg_restart | 1 | 0 | a rising edge starts a new search; in standby the codes stay frozen and the search starts at the exit |
 | rb_coarse, rb_fine | 4, 5 | 0 | master code |
 | rb_state | 3 | 0 | 0 SETTLE, 1 COARSE, 2 FINE, 3 TRACK, 4 STANDBY, 5 RESUME, 6 OVERRIDE, 7 FAILED |
