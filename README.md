@@ -809,16 +809,13 @@ fine stage, the largest supply terms the fine stage and the last obuf stage
 
 ## 12 Crossings
 
-Each block's shortest bench also ran once, outside CI, at the crossings of
-the ranges that no sign-off corner reaches: ss at 1.71 V and -40 C, ff at
-1.89 V and 125 C, ff at 1.71 V and 125 C, and each process corner with the
-passives' opposite wiring, ss with wire_cap 0.899 and ff with 1.225 (`make
-crossings`, `benches/crossings.toml`). The results are in
-`doc/crossings.md`. No block other than the delay unit missed a row or
-stopped working. The unit's misses at ss cold and ff hot are those of the
-ss rows at -40 C and the ff rows at 125 C. At ff, 1.71 V, 125 C it misses
-lock_range_overlap (0.89 steps) and edge_balance (5.43 ps), at ss with the
-wiring at 0.899 lock_range_low (473.6 ps), lock_range_overlap,
-edge_balance, supply_jitter (26.29 ps) and the strobe's first edge (3.06 ps),
-and at ff with the wiring at 1.225 edge_balance (12.64 ps). Each is listed in
+Each block's shortest bench, and the loop bench, also ran once, outside CI,
+at the crossings of the ranges that no sign-off corner reaches: ss at 1.71
+V and -40 C, ff at 1.89 V and 125 C, ff at 1.71 V and 125 C, and each
+process corner with the passives' opposite wiring, ss with wire_cap 0.899
+and ff with 1.225 (`make crossings`, `benches/crossings.toml`). The results
+are in `doc/crossings.md`. The static phase error lies between -5.98 and
++4.24 ps at the five crossings, and every row of the loop bench is met
+there. The only misses are supply_jitter at ss cold (the ss row at -40 C)
+and at ss with the wiring at 0.899 (28.55 ps), which is listed in
 `signoff/pending` under its crossing.

@@ -43,8 +43,9 @@ logic has no corner and is not run.
 | div8     | div8         | divide_by_eight                             | the divider behind its receivers |
 | strobe path | burst     | burst_first_edge                            | the fine loads creep while dqs idles, which leakage moves |
 | strobe path | jitter    | supply_jitter                               | supply sensitivity at the slow crossings |
+| whole core | loop       | static_phase_error, lock, the loop_transistor rows, model_agreement, fixture_line | the static phase error binds at every crossing, and only the whole transistor core gives it |
 
-The loop, model, mismatch and power benches were not run, and neither was
+The model, mismatch and power benches were not run, and neither was
 upd_ok_fall, whose 21 offsets cost several times the retime bench. The
 extracted unit was used wherever a bench holds the unit, and the other
 blocks are schematics, because only the unit is drawn.
@@ -70,69 +71,58 @@ core's wire estimates).
 
 | Row               | Limit         | Unit         | Bench        | ss_cold        | ff_hot        | ff_hot_low    | ss_rc_low       | ff_rc_high     |
 |-------------------|---------------|--------------|--------------|----------------|---------------|---------------|-----------------|----------------|
-| lock_range_low    | at most 440   | ps           | unit         | 484.3 missed   | 315.9         | 353.2         | 473.6 missed    | 301.4          |
-| lock_range_high   | at least 660  | ps           | unit         | 2157           | 1366          | 1532          | 2103            | 1302           |
-| lock_range_overlap| at least 1    | coarse steps | unit         | -0.308 missed  | 1.451         | 0.8904 missed | -0.2501 missed  | 1.679          |
-| fine_overlap      | at least 1.25 | ratio        | unit         | 1.164 missed   | 1.595         | 1.496         | 1.391           | 1.333          |
-| fine_monotonic    | at least 0    | ps           | unit         | 4.33           | 3.667         | 3.979         | 4.507           | 2.67           |
-| edge_balance      | at most 5     | ps           | unit         | 17.29 missed   | 6.493 missed  | 5.43 missed   | 17.86 missed    | 12.64 missed   |
-| coarse_step_quiet | at most 0.2   | V            | coarse_step  | 2.35e-07       | 2.04e-04      | 1.49e-04      | 3.31e-06        | 3.94e-07       |
-| pd_midpoint       | -5 to 5       | ps           | pd_offset    | -2.83          | 2.05          | 1.07          | -2.64           | 1.27           |
-| retime_settle     | at most 250   | ps           | retime       | 241            | 143.8         | 163.8         | 234             | 140.8          |
-| retime_quiet      | at most 469   | ps           | retime       | 363.2          | 226.4         | 255           | 350.9           | 226.2          |
+| lock_range_low    | at most 440   | ps           | unit         | 292.9          | 199           | 222.5         | 291.3           | 184.3          |
+| lock_range_high   | at least 660  | ps           | unit         | 1616           | 1105          | 1237          | 1640            | 1002           |
+| lock_range_overlap| at least 1    | coarse steps | unit         | 1.355          | 3.3           | 2.65          | 1.345           | 3.814          |
+| fine_overlap      | at least 1.25 | ratio        | unit         | 1.332          | 1.478         | 1.413         | 1.434           | 1.442          |
+| fine_monotonic    | at least 0    | ps           | unit         | 3.05           | 1.948         | 2.344         | 3.78            | 2.011          |
+| edge_balance      | at most 5     | ps           | unit         | 4.24           | 2.124         | 4.612         | 4.89            | 1.946          |
+| coarse_step_quiet | at most 0.2   | V            | coarse_step  | 1.24e-05       | 9.74e-04      | 8.77e-04      | 4.43e-05        | 1.97e-05       |
+| pd_midpoint       | -5 to 5       | ps           | pd_offset    | -3.91          | 1.86          | 0.78          | -3.91           | 1.08           |
+| retime_settle     | at most 250   | ps           | retime       | 241.2          | 140.5         | 161.5         | 230.8           | 136.5          |
+| retime_quiet      | at most 469   | ps           | retime       | 377.5          | 229.8         | 260.2         | 356.7           | 228.7          |
 | retime_upd_ok     | at least 1    | flag         | retime       | 1              | 1             | 1             | 1               | 1              |
 | reset_restart     | at most 4     | input cycles | retime_reset | 1              | 1             | 1             | 1               | 1              |
 | divide_by_eight   | 7.99 to 8.01  | ratio        | div8         | 8              | 8             | 8             | 8               | 8              |
-| burst_first_edge  | -3 to 3       | ps           | burst        | 2.67           | 0.7414        | 1.042         | 3.059 missed    | 0.5873         |
-| supply_jitter     | at most 25    | ps           | jitter       | 31.08 missed   | 15.39         | 20.33         | 26.29 missed    | 16.85          |
+| burst_first_edge  | -3 to 3       | ps           | burst        | 0.865          | 0.5654        | 0.721         | 1.586           | 0.4648         |
+| supply_jitter     | at most 25    | ps           | jitter       | 34.24 missed   | 17.13         | 23.38         | 28.55 missed    | 18.71          |
+| static_phase_error| -20 to 20     | ps           | loop         | -5.98          | 4.24          | 4.1           | -0.21           | -5.08          |
+| lock              | at least 8    | updates      | loop         | 9              | 9             | 9             | 9               | 9              |
+| loop_transistor_sides | at least 4 | samples     | loop         | 5              | 5             | 5             | 5               | 5              |
+| loop_transistor_lock | -20 to 20  | ps           | loop         | 4.12           | 8.19          | -4.04         | 11.5            | 1.11           |
+| loop_transistor_unit_step | at most 30 | %       | loop         | 10.4           | 8.8           | 6             | 9.6             | 14             |
+| loop_transistor_count | 7.99 to 8.01 | ratio     | loop         | 7.999          | 7.9992        | 7.999         | 7.9983          | 7.9995         |
+| model_agreement   | at most 20    | %            | loop         | 10.83          | 7.19          | 16.1          | 15.18           | 5.92           |
+| fixture_line      | -2 to 2       | ps           | loop         | -1.8           | -1.19         | 1.54          | 1.41            | -0.96          |
 
-The unit figures behind the misses are given in the next table, each on the
+The unit figures behind the table are given in the next table, each on the
 worse edge where the bench prints one.
 
 | Figure                        | Unit  | ss_cold | ff_hot | ff_hot_low | ss_rc_low | ff_rc_high |
 |-------------------------------|-------|---------|--------|------------|-----------|------------|
-| minimum delay, rising         | ps    | 484.3   | 315.0  | 350.8      | 466.9     | 301.4      |
-| minimum delay, falling        | ps    | 473.8   | 315.9  | 353.2      | 473.6     | 296.9      |
-| coarse step, rising           | ps    | 143.9   | 85.57  | 96.87      | 135.1     | 82.58      |
-| coarse step, falling          | ps    | 143.5   | 85.51  | 97.49      | 134.4     | 82.76      |
-| supply sensitivity            | ps/mV | 0.6396  | 0.3431 | 0.4405     | 0.4997    | 0.4308     |
-| carry step K allowed          | codes | 22      | 16     | 17         | 18        | 20         |
+| minimum delay, rising         | ps    | 292.9   | 199    | 222.5      | 291.3     | 184.3      |
+| minimum delay, falling        | ps    | 289.9   | 198.2  | 221.9      | 290.6     | 183.7      |
+| coarse step, rising           | ps    | 108.6   | 73.02  | 82.09      | 110.6     | 67.02      |
+| coarse step, falling          | ps    | 109.1   | 72.74  | 81.83      | 109.8     | 67.22      |
+| supply sensitivity            | ps/mV | 0.6884  | 0.3469 | 0.4467     | 0.527     | 0.4447     |
+| carry step K allowed          | codes | 20      | 19     | 19         | 19        | 19         |
 
 ## 5 Misses
 
-Every miss lies in the delay unit's range, fine range and edge balance, its
-supply jitter, or the strobe's first edge after idle, and the unit's
-redesign for the slow corner is still open. No other block missed a row or
-stopped working at any crossing, so nothing was mended.
-
-At ss_cold and ff_hot the misses are the ss rows at -40 C and the ff rows at
-125 C, which the configuration already runs, and they stand in the pending
-list under those rows. The misses at ff_hot_low, ss_rc_low and ff_rc_high,
-which no configured corner reaches, are listed in the pending list under
-their own keys. With its wiring at 0.899, ss_rc_low gains about 50 ps of
-the minimum and 14 ps of the coarse step on ss, and still misses 440 ps by
-34 ps. ff_rc_high, with its wiring at 1.225, has the smallest fine step of
-any run (2.67 ps) and an edge balance of 12.64 ps.
-
-At ff_hot the carry step that the unit bench allows is 16, one below the
-controller's reset value of 17. fine_monotonic, which takes the carry codes
-at K = 17, is still met there (3.667 ps).
-
-The pd_offset bench holds no wire estimate on the detector's inputs, which
-the core loads with 33.2 fF each (`circuits/wires.sp`), so its figures are
-those of the earlier run.
+The only misses are supply_jitter at ss_cold, which is the ss row at
+-40 C that the configuration already runs and lists, and at ss_rc_low
+(28.55 ps), which no configured corner reaches and which stands in the
+pending list under its own key. The loop settles within 6 ps of one period
+at every crossing, and every other block works and meets its rows there.
+The misses of the first drawn unit at these crossings are gone with the
+redesigned unit.
 
 ## 6 Run
 
-The figures come from one run of `make crossings` on commit 8fafac5, in a
-clean work tree of its own, with `signoff run` of both configurations
-running beside it on the same 8 cores. It ran the eight benches of section 2
-at each crossing through `signoff sim -j 3`, one crossing after the other,
-and left each crossing's runs, `spec/table.md` and `spec/values.csv` under
-build/crossings. It took 2,167 s of wall time and 56 minutes of CPU (55.7
-user). It exited non-zero, as every bench target does while a row that it
-feeds is missed.
-
-Earlier runs, on commit 379c540 and on a fresh clone of 743d1d5, were made
-at nominal wiring with the unit in the light fixture of that time; their
-figures are replaced by the table above.
+The figures come from runs on commit d9e4106 in this project's work tree,
+through `signoff sim` of `benches/crossings.toml`: the eight benches of
+section 2 at each crossing at its own temperature with 8 cores, one
+crossing after the other (2,769 s of CPU in the command benches), and the
+loop bench at all five crossings together with 6 cores (13,358 s of CPU),
+the CI run of d9e4106 running beside it. `make crossings` runs all nine
+benches at each crossing in turn.
