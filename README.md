@@ -141,7 +141,7 @@ The commands below are run from the project's root on a fresh machine.
 | `make power` | active and standby power at one corner (judged at tt) |
 | `make taps CORNER=tt` | slave unit with its tap dummy against a master unit with its retime, both extracted (outside CI) |
 | `make positions CORNER=tt` | slave against master units in their core positions, mismatch off (stretch row, outside CI) |
-| `make crossings` | each block's shortest bench at ss cold, ff hot, ff hot at 1.71 V and the passives' corners against the transistors', judged by `signoff sim` (outside CI; results in `doc/crossings.md`) |
+| `make crossings` | each block's shortest bench and the loop bench at ss cold, ff hot, ff hot at 1.71 V and the passives' corners against the transistors', judged by `signoff sim` (outside CI; results in `doc/crossings.md`) |
 | `make logic` | the controller's self-checking bench in Icarus |
 | `make datasheet` | the datasheet, `doc/datasheet.md`, from the run's figures copied in `doc/run` and the plots in `doc/`; with `RUN=<build/signoff folder> RUN_NAME=<name of the run>` it first copies that run (`make run-copy`) |
 | `make plots RUN=<build/signoff folder> RUN_NAME=<name of the run>` | the datasheet's code-to-delay curves and lock transient, `doc/unit_delay_curves.png` and `doc/lock_transient.png`, from that run |
