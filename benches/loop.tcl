@@ -630,13 +630,7 @@ foreach node [concat [deck::code_nodes m] [deck::code_nodes s]] {
     puts $file [deck::pwl V$node $node $times $levels]
     incr position
 }
-set times {0}
-set levels {0}
-foreach change $changes {
-    set close [expr {$change + 8 * $period}]
-    lappend times $change [expr {$change + $edge}] $close [expr {$close + $edge}]
-    lappend levels 0 {{vdd}} {{vdd}} 0
-}
+lassign [deck::apply_pulses $changes $period $edge] times levels
 puts $file [deck::pwl Vm_apply m_apply $times $levels]
 puts $file [deck::pwl Vs_apply s_apply [list 0 [lindex $changes 0] [expr {[lindex $changes 0] + $edge}]] {0 0 {{vdd}}}]
 puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q [deck::code_nodes m] m_apply [deck::code_nodes s] s_apply vdd 0 dll_core"

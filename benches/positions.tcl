@@ -65,13 +65,7 @@ foreach node [deck::code_nodes {}] bit0 [lindex $codes 0] bit1 [lindex $codes 1]
     puts $file [deck::pwl Vm$node m$node $times $values]
     puts $file [deck::pwl Vs$node s$node $times $values]
 }
-set times {0}
-set values {0}
-foreach change $changes {
-    set close [expr {$change + 8 * $period}]
-    lappend times $change [expr {$change + $edge}] $close [expr {$close + $edge}]
-    lappend values 0 {{vdd}} {{vdd}} 0
-}
+lassign [deck::apply_pulses $changes $period $edge] times values
 puts $file [deck::pwl Vm_apply m_apply $times $values]
 puts $file [deck::pwl Vs_apply s_apply $times $values]
 puts $file "Xcore ck dqs dqs90 rst_n upd_ok ctl_clk pd_q [deck::code_nodes m] m_apply [deck::code_nodes s] s_apply vdd 0 dll_core"

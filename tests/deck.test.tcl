@@ -244,4 +244,14 @@ check::fails stat_cpu_no_name {deck::stat_cpu {4242 tclsh S 1} 100} {*garbled pr
 check::fails stat_cpu_zero_ticks {deck::stat_cpu $stat 0} {*clock ticks*}
 check::that process_cpu_runs {[deck::process_cpu] >= 0}
 
+# apply high for eight periods from each change, both changes in order
+lassign [deck::apply_pulses {1e-9 20e-9} 1e-9 0.1e-9] pulseTimes pulseLevels
+check::that apply_count {[llength $pulseTimes] == 9 && [llength $pulseLevels] == 9}
+check::near apply_close [lindex $pulseTimes 3] 9e-9 1e-18
+check::near apply_second [lindex $pulseTimes 5] 20e-9 1e-18
+check::near apply_second_close [lindex $pulseTimes 8] 28.1e-9 1e-18
+check::that apply_levels {$pulseLevels eq {0 0 {{vdd}} {{vdd}} 0 0 {{vdd}} {{vdd}} 0}}
+check::that apply_none {[deck::apply_pulses {} 1e-9 0.1e-9] eq {0 0}}
+check::fails apply_garbled {deck::apply_pulses {soon} 1e-9 0.1e-9} {*non-numeric*}
+
 check::done

@@ -312,6 +312,19 @@ proc deck::k_reset {} {
     return $value
 }
 
+# Apply as the controller gives it: high for one controller cycle (eight
+# input periods) from each code change. Returns {times levels} for deck::pwl.
+proc deck::apply_pulses {changes period edge} {
+    set times {0}
+    set levels {0}
+    foreach change $changes {
+        set close [expr {$change + 8 * $period}]
+        lappend times $change [expr {$change + $edge}] $close [expr {$close + $edge}]
+        lappend levels 0 {{vdd}} {{vdd}} 0
+    }
+    return [list $times $levels]
+}
+
 proc deck::level {bit} {
     return [expr {$bit ? {{vdd}} : 0}]
 }
